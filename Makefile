@@ -1,0 +1,53 @@
+# =============================================================================
+# Makefile  pamdrv13 build, benches and sign-off
+# =============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lane.toml
+CORNER  ?= typical
+
+BLOCKS  := ecl_front ecl_back driver
+PDK_ROOT ?= /opt/pdk
+OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+.PHONY: all deps lane sim test blocks plots clean
+
+all: lane
+
+# tools
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: transistor lane at one corner, with its eye plot
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+
+# one bench at one corner
+sim:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# unit tests, then the whole sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+# block benches, plain decks, one run folder each
+blocks: $(BLOCKS:%=block-%)
+
+block-%:
+	mkdir -p build/blocks/$*-$(CORNER)
+	$(PYTHON) scripts/corner_header.py $(CORNER) > build/blocks/$*-$(CORNER)/corner.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi $(OSDI)/psp103.osdi\nosdi $(OSDI)/r3_cmc.osdi\nosdi $(OSDI)/mosvar.osdi\nsetcs sourcepath = ( $$sourcepath $(CURDIR)/benches )\n' \
+	    > build/blocks/$*-$(CORNER)/.spiceinit
+	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/benches/$*.sp > run.log 2>&1; \
+	    status=$$?; tail -40 run.log; exit $$status
+
+plots:
+	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+# =============================================================================
+# return_loss.py  differential return loss at the pads, ac
+# =============================================================================
+
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+SLICES = 16
+PORT_OHM = 100.0
+FREQ_LOW = 10e6
+FREQ_HIGH = 8e9
+
+# Static symbols at the operating point, as (MSB on, LSB on) signs. Symbol 3
+# loads out_n with both tails and symbol 1 splits them, so both collector
+# biases of the pad node are seen.
+SYMBOLS = {"symbol3": (1, 1), "symbol1": (-1, 1)}
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def read_table(path, columns, min_rows):
+    """Numbers of a wrdata file, refused when short, ragged or not finite."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} missing")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                values = [float(field) for field in text.split()]
+            except ValueError:
+                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
+            if len(values) != columns:
+                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
+            rows.append(values)
+    table = np.array(rows, dtype=float)
+    if len(rows) < min_rows:
+        raise BenchError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: value not finite")
+    return table
+
+
+def port_figures(freq, v_diff):
+    """Return loss and one side's R and C from the differential pad voltage.
+
+    v_diff is the pad response to a 1 A differential ac current with the
+    100 ohm port in place, so the port is taken back out of the admittance.
+    """
+    freq = np.asarray(freq, dtype=float)
+    v_diff = np.asarray(v_diff, dtype=complex)
+    if freq.size < 2 or freq.size != v_diff.size:
+        raise BenchError("frequency and response do not match")
+    if np.any(v_diff == 0) or not np.all(np.isfinite(v_diff)):
+        raise BenchError("response not usable")
+    y_diff = 1.0 / v_diff - 1.0 / PORT_OHM
+    z_diff = 1.0 / y_diff
+    gamma = (z_diff - PORT_OHM) / (z_diff + PORT_OHM)
+    rl_db = -20.0 * np.log10(np.abs(gamma))
+    band = (freq >= FREQ_LOW * (1 - 1e-9)) & (freq <= FREQ_HIGH * (1 + 1e-9))
+    if np.count_nonzero(band) < 2:
+        raise BenchError("no points in the band")
+    # one side sees twice the differential admittance
+    y_side = 2.0 * y_diff[band]
+    omega = 2 * np.pi * freq[band]
+    r_side = 1.0 / np.mean(y_side.real)
+    c_side = np.sum(omega * y_side.imag) / np.sum(omega * omega)
+    return float(np.min(rl_db[band])), float(r_side), float(c_side)
+
+
+def worst_case(results):
+    """Smallest return loss over operating points, with its R and C."""
+    if not results:
+        raise BenchError("no operating point measured")
+    return min(results, key=lambda item: item[0])
+
+
+def npn_figures(values):
+    """Largest Vbc and the Vce range over (vb, vc, ve) triples."""
+    if not values:
+        raise BenchError("no npn13G2 node read")
+    vbc = [vb - vc for vb, vc, _ in values]
+    vce = [vc - ve for _, vc, ve in values]
+    return max(vbc), min(vce), max(vce)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+
+def synthetic_response(freq, r_side, c_side):
+    """Differential pad voltage of a known R and C a side behind the port."""
+    omega = 2 * np.pi * np.asarray(freq)
+    y_side = 1.0 / r_side + 1j * omega * c_side
+    y_total = y_side / 2.0 + 1.0 / PORT_OHM
+    return 1.0 / y_total
+
+
+def self_test():
+    freq = np.logspace(np.log10(FREQ_LOW), np.log10(FREQ_HIGH), 41)
+
+    # 33.3 ohm a side is 66.7 ohm across, gamma 0.2 against 100 ohm
+    rl, r_side, c_side = port_figures(freq, synthetic_response(freq, 100 / 3, 1e-18))
+    if abs(rl - 20 * np.log10(5)) > 0.01 or abs(r_side - 100 / 3) > 0.01 or abs(c_side) > 1e-17:
+        raise BenchError(f"known answer 33.3 ohm failed: {rl} dB, {r_side} ohm, {c_side} F")
+
+    # 40 ohm and 280 fF a side, closed form at 8 GHz
+    omega = 2 * np.pi * FREQ_HIGH
+    z_side = 1.0 / (1 / 40.0 + 1j * omega * 280e-15)
+    expect = -20 * np.log10(abs((z_side - 50) / (z_side + 50)))
+    rl, r_side, c_side = port_figures(freq, synthetic_response(freq, 40.0, 280e-15))
+    if abs(rl - expect) > 0.01 or abs(r_side - 40) > 0.01 or abs(c_side - 280e-15) > 0.5e-15:
+        raise BenchError(f"known answer 40 ohm 280 fF failed: {rl} against {expect} dB")
+
+    # the worst point does not depend on the order of frequencies or cases
+    rl_back, _, _ = port_figures(freq[::-1], synthetic_response(freq, 40.0, 280e-15)[::-1])
+    if abs(rl_back - rl) > 1e-9:
+        raise BenchError("frequency order changes the worst return loss")
+    cases = [(9.0, 1.0, 2.0), (8.2, 3.0, 4.0)]
+    if worst_case(cases) != (8.2, 3.0, 4.0) or worst_case(cases[::-1]) != (8.2, 3.0, 4.0):
+        raise BenchError("worst case depends on order")
+    triples = [(2.3, 1.9, 1.5), (2.1, 2.0, 1.2)]
+    for order in (triples, triples[::-1]):
+        if not np.allclose(npn_figures(order), (0.4, 0.4, 0.8)):
+            raise BenchError("npn figures depend on order")
+
+    # garbled and missing input must be refused
+    for broken in (np.array([1 + 1j, np.nan]), np.array([1 + 1j])):
+        try:
+            port_figures(freq[: broken.size], broken)
+        except BenchError:
+            continue
+        raise BenchError("garbled response was accepted")
+    try:
+        npn_figures([])
+    except BenchError:
+        pass
+    else:
+        raise BenchError("empty npn list was accepted")
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "table.txt")
+        with open(path, "w") as handle:
+            handle.write(" 1.0e7  2.0  -3.0\n 2.0e7  4.0  -6.0\n")
+        if read_table(path, 3, 2)[1, 1] != 4.0:
+            raise BenchError("table read wrong")
+        for text in (" 1.0e7  2.0  -3.0\n 2.0e7  nan-x  -6.0\n", " 1.0e7  2.0\n 2.0e7  4.0\n",
+                     " 1.0e7  2.0  -3.0\n", ""):
+            with open(path, "w") as handle:
+                handle.write(text)
+            try:
+                read_table(path, 3, 2)
+            except BenchError:
+                continue
+            raise BenchError(f"broken table {text!r} was accepted")
+        try:
+            read_table(os.path.join(folder, "absent.txt"), 3, 2)
+        except BenchError:
+            pass
+        else:
+            raise BenchError("absent table was accepted")
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def npn_nodes():
+    """(base, collector, emitter) node names of every npn13G2 in the deck."""
+    nodes = []
+    for s in range(1, SLICES + 1):
+        nodes += [(f"mp{s}", "padn", f"xs{s}.em"), (f"mn{s}", "padp", f"xs{s}.em"),
+                  (f"lp{s}", "padn", f"xs{s}.el"), (f"ln{s}", "padp", f"xs{s}.el")]
+    return nodes
+
+
+def write_deck(path, header, netlist, msb, lsb):
+    high, low = "-0.2", "-0.4"
+    levels = {
+        "mp": high if msb > 0 else low, "mn": low if msb > 0 else high,
+        "lp": high if lsb > 0 else low, "ln": low if lsb > 0 else high,
+    }
+    probe = sorted({name for triple in npn_nodes() for name in triple})
+    lines = [
+        "* return loss at the pads",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vcc    vcc   0     {vcc}",
+        "Iref   vcc   iref  100u",
+        "Rref   vcc   iref  1meg",
+        "Xbias  iref  nbias vcc 0 bias",
+        "Xdac   0 0 0 0 0 vcc itail_l nbias vcc 0 trim_dac",
+        "",
+        "* static data, each base through its own predriver's 250 ohm load",
+    ]
+    for net, level in levels.items():
+        lines.append(f"V{net}   s{net}  vcc   {level}")
+    for s in range(1, SLICES + 1):
+        for net in levels:
+            lines.append(f"R{net}{s}  s{net}  {net}{s}  250")
+        lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} padp padn nbias itail_l vcc 0 driver_slice")
+    lines += [
+        "",
+        "Xpadp  padp  vcc  0  pad_esd",
+        "Xpadn  padn  vcc  0  pad_esd",
+        "Cwbp   padp  0    15f",
+        "Cwbn   padn  0    15f",
+        "",
+        "* 100 ohm port and a differential 1 A ac drive",
+        "Rtp    padp  vcc  50",
+        "Rtn    padn  vcc  50",
+        "Iap    0     padp dc 0 ac 1",
+        "Ian    padn  0    dc 0 ac 1",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "op",
+        "wrdata op.txt " + " ".join(f"v({name})" for name in probe),
+        f"ac dec 40 {FREQ_LOW:g} {FREQ_HIGH:g}",
+        "let vd = v(padp) - v(padn)",
+        "wrdata ac.txt vd",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return probe
+
+
+def run_case(run_dir, name, header, netlist, msb, lsb):
+    case_dir = os.path.join(run_dir, name)
+    os.makedirs(case_dir, exist_ok=True)
+    deck = os.path.join(case_dir, "deck.sp")
+    probe = write_deck(deck, header, netlist, msb, lsb)
+    for stale in ("op.txt", "ac.txt"):
+        if os.path.exists(os.path.join(case_dir, stale)):
+            os.remove(os.path.join(case_dir, stale))
+    with open(os.path.join(case_dir, "ngspice.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=case_dir,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {done.returncode}")
+
+    # op row holds the scale and each probed node
+    op = read_table(os.path.join(case_dir, "op.txt"), 1 + len(probe), 1)
+    volts = dict(zip(probe, op[0, 1:]))
+    triples = [(volts[b], volts[c], volts[e]) for b, c, e in npn_nodes()]
+
+    ac = read_table(os.path.join(case_dir, "ac.txt"), 3, 100)
+    v_diff = ac[:, 1] + 1j * ac[:, 2]
+    return port_figures(ac[:, 0], v_diff), npn_figures(triples)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    self_test()
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} missing")
+    with open(netlist) as handle:
+        cells = handle.read().lower()
+    for cell in ("bias", "trim_dac", "driver_slice", "pad_esd"):
+        if f".subckt {cell} " not in cells:
+            raise BenchError(f"netlist holds no {cell}")
+
+    ports, devices = [], []
+    for name, (msb, lsb) in SYMBOLS.items():
+        port, npn = run_case(run_dir, name, header, netlist, msb, lsb)
+        ports.append(port)
+        devices.append(npn)
+    min_db, r_side, c_side = worst_case(ports)
+    print(f"min_db = {min_db:.3f}")
+    print(f"r_ohm = {r_side:.2f}")
+    print(f"c_ff = {c_side * 1e15:.1f}")
+    print(f"vbc_max_v = {max(item[0] for item in devices):.4f}")
+    print(f"vce_min_v = {min(item[1] for item in devices):.4f}")
+    print(f"vce_max_v = {max(item[2] for item in devices):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"return_loss failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,50 @@
+* =============================================================================
+* tap_chain.sp  half-rate pre, main and post latch chain
+* =============================================================================
+
+.subckt tap_chain e_p e_n o_p o_n ck_p ck_n
++ pre_e_p pre_e_n pre_o_p pre_o_n main_e_p main_e_n main_o_p main_o_n
++ post_e_p post_e_n post_o_p post_o_n vcc vss bias
+
+* -----------------------------------------------------------------------------
+* Capture
+* -----------------------------------------------------------------------------
+* E and O arrive together carrying symbols 2n and 2n+1. Both are captured at
+* the rising clock edge, and O takes one extra latch so that it leaves after E.
+* With the extra latch on the E side instead, O would leave first and every
+* symbol pair would come out swapped.
+
+XPREE   e_p          e_n          ck_n ck_p pre_e_p      pre_e_n      vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
+XCAPO   o_p          o_n          ck_n ck_p o_capture_p  o_capture_n  vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
+XPREO   o_capture_p  o_capture_n  ck_p ck_n pre_o_p      pre_o_n      vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
+
+* -----------------------------------------------------------------------------
+* Main and post taps
+* -----------------------------------------------------------------------------
+* Each step adds 1 UI and exchanges the E and O sides.
+
+XMAINE  pre_o_p      pre_o_n      ck_n ck_p main_e_p     main_e_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
+XMAINO  pre_e_p      pre_e_n      ck_p ck_n main_o_p     main_o_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
+XPOSTE  main_o_p     main_o_n     ck_n ck_p post_e_p     post_e_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
+XPOSTO  main_e_p     main_e_n     ck_p ck_n post_o_p     post_o_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+CWCAPP  o_capture_p  vss  5f   ; wire load estimate
+CWCAPN  o_capture_n  vss  5f   ; wire load estimate
+CWPREEP pre_e_p      vss  20f  ; wire load estimate
+CWPREEN pre_e_n      vss  20f  ; wire load estimate
+CWPREOP pre_o_p      vss  20f  ; wire load estimate
+CWPREON pre_o_n      vss  20f  ; wire load estimate
+CWMNEP  main_e_p     vss  20f  ; wire load estimate
+CWMNEN  main_e_n     vss  20f  ; wire load estimate
+CWMNOP  main_o_p     vss  20f  ; wire load estimate
+CWMNON  main_o_n     vss  20f  ; wire load estimate
+CWPSEP  post_e_p     vss  20f  ; wire load estimate
+CWPSEN  post_e_n     vss  20f  ; wire load estimate
+CWPSOP  post_o_p     vss  20f  ; wire load estimate
+CWPSON  post_o_n     vss  20f  ; wire load estimate
+
+.ends tap_chain

@@ -1,0 +1,124 @@
+.. ============================================================================
+.. failures.rst  design failures met while building, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+Each failure met while the lane was built is listed with its cause and its fix, in the order met.
+
+1. Front end and clock buffers
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``ecl_latch``, ``ckbuf``
+     - The operating point failed from a cold start because the HBT self-heating network
+       produced a NaN temperature on the first Newton steps.
+     - Every bench sets ``.nodeset`` on the bias line, the clock-buffer outputs and the
+       level-shifter cascode bases.
+   * - ``lvl_shift``
+     - The switch gate-to-drain capacitance coupled the CMOS edges onto the outputs, which
+       overshot VCC by 0.13 V and forward-biased the next data pair.
+     - npn13G2 cascodes between switches and loads.
+   * - ``lvl_shift``
+     - The emitter of a switched-off cascode floated up and added about 90 ps to every edge.
+     - A 10 uA keep-alive under each cascode.
+   * - ``lvl_shift``
+     - A cascode base at VCC - 0.5 V put 1.53 V across the off cascode at -40 °C.
+     - Base at VCC - 0.3 V, which gives 1.27 V.
+   * - ``ecl_latch``
+     - The idle pair's emitter floated up, so the pair turned on with Vce at 0.23 V.
+     - A 20 uA keep-alive on the track, hold and selector emitters, and loads sized for the
+       tail plus 40 uA so the swing stays 0.3 V.
+
+2. Tap chains and final muxes
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``tap_chain``
+     - The first latch order, with E and O both taken by latches open while the clock is high,
+       sent O[n] ahead of E[n] and swapped every symbol pair.
+     - E and O are captured on the rising edge and the extra latch sits on the O side.
+   * - ``final_mux``
+     - 50 ohm loads at 6 mA gave 25 ps edges into about 500 fF (bus, 32 predriver bases and
+       their tails).
+     - 30 ohm rppd loads at 10 mA with Nx = 5 pairs.
+   * - ``final_mux``
+     - Latch outputs sit at VCC, so driving the selector directly put 0.40 to 0.44 V on its
+       base-collector junctions and a 375 ohm source on Nx = 5 bases.
+     - Input buffers inside the cell with a 0.08 V shift.
+   * - ``benches/ecl_back.sp``
+     - ``m = 16`` on the kit HBT scales its current but not its thermal resistance, so a
+       stand-in load heated by 132 K and the cold run stopped at its first step.
+     - Separate instances for the pairs that carry current.
+
+3. Driver side
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``driver_slice``
+     - rsil legs of 0.5 um have one contact (0.3 mA) but carry 0.73 mA at typical and 0.85 mA
+       at fast.
+     - Legs of 1 um with three contacts, which adds about 70 fF a pad. Return loss is open
+       (section 5).
+   * - ``benches/return_loss.py``
+     - One shared 250 ohm source on all 16 slices' bases multiplied their base-collector
+       capacitance and gave 513 fF a side.
+     - One source for each base, as the predrivers drive them.
+   * - ``benches/return_loss.py``
+     - An ac drive of 0.5 A a side halved the fitted impedance (14 ohm instead of 40).
+     - 1 A a side; the R fit is checked against the known back-termination.
+   * - ``predriver``
+     - Disabled pairs had no defined emitter level.
+     - A 0.5 uA keeper on each emitter node.
+
+4. Branch and lane
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``cmos_branch``
+     - The first cut had 244 ps of delay and 75 ps edges because the selector and output
+       inverter were too weak.
+     - A ``drive`` parameter of 5 on the line mux and a size-4 clock split, giving 167 ps and
+       38 to 41 ps into a stand-in load.
+   * - ck2 phase
+     - Capture at 400 ps + n 500 ps suited a line delay near 150 ps, but the branch and level
+       shifter take 296 ps at typical and about 400 ps at slow and cold, so the first ECL
+       latch took wrong bits there (19 and 14 errors).
+     - ck2 capture moved to 100 ps + n 500 ps, and ck4 and ck8 with it, so the window spans
+       0.1 to 0.6 ns of delay.
+   * - lane operating point
+     - With some 900 HBTs the operating point failed under KLU at the level-shifter cascodes.
+     - ``gmin = 1e-10`` and node sets on the bias line, clock buffers and cascode emitters.
+   * - ``bias``
+     - The tail gate line carries about 40 pF of gates and was charged by the 100 uA
+       reference alone, a time constant of some 40 ns, so tails ran low after any step.
+     - A 5 mA line driver (tenfold copy and a fivefold pMOS mirror into a 50-unit diode),
+       about 1 ns.
+   * - lane decoupling
+     - 270 pF of on-die decap with the package inductance rang for several ns.
+     - 2.4 ohm in series with the VCC decap and 5.5 ohm with the VDD decap.
