@@ -76,23 +76,18 @@ def run_branch(run_dir):
     return figures
 
 
-def bias_point(run_dir, header, netlist, vcc, vdd):
-    """DC levels of the bias cell and trim DAC alone, the lane's initial conditions."""
-    nodes = {"iref": "iref", "xlane.nbias": "nbias", "xlane.xbias.pg": "xbias.pg",
-             "xlane.xtrim.pg": "xtrim.pg", "xlane.itail_l": "itail_l"}
-    lines = ["bias cell and trim DAC operating point",
-             f".include {header}",
-             f".include {netlist}",
-             f"Vvcc vcc 0 {vcc - 0.15}",
-             f"Vvdd vdd 0 {vdd}",
-             f"Iref vcc iref {IREF}",
-             "Xbias iref nbias vcc 0 bias"]
-    for k in range(6):
-        lines.append(f"Xcode{k} {'vdd' if (TRIM_CODE >> k) & 1 else '0'} vdd vcc 0 trim{k} static_ls")
-    lines += ["Xtrim " + " ".join(f"trim{k}" for k in range(6)) + " itail_l nbias vcc 0 trim_dac",
-              ".control", "op", *[f"print v({local})" for local in nodes.values()], ".endc", ".end", ""]
+def bias_point(run_dir, header, netlist, vcc):
+    """DC levels of the bias cell alone, the lane's initial conditions there."""
+    nodes = {"iref": "iref", "xlane.nbias": "nbias", "xlane.xbias.pg": "xbias.pg"}
     deck = run_dir / "bias_point.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text("\n".join([
+        "bias cell operating point",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vvcc vcc 0 {vcc - 0.15}",
+        f"Iref vcc iref {IREF}",
+        "Xbias iref nbias vcc 0 bias",
+        ".control", "op", *[f"print v({local})" for local in nodes.values()], ".endc", ".end", ""]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     (run_dir / "bias_point.log").write_text(result.stdout + result.stderr)
     levels = {}
@@ -170,9 +165,8 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append(f"Iref vcc_board iref {IREF}")
     lines.append("Rref vcc_board iref 1Meg")
     lines.append("* The slice powers up from zero, as no operating point of some 900 HBTs")
-    lines.append("* converged reliably. The bias and trim mirror lines carry tens of pF on")
-    lines.append("* reference currents, so they start at their DC levels, and clocks and data")
-    lines.append("* wait for the rest to settle.")
+    lines.append("* converged reliably. The tail gate line carries about 40 pF, so the bias")
+    lines.append("* nodes start at their DC levels, and clocks and data wait for the rest.")
     lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in bias.items()))
     lines.append("")
 
@@ -263,7 +257,7 @@ def main():
     branch = run_branch(run_dir)
     symbols = pam4.symbols(SYMBOLS)
 
-    bias = bias_point(run_dir, header, netlist, vcc, vdd)
+    bias = bias_point(run_dir, header, netlist, vcc)
     lines = build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias)
     deck_text = "\n".join(lines)
     stress = npn_stress.control_lines(deck_text, base=run_dir)

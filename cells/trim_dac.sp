@@ -9,18 +9,18 @@
 
 * reference into the pMOS mirror
 XM1   pg   bias  vss  vss  sg13_hv_nmos w=11u l=0.5u          ; 110 uA, 1.1 bias units
-XM2   pg   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=32      ; 32 units of 3.44 uA
+XM2   pg   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=32      ; 32 units of 3.44 uA, small gates settle in 8 ns
 
 * fixed part
-XM3   itail_l pg vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=96      ; 330 uA, 75 percent of 0.44 mA
+XM3   itail_l pg vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=96      ; 330 uA, 75 percent of 0.44 mA
 
 * binary part
-XM4   s0   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=1       ; 3.44 uA
-XM5   s1   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=2       ; 6.9 uA
-XM6   s2   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=4       ; 13.8 uA
-XM7   s3   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=8       ; 27.5 uA
-XM8   s4   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=16      ; 55 uA
-XM9   s5   pg    vcc  vcc  sg13_hv_pmos w=1u  l=2u  m=32      ; 110 uA
+XM4   s0   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=1       ; 3.44 uA
+XM5   s1   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=2       ; 6.9 uA
+XM6   s2   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=4       ; 13.8 uA
+XM7   s3   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=8       ; 27.5 uA
+XM8   s4   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=16      ; 55 uA
+XM9   s5   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=32      ; 110 uA
 
 * bit switches
 XM10  s0   code0 itail_l vss sg13_hv_nmos w=2u l=0.5u         ; small drop at 3.44 uA
