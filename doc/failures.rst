@@ -112,8 +112,19 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - ck2 capture moved to 100 ps + n 500 ps, and ck4 and ck8 with it, so the window spans
        0.1 to 0.6 ns of delay.
    * - lane operating point
-     - With some 900 HBTs the operating point failed under KLU at the level-shifter cascodes.
-     - ``gmin = 1e-10`` and node sets on the bias line, clock buffers and cascode emitters.
+     - With some 900 HBTs the operating point failed at the level-shifter cascodes, with gmin
+       stepping, source stepping and a pseudo-transient alike, and a node set that converged
+       once failed after the next cell change.
+     - The lane powers up from zero on a 0.2 ns supply ramp with the bias nodes at their DC
+       levels, and clocks and data start after 13 ns. The branch bench runs a separate op
+       before its transient, which converges where the transient's own did not, except at
+       slow (open).
+   * - ``trim_dac``
+     - The supply ramp kicked the DAC's pMOS gate line up through 2 pF of gate capacitance,
+       and its 110 uA reference took over 15 ns to pull it back, so the LSB tails ran at about
+       two thirds of their current and the outer eyes closed (4 symbol errors).
+     - pMOS mirrors of w = 0.5u, l = 1u in place of 1u by 2u, same ratio with a quarter of the
+       gate area, which settles in 8 ns.
    * - ``bias``
      - The tail gate line carries about 40 pF of gates and was charged by the 100 uA
        reference alone, a time constant of some 40 ns, so tails ran low after any step.

@@ -49,6 +49,10 @@ def plot_eye(times, volts, result, path, ui=decoder.UI, start=0.0, title=None):
     figure.savefig(path)
     plt.close(figure)
 
+    # a small palette keeps the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
+
 
 def plot_file(record, png, result, ui=decoder.UI, start=0.0, title=None):
     times, volts = decoder.read_record(os.fspath(record))

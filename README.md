@@ -27,7 +27,32 @@ Every figure below comes from the schematic (kit devices with estimated wire loa
 typical corner unless named, from the run given beside it. The lane carries 140 PRBS7 symbols,
 so it proves no low error rate; 127 decoded symbols are compared.
 
-RESULTS_TABLE
+The table gives the figures of the lane and its benches. "lane" is `signoff sim signoff/lane.toml
+lane --corner typical` (the same bench that `make lane` and CI run); "branch", "return_loss" and
+"model" are the benches of the same name in `signoff/lane.toml`.
+
+| figure | value | run |
+|---|---|---|
+| PRBS7 symbol errors at the far end | 0 of 127 compared (140 sent) | lane, typical |
+| far-end eye heights, lower, middle, upper | 85.2, 70.5, 78.6 mV | lane, typical |
+| far-end eye widths, lower, middle, upper | 0.50, 0.53, 0.48 UI | lane, typical |
+| recovered sampling phase, latency | 0.97 UI, 18 UI | lane, typical |
+| energy (lane 531.8 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
+| die VCC, lowest | 2.31 V | lane, typical |
+| worst npn13G2 Vbc | 0.421 V (final-mux clock pair) | lane, typical |
+| npn13G2 Vce, smallest and largest | 0.20 V (disabled predriver pairs), 1.17 V | lane, typical |
+| CMOS branch bit errors after the first ECL latch | 0 of 127 at typical, cold and fast | branch |
+| CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
+| crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
+| differential return loss, 10 MHz to 8 GHz | 7.96 dB (R 40.1 ohm, C 373 fF a side) | return_loss, typical |
+| channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
+
+The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
+recovered phase.
+
+![far-end eye at typical](doc/plots/eye_typical.png)
+
+![channel insertion loss](doc/plots/channel_loss.png)
 
 The rows of the specification that are not met yet, and the blocks not yet built, are listed in
 `signoff/pending`, which CI prints.
