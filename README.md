@@ -39,12 +39,16 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | recovered sampling phase, latency | 0.97 UI, 18 UI | lane, typical |
 | energy (lane 531.8 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
 | die VCC, lowest | 2.31 V | lane, typical |
-| worst npn13G2 Vbc | 0.421 V (final-mux clock pair) | lane, typical |
+| PRBS7 symbol errors, cold and fast | 0 of 127 at each | lane, cold and fast |
+| smallest eye height and width, cold and fast | 64.8 mV and 0.48 UI, 55.8 mV and 0.51 UI | lane, cold and fast |
+| energy, cold and fast | 14.7 and 19.2 pJ/bit | lane, cold and fast |
+| slow corner | not run, the lane's branch characterisation fails its operating point | lane, slow |
+| worst npn13G2 Vbc | 0.421 V (final-mux clock pair), 0.499 V cold, 0.509 V fast | lane |
 | npn13G2 Vce, smallest and largest | 0.20 V (disabled predriver pairs), 1.17 V | lane, typical |
 | CMOS branch bit errors after the first ECL latch | 0 of 127 at typical, cold and fast | branch |
 | CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
 | crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
-| differential return loss, 10 MHz to 8 GHz | 7.96 dB (R 40.1 ohm, C 373 fF a side) | return_loss, typical |
+| differential return loss, 10 MHz to 8 GHz | 7.95 dB (R 40.1 ohm, C 373 fF a side); 5.83 dB slow, 7.79 dB cold, 7.88 dB fast | return_loss |
 | channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
 
 The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
