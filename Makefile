@@ -20,7 +20,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: transistor lane at one corner, with its eye plot
-lane:
+lane: deps
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
 
@@ -29,7 +29,7 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # unit tests, then the whole sign-off
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending ----"

@@ -125,7 +125,7 @@ def tap_enables(path):
     return bits
 
 
-def clock_source(lines, name, period, phase, edge, vcc):
+def clock_source(lines, name, period, phase, edge):
     """Differential bench clock, 50 ohm a side, rising crossing at phase.
 
     The sources sit on the bench VCC, so their common mode follows it
@@ -194,9 +194,9 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("")
 
     lines.append("* bench clocks")
-    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE, vcc)
-    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE, vcc)
-    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE, vcc)
+    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE)
+    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE)
+    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE)
     lines.append("")
 
     lines.append("* transmitter slice")

@@ -94,7 +94,9 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
      - blocks prbs_corners
      - ``branch.bit_errors`` is counted after the first ECL latch, its margins are rows of the
        project's own configuration, and the lane's line sources carry the measured branch delay.
-     - ``branch`` bench and the rows ``branch_setup_margin`` and ``branch_hold_margin``.
+     - ``branch`` bench and the rows ``branch_setup_margin`` and ``branch_hold_margin``. The
+       bench showed the case at slow and cold (19 and 14 errors with ck2 at 400 ps), and the
+       ck2 phase moved to 100 ps. The slow corner of the bench does not converge yet.
    * - C2
      - A tap map chosen for each corner is never simulated at the other corners, while the product
        runs one register setting everywhere.
