@@ -11,7 +11,7 @@ BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots clean
+.PHONY: all deps lane sim test blocks plots logic clean
 
 all: lane
 
@@ -45,6 +45,13 @@ block-%:
 	    > build/blocks/$*-$(CORNER)/.spiceinit
 	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/benches/$*.sp > run.log 2>&1; \
 	    status=$$?; tail -40 run.log; exit $$status
+
+# logic bench and reset test outside sign-off, against the schematic cells
+logic:
+	mkdir -p build/logic
+	cat cells/trim_dac.sp cells/predriver.sp > build/logic/cells.sp
+	SIGNOFF_DIR=$(CURDIR)/build/logic SIGNOFF_NETLIST=$(CURDIR)/build/logic/cells.sp \
+	    $(PYTHON) benches/logic.py
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png

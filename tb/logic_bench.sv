@@ -1,0 +1,792 @@
+// =============================================================================
+// logic_bench.sv  self-checking logic bench around the replica models
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    // -------------------------------------------------------------------------
+    // Tally
+    // -------------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+
+    task automatic check(input logic good, input string what);
+        checks++;
+        if (good !== 1'b1) begin
+            failures++;
+            $display("check failed: %s", what);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Clocks, rising edges of clk125 on every other clk250 edge
+    // -------------------------------------------------------------------------
+
+    logic clk125 = 1'b0;
+    logic clk250 = 1'b0;
+    logic clk250_on = 1'b1;
+
+    initial begin
+        #1;
+        forever begin
+            clk250 = clk250_on;
+            clk125 = ~clk125;
+            #2 clk250 = 1'b0;
+            #2;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Logic and models
+    // -------------------------------------------------------------------------
+
+    real vcc, i_fixed, i_msb, r_lsb, r_msb, ratio, vos;
+    real i_bit [6];
+
+    logic         reset_n = 1'b0;
+    logic [255:0] data = '0;
+    logic [7:0]   address = '0;
+    logic [15:0]  write_data = '0;
+    logic         write_enable = 1'b0;
+    logic         bias_ready = 1'b0;
+    logic [15:0]  read_data;
+    logic [127:0] lines;
+    logic         comparator_q, comparator_clock, comparator_swap;
+    logic         replica_msb, replica_lsb;
+    logic [5:0]   trim;
+    logic [95:0]  sel;
+    real          i_lsb, inp, inn;
+
+    lane_logic dut (
+        .clk125           (clk125),
+        .clk250           (clk250),
+        .reset_n          (reset_n),
+        .data             (data),
+        .lines            (lines),
+        .address          (address),
+        .write_data       (write_data),
+        .write_enable     (write_enable),
+        .read_data        (read_data),
+        .bias_ready       (bias_ready),
+        .comparator_q     (comparator_q),
+        .comparator_clock (comparator_clock),
+        .comparator_swap  (comparator_swap),
+        .replica_msb      (replica_msb),
+        .replica_lsb      (replica_lsb),
+        .trim             (trim),
+        .sel              (sel)
+    );
+
+    trim_dac dac (
+        .code (trim), .i_fixed (i_fixed),
+        .i_bit0 (i_bit[0]), .i_bit1 (i_bit[1]), .i_bit2 (i_bit[2]),
+        .i_bit3 (i_bit[3]), .i_bit4 (i_bit[4]), .i_bit5 (i_bit[5]),
+        .i_lsb (i_lsb)
+    );
+
+    replica slice (
+        .m (replica_msb), .l (replica_lsb), .swap (comparator_swap),
+        .vcc (vcc), .i_msb (i_msb), .i_lsb (i_lsb),
+        .r_msb (r_msb), .r_lsb (r_lsb), .ratio (ratio),
+        .inp (inp), .inn (inn)
+    );
+
+    strongarm comparator (
+        .inp (inp), .inn (inn), .vos (vos), .clk (comparator_clock), .q (comparator_q)
+    );
+
+    // -------------------------------------------------------------------------
+    // Register map
+    // -------------------------------------------------------------------------
+
+    localparam logic [7:0] CONTROL     = 8'h00;
+    localparam logic [7:0] STATUS      = 8'h01;
+    localparam logic [7:0] STATE       = 8'h02;
+    localparam logic [7:0] TRIM_CODE   = 8'h03;
+    localparam logic [7:0] FLIP_CODES  = 8'h04;
+    localparam logic [7:0] SETTLE      = 8'h05;
+    localparam logic [7:0] PRBS_WORDS  = 8'h06;
+    localparam logic [7:0] PRBS_ERRORS = 8'h07;
+    localparam logic [7:0] TIMEOUT     = 8'h08;
+    localparam logic [7:0] CYCLES      = 8'h10;
+    localparam logic [7:0] TAP         = 8'h20;
+
+    localparam logic [2:0] S_RESET      = 3'd0;
+    localparam logic [2:0] S_BIAS_WAIT  = 3'd1;
+    localparam logic [2:0] S_TRIM       = 3'd2;
+    localparam logic [2:0] S_TAP_LOAD   = 3'd3;
+    localparam logic [2:0] S_PRBS_CHECK = 3'd4;
+    localparam logic [2:0] S_MISSION    = 3'd5;
+    localparam logic [2:0] S_FAILED     = 3'd7;
+
+    // status bits
+    localparam int B_MISSION    = 0;
+    localparam int B_FAILED     = 1;
+    localparam int B_TRIM_RANGE = 2;
+    localparam int B_TRIM_END   = 3;
+    localparam int B_PRBS       = 4;
+    localparam int B_TIMEOUT    = 5;
+
+    // reset values
+    function automatic logic [15:0] timeout_reset(input int step);
+        case (step)
+            0:       return 16'd256;
+            1:       return 16'd4096;
+            2:       return 16'd8192;
+            3:       return 16'd256;
+            default: return 16'd1024;
+        endcase
+    endfunction
+
+    task automatic read_register(input logic [7:0] where, output logic [15:0] value);
+        @(negedge clk125) address = where;
+        @(posedge clk125);
+        @(negedge clk125) value = read_data;
+    endtask
+
+    task automatic write_register(input logic [7:0] where, input logic [15:0] value);
+        @(negedge clk125);
+        address      = where;
+        write_data   = value;
+        write_enable = 1'b1;
+        @(negedge clk125);
+        write_enable = 1'b0;
+    endtask
+
+    function automatic string hex(input logic [15:0] value);
+        return $sformatf("0x%04h", value);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Expected trim from the model equations
+    // -------------------------------------------------------------------------
+
+    function automatic real dac_current(input int code);
+        real current = i_fixed;
+        for (int k = 0; k < 6; k++)
+            if (code[k])
+                current += i_bit[k];
+        return current;
+    endfunction
+
+    // comparator decision of "too little LSB current" at one code
+    function automatic logic too_small(input int code, input logic swapped);
+        real v_lsb = vcc - r_lsb * dac_current(code);
+        real v_mid = vcc - ratio * r_msb * i_msb;
+        if (!swapped)
+            return (v_lsb - v_mid + vos) > 0.0;
+        return !((v_mid - v_lsb + vos) > 0.0);
+    endfunction
+
+    // lowest code judged too large, reached by stepping from mid-scale, or -1
+    function automatic int expected_flip(input logic swapped);
+        if (too_small(32, swapped)) begin
+            for (int code = 33; code <= 63; code++)
+                if (!too_small(code, swapped))
+                    return code;
+        end else begin
+            for (int code = 31; code >= 0; code--)
+                if (too_small(code, swapped))
+                    return code + 1;
+        end
+        return -1;
+    endfunction
+
+    // offset-free balance point as a fractional code, or -1 off the DAC
+    function automatic real balance_code();
+        real target = ratio * r_msb * i_msb / r_lsb;
+        for (int code = 0; code < 63; code++)
+            if (dac_current(code) <= target && target < dac_current(code + 1))
+                return code + (target - dac_current(code)) / (dac_current(code + 1) - dac_current(code));
+        return -1.0;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Case control
+    // -------------------------------------------------------------------------
+
+    task automatic nominal_models();
+        vcc      = 2.5;
+        i_fixed  = 3.3e-4;
+        i_bit[0] = 3.44e-6;
+        i_bit[1] = 6.9e-6;
+        i_bit[2] = 1.38e-5;
+        i_bit[3] = 2.75e-5;
+        i_bit[4] = 5.5e-5;
+        i_bit[5] = 1.1e-4;
+        i_msb    = 8.8e-4;
+        r_lsb    = 640.0;
+        r_msb    = 640.0;
+        ratio    = 0.5;
+        vos      = 0.0;
+    endtask
+
+    // reset with the bias flag low, so that registers can be set first
+    task automatic restart();
+        bias_ready   = 1'b0;
+        clk250_on    = 1'b1;
+        write_enable = 1'b0;
+        data         = '0;
+        @(negedge clk125) reset_n = 1'b0;
+        repeat (3) @(negedge clk125);
+        reset_n = 1'b1;
+        repeat (8) @(negedge clk125);
+    endtask
+
+    task automatic settle(output logic [2:0] state, input int max_cycles);
+        logic [15:0] value;
+        for (int n = 0; n < max_cycles; n += 32) begin
+            repeat (32) @(posedge clk125);
+            read_register(STATE, value);
+            state = value[2:0];
+            if (state == S_MISSION || state == S_FAILED)
+                return;
+        end
+    endtask
+
+    task automatic wait_state(input logic [2:0] wanted, input int max_cycles, output logic reached);
+        reached = 1'b0;
+        for (int n = 0; n < max_cycles; n++) begin
+            @(negedge clk125);
+            if (dut.state == wanted) begin
+                reached = 1'b1;
+                return;
+            end
+        end
+    endtask
+
+    // the status register against the bits that must be set, all others clear
+    task automatic check_status(input logic [9:0] expected, input string tag);
+        logic [15:0] value;
+        read_register(STATUS, value);
+        for (int b = 0; b < 10; b++)
+            check(value[b] == expected[b],
+                  $sformatf("%s status bit %0d reads %0d, expected %0d", tag, b, value[b], expected[b]));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Trim cases
+    // -------------------------------------------------------------------------
+
+    int trim_fail_flagged = 0;
+
+    task automatic trim_case(input string tag, output logic [2:0] state);
+        logic [15:0] value;
+        logic [9:0]  expected_status;
+        int          flip_normal, flip_swapped, code;
+        real         balance;
+
+        restart();
+        bias_ready = 1'b1;
+        settle(state, 20000);
+
+        flip_normal  = expected_flip(1'b0);
+        flip_swapped = expected_flip(1'b1);
+        balance      = balance_code();
+
+        // flip codes, found flags and the passes that ran
+        read_register(FLIP_CODES, value);
+        check(value[6] == (flip_normal >= 0), $sformatf("%s normal flip found flag %0d", tag, value[6]));
+        if (flip_normal >= 0)
+            check(value[5:0] == flip_normal,
+                  $sformatf("%s normal flip %0d, expected %0d", tag, value[5:0], flip_normal));
+        if (flip_normal >= 0) begin
+            check(value[14] == (flip_swapped >= 0), $sformatf("%s swapped flip found flag %0d", tag, value[14]));
+            if (flip_swapped >= 0)
+                check(value[13:8] == flip_swapped,
+                      $sformatf("%s swapped flip %0d, expected %0d", tag, value[13:8], flip_swapped));
+        end
+
+        expected_status = '0;
+        read_register(TRIM_CODE, value);
+        if (flip_normal < 0 || flip_swapped < 0) begin
+            expected_status[B_FAILED]     = 1'b1;
+            expected_status[B_TRIM_RANGE] = 1'b1;
+            check(state == S_FAILED, $sformatf("%s ends in state %0d, expected failed", tag, state));
+            check(value[5:0] == 6'd32, $sformatf("%s trim code %0d changed by a failed trim", tag, value[5:0]));
+        end else begin
+            code = (flip_normal + flip_swapped) / 2;
+            if (code == 0 || code == 63) begin
+                expected_status[B_FAILED]   = 1'b1;
+                expected_status[B_TRIM_END] = 1'b1;
+                check(state == S_FAILED, $sformatf("%s ends in state %0d, expected failed", tag, state));
+                check(value[5:0] == 6'd32, $sformatf("%s trim code %0d changed by a failed trim", tag, value[5:0]));
+            end else begin
+                expected_status[B_MISSION] = 1'b1;
+                check(state == S_MISSION, $sformatf("%s ends in state %0d, expected mission", tag, state));
+                check(value[5:0] == code, $sformatf("%s trim code %0d, expected %0d", tag, value[5:0], code));
+                check(balance >= 0.0 && value[5:0] >= balance - 1.0 && value[5:0] <= balance + 1.0,
+                      $sformatf("%s trim code %0d is not within one code of the balance at %0.2f",
+                                tag, value[5:0], balance));
+                check(trim == code, $sformatf("%s DAC driven with %0d, expected %0d", tag, trim, code));
+                check(comparator_swap == 1'b0 && comparator_clock == 1'b0,
+                      $sformatf("%s comparator left swapped or clocked", tag));
+            end
+        end
+        check_status(expected_status, tag);
+
+        // cycles within the trim time-out
+        read_register(CYCLES + 8'd2, value);
+        if (state == S_MISSION)
+            check(value > 0 && value < timeout_reset(2),
+                  $sformatf("%s trim took %0d cycles against %0d", tag, value, timeout_reset(2)));
+        $display("case %s: flips %0d and %0d, balance %0.2f, state %0d, trim cycles %0d",
+                 tag, flip_normal, flip_swapped, balance, state, value);
+    endtask
+
+    task automatic trim_cases();
+        logic [2:0]  state;
+        logic [15:0] value;
+
+        nominal_models();
+        trim_case("nominal", state);
+
+        nominal_models(); vos = 10e-3;
+        trim_case("offset +10 mV", state);
+        check(expected_flip(0) > expected_flip(1), "positive offset raises the normal flip");
+
+        nominal_models(); vos = -10e-3;
+        trim_case("offset -10 mV", state);
+        check(expected_flip(0) < expected_flip(1), "negative offset lowers the normal flip");
+
+        nominal_models(); vos = 25e-3;
+        trim_case("offset +25 mV", state);
+
+        nominal_models(); vos = -25e-3;
+        trim_case("offset -25 mV", state);
+
+        nominal_models(); ratio = 0.48;
+        trim_case("ratio 0.48", state);
+
+        nominal_models(); ratio = 0.53; vos = 5e-3;
+        trim_case("ratio 0.53, offset +5 mV", state);
+
+        nominal_models(); r_lsb = 600.0;
+        trim_case("LSB load 600 ohm", state);
+
+        // flip point above the DAC, the required out-of-range case
+        nominal_models(); ratio = 0.70;
+        trim_case("ratio 0.70, above the DAC", state);
+        read_register(STATUS, value);
+        trim_fail_flagged = state == S_FAILED && value[B_FAILED] && value[B_TRIM_RANGE];
+        check(trim_fail_flagged == 1, "out-of-range trim not flagged");
+
+        // the same below the DAC
+        nominal_models(); ratio = 0.35;
+        trim_case("ratio 0.35, below the DAC", state);
+        check(state == S_FAILED, "trim below the DAC not failed");
+
+        // offsets large enough to push both flip points off the DAC
+        nominal_models(); vos = 80e-3;
+        trim_case("offset +80 mV", state);
+        check(state == S_FAILED, "offset beyond the DAC not failed");
+
+        // one flip point on the DAC and the other off it, in either pass
+        nominal_models(); ratio = 0.60; vos = 20e-3;
+        trim_case("ratio 0.60, offset +20 mV", state);
+        check(state == S_FAILED && expected_flip(0) < 0 && expected_flip(1) >= 0,
+              "normal flip off the DAC not failed");
+        nominal_models(); ratio = 0.60; vos = -20e-3;
+        trim_case("ratio 0.60, offset -20 mV", state);
+        check(state == S_FAILED && expected_flip(0) >= 0 && expected_flip(1) < 0,
+              "swapped flip off the DAC not failed");
+
+        // both flip points on the last code, so the trim code is at the end
+        nominal_models(); ratio = 545e-6 / 8.8e-4;
+        trim_case("balance on code 63", state);
+        read_register(STATUS, value);
+        check(state == S_FAILED && value[B_TRIM_END], "trim code at the end of the DAC not flagged");
+
+        // a failed state is left only through reset
+        bias_ready = 1'b1;
+        write_register(CONTROL, 16'h0001);
+        repeat (2000) @(posedge clk125);
+        read_register(STATE, value);
+        check(value[2:0] == S_FAILED, "failed state left without reset");
+        nominal_models();
+        restart();
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_MISSION, "reset does not clear the failed state");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+
+    task automatic register_cases();
+        logic [15:0] value;
+        logic [15:0] pattern;
+
+        nominal_models();
+        restart();
+
+        // reset values, read while the sequencer waits for bias
+        read_register(CONTROL, value);     check(value == 16'h0000, {"control reset ", hex(value)});
+        read_register(STATUS, value);      check(value == 16'h0000, {"status reset ", hex(value)});
+        read_register(STATE, value);       check(value == S_BIAS_WAIT, {"state in bias wait ", hex(value)});
+        read_register(TRIM_CODE, value);   check(value == 16'd32, {"trim code reset ", hex(value)});
+        read_register(FLIP_CODES, value);  check(value == 16'h0000, {"flip codes reset ", hex(value)});
+        read_register(SETTLE, value);      check(value == 16'd32, {"settle reset ", hex(value)});
+        read_register(PRBS_WORDS, value);  check(value == 16'd64, {"PRBS words reset ", hex(value)});
+        read_register(PRBS_ERRORS, value); check(value == 16'h0000, {"PRBS errors reset ", hex(value)});
+        for (int n = 0; n < 5; n++) begin
+            read_register(TIMEOUT + 8'(n), value);
+            check(value == timeout_reset(n), $sformatf("time-out %0d reset %s", n, hex(value)));
+        end
+        read_register(CYCLES, value);
+        check(value > 0 && value < timeout_reset(0), $sformatf("reset step cycles %0d", value));
+        for (int n = 1; n < 5; n++) begin
+            read_register(CYCLES + 8'(n), value);
+            check(value == 16'h0000, $sformatf("cycles %0d reset %s", n, hex(value)));
+        end
+        for (int s = 0; s < 16; s++) begin
+            read_register(TAP + 8'(s), value);
+            check(value == 16'd2, $sformatf("tap slice %0d reset %s", s, hex(value)));
+        end
+        read_register(8'h30, value);       check(value == 16'h0000, {"unused address ", hex(value)});
+        check(sel == '0, "predriver enables on before the tap load");
+        check(trim == 6'd32, "DAC code at reset");
+
+        // read and write, masked to each width
+        pattern = 16'hA5C3;
+        write_register(SETTLE, pattern);     read_register(SETTLE, value);
+        check(value == 16'h00C3, {"settle write ", hex(value)});
+        write_register(PRBS_WORDS, pattern); read_register(PRBS_WORDS, value);
+        check(value == pattern, {"PRBS words write ", hex(value)});
+        write_register(TRIM_CODE, 16'hFFFF); read_register(TRIM_CODE, value);
+        check(value == 16'd63, {"trim code write ", hex(value)});
+        for (int n = 0; n < 5; n++) begin
+            write_register(TIMEOUT + 8'(n), pattern ^ 16'(n)); read_register(TIMEOUT + 8'(n), value);
+            check(value == (pattern ^ 16'(n)), $sformatf("time-out %0d write %s", n, hex(value)));
+        end
+        for (int s = 0; s < 16; s++) begin
+            write_register(TAP + 8'(s), 16'(s % 8) | 16'hFFF8); read_register(TAP + 8'(s), value);
+            check(value == 16'(s % 8), $sformatf("tap slice %0d write %s", s, hex(value)));
+        end
+        write_register(CONTROL, 16'hFFFF); read_register(CONTROL, value);
+        check(value == 16'h0001, {"control write, error insert reads back ", hex(value)});
+
+        // read-only registers ignore writes
+        write_register(STATUS, 16'hFFFF);      read_register(STATUS, value);
+        check(value == 16'h0000, {"status written ", hex(value)});
+        write_register(STATE, 16'hFFFF);       read_register(STATE, value);
+        check(value == S_BIAS_WAIT, {"state written ", hex(value)});
+        write_register(FLIP_CODES, 16'hFFFF);  read_register(FLIP_CODES, value);
+        check(value == 16'h0000, {"flip codes written ", hex(value)});
+        write_register(PRBS_ERRORS, 16'hFFFF); read_register(PRBS_ERRORS, value);
+        check(value == 16'h0000, {"PRBS errors written ", hex(value)});
+        write_register(CYCLES + 8'd1, 16'hFFFF); read_register(CYCLES + 8'd1, value);
+        check(value == 16'h0000, {"cycles written ", hex(value)});
+
+        // every register back to its reset value
+        restart();
+        read_register(TRIM_CODE, value); check(value == 16'd32, {"trim code after reset ", hex(value)});
+        read_register(TAP + 8'd7, value); check(value == 16'd2, {"tap slice after reset ", hex(value)});
+        read_register(CONTROL, value);   check(value == 16'h0000, {"control after reset ", hex(value)});
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Tap map
+    // -------------------------------------------------------------------------
+
+    task automatic tap_cases();
+        logic [2:0]  state;
+        logic [15:0] value;
+        logic [2:0]  map [16];
+        logic [95:0] expected;
+
+        // one pre, eleven main, four post, signs mixed
+        for (int s = 0; s < 16; s++)
+            map[s] = s == 0 ? 3'b001 : s < 12 ? 3'b010 : 3'b101;
+        map[5] = 3'b011;
+
+        nominal_models();
+        restart();
+        for (int s = 0; s < 16; s++)
+            write_register(TAP + 8'(s), 16'(map[s]));
+        check(sel == '0, "enables follow the map before the tap load");
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_MISSION, "tap map case did not reach mission");
+
+        expected = '0;
+        for (int s = 0; s < 16; s++)
+            expected[6 * s + 2 * map[s][2:1] + map[s][0]] = 1'b1;
+        for (int s = 0; s < 16; s++)
+            check(sel[6 * s +: 6] == expected[6 * s +: 6],
+                  $sformatf("slice %0d enables %06b, expected %06b", s, sel[6 * s +: 6], expected[6 * s +: 6]));
+        check(sel[0 +: 6] == 6'b000010, "pre minus is enable 1");
+        check(sel[6 * 12 +: 6] == 6'b100000, "post minus is enable 5");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Time-outs
+    // -------------------------------------------------------------------------
+
+    task automatic timeout_case(input int step, input string tag);
+        logic [2:0]  state;
+        logic [15:0] value;
+        logic [9:0]  expected_status;
+        logic [15:0] limit;
+
+        limit = step == 0 ? timeout_reset(0) : 16'd100 + 16'(step);
+        nominal_models();
+        if (step == 0) begin
+            // no 250 MHz clock, so the gearbox never aligns
+            bias_ready   = 1'b0;
+            @(negedge clk125) reset_n = 1'b0;
+            clk250_on    = 1'b0;
+            repeat (3) @(negedge clk125);
+            reset_n = 1'b1;
+        end else begin
+            restart();
+            write_register(TIMEOUT + 8'(step), limit);
+        end
+        if (step == 3)
+            write_register(TAP + 8'd9, 16'd6);
+        if (step == 4)
+            write_register(PRBS_WORDS, 16'd200);
+        if (step != 1)
+            bias_ready = 1'b1;
+        settle(state, 20000);
+        clk250_on = 1'b1;
+
+        check(state == S_FAILED, $sformatf("%s time-out ends in state %0d", tag, state));
+        expected_status = '0;
+        expected_status[B_FAILED] = 1'b1;
+        expected_status[B_TIMEOUT + step] = 1'b1;
+        check_status(expected_status, {tag, " time-out"});
+        read_register(CYCLES + 8'(step), value);
+        check(value == limit, $sformatf("%s time-out after %0d cycles, set to %0d", tag, value, limit));
+        check(sel == '0, {tag, " time-out leaves predriver enables on"});
+    endtask
+
+    // one cycle short of the step fails, the exact count passes
+    task automatic timeout_edge_case();
+        logic [2:0]  state;
+        logic [15:0] value;
+        logic [15:0] needed;
+
+        nominal_models();
+        restart();
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        read_register(CYCLES + 8'd4, needed);
+
+        restart();
+        write_register(TIMEOUT + 8'd4, needed);
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_FAILED, $sformatf("PRBS step of %0d cycles passes a time-out of %0d", needed, needed));
+
+        restart();
+        write_register(TIMEOUT + 8'd4, needed + 16'd1);
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_MISSION, $sformatf("PRBS step of %0d cycles fails a time-out of %0d", needed, needed + 1));
+        read_register(CYCLES + 8'd4, value);
+        check(value == needed, $sformatf("PRBS step took %0d cycles, then %0d", needed, value));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // PRBS checker
+    // -------------------------------------------------------------------------
+
+    task automatic prbs_cases();
+        logic [2:0]  state;
+        logic [15:0] value;
+        logic [9:0]  expected_status;
+        logic        reached;
+
+        // clean run in mission, checker still on
+        nominal_models();
+        restart();
+        write_register(CONTROL, 16'h0001);
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_MISSION, "PRBS mission case did not reach mission");
+        repeat (500) @(posedge clk125);
+        read_register(PRBS_ERRORS, value);
+        check(value == 16'h0000, $sformatf("clean PRBS counted %0d errors", value));
+        check(dut.words_compared > 500, "checker compared too few words in mission");
+
+        // one inserted error counts once, twice counts twice, mission holds
+        write_register(CONTROL, 16'h0003);
+        repeat (20) @(posedge clk125);
+        read_register(PRBS_ERRORS, value);
+        check(value == 16'd1, $sformatf("one inserted error counted %0d times", value));
+        write_register(CONTROL, 16'h0003);
+        repeat (20) @(posedge clk125);
+        read_register(PRBS_ERRORS, value);
+        check(value == 16'd2, $sformatf("two inserted errors counted as %0d", value));
+        read_register(STATE, value);
+        check(value[2:0] == S_MISSION, "an error in mission left mission");
+        expected_status = '0;
+        expected_status[B_MISSION] = 1'b1;
+        expected_status[B_PRBS]    = 1'b1;
+        check_status(expected_status, "mission PRBS error");
+
+        // an error during the self-check fails the sequencer
+        restart();
+        write_register(PRBS_WORDS, 16'd400);
+        bias_ready = 1'b1;
+        wait_state(S_PRBS_CHECK, 20000, reached);
+        check(reached, "PRBS self-check never entered");
+        repeat (40) @(negedge clk125);
+        write_register(CONTROL, 16'h0002);
+        settle(state, 20000);
+        check(state == S_FAILED, $sformatf("self-check error ends in state %0d", state));
+        expected_status = '0;
+        expected_status[B_FAILED] = 1'b1;
+        expected_status[B_PRBS]   = 1'b1;
+        check_status(expected_status, "self-check PRBS error");
+        read_register(PRBS_ERRORS, value);
+        check(value == 16'd1, $sformatf("self-check error counted %0d times", value));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Line streams against the lane's sources
+    // -------------------------------------------------------------------------
+
+    localparam int LINE_BITS = 128;         // 1024 symbols
+    localparam int LATENCY   = 7;           // clk250 edges from the self-check's start
+
+    logic [0:LINE_BITS-1] reference [16];
+    logic [127:0]         captured [LINE_BITS / 8 + LATENCY];
+    int line_bits_compared = 0;
+    int line_bit_errors    = 0;
+    logic capture_armed    = 1'b0;
+    int   captured_words   = -1;
+
+    // Word 0 is read at the clk250 edge that coincides with the clk125 edge
+    // entering the self-check, so the first symbols arrive at word LATENCY.
+    always @(posedge clk250) begin
+        #0.5;
+        if (captured_words < 0 && capture_armed && dut.state == S_PRBS_CHECK)
+            captured_words = 0;
+        if (captured_words >= 0 && captured_words < LINE_BITS / 8 + LATENCY) begin
+            captured[captured_words] = lines;
+            captured_words++;
+        end
+    end
+
+    task automatic line_cases();
+        string       path;
+        logic        reached;
+        logic [2:0]  state;
+        int          errors;
+
+        if (!$value$plusargs("lines=%s", path))
+            $fatal(1, "logic_bench: +lines=<file> is required");
+        for (int j = 0; j < 16; j++)
+            reference[j] = 'x;
+        $readmemb(path, reference);
+        for (int j = 0; j < 16; j++)
+            check(!$isunknown(reference[j]), $sformatf("line %0d missing from %s", j, path));
+
+        // capture each 250 MHz word from the clk125 edge that enters the self-check
+        nominal_models();
+        restart();
+        capture_armed = 1'b1;
+        bias_ready    = 1'b1;
+        wait_state(S_PRBS_CHECK, 20000, reached);
+        check(reached, "PRBS self-check never entered for the line streams");
+        repeat (LINE_BITS / 8 + LATENCY + 4) @(posedge clk250);
+        check(captured_words == LINE_BITS / 8 + LATENCY, "line words not captured");
+        capture_armed = 1'b0;
+
+        for (int j = 0; j < 16; j++) begin
+            errors = 0;
+            for (int b = 0; b < LINE_BITS; b++) begin
+                line_bits_compared++;
+                if (captured[LATENCY + b / 8][8 * j + b % 8] !== reference[j][b])
+                    errors++;
+            end
+            line_bit_errors += errors;
+            check(errors == 0, $sformatf("line %0d differs from the lane source in %0d bits", j, errors));
+        end
+        settle(state, 20000);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Data port order
+    // -------------------------------------------------------------------------
+
+    task automatic data_cases();
+        logic [2:0]   state;
+        logic [127:0] first_half, second_half, expected_first, expected_second;
+        logic [1:0]   gray;
+        int           symbols [4] = '{0, 13, 64, 127};
+        int           k, slot;
+
+        nominal_models();
+        restart();
+        bias_ready = 1'b1;
+        settle(state, 20000);
+        check(state == S_MISSION, "data port case did not reach mission");
+
+        // one symbol set at a time, Gray 01, 11 and 10, every other symbol 00
+        for (int n = 0; n < 4; n++)
+            for (int value = 1; value < 4; value++) begin
+                k    = symbols[n];
+                gray = value == 1 ? 2'b01 : value == 2 ? 2'b11 : 2'b10;
+                @(negedge clk125);
+                data = '0;
+                data[2 * k +: 2] = gray;
+                repeat (6) @(posedge clk125);
+
+                // the half read at the clk250 edge midway through clk125 comes first
+                do begin
+                    @(posedge clk250);
+                    #0.5;
+                end while (clk125 !== 1'b0);
+                first_half = lines;
+                @(posedge clk250); #0.5 second_half = lines;
+
+                expected_first  = '0;
+                expected_second = '0;
+                slot = k % 64;
+                if (k < 64) begin
+                    expected_first[8 * (slot % 8) + slot / 8]       = gray[1];
+                    expected_first[8 * (8 + slot % 8) + slot / 8]   = gray[1] ^ gray[0];
+                end else begin
+                    expected_second[8 * (slot % 8) + slot / 8]      = gray[1];
+                    expected_second[8 * (8 + slot % 8) + slot / 8]  = gray[1] ^ gray[0];
+                end
+                check(first_half == expected_first,
+                      $sformatf("symbol %0d Gray %02b, first half word wrong", k, gray));
+                check(second_half == expected_second,
+                      $sformatf("symbol %0d Gray %02b, second half word wrong", k, gray));
+            end
+        data = '0;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Run
+    // -------------------------------------------------------------------------
+
+    initial begin
+        register_cases();
+        trim_cases();
+        tap_cases();
+        for (int step = 0; step < 5; step++)
+            timeout_case(step, step == 0 ? "reset" : step == 1 ? "bias wait" : step == 2 ? "trim"
+                                : step == 3 ? "tap load" : "PRBS self-check");
+        timeout_edge_case();
+        prbs_cases();
+        line_cases();
+        data_cases();
+
+        $display("line_bits_compared = %0d", line_bits_compared);
+        $display("line_bit_errors = %0d", line_bit_errors);
+        $display("trim_fail_flagged = %0d", trim_fail_flagged);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
