@@ -64,7 +64,6 @@ module lane_logic (
     logic [7:0]  settle_cycles;
     logic [15:0] prbs_words;
     logic [15:0] timeout [5];
-    logic [5:0]  trim_code;
     logic        tap_map_valid;
 
     logic [2:0]  state;
@@ -107,7 +106,6 @@ module lane_logic (
         .settle_cycles    (settle_cycles),
         .prbs_words       (prbs_words),
         .timeout          (timeout),
-        .trim_code        (trim_code),
         .tap_map_valid    (tap_map_valid),
         .taps_on          (taps_on),
         .trim_active      (trim_run),

@@ -20,7 +20,6 @@ module regs (
     output logic [7:0]  settle_cycles,
     output logic [15:0] prbs_words,
     output logic [15:0] timeout [5],
-    output logic [5:0]  trim_code,
     output logic        tap_map_valid,
 
     // predriver enables and trim DAC
@@ -84,6 +83,7 @@ module regs (
     logic [9:0]  status;
     logic [15:0] cycles [5];
     logic [47:0] tap_map;
+    logic [5:0]  trim_code;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
