@@ -133,3 +133,34 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - lane decoupling
      - 270 pF of on-die decap with the package inductance rang for several ns.
      - 2.4 ohm in series with the VCC decap and 5.5 ohm with the VDD decap.
+
+5. Logic
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``regs``, testbenches
+     - Icarus 13 stops with "unpacked array parameters are not supported yet" on a parameter
+       array of time-out reset values.
+     - The reset values are one packed parameter in ``regs`` and a function in the testbench.
+   * - ``trim_run``
+     - Icarus 13 has no ``inside`` operator, and ``$value$plusargs`` with ``%f`` takes a
+       non-numeric value as 0 with only a warning, so a garbled plusarg would have run.
+     - Each plusarg is read as a string, its characters checked, and then converted with
+       ``$sscanf``. A bad or missing one ends the run through ``$fatal``.
+   * - logic bench
+     - The line streams were first compared six clk250 edges after the PRBS self-check began,
+       one edge early, so half of the bits differed. The data-port check waited for a clk250
+       edge after the falling edge of clk125, which coincides with a clk250 edge, so it took the
+       second half word as the first.
+     - The capture starts at the clk250 edge that coincides with the clk125 edge entering the
+       self-check, and the first half word is taken at the clk250 edge on which clk125 falls.
+   * - ``regs``
+     - Verilator lint found the trim code register brought out of ``regs`` and left unused at
+       the top level, since ``regs`` drives the DAC code itself.
+     - The register stays inside ``regs``.

@@ -274,7 +274,7 @@ module logic_bench;
     int trim_fail_flagged = 0;
 
     task automatic trim_case(input string tag, output logic [2:0] state);
-        logic [15:0] value;
+        logic [15:0] value, flips, trim_read;
         logic [9:0]  expected_status;
         int          flip_normal, flip_swapped, code;
         real         balance;
@@ -288,7 +288,8 @@ module logic_bench;
         balance      = balance_code();
 
         // flip codes, found flags and the passes that ran
-        read_register(FLIP_CODES, value);
+        read_register(FLIP_CODES, flips);
+        value = flips;
         check(value[6] == (flip_normal >= 0), $sformatf("%s normal flip found flag %0d", tag, value[6]));
         if (flip_normal >= 0)
             check(value[5:0] == flip_normal,
@@ -302,6 +303,7 @@ module logic_bench;
 
         expected_status = '0;
         read_register(TRIM_CODE, value);
+        trim_read = value;
         if (flip_normal < 0 || flip_swapped < 0) begin
             expected_status[B_FAILED]     = 1'b1;
             expected_status[B_TRIM_RANGE] = 1'b1;
@@ -333,8 +335,9 @@ module logic_bench;
         if (state == S_MISSION)
             check(value > 0 && value < timeout_reset(2),
                   $sformatf("%s trim took %0d cycles against %0d", tag, value, timeout_reset(2)));
-        $display("case %s: flips %0d and %0d, balance %0.2f, state %0d, trim cycles %0d",
-                 tag, flip_normal, flip_swapped, balance, state, value);
+        $display("case %s: flip codes %0d and %0d, trim code %0d, balance %0.2f, state %0d, trim cycles %0d",
+                 tag, flips[6] ? int'(flips[5:0]) : -1, flips[14] ? int'(flips[13:8]) : -1,
+                 trim_read[5:0], balance, state, value);
     endtask
 
     task automatic trim_cases();
