@@ -399,7 +399,7 @@ module logic_bench;
 
         // both flip points on the last code, so the trim code is at the end
         nominal_models(); ratio = 545e-6 / 8.8e-4;
-        trim_case("balance on code 63", state);
+        trim_case("balance at code 62.5", state);
         read_register(STATUS, value);
         check(state == S_FAILED && value[B_TRIM_END], "trim code at the end of the DAC not flagged");
 
