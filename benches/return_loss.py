@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import resource
 import subprocess
 import sys
 import tempfile
@@ -14,6 +15,7 @@ SLICES = 16
 PORT_OHM = 100.0
 FREQ_LOW = 10e6
 FREQ_HIGH = 8e9
+COIL_FREQ = 8e9
 
 # Static symbols at the operating point, as (MSB on, LSB on) signs. Symbol 3
 # loads out_n with both tails and symbol 1 splits them, so both collector
@@ -54,31 +56,72 @@ def read_table(path, columns, min_rows):
     return table
 
 
+def side_rc(freq, y_side):
+    """R and C of one side from its admittance over the band."""
+    band = (freq >= FREQ_LOW * (1 - 1e-9)) & (freq <= FREQ_HIGH * (1 + 1e-9))
+    if np.count_nonzero(band) < 2:
+        raise BenchError("no points in the band")
+    omega = 2 * np.pi * freq[band]
+    conductance = np.mean(y_side[band].real)
+    if not conductance > 0:
+        raise BenchError("side conductance not positive")
+    c_side = np.sum(omega * y_side[band].imag) / np.sum(omega * omega)
+    return float(1.0 / conductance), float(c_side), band
+
+
+def check_response(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.size < 2 or freq.size != values.size:
+        raise BenchError("frequency and response do not match")
+    if np.any(values == 0) or not np.all(np.isfinite(values)) or not np.all(np.isfinite(freq)):
+        raise BenchError("response not usable")
+    return freq, values
+
+
 def port_figures(freq, v_diff):
     """Return loss and one side's R and C from the differential pad voltage.
 
     v_diff is the pad response to a 1 A differential ac current with the
     100 ohm port in place, so the port is taken back out of the admittance.
     """
-    freq = np.asarray(freq, dtype=float)
-    v_diff = np.asarray(v_diff, dtype=complex)
-    if freq.size < 2 or freq.size != v_diff.size:
-        raise BenchError("frequency and response do not match")
-    if np.any(v_diff == 0) or not np.all(np.isfinite(v_diff)):
-        raise BenchError("response not usable")
+    freq, v_diff = check_response(freq, v_diff)
     y_diff = 1.0 / v_diff - 1.0 / PORT_OHM
     z_diff = 1.0 / y_diff
     gamma = (z_diff - PORT_OHM) / (z_diff + PORT_OHM)
     rl_db = -20.0 * np.log10(np.abs(gamma))
-    band = (freq >= FREQ_LOW * (1 - 1e-9)) & (freq <= FREQ_HIGH * (1 + 1e-9))
-    if np.count_nonzero(band) < 2:
-        raise BenchError("no points in the band")
     # one side sees twice the differential admittance
-    y_side = 2.0 * y_diff[band]
-    omega = 2 * np.pi * freq[band]
-    r_side = 1.0 / np.mean(y_side.real)
-    c_side = np.sum(omega * y_side.imag) / np.sum(omega * omega)
-    return float(np.min(rl_db[band])), float(r_side), float(c_side)
+    r_side, c_side, band = side_rc(freq, 2.0 * y_diff)
+    return float(np.min(rl_db[band])), r_side, c_side
+
+
+def node_figures(freq, v_diff, i_diff):
+    """One side's R and C of a node from its differential voltage and current.
+
+    i_diff is the current into the p side less that into the n side.
+    """
+    freq, v_diff = check_response(freq, v_diff)
+    _, i_diff = check_response(freq, i_diff)
+    r_side, c_side, _ = side_rc(freq, i_diff / v_diff)
+    return r_side, c_side
+
+
+def coil_figures(freq, y11, y21, at=COIL_FREQ):
+    """Series L, R and Q of a two-port coil at one frequency, from -1/Y21.
+
+    y11 and y21 are the currents into ports a and b for 1 V ac on a with b
+    held at ground, so the shunt capacitances at both ends drop out.
+    """
+    freq, y11 = check_response(freq, y11)
+    _, y21 = check_response(freq, y21)
+    hit = np.flatnonzero(np.abs(freq - at) <= 1e-6 * at)
+    if hit.size != 1:
+        raise BenchError(f"sweep holds no single point at {at:g} Hz")
+    z_series = -1.0 / y21[hit[0]]
+    omega = 2 * np.pi * at
+    if not (z_series.real > 0 and z_series.imag > 0):
+        raise BenchError(f"series branch {z_series:.4g} is not a lossy inductor")
+    return float(z_series.imag / omega), float(z_series.real), float(z_series.imag / z_series.real)
 
 
 def worst_case(results):
@@ -181,8 +224,8 @@ def npn_nodes():
     """(base, collector, emitter) node names of every npn13G2 in the deck."""
     nodes = []
     for s in range(1, SLICES + 1):
-        nodes += [(f"mp{s}", "padn", f"xs{s}.em"), (f"mn{s}", "padp", f"xs{s}.em"),
-                  (f"lp{s}", "padn", f"xs{s}.el"), (f"ln{s}", "padp", f"xs{s}.el")]
+        nodes += [(f"mp{s}", "drvn", f"xs{s}.em"), (f"mn{s}", "drvp", f"xs{s}.em"),
+                  (f"lp{s}", "drvn", f"xs{s}.el"), (f"ln{s}", "drvp", f"xs{s}.el")]
     return nodes
 
 
@@ -211,13 +254,18 @@ def write_deck(path, header, netlist, msb, lsb):
     for s in range(1, SLICES + 1):
         for net in levels:
             lines.append(f"R{net}{s}  s{net}  {net}{s}  250")
-        lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} padp padn nbias itail_l vcc 0 driver_slice")
+        lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} drvp drvn nbias itail_l vcc 0 driver_slice")
     lines += [
         "",
+        "* driver node bus, coils and pads",
+        "Cwbp   drvp  0    15f",
+        "Cwbn   drvn  0    15f",
+        "Vsensep coilp drvp 0",
+        "Vsensen coiln drvn 0",
+        "Xcoilp coilp padp 0  out_coil",
+        "Xcoiln coiln padn 0  out_coil",
         "Xpadp  padp  vcc  0  pad_esd",
         "Xpadn  padn  vcc  0  pad_esd",
-        "Cwbp   padp  0    15f",
-        "Cwbn   padn  0    15f",
         "",
         "* 100 ohm port and a differential 1 A ac drive",
         "Rtp    padp  vcc  50",
@@ -228,10 +276,12 @@ def write_deck(path, header, netlist, msb, lsb):
         ".control",
         "set wr_singlescale",
         "op",
-        "wrdata op.txt " + " ".join(f"v({name})" for name in probe),
+        "wrdata op.txt " + " ".join(f"v({name})" for name in probe) + " i(vsensep) i(vsensen)",
         f"ac dec 40 {FREQ_LOW:g} {FREQ_HIGH:g}",
         "let vd = v(padp) - v(padn)",
-        "wrdata ac.txt vd",
+        "let vdrv = v(drvp) - v(drvn)",
+        "let idrv = i(vsensep) - i(vsensen)",
+        "wrdata ac.txt vd vdrv idrv",
         "quit 0",
         ".endc",
         ".end",
@@ -255,14 +305,59 @@ def run_case(run_dir, name, header, netlist, msb, lsb):
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {done.returncode}")
 
-    # op row holds the scale and each probed node
-    op = read_table(os.path.join(case_dir, "op.txt"), 1 + len(probe), 1)
+    # op row holds the scale, each probed node and the two coil currents
+    op = read_table(os.path.join(case_dir, "op.txt"), 1 + len(probe) + 2, 1)
     volts = dict(zip(probe, op[0, 1:]))
     triples = [(volts[b], volts[c], volts[e]) for b, c, e in npn_nodes()]
+    coil_dc = float(np.max(np.abs(op[0, -2:])))
 
-    ac = read_table(os.path.join(case_dir, "ac.txt"), 3, 100)
-    v_diff = ac[:, 1] + 1j * ac[:, 2]
-    return port_figures(ac[:, 0], v_diff), npn_figures(triples)
+    ac = read_table(os.path.join(case_dir, "ac.txt"), 7, 100)
+    freq = ac[:, 0]
+    v_pad = ac[:, 1] + 1j * ac[:, 2]
+    v_drv = ac[:, 3] + 1j * ac[:, 4]
+    i_drv = ac[:, 5] + 1j * ac[:, 6]
+    rl, _, _ = port_figures(freq, v_pad)
+    r_node, c_node = node_figures(freq, v_drv, i_drv)
+    return (rl, r_node, c_node), npn_figures(triples), coil_dc
+
+
+def run_coil(run_dir, header):
+    """L, R and Q of one coil alone, 1 V ac on a, b and sub grounded."""
+    case_dir = os.path.join(run_dir, "coil")
+    os.makedirs(case_dir, exist_ok=True)
+    lines = [
+        "* output coil alone",
+        f".include {header}",
+        "Va     a  0  dc 0 ac 1",
+        "Vb     b  0  0",
+        "Xcoil  a  b  0  out_coil",
+        ".control",
+        "set wr_singlescale",
+        f"ac lin 80 {COIL_FREQ / 80:g} {COIL_FREQ:g}",
+        "let y11 = -i(va)",
+        "let y21 = -i(vb)",
+        "wrdata coil.txt y11 y21",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    with open(os.path.join(case_dir, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    if os.path.exists(os.path.join(case_dir, "coil.txt")):
+        os.remove(os.path.join(case_dir, "coil.txt"))
+    with open(os.path.join(case_dir, "ngspice.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=case_dir,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"coil: ngspice exit {done.returncode}")
+    table = read_table(os.path.join(case_dir, "coil.txt"), 5, 80)
+    return coil_figures(table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4])
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # -----------------------------------------------------------------------------
@@ -287,18 +382,25 @@ def main():
         if f".subckt {cell} " not in cells:
             raise BenchError(f"netlist holds no {cell}")
 
-    ports, devices = [], []
+    coil_l, coil_r, coil_q = run_coil(run_dir, header)
+    ports, devices, currents = [], [], []
     for name, (msb, lsb) in SYMBOLS.items():
-        port, npn = run_case(run_dir, name, header, netlist, msb, lsb)
+        port, npn, coil_dc = run_case(run_dir, name, header, netlist, msb, lsb)
         ports.append(port)
         devices.append(npn)
+        currents.append(coil_dc)
     min_db, r_side, c_side = worst_case(ports)
     print(f"min_db = {min_db:.3f}")
     print(f"r_ohm = {r_side:.2f}")
     print(f"c_ff = {c_side * 1e15:.1f}")
+    print(f"coil_l_nh = {coil_l * 1e9:.4f}")
+    print(f"coil_r_ohm = {coil_r:.3f}")
+    print(f"coil_q = {coil_q:.2f}")
+    print(f"coil_dc_ma = {max(currents) * 1e3:.2f}")
     print(f"vbc_max_v = {max(item[0] for item in devices):.4f}")
     print(f"vce_min_v = {min(item[1] for item in devices):.4f}")
     print(f"vce_max_v = {max(item[2] for item in devices):.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
     return 0
 
 

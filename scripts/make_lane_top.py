@@ -20,7 +20,7 @@ WIRE_ECL = 8e-15
 WIRE_TAP = 10e-15
 WIRE_PREDRIVER_BUS = 250e-15
 WIRE_SLICE = 12e-15
-WIRE_PAD_BUS = 15e-15
+WIRE_DRIVER_BUS = 15e-15
 
 
 def pair(name):
@@ -120,14 +120,15 @@ def netlist():
             taps = " ".join(pair(f"{t}{b}") for t in TAPS)
             lines.append(f"Xpd{b}{s} {taps} {enables} {pair(f'd{b}{s}')} vcc vss nbias predriver")
             wire(lines, f"d{b}{s}", WIRE_SLICE)
-        lines.append(f"Xslice{s} {pair(f'dmsb{s}')} {pair(f'dlsb{s}')} pad_p pad_n nbias itail_l vcc vss driver_slice")
+        lines.append(f"Xslice{s} {pair(f'dmsb{s}')} {pair(f'dlsb{s}')} {pair('drv')} nbias itail_l vcc vss driver_slice")
+    wire(lines, "drv", WIRE_DRIVER_BUS)
     lines.append("")
 
-    lines.append("* pads")
+    lines.append("* output coils and pads")
+    lines.append("Xcoil_p drv_p pad_p vss out_coil")
+    lines.append("Xcoil_n drv_n pad_n vss out_coil")
     lines.append("Xpad_p pad_p vcc vss pad_esd")
     lines.append("Xpad_n pad_n vcc vss pad_esd")
-    lines.append(f"Cw_pad_p pad_p vss {WIRE_PAD_BUS:.3g}   ; wire load estimate")
-    lines.append(f"Cw_pad_n pad_n vss {WIRE_PAD_BUS:.3g}   ; wire load estimate")
     lines.append("")
 
     lines.append("* on-die decoupling")
