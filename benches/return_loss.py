@@ -168,6 +168,20 @@ def self_test():
     if abs(rl - expect) > 0.01 or abs(r_side - 40) > 0.01 or abs(c_side - 280e-15) > 0.5e-15:
         raise BenchError(f"known answer 40 ohm 280 fF failed: {rl} against {expect} dB")
 
+    # driver node of 40 ohm and 220 fF a side, and a coil of 0.5 nH and 2.5 ohm
+    y_node = 1 / 40.0 + 2j * np.pi * freq * 220e-15
+    v_node = 0.3 + 0.1j * np.ones(freq.size)
+    r_node, c_node = node_figures(freq, v_node, y_node * v_node)
+    if abs(r_node - 40) > 0.01 or abs(c_node - 220e-15) > 0.5e-15:
+        raise BenchError(f"known answer node failed: {r_node} ohm, {c_node} F")
+    sweep = np.linspace(0.1e9, COIL_FREQ, 80)
+    z_coil = 2.5 + 2j * np.pi * sweep * 0.5e-9
+    y11 = 1 / z_coil + 2j * np.pi * sweep * 10e-15
+    coil = coil_figures(sweep, y11, -1 / z_coil)
+    expect = (0.5e-9, 2.5, 2 * np.pi * COIL_FREQ * 0.5e-9 / 2.5)
+    if not np.allclose(coil, expect, rtol=1e-6):
+        raise BenchError(f"known answer coil failed: {coil}")
+
     # the worst point does not depend on the order of frequencies or cases
     rl_back, _, _ = port_figures(freq[::-1], synthetic_response(freq, 40.0, 280e-15)[::-1])
     if abs(rl_back - rl) > 1e-9:

@@ -19,15 +19,20 @@ from model import BenchError, read_complex, read_wrdata, run_ngspice  # noqa: E4
 # Driver, pads and record
 # -----------------------------------------------------------------------------
 
-UI           = 62.5e-12
-SLICES       = 16
-I_TOTAL      = 21e-3
-R_BACK       = 40.0
-R_BACK_RANGE = (27.0, 60.0)
-C_NEAR       = 280e-15
-C_FAR        = 150e-15
-R_FAR        = 50.0
-TX_POLE      = 12e-12
+UI             = 62.5e-12
+SLICES         = 16
+I_TOTAL        = 21e-3
+R_FAR          = 50.0
+C_PAD          = 150e-15
+C_FAR          = 150e-15
+TX_POLE        = 12e-12
+COIL           = ROOT / "cells" / "out_coil.sp"
+
+# driver node a side, typical and the fast and slow ends, from return_loss
+R_BACK         = 40.0
+C_DRIVER       = 222e-15
+R_BACK_RANGE   = (27.0, 60.0)
+C_DRIVER_RANGE = (207e-15, 256e-15)
 
 STEPS_PER_UI = 64
 RECORD_UI    = 128
@@ -61,17 +66,24 @@ def record_grid():
     return n, dt
 
 
-def driver_deck(channel, r_back, analysis):
-    """Linear driver and pads around the channel. VCC is ac ground here."""
+def driver_deck(channel, r_back, analysis, c_driver=C_DRIVER):
+    """Linear driver, coils and pads around the channel. VCC is ac ground here."""
     lines = [
         "* driver pulse through the channel",
         f".include {Path(channel).resolve()}",
+        f".include {COIL}",
         "",
-        "* back-termination and near pad",
-        f"Rback_p  near_p 0 {r_back:g}",
-        f"Rback_n  near_n 0 {r_back:g}",
-        f"Cnear_p  near_p 0 {C_NEAR:g}",
-        f"Cnear_n  near_n 0 {C_NEAR:g}",
+        "* back-termination and driver node",
+        f"Rback_p  drv_p 0 {r_back:g}",
+        f"Rback_n  drv_n 0 {r_back:g}",
+        f"Cdrv_p   drv_p 0 {c_driver:g}",
+        f"Cdrv_n   drv_n 0 {c_driver:g}",
+        "",
+        "* output coils and near pads",
+        "Xcoil_p  drv_p near_p 0 out_coil",
+        "Xcoil_n  drv_n near_n 0 out_coil",
+        f"Cpad_p   near_p 0 {C_PAD:g}",
+        f"Cpad_n   near_n 0 {C_PAD:g}",
         "",
         "* channel, far pad and termination",
         "Xchannel near_p near_n far_p far_n 0 channel",
@@ -85,7 +97,7 @@ def driver_deck(channel, r_back, analysis):
     if analysis == "ac":
         lines += [
             "* unit differential current, scaled in the script",
-            "Idrive   near_n near_p dc 0 ac 1",
+            "Idrive   drv_n drv_p dc 0 ac 1",
             "",
             ".control",
             f"ac lin {n // 2 + 1} 0 {1 / (2 * dt):.12g}",
@@ -100,7 +112,7 @@ def driver_deck(channel, r_back, analysis):
             f"Vpulse   pulse 0 pwl({pwl})",
             "Rpole    pulse pole 1k",
             f"Cpole    pole 0 {TX_POLE / 1e3:g}",
-            f"Gdrive   near_n near_p pole 0 {DRIVE:g}",
+            f"Gdrive   drv_n drv_p pole 0 {DRIVE:g}",
             "",
             ".control",
             f"tran {dt / 2:.6g} {n * dt:.6g} 0 {dt / 2:.6g}",
@@ -118,11 +130,11 @@ def driver_deck(channel, r_back, analysis):
     return "\n".join(lines), output
 
 
-def simulate(channel, run_dir, r_back, analysis):
+def simulate(channel, run_dir, r_back, analysis, c_driver=C_DRIVER):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    text, output = driver_deck(channel, r_back, analysis)
+    text, output = driver_deck(channel, r_back, analysis, c_driver)
     deck = run_dir / f"{analysis}_{r_back:g}.sp"
     deck.write_text(text)
     run_ngspice(deck, [output])
@@ -150,8 +162,8 @@ def transient_pulse(path):
     return np.interp(np.arange(n) * dt, table[:, 0], table[:, 1])
 
 
-def pulse_response(channel, run_dir, r_back=R_BACK):
-    frequency, transfer = read_complex(simulate(channel, run_dir, r_back, "ac"), "frequency")
+def pulse_response(channel, run_dir, r_back=R_BACK, c_driver=C_DRIVER):
+    frequency, transfer = read_complex(simulate(channel, run_dir, r_back, "ac", c_driver), "frequency")
     t, h = pulse_from_transfer(frequency, transfer)
     dc_level = DRIVE * transfer[0].real
     return t, h, dc_level
@@ -322,7 +334,8 @@ def fit(channel, run_dir, output):
     print("zero forcing " + " ".join(f"{tap} {w:+.4f}" for tap, w in zip(TAPS, weights))
           + f", quantised {forced}")
 
-    spread = {r: pulse_response(channel, run_dir / f"back_{r:g}", r)[1] for r in R_BACK_RANGE}
+    spread = {r: pulse_response(channel, run_dir / f"back_{r:g}", r, c)[1]
+              for r, c in zip(R_BACK_RANGE, C_DRIVER_RANGE)}
     heading = f"{'pre':>4} {'main':>5} {'post':>5} {'height mV':>10} {'width UI':>9} {'merit':>6}"
     heading += "".join(f"   {r:g} ohm mV, UI" for r in R_BACK_RANGE)
     print(heading)

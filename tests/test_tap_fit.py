@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import tap_fit  # noqa: E402
+import coil_model  # noqa: E402
+import tap_fit     # noqa: E402
 
 STEPS = 8
 
@@ -177,8 +178,10 @@ def test_driver_deck_through_a_plain_connection(tmp_path):
     through.write_text(".subckt channel in_p in_n out_p out_n gnd\n"
                        "Rp in_p out_p 1m\nRn in_n out_n 1m\n.ends channel\n")
     t, h, dc_level = tap_fit.pulse_response(through, tmp_path / "run")
-    side = 1 / (1 / tap_fit.R_BACK + 1 / tap_fit.R_FAR)
-    assert dc_level == pytest.approx(tap_fit.I_TOTAL * side, rel=1e-3)
+    # the output coil's DC resistance sits in series with the far end
+    series = coil_model.model()["r_dc"] + 1e-3 + tap_fit.R_FAR
+    side = 1 / (1 / tap_fit.R_BACK + 1 / series)
+    assert dc_level == pytest.approx(tap_fit.I_TOTAL * side * tap_fit.R_FAR / series, rel=1e-3)
     assert np.trapezoid(h, t) == pytest.approx(dc_level * tap_fit.UI, rel=1e-3)
     _, values = tap_fit.cursors(h, before=2, after=5)
     assert values.sum() == pytest.approx(dc_level, rel=0.01)
