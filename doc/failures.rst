@@ -133,3 +133,31 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - lane decoupling
      - 270 pF of on-die decap with the package inductance rang for several ns.
      - 2.4 ohm in series with the VCC decap and 5.5 ohm with the VDD decap.
+
+5. Output coil
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - driver and pads
+     - 32 collectors of 3.9 fF, 16 rsil legs 1 um wide, the bus and the pad shared one node of
+       373 fF a side at typical and 419 fF at slow, so the return loss was 7.95 dB at typical
+       and 5.83 dB at slow.
+     - A 0.53 nH TopMetal2 coil between the driver node and each pad, giving 11.1 to 18.4 dB
+       over the four corners.
+   * - ``out_coil`` model
+     - The strip resistance rho l / (w delta (1 - exp(-t / delta))) already rises by 45 % at
+       0.6 GHz, where the current is still uniform, and the R-L ladder fitted to it put 0.19 nH
+       of internal inductance into the coil at DC.
+     - Resistance held at its DC value below the skin corner (0.93 GHz) and following
+       t / delta above it, with ladder corners from 1 GHz up.
+   * - ``driver_slice`` at slow
+     - The coil's 1.1 ohm at 125 °C in series with the far end lowers the driver node by about
+       7 mV, so the smallest driver Vce in ``return_loss`` at slow goes from 0.378 V to 0.371 V
+       against the 0.4 V rule, and Vbc reaches 0.3999 V.
+     - None yet. The driver's levels at slow must move by at least 30 mV (open).

@@ -48,7 +48,7 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | CMOS branch bit errors after the first ECL latch | 0 of 127 at typical, cold and fast | branch |
 | CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
 | crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
-| differential return loss, 10 MHz to 8 GHz | 7.95 dB (R 40.1 ohm, C 373 fF a side); 5.83 dB slow, 7.79 dB cold, 7.88 dB fast | return_loss |
+| differential return loss, 10 MHz to 8 GHz, with the output coil | 18.40 dB (R 40.1 ohm, C 222 fF a side at the driver node); 12.11 dB slow, 16.48 dB cold, 11.07 dB fast | return_loss |
 | channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
 
 The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
