@@ -34,17 +34,17 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | figure | value | run |
 |---|---|---|
 | PRBS7 symbol errors at the far end | 0 of 127 compared (140 sent) | lane, typical |
-| far-end eye heights, lower, middle, upper | 85.2, 70.5, 78.6 mV | lane, typical |
-| far-end eye widths, lower, middle, upper | 0.50, 0.53, 0.48 UI | lane, typical |
-| recovered sampling phase, latency | 0.97 UI, 18 UI | lane, typical |
+| far-end eye heights, lower, middle, upper | 84.3, 72.1, 75.8 mV | lane, typical |
+| far-end eye widths, lower, middle, upper | 0.52, 0.54, 0.50 UI | lane, typical |
+| recovered sampling phase, latency | 0.05 UI, 19 UI | lane, typical |
 | energy (lane 531.8 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
-| die VCC, lowest | 2.31 V | lane, typical |
-| PRBS7 symbol errors, cold and fast | 0 of 127 at each | lane, cold and fast |
-| smallest eye height and width, cold and fast | 64.8 mV and 0.48 UI, 55.8 mV and 0.51 UI | lane, cold and fast |
-| energy, cold and fast | 14.7 and 19.2 pJ/bit | lane, cold and fast |
+| die VCC, lowest | 2.32 V | lane, typical |
+| PRBS7 symbol errors, cold and fast, before the output coil | 0 of 127 at each | lane, cold and fast |
+| smallest eye height and width, cold and fast, before the output coil | 64.8 mV and 0.48 UI, 55.8 mV and 0.51 UI | lane, cold and fast |
+| energy, cold and fast, before the output coil | 14.7 and 19.2 pJ/bit | lane, cold and fast |
 | slow corner | not run, the lane's branch characterisation fails its operating point | lane, slow |
-| worst npn13G2 Vbc | 0.421 V (final-mux clock pair), 0.499 V cold, 0.509 V fast | lane |
-| npn13G2 Vce, smallest and largest | 0.20 V (disabled predriver pairs), 1.17 V | lane, typical |
+| worst npn13G2 Vbc | 0.423 V (final-mux clock pair), 0.499 V cold and 0.509 V fast before the output coil | lane |
+| npn13G2 Vce, smallest and largest | 0.20 V (disabled predriver pairs), 1.19 V | lane, typical |
 | CMOS branch bit errors after the first ECL latch | 0 of 127 at typical, cold and fast | branch |
 | CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
 | crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
