@@ -228,6 +228,10 @@ def check_current(values):
         raise ValueError(f"TopVia2 at {values['via_current'] * 1e3:.2f} mA a via")
 
 
+def card(name, first, second, value, extra=""):
+    return f"{name:<7}{first:<6}{second:<6}{value:<12}{extra}".rstrip()
+
+
 def cell(values):
     v = values
     ladder = list(zip(v["ladder_r"], v["ladder_l"], LADDER_CORNERS))
@@ -247,8 +251,8 @@ def cell(values):
         "",
         ".subckt out_coil a b sub",
         "",
-        "* DC resistance, TopMetal2 sheet and temperature coefficient",
-        f"Rdc    a     n1    {v['r_dc']:.5g}  tc1={TC1_TM2:g}",
+        "* DC resistance",
+        card("Rdc", "a", "n1", f"{v['r_dc']:.5g}", f"tc1={TC1_TM2:g}"),
         "",
         "* skin effect, R || L sections",
         "* These take half the coefficient, because above the skin corner R follows",
@@ -258,28 +262,27 @@ def cell(values):
     for k, (r, l, corner) in enumerate(ladder, start=1):
         if r <= 0:
             continue
-        lines.append(f"Rskin{k} n{node}    n{node + 1}    {r:.5g}  tc1={TC1_TM2 / 2:g}   "
-                     f"; corner {corner / 1e9:g} GHz")
-        lines.append(f"Lskin{k} n{node}    n{node + 1}    {l:.5g}")
+        lines.append(card(f"Rskin{k}", f"n{node}", f"n{node + 1}", f"{r:.5g}",
+                          f"tc1={TC1_TM2 / 2:g}   ; corner {corner / 1e9:g} GHz"))
+        lines.append(card(f"Lskin{k}", f"n{node}", f"n{node + 1}", f"{l:.5g}"))
         node += 1
     lines += [
         "",
         "* current-sheet inductance",
-        f"Lsheet n{node}    b     {v['l_outer']:.5g}",
+        card("Lsheet", f"n{node}", "b", f"{v['l_outer']:.5g}"),
         "",
         "* underpass overlap",
-        f"Cunder a     b     {v['c_underpass']:.4g}",
+        card("Cunder", "a", "b", f"{v['c_underpass']:.4g}"),
         "",
         "* oxide and substrate, half at each end",
-        f"Coxa   a     sa    {v['c_oxide']:.4g}",
-        f"Rsuba  sa    sub   {v['r_substrate']:.5g}",
-        f"Csuba  sa    sub   {v['c_substrate']:.4g}",
-        f"Coxb   b     sb    {v['c_oxide']:.4g}",
-        f"Rsubb  sb    sub   {v['r_substrate']:.5g}",
-        f"Csubb  sb    sub   {v['c_substrate']:.4g}",
-        "",
-        ".ends out_coil",
     ]
+    for end in ("a", "b"):
+        lines += [
+            card(f"Cox{end}", end, f"s{end}", f"{v['c_oxide']:.4g}"),
+            card(f"Rsub{end}", f"s{end}", "sub", f"{v['r_substrate']:.5g}"),
+            card(f"Csub{end}", f"s{end}", "sub", f"{v['c_substrate']:.4g}"),
+        ]
+    lines += ["", ".ends out_coil"]
     return "\n".join(lines) + "\n"
 
 
