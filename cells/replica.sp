@@ -1,9 +1,9 @@
 * =============================================================================
 * replica.sp  driver slice replica with rppd ladder for trim
 * =============================================================================
-* In trim m is high and l low, so the MSB current flows in out_n and the LSB
-* current in out_p. The ladder midpoint then sits half the MSB step below VCC
-* and matches out_p when the LSB current is exactly half the MSB current.
+* In trim m is high and l low, so the MSB current flows in out_p and the LSB
+* current in out_n. The ladder midpoint then sits half the MSB step below VCC
+* and matches out_n when the LSB current is exactly half the MSB current.
 
 .subckt replica m l swap inp inn out_p out_n mid vdd vcc vss itail_m itail_l
 
@@ -14,20 +14,20 @@ XR3   vcc   out_p  vss  rppd  w=2u   l=5.91u     ; 800 ohm, 16 times the 50 ohm 
 XR4   vcc   out_n  vss  rppd  w=2u   l=5.91u     ; same as XR3
 
 * ladder
-* The out_p ladder is never tapped. It keeps both loads equal so the replica
+* The out_n ladder is never tapped. It keeps both loads equal so the replica
 * reads the same with the data either way.
 XR5   vcc   mid    vss  rppd  w=1u   l=192.8u    ; 50 kohm, 100 kohm draws 3 uA, under 1% of the LSB current
-XR6   mid   out_n  vss  rppd  w=1u   l=192.8u    ; same as XR5, the halves must match
+XR6   mid   out_p  vss  rppd  w=1u   l=192.8u    ; same as XR5, the halves must match
 XR7   vcc   dummy  vss  rppd  w=1u   l=192.8u    ; same as XR5
-XR8   dummy out_p  vss  rppd  w=1u   l=192.8u    ; same as XR5
+XR8   dummy out_n  vss  rppd  w=1u   l=192.8u    ; same as XR5
 
 * MSB pair
-XQ1   out_n  m_p   em   vss  npn13G2 Nx=1       ; same device as the slice
-XQ2   out_p  m_n   em   vss  npn13G2 Nx=1       ; same as XQ1
+XQ1   out_p  m_p   em   vss  npn13G2 Nx=1       ; same device as the slice
+XQ2   out_n  m_n   em   vss  npn13G2 Nx=1       ; same as XQ1
 
 * LSB pair
-XQ3   out_n  l_p   el   vss  npn13G2 Nx=1       ; same device as the slice
-XQ4   out_p  l_n   el   vss  npn13G2 Nx=1       ; same as XQ3
+XQ3   out_p  l_p   el   vss  npn13G2 Nx=1       ; same device as the slice
+XQ4   out_n  l_n   el   vss  npn13G2 Nx=1       ; same as XQ3
 
 * tails
 XM1   em   itail_m  vss  vss  sg13_hv_nmos w=88u l=0.5u ng=8   ; 0.88 mA, same as the slice
@@ -60,11 +60,11 @@ XM11  l_n   l_nb   low   vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
 * which would otherwise land on the 25 kohm ladder midpoint.
 
 XC1   mid    vss  cap_cmim w=26u l=26u             ; 1 pF, 25 ns with the ladder
-XC2   out_p  vss  cap_cmim w=26u l=26u             ; same as XC1, equal kickback on both
-XM12  inp    swap_hv  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
-XM13  inn    swap_hv  out_p  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
-XM14  inp    swap_nb  out_p  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
-XM15  inn    swap_nb  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
+XC2   out_n  vss  cap_cmim w=26u l=26u             ; same as XC1, equal kickback on both
+XM12  inp    swap_hv  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
+XM13  inn    swap_hv  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
+XM14  inp    swap_nb  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
+XM15  inn    swap_nb  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
 
 * ---------------------------------------------------------------------------
 * Control levels

@@ -120,7 +120,7 @@ def block_lines(header, netlist, vdd, code, inputs=("inp", "inn")):
 
 def probe_names():
     return ["@n.xrep.xm2.nsg13_hv_nmos[ids]", "@n.xrep.xm1.nsg13_hv_nmos[ids]",
-            "v(vcc)", "v(rep_p)", "v(rep_n)", "v(mid)"]
+            "v(vcc)", "v(rep_n)", "v(rep_p)", "v(mid)"]
 
 
 def block_deck(header, netlist, vdd, vcc):

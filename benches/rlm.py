@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+# =============================================================================
+# rlm.py  level trim and RLM at the pads, main tap only
+# =============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import npn_stress  # noqa: E402
+import pam4        # noqa: E402
+import trim_fit    # noqa: E402
+
+SLICES = 16
+UI = 62.5e-12
+EDGE = 18e-12            # final mux 20-80%
+START = 100e-12
+HIGH = -0.1              # final mux levels against VCC
+LOW = -0.4
+PHASES = 64
+MID_CODE = trim_fit.MID_CODE
+
+# One 16-symbol pattern holds every level pair once. Its last four symbols
+# lead it in, so each measured symbol has the same history as in a repeat.
+PATTERN = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3]
+LEAD = 4
+SYMBOLS = PATTERN[-LEAD:] + PATTERN + PATTERN[:1]
+MEASURED_FROM = LEAD
+
+# The replica's ladder ratio in the rlm deck must equal the fitted one, or
+# the deck holds another mismatch draw than the fit. The ratio does not move
+# with the package drop, which shifts the replica's levels by about 1 mV.
+RATIO_AGREEMENT = 2e-5
+
+HARNESS = ["rtl/*.sv", "model/trim_dac.sv", "model/replica.sv", "model/strongarm.sv",
+           "tb/trim_run.sv"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def rlm(levels):
+    """Ratio of level mismatch from the four mean levels V0 to V3."""
+    values = [float(value) for value in levels]
+    if len(values) != 4 or not all(np.isfinite(values)):
+        raise BenchError("four finite levels are needed")
+    v0, v1, v2, v3 = values
+    v_mid = (v0 + v3) / 2
+    if abs(v0 - v_mid) < 1e-9:
+        raise BenchError("outer levels coincide")
+    es1 = (v1 - v_mid) / (v0 - v_mid)
+    es2 = (v2 - v_mid) / (v3 - v_mid)
+    return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
+
+
+def level_means(time, volts, symbols, ui, start, first):
+    """Mean level of each symbol at the eye centre.
+
+    Symbol k leaves the source over [start + k ui, start + (k+1) ui). The
+    phase is searched over two UI for the widest smallest opening, so a pad
+    delay of up to one UI is taken up.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    symbols = np.asarray(symbols, dtype=int)
+    if time.size < 10 or time.size != volts.size or not np.all(np.isfinite(volts)):
+        raise BenchError("waveform short or not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("waveform time not increasing")
+    if set(symbols[first:].tolist()) != {0, 1, 2, 3}:
+        raise BenchError("measured symbols do not hold all four levels")
+    slots = np.arange(first, symbols.size)
+    last = start + (symbols.size + 1) * ui
+    if time[0] > start + first * ui or time[-1] < last:
+        raise BenchError("waveform does not cover the measured symbols")
+    best = None
+    for phase in np.arange(PHASES) * 2 * ui / PHASES:
+        samples = np.interp(start + slots * ui + phase, time, volts)
+        groups = [samples[symbols[slots] == index] for index in range(4)]
+        means = [float(np.mean(group)) for group in groups]
+        order = np.argsort(means)
+        opening = min(float(np.min(groups[order[k + 1]]) - np.max(groups[order[k]]))
+                      for k in range(3))
+        if best is None or opening > best[0]:
+            best = (opening, phase, means)
+    if best[0] <= 0:
+        raise BenchError("eye closed at every phase")
+    return best[2], best[1], best[0]
+
+
+def read_wave(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} missing")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                values = [float(field) for field in text.split()]
+            except ValueError:
+                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
+            if len(values) != 2:
+                raise BenchError(f"{path}: {len(values)} columns, 2 expected")
+            rows.append(values)
+    if len(rows) < 100:
+        raise BenchError(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+def carries_signal(instance):
+    """Slices, the enabled main-plus predriver pairs and the replica's pairs."""
+    return bool(re.match(r"^(xs\d+\.xq[1-4]|xp[ml]\d+\.xq[56]|xrep\.xq[1-4])$", instance))
+
+
+def npn_worst(runs):
+    """Largest Vbc and the Vce range, each with its device, over several runs."""
+    merged = {}
+    for values in runs:
+        for name, (vbc, vce_low, vce_high) in values.items():
+            old = merged.get(name, (-np.inf, np.inf, -np.inf))
+            merged[name] = (max(old[0], vbc), min(old[1], vce_low), max(old[2], vce_high))
+    if not merged:
+        raise BenchError("no npn13G2 figures")
+    summary = npn_stress.worst(merged)
+    return summary["vbc_max_v"], summary["vce_min_v"], summary["vce_max_v"]
+
+
+def read_harness(text):
+    """Figures that trim_run prints, every one required."""
+    names = ["trim_code", "flip_code_normal", "flip_code_swapped", "final_state",
+             "status_failed", "status_trim_range", "cycles_trim", "timeout_trim"]
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"trim_run printed {len(found)} lines of {name}")
+        figures[name] = int(found[0])
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+
+def self_test():
+    if abs(rlm([-3, -1, 1, 3]) - 1.0) > 1e-12:
+        raise BenchError("equal levels must give RLM 1")
+
+    # levels -300, -120, 100, 300 mV and their mirror both give 0.8
+    for levels in ([-0.3, -0.12, 0.1, 0.3], [-0.3, -0.1, 0.12, 0.3]):
+        if abs(rlm(levels) - 0.8) > 1e-9:
+            raise BenchError(f"known answer {levels} failed: {rlm(levels)}")
+    if rlm([-0.3, 0.1, -0.1, 0.3]) > 0:
+        raise BenchError("swapped inner levels were not caught")
+
+    # eye centre on a synthetic waveform with a 20 ps pad delay
+    symbols = SYMBOLS
+    levels = [-0.3, -0.12, 0.1, 0.3]
+    time = np.arange(0, START + (len(symbols) + 2) * UI, 1e-12)
+    index = np.clip(((time - START - 20e-12) // UI).astype(int), 0, len(symbols) - 1)
+    volts = np.array(levels)[np.array(symbols)[index]]
+    means, _, _ = level_means(time, volts, symbols, UI, START, MEASURED_FROM)
+    if not np.allclose(means, levels, atol=1e-6):
+        raise BenchError(f"eye centre levels wrong: {means}")
+    for broken in ([0, 1, 2], [0, 1, 2, np.nan]):
+        try:
+            rlm(broken)
+        except BenchError:
+            continue
+        raise BenchError(f"broken levels {broken} were accepted")
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def bit_streams(symbols):
+    return [index >> 1 for index in symbols], [index & 1 for index in symbols]
+
+
+def source_lines(name, bits):
+    """A final mux stand-in: 50 ohm a side, real edges, levels on die VCC."""
+    lines = []
+    for side, polarity in (("p", 1), ("n", 0)):
+        values = [bit if polarity else 1 - bit for bit in bits]
+        points = pam4.pwl_points(values, UI, START, EDGE, LOW, HIGH)
+        lines.append(pam4.pwl_source(f"V{name}{side}", f"s{name}{side}", "vcc", points).rstrip())
+        lines.append(f"R{name}{side}   s{name}{side}  {name}_{side}  50")
+        lines.append(f"Cw{name}{side}  {name}_{side}  vss  250f   ; wire load estimate")
+    return lines
+
+
+def rlm_deck(header, netlist, vdd, code, symbols):
+    msb, lsb = bit_streams(symbols)
+    stop = START + (len(symbols) + 2) * UI
+    lines = ["* RLM at the pads, main tap only"]
+    lines += trim_fit.block_lines(header, netlist, vdd, code)
+    lines += [
+        "",
+        "* package, supplies and decap",
+        "Vccp   vcc_pkg  0        dc {vcc}",
+        "Lcc    vcc_pkg  vcc_l    0.8n",
+        "Rcc    vcc_l    vcc      0.8",
+        "Vddp   vdd_pkg  0        dc {vdd}",
+        "Ldd    vdd_pkg  vdd_l    0.8n",
+        "Rdd    vdd_l    vdd      0.8",
+        "Lss    0        vss_l    0.2n",
+        "Rss    vss_l    vss      0.2",
+        "Xdecap_vcc vcc decap_vcc cap_cmim w=30u l=30u m=200",
+        "Xdamp_vcc  decap_vcc vss vss rppd w=10u l=1u m=14",
+        "Xdecap_vdd vdd decap_vdd cap_cmim w=30u l=30u m=50",
+        "Xdamp_vdd  decap_vdd vss vss rppd w=10u l=1u m=6",
+        "Vclk   clk   vss   dc 0",
+        "",
+        "* tap enables, main plus",
+    ]
+    for k in range(6):
+        rail = "vdd" if k == 2 else "vss"
+        lines.append(f"Ren{k}   {rail}  r{k}  1k")
+        lines.append(f"Xlen{k}  r{k} vdd vcc vss en{k} static_ls")
+    lines += ["", "* main tap sources and idle pre and post inputs"]
+    lines += source_lines("mm", msb)
+    lines += source_lines("lm", lsb)
+    lines += ["Vidlep sidlep vcc dc -0.1", "Vidlen sidlen vcc dc -0.4",
+              "Ridlep sidlep idle_p 50", "Ridlen sidlen idle_n 50"]
+    lines += ["", "* slices"]
+    enables = " ".join(f"en{k}" for k in range(6))
+    for s in range(1, SLICES + 1):
+        lines.append(f"Xpm{s}  idle_p idle_n mm_p mm_n idle_p idle_n {enables} "
+                     f"dmp{s} dmn{s} vcc vss nbias predriver")
+        lines.append(f"Xpl{s}  idle_p idle_n lm_p lm_n idle_p idle_n {enables} "
+                     f"dlp{s} dln{s} vcc vss nbias predriver")
+        lines.append(f"Xs{s}   dmp{s} dmn{s} dlp{s} dln{s} drv_p drv_n nbias itail_l vcc vss driver_slice")
+    lines += [
+        "",
+        "* driver bus, coils, pads and far end",
+        "Cwdp   drv_p  vss  15f   ; wire load estimate",
+        "Cwdn   drv_n  vss  15f   ; wire load estimate",
+        "Xcoilp drv_p  pad_p vss out_coil",
+        "Xcoiln drv_n  pad_n vss out_coil",
+        "Xpadp  pad_p  vcc  vss  pad_esd",
+        "Xpadn  pad_n  vcc  vss  pad_esd",
+        "Vtt    vtt    0    dc {vcc}",
+        "Rfp    pad_p  vtt  50",
+        "Rfn    pad_n  vtt  50",
+        "",
+        "* KLU takes the operating point in a fifth of the time here",
+        ".options klu",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+    ]
+    control = []
+    for name, run_code in (("trimmed", code), ("untrimmed", MID_CODE)):
+        for k, bit in enumerate(trim_fit.code_bits(run_code)):
+            control.append(f"alter vq{k} dc = {vdd if bit else 0}")
+        control += [
+            f"tran 5p {stop:.4e}",
+            f"echo \"run {name}\"",
+            "let replica_difference = v(mid)[0] - v(rep_n)[0]",
+            "let replica_ratio = (v(vcc)[0] - v(mid)[0]) / (v(vcc)[0] - v(rep_p)[0])",
+            "echo \"replica_difference $&replica_difference\"",
+            "echo \"replica_ratio $&replica_ratio\"",
+            "__stress__",
+            "linearize v(pad_p) v(pad_n)",
+            "let pad = v(pad_p) - v(pad_n)",
+            f"wrdata {name}.txt pad",
+            "destroy all",
+        ]
+    lines += control + ["quit 0", ".endc", ".end"]
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run(command, folder, log_name):
+    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(folder, log_name), "w") as handle:
+        handle.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} exit {done.returncode}, see {log_name}")
+    return done.stdout
+
+
+def trim_code(run_dir, result):
+    """The RTL sequencer and trim loop around the fitted model."""
+    sources = []
+    for pattern in HARNESS:
+        found = sorted(str(path) for path in ROOT.glob(pattern))
+        if not found:
+            raise BenchError(f"no {pattern}")
+        sources += found
+    folder = os.path.join(run_dir, "trim_run")
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, "trim_run.vvp")
+    run(["iverilog", "-g2012", "-o", image] + sources, folder, "iverilog.log")
+    args = trim_fit.plusargs(result["params"], result["vos"])
+    text = run(["vvp", "-n", image] + args, folder, "vvp.log")
+    return read_harness(text)
+
+
+def driver_runs(run_dir, header, netlist, vdd, code):
+    folder = os.path.join(run_dir, "driver")
+    os.makedirs(folder, exist_ok=True)
+    symbols = SYMBOLS
+    lines = rlm_deck(header, netlist, vdd, code, symbols)
+    deck_text = "\n".join(lines)
+    stress = npn_stress.control_lines(deck_text.replace("\n__stress__", ""),
+                                      netlists=[netlist], base=folder)
+    deck_text = deck_text.replace("__stress__", "\n".join(stress))
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck_text + "\n")
+    for stale in ("trimmed.txt", "untrimmed.txt"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    text = run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log")
+    for line in text.splitlines():
+        if re.search(r"\berror\b|timestep too small", line, re.I):
+            raise BenchError(f"driver: {line.strip()}")
+
+    found = re.findall(r"^replica_difference\s+(\S+)\s*$", text, re.M)
+    ratios = re.findall(r"^replica_ratio\s+(\S+)\s*$", text, re.M)
+    if len(found) != 2 or len(ratios) != 2:
+        raise BenchError("replica difference or ratio not printed")
+    replica = float(found[0])
+
+    parts = re.split(r"^run (trimmed|untrimmed)\s*$", text, flags=re.M)
+    if len(parts) != 5:
+        raise BenchError("driver runs incomplete")
+    figures = {"replica_difference": replica, "replica_ratio": float(ratios[0])}
+    for name, part in zip(parts[1::2], parts[2::2]):
+        time, volts = read_wave(os.path.join(folder, f"{name}.txt"))
+        means, phase, opening = level_means(time, volts, symbols, UI, START, MEASURED_FROM)
+        figures[name] = {"rlm": rlm(means), "levels": means, "phase": phase,
+                         "opening": opening, "stress": npn_stress.read_output(part)}
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    self_test()
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    with open(netlist) as handle:
+        cells = handle.read().lower()
+    for cell in ("bias", "static_ls", "trim_dac", "replica", "strongarm", "predriver",
+                 "driver_slice", "pad_esd"):
+        if f".subckt {cell} " not in cells:
+            raise BenchError(f"netlist holds no {cell}")
+    with open(header) as handle:
+        vdd = trim_fit.header_param(handle.read(), "vdd")
+
+    result = trim_fit.fit(run_dir, header, netlist)
+    logic = trim_code(run_dir, result)
+    if logic["final_state"] != 5 or logic["status_failed"]:
+        raise BenchError(f"sequencer ended in state {logic['final_state']}, not mission")
+    code = logic["trim_code"]
+
+    figures = driver_runs(run_dir, header, netlist, vdd, code)
+    fitted = float(trim_fit.model_difference(result["params"], [code])[0])
+    circuit = float(np.asarray(result["points"])[code, 6] - np.asarray(result["points"])[code, 4])
+    if abs(figures["replica_ratio"] - result["params"]["ratio"]) > RATIO_AGREEMENT:
+        raise BenchError(f"replica ladder ratio {figures['replica_ratio']:.6f} in the driver deck, "
+                         f"{result['params']['ratio']:.6f} in the fit")
+
+    trimmed, untrimmed = figures["trimmed"], figures["untrimmed"]
+    vbc, vce_low, vce_high = npn_worst([trimmed["stress"], untrimmed["stress"]])
+    active = [{name: value for name, value in item["stress"].items() if carries_signal(name)}
+              for item in (trimmed, untrimmed)]
+    _, active_low, _ = npn_worst(active)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"trimmed = {trimmed['rlm']:.4f}")
+    print(f"untrimmed = {untrimmed['rlm']:.4f}")
+    print(f"code = {code}")
+    print(f"circuit_code = {result['circuit_code']}")
+    print(f"flip_code_normal = {logic['flip_code_normal']}")
+    print(f"flip_code_swapped = {logic['flip_code_swapped']}")
+    print(f"offset_mv = {result['vos'] * 1e3:.3f}")
+    print(f"offset_sigma_mv = {result['sigma'] * 1e3:.3f}")
+    print(f"step_mv = {result['step'] * 1e3:.4f}")
+    print(f"code_margin = {trim_fit.code_margin(code, result['sigma'], result['step']):.2f}")
+    print(f"ratio = {result['params']['ratio']:.5f}")
+    print(f"lsb_over_msb = {trim_fit.lsb_current(result['params'], code) / result['params']['i_msb']:.5f}")
+    print(f"misfit_mv = {result['misfit'] * 1e3:.4f}")
+    print(f"model_difference_mv = {fitted * 1e3:.4f}")
+    print(f"circuit_difference_mv = {circuit * 1e3:.4f}")
+    print(f"package_shift_mv = {(figures['replica_difference'] - circuit) * 1e3:.4f}")
+    print(f"cycles_trim = {logic['cycles_trim']}")
+    print(f"timeout_trim = {logic['timeout_trim']}")
+    for name, item in (("trimmed", trimmed), ("untrimmed", untrimmed)):
+        for index, level in enumerate(item["levels"]):
+            print(f"{name}_v{index}_mv = {level * 1e3:.2f}")
+    print(f"vbc_max_v = {vbc[0]:.4f}")
+    print(f"vce_min_v = {vce_low[0]:.4f}")
+    print(f"vce_max_v = {vce_high[0]:.4f}")
+    print(f"vce_min_signal_v = {active_low[0]:.4f}")
+    print(f"vbc_max at {vbc[1]}")
+    print(f"vce_min at {vce_low[1]}")
+    print(f"vce_max at {vce_high[1]}")
+    print(f"vce_min_signal at {active_low[1]}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, trim_fit.FitError, npn_stress.StressError) as error:
+        print(f"rlm failed: {error}", file=sys.stderr)
+        sys.exit(1)
