@@ -40,6 +40,10 @@ MEASURED_FROM = LEAD
 # with the package drop, which shifts the replica's levels by about 1 mV.
 RATIO_AGREEMENT = 2e-5
 
+# LSB over MSB tail current of slice 1, then of the replica
+TAIL_PROBES = ["@n.xs1.xm2.nsg13_hv_nmos[ids]", "@n.xs1.xm1.nsg13_hv_nmos[ids]",
+               "@n.xrep.xm2.nsg13_hv_nmos[ids]", "@n.xrep.xm1.nsg13_hv_nmos[ids]"]
+
 HARNESS = ["rtl/*.sv", "model/trim_dac.sv", "model/replica.sv", "model/strongarm.sv",
            "tb/trim_run.sv"]
 
@@ -206,7 +210,16 @@ def source_lines(name, bits):
     return lines
 
 
-def rlm_deck(header, netlist, vdd, code, symbols):
+def start_values(vcc):
+    """Rough operating point of the bias lines and the replica in trim."""
+    high, low = vcc - 0.25, vcc - 0.64
+    return [("nbias", 0.92), ("itail_l", 0.93), ("xrep.high", high), ("xrep.low", low),
+            ("xrep.m_p", high), ("xrep.m_n", low), ("xrep.l_p", low), ("xrep.l_n", high),
+            ("xrep.em", high - 0.85), ("xrep.el", high - 0.85), ("rep_p", vcc - 0.45),
+            ("rep_n", vcc - 0.24), ("mid", vcc - 0.24)]
+
+
+def rlm_deck(header, netlist, vdd, vcc, code, symbols):
     msb, lsb = bit_streams(symbols)
     stop = START + (len(symbols) + 2) * UI
     lines = ["* RLM at the pads, main tap only"]
@@ -260,8 +273,11 @@ def rlm_deck(header, netlist, vdd, code, symbols):
         "Rfp    pad_p  vtt  50",
         "Rfn    pad_n  vtt  50",
         "",
-        "* KLU takes the operating point in a fifth of the time here",
-        ".options klu",
+        "* KLU takes the operating point in a fifth of the time here, but at slow",
+        "* it lost the replica's pairs without these starting values. The 1e12 ohm",
+        "* shunt on every node, a few pA, saves two thirds of the gmin steps at cold.",
+        ".options klu rshunt=1e12",
+        ".nodeset " + " ".join(f"v({node})={volts:.3f}" for node, volts in start_values(vcc)),
         ".control",
         "set noaskquit",
         "set wr_singlescale",
@@ -271,8 +287,12 @@ def rlm_deck(header, netlist, vdd, code, symbols):
         for k, bit in enumerate(trim_fit.code_bits(run_code)):
             control.append(f"alter vq{k} dc = {vdd if bit else 0}")
         control += [
+            "save all " + " ".join(TAIL_PROBES),
             f"tran 5p {stop:.4e}",
             f"echo \"run {name}\"",
+            "let tails = (" + "[0] / ".join(TAIL_PROBES[:2]) + "[0]) / ("
+            + "[0] / ".join(TAIL_PROBES[2:]) + "[0])",
+            "echo \"slice_over_replica $&tails\"",
             "let replica_difference = v(mid)[0] - v(rep_n)[0]",
             "let replica_ratio = (v(vcc)[0] - v(mid)[0]) / (v(vcc)[0] - v(rep_p)[0])",
             "echo \"replica_difference $&replica_difference\"",
@@ -291,13 +311,22 @@ def rlm_deck(header, netlist, vdd, code, symbols):
 # Runs
 # -----------------------------------------------------------------------------
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(command, folder, log_name):
+    """Output of a tool run; warnings on stderr stay out of the parsed text."""
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
+                          stderr=subprocess.PIPE, text=True)
     with open(os.path.join(folder, log_name), "w") as handle:
-        handle.write(done.stdout)
+        handle.write(done.stdout + "\n---- stderr ----\n" + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"{command[0]} exit {done.returncode}, see {log_name}")
+    for line in (done.stdout + "\n" + done.stderr).splitlines():
+        if re.search(r"\berror\b|timestep too small", line, re.I):
+            raise BenchError(f"{command[0]}: {line.strip()}")
     return done.stdout
 
 
@@ -318,11 +347,11 @@ def trim_code(run_dir, result):
     return read_harness(text)
 
 
-def driver_runs(run_dir, header, netlist, vdd, code):
+def driver_runs(run_dir, header, netlist, vdd, vcc, code):
     folder = os.path.join(run_dir, "driver")
     os.makedirs(folder, exist_ok=True)
     symbols = SYMBOLS
-    lines = rlm_deck(header, netlist, vdd, code, symbols)
+    lines = rlm_deck(header, netlist, vdd, vcc, code, symbols)
     deck_text = "\n".join(lines)
     stress = npn_stress.control_lines(deck_text.replace("\n__stress__", ""),
                                       netlists=[netlist], base=folder)
@@ -333,9 +362,6 @@ def driver_runs(run_dir, header, netlist, vdd, code):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
     text = run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|timestep too small", line, re.I):
-            raise BenchError(f"driver: {line.strip()}")
 
     found = re.findall(r"^replica_difference\s+(\S+)\s*$", text, re.M)
     ratios = re.findall(r"^replica_ratio\s+(\S+)\s*$", text, re.M)
@@ -346,7 +372,11 @@ def driver_runs(run_dir, header, netlist, vdd, code):
     parts = re.split(r"^run (trimmed|untrimmed)\s*$", text, flags=re.M)
     if len(parts) != 5:
         raise BenchError("driver runs incomplete")
-    figures = {"replica_difference": replica, "replica_ratio": float(ratios[0])}
+    tails = re.findall(r"^slice_over_replica\s+(\S+)\s*$", text, re.M)
+    if len(tails) != 2:
+        raise BenchError("tail currents not printed")
+    figures = {"replica_difference": replica, "replica_ratio": float(ratios[0]),
+               "tail_tracking": float(tails[0])}
     for name, part in zip(parts[1::2], parts[2::2]):
         time, volts = read_wave(os.path.join(folder, f"{name}.txt"))
         means, phase, opening = level_means(time, volts, symbols, UI, START, MEASURED_FROM)
@@ -375,15 +405,18 @@ def main():
         if f".subckt {cell} " not in cells:
             raise BenchError(f"netlist holds no {cell}")
     with open(header) as handle:
-        vdd = trim_fit.header_param(handle.read(), "vdd")
+        header_text = handle.read()
+    vdd = trim_fit.header_param(header_text, "vdd")
+    vcc = trim_fit.header_param(header_text, "vcc")
 
     result = trim_fit.fit(run_dir, header, netlist)
     logic = trim_code(run_dir, result)
+    fit_cpu = child_cpu()
     if logic["final_state"] != 5 or logic["status_failed"]:
         raise BenchError(f"sequencer ended in state {logic['final_state']}, not mission")
     code = logic["trim_code"]
 
-    figures = driver_runs(run_dir, header, netlist, vdd, code)
+    figures = driver_runs(run_dir, header, netlist, vdd, vcc, code)
     fitted = float(trim_fit.model_difference(result["params"], [code])[0])
     circuit = float(np.asarray(result["points"])[code, 6] - np.asarray(result["points"])[code, 4])
     if abs(figures["replica_ratio"] - result["params"]["ratio"]) > RATIO_AGREEMENT:
@@ -395,7 +428,6 @@ def main():
     active = [{name: value for name, value in item["stress"].items() if carries_signal(name)}
               for item in (trimmed, untrimmed)]
     _, active_low, _ = npn_worst(active)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"trimmed = {trimmed['rlm']:.4f}")
     print(f"untrimmed = {untrimmed['rlm']:.4f}")
@@ -410,6 +442,7 @@ def main():
     print(f"ratio = {result['params']['ratio']:.5f}")
     print(f"lsb_over_msb = {trim_fit.lsb_current(result['params'], code) / result['params']['i_msb']:.5f}")
     print(f"misfit_mv = {result['misfit'] * 1e3:.4f}")
+    print(f"tail_tracking = {figures['tail_tracking']:.5f}")
     print(f"model_difference_mv = {fitted * 1e3:.4f}")
     print(f"circuit_difference_mv = {circuit * 1e3:.4f}")
     print(f"package_shift_mv = {(figures['replica_difference'] - circuit) * 1e3:.4f}")
@@ -426,7 +459,8 @@ def main():
     print(f"vce_min at {vce_low[1]}")
     print(f"vce_max at {vce_high[1]}")
     print(f"vce_min_signal at {active_low[1]}")
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"cpu_fit_minutes = {fit_cpu / 60:.2f}")
+    print(f"cpu_minutes = {child_cpu() / 60:.2f}")
     return 0
 
 

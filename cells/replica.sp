@@ -36,22 +36,26 @@ XM2   el   itail_l  vss  vss  sg13_hv_nmos w=44u l=0.5u ng=4   ; trim DAC line, 
 * ---------------------------------------------------------------------------
 * Base levels
 * ---------------------------------------------------------------------------
-* The predriver's high and low levels, VCC - 0.2 V and VCC - 0.4 V, from an
-* rppd string on a bias tail so that they track the predriver's own loads.
+* The high level is the predriver's, VCC - 0.2 V, from an rppd string on a
+* bias tail so that it tracks the predriver's own loads and the tails see
+* the same Vds. The low level sits 0.6 V below VCC, not the predriver's
+* 0.4 V. With 0.2 V an off device passes about 1.6 % of its pair's current
+* at 125 C, which in the replica lands on the other output and moved the
+* trim by 5 codes.
 
 XR9   vcc   high   vss  rppd  w=0.5u l=3.0u      ; 0.2 V at the 110 uA that the tail gives
-XR10  high  low    vss  rppd  w=0.5u l=3.0u      ; same as XR9
+XR10  high  low    vss  rppd  w=0.5u l=6.0u      ; 0.4 V more, an off device passes under 1e-4
 XM3   low   itail_m vss vss  sg13_hv_nmos w=10u l=0.5u        ; 100 uA, one bias unit
 
 * data select, static
-XM4   m_p   m_nb   high  vcc  sg13_hv_pmos w=2u l=0.5u        ; base current only
-XM5   m_p   m_hv   low   vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM6   m_n   m_hv   high  vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM7   m_n   m_nb   low   vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM8   l_p   l_nb   high  vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM9   l_p   l_hv   low   vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM10  l_n   l_hv   high  vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
-XM11  l_n   l_nb   low   vcc  sg13_hv_pmos w=2u l=0.5u        ; same as XM4
+XM4   m_p   m_nb   high  vcc  sg13_hv_pmos w=20u l=0.5u ; 5 uA of base current drops under 5 mV
+XM5   m_p   m_hv   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM6   m_n   m_hv   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM7   m_n   m_nb   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM8   l_p   l_nb   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM9   l_p   l_hv   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM10  l_n   l_hv   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
+XM11  l_n   l_nb   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
 
 * ---------------------------------------------------------------------------
 * Comparator input exchange

@@ -6,12 +6,23 @@
 
 .subckt strongarm inp inn clk q vdd vcc vss
 
-* clock up to VCC
-Xls1  clk   vdd   vcc  vss  clk_ls  static_ls
-XM1   clk_b  clk_ls vcc vcc  sg13_hv_pmos w=2u   l=0.5u   ; buffers the weak level shifter
-XM2   clk_b  clk_ls vss vss  sg13_hv_nmos w=1u   l=0.5u   ; same as XM1
-XM3   clk_hv clk_b  vcc vcc  sg13_hv_pmos w=8u   l=0.5u   ; drives the tail and four precharge gates
-XM4   clk_hv clk_b  vss vss  sg13_hv_nmos w=4u   l=0.5u   ; same as XM3
+* ---------------------------------------------------------------------------
+* Clock up to VCC
+* ---------------------------------------------------------------------------
+* The register level shifter, static_ls, took 2.8 ns to rise at fast and
+* left too little of the 4 ns evaluation phase, so the clock has its own
+* shifter with short loads.
+
+XM28  clk_i  clk    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u   ; input inverter on VDD
+XM29  clk_i  clk    vss  vss  sg13_hv_nmos w=1u   l=0.5u   ; same as XM28
+XM30  clk_x  clk    vss  vss  sg13_hv_nmos w=10u  l=0.5u   ; overpowers XM32 at 1.14 V gate drive
+XM31  clk_ls clk_i  vss  vss  sg13_hv_nmos w=10u  l=0.5u   ; same as XM30
+XM32  clk_x  clk_ls vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; cross-coupled load
+XM33  clk_ls clk_x  vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; same as XM32
+XM1   clk_b  clk_ls vcc  vcc  sg13_hv_pmos w=2u   l=0.5u   ; buffers the shifter
+XM2   clk_b  clk_ls vss  vss  sg13_hv_nmos w=1u   l=0.5u   ; same as XM1
+XM3   clk_hv clk_b  vcc  vcc  sg13_hv_pmos w=8u   l=0.5u   ; drives the tail and four precharge gates
+XM4   clk_hv clk_b  vss  vss  sg13_hv_nmos w=4u   l=0.5u   ; same as XM3
 
 * ---------------------------------------------------------------------------
 * Latch

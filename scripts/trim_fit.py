@@ -22,11 +22,14 @@ SEARCH_SPAN = 0.06
 SEARCH_STEPS = 12
 INPUT_DROP = 0.17
 CLOCK_NS = 8.0
+WINDOW_NS = 5.0          # search step, after the clock falls
+DECIDED_NS = 7.5         # q read, clock to q is 1.4 to 3 ns
 
 # Largest misfit of the linear model against the transistor points within
 # FIT_WINDOW codes of the flip, volts. A DAC step is about 1.2 mV.
 FIT_TOLERANCE = 0.3e-3
 FIT_WINDOW = 16
+WINDOW_WEIGHT = 10.0
 
 
 class FitError(Exception):
@@ -152,14 +155,15 @@ def offset_deck(header, netlist, vdd, vcc):
     lines = ["* comparator flip point"]
     lines += block_lines(header, netlist, vdd, MID_CODE, inputs=("cinp", "cinn"))
     half = CLOCK_NS / 2
-    stop = half + SEARCH_STEPS * CLOCK_NS
+    stop = half + (SEARCH_STEPS + 1) * CLOCK_NS
     lines += [
         "", "Vcc    vcc   0     dc {vcc}", "Vdd    vdd   0     dc {vdd}", "Vss    vss   0     dc 0",
         f"Vck    cks   vss   PULSE(0 {vdd} {half}n 0.17n 0.17n {half - 0.17:.2f}n {CLOCK_NS}n)",
         "Rck    cks   clk   50",
         "",
-        "* search, 1 pF integrator moved once a cycle over a 1 ns window",
-        f"Vgate  gate  vss   PULSE(0 1 {half + 2}n 0.1n 0.1n 0.9n {CLOCK_NS}n)",
+        "* search, 1 pF integrator moved once a cycle over a 1 ns window while",
+        "* the clock is low and q is held",
+        f"Vgate  gate  vss   PULSE(0 1 {half + WINDOW_NS}n 0.1n 0.1n 0.9n {CLOCK_NS}n)",
         f"Bstep  vss   dif   I=1m*v(gate)*{SEARCH_SPAN}*pow(0.5, floor((time-{half}n)/{CLOCK_NS}n)+1)"
         f"*(v(cq) > {vdd / 2} ? -1 : 1)",
         "Cdif   dif   vss   1p",
@@ -171,7 +175,7 @@ def offset_deck(header, netlist, vdd, vcc):
         "Cp     cinp  vss   100f",
         "Cn     cinn  vss   100f",
         "", ".control", "set noaskquit",
-        f"tran 0.1n {stop + 3}n",
+        f"tran 0.1n {stop}n",
         "set wr_singlescale",
         f"linearize v(dif) v(cq)",
         "wrdata search.txt v(dif) v(cq)",
@@ -204,13 +208,13 @@ def read_search(path, vdd):
     half = CLOCK_NS / 2 * 1e-9
     steps = []
     for k in range(SEARCH_STEPS + 1):
-        at = half + k * CLOCK_NS * 1e-9 + 1.5e-9
-        if at > time[-1]:
+        edge = half + k * CLOCK_NS * 1e-9
+        if edge + DECIDED_NS * 1e-9 > time[-1]:
             raise FitError("search ended early")
-        level = float(np.interp(at, time, q))
+        level = float(np.interp(edge + DECIDED_NS * 1e-9, time, q))
         if min(level, vdd - level) > 0.2 * vdd:
             raise FitError(f"comparator output {level:.3f} V undecided")
-        steps.append((float(np.interp(at, time, dif)), level > vdd / 2))
+        steps.append((float(np.interp(edge + 1.0e-9, time, dif)), level > vdd / 2))
     return steps
 
 
@@ -238,12 +242,12 @@ def run_deck(folder, name, lines):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(done.stdout)
+        handle.write(done.stdout + "\n---- stderr ----\n" + done.stderr)
     if done.returncode != 0:
         raise FitError(f"{name}: ngspice exit {done.returncode}")
-    for line in done.stdout.splitlines():
+    for line in (done.stdout + "\n" + done.stderr).splitlines():
         if re.search(r"\berror\b|timestep too small|no such vector", line, re.I):
             raise FitError(f"{name}: {line.strip()}")
     return done.stdout
@@ -298,21 +302,30 @@ def fit_points(points):
                              [(codes >> k) & 1 for k in range(BITS)]).astype(float)
     if np.linalg.matrix_rank(design) < BITS + 1:
         raise FitError("codes do not separate every DAC bit")
-    weights, *_ = np.linalg.lstsq(design, i_lsb, rcond=None)
 
-    # r_lsb from the codes around the flip, where the loop decides
+    # The comparator input is fitted directly, weighted around the flip. The
+    # off devices of the replica pairs leak a little of each current into the
+    # other output at 125 C, which shifts both outputs in proportion to the
+    # code, and this fit takes that up in the bit weights.
     circuit = v_mid - v_lsb
-    centre = flip_code(circuit, codes)
-    window = np.abs(codes - min(max(centre, 0), CODES - 1)) <= FIT_WINDOW
-    drop_lsb = (vcc - v_lsb)[window]
-    r_lsb = float(np.dot(drop_lsb, i_lsb[window]) / np.dot(i_lsb[window], i_lsb[window]))
+    centre = min(max(flip_code(circuit, codes), 0), CODES - 1)
+    window = np.abs(codes - centre) <= FIT_WINDOW
+    weight = np.where(window, WINDOW_WEIGHT, 1.0)
+    volts, *_ = np.linalg.lstsq(design * weight[:, None], circuit * weight, rcond=None)
+    amperes, *_ = np.linalg.lstsq(design, i_lsb, rcond=None)
+
+    # r_lsb scales the volts back to the tail's own bit currents
+    r_lsb = float(np.dot(volts[1:], amperes[1:]) / np.dot(amperes[1:], amperes[1:]))
+    if r_lsb <= 0:
+        raise FitError("LSB output does not fall with the code")
+    i_msb_mean = float(np.mean(i_msb))
     r_msb = float(np.mean((vcc - v_msb) / i_msb))
     ratio = float(np.mean((vcc - v_mid) / (vcc - v_msb)))
     params = {
         "vcc": float(np.mean(vcc)),
-        "i_fixed": float(weights[0]),
-        **{f"i_bit{k}": float(weights[k + 1]) for k in range(BITS)},
-        "i_msb": float(np.mean(i_msb)),
+        "i_fixed": float((volts[0] + ratio * r_msb * i_msb_mean) / r_lsb),
+        **{f"i_bit{k}": float(volts[k + 1] / r_lsb) for k in range(BITS)},
+        "i_msb": i_msb_mean,
         "r_lsb": r_lsb,
         "r_msb": r_msb,
         "ratio": ratio,
