@@ -40,6 +40,8 @@ MEASURED_FROM = LEAD
 # with the package drop, which shifts the replica's levels by about 1 mV.
 RATIO_AGREEMENT = 2e-5
 
+NODES_PER_FILE = 50
+
 # LSB over MSB tail current of slice 1, then of the replica
 TAIL_PROBES = ["@n.xs1.xm2.nsg13_hv_nmos[ids]", "@n.xs1.xm1.nsg13_hv_nmos[ids]",
                "@n.xrep.xm2.nsg13_hv_nmos[ids]", "@n.xrep.xm1.nsg13_hv_nmos[ids]"]
@@ -105,7 +107,8 @@ def level_means(time, volts, symbols, ui, start, first):
     return best[2], best[1], best[0]
 
 
-def read_wave(path):
+def read_table(path, columns, min_rows=100):
+    """Numbers of a wrdata file, refused when short, ragged or not finite."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} missing")
     rows = []
@@ -118,13 +121,34 @@ def read_wave(path):
                 values = [float(field) for field in text.split()]
             except ValueError:
                 raise BenchError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != 2:
-                raise BenchError(f"{path}: {len(values)} columns, 2 expected")
+            if len(values) != columns:
+                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
             rows.append(values)
-    if len(rows) < 100:
+    if len(rows) < min_rows:
         raise BenchError(f"{path}: {len(rows)} rows")
     table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: value not finite")
+    return table
+
+
+def read_wave(path):
+    table = read_table(path, 2)
     return table[:, 0], table[:, 1]
+
+
+def device_stress(devices, volts_at):
+    """(Vbc max, Vce min, Vce max) of each npn13G2 from its node waveforms."""
+    values = {}
+    for device in devices:
+        try:
+            c, b, e = (volts_at[node] for node in device[1:])
+        except KeyError as missing:
+            raise BenchError(f"{device.instance}: node {missing} not written")
+        values[device.instance] = (float(np.max(b - c)), float(np.min(c - e)), float(np.max(c - e)))
+    if not values:
+        raise BenchError("no npn13G2 in the deck")
+    return values
 
 
 def carries_signal(instance):
@@ -297,8 +321,7 @@ def rlm_deck(header, netlist, vdd, vcc, code, symbols):
             "let replica_ratio = (v(vcc)[0] - v(mid)[0]) / (v(vcc)[0] - v(rep_p)[0])",
             "echo \"replica_difference $&replica_difference\"",
             "echo \"replica_ratio $&replica_ratio\"",
-            "__stress__",
-            "linearize v(pad_p) v(pad_n)",
+            f"__stress_{name}__",
             "let pad = v(pad_p) - v(pad_n)",
             f"wrdata {name}.txt pad",
             "destroy all",
@@ -353,13 +376,18 @@ def driver_runs(run_dir, header, netlist, vdd, vcc, code):
     symbols = SYMBOLS
     lines = rlm_deck(header, netlist, vdd, vcc, code, symbols)
     deck_text = "\n".join(lines)
-    stress = npn_stress.control_lines(deck_text.replace("\n__stress__", ""),
-                                      netlists=[netlist], base=folder)
-    deck_text = deck_text.replace("__stress__", "\n".join(stress))
+    devices = npn_stress.find_npn(re.sub(r"\n__stress_\w+__", "", deck_text),
+                                  netlists=[netlist], base=folder)
+    nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
+    chunks = [nodes[k:k + NODES_PER_FILE] for k in range(0, len(nodes), NODES_PER_FILE)]
+    for name in ("trimmed", "untrimmed"):
+        writes = [f"wrdata {name}_nodes{k}.txt " + " ".join(f"v({node})" for node in chunk)
+                  for k, chunk in enumerate(chunks)]
+        deck_text = deck_text.replace(f"__stress_{name}__", "\n".join(writes))
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck_text + "\n")
-    for stale in ("trimmed.txt", "untrimmed.txt"):
-        if os.path.exists(os.path.join(folder, stale)):
+    for stale in os.listdir(folder):
+        if stale.endswith(".txt"):
             os.remove(os.path.join(folder, stale))
     text = run(["ngspice", "-b", "deck.sp"], folder, "ngspice.log")
 
@@ -380,8 +408,12 @@ def driver_runs(run_dir, header, netlist, vdd, vcc, code):
     for name, part in zip(parts[1::2], parts[2::2]):
         time, volts = read_wave(os.path.join(folder, f"{name}.txt"))
         means, phase, opening = level_means(time, volts, symbols, UI, START, MEASURED_FROM)
+        volts_at = {"0": np.zeros(1)}
+        for k, chunk in enumerate(chunks):
+            table = read_table(os.path.join(folder, f"{name}_nodes{k}.txt"), 1 + len(chunk))
+            volts_at.update(zip(chunk, table[:, 1:].T))
         figures[name] = {"rlm": rlm(means), "levels": means, "phase": phase,
-                         "opening": opening, "stress": npn_stress.read_output(part)}
+                         "opening": opening, "stress": device_stress(devices, volts_at)}
     return figures
 
 

@@ -19,7 +19,7 @@ SLICES = 16
 
 # Comparator search, volts at the inputs
 SEARCH_SPAN = 0.06
-SEARCH_STEPS = 12
+SEARCH_STEPS = 10
 INPUT_DROP = 0.17
 CLOCK_NS = 8.0
 WINDOW_NS = 5.0          # search step, after the clock falls
