@@ -238,7 +238,6 @@ def start_values(vcc):
     """Rough operating point of the bias lines and the replica in trim."""
     high, low = vcc - 0.25, vcc - 0.64
     return [("nbias", 0.92), ("itail_l", 0.93), ("xrep.high", high), ("xrep.low", low),
-            ("xrep.m_p", high), ("xrep.m_n", low), ("xrep.l_p", low), ("xrep.l_n", high),
             ("xrep.em", high - 0.85), ("xrep.el", high - 0.85), ("rep_p", vcc - 0.45),
             ("rep_n", vcc - 0.24), ("mid", vcc - 0.24)]
 

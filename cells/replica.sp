@@ -1,11 +1,11 @@
 * =============================================================================
 * replica.sp  driver slice replica with rppd ladder for trim
 * =============================================================================
-* In trim m is high and l low, so the MSB current flows in out_p and the LSB
-* current in out_n. The ladder midpoint then sits half the MSB step below VCC
-* and matches out_n when the LSB current is exactly half the MSB current.
+* The bases are wired to the trim state, MSB current in out_p and LSB current
+* in out_n. The ladder midpoint then sits half the MSB step below VCC and
+* matches out_n when the LSB current is exactly half the MSB current.
 
-.subckt replica m l swap inp inn out_p out_n mid vdd vcc vss itail_m itail_l
+.subckt replica swap inp inn out_p out_n mid vdd vcc vss itail_m itail_l
 
 * load, 16 times the pad's
 XR1   vcc   out_p  vss  rsil  w=1u   l=92.5u     ; same leg as the slice's back-termination
@@ -22,12 +22,12 @@ XR7   vcc   dummy  vss  rppd  w=1u   l=192.8u    ; same as XR5
 XR8   dummy out_n  vss  rppd  w=1u   l=192.8u    ; same as XR5
 
 * MSB pair
-XQ1   out_p  m_p   em   vss  npn13G2 Nx=1       ; same device as the slice
-XQ2   out_n  m_n   em   vss  npn13G2 Nx=1       ; same as XQ1
+XQ1   out_p  high  em   vss  npn13G2 Nx=1       ; same device as the slice
+XQ2   out_n  low   em   vss  npn13G2 Nx=1       ; same as XQ1
 
 * LSB pair
-XQ3   out_p  l_p   el   vss  npn13G2 Nx=1       ; same device as the slice
-XQ4   out_n  l_n   el   vss  npn13G2 Nx=1       ; same as XQ3
+XQ3   out_p  low   el   vss  npn13G2 Nx=1       ; same device as the slice
+XQ4   out_n  high  el   vss  npn13G2 Nx=1       ; same as XQ3
 
 * tails
 XM1   em   itail_m  vss  vss  sg13_hv_nmos w=88u l=0.5u ng=8   ; 0.88 mA, same as the slice
@@ -47,16 +47,6 @@ XR9   vcc   high   vss  rppd  w=0.5u l=3.0u      ; 0.2 V at the 110 uA that the 
 XR10  high  low    vss  rppd  w=0.5u l=6.0u      ; 0.4 V more, an off device passes under 1e-4
 XM3   low   itail_m vss vss  sg13_hv_nmos w=10u l=0.5u        ; 100 uA, one bias unit
 
-* data select, static
-XM4   m_p   m_nb   high  vcc  sg13_hv_pmos w=20u l=0.5u ; 5 uA of base current drops under 5 mV
-XM5   m_p   m_hv   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM6   m_n   m_hv   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM7   m_n   m_nb   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM8   l_p   l_nb   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM9   l_p   l_hv   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM10  l_n   l_hv   high  vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-XM11  l_n   l_nb   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
-
 * ---------------------------------------------------------------------------
 * Comparator input exchange
 * ---------------------------------------------------------------------------
@@ -65,23 +55,17 @@ XM11  l_n   l_nb   low   vcc  sg13_hv_pmos w=20u l=0.5u ; same as XM4
 
 XC1   mid    vss  cap_cmim w=26u l=26u             ; 1 pF, 25 ns with the ladder
 XC2   out_n  vss  cap_cmim w=26u l=26u             ; same as XC1, equal kickback on both
-XM12  inp    swap_hv  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
-XM13  inn    swap_hv  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
-XM14  inp    swap_nb  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
-XM15  inn    swap_nb  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM12
+XM4   inp    swap_hv  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
+XM5   inn    swap_hv  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
+XM6   inp    swap_nb  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
+XM7   inn    swap_nb  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
 
 * ---------------------------------------------------------------------------
-* Control levels
+* Exchange control
 * ---------------------------------------------------------------------------
 
-Xls1  m     vdd  vcc  vss  m_hv    static_ls
-Xls2  l     vdd  vcc  vss  l_hv    static_ls
-Xls3  swap  vdd  vcc  vss  swap_hv static_ls
-XM16  m_nb    m_hv    vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; static, drives two gates
-XM17  m_nb    m_hv    vss  vss  sg13_hv_nmos w=0.5u l=0.5u   ; same as XM16
-XM18  l_nb    l_hv    vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; same as XM16
-XM19  l_nb    l_hv    vss  vss  sg13_hv_nmos w=0.5u l=0.5u   ; same as XM16
-XM20  swap_nb swap_hv vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; same as XM16
-XM21  swap_nb swap_hv vss  vss  sg13_hv_nmos w=0.5u l=0.5u   ; same as XM16
+Xls1  swap  vdd  vcc  vss  swap_hv static_ls
+XM8   swap_nb swap_hv vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; static, drives two gates
+XM9   swap_nb swap_hv vss  vss  sg13_hv_nmos w=0.5u l=0.5u   ; same as XM8
 
 .ends replica

@@ -107,14 +107,10 @@ def block_lines(header, netlist, vdd, code, inputs=("inp", "inn")):
     lines += [
         "Xdac   code0 code1 code2 code3 code4 code5 itail_l nbias vcc vss trim_dac",
         "",
-        "* replica in its trim state and the comparator",
-        f"Vrm    rms   vss   dc {vdd}",
-        "Rrm    rms   rm    1k",
-        "Vrl    rls   vss   dc 0",
-        "Rrl    rls   rl    1k",
+        "* replica and comparator",
         "Vsw    sws   vss   dc 0",
         "Rsw    sws   swap  1k",
-        "Xrep   rm rl swap inp inn rep_p rep_n mid vdd vcc vss nbias itail_l replica",
+        "Xrep   swap inp inn rep_p rep_n mid vdd vcc vss nbias itail_l replica",
         f"Xcmp   {inputs[0]} {inputs[1]} clk cq vdd vcc vss strongarm",
         "Ccq    cq    vss   5f",
     ]

@@ -173,3 +173,15 @@ def test_read_harness():
 def test_read_harness_garbled_fails(text):
     with pytest.raises(rlm.BenchError):
         rlm.read_harness(text)
+
+
+def test_device_stress_known_answer():
+    import npn_stress
+    devices = [npn_stress.Npn("xs1.xq1", "c", "b", "e"), npn_stress.Npn("xs1.xq2", "c2", "b", "0")]
+    volts = {"0": np.zeros(1), "c": np.array([2.0, 1.8, 1.9]), "b": np.array([2.1, 2.1, 2.1]),
+             "e": np.array([1.2, 1.2, 1.3]), "c2": np.array([2.3, 2.3, 2.3])}
+    values = rlm.device_stress(devices, volts)
+    assert values["xs1.xq1"] == pytest.approx((0.3, 0.6, 0.8))
+    assert values["xs1.xq2"] == pytest.approx((-0.2, 2.3, 2.3))
+    with pytest.raises(rlm.BenchError):
+        rlm.device_stress(devices, {key: value for key, value in volts.items() if key != "e"})
