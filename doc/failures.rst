@@ -193,3 +193,49 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        the top level, since ``regs`` drives the DAC code itself.
      - The register stays inside ``regs``.
 
+
+7. Level trim
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``replica``
+     - With the predriver's 0.2 V between the bases, the off device of each pair passed about
+       1.6 % of its current at 125 °C. In the replica that current lands on the other output,
+       so the loop trimmed the LSB current 3.5 % low and the pad RLM at slow fell from 0.981
+       untrimmed to 0.950 trimmed.
+     - The replica's low base level sits at VCC - 0.6 V. The off devices then pass under 1e-4
+       and the trimmed RLM at slow is 0.99.
+   * - ``replica``
+     - pMOS switches of w = 2u that selected the base levels from the m and l ports dropped
+       25 mV of base current, and with them the operating point of the rlm deck under KLU failed
+       at slow for one of two codes (trouble at the replica's MSB device).
+     - The bases are wired to the trim state, which is the only state the trim loop uses, and the
+       m and l ports are gone.
+   * - ``strongarm``
+     - The clock came up to VCC through ``static_ls``, whose weak pull-ups took 2.8 ns at fast
+       and left little of the 4 ns evaluation phase.
+     - A level shifter of its own with 10 um pull-downs and 1 um cross-coupled loads, about 1 ns.
+   * - ``trim_fit.py``
+     - The comparator search read each decision 1.5 ns after the clock edge, before the decision
+       (1.4 to 3 ns) had reached q, and moved the input while q was still changing.
+     - The search moves the input after the clock falls, 5 ns after the edge, and reads q at
+       7.5 ns.
+   * - ``trim_fit.py``
+     - A model of resistive drops alone, v_lsb = vcc - r_lsb i_lsb with a constant midpoint,
+       missed the replica by 1.2 mV at slow, a whole DAC step, because leakage moved both outputs
+       with the code.
+     - The comparator input v_mid - v_lsb is fitted directly against the code bits, weighted
+       around the flip, and r_lsb scales the fitted volts back to the tail's bit currents.
+   * - ``rlm`` bench
+     - The npn13G2 stress figures, three ngspice vector expressions for each of 904 devices,
+       took over a CPU minute a run, because every new vector slows the look-up of the next.
+     - The bench writes the device nodes with ``wrdata`` and reduces them in Python.
+   * - ``rlm`` bench
+     - ngspice warnings on stderr were interleaved with the figures on stdout and garbled a line.
+     - stdout and stderr are read apart, and both are searched for errors.
