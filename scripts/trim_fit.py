@@ -15,7 +15,6 @@ import numpy as np
 BITS = 6
 CODES = 1 << BITS
 MID_CODE = CODES // 2
-SLICES = 16
 
 # Comparator search, volts at the inputs
 SEARCH_SPAN = 0.06
