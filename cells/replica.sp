@@ -30,8 +30,12 @@ XQ3   out_p  low   el   vss  npn13G2 Nx=1       ; same device as the slice
 XQ4   out_n  high  el   vss  npn13G2 Nx=1       ; same as XQ3
 
 * tails
-XM1   em   itail_m  vss  vss  sg13_hv_nmos w=88u l=0.5u ng=8   ; 0.88 mA, same as the slice
-XM2   el   itail_l  vss  vss  sg13_hv_nmos w=44u l=0.5u ng=4   ; trim DAC line, same as the slice
+* Each tail has the slice's W/L at three times the length, nine times the
+* area. With the slice's own devices their mismatch against the mean of 16
+* slices moved the trimmed pad ratio by up to 5 % in eight samples. Both share
+* the longer length, so their ratio still tracks the slices'.
+XM1   em   itail_m  vss  vss  sg13_hv_nmos w=264u l=1.5u ng=8  ; 0.88 mA, W/L of the slice's MSB tail
+XM2   el   itail_l  vss  vss  sg13_hv_nmos w=132u l=1.5u ng=4  ; trim DAC line, W/L of the slice's LSB tail
 
 * ---------------------------------------------------------------------------
 * Base levels

@@ -28,21 +28,24 @@ XM4   clk_hv clk_b  vss  vss  sg13_hv_nmos w=4u   l=0.5u   ; same as XM3
 * Latch
 * ---------------------------------------------------------------------------
 * The nMOS pair works because both inputs sit within 0.4 V of VCC, well
-* above its threshold plus the tail's drop.
+* above its threshold plus the tail's drop. With the latch and precharge
+* devices at 0.5 to 1 um2 the offset sigma was near 10 mV against 3.5 mV
+* for the pair alone, so they are sized for area too, and a decision on a
+* fraction of a millivolt takes several ns. The trim loop clocks for 32 ns.
 
-XM5   tail   clk_hv vss   vss  sg13_hv_nmos w=8u l=0.5u    ; fast evaluation, twice the pair width
-XM6   xa     inp    tail  vss  sg13_hv_nmos w=4u l=1u      ; 4 um2 for an offset sigma near 5 mV
-XM7   xb     inn    tail  vss  sg13_hv_nmos w=4u l=1u      ; same as XM6
-XM8   oa     ob     xa    vss  sg13_hv_nmos w=2u l=0.5u    ; regeneration, half the pair width
-XM9   ob     oa     xb    vss  sg13_hv_nmos w=2u l=0.5u    ; same as XM8
-XM10  oa     ob     vcc   vcc  sg13_hv_pmos w=2u l=0.5u    ; regeneration
-XM11  ob     oa     vcc   vcc  sg13_hv_pmos w=2u l=0.5u    ; same as XM10
+XM5   tail   clk_hv vss   vss  sg13_hv_nmos w=16u l=0.5u   ; fast evaluation, twice the pair width
+XM6   xa     inp    tail  vss  sg13_hv_nmos w=8u l=1u      ; 8 um2, the pair alone gives 3.5 mV sigma
+XM7   xb     inn    tail  vss  sg13_hv_nmos w=8u l=1u      ; same as XM6
+XM8   oa     ob     xa    vss  sg13_hv_nmos w=4u l=1u      ; 4 um2, at 1 um2 the latch set a 10 mV sigma
+XM9   ob     oa     xb    vss  sg13_hv_nmos w=4u l=1u      ; same as XM8
+XM10  oa     ob     vcc   vcc  sg13_hv_pmos w=4u l=1u      ; 4 um2, as XM8
+XM11  ob     oa     vcc   vcc  sg13_hv_pmos w=4u l=1u      ; same as XM10
 
 * precharge
-XM12  oa     clk_hv vcc   vcc  sg13_hv_pmos w=1u l=0.5u    ; resets within a few ns
-XM13  ob     clk_hv vcc   vcc  sg13_hv_pmos w=1u l=0.5u    ; same as XM12
-XM14  xa     clk_hv vcc   vcc  sg13_hv_pmos w=1u l=0.5u    ; clears the pair's drains, less memory
-XM15  xb     clk_hv vcc   vcc  sg13_hv_pmos w=1u l=0.5u    ; same as XM14
+XM12  oa     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; 8 um2, a mismatched turn-off unbalances the start
+XM13  ob     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; same as XM12
+XM14  xa     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; clears the pair's drains, sized as XM12
+XM15  xb     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; same as XM14
 
 * ---------------------------------------------------------------------------
 * Output on VDD

@@ -16,13 +16,16 @@ BITS = 6
 CODES = 1 << BITS
 MID_CODE = CODES // 2
 
+# Comparator drains whose devices set its offset
+LATCH_NODES = ("xa", "xb", "oa", "ob")
+
 # Comparator search, volts at the inputs
 SEARCH_SPAN = 0.06
 SEARCH_STEPS = 10
 INPUT_DROP = 0.17
-CLOCK_NS = 8.0
-WINDOW_NS = 5.0          # search step, after the clock falls
-DECIDED_NS = 7.5         # q read, clock to q is 1.4 to 3 ns
+CLOCK_NS = 16.0
+WINDOW_NS = 10.0         # search step, after the clock falls
+DECIDED_NS = 15.0        # q read, 8 ns of evaluation as small inputs resolve slowly
 
 # Largest misfit of the linear model against the transistor points within
 # FIT_WINDOW codes of the flip, volts. A DAC step is about 1.2 mV.
@@ -54,27 +57,38 @@ def kit_models(header_text):
 
 
 def offset_sigma(header_text, netlist_text):
-    """Offset sigma of the comparator input pair from the kit's Pelgrom term."""
+    """Upper bound of the comparator offset sigma from the kit's Pelgrom terms.
+
+    Every device with its drain on a latch node (the input pair, both
+    cross-coupled pairs and the precharge switches) adds its threshold
+    variance as if it sat at the input. The 8-sample spread stays below it.
+    """
     path = os.path.join(kit_models(header_text), "sg13g2_moshv_mismatch.lib")
     if not os.path.isfile(path):
         raise FitError(f"{path} missing")
     with open(path) as handle:
-        match = re.search(r"sg13g2_hv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)", handle.read())
-    if not match:
-        raise FitError("kit gives no sg13_hv nMOS threshold mismatch")
-    coefficient = float(match.group(1))
+        text = handle.read()
+    coefficient = {}
+    for kind in ("nmos", "pmos"):
+        match = re.search(rf"sg13g2_hv_{kind}_delvto_mm\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise FitError(f"kit gives no sg13_hv {kind} threshold mismatch")
+        coefficient[kind] = float(match.group(1))
     body = re.search(r"^\.subckt\s+strongarm\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise FitError("netlist holds no strongarm")
-    areas = []
+    variance, gates = 0.0, set()
     for line in body.group(0).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[2].lower() in ("inp", "inn") and "nmos" in fields[5].lower():
-            size = dict(re.findall(r"(\w+)=([0-9.]+)u", line))
-            areas.append(float(size["w"]) * float(size["l"]))
-    if len(areas) != 2:
-        raise FitError(f"strongarm input pair not found ({len(areas)} devices)")
-    return coefficient * math.sqrt(2.0 / min(areas))
+        fields = line.split(";")[0].split()
+        if len(fields) < 6 or fields[1].lower() not in LATCH_NODES:
+            continue
+        kind = "nmos" if "nmos" in fields[5].lower() else "pmos"
+        size = dict(re.findall(r"(\w+)=([0-9.]+)u", line))
+        variance += coefficient[kind] ** 2 / (float(size["w"]) * float(size["l"]))
+        gates.add(fields[2].lower())
+    if not {"inp", "inn"} <= gates:
+        raise FitError("strongarm input pair not found")
+    return math.sqrt(variance)
 
 
 # -----------------------------------------------------------------------------

@@ -129,8 +129,10 @@ def test_search_flip_refuses(steps):
 def test_offset_sigma_from_the_kit():
     header = corner_header.header("typical")
     netlist = (ROOT / "cells" / "strongarm.sp").read_text()
-    # 7 mV um over 4 um2 a device, root two for the pair
-    assert trim_fit.offset_sigma(header, netlist) == pytest.approx(7e-3 * np.sqrt(2 / 4), rel=1e-6)
+    # pair 8 um2, latch nMOS and pMOS 4 um2, four precharge pMOS 8 um2
+    expect = np.sqrt(2 * 7e-3 ** 2 / 8 + 2 * 7e-3 ** 2 / 4 + 2 * 4.5e-3 ** 2 / 4 + 4 * 4.5e-3 ** 2 / 8)
+    assert trim_fit.offset_sigma(header, netlist) == pytest.approx(expect, rel=1e-6)
+    assert 7e-3 < expect < 8e-3
     with pytest.raises(trim_fit.FitError):
         trim_fit.offset_sigma(header, netlist.replace("inp", "in1"))
 
