@@ -239,3 +239,15 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - ``rlm`` bench
      - ngspice warnings on stderr were interleaved with the figures on stdout and garbled a line.
      - stdout and stderr are read apart, and both are searched for errors.
+   * - ``replica``
+     - With the slice's own tail devices, eight mismatch samples at typical put slice 1's LSB to
+       MSB tail ratio at 0.96 to 1.04 times the replica's, and sample 1 trimmed the pad to RLM
+       0.9307 (flip codes 10 and 22, code 16 against 27 without mismatch).
+     - Replica tails at the slice's W/L with three times the length, nine times the area.
+   * - ``strongarm``
+     - The same eight samples gave comparator offsets from -17.7 to +7.9 mV, 9.3 mV rms, against
+       4.95 mV for a 4 um2 input pair alone. In the two largest samples, enlarging the 0.5 um2
+       precharge switches alone took the offset from 18.4 and -15.4 mV to 11.0 and -1.7 mV.
+     - Input pair 8 um2, cross-coupled pairs 4 um2, precharge switches 8 um2, and a 16 ns clock in
+       the fit's search, because the larger latch resolves a fraction of a millivolt more slowly.
+
