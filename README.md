@@ -51,7 +51,7 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | differential return loss, 10 MHz to 8 GHz, with the output coil | 18.40 dB (R 40.1 ohm, C 222 fF a side at the driver node); 12.11 dB slow, 16.48 dB cold, 11.07 dB fast | return_loss |
 | channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
 | logic bench, failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | logic (RTL and real-number models in Icarus, no corners) |
-| RLM at the pad, main tap, trimmed and untrimmed (code 32) | 0.9950 and 0.9483 (code 27); slow 0.9911 and 0.9814 (31), cold 0.9825 and 0.9924 (30), fast 0.9863 and 0.8911 (21) | rlm, code from the RTL on the fitted model, RLM from the schematic |
+| RLM at the pad, main tap, trimmed and untrimmed (code 32) | 0.9965 and 0.9478 (code 27); slow 0.9905 and 0.9807 (31), cold 0.9938 and 0.9920 (31), fast 0.9941 and 0.8908 (22); 8 mismatch samples at typical 0.9746 to 0.9917 trimmed | rlm, code from the RTL on the fitted model, RLM from the schematic |
 
 The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
 recovered phase.
