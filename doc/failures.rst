@@ -192,3 +192,61 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        7 mV, so the smallest driver Vce in ``return_loss`` at slow goes from 0.378 V to 0.371 V
        against the 0.4 V rule, and Vbc reaches 0.3999 V.
      - None yet. The driver's levels at slow must move by at least 30 mV (open).
+
+7. Level trim
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``replica``
+     - With the predriver's 0.2 V between the bases, the off device of each pair passed about
+       1.6 % of its current at 125 °C. In the replica that current lands on the other output,
+       so the loop trimmed the LSB current 3.5 % low and the pad RLM at slow fell from 0.981
+       untrimmed to 0.950 trimmed.
+     - The replica's low base level sits at VCC - 0.6 V. The off devices then pass under 1e-4
+       and the trimmed RLM at slow is 0.99.
+   * - ``replica``
+     - pMOS switches of w = 2u that selected the base levels from the m and l ports dropped
+       25 mV of base current, and with them the operating point of the rlm deck under KLU failed
+       at slow for one of two codes (trouble at the replica's MSB device).
+     - The bases are wired to the trim state, which is the only state the trim loop uses, and the
+       m and l ports are gone.
+   * - ``strongarm``
+     - The clock came up to VCC through ``static_ls``, whose weak pull-ups took 2.8 ns at fast
+       and left little of the 4 ns evaluation phase.
+     - A level shifter of its own with 10 um pull-downs and 1 um cross-coupled loads, about 1 ns.
+   * - ``trim_fit.py``
+     - The comparator search read each decision 1.5 ns after the clock edge, before the decision
+       (1.4 to 3 ns) had reached q, and moved the input while q was still changing.
+     - The search moves the input after the clock falls, 5 ns after the edge, and reads q at
+       7.5 ns.
+   * - ``trim_fit.py``
+     - A model of resistive drops alone, v_lsb = vcc - r_lsb i_lsb with a constant midpoint,
+       missed the replica by 1.2 mV at slow, a whole DAC step, because leakage moved both outputs
+       with the code.
+     - The comparator input v_mid - v_lsb is fitted directly against the code bits, weighted
+       around the flip, and r_lsb scales the fitted volts back to the tail's bit currents.
+   * - ``rlm`` bench
+     - The npn13G2 stress figures, three ngspice vector expressions for each of 904 devices,
+       took over a CPU minute a run, because every new vector slows the look-up of the next.
+     - The bench writes the device nodes with ``wrdata`` and reduces them in Python.
+   * - ``rlm`` bench
+     - ngspice warnings on stderr were interleaved with the figures on stdout and garbled a line.
+     - stdout and stderr are read apart, and both are searched for errors.
+   * - ``replica``
+     - With the slice's own tail devices, eight mismatch samples at typical put slice 1's LSB to
+       MSB tail ratio at 0.96 to 1.04 times the replica's, and sample 1 trimmed the pad to RLM
+       0.9307 (flip codes 10 and 22, code 16 against 27 without mismatch).
+     - Replica tails at the slice's W/L with three times the length, nine times the area.
+   * - ``strongarm``
+     - The same eight samples gave comparator offsets from -17.7 to +7.9 mV, 9.3 mV rms, against
+       4.95 mV for a 4 um2 input pair alone. In the two largest samples, enlarging the 0.5 um2
+       precharge switches alone took the offset from 18.4 and -15.4 mV to 11.0 and -1.7 mV.
+     - Input pair 8 um2, cross-coupled pairs 4 um2, precharge switches 8 um2, and a 16 ns clock in
+       the fit's search, because the larger latch resolves a fraction of a millivolt more slowly.
+
