@@ -221,10 +221,14 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
 # Run and measure
 # -----------------------------------------------------------------------------
 
-def control(lines, stress_lines, window):
+SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
+
+
+def control(lines, saves, stress_lines, window):
     start, stop = window
     lines.append(".options klu")
     lines.append(".control")
+    lines.extend(saves)
     lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} 2p uic")
     lines.append("if length(time) < 100")
     lines.append("  echo lane_error = transient stopped early")
@@ -260,9 +264,9 @@ def main():
     bias = bias_point(run_dir, header, netlist, vcc)
     lines = build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias)
     deck_text = "\n".join(lines)
-    stress = npn_stress.control_lines(deck_text, base=run_dir)
+    saves, stress = npn_stress.control_lines(deck_text, base=run_dir, vectors=SAVED)
     window = (SETTLE + 2e-9, STOP - 0.5e-9)
-    control(lines, stress, window)
+    control(lines, saves, stress, window)
     deck = run_dir / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
 
@@ -298,9 +302,9 @@ def main():
     for k in range(3):
         figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]
         figures[f"eye_width_ui_{k}"] = eye[f"eye_width_ui_{k}"]
-    figures.update(stress_figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(npn_stress.report_lines(stress_figures)))
 
     import plot_eye
     plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,

@@ -1,22 +1,31 @@
 #!/usr/bin/env python3
 # =============================================================================
-# npn_stress.py  worst npn13G2 Vbc and Vce of a transient
+# npn_stress.py  worst npn13G2 Vbc, Vce and tail margin of a run
 # =============================================================================
 
 import argparse
 import glob
+import math
 import os
 import re
 import sys
 from collections import namedtuple
 
 DEVICE = "npn13g2"
+TAIL_DEVICE = "sg13_hv_nmos"
 PREFIX = "npn_stress"
+TAIL_PREFIX = "tail_stress"
+SIGNAL_CURRENT = 5e-6           # ten times a disabled predriver pair's keeper
+CARRYING = 0.5                  # share of mean current at which a tail counts
+SETTLED = 0.1                   # switch and tail currents agree within this share
+UNCOUNTED = 10.0                # volts added where a tail does not count
 GROUND = ("0", "gnd")
 KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
 NODE_NAME = re.compile(r"^[a-z0-9_.#]+$")
 
 Npn = namedtuple("Npn", "instance collector base emitter")
+Mos = namedtuple("Mos", "instance drain gate source")
+Tail = namedtuple("Tail", "instance drain source switches")
 Subcircuit = namedtuple("Subcircuit", "ports cards")
 
 
@@ -179,8 +188,8 @@ def kit_subcircuits():
 # Hierarchy expansion
 # -----------------------------------------------------------------------------
 
-def find_npn(deck_text, netlists=(), base="."):
-    """Every npn13G2 of a deck with ngspice names of its c, b and e nodes.
+def find_devices(deck_text, netlists=(), base="."):
+    """Every npn13G2 and sg13_hv_nmos of a deck with ngspice names of their nodes.
 
     The deck's first line is its title. Relative includes are found beside
     base or in the current folder, as ngspice run from base finds them.
@@ -190,7 +199,7 @@ def find_npn(deck_text, netlists=(), base="."):
     for path in netlists:
         netlist.load_file(path)
     kit = kit_subcircuits()
-    devices = []
+    npns, nmos = [], []
 
     def resolve(node, prefix, ports):
         if node in GROUND:
@@ -209,7 +218,11 @@ def find_npn(deck_text, netlists=(), base="."):
             if name == DEVICE:
                 if len(nodes) < 3:
                     raise StressError(f"{instance}: {DEVICE} needs c, b and e")
-                devices.append(Npn(instance, *nodes[:3]))
+                npns.append(Npn(instance, *nodes[:3]))
+            elif name == TAIL_DEVICE:
+                if len(nodes) != 4:
+                    raise StressError(f"{instance}: {TAIL_DEVICE} needs d, g, s and b")
+                nmos.append(Mos(instance, *nodes[:3]))
             elif name in netlist.subcircuits:
                 if name in chain:
                     raise StressError(f"{instance}: subcircuit {name} instantiates itself")
@@ -222,13 +235,40 @@ def find_npn(deck_text, netlists=(), base="."):
                 raise StressError(f"{instance}: subcircuit {name} is not in the netlists or the kit")
 
     walk(netlist.top, "", {}, ())
-    if not devices:
+    if not npns:
         raise StressError(f"no {DEVICE} instance in the deck or its netlists")
-    for device in devices:
+    for device in npns + nmos:
         for node in device[1:]:
             if not NODE_NAME.match(node):
                 raise StressError(f"{device.instance}: node {node} cannot be used in an ngspice expression")
-    return devices
+    return npns, nmos
+
+
+def find_npn(deck_text, netlists=(), base="."):
+    return find_devices(deck_text, netlists, base)[0]
+
+
+def find_tails(npns, nmos):
+    """The nMOS current sources under npn13G2 emitters.
+
+    An nMOS whose drain is an emitter node is a tail, unless its source is the
+    drain of another nMOS. It is then a switch in series with a tail, and may
+    sit in triode by design, so the nMOS below it is taken as the tail instead.
+    """
+    emitters = {device.emitter for device in npns} - {"0"}
+    by_drain, by_source = {}, {}
+    for device in nmos:
+        by_drain.setdefault(device.drain, []).append(device)
+        by_source.setdefault(device.source, []).append(device)
+    tails = {}
+    for device in nmos:
+        if device.drain not in emitters:
+            continue
+        below = [lower for lower in by_drain.get(device.source, []) if lower is not device]
+        for tail in below or [device]:
+            switches = tuple(upper.instance for upper in by_source.get(tail.drain, [])) if below else ()
+            tails[tail.instance] = Tail(tail.instance, tail.drain, tail.source, switches)
+    return list(tails.values())
 
 
 # -----------------------------------------------------------------------------
@@ -239,35 +279,83 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def stress_lines(devices):
-    """Lines for a .control block, to follow the transient."""
-    lines = [f'echo "{PREFIX}_count {len(devices)}"']
-    for i, device in enumerate(devices):
+def npn_name(device):
+    return f"@q.{device.instance}.q{DEVICE}"
+
+
+def mos_name(instance):
+    return f"@n.{instance}.n{TAIL_DEVICE}"
+
+
+def save_lines(npns, tails, vectors=()):
+    """save commands, to precede the analysis; nothing else is kept."""
+    names = list(dict.fromkeys(list(vectors)
+                               + [voltage(node) for device in npns for node in device[1:] if node != "0"]
+                               + [voltage(node) for device in tails for node in (device.drain, device.source)
+                                  if node != "0"]
+                               + [f"{npn_name(device)}[ic]" for device in npns]
+                               + [f"{mos_name(device.instance)}[{item}]" for device in tails for item in ("vsat", "ids")]
+                               + [f"{mos_name(switch)}[ids]" for device in tails for switch in device.switches]))
+    return [f"save {' '.join(names[k:k + 16])}" for k in range(0, len(names), 16)]
+
+
+def stress_lines(npns, tails=()):
+    """Lines for a .control block, to follow the transient.
+
+    ngspice binds lt and gt tighter than *, so their operands are bracketed.
+    A tail's margin counts only while it carries at least half its mean current
+    and, under a switch, while the switch passes that same current
+    within a tenth. A switched tail leaves saturation each time its switch opens
+    or closes, and those instants say nothing about its compliance.
+    """
+    lines = [f'echo "{PREFIX}_count {len(npns)} {len(tails)}"']
+    for i, device in enumerate(npns):
         c, b, e = (voltage(node) for node in device[1:])
         lines += [
             f"let npn_vbc_{i} = vecmax({b} - {c})",
             f"let npn_vce_min_{i} = vecmin({c} - {e})",
             f"let npn_vce_max_{i} = vecmax({c} - {e})",
-            f'echo "{PREFIX} {device.instance} $&npn_vbc_{i} $&npn_vce_min_{i} $&npn_vce_max_{i}"',
+            f"let npn_ic_{i} = mean({npn_name(device)}[ic])",
+            f'echo "{PREFIX} {device.instance} $&npn_vbc_{i} $&npn_vce_min_{i} $&npn_vce_max_{i} $&npn_ic_{i}"',
+        ]
+    for i, device in enumerate(tails):
+        name = mos_name(device.instance)
+        lines += [f"let tail_ids_{i} = {name}[ids]",
+                  f"let tail_out_{i} = tail_ids_{i} lt ({CARRYING} * mean(tail_ids_{i}))"]
+        if device.switches:
+            through = " + ".join(f"{mos_name(switch)}[ids]" for switch in device.switches)
+            lines.append(f"let tail_out_{i} = tail_out_{i} + (abs({through} - tail_ids_{i}) gt ({SETTLED} * tail_ids_{i}))")
+        lines += [
+            f"let tail_margin_{i} = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out_{i} gt 0))",
+            f"let tail_mean_{i} = mean(tail_ids_{i})",
+            f'echo "{TAIL_PREFIX} {device.instance} $&tail_margin_{i} $&tail_mean_{i}"',
         ]
     return lines
 
 
-def control_lines(deck_text, netlists=(), base="."):
-    return stress_lines(find_npn(deck_text, netlists, base))
+def control_lines(deck_text, netlists=(), base=".", vectors=()):
+    """save lines for before the analysis and stress lines for after it."""
+    npns, nmos = find_devices(deck_text, netlists, base)
+    tails = find_tails(npns, nmos)
+    return save_lines(npns, tails, vectors), stress_lines(npns, tails)
 
 
 def read_output(text):
-    """Per-device (vbc_max, vce_min, vce_max) from the ngspice output."""
-    counts = re.findall(rf"^{PREFIX}_count\s+(\d+)\s*$", text, re.MULTILINE)
+    """Per-device figures from the ngspice output.
+
+    Returns {npn: (vbc_max, vce_min, vce_max, ic_mean)} and {tail: (margin, ids_mean)}.
+    """
+    counts = re.findall(rf"^{PREFIX}_count\s+(\d+)\s+(\d+)\s*$", text, re.MULTILINE)
     if len(counts) != 1:
         raise StressError(f"expected one {PREFIX}_count line in the output, found {len(counts)}")
-    values = {}
+    tables = {PREFIX: {}, TAIL_PREFIX: {}}
+    widths = {PREFIX: 6, TAIL_PREFIX: 4}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != PREFIX:
+        if not words or words[0] not in tables:
             continue
-        if len(words) != 5:
+        values = tables[words[0]]
+        if len(words) != widths[words[0]]:
             raise StressError(f"garbled stress line: {line.strip()}")
         if words[1] in values:
             raise StressError(f"{words[1]} is printed twice")
@@ -275,31 +363,63 @@ def read_output(text):
             values[words[1]] = tuple(float(word) for word in words[2:])
         except ValueError:
             raise StressError(f"garbled stress line: {line.strip()}") from None
-    if len(values) != int(counts[0]):
-        raise StressError(f"stress values for {len(values)} of {counts[0]} devices")
-    return values
+        if not all(math.isfinite(value) for value in values[words[1]]):
+            raise StressError(f"stress line not finite: {line.strip()}")
+    npns, tails = tables[PREFIX], tables[TAIL_PREFIX]
+    if len(npns) != int(counts[0][0]):
+        raise StressError(f"stress values for {len(npns)} of {counts[0][0]} devices")
+    if len(tails) != int(counts[0][1]):
+        raise StressError(f"tail margins for {len(tails)} of {counts[0][1]} tails")
+    return npns, tails
 
 
-def worst(values):
-    names = list(values)
-    vbc = max(names, key=lambda name: values[name][0])
-    vce_low = min(names, key=lambda name: values[name][1])
-    vce_high = max(names, key=lambda name: values[name][2])
-    return {
-        "vbc_max_v": (values[vbc][0], vbc),
-        "vce_min_v": (values[vce_low][1], vce_low),
-        "vce_max_v": (values[vce_high][2], vce_high),
-    }
+def worst(npns, tails=None):
+    """Worst figures with the device that sets each.
+
+    Signal-carrying devices are those whose mean current over the run reaches
+    SIGNAL_CURRENT; the npn extremes over every device are given as well.
+    """
+    if not npns:
+        raise StressError("no npn13G2 values")
+    carrying = {name: values for name, values in npns.items() if abs(values[3]) >= SIGNAL_CURRENT}
+    if not carrying:
+        raise StressError(f"no npn13G2 carries {SIGNAL_CURRENT * 1e6:g} uA on average")
+    summary = {}
+    for suffix, group in (("", carrying), ("_all", npns)):
+        names = sorted(group)
+        vbc = max(names, key=lambda name: group[name][0])
+        vce_low = min(names, key=lambda name: group[name][1])
+        vce_high = max(names, key=lambda name: group[name][2])
+        summary[f"vbc_max{suffix}_v"] = (group[vbc][0], vbc)
+        summary[f"vce_min{suffix}_v"] = (group[vce_low][1], vce_low)
+        summary[f"vce_max{suffix}_v"] = (group[vce_high][2], vce_high)
+    if tails:
+        working = {name: values for name, values in tails.items() if values[1] >= SIGNAL_CURRENT}
+        if not working:
+            raise StressError(f"no tail carries {SIGNAL_CURRENT * 1e6:g} uA on average")
+        never = [name for name, values in working.items() if values[0] >= UNCOUNTED / 2]
+        if never:
+            raise StressError(f"tail {never[0]} never carried its settled current")
+        name = min(sorted(working), key=lambda name: working[name][0])
+        summary["tail_margin_min_v"] = (working[name][0], name)
+    summary["npn_signal_count"] = (len(carrying), None)
+    return summary
 
 
 def parse(text):
-    """Worst figures of the ngspice output, without the instance names."""
-    return {name: value for name, (value, _) in worst(read_output(text)).items()}
+    """Worst figures of the ngspice output with their devices."""
+    return worst(*read_output(text))
+
+
+def device_label(figure):
+    return re.sub(r"_v$", "", figure) + "_device"
 
 
 def report_lines(summary):
-    lines = [f"{name} = {value:.4f}" for name, (value, _) in summary.items()]
-    lines += [f"{name} at {instance}" for name, (_, instance) in summary.items()]
+    """'name = number' figures, then 'name_device: instance' lines that are no figure."""
+    lines = [f"{name} = {value:.4f}" if device else f"{name} = {value:d}"
+             for name, (value, device) in summary.items()]
+    lines += [f"{device_label(name)}: {device}" for name, (_, device) in summary.items() if device]
     return lines
 
 
@@ -308,7 +428,7 @@ def report_lines(summary):
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="npn13G2 Vbc and Vce stress of a deck")
+    parser = argparse.ArgumentParser(description="npn13G2 Vbc, Vce and tail margin of a deck")
     commands = parser.add_subparsers(dest="command", required=True)
     control = commands.add_parser("control", help="print the .control lines for a deck")
     control.add_argument("deck")
@@ -323,12 +443,13 @@ def main(argv=None):
                 raise StressError(f"{args.deck}: no such deck")
             with open(args.deck) as handle:
                 text = handle.read()
-            print("\n".join(control_lines(text, args.netlists, os.path.dirname(args.deck) or ".")))
+            before, after = control_lines(text, args.netlists, os.path.dirname(args.deck) or ".")
+            print("\n".join(before + ["* after the analysis"] + after))
             return 0
         if not os.path.isfile(args.log):
             raise StressError(f"{args.log}: no such ngspice output")
         with open(args.log, errors="replace") as handle:
-            summary = worst(read_output(handle.read()))
+            summary = parse(handle.read())
     except StressError as error:
         print(f"npn_stress: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,10 @@
 # =============================================================================
-# test_npn_stress.py  npn13G2 listing and worst Vbc and Vce
+# test_npn_stress.py  npn13G2 and tail listing, worst stress
 # =============================================================================
 
+import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -14,7 +16,10 @@ import npn_stress
 TOP = os.path.join(CASES, "npn_stress_top.sp")
 OUTPUT = os.path.join(CASES, "npn_stress_output.txt")
 SCRIPT = os.path.join(ROOT, "scripts", "npn_stress.py")
-SECOND = "npn_stress xa.x1.xq2 -0.09 0.95 0.95"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+MODELS = os.path.join(KIT, "models")
+OSDI = sorted(glob.glob(os.path.join(KIT, "osdi", "*.osdi")))
+SECOND = "npn_stress xa.x1.xq2 -0.09 0.95 0.95 3.1e-04"
 
 
 def read(path):
@@ -52,10 +57,45 @@ def test_ground_and_global_names(tmp_path):
 
 
 def test_control_lines_name_every_device():
-    lines = npn_stress.control_lines(read(TOP), base=CASES)
-    assert lines[0] == 'echo "npn_stress_count 2"'
-    assert "let npn_vce_min_1 = vecmin(v(c2) - v(xa.x1.emitter))" in lines
-    assert sum(line.startswith('echo "npn_stress ') for line in lines) == 2
+    before, after = npn_stress.control_lines(read(TOP), base=CASES, vectors=["v(c1)"])
+    assert after[0] == 'echo "npn_stress_count 2 0"'
+    assert "let npn_vce_min_1 = vecmin(v(c2) - v(xa.x1.emitter))" in after
+    assert "let npn_ic_0 = mean(@q.xa.x1.xq1.qnpn13g2[ic])" in after
+    assert sum(line.startswith('echo "npn_stress ') for line in after) == 2
+    saved = " ".join(before).split()
+    assert saved.count("v(c1)") == 1
+    assert "@q.xa.x1.xq2.qnpn13g2[ic]" in saved and "v(xa.tail)" in saved
+
+
+TAIL_CELLS = """.subckt tail_cell c b bias en vss
+XQ1  c    b     e1   vss  npn13G2 Nx=1
+XM1  e1   bias  vss  vss  sg13_hv_nmos w=10u l=0.5u
+XQ2  c    b     e2   vss  npn13G2 Nx=1
+XM2  e2   en    s2   vss  sg13_hv_nmos w=40u l=0.5u
+XM3  s2   bias  vss  vss  sg13_hv_nmos w=10u l=0.5u
+XM4  b    bias  vss  vss  sg13_hv_nmos w=1u  l=0.5u
+.ends tail_cell
+"""
+
+
+def test_tails_found_through_switches(tmp_path):
+    (tmp_path / "cells.sp").write_text(TAIL_CELLS)
+    deck = "tail case\n.include cells.sp\nXT c b bias en 0 tail_cell\n.end\n"
+    npns, nmos = npn_stress.find_devices(deck, base=str(tmp_path))
+    assert [device.instance for device in npns] == ["xt.xq1", "xt.xq2"]
+    assert len(nmos) == 4
+    tails = npn_stress.find_tails(npns, nmos)
+    assert tails == [("xt.xm1", "xt.e1", "0", ()), ("xt.xm3", "xt.s2", "0", ("xt.xm2",))]
+    lines = npn_stress.stress_lines(npns, tails)
+    assert lines[0] == 'echo "npn_stress_count 2 2"'
+    assert "let tail_out_1 = tail_ids_1 lt (0.5 * mean(tail_ids_1))" in lines
+    assert ("let tail_out_1 = tail_out_1 + (abs(@n.xt.xm2.nsg13_hv_nmos[ids] - tail_ids_1) "
+            "gt (0.1 * tail_ids_1))") in lines
+    assert "let tail_margin_0 = vecmin(@n.xt.xm1.nsg13_hv_nmos[vsat] + 10.0 * (tail_out_0 gt 0))" in lines
+    saved = " ".join(npn_stress.save_lines(npns, tails)).split()
+    assert "@n.xt.xm1.nsg13_hv_nmos[vsat]" in saved and "@n.xt.xm3.nsg13_hv_nmos[ids]" in saved
+    assert "@n.xt.xm2.nsg13_hv_nmos[ids]" in saved
+    assert "@n.xt.xm2.nsg13_hv_nmos[vsat]" not in saved
 
 
 # -----------------------------------------------------------------------------
@@ -63,20 +103,39 @@ def test_control_lines_name_every_device():
 # -----------------------------------------------------------------------------
 
 def test_worst_from_output():
-    summary = npn_stress.worst(npn_stress.read_output(read(OUTPUT)))
+    summary = npn_stress.parse(read(OUTPUT))
     assert summary["vbc_max_v"] == (-0.09, "xa.x1.xq2")
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq2")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq1")
-    assert npn_stress.parse(read(OUTPUT)) == {"vbc_max_v": -0.09, "vce_min_v": 0.95, "vce_max_v": 1.3}
+    assert summary["tail_margin_min_v"] == (0.21, "xa.xm1")
+    assert summary["npn_signal_count"] == (2, None)
+
+
+def test_idle_devices_only_in_all_device_figures():
+    summary = npn_stress.parse(read(OUTPUT))
+    assert summary["vbc_max_all_v"] == (0.52, "xa.x1.xq3")
+    assert summary["vce_min_all_v"] == (0.31, "xa.x1.xq3")
+    assert summary["vce_max_all_v"] == (1.45, "xa.x1.xq3")
 
 
 def test_worst_with_devices_exchanged():
     text = read(OUTPUT)
     text = text.replace("xa.x1.xq1", "swap").replace("xa.x1.xq2", "xa.x1.xq1").replace("swap", "xa.x1.xq2")
-    summary = npn_stress.worst(npn_stress.read_output(text))
+    text = text.replace("xa.xm1 0.21", "xa.xm1 0.33").replace("xa.xm2 -0.40 1.0e-09", "xa.xm2 0.12 2.0e-04")
+    summary = npn_stress.parse(text)
     assert summary["vbc_max_v"] == (-0.09, "xa.x1.xq1")
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq1")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq2")
+    assert summary["tail_margin_min_v"] == (0.12, "xa.xm2")
+
+
+def test_report_lines_keep_devices_out_of_figures():
+    lines = npn_stress.report_lines(npn_stress.parse(read(OUTPUT)))
+    assert "vbc_max_v = -0.0900" in lines
+    assert "tail_margin_min_v = 0.2100" in lines
+    assert "vbc_max_device: xa.x1.xq2" in lines
+    assert "tail_margin_min_device: xa.xm1" in lines
+    assert not any("=" in line for line in lines if "device" in line)
 
 
 # -----------------------------------------------------------------------------
@@ -89,16 +148,39 @@ def test_missing_device_value_fails():
         npn_stress.read_output(read(OUTPUT).replace(SECOND, "npn_stress xa.x1.xq2 -0.09"))
     with pytest.raises(npn_stress.StressError, match="garbled"):
         npn_stress.read_output(read(OUTPUT).replace("0.95 0.95", "0.95 $&npn_vce_max_1"))
+    with pytest.raises(npn_stress.StressError, match="garbled"):
+        npn_stress.read_output(read(OUTPUT).replace("0.21 4.0e-04", "0.21"))
 
 
 def test_missing_device_line_fails():
-    with pytest.raises(npn_stress.StressError, match="1 of 2 devices"):
+    with pytest.raises(npn_stress.StressError, match="2 of 3 devices"):
         npn_stress.read_output(read(OUTPUT).replace(SECOND, ""))
+
+
+def test_missing_tail_line_fails():
+    with pytest.raises(npn_stress.StressError, match="tail margins for 1 of 2"):
+        npn_stress.read_output(read(OUTPUT).replace("tail_stress xa.xm1 0.21 4.0e-04", ""))
+
+
+def test_value_not_finite_fails():
+    with pytest.raises(npn_stress.StressError, match="not finite"):
+        npn_stress.read_output(read(OUTPUT).replace("xa.xm1 0.21", "xa.xm1 nan"))
+
+
+def test_tail_never_counted_fails():
+    with pytest.raises(npn_stress.StressError, match="never carried"):
+        npn_stress.parse(read(OUTPUT).replace("xa.xm1 0.21", "xa.xm1 10.3"))
+
+
+def test_no_signal_device_fails():
+    text = read(OUTPUT).replace("4.2e-04", "1e-07").replace("3.1e-04", "1e-07")
+    with pytest.raises(npn_stress.StressError, match="carries"):
+        npn_stress.parse(text)
 
 
 def test_output_without_count_fails():
     with pytest.raises(npn_stress.StressError, match="npn_stress_count"):
-        npn_stress.read_output(read(OUTPUT).replace("npn_stress_count 2", ""))
+        npn_stress.read_output(read(OUTPUT).replace("npn_stress_count 3 2", ""))
     with pytest.raises(npn_stress.StressError, match="npn_stress_count"):
         npn_stress.parse("")
 
@@ -122,7 +204,7 @@ def test_command_line():
     run = subprocess.run([sys.executable, SCRIPT, "report", OUTPUT], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "vbc_max_v = -0.0900" in run.stdout.splitlines()
-    assert "vbc_max_v at xa.x1.xq2" in run.stdout.splitlines()
+    assert "vbc_max_device: xa.x1.xq2" in run.stdout.splitlines()
 
     run = subprocess.run([sys.executable, SCRIPT, "report", "absent.log"], capture_output=True, text=True)
     assert run.returncode != 0
@@ -138,13 +220,49 @@ def test_ngspice_run(tmp_path, ngspice):
     for name in ("npn_stress_top.sp", "npn_stress_cells.sp"):
         (tmp_path / name).write_text(read(os.path.join(CASES, name)))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    lines = npn_stress.control_lines(read(TOP), base=CASES)
-    deck = read(TOP).replace(".end\n", ".control\ntran 1p 1n\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    before, after = npn_stress.control_lines(read(TOP), base=CASES)
+    deck = read(TOP).replace(".end\n", ".control\n" + "\n".join(before) + "\ntran 1p 1n\n"
+                             + "\n".join(after) + "\n.endc\n.end\n")
     (tmp_path / "run.sp").write_text(deck)
 
     run = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    summary = npn_stress.worst(npn_stress.read_output(run.stdout))
+    summary = npn_stress.parse(run.stdout)
     assert summary["vbc_max_v"] == (pytest.approx(0.86 - 0.95, abs=1e-4), "xa.x1.xq2")
     assert summary["vce_min_v"] == (pytest.approx(0.95, abs=1e-4), "xa.x1.xq2")
     assert summary["vce_max_v"] == (pytest.approx(1.3, abs=1e-4), "xa.x1.xq1")
+
+
+@pytest.mark.ngspice
+def test_ngspice_tail_margin(tmp_path, ngspice):
+    # Emitters held by sources: e1 at 0.6 V, the switched tail's top at 0.3 V.
+    # The switch is on for the first half only, so the lower tail's margin
+    # counts there alone.
+    (tmp_path / "cells.sp").write_text(TAIL_CELLS)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                         + "".join(f"osdi {path}\n" for path in OSDI))
+    deck = "\n".join([
+        "tail margin case",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        ".include cells.sp",
+        "Vc c 0 2.0", "Vb b 0 1.5", "Vbias bias 0 0.9",
+        "Ven en 0 PWL(0 2.5 0.49n 2.5 0.51n 0)",
+        "XT c b bias en 0 tail_cell",
+        "Ve1 xt.e1 0 0.6",
+        ".end", ""])
+    before, after = npn_stress.control_lines(deck, base=str(tmp_path))
+    probes = ["print v(xt.e1) - @n.xt.xm1.nsg13_hv_nmos[vdss]",
+              "print v(xt.s2) - @n.xt.xm3.nsg13_hv_nmos[vdss]"]
+    control = [".control", "op"] + probes + before + ["tran 5p 1n"] + after + [".endc"]
+    (tmp_path / "run.sp").write_text(deck.replace(".end\n", "\n".join(control) + "\n.end\n"))
+
+    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    tails = npn_stress.read_output(run.stdout)[1]
+    direct = float(re.search(r"^v\(xt.e1\) - \S+ = (\S+)", run.stdout, re.M)[1])
+    switched = float(re.search(r"^v\(xt.s2\) - \S+ = (\S+)", run.stdout, re.M)[1])
+    assert 0.2 < direct < 0.55
+    assert tails["xt.xm1"][0] == pytest.approx(direct, abs=2e-3)
+    assert tails["xt.xm3"][0] == pytest.approx(switched, abs=0.02)
+    assert tails["xt.xm3"][1] > 5e-6
