@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,9 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import decoder      # noqa: E402
-import npn_stress   # noqa: E402
-import pam4         # noqa: E402
+import decoder       # noqa: E402
+import npn_stress    # noqa: E402
+import pam4          # noqa: E402
+import spice_start   # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Stimulus and timing
@@ -24,27 +26,39 @@ UI = 62.5e-12
 LINE_BIT = 8 * UI
 SYMBOLS = 140
 BIT_RATE = 32e9
+BRANCH_BITS = 32
 
-# bench clock phases: time of the first rising crossing of ckX_p over ckX_n,
-# on the time base where ck1g rises at n * 1 ns
-CK2_PHASE = 100e-12
-CK4_PHASE = 245e-12
-CK8_PHASE = 70e-12
-CK2_EDGE = 40e-12
-CK4_EDGE = 25e-12
-CK8_EDGE = 15e-12
-CLOCK_SWING = 0.6
+# bench clocks: time of the first rising crossing of ckX_p over ckX_n, on the
+# time base where ck1g rises at n * 1 ns, then the common mode below VCC and
+# the differential swing, peak to peak
+CK2_PHASE  = 100e-12
+CK4_PHASE  = 245e-12
+CK8_PHASE  = 70e-12
+CK2_EDGE   = 40e-12
+CK4_EDGE   = 25e-12
+CK8_EDGE   = 15e-12
+CK2_COMMON = 0.95
+CK4_COMMON = 0.95
+CK8_COMMON = 0.95
+CK2_SWING  = 0.6
+CK4_SWING  = 0.6
+CK8_SWING  = 0.6
 CLOCK_SOURCE_OHM = 50.0
 
+# The slice starts from its operating point with DC supplies, so clocks run
+# from the first edge and the lines wait until SETTLE. The far end then needs
+# the symbols plus the pipeline and channel latency, about 18 UI at typical.
 IREF = 100e-6
-RAMP = 0.2e-9
-CLOCK_START = 13e-9
-SETTLE = 15e-9
-STOP = SETTLE + 18 * LINE_BIT + 4.5e-9
+SETTLE = 4e-9
+LATENCY_ALLOWANCE = 32 * UI
+STOP = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
+MAX_STEP = 2e-12
 
 # package network, per supply
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
 PACKAGE_GROUND = (0.2, 0.2e-9)
+
+# Trim code of the LSB tails, fixed until the trim loop supplies it
 TRIM_CODE = 32
 
 
@@ -60,7 +74,7 @@ def run_branch(run_dir):
     branch_dir = run_dir / "branch"
     branch_dir.mkdir(exist_ok=True)
     child = dict(os.environ, SIGNOFF_DIR=str(branch_dir))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", "32"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", str(BRANCH_BITS)],
                             env=child, capture_output=True, text=True, cwd=ROOT)
     (run_dir / "branch.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -74,29 +88,6 @@ def run_branch(run_dir):
         if name not in figures:
             sys.exit(f"lane: branch bench printed no {name}")
     return figures
-
-
-def bias_point(run_dir, header, netlist, vcc):
-    """DC levels of the bias cell alone, the lane's initial conditions there."""
-    nodes = {"iref": "iref", "xlane.nbias": "nbias", "xlane.xbias.pg": "xbias.pg"}
-    deck = run_dir / "bias_point.sp"
-    deck.write_text("\n".join([
-        "bias cell operating point",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vvcc vcc 0 {vcc - 0.15}",
-        f"Iref vcc iref {IREF}",
-        "Xbias iref nbias vcc 0 bias",
-        ".control", "op", *[f"print v({local})" for local in nodes.values()], ".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "bias_point.log").write_text(result.stdout + result.stderr)
-    levels = {}
-    for node, local in nodes.items():
-        match = re.search(rf"^v\({re.escape(local)}\)\s*=\s*(\S+)", result.stdout, re.MULTILINE)
-        if result.returncode != 0 or not match:
-            sys.exit(f"lane: bias operating point gave no v({local})")
-        levels[node] = float(match.group(1))
-    return levels
 
 
 # -----------------------------------------------------------------------------
@@ -125,25 +116,20 @@ def tap_enables(path):
     return bits
 
 
-def clock_source(lines, name, period, phase, edge):
-    """Differential bench clock, 50 ohm a side, rising crossing at phase.
-
-    The sources sit on the bench VCC, so their common mode follows it
-    through the power-up ramp.
-    """
-    high, low = -0.95 + CLOCK_SWING / 4, -0.95 - CLOCK_SWING / 4
+def clock_source(lines, name, period, phase, edge, common, swing):
+    """Differential bench clock on the board VCC, 50 ohm a side, rising crossing at phase."""
+    high, low = -common + swing / 4, -common - swing / 4
     ramp = edge / 0.6
     width = period / 2 - ramp
-    delay = CLOCK_START + (phase - ramp / 2) % period
-    lines.append(f"V{name}p {name}src_p vcc_board PULSE({low:.4f} {high:.4f} {delay:.4e} {ramp:.3e} {ramp:.3e} "
-                 f"{width:.4e} {period:.4e})")
-    lines.append(f"V{name}n {name}src_n vcc_board PULSE({high:.4f} {low:.4f} {delay:.4e} {ramp:.3e} {ramp:.3e} "
-                 f"{width:.4e} {period:.4e})")
+    delay = (phase - ramp / 2) % period
+    for side, first, second in (("p", low, high), ("n", high, low)):
+        lines.append(f"V{name}{side} {name}src_{side} vcc_board PULSE({first:.4f} {second:.4f} {delay:.4e} "
+                     f"{ramp:.3e} {ramp:.3e} {width:.4e} {period:.4e})")
     lines.append(f"R{name}p {name}src_p {name}_p {CLOCK_SOURCE_OHM}")
     lines.append(f"R{name}n {name}src_n {name}_n {CLOCK_SOURCE_OHM}")
 
 
-def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
+def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
     lines = ["pamdrv13 lane, PRBS7 from the eighth-rate lines to the far end",
              f".include {header}",
              f".include {netlist}"]
@@ -152,8 +138,8 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("")
 
     lines.append("* supplies through the package")
-    lines.append(f"Vvcc vcc_board 0 PWL(0 0 {RAMP:.3e} {vcc})")
-    lines.append(f"Vvdd vdd_board 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    lines.append(f"Vvcc vcc_board 0 {vcc}")
+    lines.append(f"Vvdd vdd_board 0 {vdd}")
     for supply in ("vcc", "vdd"):
         lines.append(f"Rpkg_{supply} {supply}_board {supply}_pkg {PACKAGE_SUPPLY[0]}")
         lines.append(f"Lpkg_{supply} {supply}_pkg {supply}_die {PACKAGE_SUPPLY[1]}")
@@ -164,19 +150,15 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("* reference current, 1 Meg source resistance")
     lines.append(f"Iref vcc_board iref {IREF}")
     lines.append("Rref vcc_board iref 1Meg")
-    lines.append("* The slice powers up from zero, as no operating point of some 900 HBTs")
-    lines.append("* converged reliably. The tail gate line carries about 40 pF, so the bias")
-    lines.append("* nodes start at their DC levels, and clocks and data wait for the rest.")
-    lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in bias.items()))
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")
-    lines.append(f"Vreg_high reg_high 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    lines.append(f"Vreg_high reg_high 0 {vdd}")
     lines.append("Vreg_low reg_low 0 0")
     for k, bit in enumerate(tap_enables(ROOT / "settings" / "tap_map.txt")):
         lines.append(f"Rsel{k} {'reg_high' if bit else 'reg_low'} sel{k} 1k")
     for k in range(6):
-        bit = (TRIM_CODE >> k) & 1
+        bit = (code >> k) & 1
         lines.append(f"Rcode{k} {'reg_high' if bit else 'reg_low'} code{k} 1k")
     lines.append("")
 
@@ -186,17 +168,18 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     start = SETTLE + branch["delay_ps"] * 1e-12
     for j, bits in enumerate(pam4.line_bits(symbols)):
         points = pam4.pwl_points(bits, LINE_BIT, start, edge, 0.0, vdd)
-        # low through the power-up, first bit well before the data
-        points[0:1] = [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + edge / 0.6, points[0][1])]
+        # low at the operating point, first bit one line bit before the data
+        begin = start - LINE_BIT
+        points[0:1] = [(0.0, 0.0), (begin, 0.0), (begin + edge / 0.6, points[0][1])]
         pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
         lines.append(f"Vline{j} linesrc{j} 0 PWL({pwl})")
         lines.append(f"Rline{j} linesrc{j} line{j} {rout:.1f}")
     lines.append("")
 
     lines.append("* bench clocks")
-    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE)
-    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE)
-    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE)
+    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE, CK2_COMMON, CK2_SWING)
+    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE, CK4_COMMON, CK4_SWING)
+    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE, CK8_COMMON, CK8_SWING)
     lines.append("")
 
     lines.append("* transmitter slice")
@@ -212,7 +195,7 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("Xfar_n far_n vcc_board 0 pad_esd")
     lines.append("Rterm_p far_p vtt 50")
     lines.append("Rterm_n far_n vtt 50")
-    lines.append(f"Vtt vtt 0 PWL(0 0 {RAMP:.3e} {vcc})")
+    lines.append(f"Vtt vtt 0 {vcc}")
     lines.append("")
     return lines
 
@@ -224,12 +207,30 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
 SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
 
 
-def control(lines, saves, stress_lines, window):
+def operating_point(run_dir, body):
+    """.ic lines for every node, from the slice's operating point.
+
+    The point is solved without KLU, which stalls on it. Where it fails, a
+    first point with the npn13G2 self-heating off seeds it.
+    """
+    nodes = "lane_op.nodes"
+    control = [".control", "op", f"wrnodev {nodes}", ".endc", ".end"]
+    deck = run_dir / "lane_op.sp"
+    deck.write_text(body + "\n".join(control) + "\n")
+    try:
+        spice_start.run(run_dir, deck.name)
+    except spice_start.SpiceError:
+        seeds = spice_start.start_point(run_dir, "lane_op_start", body)
+        deck.write_text(body + "\n".join(seeds + control) + "\n")
+        spice_start.run(run_dir, deck.name)
+    levels = spice_start.read_nodes(run_dir / nodes)
+    return [line.replace(".nodeset", ".ic", 1) for line in spice_start.nodeset_lines(levels)]
+
+
+def control(saves, stress_lines, window):
     start, stop = window
-    lines.append(".options klu")
-    lines.append(".control")
-    lines.extend(saves)
-    lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} 2p uic")
+    lines = [".options klu", ".control", *saves]
+    lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} {MAX_STEP:.1e}")
     lines.append("if length(time) < 100")
     lines.append("  echo lane_error = transient stopped early")
     lines.append("end")
@@ -238,43 +239,37 @@ def control(lines, saves, stress_lines, window):
     for supply in ("vcc", "vdd", "tt"):
         lines.append(f"meas tran i_{supply} avg i(V{supply}) from={start:.4e} to={stop:.4e}")
         lines.append(f"print i_{supply}")
-    lines.append("meas tran vcc_die_min min v(vcc_die) from=0.2n to={0:.4e}".format(stop))
+    lines.append(f"meas tran vcc_die_min min v(vcc_die) from={SETTLE:.4e} to={stop:.4e}")
     lines.append("print vcc_die_min")
     lines.extend(stress_lines)
-    lines.append(".endc")
-    lines.append(".end")
+    lines += [".endc", ".end"]
+    return lines
 
 
 def printed(log, name):
     match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         sys.exit(f"lane: ngspice printed no {name}")
+    if re.search(rf"^\s*{name}\s*=\s*failed", log, re.MULTILINE | re.IGNORECASE):
+        sys.exit(f"lane: measure {name} failed")
     return float(match.group(1))
 
 
-def main():
-    run_dir = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vcc, vdd = float(env("SIGNOFF_VCC")), float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
-
-    branch = run_branch(run_dir)
-    symbols = pam4.symbols(SYMBOLS)
-
-    bias = bias_point(run_dir, header, netlist, vcc)
-    lines = build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias)
-    deck_text = "\n".join(lines)
-    saves, stress = npn_stress.control_lines(deck_text, base=run_dir, vectors=SAVED)
+def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
+    """The slice from the lines to the far end; returns its figures and record."""
+    lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code)
+    body = "\n".join(lines) + "\n"
+    saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED)
+    start = operating_point(run_dir, body)
     window = (SETTLE + 2e-9, STOP - 0.5e-9)
-    control(lines, saves, stress, window)
     deck = run_dir / "lane.sp"
-    deck.write_text("\n".join(lines) + "\n")
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "lane.log").write_text(log)
-    if result.returncode != 0 or "lane_error" in log:
-        sys.exit(f"lane: ngspice failed at {corner}, see {run_dir / 'lane.log'}")
+    deck.write_text(body + "\n".join(start + control(saves, stress, window)) + "\n")
+    try:
+        log = spice_start.run(run_dir, deck.name)
+    except spice_start.SpiceError as error:
+        sys.exit(f"lane: {error}")
+    if "lane_error" in log:
+        sys.exit(f"lane: transient stopped early, see {run_dir / 'lane.log'}")
 
     # supplies: the source currents are negative when they deliver
     power_w = -(vcc * printed(log, "i_vcc") + vdd * printed(log, "i_vdd") + vcc * printed(log, "i_tt"))
@@ -283,8 +278,6 @@ def main():
 
     # the record starts at SETTLE; slot 0 begins one UI later
     eye = decoder.decode_file(run_dir / "far.txt", symbols, UI, start=SETTLE + UI)
-    stress_figures = npn_stress.parse(log)
-
     figures = {
         "symbol_errors": eye["symbol_errors"],
         "symbols_compared": eye["symbols_compared"],
@@ -294,17 +287,45 @@ def main():
         "latency_ui": eye["latency_ui"],
         "energy_pj_per_bit": energy,
         "lane_power_mw": power_w * 1e3,
-        "branch_power_mw": branch["power_mw"],
-        "branch_rout_ohm": branch["rout_ohm"],
-        "branch_delay_ps": branch["delay_ps"],
         "vcc_die_min_v": printed(log, "vcc_die_min"),
     }
     for k in range(3):
         figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]
         figures[f"eye_width_ui_{k}"] = eye[f"eye_width_ui_{k}"]
+    return figures, npn_stress.parse(log), eye
+
+
+def main():
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vcc, vdd = float(env("SIGNOFF_VCC")), float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    symbols = pam4.symbols(SYMBOLS)
+
+    # line sources from the branch at this corner
+    branch = run_branch(run_dir)
+
+    # trim code
+    code = TRIM_CODE
+
+    # transistor lane
+    try:
+        figures, stress, eye = transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code)
+    except (npn_stress.StressError, spice_start.SpiceError, decoder.DecoderError) as error:
+        sys.exit(f"lane: {error}")
+
+    figures.update({
+        "trim_code": code,
+        "branch_power_mw": branch["power_mw"],
+        "branch_rout_ohm": branch["rout_ohm"],
+        "branch_delay_ps": branch["delay_ps"],
+        "branch_bit_errors": branch["bit_errors"],
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("\n".join(npn_stress.report_lines(stress_figures)))
+    print("\n".join(npn_stress.report_lines(stress)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
 
     import plot_eye
     plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,

@@ -133,3 +133,31 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - lane decoupling
      - 270 pF of on-die decap with the package inductance rang for several ns.
      - 2.4 ohm in series with the VCC decap and 5.5 ohm with the VDD decap.
+
+5. Corners and run time
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``branch`` bench at slow
+     - The operating point of the CMOS branch, level shifter and latch together failed at the
+       level-shifter cascode (``xshift.xq1``) from 75 °C up, through gmin and source stepping
+       and the transient fallback. The npn13G2 self-heating network is the cause, since the
+       same deck converges with ``selft=0`` on every instance.
+     - Every bench deck starts in two steps. A copy with ``selft=0`` finds the operating point
+       and writes every node, thermal nodes included, and the real deck takes these as
+       ``.nodeset``. Self-heating stays on in every figure.
+   * - tail margin print
+     - ngspice binds ``lt`` and ``gt`` tighter than ``*``, so a current threshold written
+       without brackets compared against the wrong value and counted every time point.
+     - Both operands of every comparison are bracketed.
+   * - tail margin print
+     - A level-shifter tail under its switch falls into triode whenever the switch opens,
+       which gave a negative margin that says nothing about compliance.
+     - A tail counts only while it carries half its mean current and, under a switch, while
+       the switch passes the same current within a tenth.

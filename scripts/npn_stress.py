@@ -328,7 +328,7 @@ def stress_lines(npns, tails=()):
         lines += [
             f"let tail_margin_{i} = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out_{i} gt 0))",
             f"let tail_mean_{i} = mean(tail_ids_{i})",
-            f'echo "{TAIL_PREFIX} {device.instance} $&tail_margin_{i} $&tail_mean_{i}"',
+            f'echo "{TAIL_PREFIX} {device.instance} $&tail_margin_{i} $&tail_mean_{i} {int(bool(device.switches))}"',
         ]
     return lines
 
@@ -343,13 +343,14 @@ def control_lines(deck_text, netlists=(), base=".", vectors=()):
 def read_output(text):
     """Per-device figures from the ngspice output.
 
-    Returns {npn: (vbc_max, vce_min, vce_max, ic_mean)} and {tail: (margin, ids_mean)}.
+    Returns {npn: (vbc_max, vce_min, vce_max, ic_mean)} and
+    {tail: (margin, ids_mean, 1 under a switch else 0)}.
     """
     counts = re.findall(rf"^{PREFIX}_count\s+(\d+)\s+(\d+)\s*$", text, re.MULTILINE)
     if len(counts) != 1:
         raise StressError(f"expected one {PREFIX}_count line in the output, found {len(counts)}")
     tables = {PREFIX: {}, TAIL_PREFIX: {}}
-    widths = {PREFIX: 6, TAIL_PREFIX: 4}
+    widths = {PREFIX: 6, TAIL_PREFIX: 5}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] not in tables:
@@ -377,7 +378,8 @@ def worst(npns, tails=None):
     """Worst figures with the device that sets each.
 
     Signal-carrying devices are those whose mean current over the run reaches
-    SIGNAL_CURRENT; the npn extremes over every device are given as well.
+    SIGNAL_CURRENT; the npn extremes over every device are given as well. Tails
+    are also given apart, straight under an emitter and under a switch.
     """
     if not npns:
         raise StressError("no npn13G2 values")
@@ -400,8 +402,11 @@ def worst(npns, tails=None):
         never = [name for name, values in working.items() if values[0] >= UNCOUNTED / 2]
         if never:
             raise StressError(f"tail {never[0]} never carried its settled current")
-        name = min(sorted(working), key=lambda name: working[name][0])
-        summary["tail_margin_min_v"] = (working[name][0], name)
+        for suffix, switched in (("", (0, 1)), ("_direct", (0,)), ("_switched", (1,))):
+            group = sorted(name for name, values in working.items() if values[2] in switched)
+            if group:
+                name = min(group, key=lambda name: working[name][0])
+                summary[f"tail_margin{suffix}_min_v"] = (working[name][0], name)
     summary["npn_signal_count"] = (len(carrying), None)
     return summary
 

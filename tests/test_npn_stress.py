@@ -108,6 +108,8 @@ def test_worst_from_output():
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq2")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq1")
     assert summary["tail_margin_min_v"] == (0.21, "xa.xm1")
+    assert summary["tail_margin_direct_min_v"] == (0.21, "xa.xm1")
+    assert "tail_margin_switched_min_v" not in summary
     assert summary["npn_signal_count"] == (2, None)
 
 
@@ -127,6 +129,8 @@ def test_worst_with_devices_exchanged():
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq1")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq2")
     assert summary["tail_margin_min_v"] == (0.12, "xa.xm2")
+    assert summary["tail_margin_direct_min_v"] == (0.33, "xa.xm1")
+    assert summary["tail_margin_switched_min_v"] == (0.12, "xa.xm2")
 
 
 def test_report_lines_keep_devices_out_of_figures():
@@ -149,7 +153,7 @@ def test_missing_device_value_fails():
     with pytest.raises(npn_stress.StressError, match="garbled"):
         npn_stress.read_output(read(OUTPUT).replace("0.95 0.95", "0.95 $&npn_vce_max_1"))
     with pytest.raises(npn_stress.StressError, match="garbled"):
-        npn_stress.read_output(read(OUTPUT).replace("0.21 4.0e-04", "0.21"))
+        npn_stress.read_output(read(OUTPUT).replace("0.21 4.0e-04 0", "0.21 0"))
 
 
 def test_missing_device_line_fails():
@@ -159,7 +163,7 @@ def test_missing_device_line_fails():
 
 def test_missing_tail_line_fails():
     with pytest.raises(npn_stress.StressError, match="tail margins for 1 of 2"):
-        npn_stress.read_output(read(OUTPUT).replace("tail_stress xa.xm1 0.21 4.0e-04", ""))
+        npn_stress.read_output(read(OUTPUT).replace("tail_stress xa.xm1 0.21 4.0e-04 0", ""))
 
 
 def test_value_not_finite_fails():
@@ -266,3 +270,4 @@ def test_ngspice_tail_margin(tmp_path, ngspice):
     assert tails["xt.xm1"][0] == pytest.approx(direct, abs=2e-3)
     assert tails["xt.xm3"][0] == pytest.approx(switched, abs=0.02)
     assert tails["xt.xm3"][1] > 5e-6
+    assert (tails["xt.xm1"][2], tails["xt.xm3"][2]) == (0, 1)
