@@ -61,12 +61,14 @@ CK2_EDGE = 40e-12 / 0.6         # 40 ps 20-80 %
 
 POWER_FROM = 8e-9
 
-# output resistance, both levels in one run
+# output resistance, both levels in one run, after the first word has
+# flushed the pipeline's state at the operating point
 ROUT_CURRENT = 100e-6
-ROUT_FREE = (1.0e-9, 3.0e-9)
-ROUT_STEP = 3.0e-9
-ROUT_LOADED = (3.5e-9, 5.5e-9)
-ROUT_TSTOP = 5.5e-9
+ROUT_FREE = (7.0e-9, 9.0e-9)
+ROUT_STEP = 9.0e-9
+ROUT_LOADED = (9.5e-9, 11.5e-9)
+ROUT_TSTOP = 11.5e-9
+ROUT_MAX_STEP = 20e-12
 
 
 # -----------------------------------------------------------------------------
@@ -184,7 +186,7 @@ def rout_deck(header, netlist, extra):
 ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92"]
 
 
-def control(tstop, saves, vectors, out_name, stress=()):
+def control(tstop, max_step, saves, vectors, out_name, stress=()):
     lines = [
         "",
         ".control",
@@ -192,7 +194,7 @@ def control(tstop, saves, vectors, out_name, stress=()):
         "set wr_vecnames",
         "option numdgt=7",
         *saves,
-        f"tran 1p {tstop * 1e12:.6g}p 0 {MAX_STEP * 1e12:.6g}p",
+        f"tran 1p {tstop * 1e12:.6g}p 0 {max_step * 1e12:.6g}p",
         f"wrdata {out_name} {' '.join(vectors)}",
         *stress,
         ".endc",
@@ -201,14 +203,14 @@ def control(tstop, saves, vectors, out_name, stress=()):
     return lines
 
 
-def run_deck(folder, name, body, guess, tstop, vectors, stress=False):
+def run_deck(folder, name, body, guess, tstop, max_step, vectors, stress=False):
     """Two-step start, then the transient; returns the log and the record."""
     nodesets = spice_start.start_point(folder, f"{name}_start", "\n".join(body) + "\n", guess)
     saves = [f"save {' '.join(vectors)}"]
     after = []
     if stress:
         saves, after = npn_stress.control_lines("\n".join(body), base=folder, vectors=vectors)
-    deck = body + [""] + nodesets + control(tstop, saves, vectors, f"{name}.txt", after)
+    deck = body + [""] + nodesets + control(tstop, max_step, saves, vectors, f"{name}.txt", after)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
     log = spice_start.run(folder, f"{name}.sp")
@@ -256,7 +258,7 @@ def bench(compared_count=COMPARED):
     vectors = ["v(ck1g_source)", "v(ck2p_source)", "v(ck2n_source)", "v(line)",
                "v(shift_p)", "v(shift_n)", "v(ck2_buf_p)", "v(ck2_buf_n)",
                "v(q_p)", "v(q_n)", "i(vbranch)"]
-    log, data = run_deck(folder, "branch_main", body, MAIN_GUESS, tstop, vectors, stress=True)
+    log, data = run_deck(folder, "branch_main", body, MAIN_GUESS, tstop, MAX_STEP, vectors, stress=True)
     t = data["time"]
 
     # line timing against ck1g
@@ -305,7 +307,8 @@ def bench(compared_count=COMPARED):
 
     # output resistance
     body = rout_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra)
-    _, held = run_deck(folder, "branch_rout", body, ROUT_GUESS, ROUT_TSTOP, ["v(line_high)", "v(line_low)"])
+    _, held = run_deck(folder, "branch_rout", body, ROUT_GUESS, ROUT_TSTOP, ROUT_MAX_STEP,
+                       ["v(line_high)", "v(line_low)"])
     level = {}
     for name in ("high", "low"):
         for state, span in (("free", ROUT_FREE), ("loaded", ROUT_LOADED)):

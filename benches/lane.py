@@ -46,8 +46,9 @@ CK8_SWING  = 0.6
 CLOCK_SOURCE_OHM = 50.0
 
 # The slice starts from its operating point with DC supplies, so clocks run
-# from the first edge and the lines wait until SETTLE. The far end then needs
-# the symbols plus the pipeline and channel latency, about 18 UI at typical.
+# from the first edge and the lines wait until SETTLE, a whole number of ck1g
+# periods to keep the bench phases. The far end then needs the symbols plus
+# the pipeline and channel latency, about 18 UI at typical.
 IREF = 100e-6
 SETTLE = 4e-9
 LATENCY_ALLOWANCE = 32 * UI
