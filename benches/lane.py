@@ -3,6 +3,7 @@
 # lane.py  transistor lane bench, PRBS7 from lines to far end
 # =============================================================================
 
+import math
 import os
 import re
 import resource
@@ -53,7 +54,9 @@ IREF = 100e-6
 SETTLE = 4e-9
 LATENCY_ALLOWANCE = 32 * UI
 STOP = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
-MAX_STEP = 2e-12
+MAX_STEP = 5e-12
+POWER_UP = 16e-9
+POWER_UP_STEP = 200e-12
 
 # package network, per supply
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
@@ -117,17 +120,44 @@ def tap_enables(path):
     return bits
 
 
+# The clocks and lines are smooth functions of time rather than PULSE and PWL
+# sources. Every corner of a PULSE or PWL waveform is a breakpoint at which the
+# simulator restarts with a tiny step, and the lane's 38 sources put one about
+# every 8 ps, which set its run time.
+
+def tanh_shape(edge, period):
+    """Sharpness k of tanh(k sin) whose 20-80 % time is edge in the given period."""
+    crossing = math.pi * edge / period
+    low, high = 1e-3, 100.0
+    for _ in range(100):
+        k = 0.5 * (low + high)
+        if math.tanh(k * math.sin(crossing)) / math.tanh(k) > 0.6:
+            high = k
+        else:
+            low = k
+    return k
+
+
 def clock_source(lines, name, period, phase, edge, common, swing):
     """Differential bench clock on the board VCC, 50 ohm a side, rising crossing at phase."""
-    high, low = -common + swing / 4, -common - swing / 4
-    ramp = edge / 0.6
-    width = period / 2 - ramp
-    delay = (phase - ramp / 2) % period
-    for side, first, second in (("p", low, high), ("n", high, low)):
-        lines.append(f"V{name}{side} {name}src_{side} vcc_board PULSE({first:.4f} {second:.4f} {delay:.4e} "
-                     f"{ramp:.3e} {ramp:.3e} {width:.4e} {period:.4e})")
+    k = tanh_shape(edge, period)
+    wave = (f"tanh({k:.5f} * sin({2 * math.pi / period:.6e} * (time - {phase:.6e}))) "
+            f"/ {math.tanh(k):.6f}")
+    for side, sign in (("p", "+"), ("n", "-")):
+        lines.append(f"B{name}{side} {name}src_{side} vcc_board V = {-common:.4f} {sign} {swing / 4:.4f} * {wave}")
     lines.append(f"R{name}p {name}src_p {name}_p {CLOCK_SOURCE_OHM}")
     lines.append(f"R{name}n {name}src_n {name}_n {CLOCK_SOURCE_OHM}")
+
+
+def line_source(name, node, bits, period, start, edge, high):
+    """One line: low until a bit before start, then bit k between start + k period and the next."""
+    tau = edge / (2 * math.atanh(0.6))
+    level = [0] + list(bits)
+    times = [start - period] + [start + k * period for k in range(1, len(bits))]
+    steps = [(time, level[k + 1] - level[k]) for k, time in enumerate(times) if level[k + 1] != level[k]]
+    terms = " ".join(f"{'+' if step > 0 else '-'} tanh((time - {time:.6e}) / {tau:.4e})" for time, step in steps)
+    total = sum(step for _, step in steps)
+    return f"{name} {node} 0 V = {high / 2:.4f} * ({total} {terms})"
 
 
 def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
@@ -168,12 +198,7 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
     edge = 0.5 * (branch["rise_ps"] + branch["fall_ps"]) * 1e-12
     start = SETTLE + branch["delay_ps"] * 1e-12
     for j, bits in enumerate(pam4.line_bits(symbols)):
-        points = pam4.pwl_points(bits, LINE_BIT, start, edge, 0.0, vdd)
-        # low at the operating point, first bit one line bit before the data
-        begin = start - LINE_BIT
-        points[0:1] = [(0.0, 0.0), (begin, 0.0), (begin + edge / 0.6, points[0][1])]
-        pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
-        lines.append(f"Vline{j} linesrc{j} 0 PWL({pwl})")
+        lines.append(line_source(f"Bline{j}", f"linesrc{j}", bits, LINE_BIT, start, edge, vdd))
         lines.append(f"Rline{j} linesrc{j} line{j} {rout:.1f}")
     lines.append("")
 
@@ -208,29 +233,14 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
 SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
 
 
-def operating_point(run_dir, body):
-    """.ic lines for every node, from the slice's operating point.
-
-    The point is solved without KLU, which stalls on it. Where it fails, a
-    first point with the npn13G2 self-heating off seeds it.
-    """
-    nodes = "lane_op.nodes"
-    control = [".control", "op", f"wrnodev {nodes}", ".endc", ".end"]
-    deck = run_dir / "lane_op.sp"
-    deck.write_text(body + "\n".join(control) + "\n")
-    try:
-        spice_start.run(run_dir, deck.name)
-    except spice_start.SpiceError:
-        seeds = spice_start.start_point(run_dir, "lane_op_start", body)
-        deck.write_text(body + "\n".join(seeds + control) + "\n")
-        spice_start.run(run_dir, deck.name)
-    levels = spice_start.read_nodes(run_dir / nodes)
-    return [line.replace(".nodeset", ".ic", 1) for line in spice_start.nodeset_lines(levels)]
-
-
 def control(saves, stress_lines, window):
+    # The operating point is found by a power-up with static clocks, in coarse
+    # steps long enough for the npn13G2 thermal nodes (about 5 ns) to settle.
+    # Newton iteration, gmin and source stepping take minutes on this deck and
+    # fail under KLU.
     start, stop = window
     lines = [".options klu", ".control", *saves]
+    lines.append(f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0")
     lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} {MAX_STEP:.1e}")
     lines.append("if length(time) < 100")
     lines.append("  echo lane_error = transient stopped early")
@@ -261,10 +271,9 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
     lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code)
     body = "\n".join(lines) + "\n"
     saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED)
-    start = operating_point(run_dir, body)
     window = (SETTLE + 2e-9, STOP - 0.5e-9)
     deck = run_dir / "lane.sp"
-    deck.write_text(body + "\n".join(start + control(saves, stress, window)) + "\n")
+    deck.write_text(body + "\n".join(control(saves, stress, window)) + "\n")
     try:
         log = spice_start.run(run_dir, deck.name)
     except spice_start.SpiceError as error:

@@ -152,6 +152,24 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - Every bench deck starts in two steps. A copy with ``selft=0`` finds the operating point
        and writes every node, thermal nodes included, and the real deck takes these as
        ``.nodeset``. Self-heating stays on in every figure.
+   * - ``branch`` bench run time
+     - The 127-bit run took 26 minutes at cold with 2 ps steps, and the output-resistance run
+       spent 30 ns on one line level at a time.
+     - 64 bits (the row's minimum) with 5 ps steps, and both line levels in one 11.5 ns run
+       of two branches, read after the first word has flushed the pipeline.
+   * - lane start
+     - The lane powered up from zero and spent 15 of its 28.5 ns settling in 2 ps steps. Its
+       operating point by Newton iteration ran over 7 CPU minutes at typical without KLU and
+       gave NaN under KLU.
+     - The operating point is a 16 ns power-up with static clocks in 200 ps steps
+       (``optran``), long enough for the npn13G2 thermal nodes. Clocks run from the start and
+       the lines from 4 ns.
+   * - lane run time
+     - Every corner of the PULSE clocks and PWL lines is a breakpoint at which the simulator
+       restarts with a tiny step, about one every 8 ps over 38 sources.
+     - Clocks and lines are smooth ``tanh`` waveforms of time with the same 20-80 % edges and
+       crossings, and the step is limited to 5 ps, within 10 mV of a 2 ps run on the ck8
+       buffer output.
    * - tail margin print
      - ngspice binds ``lt`` and ``gt`` tighter than ``*``, so a current threshold written
        without brackets compared against the wrong value and counted every time point.

@@ -1,0 +1,96 @@
+# =============================================================================
+# test_lane_deck.py  lane and branch bench clocks and timing
+# =============================================================================
+
+import importlib.util
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+lane = bench("lane")
+branch = bench("branch")
+
+
+def waveform(card):
+    """Volts against time of a B-source card, evaluated as ngspice would."""
+    expression = card.split("V =", 1)[1]
+    return np.vectorize(lambda time: eval(expression, {"tanh": math.tanh, "sin": math.sin, "time": time}))
+
+
+def edge_20_80(t, v, low, high):
+    """First rising 20-80 % time."""
+    first = t[np.argmax(v > low + 0.2 * (high - low))]
+    last = t[np.argmax(v > low + 0.8 * (high - low))]
+    return last - first
+
+
+# -----------------------------------------------------------------------------
+# Bench clocks
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("common, swing, edge", [(0.95, 0.6, 15e-12), (1.1, 0.6, 15e-12), (0.95, 0.4, 25e-12)])
+def test_lane_clock_levels_and_edge(common, swing, edge):
+    lines = []
+    lane.clock_source(lines, "ck8", 125e-12, 4e-9 + 70e-12, edge, common, swing)
+    assert lines[0].split()[:3] == ["Bck8p", "ck8src_p", "vcc_board"]
+    t = np.arange(4.03875e-9, 4.10125e-9, 0.01e-12)
+    p, n = waveform(lines[0])(t), waveform(lines[1])(t)
+    assert (p.max() + p.min()) / 2 == pytest.approx(-common, abs=1e-4)
+    assert (p - n).max() - (p - n).min() == pytest.approx(swing, abs=1e-4)
+    assert edge_20_80(t, p - n, -swing / 2, swing / 2) == pytest.approx(edge, abs=0.1e-12)
+
+
+def test_lane_clock_phase():
+    # rising crossing of p over n at 70 ps within each 125 ps period
+    lines = []
+    lane.clock_source(lines, "ck8", 125e-12, 4e-9 + 70e-12, 15e-12, 0.95, 0.6)
+    t = np.arange(0, 250e-12, 0.01e-12)
+    difference = waveform(lines[0])(t) - waveform(lines[1])(t)
+    rising = t[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+    assert rising == pytest.approx([70e-12, 195e-12], abs=0.02e-12)
+
+
+def test_lane_line_source():
+    card = lane.line_source("Bline0", "linesrc0", [1, 0, 0, 1, 1, 0], 500e-12, 4.2e-9, 45e-12, 1.2)
+    v = waveform(card)
+    assert v(0.0) == pytest.approx(0, abs=1e-9)
+    centres = 4.2e-9 + (np.arange(6) + 0.5) * 500e-12
+    assert v(centres) == pytest.approx(1.2 * np.array([1, 0, 0, 1, 1, 0]), abs=1e-4)
+    t = np.arange(5.6e-9, 5.8e-9, 0.01e-12)
+    assert edge_20_80(t, v(t), 0, 1.2) == pytest.approx(45e-12, abs=0.1e-12)
+    assert v(5.7e-9 - 1e-15) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_branch_ck2_levels():
+    lines = branch.main_deck("header", "netlist", [], [[0] * 8, [1] * 8], 1.2)
+    text = "\n".join(lines)
+    assert "pulse({vcc-1.1} {vcc-0.8}" in re.search(r"^Vck2p .*$", text, re.M).group(0)
+    assert "pulse({vcc-0.8} {vcc-1.1}" in re.search(r"^Vck2n .*$", text, re.M).group(0)
+
+
+# -----------------------------------------------------------------------------
+# Lane timing
+# -----------------------------------------------------------------------------
+
+def test_settle_keeps_bench_phases():
+    periods = (1e-9, lane.LINE_BIT, lane.LINE_BIT / 2, lane.LINE_BIT / 4)
+    assert all(abs(lane.SETTLE / p - round(lane.SETTLE / p)) < 1e-9 for p in periods)
+    assert lane.SETTLE <= 4e-9
+
+
+def test_run_covers_symbols_and_latency():
+    assert lane.STOP - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
+    assert lane.STOP <= 15e-9
