@@ -168,8 +168,9 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - Every corner of the PULSE clocks and PWL lines is a breakpoint at which the simulator
        restarts with a tiny step, about one every 8 ps over 38 sources.
      - Clocks and lines are smooth ``tanh`` waveforms of time with the same 20-80 % edges and
-       crossings, and the step is limited to 5 ps, within 10 mV of a 2 ps run on the ck8
-       buffer output.
+       crossings, and the step is limited to 5 ps. Against 2 ps steps at typical (19 CPU
+       minutes) the eye heights read 1 to 4 mV higher and the widths 0.02 to 0.03 UI narrower.
+       7 ps steps cut the widths by 0.08 UI, and 10 ps steps stopped at the first driver edge.
    * - tail margin print
      - ngspice binds ``lt`` and ``gt`` tighter than ``*``, so a current threshold written
        without brackets compared against the wrong value and counted every time point.
