@@ -50,19 +50,22 @@ CLOCK_SOURCE_OHM = 50.0
 # from the first edge and the lines wait until SETTLE, a whole number of ck1g
 # periods to keep the bench phases. The far end then needs the symbols plus
 # the pipeline and channel latency, about 18 UI at typical.
-IREF = 100e-6
-SETTLE = 4e-9
+IREF              = 100e-6
+SETTLE            = 4e-9
 LATENCY_ALLOWANCE = 32 * UI
-STOP = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
+STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
+POWER_UP          = 16e-9
+POWER_UP_STEP     = 200e-12
+
+# 5 ps steps keep the lane near 10 CPU minutes. Against 2 ps steps they read
+# the eye widths 0.02 to 0.03 UI narrower and the heights up to 4 mV higher.
 MAX_STEP = 5e-12
-POWER_UP = 16e-9
-POWER_UP_STEP = 200e-12
 
 # package network, per supply
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
 PACKAGE_GROUND = (0.2, 0.2e-9)
 
-# Trim code of the LSB tails, fixed until the trim loop supplies it
+# LSB tail trim code, the lane's one trim input
 TRIM_CODE = 32
 
 
