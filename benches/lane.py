@@ -51,8 +51,8 @@ CLOCK_SOURCE_OHM = 50.0
 # periods to keep the bench phases. The far end then needs the symbols plus
 # the pipeline and channel latency, about 18 UI at typical.
 IREF              = 100e-6
-SETTLE            = 4e-9
-LATENCY_ALLOWANCE = 32 * UI
+SETTLE            = 2e-9
+LATENCY_ALLOWANCE = 28 * UI
 STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
 POWER_UP          = 16e-9
 POWER_UP_STEP     = 200e-12

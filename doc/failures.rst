@@ -163,7 +163,7 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        gave NaN under KLU.
      - The operating point is a 16 ns power-up with static clocks in 200 ps steps
        (``optran``), long enough for the npn13G2 thermal nodes. Clocks run from the start and
-       the lines from 4 ns.
+       the lines from 2 ns, and the run ends 28 UI after the last symbol, 12.5 ns in all.
    * - lane run time
      - Every corner of the PULSE clocks and PWL lines is a breakpoint at which the simulator
        restarts with a tiny step, about one every 8 ps over 38 sources.
