@@ -34,27 +34,38 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | figure | value | run |
 |---|---|---|
 | PRBS7 symbol errors at the far end | 0 of 127 compared (140 sent) | lane, typical |
-| far-end eye heights, lower, middle, upper | 85.2, 70.5, 78.6 mV | lane, typical |
-| far-end eye widths, lower, middle, upper | 0.50, 0.53, 0.48 UI | lane, typical |
-| recovered sampling phase, latency | 0.97 UI, 18 UI | lane, typical |
-| energy (lane 531.8 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
-| die VCC, lowest | 2.31 V | lane, typical |
-| PRBS7 symbol errors, cold and fast | 0 of 127 at each | lane, cold and fast |
-| smallest eye height and width, cold and fast | 64.8 mV and 0.48 UI, 55.8 mV and 0.51 UI | lane, cold and fast |
-| energy, cold and fast | 14.7 and 19.2 pJ/bit | lane, cold and fast |
-| slow corner | not run, the lane's branch characterisation fails its operating point | lane, slow |
-| worst npn13G2 Vbc | 0.421 V (final-mux clock pair), 0.499 V cold, 0.509 V fast | lane |
-| npn13G2 Vce, smallest and largest | 0.20 V (disabled predriver pairs), 1.17 V | lane, typical |
-| CMOS branch bit errors after the first ECL latch | 0 of 127 at typical, cold and fast | branch |
+| far-end eye heights, lower, middle, upper | 88.0, 72.4, 81.5 mV | lane, typical |
+| far-end eye widths, lower, middle, upper | 0.48, 0.48, 0.46 UI | lane, typical |
+| recovered sampling phase, latency | 0 UI, 19 UI | lane, typical |
+| energy (lane 532.9 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
+| die VCC, lowest | 2.32 V | lane, typical |
+| PRBS7 symbol errors, slow, cold and fast | 0 of 127 at each | lane, slow, cold and fast |
+| far-end eye heights at slow, lower, middle, upper | 97.7, 87.3, 86.7 mV | lane, slow |
+| far-end eye widths at slow, lower, middle, upper | 0.44, 0.46, 0.43 UI | lane, slow |
+| smallest eye height and width, cold and fast | 66.0 mV and 0.45 UI, 56.6 mV and 0.48 UI | lane, cold and fast |
+| energy, slow, cold and fast | 14.9, 14.7 and 19.2 pJ/bit | lane, slow, cold and fast |
+| worst signal-carrying npn13G2 Vbc | 0.418 V typical (final-mux clock pair), 0.376 V slow (ck8 buffer input pair), 0.491 V cold, 0.503 V fast (final-mux clock pairs) | lane |
+| smallest signal-carrying npn13G2 Vce | 0.359 V typical, 0.281 V slow (final-mux data pairs), 0.440 V cold, 0.385 V fast | lane |
+| largest npn13G2 Vce | 1.23 V (cold) | lane |
+| smallest tail margin (Vds - Vdsat), tails under an emitter | 0.40 V typical, 0.25 V slow, 0.27 V cold, 0.51 V fast | lane |
+| smallest tail margin, level-shifter sources under their switches | -0.22 V typical, -0.26 V slow, -0.19 V cold, -0.05 V fast | lane |
+| CMOS branch bit errors after the first ECL latch | 0 of 64 at every corner | branch |
 | CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
-| crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
+| crossing margin at the first ECL latch, setup and hold | 287 and 173 ps; 171 and 275 ps slow; 186 and 261 ps cold; 365 and 105 ps fast | branch |
 | differential return loss, 10 MHz to 8 GHz | 7.95 dB (R 40.1 ohm, C 373 fF a side); 5.83 dB slow, 7.79 dB cold, 7.88 dB fast | return_loss |
 | channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
 
-The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
-recovered phase.
+The lane starts from the operating point of a 16 ns power-up with static clocks, runs its clocks
+for 2 ns before the first symbol and takes steps of at most 5 ps. It takes 13 to 15 CPU minutes a
+corner with its 32-bit branch run, and the branch bench 4.2 to 5.0 CPU minutes; each bench prints
+`cpu_minutes`.
+
+The eyes below are the far-end differential records of the typical and slow lanes, 127 compared
+symbols at the recovered phase.
 
 ![far-end eye at typical](doc/plots/eye_typical.png)
+
+![far-end eye at slow](doc/plots/eye_slow.png)
 
 ![channel insertion loss](doc/plots/channel_loss.png)
 
