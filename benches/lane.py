@@ -3,8 +3,10 @@
 # lane.py  transistor lane bench, PRBS7 from lines to far end
 # =============================================================================
 
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,9 +14,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import decoder      # noqa: E402
-import npn_stress   # noqa: E402
-import pam4         # noqa: E402
+import decoder       # noqa: E402
+import npn_stress    # noqa: E402
+import pam4          # noqa: E402
+import spice_start   # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Stimulus and timing
@@ -24,27 +27,45 @@ UI = 62.5e-12
 LINE_BIT = 8 * UI
 SYMBOLS = 140
 BIT_RATE = 32e9
+BRANCH_BITS = 32
 
-# bench clock phases: time of the first rising crossing of ckX_p over ckX_n,
-# on the time base where ck1g rises at n * 1 ns
-CK2_PHASE = 100e-12
-CK4_PHASE = 245e-12
-CK8_PHASE = 70e-12
-CK2_EDGE = 40e-12
-CK4_EDGE = 25e-12
-CK8_EDGE = 15e-12
-CLOCK_SWING = 0.6
+# bench clocks: time of the first rising crossing of ckX_p over ckX_n, on the
+# time base where ck1g rises at n * 1 ns, then the common mode below VCC and
+# the differential swing, peak to peak
+CK2_PHASE  = 100e-12
+CK4_PHASE  = 245e-12
+CK8_PHASE  = 70e-12
+CK2_EDGE   = 40e-12
+CK4_EDGE   = 25e-12
+CK8_EDGE   = 15e-12
+CK2_COMMON = 0.95
+CK4_COMMON = 0.95
+CK8_COMMON = 0.95
+CK2_SWING  = 0.6
+CK4_SWING  = 0.6
+CK8_SWING  = 0.6
 CLOCK_SOURCE_OHM = 50.0
 
-IREF = 100e-6
-RAMP = 0.2e-9
-CLOCK_START = 13e-9
-SETTLE = 15e-9
-STOP = SETTLE + 18 * LINE_BIT + 4.5e-9
+# The slice starts from its operating point with DC supplies, so clocks run
+# from the first edge and the lines wait until SETTLE, a whole number of ck1g
+# periods to keep the bench phases. The far end then needs the symbols plus
+# the pipeline and channel latency, about 18 UI at typical.
+IREF              = 100e-6
+SETTLE            = 2e-9
+LATENCY_ALLOWANCE = 28 * UI
+STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
+POWER_UP          = 16e-9
+POWER_UP_STEP     = 200e-12
+
+# 5 ps steps keep the lane near 10 CPU minutes. Against 2 ps steps they read
+# the eye widths 0.02 to 0.03 UI narrower and the heights up to 4 mV higher.
+MAX_STEP = 5e-12
 
 # package network, per supply
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
 PACKAGE_GROUND = (0.2, 0.2e-9)
+
+# LSB tail trim code, the lane's one trim input
 TRIM_CODE = 32
 
 
@@ -60,7 +81,7 @@ def run_branch(run_dir):
     branch_dir = run_dir / "branch"
     branch_dir.mkdir(exist_ok=True)
     child = dict(os.environ, SIGNOFF_DIR=str(branch_dir))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", "32"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", str(BRANCH_BITS)],
                             env=child, capture_output=True, text=True, cwd=ROOT)
     (run_dir / "branch.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -74,29 +95,6 @@ def run_branch(run_dir):
         if name not in figures:
             sys.exit(f"lane: branch bench printed no {name}")
     return figures
-
-
-def bias_point(run_dir, header, netlist, vcc):
-    """DC levels of the bias cell alone, the lane's initial conditions there."""
-    nodes = {"iref": "iref", "xlane.nbias": "nbias", "xlane.xbias.pg": "xbias.pg"}
-    deck = run_dir / "bias_point.sp"
-    deck.write_text("\n".join([
-        "bias cell operating point",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vvcc vcc 0 {vcc - 0.15}",
-        f"Iref vcc iref {IREF}",
-        "Xbias iref nbias vcc 0 bias",
-        ".control", "op", *[f"print v({local})" for local in nodes.values()], ".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "bias_point.log").write_text(result.stdout + result.stderr)
-    levels = {}
-    for node, local in nodes.items():
-        match = re.search(rf"^v\({re.escape(local)}\)\s*=\s*(\S+)", result.stdout, re.MULTILINE)
-        if result.returncode != 0 or not match:
-            sys.exit(f"lane: bias operating point gave no v({local})")
-        levels[node] = float(match.group(1))
-    return levels
 
 
 # -----------------------------------------------------------------------------
@@ -125,25 +123,47 @@ def tap_enables(path):
     return bits
 
 
-def clock_source(lines, name, period, phase, edge):
-    """Differential bench clock, 50 ohm a side, rising crossing at phase.
+# The clocks and lines are smooth functions of time rather than PULSE and PWL
+# sources. Every corner of a PULSE or PWL waveform is a breakpoint at which the
+# simulator restarts with a tiny step, and the lane's 38 sources put one about
+# every 8 ps, which set its run time.
 
-    The sources sit on the bench VCC, so their common mode follows it
-    through the power-up ramp.
-    """
-    high, low = -0.95 + CLOCK_SWING / 4, -0.95 - CLOCK_SWING / 4
-    ramp = edge / 0.6
-    width = period / 2 - ramp
-    delay = CLOCK_START + (phase - ramp / 2) % period
-    lines.append(f"V{name}p {name}src_p vcc_board PULSE({low:.4f} {high:.4f} {delay:.4e} {ramp:.3e} {ramp:.3e} "
-                 f"{width:.4e} {period:.4e})")
-    lines.append(f"V{name}n {name}src_n vcc_board PULSE({high:.4f} {low:.4f} {delay:.4e} {ramp:.3e} {ramp:.3e} "
-                 f"{width:.4e} {period:.4e})")
+def tanh_shape(edge, period):
+    """Sharpness k of tanh(k sin) whose 20-80 % time is edge in the given period."""
+    crossing = math.pi * edge / period
+    low, high = 1e-3, 100.0
+    for _ in range(100):
+        k = 0.5 * (low + high)
+        if math.tanh(k * math.sin(crossing)) / math.tanh(k) > 0.6:
+            high = k
+        else:
+            low = k
+    return k
+
+
+def clock_source(lines, name, period, phase, edge, common, swing):
+    """Differential bench clock on the board VCC, 50 ohm a side, rising crossing at phase."""
+    k = tanh_shape(edge, period)
+    wave = (f"tanh({k:.5f} * sin({2 * math.pi / period:.6e} * (time - {phase:.6e}))) "
+            f"/ {math.tanh(k):.6f}")
+    for side, sign in (("p", "+"), ("n", "-")):
+        lines.append(f"B{name}{side} {name}src_{side} vcc_board V = {-common:.4f} {sign} {swing / 4:.4f} * {wave}")
     lines.append(f"R{name}p {name}src_p {name}_p {CLOCK_SOURCE_OHM}")
     lines.append(f"R{name}n {name}src_n {name}_n {CLOCK_SOURCE_OHM}")
 
 
-def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
+def line_source(name, node, bits, period, start, edge, high):
+    """One line: low until a bit before start, then bit k between start + k period and the next."""
+    tau = edge / (2 * math.atanh(0.6))
+    level = [0] + list(bits)
+    times = [start - period] + [start + k * period for k in range(1, len(bits))]
+    steps = [(time, level[k + 1] - level[k]) for k, time in enumerate(times) if level[k + 1] != level[k]]
+    terms = " ".join(f"{'+' if step > 0 else '-'} tanh((time - {time:.6e}) / {tau:.4e})" for time, step in steps)
+    total = sum(step for _, step in steps)
+    return f"{name} {node} 0 V = {high / 2:.4f} * ({total} {terms})"
+
+
+def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
     lines = ["pamdrv13 lane, PRBS7 from the eighth-rate lines to the far end",
              f".include {header}",
              f".include {netlist}"]
@@ -152,8 +172,8 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("")
 
     lines.append("* supplies through the package")
-    lines.append(f"Vvcc vcc_board 0 PWL(0 0 {RAMP:.3e} {vcc})")
-    lines.append(f"Vvdd vdd_board 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    lines.append(f"Vvcc vcc_board 0 {vcc}")
+    lines.append(f"Vvdd vdd_board 0 {vdd}")
     for supply in ("vcc", "vdd"):
         lines.append(f"Rpkg_{supply} {supply}_board {supply}_pkg {PACKAGE_SUPPLY[0]}")
         lines.append(f"Lpkg_{supply} {supply}_pkg {supply}_die {PACKAGE_SUPPLY[1]}")
@@ -164,19 +184,15 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("* reference current, 1 Meg source resistance")
     lines.append(f"Iref vcc_board iref {IREF}")
     lines.append("Rref vcc_board iref 1Meg")
-    lines.append("* The slice powers up from zero, as no operating point of some 900 HBTs")
-    lines.append("* converged reliably. The tail gate line carries about 40 pF, so the bias")
-    lines.append("* nodes start at their DC levels, and clocks and data wait for the rest.")
-    lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in bias.items()))
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")
-    lines.append(f"Vreg_high reg_high 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    lines.append(f"Vreg_high reg_high 0 {vdd}")
     lines.append("Vreg_low reg_low 0 0")
     for k, bit in enumerate(tap_enables(ROOT / "settings" / "tap_map.txt")):
         lines.append(f"Rsel{k} {'reg_high' if bit else 'reg_low'} sel{k} 1k")
     for k in range(6):
-        bit = (TRIM_CODE >> k) & 1
+        bit = (code >> k) & 1
         lines.append(f"Rcode{k} {'reg_high' if bit else 'reg_low'} code{k} 1k")
     lines.append("")
 
@@ -185,18 +201,14 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     edge = 0.5 * (branch["rise_ps"] + branch["fall_ps"]) * 1e-12
     start = SETTLE + branch["delay_ps"] * 1e-12
     for j, bits in enumerate(pam4.line_bits(symbols)):
-        points = pam4.pwl_points(bits, LINE_BIT, start, edge, 0.0, vdd)
-        # low through the power-up, first bit well before the data
-        points[0:1] = [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + edge / 0.6, points[0][1])]
-        pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
-        lines.append(f"Vline{j} linesrc{j} 0 PWL({pwl})")
+        lines.append(line_source(f"Bline{j}", f"linesrc{j}", bits, LINE_BIT, start, edge, vdd))
         lines.append(f"Rline{j} linesrc{j} line{j} {rout:.1f}")
     lines.append("")
 
     lines.append("* bench clocks")
-    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE)
-    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE)
-    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE)
+    clock_source(lines, "ck2", LINE_BIT, SETTLE + CK2_PHASE, CK2_EDGE, CK2_COMMON, CK2_SWING)
+    clock_source(lines, "ck4", LINE_BIT / 2, SETTLE + CK4_PHASE, CK4_EDGE, CK4_COMMON, CK4_SWING)
+    clock_source(lines, "ck8", LINE_BIT / 4, SETTLE + CK8_PHASE, CK8_EDGE, CK8_COMMON, CK8_SWING)
     lines.append("")
 
     lines.append("* transmitter slice")
@@ -212,7 +224,7 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
     lines.append("Xfar_n far_n vcc_board 0 pad_esd")
     lines.append("Rterm_p far_p vtt 50")
     lines.append("Rterm_n far_n vtt 50")
-    lines.append(f"Vtt vtt 0 PWL(0 0 {RAMP:.3e} {vcc})")
+    lines.append(f"Vtt vtt 0 {vcc}")
     lines.append("")
     return lines
 
@@ -221,11 +233,18 @@ def build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias):
 # Run and measure
 # -----------------------------------------------------------------------------
 
-def control(lines, stress_lines, window):
+SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
+
+
+def control(saves, stress_lines, window):
+    # The operating point is found by a power-up with static clocks, in coarse
+    # steps long enough for the npn13G2 thermal nodes (about 5 ns) to settle.
+    # Newton iteration, gmin and source stepping take minutes on this deck and
+    # fail under KLU.
     start, stop = window
-    lines.append(".options klu")
-    lines.append(".control")
-    lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} 2p uic")
+    lines = [".options klu", ".control", *saves]
+    lines.append(f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0")
+    lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} {MAX_STEP:.1e}")
     lines.append("if length(time) < 100")
     lines.append("  echo lane_error = transient stopped early")
     lines.append("end")
@@ -234,43 +253,36 @@ def control(lines, stress_lines, window):
     for supply in ("vcc", "vdd", "tt"):
         lines.append(f"meas tran i_{supply} avg i(V{supply}) from={start:.4e} to={stop:.4e}")
         lines.append(f"print i_{supply}")
-    lines.append("meas tran vcc_die_min min v(vcc_die) from=0.2n to={0:.4e}".format(stop))
+    lines.append(f"meas tran vcc_die_min min v(vcc_die) from={SETTLE:.4e} to={stop:.4e}")
     lines.append("print vcc_die_min")
     lines.extend(stress_lines)
-    lines.append(".endc")
-    lines.append(".end")
+    lines += [".endc", ".end"]
+    return lines
 
 
 def printed(log, name):
     match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         sys.exit(f"lane: ngspice printed no {name}")
+    if re.search(rf"^\s*{name}\s*=\s*failed", log, re.MULTILINE | re.IGNORECASE):
+        sys.exit(f"lane: measure {name} failed")
     return float(match.group(1))
 
 
-def main():
-    run_dir = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vcc, vdd = float(env("SIGNOFF_VCC")), float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
-
-    branch = run_branch(run_dir)
-    symbols = pam4.symbols(SYMBOLS)
-
-    bias = bias_point(run_dir, header, netlist, vcc)
-    lines = build_deck(run_dir, header, netlist, branch, symbols, vcc, vdd, bias)
-    deck_text = "\n".join(lines)
-    stress = npn_stress.control_lines(deck_text, base=run_dir)
+def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
+    """The slice from the lines to the far end; returns its figures and record."""
+    lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code)
+    body = "\n".join(lines) + "\n"
+    saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED)
     window = (SETTLE + 2e-9, STOP - 0.5e-9)
-    control(lines, stress, window)
     deck = run_dir / "lane.sp"
-    deck.write_text("\n".join(lines) + "\n")
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "lane.log").write_text(log)
-    if result.returncode != 0 or "lane_error" in log:
-        sys.exit(f"lane: ngspice failed at {corner}, see {run_dir / 'lane.log'}")
+    deck.write_text(body + "\n".join(control(saves, stress, window)) + "\n")
+    try:
+        log = spice_start.run(run_dir, deck.name)
+    except spice_start.SpiceError as error:
+        sys.exit(f"lane: {error}")
+    if "lane_error" in log:
+        sys.exit(f"lane: transient stopped early, see {run_dir / 'lane.log'}")
 
     # supplies: the source currents are negative when they deliver
     power_w = -(vcc * printed(log, "i_vcc") + vdd * printed(log, "i_vdd") + vcc * printed(log, "i_tt"))
@@ -279,8 +291,6 @@ def main():
 
     # the record starts at SETTLE; slot 0 begins one UI later
     eye = decoder.decode_file(run_dir / "far.txt", symbols, UI, start=SETTLE + UI)
-    stress_figures = npn_stress.parse(log)
-
     figures = {
         "symbol_errors": eye["symbol_errors"],
         "symbols_compared": eye["symbols_compared"],
@@ -290,17 +300,45 @@ def main():
         "latency_ui": eye["latency_ui"],
         "energy_pj_per_bit": energy,
         "lane_power_mw": power_w * 1e3,
-        "branch_power_mw": branch["power_mw"],
-        "branch_rout_ohm": branch["rout_ohm"],
-        "branch_delay_ps": branch["delay_ps"],
         "vcc_die_min_v": printed(log, "vcc_die_min"),
     }
     for k in range(3):
         figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]
         figures[f"eye_width_ui_{k}"] = eye[f"eye_width_ui_{k}"]
-    figures.update(stress_figures)
+    return figures, npn_stress.parse(log), eye
+
+
+def main():
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vcc, vdd = float(env("SIGNOFF_VCC")), float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    symbols = pam4.symbols(SYMBOLS)
+
+    # line sources from the branch at this corner
+    branch = run_branch(run_dir)
+
+    # trim code
+    code = TRIM_CODE
+
+    # transistor lane
+    try:
+        figures, stress, eye = transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code)
+    except (npn_stress.StressError, spice_start.SpiceError, decoder.DecoderError) as error:
+        sys.exit(f"lane: {error}")
+
+    figures.update({
+        "trim_code": code,
+        "branch_power_mw": branch["power_mw"],
+        "branch_rout_ohm": branch["rout_ohm"],
+        "branch_delay_ps": branch["delay_ps"],
+        "branch_bit_errors": branch["bit_errors"],
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(npn_stress.report_lines(stress)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
 
     import plot_eye
     plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,

@@ -250,3 +250,49 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - Input pair 8 um2, cross-coupled pairs 4 um2, precharge switches 8 um2, and a 16 ns clock in
        the fit's search, because the larger latch resolves a fraction of a millivolt more slowly.
 
+8. Corners and run time
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``branch`` bench at slow
+     - The operating point of the CMOS branch, level shifter and latch together failed at the
+       level-shifter cascode (``xshift.xq1``) from 75 °C up, through gmin and source stepping
+       and the transient fallback. The npn13G2 self-heating network is the cause, since the
+       same deck converges with ``selft=0`` on every instance.
+     - Every bench deck starts in two steps. A copy with ``selft=0`` finds the operating point
+       and writes every node, thermal nodes included, and the real deck takes these as
+       ``.nodeset``. Self-heating stays on in every figure.
+   * - ``branch`` bench run time
+     - The 127-bit run took 26 minutes at cold with 2 ps steps, and the output-resistance run
+       spent 30 ns on one line level at a time.
+     - 64 bits (the row's minimum) with 5 ps steps, and both line levels in one 11.5 ns run
+       of two branches, read after the first word has flushed the pipeline.
+   * - lane start
+     - The lane powered up from zero and spent 15 of its 28.5 ns settling in 2 ps steps. Its
+       operating point by Newton iteration ran over 7 CPU minutes at typical without KLU and
+       gave NaN under KLU.
+     - The operating point is a 16 ns power-up with static clocks in 200 ps steps
+       (``optran``), long enough for the npn13G2 thermal nodes. Clocks run from the start and
+       the lines from 2 ns, and the run ends 28 UI after the last symbol, 12.5 ns in all.
+   * - lane run time
+     - Every corner of the PULSE clocks and PWL lines is a breakpoint at which the simulator
+       restarts with a tiny step, about one every 8 ps over 38 sources.
+     - Clocks and lines are smooth ``tanh`` waveforms of time with the same 20-80 % edges and
+       crossings, and the step is limited to 5 ps. Against 2 ps steps at typical (19 CPU
+       minutes) the eye heights read 1 to 4 mV higher and the widths 0.02 to 0.03 UI narrower.
+       7 ps steps cut the widths by 0.08 UI, and 10 ps steps stopped at the first driver edge.
+   * - tail margin print
+     - ngspice binds ``lt`` and ``gt`` tighter than ``*``, so a current threshold written
+       without brackets compared against the wrong value and counted every time point.
+     - Both operands of every comparison are bracketed.
+   * - tail margin print
+     - A level-shifter tail under its switch falls into triode whenever the switch opens,
+       which gave a negative margin that says nothing about compliance.
+     - A tail counts only while it carries half its mean current and, under a switch, while
+       the switch passes the same current within a tenth.
