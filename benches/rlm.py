@@ -165,8 +165,11 @@ def npn_worst(runs):
             merged[name] = (max(old[0], vbc), min(old[1], vce_low), max(old[2], vce_high))
     if not merged:
         raise BenchError("no npn13G2 figures")
-    summary = npn_stress.worst(merged)
-    return summary["vbc_max_v"], summary["vce_min_v"], summary["vce_max_v"]
+    names = sorted(merged)
+    vbc = max(names, key=lambda name: merged[name][0])
+    vce_low = min(names, key=lambda name: merged[name][1])
+    vce_high = max(names, key=lambda name: merged[name][2])
+    return (merged[vbc][0], vbc), (merged[vce_low][1], vce_low), (merged[vce_high][2], vce_high)
 
 
 def read_harness(text):
