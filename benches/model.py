@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model.py  model bench, channel insertion loss
+# model.py  model bench, block fits, eyes and tap sweep
 # =============================================================================
 
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
 
 PORT_OHM       = 50.0
 SOURCE_DIFF    = 1.0
@@ -124,6 +128,142 @@ def channel_loss(run_dir, includes):
 
 
 # -----------------------------------------------------------------------------
+# Channel pulse against its S21
+# -----------------------------------------------------------------------------
+
+PULSE_POINTS = 1024
+PULSE_STOP   = 3e-9
+PULSE_START  = 20e-12
+PULSE_EDGE   = 1e-12
+
+
+def channel_pulse_deck(includes, step, points, analysis):
+    """Channel between 50 ohm ports, ac on the model grid or a 1 UI pulse."""
+    lines = ["* channel pulse between 50 ohm ports"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    if analysis == "ac":
+        lines += [f"Vsource_p source_p 0 dc 0 ac {SOURCE_DIFF / 2:g}",
+                  f"Vsource_n source_n 0 dc 0 ac {SOURCE_DIFF / 2:g} 180"]
+    else:
+        corners = [0, PULSE_START, PULSE_START + PULSE_EDGE, PULSE_START + UI_SECONDS,
+                   PULSE_START + UI_SECONDS + PULSE_EDGE]
+        levels = [0, 0, SOURCE_DIFF / 2, SOURCE_DIFF / 2, 0]
+        pwl = " ".join(f"{t:.6g} {v:g}" for t, v in zip(corners, levels))
+        lines += [f"Vsource_p source_p 0 pwl({pwl})",
+                  f"Vsource_n source_n 0 pwl({' '.join(f'{t:.6g} {-v:g}' for t, v in zip(corners, levels))})"]
+    lines += [f"Rsource_p source_p in_p {PORT_OHM:g}",
+              f"Rsource_n source_n in_n {PORT_OHM:g}",
+              "Xdut in_p in_n out_p out_n 0 channel",
+              f"Rload_p out_p 0 {PORT_OHM:g}",
+              f"Rload_n out_n 0 {PORT_OHM:g}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              ]
+    if analysis == "ac":
+        lines += [f"ac lin {points // 2 + 1} 0 {1 / (2 * step):.10g}", "let far = v(out_p) - v(out_n)",
+                  "wrdata s21.txt far"]
+    else:
+        lines += [f"tran 0.25p {PULSE_STOP:.4g} 0 0.5p", "let far = v(out_p) - v(out_n)", "wrdata pulse.txt far"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def channel_pulse_error(run_dir, includes, step, points=8 * PULSE_POINTS):
+    """Largest difference of the transient pulse from the IFFT of S21, % of its peak."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for analysis, output in (("ac", "s21.txt"), ("tran", "pulse.txt")):
+        deck = run_dir / f"pulse_{analysis}.sp"
+        deck.write_text(channel_pulse_deck(includes, step, points, analysis))
+        run_ngspice(deck, [output])
+    frequency, s21 = read_complex(run_dir / "s21.txt", "frequency")
+    n = 2 * (len(frequency) - 1)
+    if n != points or abs(frequency[1] - 1 / (n * step)) > 1e-6 * frequency[1]:
+        raise BenchError("S21 sweep is not on the pulse grid")
+    shape = UI_SECONDS * np.sinc(frequency * UI_SECONDS) * np.sinc(frequency * PULSE_EDGE)
+    delay = np.exp(-2j * np.pi * frequency * (PULSE_START + (UI_SECONDS + PULSE_EDGE) / 2))
+    from_s21 = np.fft.irfft(s21 * shape * delay, n=n) / step
+    table = read_wrdata(run_dir / "pulse.txt", 2, "time")
+    times = np.arange(n) * step
+    keep = times <= PULSE_STOP
+    transient = np.interp(times[keep], table[:, 0], table[:, 1])
+    peak = np.max(np.abs(transient))
+    if peak <= 0:
+        raise BenchError("channel pulse is zero")
+    return float(100 * np.max(np.abs(transient - from_s21[keep])) / peak)
+
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+
+UI_SECONDS = 62.5e-12
+
+
+def model_figures(run_dir, header, netlist, vcc, corner):
+    import lane_model
+    import model_eye
+    import pam4
+    import tap_sweep
+
+    figures = {}
+    fitted = lane_model.fit(run_dir, header, netlist, vcc)
+    figures.update(fitted["report"])
+    figures.update(fitted["stress"])
+    binary = lane_model.build(run_dir)
+
+    # record eye at the committed map
+    counts, recorded = tap_sweep.read_map_file()
+    symbols = pam4.symbols(lane_model.RECORD_SYMBOLS)
+    times, volts = lane_model.record_run(binary, run_dir, fitted, counts)
+    eye = model_eye.record_eye(times, volts, symbols)
+    for k in range(3):
+        figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]
+        figures[f"eye_width_ui_{k}"] = eye[f"eye_width_ui_{k}"]
+    figures["eye_height_min_mv"] = eye["eye_height_min_mv"]
+    figures["eye_width_min_ui"] = eye["eye_width_min_ui"]
+    figures["symbol_errors"] = eye["symbol_errors"]
+    figures["symbols_compared"] = eye["symbols_compared"]
+    figures["latency_ui"] = eye["latency_ui"]
+    write_record(run_dir / "model_far.txt", times, volts)
+
+    # long pattern and the statistical estimate
+    long_symbols, long_times, long_volts = lane_model.long_run(binary, run_dir, fitted, counts)
+    long_eye = model_eye.pattern_eye(long_times, long_volts, long_symbols, eye["latency_ui"])
+    figures["long_symbols"] = long_eye["symbols"]
+    figures["long_symbol_errors"] = long_eye["symbol_errors"]
+    figures["long_eye_height_min_mv"] = long_eye["eye_height_min_mv"]
+    figures["long_eye_width_min_ui"] = long_eye["eye_width_min_ui"]
+    grid = model_eye.decoder.resample(long_times, long_volts, UI_SECONDS, 0.0)
+    cursors, residual = model_eye.pulse_fit(grid, long_symbols, eye["latency_ui"])
+    statistical = model_eye.stat_eye(cursors, model_eye.PRE_CURSORS)
+    figures["eye_height_ser1e6_mv"] = statistical["eye_height_mv"]
+    figures["ser1e6_pulse_residual_mv"] = 1e3 * residual
+
+    # tap sweep at this corner against the committed file
+    if corner not in recorded:
+        raise BenchError(f"settings/tap_map.txt records no margin at {corner}")
+    maps = tap_sweep.all_maps()
+    _, records = lane_model.sweep_records(binary, run_dir, fitted, maps)
+    _, margins, best = tap_sweep.best_maps({corner: records}, symbols, {corner: eye["latency_ui"]},
+                                                wanted=[counts])
+    margin = margins[counts][corner]
+    best_margin, best_counts = best[corner]
+    figures["tap_maps_swept"] = len(maps)
+    figures["tap_map_margin"] = margin
+    figures["tap_map_best_margin"] = best_margin
+    figures["tap_map_best_pre"] = best_counts[0]
+    figures["tap_map_best_post"] = best_counts[2]
+    figures["tap_map_drift_pct"] = tap_sweep.drift_pct(recorded[corner], margin, best_margin)
+    return figures
+
+
+def write_record(path, times, volts):
+    Path(path).write_text("\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, volts)) + "\n")
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -135,13 +275,32 @@ def env(name):
 
 
 def main():
+    import lane_model
+    import model_deck
+    from tap_sweep import SweepError
+
+    started = time.process_time()
     run_dir = Path(env("SIGNOFF_DIR"))
-    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    includes = [header, netlist]
     for path in includes:
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
-    loss = channel_loss(run_dir / "channel", includes)
-    print(f"channel_loss_db = {loss:.4f}")
+    vcc = float(env("SIGNOFF_VCC"))
+    corner = env("SIGNOFF_CORNER")
+
+    figures = {"channel_loss_db": channel_loss(run_dir / "channel", includes),
+               "channel_pulse_error_pct": channel_pulse_error(run_dir / "pulse", includes, model_deck.DT)}
+    try:
+        figures.update(model_figures(run_dir, header, netlist, vcc, corner))
+    except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
+            lane_model.deck.DeckError, lane_model.model_eye.decoder.DecoderError, SweepError) as error:
+        raise BenchError(str(error)) from None
+    children = os.times()
+    figures["cpu_minutes"] = (time.process_time() - started + children.children_user
+                              + children.children_system) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

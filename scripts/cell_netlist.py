@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# =============================================================================
+# cell_netlist.py  netlist of a bench's cells from cells/
+# =============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "lane.toml"
+
+
+def bench_cells(bench, config=CONFIG):
+    """Cells that the configuration gives a bench, in its own order."""
+    text = Path(config).read_text()
+    for entry in tomllib.loads(text).get("bench", []):
+        if entry.get("name") == bench:
+            cells = entry.get("cell", [])
+            return [cells] if isinstance(cells, str) else list(cells)
+    raise SystemExit(f"cell_netlist: no bench {bench} in {config}")
+
+
+def netlist(cells, folder=ROOT / "cells"):
+    parts = []
+    for cell in cells:
+        path = Path(folder) / f"{cell}.sp"
+        if not path.is_file():
+            raise SystemExit(f"cell_netlist: no schematic {path}")
+        parts.append(f"* ---- {cell} ----\n" + path.read_text())
+    return "\n".join(parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the netlist of a bench's cells")
+    parser.add_argument("bench")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    Path(args.output).write_text(netlist(bench_cells(args.bench)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

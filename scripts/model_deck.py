@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_deck.py  transistor back end deck for the model fit
+# =============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT))
+
+import pam4  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Timing and levels
+# -----------------------------------------------------------------------------
+
+UI              = 62.5e-12
+STEPS_PER_UI    = 16
+DT              = UI / STEPS_PER_UI
+CK8_PERIOD      = 2 * UI
+CK8_FIRST       = 100e-12
+CK8_EDGE        = 15e-12
+CK8_SWING       = 0.6
+CK8_LEVEL       = -0.95
+CLOCK_OHM       = 50.0
+
+# Latch outputs feeding the final muxes: VCC high, 0.3 V swing, the
+# units = 8 latch load. Each input changes half a clock period away from
+# the selector edge that reads it, 20 ps of clock buffer delay included.
+LATCH_OHM       = 357.0
+LATCH_SWING     = 0.3
+LATCH_EDGE      = 25e-12
+PREDRIVER_OHM   = 250.0
+PREDRIVER_HIGH  = -0.2
+PREDRIVER_LOW   = -0.4
+BUFFER_DELAY    = 20e-12
+WIRE_LATCH      = 20e-15
+WIRE_MUX_OUT    = 250e-15
+WIRE_SLICE      = 12e-15
+WIRE_PAD_BUS    = 15e-15
+REGISTER_OHM    = 1e3
+IREF            = 100e-6
+TERMINATION_OHM = 50.0
+
+PATTERN_START   = 0.3e-9
+PATTERN_SYMBOLS = 24
+PATTERN_OFFSET  = 200
+TAIL            = 0.5e-9
+TRIM_CODE       = 32
+
+# Frequency grid of the ac run, the time grid of the model over 128 UI.
+RECORD_UI       = 128
+AC_POINTS       = STEPS_PER_UI * RECORD_UI // 2 + 1
+
+# Map of the fit: every tap carries data and both signs appear.
+FIT_MAP         = (-2, 11, -3)
+PROBE_SLICES    = {"pre": 0, "main": 2, "post": 15}
+
+TAPS = ("pre", "main", "post")
+BITS = ("msb", "lsb")
+ADVANCE = {"pre": 1, "main": 0, "post": -1}
+
+
+class DeckError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Tap map
+# -----------------------------------------------------------------------------
+
+def slice_taps(counts):
+    """(tap, sign) of each slice for signed (pre, main, post) counts."""
+    pre, main, post = counts
+    if main < 1 or abs(pre) + main + abs(post) != 16:
+        raise DeckError(f"tap counts {counts} do not make 16 slices with main on")
+    taps = []
+    for tap, count in zip(TAPS, counts):
+        taps += [(tap, -1 if count < 0 else 1)] * abs(count)
+    return taps
+
+
+def counts_of_map(path):
+    """Signed (pre, main, post) counts of a tap map file, main all plus."""
+    counts = {"pre": [], "main": [], "post": []}
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 3 or fields[1] not in counts or fields[2] not in ("+", "-"):
+            raise DeckError(f"{path}: bad tap map line '{text}'")
+        index = int(fields[0])
+        if not 0 <= index < 16 or index in seen:
+            raise DeckError(f"{path}: bad slice {index}")
+        seen.add(index)
+        counts[fields[1]].append(fields[2])
+    if len(seen) != 16:
+        raise DeckError(f"{path}: tap map does not cover 16 slices")
+    signed = []
+    for tap in TAPS:
+        signs = set(counts[tap])
+        if len(signs) > 1 or (tap == "main" and signs != {"+"}):
+            raise DeckError(f"{path}: {tap} slices mix signs or main is negative")
+        signed.append(-len(counts[tap]) if signs == {"-"} else len(counts[tap]))
+    return tuple(signed)
+
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+def pattern():
+    """Symbols of the fit, a PRBS7 stretch away from the lane record's start."""
+    return pam4.symbols(PATTERN_OFFSET + PATTERN_SYMBOLS)[PATTERN_OFFSET:]
+
+
+def tap_bits(symbols):
+    """Bit sequence of each (bit, tap) stream, one entry per output slot."""
+    streams = pam4.bit_streams(symbols)
+    out = {}
+    for bit in BITS:
+        values = streams[bit]
+        for tap in TAPS:
+            shifted = []
+            for k in range(len(values)):
+                j = min(max(k + ADVANCE[tap], 0), len(values) - 1)
+                shifted.append(values[j])
+            out[(bit, tap)] = shifted
+    return out
+
+
+def latch_points(bits, phase):
+    """PWL corners of one latch output, one value per clock period."""
+    ramp = LATCH_EDGE / 0.6
+    values = [0.0 if bit else -LATCH_SWING for bit in bits]
+    points = [(0.0, values[0])]
+    for n in range(1, len(values)):
+        if values[n] == values[n - 1]:
+            continue
+        boundary = phase + n * CK8_PERIOD
+        points.append((boundary - ramp / 2, values[n - 1]))
+        points.append((boundary + ramp / 2, values[n]))
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+
+
+def stop_time():
+    return PATTERN_START + PATTERN_SYMBOLS * UI + TAIL
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def has_coil(netlist):
+    return re.search(r"^\s*\.subckt\s+out_coil\b", Path(netlist).read_text(),
+                     re.IGNORECASE | re.MULTILINE) is not None
+
+
+def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
+    """Deck text of the tap pattern transient, final muxes to the far end."""
+    symbols = pattern() if symbols is None else symbols
+    coil = has_coil(netlist)
+    pad = "pad" if coil else "drv"
+    lines = ["pamdrv13 model fit, final muxes to the far end",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             ""]
+
+    lines += ["* supplies and reference",
+              f"Vvcc vcc 0 {vcc}",
+              f"Iref vcc iref {IREF}",
+              "Rref vcc iref 1Meg",
+              "Xbias iref nbias vcc 0 bias",
+              ""]
+
+    # ck8 crosses at CK8_FIRST + n * period
+    high, low = CK8_LEVEL + CK8_SWING / 4, CK8_LEVEL - CK8_SWING / 4
+    ramp = CK8_EDGE / 0.6
+    width = CK8_PERIOD / 2 - ramp
+    delay = CK8_FIRST - ramp / 2
+    lines += ["* ck8 through 50 ohm a side into the final muxes' buffer",
+              f"Vck8p ck8src_p vcc PULSE({low} {high} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
+              f"Vck8n ck8src_n vcc PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
+              f"Rck8p ck8src_p ck8_p {CLOCK_OHM}",
+              f"Rck8n ck8src_n ck8_n {CLOCK_OHM}",
+              "Xckbuf ck8_p ck8_n c8f_p c8f_n vcc 0 nbias ckbuf units=10",
+              ""]
+
+    # E shows in the clock-high half of period n, O in the low half
+    start_period = PATTERN_START / CK8_PERIOD
+    first_high = CK8_FIRST + BUFFER_DELAY + int(round(start_period)) * CK8_PERIOD
+    streams = tap_bits(symbols)
+    lines.append("* tap streams from latch-like sources, E and O of each final mux")
+    for (bit, tap), values in streams.items():
+        even, odd = values[0::2], values[1::2]
+        name = f"{tap}{bit}"
+        for side, sub, phase in (("e", even, first_high - UI / 2), ("o", odd, first_high + UI / 2)):
+            points = latch_points(sub, phase)
+            inverse = [(t, -LATCH_SWING - v) for t, v in points]
+            lines.append(f"V{name}{side}p {name}{side}src_p vcc PWL({pwl_text(points)})")
+            lines.append(f"V{name}{side}n {name}{side}src_n vcc PWL({pwl_text(inverse)})")
+            for half in ("p", "n"):
+                lines.append(f"R{name}{side}{half} {name}{side}src_{half} {name}{side}_{half} {LATCH_OHM}")
+                lines.append(f"Cw_{name}{side}{half} {name}{side}_{half} 0 {WIRE_LATCH:.3g}")
+        lines.append(f"Xfinal{name} {name}e_p {name}e_n {name}o_p {name}o_n c8f_p c8f_n "
+                     f"{name}_p {name}_n vcc 0 nbias final_mux")
+        lines.append(f"Cw_{name}_p {name}_p 0 {WIRE_MUX_OUT:.3g}")
+        lines.append(f"Cw_{name}_n {name}_n 0 {WIRE_MUX_OUT:.3g}")
+    lines.append("")
+
+    lines.append("* register bits, logic outputs through 1 k")
+    for s, (tap, sign) in enumerate(slice_taps(counts)):
+        chosen = 2 * TAPS.index(tap) + (sign < 0)
+        for k in range(6):
+            rail = "vcc" if k == chosen else "0"
+            lines.append(f"Ren{s}_{k} en{s}_{k} {rail} {REGISTER_OHM:g}")
+    for k in range(6):
+        rail = "vcc" if (TRIM_CODE >> k) & 1 else "0"
+        lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
+    lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
+    lines.append("")
+
+    lines.append("* switch matrix and driver slices")
+    for s in range(16):
+        enables = " ".join(f"en{s}_{k}" for k in range(6))
+        for bit in BITS:
+            inputs = " ".join(f"{tap}{bit}_p {tap}{bit}_n" for tap in TAPS)
+            lines.append(f"Xpd{bit}{s} {inputs} {enables} d{bit}{s}_p d{bit}{s}_n vcc 0 nbias predriver")
+            lines.append(f"Cw_d{bit}{s}_p d{bit}{s}_p 0 {WIRE_SLICE:.3g}")
+            lines.append(f"Cw_d{bit}{s}_n d{bit}{s}_n 0 {WIRE_SLICE:.3g}")
+        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc 0 driver_slice")
+    lines.append("")
+
+    lines += output_lines(coil, pad, inject=False)
+    return "\n".join(lines), pad
+
+
+def output_lines(coil, pad, inject):
+    """Driver node, coil, pads, channel and far end, with the ac probes."""
+    lines = ["* driver node, coil and pads",
+             f"Cw_drv_p drv_p 0 {WIRE_PAD_BUS:.3g}",
+             f"Cw_drv_n drv_n 0 {WIRE_PAD_BUS:.3g}"]
+    if coil:
+        lines.append("Xcoil_p drv_p pad_p 0 out_coil")
+        lines.append("Xcoil_n drv_n pad_n 0 out_coil")
+    lines += [f"Xpad_p {pad}_p vcc 0 pad_esd",
+              f"Xpad_n {pad}_n vcc 0 pad_esd",
+              "",
+              "* channel, far pads and termination to VTT, the corner's VCC"]
+    if inject:
+        lines += [f"Xchannel {pad}_p {pad}_n end_p end_n 0 channel",
+                  "* zero-volt ammeters give the current into the far end",
+                  "Vprobe_p end_p far_p 0",
+                  "Vprobe_n end_n far_n 0"]
+    else:
+        lines.append(f"Xchannel {pad}_p {pad}_n far_p far_n 0 channel")
+    lines += ["Xfar_p far_p vcc 0 pad_esd",
+              "Xfar_n far_n vcc 0 pad_esd",
+              f"Rterm_p far_p vcc {TERMINATION_OHM:g}",
+              f"Rterm_n far_n vcc {TERMINATION_OHM:g}",
+              ""]
+    if inject:
+        lines += ["* unit differential current at the driver node",
+                  "Iinject drv_n drv_p dc 0 ac 1",
+                  ""]
+    return lines
+
+
+def build_ac(header, netlist, vcc):
+    """Driver slices held at one inner level, for the ac run from the driver node.
+
+    Each slice input sits at the predriver's levels behind its 250 ohm load,
+    MSB high and LSB low, so both pad sides carry tail current.
+    """
+    coil = has_coil(netlist)
+    pad = "pad" if coil else "drv"
+    lines = ["pamdrv13 model fit, driver node to far end, ac",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             "",
+             "* supplies and reference",
+             f"Vvcc vcc 0 {vcc}",
+             f"Iref vcc iref {IREF}",
+             "Rref vcc iref 1Meg",
+             "Xbias iref nbias vcc 0 bias",
+             "",
+             "* predriver levels through their loads"]
+    for name, high, low in (("msb", "p", "n"), ("lsb", "n", "p")):
+        lines.append(f"V{name}_high {name}_high vcc {PREDRIVER_HIGH}")
+        lines.append(f"V{name}_low {name}_low vcc {PREDRIVER_LOW}")
+    for k in range(6):
+        rail = "vcc" if (TRIM_CODE >> k) & 1 else "0"
+        lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
+    lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
+    lines.append("")
+    lines.append("* driver slices")
+    for s in range(16):
+        for name, high in (("msb", "p"), ("lsb", "n")):
+            for side in ("p", "n"):
+                level = "high" if side == high else "low"
+                lines.append(f"R{name}{s}{side} {name}_{level} d{name}{s}_{side} {PREDRIVER_OHM:g}")
+        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc 0 driver_slice")
+    lines.append("")
+    lines += output_lines(coil, pad, inject=True)
+    n = STEPS_PER_UI * RECORD_UI
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"ac lin {n // 2 + 1} 0 {1 / (2 * DT):.10g}",
+              f"let ac_pad = v({pad}_p) - v({pad}_n)",
+              "let ac_far = v(far_p) - v(far_n)",
+              "let ac_end = (i(vprobe_p) - i(vprobe_n)) / 2",
+              "wrdata ac.txt ac_pad ac_far ac_end",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def control(pad, stress_lines=()):
+    """Transient of the tap pattern with every block's output written."""
+    probes = {"fm_msb": "mainmsb", "fm_lsb": "mainlsb"}
+    for tap, s in PROBE_SLICES.items():
+        probes[f"pd_msb_{tap}"] = f"dmsb{s}"
+        probes[f"pd_lsb_{tap}"] = f"dlsb{s}"
+    probes["pad"] = pad
+    probes["far"] = "far"
+    lines = [".options klu",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"tran 1p {stop_time():.5e} 0 2p",
+             "if length(time) < 100",
+             "  echo model_fit_error = transient stopped early",
+             "end"]
+    names = []
+    for name, node in probes.items():
+        lines.append(f"let {name} = v({node}_p) - v({node}_n)")
+        names.append(name)
+    lines.append("wrdata tran.txt " + " ".join(names))
+    lines += list(stress_lines)
+    lines += [".endc", ".end", ""]
+    return lines, names

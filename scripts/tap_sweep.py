@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+# =============================================================================
+# tap_sweep.py  tap map sweep of the fitted model over corners
+# =============================================================================
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import decoder       # noqa: E402
+import model_deck    # noqa: E402
+import model_eye     # noqa: E402
+import pam4          # noqa: E402
+
+SLICES = 16
+RECORD_SYMBOLS = 140
+MAP_FILE = ROOT / "settings" / "tap_map.txt"
+GENERATOR = "scripts/tap_sweep.py (make tap-sweep)"
+CORNER_LINE = re.compile(r"^#\s*corner\s+(\w+)\s+margin\s+(\S+)\s+best\s+(\S+)\s+best_map\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+class SweepError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Maps
+# -----------------------------------------------------------------------------
+
+def all_maps(slices=SLICES):
+    """Every (pre, main, post): signed pre and post counts, the rest on main."""
+    maps = []
+    for pre in range(slices):
+        for post in range(slices - pre):
+            for pre_sign in ((1, -1) if pre else (1,)):
+                for post_sign in ((1, -1) if post else (1,)):
+                    maps.append((pre_sign * pre, slices - pre - post, post_sign * post))
+    return maps
+
+
+def map_lines(counts):
+    """Register lines of a map in the format the lane bench reads."""
+    lines = []
+    index = 0
+    for tap, count in zip(model_deck.TAPS, counts):
+        for _ in range(abs(count)):
+            lines.append(f"{index:<3}{tap:<5}{'-' if count < 0 else '+'}")
+            index += 1
+    if index != SLICES:
+        raise SweepError(f"map {counts} covers {index} slices")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Eye bound and exact margins
+# -----------------------------------------------------------------------------
+
+def height_bound(volts, symbols, latency, lags=(-1, 0, 1)):
+    """Upper bound of the decoder's smallest eye height on a record.
+
+    At any phase and nearby latency the smallest height, grouped by the
+    symbols sent, is at least what the decoder finds at its chosen phase.
+    """
+    times = np.arange(len(volts)) * model_deck.DT
+    grid = decoder.resample(times, np.asarray(volts, float), decoder.UI, 0.0)
+    sent = np.array([pam4.level_index(s) for s in symbols])
+    compared = sent[decoder.SETTLE:decoder.SETTLE + decoder.COMPARED]
+    best = -np.inf
+    for lag in lags:
+        slots = np.arange(decoder.SETTLE, decoder.SETTLE + decoder.COMPARED) + latency + lag
+        if slots[0] < 0 or slots[-1] >= grid.shape[0]:
+            continue
+        samples = grid[slots, :]
+        heights = [samples[compared > i].min(axis=0) - samples[compared <= i].max(axis=0) for i in range(3)]
+        best = max(best, float(np.max(np.min(heights, axis=0))))
+    if not np.isfinite(best):
+        raise SweepError("record too short for the height bound")
+    return best
+
+
+def exact_margin(volts, symbols):
+    """Decoder margin of one record, None when the eye does not decode."""
+    times = np.arange(len(volts)) * model_deck.DT
+    try:
+        eye = model_eye.record_eye(times, volts, symbols)
+    except decoder.DecoderError:
+        return None, None
+    if eye["symbol_errors"] != 0:
+        return None, eye
+    return model_eye.record_margin(eye), eye
+
+
+def best_maps(records_by_corner, symbols, latency_by_corner, wanted=None):
+    """Largest smallest margin over the corners, found by branch and bound.
+
+    Maps are decoded in the order of their smallest height bound, and the
+    search stops once the best smallest margin beats the next bound. Maps in
+    wanted are decoded at every corner whatever their bound.
+    """
+    corners = list(records_by_corner)
+    maps = list(records_by_corner[corners[0]])
+    bounds = {}
+    for counts in maps:
+        bounds[counts] = min(height_bound(records_by_corner[c][counts], symbols, latency_by_corner[c])
+                             / model_eye.HEIGHT_FLOOR for c in corners)
+    order = sorted(maps, key=lambda m: (-bounds[m], maps.index(m)))
+    margins = {}
+    best = None
+    best_by_corner = {c: (-np.inf, None) for c in corners}
+
+    def decode(counts):
+        row = {}
+        for corner in corners:
+            value, _ = exact_margin(records_by_corner[corner][counts], symbols)
+            row[corner] = -np.inf if value is None else value
+            if row[corner] > best_by_corner[corner][0]:
+                best_by_corner[corner] = (row[corner], counts)
+        margins[counts] = row
+        return min(row.values())
+
+    for counts in order:
+        if best is not None and best[0] >= bounds[counts]:
+            break
+        worst = decode(counts)
+        if best is None or worst > best[0]:
+            best = (worst, counts)
+
+    # best at each corner alone, bounded the same way
+    for corner in corners:
+        single = sorted(maps, key=lambda m: (-height_bound(records_by_corner[corner][m], symbols,
+                                                            latency_by_corner[corner]), maps.index(m)))
+        for counts in single:
+            bound = height_bound(records_by_corner[corner][counts], symbols,
+                                 latency_by_corner[corner]) / model_eye.HEIGHT_FLOOR
+            if best_by_corner[corner][0] >= bound:
+                break
+            if counts not in margins:
+                value, _ = exact_margin(records_by_corner[corner][counts], symbols)
+                value = -np.inf if value is None else value
+                if value > best_by_corner[corner][0]:
+                    best_by_corner[corner] = (value, counts)
+    for counts in wanted or ():
+        if counts not in margins:
+            decode(counts)
+    if best is None or not np.isfinite(best[0]):
+        raise SweepError("no map opens the eye at every corner")
+    return best[1], margins, best_by_corner
+
+
+# -----------------------------------------------------------------------------
+# Map file
+# -----------------------------------------------------------------------------
+
+def write_map_file(path, chosen, margins, best_by_corner, maps_swept):
+    lines = [f"# generated by {GENERATOR}, do not edit",
+             f"# model tap sweep over {maps_swept} maps at every corner, margin the smaller of",
+             "# record eye height over 30 mV and width over 0.30 UI, the same decoder as the lane",
+             "# chosen map " + " ".join(f"{tap} {count:+d}" for tap, count in zip(model_deck.TAPS, chosen))]
+    for corner, (best, best_counts) in best_by_corner.items():
+        lines.append(f"# corner {corner:<8} margin {margins[chosen][corner]:.4f} best {best:.4f} "
+                     f"best_map {best_counts[0]:+d} {best_counts[1]:d} {best_counts[2]:+d}")
+    lines += map_lines(chosen)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_map_file(path=MAP_FILE):
+    """Counts of the committed map and each corner's recorded margin and best."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+    text = path.read_text()
+    if not text.startswith(f"# generated by {GENERATOR}"):
+        raise SweepError(f"{path} was not written by the tap sweep")
+    corners = {}
+    for line in text.splitlines():
+        if line.startswith("# corner"):
+            match = CORNER_LINE.match(line)
+            if not match:
+                raise SweepError(f"{path}: unparsed corner line '{line}'")
+            corners[match.group(1)] = {"margin": float(match.group(2)), "best": float(match.group(3))}
+    if not corners:
+        raise SweepError(f"{path} records no corner margins")
+    counts = model_deck.counts_of_map(path)
+    return counts, corners
+
+
+def drift_pct(recorded, margin, best):
+    """Largest relative change of the map's margin and the best margin, in %."""
+    changes = []
+    for old, new in ((recorded["margin"], margin), (recorded["best"], best)):
+        if old == 0 or not np.isfinite(old) or not np.isfinite(new):
+            raise SweepError("a recorded or new margin is zero or not finite")
+        changes.append(abs(new - old) / abs(old))
+    return 100 * max(changes)
+
+
+# -----------------------------------------------------------------------------
+# Four corners
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    import lane_model
+    import corner_header
+    import cell_netlist
+
+    parser = argparse.ArgumentParser(description="sweep every tap map in the fitted model at four corners")
+    parser.add_argument("--corners", nargs="+", default=["typical", "slow", "cold", "fast"])
+    parser.add_argument("--work", default=str(ROOT / "build" / "tap_sweep"))
+    parser.add_argument("--output", default=str(MAP_FILE))
+    args = parser.parse_args(argv)
+
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = work / "netlist.spice"
+    netlist.write_text(cell_netlist.netlist(cell_netlist.bench_cells("model")))
+    symbols = pam4.symbols(RECORD_SYMBOLS)
+    maps = all_maps()
+    started = time.process_time()
+
+    records, latencies = {}, {}
+    for corner in args.corners:
+        corner_dir = work / corner
+        corner_dir.mkdir(exist_ok=True)
+        header = corner_dir / "corner.spice"
+        header.write_text(corner_header.header(corner))
+        lane_model.write_spiceinit(corner_dir)
+        vcc = lane_model.corner_vcc(corner)
+        fitted = lane_model.fit(corner_dir, header, netlist, vcc)
+        binary = lane_model.build(corner_dir)
+        latencies[corner] = lane_model.record_latency(binary, corner_dir, fitted)
+        _, records[corner] = lane_model.sweep_records(binary, corner_dir, fitted, maps)
+        print(f"{corner}: fitted and swept {len(maps)} maps, latency {latencies[corner]} UI", flush=True)
+
+    chosen, margins, best_by_corner = best_maps(records, symbols, latencies)
+    write_map_file(args.output, chosen, margins, best_by_corner, len(maps))
+    print(f"chosen map {chosen}, smallest margin {min(margins[chosen].values()):.4f}")
+    for corner, (best, counts) in best_by_corner.items():
+        print(f"{corner}: margin {margins[chosen][corner]:.4f}, best {best:.4f} at {counts}")
+    print(f"cpu_minutes = {(time.process_time() - started + children_seconds()) / 60:.3f}")
+    print(f"wrote {args.output}")
+    return 0
+
+
+def children_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+if __name__ == "__main__":
+    sys.exit(main())
