@@ -11,7 +11,7 @@ BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots clean
+.PHONY: all deps lane sim test blocks plots tap-sweep clean
 
 all: lane
 
@@ -45,6 +45,10 @@ block-%:
 	    > build/blocks/$*-$(CORNER)/.spiceinit
 	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/benches/$*.sp > run.log 2>&1; \
 	    status=$$?; tail -40 run.log; exit $$status
+
+# tap map from the fitted model at every corner
+tap-sweep:
+	$(PYTHON) scripts/tap_sweep.py
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png

@@ -22,8 +22,15 @@ def bench_cells(bench, config=CONFIG):
     raise SystemExit(f"cell_netlist: no bench {bench} in {config}")
 
 
-def netlist(cells, folder=ROOT / "cells"):
+def spice_includes(config=CONFIG):
+    """Model files that the configuration gives every simulation."""
+    return tomllib.loads(Path(config).read_text()).get("spice", {}).get("include", [])
+
+
+def netlist(cells, folder=ROOT / "cells", includes=None):
     parts = []
+    for name in spice_includes() if includes is None else includes:
+        parts.append(f"* ---- {name} ----\n" + (ROOT / name).read_text())
     for cell in cells:
         path = Path(folder) / f"{cell}.sp"
         if not path.is_file():

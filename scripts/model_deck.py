@@ -159,15 +159,24 @@ def stop_time():
 # Deck
 # -----------------------------------------------------------------------------
 
-def has_coil(netlist):
-    return re.search(r"^\s*\.subckt\s+out_coil\b", Path(netlist).read_text(),
-                     re.IGNORECASE | re.MULTILINE) is not None
+def has_coil(*files):
+    """True when the header or netlist defines the output coil."""
+    pattern = re.compile(r"^\s*\.subckt\s+out_coil\b", re.IGNORECASE | re.MULTILINE)
+    for path in files:
+        text = Path(path).read_text()
+        if pattern.search(text):
+            return True
+        for include in re.findall(r"^\s*\.include\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+            target = Path(include.strip("'\""))
+            if target.name == "out_coil.sp" and target.is_file() and pattern.search(target.read_text()):
+                return True
+    return False
 
 
 def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
     """Deck text of the tap pattern transient, final muxes to the far end."""
     symbols = pattern() if symbols is None else symbols
-    coil = has_coil(netlist)
+    coil = has_coil(header, netlist)
     pad = "pad" if coil else "drv"
     lines = ["pamdrv13 model fit, final muxes to the far end",
              f".include {Path(header).resolve()}",
@@ -280,7 +289,7 @@ def build_ac(header, netlist, vcc):
     Each slice input sits at the predriver's levels behind its 250 ohm load,
     MSB high and LSB low, so both pad sides carry tail current.
     """
-    coil = has_coil(netlist)
+    coil = has_coil(header, netlist)
     pad = "pad" if coil else "drv"
     lines = ["pamdrv13 model fit, driver node to far end, ac",
              f".include {Path(header).resolve()}",

@@ -105,9 +105,18 @@ def step_taps(frequency, transfer, dt=DT):
     hold = np.ones(len(frequency), complex)
     hold[1:] = (1 - np.exp(-1j * omega[1:] * dt)) / (1j * omega[1:] * dt)
 
-    # jump at t = 0 from the top of the band, one pole at a quarter of it
-    jump = float(np.real(1j * omega[-1] * transfer[-1]))
-    pole = omega[-1] / 4
+    # jump at t = 0 and its pole from the two top points of the band, taking
+    # j w H = A j w / (j w + a), which is exact for a single pole
+    y1, y2 = 1j * omega[-2] * transfer[-2], 1j * omega[-1] * transfer[-1]
+    jump, pole = 0.0, omega[-1] / 4
+    if abs(y1) > 0 and abs(y2) > 0:
+        ratio = (1 / y1 - 1 / y2) / (1 / (1j * omega[-2]) - 1 / (1j * omega[-1]))
+        inverse = 1 / y2 - ratio / (1j * omega[-1])
+        if abs(inverse) > 0 and np.isfinite(inverse) and np.isfinite(ratio):
+            jump = float(np.real(1 / inverse))
+            estimate = float(np.real(ratio * jump))
+            if estimate > 0:
+                pole = estimate
     asymptote = jump / (1j * omega + pole)
     rest = np.fft.irfft((transfer - asymptote) * hold, n=n)
     k = np.arange(n)
@@ -173,6 +182,31 @@ def one_pole(target, step):
 
 def two_pole(target, step):
     return lag(target, step, 2)
+
+
+def refine(evaluate, value, lower, upper, passes=24):
+    """Golden-section search of evaluate in log space between lower and upper."""
+    a, b = np.log(lower), np.log(upper)
+    ratio = (np.sqrt(5) - 1) / 2
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = evaluate(np.exp(c)), evaluate(np.exp(d))
+    for _ in range(passes):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = evaluate(np.exp(c))
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = evaluate(np.exp(d))
+    best = np.exp(c) if fc < fd else np.exp(d)
+    return best if min(fc, fd) < evaluate(value) else value
+
+
+def neighbours(grid, value):
+    """The grid points either side of value, for a refining search."""
+    index = int(np.argmin(np.abs(np.asarray(grid) - value)))
+    return grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
 
 
 def least_squares_scale(shape, measured):
@@ -247,6 +281,13 @@ def fit_final_mux(grid, bits, measured, window):
             if best is None or error < best[0]:
                 best = (error, delay, tau, gain, offset)
     error, delay, tau, gain, offset = best
+    target = np.where(slot_bits(bits, grid - delay * DT) > 0, 0.5, -0.5)
+
+    def evaluate(value):
+        return least_squares_scale(two_pole(target, pole_step(value))[window], measured[window])[2]
+
+    tau = refine(evaluate, tau, *neighbours(POLE_TAUS, tau))
+    gain, offset, error = least_squares_scale(two_pole(target, pole_step(tau))[window], measured[window])
     return {"delay_steps": delay, "swing": gain, "tau": tau, "offset": offset, "error": error}
 
 
@@ -261,6 +302,15 @@ def fit_predriver(driving, measured, window):
             if best is None or error < best[0]:
                 best = (error, knee, tau, gain, offset)
     error, knee, tau, gain, offset = best
+
+    def evaluate(knee_value, tau_value):
+        shape = one_pole(np.tanh(driving / knee_value), pole_step(tau_value))
+        return least_squares_scale(shape[window], measured[window])
+
+    for _ in range(2):
+        knee = refine(lambda value: evaluate(value, tau)[2], knee, *neighbours(KNEES, knee))
+        tau = refine(lambda value: evaluate(knee, value)[2], tau, *neighbours(POLE_TAUS, tau))
+    gain, offset, error = evaluate(knee, tau)
     return {"amplitude": gain, "knee": knee, "tau": tau, "offset": offset, "error": error}
 
 
@@ -362,8 +412,24 @@ def fit_driver(drives, counts, far, window, path, start=(0.9e-3, 0.45e-3)):
                 if best is None or error < best["error"]:
                     best = dict(point, msb_current=msb, lsb_current=lsb, error=error)
     for name, values in (("delay_steps", DELAYS), ("knee", KNEES), ("tau", POLE_TAUS),
-                         ("compression", COMPRESSION), ("knee", KNEES), ("tau", POLE_TAUS)):
+                         ("compression", COMPRESSION)):
         for value in values:
+            point = dict(best, **{name: value})
+            msb, lsb, error = trial(point, (best["msb_current"], best["lsb_current"]))
+            if error < best["error"]:
+                best = dict(point, msb_current=msb, lsb_current=lsb, error=error)
+
+    # continuous refinement, compression as an offset so the log search holds
+    for _ in range(2):
+        for name, grid in (("knee", KNEES), ("tau", POLE_TAUS), ("compression", COMPRESSION)):
+            shift = 1.0 - COMPRESSION[0] if name == "compression" else 0.0
+            lower, upper = neighbours(grid, best[name])
+
+            def evaluate(value, name=name, shift=shift):
+                point = dict(best, **{name: value - shift})
+                return trial(point, (best["msb_current"], best["lsb_current"]))[2]
+
+            value = refine(evaluate, best[name] + shift, lower + shift, upper + shift, passes=16) - shift
             point = dict(best, **{name: value})
             msb, lsb, error = trial(point, (best["msb_current"], best["lsb_current"]))
             if error < best["error"]:

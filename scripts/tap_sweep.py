@@ -225,6 +225,7 @@ def main(argv=None):
     maps = all_maps()
     started = time.process_time()
 
+    binary = lane_model.build(work)
     records, latencies = {}, {}
     for corner in args.corners:
         corner_dir = work / corner
@@ -234,7 +235,6 @@ def main(argv=None):
         lane_model.write_spiceinit(corner_dir)
         vcc = lane_model.corner_vcc(corner)
         fitted = lane_model.fit(corner_dir, header, netlist, vcc)
-        binary = lane_model.build(corner_dir)
         latencies[corner] = lane_model.record_latency(binary, corner_dir, fitted)
         _, records[corner] = lane_model.sweep_records(binary, corner_dir, fitted, maps)
         print(f"{corner}: fitted and swept {len(maps)} maps, latency {latencies[corner]} UI", flush=True)

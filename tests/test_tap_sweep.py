@@ -1,0 +1,131 @@
+# =============================================================================
+# test_tap_sweep.py  tap maps, branch and bound choice, map file and drift
+# =============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_deck
+import pam4
+import tap_sweep
+from test_model_eye import staircase
+
+ROOT = Path(__file__).resolve().parent.parent
+SYMBOLS = pam4.symbols(140)
+LATENCY = 9
+
+
+def lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# -----------------------------------------------------------------------------
+# Maps
+# -----------------------------------------------------------------------------
+
+def test_every_map_once():
+    maps = tap_sweep.all_maps()
+    assert len(maps) == 481
+    assert len(set(maps)) == 481
+    assert all(main >= 1 and abs(pre) + main + abs(post) == 16 for pre, main, post in maps)
+    assert (0, 16, 0) in maps and (-1, 11, -4) in maps and (15, 1, 0) in maps and (0, 1, -15) in maps
+
+
+def test_map_lines_read_back_by_the_lane(tmp_path):
+    path = tmp_path / "map.txt"
+    path.write_text("# map\n" + "\n".join(tap_sweep.map_lines((-2, 11, 3))) + "\n")
+    assert model_deck.counts_of_map(path) == (-2, 11, 3)
+    bits = lane_bench().tap_enables(path)
+    # slice 0 on pre minus, slice 2 on main plus, slice 15 on post plus
+    assert bits[0:6] == [0, 1, 0, 0, 0, 0]
+    assert bits[12:18] == [0, 0, 1, 0, 0, 0]
+    assert bits[90:96] == [0, 0, 0, 0, 1, 0]
+
+
+# -----------------------------------------------------------------------------
+# Choice over corners
+# -----------------------------------------------------------------------------
+
+def records(spacings_mv):
+    return {counts: staircase(SYMBOLS, 1e-3 * spacing, LATENCY, steps=model_deck.STEPS_PER_UI)[1]
+            for counts, spacing in spacings_mv.items()}
+
+
+# map A is best at typical, map B at slow, and B has the larger smallest margin
+CORNERS = {
+    "typical": {(0, 16, 0): 30.0, (-1, 11, -4): 60.0, (0, 12, -4): 45.0},
+    "slow":    {(0, 16, 0): 20.0, (-1, 11, -4): 35.0, (0, 12, -4): 40.0},
+}
+
+
+def test_max_min_choice_in_both_orders():
+    ordered = {corner: records(spacings) for corner, spacings in CORNERS.items()}
+    chosen, margins, best = tap_sweep.best_maps(ordered, SYMBOLS, {c: LATENCY for c in ordered})
+    assert chosen == (0, 12, -4)
+    assert margins[chosen]["slow"] == pytest.approx(40 / 30, rel=1e-3)
+    assert best["typical"][1] == (-1, 11, -4)
+    assert best["typical"][0] == pytest.approx(60 / 30, rel=1e-3)
+    assert best["slow"][1] == (0, 12, -4)
+
+    reversed_corners = {}
+    for corner in reversed(list(CORNERS)):
+        spacings = dict(reversed(list(CORNERS[corner].items())))
+        reversed_corners[corner] = records(spacings)
+    again, _, best_again = tap_sweep.best_maps(reversed_corners, SYMBOLS, {c: LATENCY for c in CORNERS})
+    assert again == chosen
+    assert best_again["typical"] == best["typical"]
+
+
+def test_wanted_map_is_decoded_even_when_bounded_out():
+    ordered = {"typical": records(CORNERS["typical"])}
+    _, margins, _ = tap_sweep.best_maps(ordered, SYMBOLS, {"typical": LATENCY}, wanted=[(0, 16, 0)])
+    assert margins[(0, 16, 0)]["typical"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_bound_is_above_the_decoded_height():
+    volts = records({(0, 16, 0): 40.0})[(0, 16, 0)]
+    assert tap_sweep.height_bound(volts, SYMBOLS, LATENCY) >= 0.040 - 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Map file and drift
+# -----------------------------------------------------------------------------
+
+def test_map_file_round_trip(tmp_path):
+    path = tmp_path / "tap_map.txt"
+    margins = {(-1, 11, -4): {"typical": 1.60, "slow": 1.20}}
+    best = {"typical": (1.70, (-1, 12, -3)), "slow": (1.25, (-2, 10, -4))}
+    tap_sweep.write_map_file(path, (-1, 11, -4), margins, best, 481)
+    counts, corners = tap_sweep.read_map_file(path)
+    assert counts == (-1, 11, -4)
+    assert corners["slow"] == {"margin": 1.20, "best": 1.25}
+    assert lane_bench().tap_enables(path)[0:6] == [0, 1, 0, 0, 0, 0]
+
+
+def test_drift_is_the_larger_relative_change():
+    recorded = {"margin": 1.20, "best": 1.25}
+    assert tap_sweep.drift_pct(recorded, 1.26, 1.25) == pytest.approx(5.0)
+    assert tap_sweep.drift_pct(recorded, 1.20, 1.00) == pytest.approx(20.0)
+    assert tap_sweep.drift_pct(recorded, 1.14, 1.30) == pytest.approx(5.0)
+    with pytest.raises(tap_sweep.SweepError):
+        tap_sweep.drift_pct({"margin": 0.0, "best": 1.0}, 1.0, 1.0)
+
+
+def test_map_file_refuses_garbled_and_foreign(tmp_path):
+    path = tmp_path / "tap_map.txt"
+    with pytest.raises(tap_sweep.SweepError):
+        tap_sweep.read_map_file(path)
+    lines = [f"# generated by {tap_sweep.GENERATOR}, do not edit",
+             "# corner typical margin 1.5 best"] + tap_sweep.map_lines((0, 16, 0))
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(tap_sweep.SweepError):
+        tap_sweep.read_map_file(path)
+    path.write_text("\n".join(["# generated by hand"] + tap_sweep.map_lines((0, 16, 0))) + "\n")
+    with pytest.raises(tap_sweep.SweepError):
+        tap_sweep.read_map_file(path)
