@@ -11,7 +11,7 @@ BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots tap-sweep clean
+.PHONY: all deps lane sim test blocks plots logic tap-sweep clean
 
 all: lane
 
@@ -49,6 +49,13 @@ block-%:
 # tap map from the fitted model at every corner
 tap-sweep:
 	$(PYTHON) scripts/tap_sweep.py
+
+# logic bench and reset test outside sign-off, against the schematic cells
+logic:
+	mkdir -p build/logic
+	cat cells/trim_dac.sp cells/predriver.sp > build/logic/cells.sp
+	SIGNOFF_DIR=$(CURDIR)/build/logic SIGNOFF_NETLIST=$(CURDIR)/build/logic/cells.sp \
+	    $(PYTHON) benches/logic.py
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png
