@@ -11,7 +11,7 @@ BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots logic tap-sweep clean
+.PHONY: all deps lane sim test blocks plots logic tap-sweep model-eye clean
 
 all: lane
 
@@ -49,6 +49,11 @@ block-%:
 # tap map from the fitted model at every corner
 tap-sweep:
 	$(PYTHON) scripts/tap_sweep.py
+
+# model bench at slow, with its record eye plot
+model-eye: deps
+	$(SIGNOFF) sim $(CONFIG) model --corner slow
+	cp build/signoff/lane.sim.model/spec/model/slow/model_eye.png doc/plots/model_eye_slow.png
 
 # logic bench and reset test outside sign-off, against the schematic cells
 logic:

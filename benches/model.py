@@ -227,6 +227,9 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     figures["symbols_compared"] = eye["symbols_compared"]
     figures["latency_ui"] = eye["latency_ui"]
     write_record(run_dir / "model_far.txt", times, volts)
+    import plot_eye
+    plot_eye.plot_eye(times, volts, eye, str(run_dir / "model_eye.png"), UI_SECONDS, 0.0,
+                      title=f"far-end eye, real-number model, {corner}, 127 of 140 PRBS7 symbols")
 
     # long pattern and the statistical estimate
     long_symbols, long_times, long_volts = lane_model.long_run(binary, run_dir, fitted, counts)
@@ -259,6 +262,57 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     return figures
 
 
+# -----------------------------------------------------------------------------
+# Trim loop around the fitted replica, comparator and DAC
+# -----------------------------------------------------------------------------
+
+TRIM_STEPS = ("reset", "bias_wait", "trim", "tap_load", "prbs_check")
+TRIM_NAMES = (["trim_code", "flip_code_normal", "flip_code_swapped", "final_state", "status_failed"]
+              + [f"{kind}_{step}" for step in TRIM_STEPS for kind in ("cycles", "timeout")])
+
+
+def trim_figures(run_dir, header, netlist):
+    """Code, final state and cycles that the RTL reaches around the fitted trim models."""
+    import trim_fit
+
+    fitted = trim_fit.fit(run_dir, header, netlist)
+    folder = Path(run_dir) / "trim_run"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources += [ROOT / "model" / name for name in ("trim_dac.sv", "replica.sv", "strongarm.sv")]
+    sources.append(ROOT / "tb" / "trim_run.sv")
+    binary = folder / "trim_run.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(p) for p in sources],
+                              capture_output=True, text=True, cwd=folder)
+    if compiled.returncode != 0 or not binary.is_file():
+        raise BenchError(f"trim harness does not compile: {compiled.stderr.strip()[:200]}")
+    result = subprocess.run(["vvp", "-n", str(binary)] + trim_fit.plusargs(fitted["params"], fitted["vos"]),
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "trim_run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"trim harness failed, see {folder / 'trim_run.log'}")
+    printed = {}
+    for line in result.stdout.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in TRIM_NAMES:
+            name = words[0].strip()
+            if name in printed:
+                raise BenchError(f"trim harness printed {name} twice")
+            try:
+                printed[name] = int(words[1])
+            except ValueError:
+                raise BenchError(f"trim harness printed {name} as {words[1].strip()}") from None
+    missing = [name for name in TRIM_NAMES if name not in printed]
+    if missing:
+        raise BenchError(f"trim harness printed no {', '.join(missing)}")
+    figures = {f"trim_{name}" if not name.startswith("trim") else name: value for name, value in printed.items()}
+    figures["trim_offset_sigma_mv"] = 1e3 * fitted["sigma"]
+    figures["trim_step_mv"] = 1e3 * fitted["step"]
+    figures["trim_code_margin"] = trim_fit.code_margin(printed["trim_code"], fitted["sigma"], fitted["step"])
+    figures["trim_circuit_code"] = fitted["circuit_code"]
+    return figures
+
+
 def write_record(path, times, volts):
     Path(path).write_text("\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, volts)) + "\n")
 
@@ -278,6 +332,7 @@ def main():
     import lane_model
     import model_deck
     from tap_sweep import SweepError
+    from trim_fit import FitError
 
     started = time.process_time()
     run_dir = Path(env("SIGNOFF_DIR"))
@@ -293,8 +348,10 @@ def main():
                "channel_pulse_error_pct": channel_pulse_error(run_dir / "pulse", includes, model_deck.DT)}
     try:
         figures.update(model_figures(run_dir, header, netlist, vcc, corner))
+        figures.update(trim_figures(run_dir, header, netlist))
     except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
-            lane_model.deck.DeckError, lane_model.model_eye.decoder.DecoderError, SweepError) as error:
+            lane_model.deck.DeckError, lane_model.model_eye.decoder.DecoderError, SweepError,
+            FitError) as error:
         raise BenchError(str(error)) from None
     children = os.times()
     figures["cpu_minutes"] = (time.process_time() - started + children.children_user
