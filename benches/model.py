@@ -348,11 +348,18 @@ def main():
                "channel_pulse_error_pct": channel_pulse_error(run_dir / "pulse", includes, model_deck.DT)}
     try:
         figures.update(model_figures(run_dir, header, netlist, vcc, corner))
-        figures.update(trim_figures(run_dir, header, netlist))
     except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
             lane_model.deck.DeckError, lane_model.model_eye.decoder.DecoderError, SweepError,
             FitError) as error:
         raise BenchError(str(error)) from None
+    # The trim loop is printed beside the model and holds no row here, so a
+    # trim fit that fails is printed as such and leaves the model rows judged.
+    try:
+        figures.update(trim_figures(run_dir, header, netlist))
+        figures["trim_run_failed"] = 0
+    except (FitError, BenchError) as error:
+        print(f"model: trim loop not run, {error}", file=sys.stderr)
+        figures["trim_run_failed"] = 1
     children = os.times()
     figures["cpu_minutes"] = (time.process_time() - started + children.children_user
                               + children.children_system) / 60

@@ -192,3 +192,42 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - Verilator lint found the trim code register brought out of ``regs`` and left unused at
        the top level, since ``regs`` drives the DAC code itself.
      - The register stays inside ``regs``.
+
+7. Real-number model
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - model fit deck
+     - The transistor back end (six final muxes, 32 predrivers, 16 slices, coil, pads, channel)
+       with an ac sweep and a 64-symbol transient took 7 CPU minutes at typical, against 4 for
+       the whole model bench.
+     - KLU, a 24-symbol pattern and the ac sweep in a deck of its own with the slices held at one
+       level, which takes 3 s. The transient now takes about 2 CPU minutes.
+   * - model fit deck
+     - ``m=3`` on a subcircuit of one npn13G2 gave 1.26 mA where three instances gave 1.60 mA, so
+       slices on the same tap could not be folded into one multiplied instance.
+     - Every predriver and slice stays its own instance.
+   * - ``model_fit`` step response
+     - The inverse FFT of a transfer that falls as 1/f rang at 0.5 % of its peak at the end of the
+       record, which is the time before the step.
+     - The one-pole term that carries the jump is fitted from the two top frequencies, taken out,
+       transformed exactly and put back.
+   * - ``model_fit`` step response
+     - The exact one-pole term was divided by the time step once too often, which scaled the
+       network's response by about 5e11 and drove the fitted tail currents to 1e-15 A.
+     - Corrected, with a test of an RC step response at DC and at one time constant.
+   * - lane model in Icarus
+     - Two maps with 300 response taps took 17 s in Icarus, so 481 maps with 2,000 taps would
+       take hours.
+     - Verilator for the bench and the sweep (20 s to build, about 20 s for every map at 16
+       steps a UI). Icarus runs the known-answer tests of the same sources.
+   * - ``model_fit`` tests
+     - A tanh stage's knee and gain trade off exactly when its input takes only two values, so a
+       square-wave test fitted a wrong knee with no residual.
+     - The test drives the stage with a filtered edge, as the measured predriver input is.

@@ -201,3 +201,25 @@ def record_eye(run_dir, header, netlist, vcc, map_path=None):
     binary = build(run_dir)
     times, volts = record_run(binary, run_dir, fitted, counts)
     return model_eye.record_eye(times, volts, pam4.symbols(RECORD_SYMBOLS))
+
+
+def corner_record_eye(run_dir):
+    """record_eye with the corner that the sign-off sets in the environment."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VCC")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set")
+    return record_eye(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VCC"]))
+
+
+def eye_error_pct(model, transistors):
+    """Largest relative error of the model's three inner eye heights, in %."""
+    errors = []
+    for k in range(3):
+        reference = transistors[f"eye_height_mv_{k}"]
+        value = model[f"eye_height_mv_{k}"]
+        if not (np.isfinite(reference) and np.isfinite(value)) or reference <= 0:
+            raise ModelError(f"eye {k} of the transistor lane is closed or not finite")
+        errors.append(abs(value - reference) / reference)
+    return 100 * max(errors)

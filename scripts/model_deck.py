@@ -342,10 +342,16 @@ def control(pad, stress_lines=()):
         probes[f"pd_lsb_{tap}"] = f"dlsb{s}"
     probes["pad"] = pad
     probes["far"] = "far"
+    # Saving only the probed and stressed nodes keeps ngspice's vector list
+    # short, which the stress print walks once for every device.
+    saved = sorted(set(re.findall(r"v\(([^()]+)\)", "\n".join(stress_lines))))
+    for node in probes.values():
+        saved += [f"{node}_p", f"{node}_n"]
     lines = [".options klu",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
+             "save " + " ".join(f"v({node})" for node in sorted(set(saved))),
              f"tran 1p {stop_time():.5e} 0 2p",
              "if length(time) < 100",
              "  echo model_fit_error = transient stopped early",

@@ -21,7 +21,7 @@ POST_CURSORS   = 60
 TARGET_SER     = 1e-6
 JITTER_UI      = 0.01
 NOISE_V        = 1e-3
-PDF_POINTS     = 1 << 15
+PDF_POINTS     = 1 << 13
 
 
 class EyeError(Exception):

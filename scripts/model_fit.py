@@ -405,7 +405,7 @@ def fit_driver(drives, counts, far, window, path, start=(0.9e-3, 0.45e-3)):
 
     best = None
     for delay in DELAYS[::2]:
-        for knee in KNEES[::3]:
+        for knee in KNEES[::5]:
             for tau in POLE_TAUS[::4]:
                 point = {"knee": knee, "tau": tau, "compression": 0.0, "delay_steps": delay}
                 msb, lsb, error = trial(point, start)

@@ -359,7 +359,7 @@ def fit(channel, run_dir, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default=str(ROOT / "settings" / "tap_map.txt"))
+    parser.add_argument("output", nargs="?", default=str(ROOT / "build" / "tap_fit" / "tap_map.txt"))
     parser.add_argument("--channel", default=str(ROOT / "cells" / "channel.sp"))
     parser.add_argument("--run-dir")
     args = parser.parse_args(argv)

@@ -148,3 +148,19 @@ def test_statistical_eye_refuses_garbled_tables():
         model_eye.stat_eye(table, 0)
     with pytest.raises(model_eye.EyeError):
         model_eye.stat_eye(flat_table(0.010)[:10], 0)
+
+
+# -----------------------------------------------------------------------------
+# Agreement with the transistor lane
+# -----------------------------------------------------------------------------
+
+def test_eye_error_is_the_largest_in_both_orders():
+    import lane_model
+    lane = {"eye_height_mv_0": 80.0, "eye_height_mv_1": 70.0, "eye_height_mv_2": 50.0}
+    model = {"eye_height_mv_0": 84.0, "eye_height_mv_1": 63.0, "eye_height_mv_2": 55.0}
+    assert lane_model.eye_error_pct(model, lane) == pytest.approx(10.0)
+    swapped_lane = {f"eye_height_mv_{k}": lane[f"eye_height_mv_{2 - k}"] for k in range(3)}
+    swapped_model = {f"eye_height_mv_{k}": model[f"eye_height_mv_{2 - k}"] for k in range(3)}
+    assert lane_model.eye_error_pct(swapped_model, swapped_lane) == pytest.approx(10.0)
+    with pytest.raises(lane_model.ModelError):
+        lane_model.eye_error_pct(model, dict(lane, eye_height_mv_1=-5.0))
