@@ -81,7 +81,7 @@ def finish_deck(folder, process, log, output):
 
 
 def fit(run_dir, header, netlist, vcc):
-    """Fit every block at the corner of header, the ac and transient decks side by side."""
+    """Fit every block at the corner of header, from an ac deck and a transient deck."""
     run_dir = Path(run_dir)
     text, pad = deck.build(header, netlist, vcc)
     stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir)
@@ -89,9 +89,9 @@ def fit(run_dir, header, netlist, vcc):
     if names != TRAN_NAMES:
         raise ModelError("transient probes changed without the fit")
     tran_dir, ac_dir = run_dir / "fit_tran", run_dir / "fit_ac"
-    tran = start_deck(tran_dir, text + "\n" + "\n".join(control))
     ac = start_deck(ac_dir, deck.build_ac(header, netlist, vcc))
     finish_deck(ac_dir, *ac, "ac.txt")
+    tran = start_deck(tran_dir, text + "\n" + "\n".join(control))
     log = finish_deck(tran_dir, *tran, "tran.txt")
 
     ac_table = model_fit.read_table(ac_dir / "ac.txt", AC_NAMES, "frequency", complex_values=True)
@@ -172,7 +172,8 @@ def record_run(binary, work_dir, fitted, counts):
     return times, records[tuple(counts)]
 
 
-def record_latency(binary, work_dir, fitted, counts=(0, 16, 0)):
+def record_latency(binary, work_dir, fitted, counts=deck.FIT_MAP):
+    """Latency of the model's record, on an equalised map so that the eye is open."""
     times, volts = record_run(binary, work_dir, fitted, counts)
     eye = model_eye.record_eye(times, volts, pam4.symbols(RECORD_SYMBOLS))
     return int(eye["latency_ui"])
