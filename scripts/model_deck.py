@@ -45,9 +45,9 @@ IREF            = 100e-6
 TERMINATION_OHM = 50.0
 
 PATTERN_START   = 0.3e-9
-PATTERN_SYMBOLS = 24
+PATTERN_SYMBOLS = 20
 PATTERN_OFFSET  = 200
-TAIL            = 0.5e-9
+TAIL            = 0.4e-9
 TRIM_CODE       = 32
 
 # Frequency grid of the ac run, the time grid of the model over 128 UI.

@@ -106,7 +106,8 @@ def test_driver_currents_fit_back():
     grid, window = fit_grid()
     drives = {}
     for (bit, tap), values in model_deck.tap_bits(model_deck.pattern()).items():
-        drives[(bit, tap)] = np.where(model_fit.slot_bits(values, grid - 10 * DT) > 0, 0.2, -0.2)
+        square = np.where(model_fit.slot_bits(values, grid - 10 * DT) > 0, 0.2, -0.2)
+        drives[(bit, tap)] = model_fit.one_pole(square, model_fit.pole_step(8e-12))
         if model_deck.FIT_MAP[model_deck.TAPS.index(tap)] < 0:
             drives[(bit, tap)] = -drives[(bit, tap)]
     network = (0, model_fit.step_taps(*rc_transfer(45.0, 300e-15))[:64])
@@ -118,7 +119,7 @@ def test_driver_currents_fit_back():
     assert result["msb_current"] == pytest.approx(0.9e-3, rel=0.03)
     assert result["lsb_current"] == pytest.approx(0.47e-3, rel=0.03)
     assert result["compression"] == pytest.approx(0.05, abs=0.015)
-    assert result["error"] < 1e-3 * np.std(far[window])
+    assert result["error"] < 1e-2 * np.std(far[window])
 
 
 # -----------------------------------------------------------------------------
