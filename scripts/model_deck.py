@@ -68,6 +68,30 @@ class DeckError(Exception):
 
 
 # -----------------------------------------------------------------------------
+# Clock as the lane has it
+# -----------------------------------------------------------------------------
+
+LANE_BENCH = ROOT.parent / "benches" / "lane.py"
+LANE_TOP = ROOT.parent / "benches" / "lane_top.sp"
+
+
+def lane_clock():
+    """ck8 common mode below VCC and the final muxes' clock buffer, as the lane uses them.
+
+    The lane bench names its ck8 common mode once it differs from the other
+    clocks, and the lane top instantiates the buffer, so the fit follows both.
+    """
+    common = -CK8_LEVEL
+    match = re.search(r"^CK8_COMMON\s*=\s*([0-9.]+)", LANE_BENCH.read_text(), re.MULTILINE)
+    if match:
+        common = float(match.group(1))
+    buffer = re.search(r"^Xckbuf_c8f\s+(?:\S+\s+){7}ckbuf\b(.*)$", LANE_TOP.read_text(), re.MULTILINE)
+    if buffer is None:
+        raise DeckError(f"{LANE_TOP.name} has no final-mux clock buffer Xckbuf_c8f")
+    return common, buffer.group(1).split(";")[0].strip()
+
+
+# -----------------------------------------------------------------------------
 # Tap map
 # -----------------------------------------------------------------------------
 
@@ -191,7 +215,8 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
               ""]
 
     # ck8 crosses at CK8_FIRST + n * period
-    high, low = CK8_LEVEL + CK8_SWING / 4, CK8_LEVEL - CK8_SWING / 4
+    common, buffer = lane_clock()
+    high, low = -common + CK8_SWING / 4, -common - CK8_SWING / 4
     ramp = CK8_EDGE / 0.6
     width = CK8_PERIOD / 2 - ramp
     delay = CK8_FIRST - ramp / 2
@@ -200,7 +225,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
               f"Vck8n ck8src_n vcc PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
               f"Rck8p ck8src_p ck8_p {CLOCK_OHM}",
               f"Rck8n ck8src_n ck8_n {CLOCK_OHM}",
-              "Xckbuf ck8_p ck8_n c8f_p c8f_n vcc 0 nbias ckbuf units=10",
+              f"Xckbuf ck8_p ck8_n c8f_p c8f_n vcc 0 nbias ckbuf {buffer}",
               ""]
 
     # E shows in the clock-high half of period n, O in the low half
