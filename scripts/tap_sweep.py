@@ -107,10 +107,9 @@ def best_maps(records_by_corner, symbols, latency_by_corner, wanted=None):
     """
     corners = list(records_by_corner)
     maps = list(records_by_corner[corners[0]])
-    bounds = {}
-    for counts in maps:
-        bounds[counts] = min(height_bound(records_by_corner[c][counts], symbols, latency_by_corner[c])
-                             / model_eye.HEIGHT_FLOOR for c in corners)
+    corner_bounds = {c: {counts: height_bound(records_by_corner[c][counts], symbols, latency_by_corner[c])
+                         / model_eye.HEIGHT_FLOOR for counts in maps} for c in corners}
+    bounds = {counts: min(corner_bounds[c][counts] for c in corners) for counts in maps}
     order = sorted(maps, key=lambda m: (-bounds[m], maps.index(m)))
     margins = {}
     best = None
@@ -135,12 +134,9 @@ def best_maps(records_by_corner, symbols, latency_by_corner, wanted=None):
 
     # best at each corner alone, bounded the same way
     for corner in corners:
-        single = sorted(maps, key=lambda m: (-height_bound(records_by_corner[corner][m], symbols,
-                                                            latency_by_corner[corner]), maps.index(m)))
+        single = sorted(maps, key=lambda m: (-corner_bounds[corner][m], maps.index(m)))
         for counts in single:
-            bound = height_bound(records_by_corner[corner][counts], symbols,
-                                 latency_by_corner[corner]) / model_eye.HEIGHT_FLOOR
-            if best_by_corner[corner][0] >= bound:
+            if best_by_corner[corner][0] >= corner_bounds[corner][counts]:
                 break
             if counts not in margins:
                 value, _ = exact_margin(records_by_corner[corner][counts], symbols)

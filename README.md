@@ -50,6 +50,10 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | crossing margin at the first ECL latch, setup and hold | 287 and 173 ps | branch, typical |
 | differential return loss, 10 MHz to 8 GHz, with the output coil | 18.40 dB (R 40.1 ohm, C 222 fF a side at the driver node); 12.11 dB slow, 16.48 dB cold, 11.07 dB fast | return_loss |
 | channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
+| record eye heights of the real-number model, smallest (140 PRBS7 symbols, lane decoder) | 73.1 mV typical, 85.7 mV slow, 67.8 mV cold, 59.4 mV fast | model (real-number model) |
+| long-pattern eye of the model, smallest height and width (8127 PRBS13 symbols) | 63.1 mV and 0.477 UI typical, 73.8 mV and 0.459 UI slow, 59.6 mV and 0.478 UI cold, 49.1 mV and 0.456 UI fast | model (real-number model) |
+| model estimate of the smallest inner eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise | 57.0 mV typical, 63.6 mV slow, 48.9 mV cold, 49.2 mV fast | model (real-number model) |
+| tap map from the model sweep of 481 maps, smallest margin over the corners | (-1, 11, -4), best at every corner, 1.641 at slow; drift 0.003 % or less | `make tap-sweep` and model (real-number model) |
 | logic bench, failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | logic (RTL and real-number models in Icarus, no corners) |
 
 The eye below is the far-end differential record of the typical lane, 127 compared symbols at the
