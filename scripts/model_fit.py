@@ -3,7 +3,6 @@
 # model_fit.py  block fits of the real-number model
 # =============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,27 +32,8 @@ class FitError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# ngspice output
+# ngspice tables
 # -----------------------------------------------------------------------------
-
-def run(deck_path, outputs, log_name="fit.log"):
-    """ngspice in the deck's folder; every output must appear."""
-    deck_path = Path(deck_path)
-    for name in outputs:
-        (deck_path.parent / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (deck_path.parent / log_name).write_text(log)
-    errors = [line for line in log.splitlines()
-              if line.lstrip().lower().startswith("error") or "model_fit_error" in line]
-    if result.returncode != 0 or errors:
-        raise FitError(f"{deck_path.name}: ngspice failed, {errors[0] if errors else result.returncode}")
-    missing = [name for name in outputs if not (deck_path.parent / name).is_file()]
-    if missing:
-        raise FitError(f"{deck_path.name}: ngspice wrote no {', '.join(missing)}")
-    return log
-
 
 def read_table(path, names, scale, complex_values=False):
     """Columns of a wrdata file with wr_vecnames and wr_singlescale."""
@@ -395,9 +375,9 @@ def solve_currents(units, counts, compression, far, window, path, start):
 def fit_driver(drives, counts, far, window, path, start=(0.9e-3, 0.45e-3)):
     """Tail currents, tanh knee, output pole, compression and alignment.
 
-    The currents are solved at each point of a coarse grid, the best point is
-    refined one parameter at a time on the fine grids, and the compression is
-    scanned last.
+    The currents are solved at each point of a coarse grid of delay, knee and
+    pole, and the best point is refined one parameter at a time, first on the
+    fine grids, compression included, and then continuously.
     """
     def trial(point, guess):
         units = tap_drive(drives, point["knee"], point["tau"], point["delay_steps"])
