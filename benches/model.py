@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 PORT_OHM       = 50.0
 SOURCE_DIFF    = 1.0
 LOSS_FREQUENCY = 8e9
+UI_SECONDS     = 62.5e-12
 
 
 class BenchError(Exception):
@@ -158,8 +159,7 @@ def channel_pulse_deck(includes, step, points, analysis):
               f"Rload_n out_n 0 {PORT_OHM:g}",
               ".control",
               "set wr_singlescale",
-              "set wr_vecnames",
-              ]
+              "set wr_vecnames"]
     if analysis == "ac":
         lines += [f"ac lin {points // 2 + 1} 0 {1 / (2 * step):.10g}", "let far = v(out_p) - v(out_n)",
                   "wrdata s21.txt far"]
@@ -198,13 +198,11 @@ def channel_pulse_error(run_dir, includes, step, points=8 * PULSE_POINTS):
 # Model runs
 # -----------------------------------------------------------------------------
 
-UI_SECONDS = 62.5e-12
-
-
 def model_figures(run_dir, header, netlist, vcc, corner):
     import lane_model
     import model_eye
     import pam4
+    import plot_eye
     import tap_sweep
 
     figures = {}
@@ -227,7 +225,6 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     figures["symbols_compared"] = eye["symbols_compared"]
     figures["latency_ui"] = eye["latency_ui"]
     write_record(run_dir / "model_far.txt", times, volts)
-    import plot_eye
     plot_eye.plot_eye(times, volts, eye, str(run_dir / "model_eye.png"), UI_SECONDS, 0.0,
                       title=f"far-end eye, real-number model, {corner}, 127 of 140 PRBS7 symbols")
 
@@ -250,7 +247,7 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     maps = tap_sweep.all_maps()
     _, records = lane_model.sweep_records(binary, run_dir, fitted, maps)
     _, margins, best = tap_sweep.best_maps({corner: records}, symbols, {corner: eye["latency_ui"]},
-                                                wanted=[counts])
+                                           wanted=[counts])
     margin = margins[counts][corner]
     best_margin, best_counts = best[corner]
     figures["tap_maps_swept"] = len(maps)
