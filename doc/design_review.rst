@@ -70,7 +70,8 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
      - blocks the agreement rows
      - All eyes come from the same 140-symbol record and sampling rule.
      - ``tests/test_decoder.py`` case in which the record eye and the peak-distortion eye differ;
-       the model and AMI eyes are *not built*.
+       the model's record eye through the same decoder (``model`` bench, ``tests/test_model_eye.py``);
+       the AMI eye is *not built*.
    * - R9
      - The package drop was left out of headroom, and a bench clock at VCC - 0.8 V forward-biased
        the clock pair by 0.44 V.
