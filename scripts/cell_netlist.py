@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# =============================================================================
+# cell_netlist.py  netlist of a bench's cells from cells/
+# =============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "lane.toml"
+
+
+def bench_cells(bench, config=CONFIG):
+    """Cells that the configuration gives a bench, in its own order."""
+    text = Path(config).read_text()
+    for entry in tomllib.loads(text).get("bench", []):
+        if entry.get("name") == bench:
+            cells = entry.get("cell", [])
+            return [cells] if isinstance(cells, str) else list(cells)
+    raise SystemExit(f"cell_netlist: no bench {bench} in {config}")
+
+
+def spice_includes(config=CONFIG):
+    """Model files that the configuration gives every simulation."""
+    return tomllib.loads(Path(config).read_text()).get("spice", {}).get("include", [])
+
+
+def netlist(cells, folder=ROOT / "cells", includes=None):
+    parts = []
+    for name in spice_includes() if includes is None else includes:
+        parts.append(f"* ---- {name} ----\n" + (ROOT / name).read_text())
+    for cell in cells:
+        path = Path(folder) / f"{cell}.sp"
+        if not path.is_file():
+            raise SystemExit(f"cell_netlist: no schematic {path}")
+        parts.append(f"* ---- {cell} ----\n" + path.read_text())
+    return "\n".join(parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the netlist of a bench's cells")
+    parser.add_argument("bench")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    Path(args.output).write_text(netlist(bench_cells(args.bench)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
