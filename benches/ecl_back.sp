@@ -18,7 +18,7 @@
 .param tck      = 100p
 .param tin      = 150p
 .param tstop    = 4.6n
-.csparam vcc_level  = {vcc}
+.csparam vcc_level  = {vdie}
 .csparam tck_time   = {tck}
 .csparam tin_time   = {tin}
 .csparam stop_time  = {tstop}
@@ -26,10 +26,15 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
+* The die supply sits 0.17 V under the corner's VCC, the lane's package drop
+* at -40 C, while ck8 stays referred to the board VCC as in the lane.
 
-VCC   vcc  0  {vcc}
+.param die_drop = 0.17
+.param vdie     = {vcc - die_drop}
+
+VCC   vcc  0  {vdie}
 VSS   vss  0  0
-VCL   vcl  0  {vcc-0.3}
+VCL   vcl  0  {vdie-0.3}
 
 IREF  vcc  iref  100u
 RREF  vcc  iref  1Meg
@@ -37,36 +42,41 @@ XBIAS iref bias vcc vss bias
 
 * The kit HBT self-heating stops the operating point without these.
 .nodeset v(bias)=0.92 v(iref)=0.92
-.nodeset v(ckt_p)={vcc-0.95} v(ckt_n)={vcc-0.65} v(ckf_p)={vcc-0.95} v(ckf_n)={vcc-0.65}
+.nodeset v(ckt_p)={vdie-0.95} v(ckt_n)={vdie-0.65} v(ckf_p)={vdie-0.95} v(ckf_n)={vdie-0.65}
+.nodeset v(xcktap.base)=0.85 v(xcktap.gate_n)=1.7 v(xcktap.vbe)=0.85 v(xcktap.tail_g)=0.95
+.nodeset v(xcktap.drain)={vdie-0.5} v(xcktap.gate_p)={vdie-0.8}
+.nodeset v(xckfm.base)=0.85 v(xckfm.gate_n)=1.7 v(xckfm.vbe)=0.85 v(xckfm.tail_g)=0.95
+.nodeset v(xckfm.drain)={vdie-0.5} v(xckfm.gate_p)={vdie-0.8}
 
 * Holding latches start in a set state, because the operating point otherwise
 * finds them balanced.
-.ic v(pre_e_p_msb)={vcc} v(pre_e_n_msb)={vcc-0.3}
-.ic v(pre_o_p_msb)={vcc} v(pre_o_n_msb)={vcc-0.3}
-.ic v(main_e_p_msb)={vcc} v(main_e_n_msb)={vcc-0.3}
-.ic v(main_o_p_msb)={vcc} v(main_o_n_msb)={vcc-0.3}
-.ic v(post_e_p_msb)={vcc} v(post_e_n_msb)={vcc-0.3}
-.ic v(post_o_p_msb)={vcc} v(post_o_n_msb)={vcc-0.3}
-.ic v(xtcmsb.o_capture_p)={vcc} v(xtcmsb.o_capture_n)={vcc-0.3}
-.ic v(pre_e_p_lsb)={vcc} v(pre_e_n_lsb)={vcc-0.3}
-.ic v(pre_o_p_lsb)={vcc} v(pre_o_n_lsb)={vcc-0.3}
-.ic v(main_e_p_lsb)={vcc} v(main_e_n_lsb)={vcc-0.3}
-.ic v(main_o_p_lsb)={vcc} v(main_o_n_lsb)={vcc-0.3}
-.ic v(post_e_p_lsb)={vcc} v(post_e_n_lsb)={vcc-0.3}
-.ic v(post_o_p_lsb)={vcc} v(post_o_n_lsb)={vcc-0.3}
-.ic v(xtclsb.o_capture_p)={vcc} v(xtclsb.o_capture_n)={vcc-0.3}
+.ic v(pre_e_p_msb)={vdie} v(pre_e_n_msb)={vdie-0.3}
+.ic v(pre_o_p_msb)={vdie} v(pre_o_n_msb)={vdie-0.3}
+.ic v(main_e_p_msb)={vdie} v(main_e_n_msb)={vdie-0.3}
+.ic v(main_o_p_msb)={vdie} v(main_o_n_msb)={vdie-0.3}
+.ic v(post_e_p_msb)={vdie} v(post_e_n_msb)={vdie-0.3}
+.ic v(post_o_p_msb)={vdie} v(post_o_n_msb)={vdie-0.3}
+.ic v(xtcmsb.o_capture_p)={vdie} v(xtcmsb.o_capture_n)={vdie-0.3}
+.ic v(pre_e_p_lsb)={vdie} v(pre_e_n_lsb)={vdie-0.3}
+.ic v(pre_o_p_lsb)={vdie} v(pre_o_n_lsb)={vdie-0.3}
+.ic v(main_e_p_lsb)={vdie} v(main_e_n_lsb)={vdie-0.3}
+.ic v(main_o_p_lsb)={vdie} v(main_o_n_lsb)={vdie-0.3}
+.ic v(post_e_p_lsb)={vdie} v(post_e_n_lsb)={vdie-0.3}
+.ic v(post_o_p_lsb)={vdie} v(post_o_n_lsb)={vdie-0.3}
+.ic v(xtclsb.o_capture_p)={vdie} v(xtclsb.o_capture_n)={vdie-0.3}
 
 * -----------------------------------------------------------------------------
 * ck8 source and clock buffers
 * -----------------------------------------------------------------------------
+* ck8 arrives at VCC - 1.1 V, 0.6 Vppd, 50 ohm a side.
 
-VCKP  ck8_p_src  0  PULSE({vcc-1.1} {vcc-0.8} {tck-12.5p} 25p 25p 37.5p 125p)
-VCKN  ck8_n_src  0  PULSE({vcc-0.8} {vcc-1.1} {tck-12.5p} 25p 25p 37.5p 125p)
+VCKP  ck8_p_src  0  PULSE({vcc-1.25} {vcc-0.95} {tck-12.5p} 25p 25p 37.5p 125p)
+VCKN  ck8_n_src  0  PULSE({vcc-0.95} {vcc-1.25} {tck-12.5p} 25p 25p 37.5p 125p)
 RCKP  ck8_p_src  ck8_p  50
 RCKN  ck8_n_src  ck8_n  50
 
-XCKTAP  ck8_p ck8_n ckt_p ckt_n vcc vss bias ckbuf units=6
-XCKFM   ck8_p ck8_n ckf_p ckf_n vcc vss bias ckbuf units=10
+XCKTAP  ck8_p ck8_n ckt_p ckt_n vcc vss bias ckbuf units=6  shift=0.65 swing=0.26
+XCKFM   ck8_p ck8_n ckf_p ckf_n vcc vss bias ckbuf units=10 shift=0.72 swing=0.24
 
 CWCKTP  ckt_p  vss  30f   ; wire load estimate
 CWCKTN  ckt_n  vss  30f   ; wire load estimate
@@ -78,14 +88,14 @@ CWCKFN  ckf_n  vss  30f   ; wire load estimate
 * -----------------------------------------------------------------------------
 * The control section writes each pattern into these sources before the run.
 
-VEPM  e_p_msb_src  0  PWL(0 {vcc} 1n {vcc})
-VENM  e_n_msb_src  0  PWL(0 {vcc} 1n {vcc})
-VOPM  o_p_msb_src  0  PWL(0 {vcc} 1n {vcc})
-VONM  o_n_msb_src  0  PWL(0 {vcc} 1n {vcc})
-VEPL  e_p_lsb_src  0  PWL(0 {vcc} 1n {vcc})
-VENL  e_n_lsb_src  0  PWL(0 {vcc} 1n {vcc})
-VOPL  o_p_lsb_src  0  PWL(0 {vcc} 1n {vcc})
-VONL  o_n_lsb_src  0  PWL(0 {vcc} 1n {vcc})
+VEPM  e_p_msb_src  0  PWL(0 {vdie} 1n {vdie})
+VENM  e_n_msb_src  0  PWL(0 {vdie} 1n {vdie})
+VOPM  o_p_msb_src  0  PWL(0 {vdie} 1n {vdie})
+VONM  o_n_msb_src  0  PWL(0 {vdie} 1n {vdie})
+VEPL  e_p_lsb_src  0  PWL(0 {vdie} 1n {vdie})
+VENL  e_n_lsb_src  0  PWL(0 {vdie} 1n {vdie})
+VOPL  o_p_lsb_src  0  PWL(0 {vdie} 1n {vdie})
+VONL  o_n_lsb_src  0  PWL(0 {vdie} 1n {vdie})
 
 REPM  e_p_msb_src  e_p_msb  500
 RENM  e_n_msb_src  e_n_msb  500
@@ -213,8 +223,9 @@ set source_n_list = ( venm vonm venl vonl )
 * -----------------------------------------------------------------------------
 * Stress device list
 * -----------------------------------------------------------------------------
-* Every npn13G2 of the two clock buffers, the 14 tap latches and the 6 final
-* muxes. The predriver stand-in is load, not design, and is left out.
+* Every npn13G2 of the two clock buffers with their Vbe references, the 14
+* tap latches and the 6 final muxes. The predriver stand-in is load, not
+* design, and is left out.
 
 set device_collector = ( )
 set device_base      = ( )
@@ -226,9 +237,9 @@ let buffer = 1
 while buffer <= 2
   set name = $buffer_name[$&buffer]
   set out  = $buffer_output[$&buffer]
-  set device_collector = ( $device_collector {$out}_n {$out}_p )
-  set device_base      = ( $device_base ck8_p ck8_n )
-  set device_emitter   = ( $device_emitter {$name}.tail {$name}.tail )
+  set device_collector = ( $device_collector {$out}_n {$out}_p {$name}.base {$name}.gate_n {$name}.drain )
+  set device_base      = ( $device_base ck8_p ck8_n {$name}.base {$name}.gate_n {$name}.gate_n )
+  set device_emitter   = ( $device_emitter {$name}.tail {$name}.tail vss {$name}.base {$name}.vbe )
   let buffer = buffer + 1
 end
 
@@ -293,6 +304,24 @@ let tap_delay_slots[5] = 2
 let first_cycle = 4
 let last_cycle  = 30
 let order_samples = 2*(last_cycle - first_cycle + 1)
+
+* tail devices, kept beside every node for the margin print
+set tail_list = ( xcktap.xm1 xckfm.xm1 )
+foreach bit msb lsb
+  foreach latch xpree xcapo xpreo xmaine xmaino xposte xposto
+    set tail_list = ( $tail_list xtc{$bit}.{$latch}.xm1 )
+  end
+end
+foreach tap pre main post
+  foreach bit msb lsb
+    set tail_list = ( $tail_list xfm{$tap}{$bit}.xm1 xfm{$tap}{$bit}.xme xfm{$tap}{$bit}.xmo )
+  end
+end
+set save_list = ( all )
+foreach tail $tail_list
+  set save_list = ( $save_list @n.{$tail}.nsg13_hv_nmos[vsat] )
+end
+save $save_list
 
 let run = 0
 while run < run_count

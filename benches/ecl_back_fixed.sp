@@ -157,9 +157,41 @@ echo npn13G2 devices checked: $&device_total
 echo vbc_max_v = $&vbc_max_v
 echo vce_min_v = $&vce_min_v
 echo vce_max_v = $&vce_max_v
-echo worst Vbc at base $vbc_max_device, Vce low at collector $vce_min_device, high at collector $vce_max_device
+echo worst Vbc at c b e $vbc_max_device
+echo lowest Vce at c b e $vce_min_device
+echo highest Vce at c b e $vce_max_device
 if vbc_max_v > 0.4 or vce_min_v < 0.4 or vce_max_v > 1.4
   echo npn13G2 outside Vbc 0.4 V or Vce 0.4 to 1.4 V
+  set design_failed
+end
+
+* -----------------------------------------------------------------------------
+* Tail margin
+* -----------------------------------------------------------------------------
+* Vds over Vdsat of every tail nMOS, from the PSP vsat output, after the
+* first two clock periods.
+
+let tail_margin_min = 1e9
+set tail_margin_device = none
+let tail_window = time gt stress_from
+foreach tail $tail_list
+  let tail_vsat = 1e9
+  let tail_vsat = @n.{$tail}.nsg13_hv_nmos[vsat]
+  if length(tail_vsat) < 2
+    echo tail margin: cannot read $tail
+    set measure_failed
+  else
+    let tail_low = vecmin(tail_vsat*tail_window + 10*(1 - tail_window))
+    if tail_low < tail_margin_min
+      let tail_margin_min = tail_low
+      set tail_margin_device = $tail
+    end
+  end
+end
+echo tail_margin_min_v = $&tail_margin_min
+echo smallest tail margin at $tail_margin_device
+if tail_margin_min < 0.05
+  echo tail margin under 50 mV
   set design_failed
 end
 .endc

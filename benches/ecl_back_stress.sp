@@ -44,15 +44,15 @@ while device <= device_total
   else
     if vbc_device > vbc_max_v
       let vbc_max_v = vbc_device
-      set vbc_max_device = $base
+      set vbc_max_device = "$collector $base $emitter"
     end
     if vce_low < vce_min_v
       let vce_min_v = vce_low
-      set vce_min_device = $collector
+      set vce_min_device = "$collector $base $emitter"
     end
     if vce_high > vce_max_v
       let vce_max_v = vce_high
-      set vce_max_device = $collector
+      set vce_max_device = "$collector $base $emitter"
     end
   end
   let device = device + 1

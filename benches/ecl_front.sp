@@ -22,12 +22,22 @@
 * The kit HBT self-heating stalls the operating point from a cold start, so
 * the bias line and both clock buffers are given a starting guess.
 .nodeset v(bias)={0.92} v(iref)={0.92}
-.nodeset v(c2_p)={vcc-0.8} v(c2_n)={vcc-0.8} v(c4_p)={vcc-0.8} v(c4_n)={vcc-0.8}
 
 * =============================================================================
 * supplies and bias
 * =============================================================================
-VCC    vcc_pkg  0        {vcc}
+* The rest of the lane draws another 0.125 V from the package, which leaves the
+* die about 0.17 V under the corner's VCC at -40 C. The bench clocks stay
+* referred to the board VCC, as in the lane.
+.param lane_drop = 0.125
+.param vdie      = {vcc-0.17}
+.nodeset v(c2_p)={vdie-0.7} v(c2_n)={vdie-0.7} v(c4_p)={vdie-0.7} v(c4_n)={vdie-0.7}
+.nodeset v(xck2.base)=0.85 v(xck2.gate_n)=1.7 v(xck2.vbe)=0.85 v(xck2.tail_g)=0.95
+.nodeset v(xck2.drain)={vdie-0.5} v(xck2.gate_p)={vdie-0.8}
+.nodeset v(xck4.base)=0.85 v(xck4.gate_n)=1.7 v(xck4.vbe)=0.85 v(xck4.tail_g)=0.95
+.nodeset v(xck4.drain)={vdie-0.5} v(xck4.gate_p)={vdie-0.8}
+
+VCC    vcc_pkg  0        {vcc-lane_drop}
 RPCC   vcc_pkg  vcc_l    0.8
 LPCC   vcc_l    vcc      0.8n
 XCCC1  vcc      0        cap_cmim w=100u l=100u
@@ -37,6 +47,7 @@ RPDD   vdd_pkg  vdd_l    0.8
 LPDD   vdd_l    vdd      0.8n
 XCDD1  vdd      0        cap_cmim w=100u l=100u
 
+VGND   ground   0        0     ; ground as a vector for the npn print
 IREF   vcc      iref     100u
 RREF   vcc      iref     1Meg
 XBIAS  iref     bias     vcc      0        bias
@@ -111,7 +122,7 @@ XLS7   line7  vdd  vcc  0  ls7_p  ls7_n  bias  lvl_shift
 * =============================================================================
 * stage 1, 2 GHz
 * =============================================================================
-XCK2   ck2_p  ck2_n  c2_p  c2_n  vcc  0  bias  ckbuf units=4
+XCK2   ck2_p  ck2_n  c2_p  c2_n  vcc  0  bias  ckbuf units=4 shift=0.58 swing=0.26
 
 XS1_0  ls0_p  ls0_n  ls4_p  ls4_n  c2_p  c2_n  m0_p  m0_n  vcc  0  bias  ecl_mux2
 XS1_1  ls1_p  ls1_n  ls5_p  ls5_n  c2_p  c2_n  m1_p  m1_n  vcc  0  bias  ecl_mux2
@@ -127,7 +138,7 @@ XD1_3  dh  dl  dl  dh  c2_p  c2_n  d1_3_p  d1_3_n  vcc  0  bias  ecl_mux2
 * =============================================================================
 * stage 2, 4 GHz
 * =============================================================================
-XCK4   ck4_p  ck4_n  c4_p  c4_n  vcc  0  bias  ckbuf units=4
+XCK4   ck4_p  ck4_n  c4_p  c4_n  vcc  0  bias  ckbuf units=4 shift=0.58 swing=0.26
 
 XS2_E  m0_p  m0_n  m2_p  m2_n  c4_p  c4_n  e_p  e_n  vcc  0  bias  ecl_mux2
 XS2_O  m1_p  m1_n  m3_p  m3_n  c4_p  c4_n  o_p  o_n  vcc  0  bias  ecl_mux2
@@ -143,12 +154,12 @@ XTE    e_p  e_n  kh  kl  te_p  te_n  vcc  0  bias  ecl_latch
 XTO    o_p  o_n  kh  kl  to_p  to_n  vcc  0  bias  ecl_latch
 
 * static levels for stand-ins and clock-load muxes
-VKH    kh_src  0  {vcc-0.65}
-VKL    kl_src  0  {vcc-0.95}
+VKH    kh_src  0  {vdie-0.62}
+VKL    kl_src  0  {vdie-0.88}
 RKH    kh_src  kh  50
 RKL    kl_src  kl  50
-VDH    dh_src  0  {vcc}
-VDL    dl_src  0  {vcc-0.3}
+VDH    dh_src  0  {vdie}
+VDL    dl_src  0  {vdie-0.3}
 RDH    dh_src  dh  50
 RDL    dl_src  dl  50
 
@@ -195,6 +206,20 @@ Cwc4n  c4_n   0  40f   ; wire load estimate
 
 .control
 let measure_failures = 0
+
+* tail devices, saved beside every node for the margin print
+set tail_list = ( xck2.xm1 xck4.xm1 xte.xm1 xto.xm1 )
+foreach j 0 1 2 3 4 5 6 7
+  set tail_list = ( $tail_list xls{$j}.xm7 xls{$j}.xm8 )
+end
+foreach mux xs1_0 xs1_1 xs1_2 xs1_3 xd1_0 xd1_1 xd1_2 xd1_3 xs2_e xs2_o xd2_0 xd2_1
+  set tail_list = ( $tail_list {$mux}.xm1 {$mux}.xa1.xm1 {$mux}.xb1.xm1 {$mux}.xb2.xm1 )
+end
+set save_list = ( all )
+foreach tail $tail_list
+  set save_list = ( $save_list @n.{$tail}.nsg13_hv_nmos[vsat] )
+end
+save $save_list
 run
 let run_points = 0
 let run_points = length(time)
@@ -371,8 +396,11 @@ foreach j 0 1 2 3 4 5 6 7
 end
 
 * clock buffers
-set npn_terminals = ( $npn_terminals c2_n ck2_p xck2.tail c2_p ck2_n xck2.tail )
-set npn_terminals = ( $npn_terminals c4_n ck4_p xck4.tail c4_p ck4_n xck4.tail )
+foreach clock 2 4
+  set npn_terminals = ( $npn_terminals c{$clock}_n ck{$clock}_p xck{$clock}.tail c{$clock}_p ck{$clock}_n xck{$clock}.tail )
+  set npn_terminals = ( $npn_terminals xck{$clock}.base xck{$clock}.base ground xck{$clock}.gate_n xck{$clock}.gate_n xck{$clock}.base )
+  set npn_terminals = ( $npn_terminals xck{$clock}.drain xck{$clock}.gate_n xck{$clock}.vbe )
+end
 
 * muxes, name a_p a_n b_p b_n ck_p ck_n q_p q_n
 set mux_ports = ( xs1_0 ls0_p ls0_n ls4_p ls4_n c2_p c2_n m0_p m0_n )
@@ -439,6 +467,12 @@ while i < $#latch_ports
   set npn_terminals = ( $npn_terminals $q_n $q_p {$cell}.hold $q_p $q_n {$cell}.hold )
   set npn_terminals = ( $npn_terminals {$cell}.track $clock_p {$cell}.tail {$cell}.hold $clock_n {$cell}.tail )
 end
+.endc
+.include ecl_front_measure.sp
+
+* tail margins
+.control
+let measure_task = 4
 .endc
 .include ecl_front_measure.sp
 

@@ -309,4 +309,31 @@ if measure_task = 3
   end
 end
 
+
+* =============================================================================
+* task 4, smallest tail margin over the run
+* =============================================================================
+* Vds over Vdsat of each tail nMOS in tail_list, from the PSP vsat output,
+* after the first 0.3 ns.
+if measure_task = 4
+  let tail_margin_min = 10
+  set tail_margin_device = none
+  let tail_window = time gt 0.3n
+  foreach tail $tail_list
+    let tail_vsat = 0
+    let tail_vsat = @n.{$tail}.nsg13_hv_nmos[vsat]
+    if length(tail_vsat) < 2
+      echo "ERROR: tail $tail not found"
+      let measure_failures = measure_failures + 1
+    else
+      let tail_low = vecmin(tail_vsat*tail_window + 10*(1 - tail_window))
+      if tail_low < tail_margin_min
+        let tail_margin_min = tail_low
+        set tail_margin_device = $tail
+      end
+    end
+  end
+  echo "tail_margin_min_v = $&tail_margin_min at $tail_margin_device"
+end
+
 .endc

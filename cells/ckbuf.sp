@@ -1,21 +1,56 @@
 * =============================================================================
-* ckbuf.sp  bench clock to ECL lower-pair clock buffer
+* ckbuf.sp  bench clock to Vbe-tracking ECL lower-pair clock
 * =============================================================================
 
-.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4
+.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4 shift=0.6 swing=0.3
 
-* level shift and loads
-* The shared resistor carries the whole tail at all times, so it lowers the
-* output common mode by 0.65 V without slowing the edges.
-XR1   vcc    top    vss   rppd          w={units*2u} l=4.75u   ; 0.65 V at units x 1 mA
-XR2   top    o_n    vss   rppd          w={units*2u} l=2.04u   ; 0.3 V swing at units x 1 mA
-XR3   top    o_p    vss   rppd          w={units*2u} l=2.04u   ; 0.3 V swing at units x 1 mA
+* -----------------------------------------------------------------------------
+* Vbe reference
+* -----------------------------------------------------------------------------
+* The tail is the replica's Vbe over XR4, so XR1 drops shift x Vbe/Vbe(25 C)
+* and the clock high level follows the Vbe of the pairs it serves, while rppd
+* spread cancels out of both the level and the swing. XQ4 and XQ5 run at equal
+* currents, which puts the top of XR4 at the replica's Vbe.
+
+* replica and loop
+XQ3   base    base    vss    vss  npn13G2      Nx=1              ; replica at 0.1 mA, Vce = Vbe
+XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1              ; matched to XQ5
+XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1              ; matched to XQ4
+XR4   vbe     vss     vss         rppd         w=1u   l=29.5u    ; 7.9 k, 0.1 mA at a typical Vbe
+XM4   gate_n  gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; loop mirror, long for equal currents
+XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; loop mirror, as XM4
+
+* pMOS gate shift
+* The pMOS gate sits about 1 V under VCC at -40 C, which would leave XQ5 0.5 V
+* forward base to collector, so XR5 lifts its collector 0.3 V above the gate.
+* Both loop nodes and the tail gate sink the same 20 uA, so the loop stays
+* balanced and the tail copies Vbe/XR4 alone. The sinks also start the loop,
+* which can otherwise rest with no current.
+XR5   drain   gate_p  vss         rppd         w=0.5u l=29u      ; 15 k, 0.3 V at 20 uA
+XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the three sinks agree
+XM10  gate_n  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, balances XM9
+XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, takes XM9's share out of the copy
+
+* tail gate
+XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; copy of XM5
+XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=20u  l=1u      ; one tail unit, long to copy over the tail's Vds range
+XC1   tail_g  vss     cap_cmim                 w=20u  l=20u     ; holds the tail gate through the clock edges
+
+* -----------------------------------------------------------------------------
+* Buffer
+* -----------------------------------------------------------------------------
+
+* shift and loads
+XR1   vcc    top    vss   rppd          w={units*2u} l={shift*7.31u} ; shift at units x 1 mA
+XR2   top    o_n    vss   rppd          w={units*2u} l={swing*6.8u}  ; swing at units x 1 mA
+XR3   top    o_p    vss   rppd          w={units*2u} l={swing*6.8u}  ; swing at units x 1 mA
+XC2   top    vcc    cap_cmim            w={units*10u} l=20u          ; holds the high level through the edges
 
 * switching pair
-XQ1   o_n    ck_p   tail  vss  npn13G2  Nx={units}             ; 1 mA per emitter, under ikf
-XQ2   o_p    ck_n   tail  vss  npn13G2  Nx={units}             ; 1 mA per emitter, under ikf
+XQ1   o_n    ck_p   tail  vss  npn13G2  Nx={units}                    ; 1 mA per emitter, under ikf
+XQ2   o_p    ck_n   tail  vss  npn13G2  Nx={units}                    ; 1 mA per emitter, under ikf
 
 * tail
-XM1   tail   bias   vss   vss  sg13_hv_nmos w={units*100u} l=0.5u ng={units*10} ; units x 1 mA mirror
+XM1   tail   tail_g vss   vss  sg13_hv_nmos w={units*200u} l=1u ng={units*20} ; units x 10 copies of XM8
 
 .ends ckbuf

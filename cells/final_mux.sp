@@ -9,20 +9,20 @@
 * -----------------------------------------------------------------------------
 * A latch output sitting at VCC cannot drive the selector bases directly, as the
 * selector collectors fall to VCC-0.4 V. The buffers shift the high level to
-* VCC-0.08 V with a 0.22 V swing and carry the selector base charge.
+* VCC-0.08 V with a 0.2 V swing and carry the selector base charge.
 
 * E buffer
 XRE0  vcc      e_top     vss       rppd w=4u  l=0.551u      ; 53 ohm, 80 mV common drop
-XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.859u      ; 147 ohm, 0.22 V swing
-XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.859u      ; 147 ohm, 0.22 V swing
+XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.777u      ; 133 ohm, 0.2 V swing
+XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.777u      ; 133 ohm, 0.2 V swing
 XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
 XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
 XME   e_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
 
 * O buffer
 XRO0  vcc      o_top     vss       rppd w=4u  l=0.551u      ; 53 ohm, 80 mV common drop
-XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.859u      ; 147 ohm, 0.22 V swing
-XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.859u      ; 147 ohm, 0.22 V swing
+XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.777u      ; 133 ohm, 0.2 V swing
+XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.777u      ; 133 ohm, 0.2 V swing
 XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
 XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
 XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
@@ -40,14 +40,20 @@ XRP   q_top    q_p       vss       rppd w=10u l=0.885u      ; 30 ohm, 0.3 V swin
 XRN   q_top    q_n       vss       rppd w=10u l=0.885u      ; 30 ohm, 0.3 V swing
 
 * data pairs
-XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=5        ; 2 mA an emitter at 10 mA, under ikf
-XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=5        ; 2 mA an emitter at 10 mA, under ikf
-XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=5        ; 2 mA an emitter at 10 mA, under ikf
-XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=5        ; 2 mA an emitter at 10 mA, under ikf
+XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
 
 * clock pair and tail
-XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=5        ; 10 mA, matches data pairs
-XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=5        ; 10 mA, matches data pairs
+XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=5        ; 2 mA an emitter, half the ck8 load of Nx = 10
+XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=5        ; 2 mA an emitter, half the ck8 load of Nx = 10
 XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1000u l=0.5u ng=100 ; 10 mA tail, 10 um fingers
+
+* keep-alive
+* The deselected pair's emitter would float up toward its base and leave the
+* pair with Vce near 0.3 V. 0.1 mA holds it a little over 0.4 V at 25 C.
+XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=10u   l=0.5u      ; 0.1 mA, 3 mV on the 30 ohm loads
+XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=10u   l=0.5u      ; 0.1 mA, 3 mV on the 30 ohm loads
 
 .ends final_mux

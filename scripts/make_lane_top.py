@@ -11,8 +11,12 @@ SLICES = 16
 TAPS = ("pre", "main", "post")
 BITS = ("msb", "lsb")
 
-# clock buffers: output, bench clock, tail in mA
-CLOCK_BUFFERS = (("c2", "ck2", 4), ("c4", "ck4", 4), ("c8t", "ck8", 6), ("c8f", "ck8", 10))
+# clock buffers: output, bench clock, tail in mA, high level below VCC and
+# swing in volts at typical; the level follows the buffer's Vbe replica
+CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.58, 0.26),
+                 ("c4",  "ck4", 4,  0.58, 0.26),
+                 ("c8t", "ck8", 6,  0.65, 0.26),
+                 ("c8f", "ck8", 10, 0.70, 0.26))
 
 # wire load estimates, farads a side
 WIRE_LINE = 10e-15
@@ -62,9 +66,10 @@ def netlist():
     lines.append("")
 
     lines.append("* clock buffers")
-    for name, clock, units in CLOCK_BUFFERS:
-        lines.append(f"Xckbuf_{name} {pair(clock)} {pair(name)} vcc vss nbias ckbuf units={units}")
-    for name, _, _ in CLOCK_BUFFERS:
+    for name, clock, units, shift, swing in CLOCK_BUFFERS:
+        lines.append(f"Xckbuf_{name} {pair(clock)} {pair(name)} vcc vss nbias ckbuf "
+                     f"units={units} shift={shift} swing={swing}")
+    for name, *_ in CLOCK_BUFFERS:
         wire(lines, name, 20e-15)
     lines.append("")
 
