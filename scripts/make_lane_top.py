@@ -16,7 +16,7 @@ BITS = ("msb", "lsb")
 CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.58, 0.26),
                  ("c4",  "ck4", 4,  0.58, 0.26),
                  ("c8t", "ck8", 6,  0.65, 0.26),
-                 ("c8f", "ck8", 10, 0.70, 0.26))
+                 ("c8f", "ck8", 10, 0.72, 0.24))
 
 # wire load estimates, farads a side
 WIRE_LINE = 10e-15
