@@ -2,7 +2,8 @@
 * bias.sp  tail bias reference and line driver
 * =============================================================================
 * The bench feeds 100 uA into iref. Every VCC tail in the slice is an
-* sg13_hv_nmos of l = 0.5u that mirrors nbias, at w = 10u per 100 uA.
+* sg13_hv_nmos of l = 0.5u that mirrors nbias, at w = 10u per 100 uA, except
+* the clock buffers' tails, which copy their own Vbe reference.
 
 .subckt bias iref nbias vcc vss
 

@@ -161,3 +161,67 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        which gave a negative margin that says nothing about compliance.
      - A tail counts only while it carries half its mean current and, under a switch, while
        the switch passes the same current within a tenth.
+
+6. Clock levels
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``ckbuf``
+     - A fixed rppd drop of 0.65 V set the clock high level, while the clock pairs' collectors
+       sit one Vbe below the data above them. At -40 °C and at fast the final-mux clock pairs
+       reached 0.50 V base to collector, and rppd spread moved the level by a further 10%.
+     - The buffer's tail is the Vbe of a replica npn13G2 over rppd, so the shared resistor
+       drops a set share of Vbe and rppd spread cancels. Each instance sets its share for the
+       pairs it serves.
+   * - ``ckbuf`` reference
+     - The first loop had its pMOS diode in the replica branch. Its loop gain was about 9 at
+       the working point, so it rested at zero current.
+     - The pMOS diode sits in the resistor branch, for a loop gain near 0.1, and the zero
+       state is left by 20 uA sinks from the bias line.
+   * - ``ckbuf`` reference
+     - An sg13_hv_nmos matched pair put the resistor 75 mV under the replica's Vbe at -40 °C
+       (body effect and a pMOS mirror pushed into triode).
+     - An npn13G2 matched pair, within 1 mV at every corner.
+   * - ``ckbuf`` reference
+     - The pMOS gate sits about 1 V under VCC at -40 °C, which left the loop's npn13G2
+       0.54 V forward base to collector.
+     - A 15 k rppd lifts its collector 0.3 V above the gate, with the same 20 uA sunk from
+       each loop node and from the tail gate so the copy stays exact.
+   * - ``ckbuf``
+     - The tail current rose 9% more from cold to fast than Vbe over rppd, through channel
+       length modulation in the mirrors, so the level at fast sat 60 mV lower than planned.
+     - Mirrors and sinks of l = 2u, tail and its diode of l = 1u, which leaves about 5%.
+   * - ``ckbuf``, ck8
+     - The ck8 final-mux buffer overshot its high level by about 60 mV at each edge, and with
+       ck8 at VCC - 0.95 V its own input pair reached 0.42 V forward at fast.
+     - cap_cmim from the shared node to VCC, ck8 at VCC - 1.1 V and a 0.24 V swing on the
+       final-mux clock.
+   * - ``final_mux``
+     - Selector data pairs of Nx = 5 at 2 mA an emitter needed a clock level too low for the
+       ck8 buffer's own input pair at fast.
+     - Nx = 10 data pairs at 1 mA an emitter, 50 mV less Vbe. The clock pair stays Nx = 5 to
+       keep the ck8 load.
+   * - ``final_mux``
+     - The input buffers reached 0.39 V base to collector at -40 °C, 0.3 V static plus the
+       latch edges.
+     - Buffer swing 0.2 V in place of 0.22 V.
+   * - ``final_mux``
+     - The deselected selector pair had no keep-alive, so its emitter floated up and its Vce
+       fell to 0.36 V at typical.
+     - 0.3 mA keep-alives on both selector emitters. At 125 °C the deselected pair still falls
+       to about 0.30 V (open, section 7 of the datasheet).
+   * - ``benches/ecl_back.sp``, ``benches/ecl_front.sp``
+     - The block benches ran on the corner's VCC with the bench clocks on the same supply, so
+       headroom at -40 °C was 0.17 V better than in the lane and the clock common mode was
+       not the lane's.
+     - The die supply sits 0.17 V under the corner's VCC and the bench clocks stay on the
+       board VCC, as in the lane.
+   * - ``benches/ecl_back.sp``
+     - The operating point at fast failed at the replica of the tap-chain clock buffer.
+     - ``.nodeset`` on the reference nodes of both buffers.
