@@ -154,8 +154,8 @@ XTE    e_p  e_n  kh  kl  te_p  te_n  vcc  0  bias  ecl_latch
 XTO    o_p  o_n  kh  kl  to_p  to_n  vcc  0  bias  ecl_latch
 
 * static levels for stand-ins and clock-load muxes
-VKH    kh_src  0  {vdie-0.62}
-VKL    kl_src  0  {vdie-0.88}
+VKH    kh_src  0  {vdie-0.69}
+VKL    kl_src  0  {vdie-0.95}
 RKH    kh_src  kh  50
 RKL    kl_src  kl  50
 VDH    dh_src  0  {vdie}
@@ -208,10 +208,9 @@ Cwc4n  c4_n   0  40f   ; wire load estimate
 let measure_failures = 0
 
 * tail devices, saved beside every node for the margin print
+* The level shifters' sources sit under their switches and leave saturation
+* whenever a switch opens, so they are not listed.
 set tail_list = ( xck2.xm1 xck4.xm1 xte.xm1 xto.xm1 )
-foreach j 0 1 2 3 4 5 6 7
-  set tail_list = ( $tail_list xls{$j}.xm7 xls{$j}.xm8 )
-end
 foreach mux xs1_0 xs1_1 xs1_2 xs1_3 xd1_0 xd1_1 xd1_2 xd1_3 xs2_e xs2_o xd2_0 xd2_1
   set tail_list = ( $tail_list {$mux}.xm1 {$mux}.xa1.xm1 {$mux}.xb1.xm1 {$mux}.xb2.xm1 )
 end
@@ -249,6 +248,15 @@ let supply_vcc_ma = -1000*supply_vcc_ma
 let supply_vdd_ma = -1000*supply_vdd_ma
 echo "supply_vcc_ma = $&supply_vcc_ma"
 echo "supply_vdd_ma = $&supply_vdd_ma"
+
+* clock levels below the die supply, extremes after 0.5 ns
+let level_window = time gt 0.5n
+foreach clock c2 c4
+  let drop_high = vecmin((v(vcc) - v({$clock}_p))*level_window + 10*(1 - level_window))
+  let drop_low = vecmax((v(vcc) - v({$clock}_p))*level_window - 10*(1 - level_window))
+  echo "{$clock}_high_below_vcc_v = $&drop_high"
+  echo "{$clock}_low_below_vcc_v = $&drop_low"
+end
 
 * clock crossing instants
 let ck2_out = v(c2_p) - v(c2_n)

@@ -2,7 +2,7 @@
 * ckbuf.sp  bench clock to Vbe-tracking ECL lower-pair clock
 * =============================================================================
 
-.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4 shift=0.6 swing=0.3
+.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4 shift=0.58 swing=0.26
 
 * -----------------------------------------------------------------------------
 * Vbe reference
@@ -23,12 +23,12 @@ XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; loop mirror, a
 * pMOS gate shift
 * The pMOS gate sits about 1 V under VCC at -40 C, which would leave XQ5 0.5 V
 * forward base to collector, so XR5 lifts its collector 0.3 V above the gate.
-* Both loop nodes and the tail gate sink the same 20 uA, so the loop stays
-* balanced and the tail copies Vbe/XR4 alone. The sinks also start the loop,
-* which can otherwise rest with no current.
+* The loop node and the tail gate sink the same 20 uA, so the tail copies
+* Vbe/XR4 alone. XQ4's node sinks 4 uA less, which moves the replica by 1 mV
+* and keeps the loop from resting with no current.
 XR5   drain   gate_p  vss         rppd         w=0.5u l=29u      ; 15 k, 0.3 V at 20 uA
 XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the three sinks agree
-XM10  gate_n  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, balances XM9
+XM10  gate_n  bias    vss    vss  sg13_hv_nmos w=6.4u l=2u      ; 16 uA, so 4 uA always starts XQ4
 XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, takes XM9's share out of the copy
 
 * tail gate
