@@ -122,7 +122,7 @@ XLS7   line7  vdd  vcc  0  ls7_p  ls7_n  bias  lvl_shift
 * =============================================================================
 * stage 1, 2 GHz
 * =============================================================================
-XCK2   ck2_p  ck2_n  c2_p  c2_n  vcc  0  bias  ckbuf units=4 shift=0.58 swing=0.26
+XCK2   ck2_p  ck2_n  c2_p  c2_n  vcc  0  bias  ckbuf units=4 shift=0.6 swing=0.22
 
 XS1_0  ls0_p  ls0_n  ls4_p  ls4_n  c2_p  c2_n  m0_p  m0_n  vcc  0  bias  ecl_mux2
 XS1_1  ls1_p  ls1_n  ls5_p  ls5_n  c2_p  c2_n  m1_p  m1_n  vcc  0  bias  ecl_mux2
@@ -138,7 +138,7 @@ XD1_3  dh  dl  dl  dh  c2_p  c2_n  d1_3_p  d1_3_n  vcc  0  bias  ecl_mux2
 * =============================================================================
 * stage 2, 4 GHz
 * =============================================================================
-XCK4   ck4_p  ck4_n  c4_p  c4_n  vcc  0  bias  ckbuf units=4 shift=0.58 swing=0.26
+XCK4   ck4_p  ck4_n  c4_p  c4_n  vcc  0  bias  ckbuf units=4 shift=0.6 swing=0.22
 
 XS2_E  m0_p  m0_n  m2_p  m2_n  c4_p  c4_n  e_p  e_n  vcc  0  bias  ecl_mux2
 XS2_O  m1_p  m1_n  m3_p  m3_n  c4_p  c4_n  o_p  o_n  vcc  0  bias  ecl_mux2

@@ -2,7 +2,7 @@
 * ckbuf.sp  bench clock to Vbe-tracking ECL lower-pair clock
 * =============================================================================
 
-.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4 shift=0.58 swing=0.26
+.subckt ckbuf ck_p ck_n o_p o_n vcc vss bias units=4 shift=0.6 swing=0.22
 
 * -----------------------------------------------------------------------------
 * Vbe reference
@@ -30,6 +30,11 @@ XR5   drain   gate_p  vss         rppd         w=0.5u l=29u      ; 15 k, 0.3 V a
 XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the three sinks agree
 XM10  gate_n  bias    vss    vss  sg13_hv_nmos w=6.4u l=2u      ; 16 uA, so 4 uA always starts XQ4
 XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, takes XM9's share out of the copy
+
+* starting guess
+* A deck of several hundred npn13G2 may not find this loop's operating point
+* alone, so its supply-independent nodes start near their -40 C levels.
+.nodeset v(base)=0.85 v(gate_n)=1.7 v(vbe)=0.85 v(tail_g)=1.0
 
 * tail gate
 XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; copy of XM5

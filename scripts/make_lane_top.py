@@ -13,8 +13,8 @@ BITS = ("msb", "lsb")
 
 # clock buffers: output, bench clock, tail in mA, high level below VCC and
 # swing in volts at typical; the level follows the buffer's Vbe replica
-CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.58, 0.26),
-                 ("c4",  "ck4", 4,  0.58, 0.26),
+CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.60, 0.22),
+                 ("c4",  "ck4", 4,  0.60, 0.22),
                  ("c8t", "ck8", 6,  0.65, 0.26),
                  ("c8f", "ck8", 10, 0.72, 0.24))
 
