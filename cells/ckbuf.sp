@@ -9,31 +9,34 @@
 * -----------------------------------------------------------------------------
 * The tail is the replica's Vbe over XR4, so XR1 drops shift x Vbe/Vbe(25 C)
 * and the clock high level follows the Vbe of the pairs it serves, while rppd
-* spread cancels out of both the level and the swing. XQ4 and XQ5 run at equal
-* currents, which puts the top of XR4 at the replica's Vbe.
+* spread cancels out of both the level and the swing. XQ4 and XQ5 run near the
+* same current, which puts the top of XR4 at the replica's Vbe within Vt ln of
+* their current ratio, about 5 mV over the corners.
 
-* replica and loop
+* replica, fed from the bias line
+XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA
+XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=32u  l=2u      ; 20 uA diode
+XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; 0.1 mA, five copies of XM12
+XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1              ; level shift for XQ5, as XQ5
 XQ3   base    base    vss    vss  npn13G2      Nx=1              ; replica at 0.1 mA, Vce = Vbe
-XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1              ; matched to XQ5
-XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1              ; matched to XQ4
+
+* Vbe over rppd
+XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1              ; follower, 0.1 mA at typical
 XR4   vbe     vss     vss         rppd         w=1u   l=29.5u    ; 7.9 k, 0.1 mA at a typical Vbe
-XM4   gate_n  gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; loop mirror, long for equal currents
-XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; loop mirror, as XM4
+XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; takes XQ5's current
 
 * pMOS gate shift
 * The pMOS gate sits about 1 V under VCC at -40 C, which would leave XQ5 0.5 V
 * forward base to collector, so XR5 lifts its collector 0.3 V above the gate.
-* The loop node and the tail gate sink the same 20 uA, so the tail copies
-* Vbe/XR4 alone. XQ4's node sinks 4 uA less, which moves the replica by 1 mV
-* and keeps the loop from resting with no current.
+* The gate and the tail gate sink the same 20 uA, so the tail copies Vbe/XR4
+* alone.
 XR5   drain   gate_p  vss         rppd         w=0.5u l=29u      ; 15 k, 0.3 V at 20 uA
-XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the three sinks agree
-XM10  gate_n  bias    vss    vss  sg13_hv_nmos w=6.4u l=2u      ; 16 uA, so 4 uA always starts XQ4
+XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the sinks agree
 XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, takes XM9's share out of the copy
 
 * starting guess
-* A deck of several hundred npn13G2 may not find this loop's operating point
-* alone, so its supply-independent nodes start near their -40 C levels.
+* A deck of several hundred npn13G2 may not find these nodes alone, so the
+* supply-independent ones start near their -40 C levels.
 .nodeset v(base)=0.85 v(gate_n)=1.7 v(vbe)=0.85 v(tail_g)=1.0
 
 * tail gate
