@@ -180,19 +180,21 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        drops a set share of Vbe and rppd spread cancels. Each instance sets its share for the
        pairs it serves.
    * - ``ckbuf`` reference
-     - The first loop had its pMOS diode in the replica branch. Its loop gain was about 9 at
-       the working point, so it rested at zero current.
-     - The pMOS diode sits in the resistor branch, for a loop gain near 0.1, and the zero
-       state is left by 20 uA sinks from the bias line.
+     - The first reference was a self-biased loop. With its pMOS diode in the replica branch
+       its loop gain was about 9 and it rested at zero current, and once corrected it still
+       kept the lane's operating point in gmin stepping for over 10 CPU minutes.
+     - The replica and its level shift run from a 0.1 mA copy of the bias line, and a
+       follower puts their Vbe across rppd. With no loop the point is found at once, and the
+       follower's Vbe differs from the replica's by Vt ln of the current ratio, about 5 mV.
    * - ``ckbuf`` reference
      - An sg13_hv_nmos matched pair put the resistor 75 mV under the replica's Vbe at -40 °C
        (body effect and a pMOS mirror pushed into triode).
-     - An npn13G2 matched pair, within 1 mV at every corner.
+     - npn13G2 level shift and follower.
    * - ``ckbuf`` reference
-     - The pMOS gate sits about 1 V under VCC at -40 °C, which left the loop's npn13G2
-       0.54 V forward base to collector.
+     - The pMOS gate sits about 1 V under VCC at -40 °C, which left the follower 0.54 V
+       forward base to collector.
      - A 15 k rppd lifts its collector 0.3 V above the gate, with the same 20 uA sunk from
-       each loop node and from the tail gate so the copy stays exact.
+       the gate and from the tail gate so the copy stays exact.
    * - ``ckbuf``
      - The tail current rose 9% more from cold to fast than Vbe over rppd, through channel
        length modulation in the mirrors, so the level at fast sat 60 mV lower than planned.
@@ -202,6 +204,12 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        ck8 at VCC - 0.95 V its own input pair reached 0.42 V forward at fast.
      - cap_cmim from the shared node to VCC, ck8 at VCC - 1.1 V and a 0.24 V swing on the
        final-mux clock.
+   * - ``ckbuf`` for ck2 and ck4
+     - At 0.58 x Vbe the ck4 latch clock pairs reached 0.40 V base to collector at -40 °C.
+       The track pair's emitter dips about 0.12 V each time its input crosses while the
+       latch is open, so the static level needs that much room.
+     - 0.60 x Vbe with a 0.22 V swing, which keeps the buffers' own input pairs, on ck2 and
+       ck4 at VCC - 0.95 V, at the same distance from the rule.
    * - ``final_mux``
      - Selector data pairs of Nx = 5 at 2 mA an emitter needed a clock level too low for the
        ck8 buffer's own input pair at fast.
