@@ -14,34 +14,32 @@
 * their current ratio, about 5 mV over the corners.
 
 * replica, fed from the bias line
-XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA
-XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=32u  l=2u      ; 20 uA diode
-XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; 0.1 mA, five copies of XM12
+XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=20u  l=1u      ; 0.1 mA
+XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=24u  l=0.5u    ; 0.1 mA diode, small gates for a fast start
+XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=24u  l=0.5u    ; 0.1 mA copy of XM12
 XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1              ; level shift for XQ5, as XQ5
 XQ3   base    base    vss    vss  npn13G2      Nx=1              ; replica at 0.1 mA, Vce = Vbe
 
 * Vbe over rppd
 XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1              ; follower, 0.1 mA at typical
 XR4   vbe     vss     vss         rppd         w=1u   l=29.5u    ; 7.9 k, 0.1 mA at a typical Vbe
-XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; takes XQ5's current
+XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=24u  l=0.5u    ; XQ5's current and XM9's
 
 * pMOS gate shift
 * The pMOS gate sits about 1 V under VCC at -40 C, which would leave XQ5 0.5 V
-* forward base to collector, so XR5 lifts its collector 0.3 V above the gate.
-* The gate and the tail gate sink the same 20 uA, so the tail copies Vbe/XR4
-* alone.
-XR5   drain   gate_p  vss         rppd         w=0.5u l=29u      ; 15 k, 0.3 V at 20 uA
-XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, long so the sinks agree
-XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=8u   l=2u      ; 20 uA, takes XM9's share out of the copy
-
-* starting guess
-* A deck of several hundred npn13G2 may not find these nodes alone, so the
-* supply-independent ones start near their -40 C levels.
-.nodeset v(base)=0.85 v(gate_n)=1.7 v(vbe)=0.85 v(tail_g)=1.0
+* forward base to collector, so XR5 lifts its collector 0.5 V above the gate.
+* The gate and the tail gate sink the same 0.1 mA a unit, so the tail copies
+* Vbe/XR4 alone. The pMOS gates are small so that these currents slew them
+* within a few ns of power-up, where larger ones held the lane's first step.
+XR5   drain   gate_p  vss         rppd         w=0.5u l=9.6u     ; 5 k, 0.5 V at 0.1 mA
+XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=20u  l=1u      ; 0.1 mA
+XM11  tail_g  bias    vss    vss  sg13_hv_nmos w={units*20u} l=1u ; units x 0.1 mA, takes XM9's share out of the copy
 
 * tail gate
-XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=160u l=2u      ; copy of XM5
-XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=20u  l=1u      ; one tail unit, long to copy over the tail's Vds range
+* The copy runs at a fifth of the tail, so it charges the tail gate within a
+* few ns of power-up.
+XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w={units*24u} l=0.5u ; units copies of XM5
+XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w={units*13u} l=0.5u ; a tenth of the tail, widened for XM7 at its larger Vds
 XC1   tail_g  vss     cap_cmim                 w=20u  l=20u     ; holds the tail gate through the clock edges
 
 * -----------------------------------------------------------------------------
@@ -59,6 +57,6 @@ XQ1   o_n    ck_p   tail  vss  npn13G2  Nx={units}                    ; 1 mA per
 XQ2   o_p    ck_n   tail  vss  npn13G2  Nx={units}                    ; 1 mA per emitter, under ikf
 
 * tail
-XM1   tail   tail_g vss   vss  sg13_hv_nmos w={units*200u} l=1u ng={units*20} ; units x 10 copies of XM8
+XM1   tail   tail_g vss   vss  sg13_hv_nmos w={units*100u} l=0.5u ng={units*10} ; 7.7 copies of XM8
 
 .ends ckbuf
