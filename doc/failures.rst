@@ -252,3 +252,19 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - ``benches/ecl_back.sp``
      - The operating point at fast failed at the replica of the tap-chain clock buffer.
      - ``.nodeset`` on the reference nodes of both buffers.
+   * - ``final_mux``, ``ckbuf`` at slow
+     - The final-mux output edge is 25.6 ps (20-80%) at 125 °C into its 32-input load
+       (``benches/ecl_back.sp`` at the bench phase alone). The Vbe-over-rppd tail makes
+       the ck8 final-mux clock swing follow Vbe, 0.21 V at 125 °C against 0.33 V from the
+       former fixed tail, so the selector's clock pair steers its 10 mA over the whole clock
+       edge.
+     - Open. A larger swing at 125 °C is held back by the buffer's own input pair at fast,
+       where the swing is largest. A swing that does not follow Vbe (its own fixed-current
+       load branch) or Nx = 10 clock pairs are the candidates.
+   * - ``ecl_latch``, ``final_mux`` at slow
+     - A pair that is not selected carries only its keep-alive, so its Vce is the
+       keep-alive's Vbe less the data swing, 0.30 V at 125 °C in the latches and the
+       selector. The stress print counts it, because its mean current is that of a working
+       pair.
+     - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
+       gate.
