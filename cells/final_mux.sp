@@ -52,8 +52,8 @@ XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1000u l=0.5u ng=100 ; 10 
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
-* pair with Vce near 0.3 V. 0.5 mA holds it over 0.4 V from -40 to 25 C.
-XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=50u   l=0.5u ng=5 ; 0.5 mA, 15 mV on the 30 ohm loads
-XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=50u   l=0.5u ng=5 ; 0.5 mA, 15 mV on the 30 ohm loads
+* pair with Vce near 0.3 V. 0.3 mA holds it near 0.4 V from -40 to 25 C.
+XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 9 mV on the 30 ohm loads
+XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 9 mV on the 30 ohm loads
 
 .ends final_mux

@@ -241,8 +241,10 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - ``final_mux``
      - The deselected selector pair had no keep-alive, so its emitter floated up and its Vce
        fell to 0.36 V at typical.
-     - 0.3 mA keep-alives on both selector emitters. At 125 °C the deselected pair still falls
-       to about 0.30 V (open, section 7 of the datasheet).
+     - 0.3 mA keep-alives on both selector emitters, which leave 0.396 V at typical in the
+       lane. 0.5 mA gave 0.394 V there and raised the data pairs' Vbc to 0.404 V at slow, so
+       the low point is an edge, not the keep-alive's level (open). At 125 °C the deselected
+       pair falls to about 0.30 V (open, below).
    * - ``benches/ecl_back.sp``, ``benches/ecl_front.sp``
      - The block benches ran on the corner's VCC with the bench clocks on the same supply, so
        headroom at -40 °C was 0.17 V better than in the lane and the clock common mode was
