@@ -39,7 +39,7 @@ XM11  tail_g  bias    vss    vss  sg13_hv_nmos w={units*20u} l=1u ; units x 0.1 
 * The copy runs at a fifth of the tail, so it charges the tail gate within a
 * few ns of power-up.
 XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w={units*24u} l=0.5u ; units copies of XM5
-XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w={units*13u} l=0.5u ; a tenth of the tail, widened for XM7 at its larger Vds
+XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w={units*13u} l=0.5u ; about an eighth of the tail, sized for XM7 at its larger Vds
 XC1   tail_g  vss     cap_cmim                 w=20u  l=20u     ; holds the tail gate through the clock edges
 
 * -----------------------------------------------------------------------------
