@@ -335,3 +335,93 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - A tanh stage's knee and gain trade off exactly when its input takes only two values, so a
        square-wave test fitted a wrong knee with no residual.
      - The test drives the stage with a filtered edge, as the measured predriver input is.
+
+10. Clock levels
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``ckbuf``
+     - A fixed rppd drop of 0.65 V set the clock high level, while the clock pairs' collectors
+       sit one Vbe below the data above them. At -40 °C and at fast the final-mux clock pairs
+       reached 0.50 V base to collector, and rppd spread moved the level by a further 10%.
+     - The buffer's tail is the Vbe of a replica npn13G2 over rppd, so the shared resistor
+       drops a set share of Vbe and rppd spread cancels. Each instance sets its share for the
+       pairs it serves.
+   * - ``ckbuf`` reference
+     - The first reference was a self-biased loop. With its pMOS diode in the replica branch
+       its loop gain was about 9 and it rested at zero current, and once corrected it still
+       kept the lane's operating point in gmin stepping for over 10 CPU minutes.
+     - The replica and its level shift run from a 0.1 mA copy of the bias line, and a
+       follower puts their Vbe across rppd. With no loop the point is found at once, and the
+       follower's Vbe differs from the replica's by Vt ln of the current ratio, about 5 mV.
+   * - ``ckbuf`` reference
+     - An sg13_hv_nmos matched pair put the resistor 75 mV under the replica's Vbe at -40 °C
+       (body effect and a pMOS mirror pushed into triode).
+     - npn13G2 level shift and follower.
+   * - ``ckbuf`` reference
+     - The pMOS gate sits about 1 V under VCC at -40 °C, which left the follower 0.54 V
+       forward base to collector.
+     - A 15 k rppd lifts its collector 0.3 V above the gate, with the same 20 uA sunk from
+       the gate and from the tail gate so the copy stays exact.
+   * - ``ckbuf``
+     - The tail current rose 9% more from cold to fast than Vbe over rppd, through channel
+       length modulation in the mirrors, so the level at fast sat 60 mV lower than planned.
+     - Mirrors and sinks of l = 2u, tail and its diode of l = 1u, which leaves about 5%.
+   * - ``ckbuf``, ck8
+     - The ck8 final-mux buffer overshot its high level by about 60 mV at each edge, and with
+       ck8 at VCC - 0.95 V its own input pair reached 0.42 V forward at fast.
+     - cap_cmim from the shared node to VCC, ck8 at VCC - 1.1 V and a 0.24 V swing on the
+       final-mux clock.
+   * - ``ckbuf`` for ck2 and ck4
+     - At 0.58 x Vbe the ck4 latch clock pairs reached 0.40 V base to collector at -40 °C.
+       The track pair's emitter dips about 0.12 V each time its input crosses while the
+       latch is open, so the static level needs that much room.
+     - 0.60 x Vbe with a 0.22 V swing, which keeps the buffers' own input pairs, on ck2 and
+       ck4 at VCC - 0.95 V, at the same distance from the rule.
+   * - ``final_mux``
+     - Selector data pairs of Nx = 5 at 2 mA an emitter needed a clock level too low for the
+       ck8 buffer's own input pair at fast.
+     - Nx = 10 data pairs at 1 mA an emitter, 50 mV less Vbe. The clock pair stays Nx = 5 to
+       keep the ck8 load.
+   * - ``final_mux``
+     - The input buffers reached 0.39 V base to collector at -40 °C, 0.3 V static plus the
+       latch edges.
+     - Buffer swing 0.2 V in place of 0.22 V.
+   * - ``final_mux``
+     - The deselected selector pair had no keep-alive, so its emitter floated up and its Vce
+       fell to 0.36 V at typical.
+     - 0.3 mA keep-alives on both selector emitters, which leave 0.396 V at typical in the
+       lane. 0.5 mA gave 0.394 V there and raised the data pairs' Vbc to 0.404 V at slow, so
+       the low point is an edge, not the keep-alive's level (open). At 125 °C the deselected
+       pair falls to about 0.30 V (open, below).
+   * - ``benches/ecl_back.sp``, ``benches/ecl_front.sp``
+     - The block benches ran on the corner's VCC with the bench clocks on the same supply, so
+       headroom at -40 °C was 0.17 V better than in the lane and the clock common mode was
+       not the lane's.
+     - The die supply sits 0.17 V under the corner's VCC and the bench clocks stay on the
+       board VCC, as in the lane.
+   * - ``benches/ecl_back.sp``
+     - The operating point at fast failed at the replica of the tap-chain clock buffer.
+     - ``.nodeset`` on the reference nodes of both buffers.
+   * - ``final_mux``, ``ckbuf`` at slow
+     - The final-mux output edge is 25.6 ps (20-80%) at 125 °C into its 32-input load
+       (``benches/ecl_back.sp`` at the bench phase alone). The Vbe-over-rppd tail makes
+       the ck8 final-mux clock swing follow Vbe, 0.21 V at 125 °C against 0.33 V from the
+       former fixed tail, so the selector's clock pair steers its 10 mA over the whole clock
+       edge.
+     - Open. A larger swing at 125 °C is held back by the buffer's own input pair at fast,
+       where the swing is largest. A swing that does not follow Vbe (its own fixed-current
+       load branch) or Nx = 10 clock pairs are the candidates.
+   * - ``ecl_latch``, ``final_mux`` at slow
+     - A pair that is not selected carries only its keep-alive, so its Vce is the
+       keep-alive's Vbe less the data swing, 0.30 V at 125 °C in the latches and the
+       selector. The stress print counts it, because its mean current is that of a working
+       pair.
+     - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
+       gate.
