@@ -208,7 +208,11 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     figures = {}
     fitted = lane_model.fit(run_dir, header, netlist, vcc)
     figures.update(fitted["report"])
-    figures.update(fitted["stress"])
+    stress = fitted["stress"]
+    figures.update({name: value for name, (value, _) in stress.items()})
+    for line in lane_model.npn_stress.report_lines(stress):
+        if ": " in line:
+            print(line)
     binary = lane_model.build(run_dir)
 
     # record eye at the committed map

@@ -84,8 +84,8 @@ def fit(run_dir, header, netlist, vcc):
     """Fit every block at the corner of header, from an ac deck and a transient deck."""
     run_dir = Path(run_dir)
     text, pad = deck.build(header, netlist, vcc)
-    stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir)
-    control, names = deck.control(pad, stress)
+    saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir)
+    control, names = deck.control(pad, stress, saves)
     if names != TRAN_NAMES:
         raise ModelError("transient probes changed without the fit")
     tran_dir, ac_dir = run_dir / "fit_tran", run_dir / "fit_ac"

@@ -359,7 +359,7 @@ def build_ac(header, netlist, vcc):
     return "\n".join(lines)
 
 
-def control(pad, stress_lines=()):
+def control(pad, stress_lines=(), save_lines=()):
     """Transient of the tap pattern with every block's output written."""
     probes = {"fm_msb": "mainmsb", "fm_lsb": "mainlsb"}
     for tap, s in PROBE_SLICES.items():
@@ -369,13 +369,14 @@ def control(pad, stress_lines=()):
     probes["far"] = "far"
     # Saving only the probed and stressed nodes keeps ngspice's vector list
     # short, which the stress print walks once for every device.
-    saved = sorted(set(re.findall(r"v\(([^()]+)\)", "\n".join(stress_lines))))
+    saved = []
     for node in probes.values():
         saved += [f"{node}_p", f"{node}_n"]
     lines = [".options klu",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
+             *save_lines,
              "save " + " ".join(f"v({node})" for node in sorted(set(saved))),
              f"tran 1p {stop_time():.5e} 0 2p",
              "if length(time) < 100",
