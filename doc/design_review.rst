@@ -27,9 +27,10 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
      - rsil rises by 3100 ppm/K and 14% at wcs, so 16 legs of 800 ohm reach 74.5 ohm a side at
        125 °C and return loss falls to 7 dB with 300 fF on the pad.
      - blocks a row
-     - 640 ohm a leg (40 ohm a side at typical, 27 to 60 ohm over corners) and a pad node held
-       to 280 fF a side.
-     - ``return_loss`` bench at every corner, printing R and C a side.
+     - 640 ohm a leg (40 ohm a side at typical, 27 to 60 ohm over corners). The pad node could
+       not be held to 280 fF, so a series output coil was added (L2).
+     - ``return_loss`` bench at every corner, printing R and C of the driver node and the coil's
+       L, R and Q.
    * - R2
      - The predriver input pair sat 0.6 V forward-biased base to collector, because data at VCC
        levels met a predriver low level of VCC - 0.6 V.
@@ -40,18 +41,21 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
      - A 1.6 Vppd fallback at 32 mA puts the output pair 0.5 to 0.66 V forward base to collector.
      - blocks the eye rows if taken
      - No fallback. The driver current stays at 21 mA and the eye is won with the taps.
-     - ``lane`` Vbc print at typical; the eye rows at slow are *not built* (corners pending).
+     - ``lane`` Vbc print and the eye rows ``eye_height`` and ``eye_width`` at slow.
    * - R4
      - rsil CML loads are 1.49 times larger at slow, so the final mux edge grows to 26 ps and
        fixed-current stages change swing.
      - blocks the eye at slow
      - rppd for every CML load, ladder and bias resistor, rsil only for the back-termination.
-     - Final-mux block bench at slow (``benches/ecl_back.sp``); the tap sweep at slow is *not built*.
+     - Final-mux block bench at slow (``benches/ecl_back.sp``) and the ``model`` bench's tap
+       sweep at slow.
    * - R5
      - No run made a trim code from the real logic at slow, cold, fast or for a mismatch sample.
      - blocks rlm and prbs_corners
      - Each bench fits the model at its own corner and runs the RTL around it.
-     - *not built* (logic, model and ``rlm`` bench pending); the lane uses mid-scale code 32.
+     - ``rlm`` at every corner and 8 mismatch samples and ``lane`` at every corner, each printing
+       the code, the final state and the cycles against the time-out;
+       ``tests/test_trim_fit.py`` moves the code with an offset planted in the replica.
    * - R6
      - A decoder phase fixed over corners misses the slow eye, because the path from ck8 to the
        pad moves about 20 ps.
@@ -77,8 +81,8 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
        the clock pair by 0.44 V.
      - degrades margin
      - Headroom against the die supply, bench clocks at VCC - 0.95 V into single-level ckbuf pairs.
-     - ``lane`` runs with the package network and prints the worst Vbc; the cold operating point
-       is *not built* (corners pending).
+     - ``lane`` at cold runs with the package network and prints the lowest die VCC and the
+       worst Vbc.
    * - R10
      - 140 symbols plus about 30 UI of pipeline and channel delay did not fit the transient.
      - minor
@@ -97,20 +101,22 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
        project's own configuration, and the lane's line sources carry the measured branch delay.
      - ``branch`` bench and the rows ``branch_setup_margin`` and ``branch_hold_margin``. The
        bench showed the case at slow and cold (19 and 14 errors with ck2 at 400 ps), and the
-       ck2 phase moved to 100 ps. The slow corner of the bench does not converge yet.
+       ck2 phase moved to 100 ps. The bench runs at all four corners.
    * - C2
      - A tap map chosen for each corner is never simulated at the other corners, while the product
        runs one register setting everywhere.
      - blocks the eye and PRBS rows
      - One tap map for the channel, recorded in ``settings/tap_map.txt`` and used at every corner.
-     - ``lane`` reads that file at every corner; the model sweep is *not built*.
+     - ``make tap-sweep`` chooses the map over four corners in the model; ``lane`` reads it at
+       every corner; the row ``tap_map_drift`` holds the ``model`` bench to it.
    * - C3
      - The crossing from the gearbox on clk250 to the CMOS tree on ck250m has no phase and no output
        constraint, so the flow reports no slack on it.
      - degrades margin
      - A fixed phase between clk250 and ck250m, and output delays in the flow taken from the
        branch's measured capture window at each corner.
-     - *not built* (logic and flow pending).
+     - *not built*. The gearbox exists in ``rtl/``; the bench-clock phase and the flow's
+       output delays are pending (``gearbox_crossing``).
    * - C4
      - Static controls from 1.2 V logic reach the VCC blocks with no level shifter, so a pMOS switch
        at 2.2 V keeps 1.06 V of gate drive when it should be off.
@@ -118,3 +124,97 @@ the test or run that covers it. A cover marked *not built* has no test yet, and 
      - ``static_ls``, an sg13_hv level shifter with VDD and VCC ports, on every tap enable and
        trim bit.
      - ``lane`` drives every enable and code bit through ``static_ls`` at the corner's VDD.
+
+2. Review of the first lane
+---------------------------
+
+The first transistor lane was read as a designer would at a review, with short operating-point
+experiments at the slow corner. The plan was then revised (clock levels, output coil, one tap map
+over four corners, CPU budgets) and read once more by hand calculation, which added L8 to L11. The
+table below gives each finding in the same form. Figures of the runs that cover them are in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At slow the branch bench's operating point failed at the level shifter's cascode, so
+       neither the branch bench nor the lane ran there.
+     - blocks the eye rows and prbs_corners
+     - The branch bench starts in two steps: an operating point with the npn13G2 self-heating off
+       gives every node, thermal nodes included, as ``.nodeset`` for the real deck. The lane
+       starts from the operating point of a power-up with static clocks. Self-heating is on in
+       every figure.
+     - ``branch`` and ``lane`` at slow; ``tests/test_spice_start.py``.
+   * - L2
+     - The pad node was 373 fF a side at typical and 419 fF at slow, so return loss was 5.8 to
+       8.0 dB at the four corners.
+     - blocks return_loss
+     - ``out_coil``, a TopMetal2 spiral of about 0.53 nH a side between the driver node and the
+       pad, modelled from the current-sheet formula with skin effect and substrate capacitance.
+     - ``return_loss`` at every corner, printing the coil's L, R and Q at 8 GHz;
+       ``tests/test_coil_model.py``.
+   * - L3
+     - A fixed 0.65 V shift in ckbuf left the clock pairs 0.42 to 0.51 V forward base to
+       collector.
+     - breaks the device rule
+     - Each ckbuf's tail is a replica Vbe over rppd, so its level tracks Vbe and its swing
+       cancels the rppd spread.
+     - ``lane`` and ``branch`` printing the worst Vbc, Vce and tail margin with their devices at
+       every corner; ``tests/test_npn_stress.py``.
+   * - L4
+     - The lane spent 15 of its 28.5 ns settling and CI took 42 minutes with four benches.
+     - blocks CI's time limit
+     - The lane settles for 2 ns after its power-up operating point and ends 28 UI after its last
+       symbol, with smooth source edges and 5 ps steps; its branch figures come from 32 bits.
+     - ``cpu_minutes`` printed by every bench and ``ci wall time`` printed by ``.ci/run``.
+   * - L5
+     - The tap map was a zero-forcing estimate with an ideal driver, not a sweep.
+     - blocks the tap sweep and the eye rows
+     - ``make tap-sweep`` sweeps every map in the fitted model at four corners and keeps the one
+       with the largest smallest normalised margin.
+     - ``model`` bench, row ``tap_map_drift``; ``tests/test_tap_sweep.py``.
+   * - L6
+     - The 140-symbol record holds no worst pattern of the post-cursor tail, so its eye flatters.
+     - hides margin loss
+     - The model prints the PRBS13 eye and the SER 1e-6 estimate beside the record eye.
+     - ``model`` bench (``model_ser_eye`` stretch row).
+   * - L7
+     - The final muxes draw 78 mA against a 42 mA budget.
+     - minor
+     - None. The energy row holds at typical.
+     - Row ``energy``.
+   * - L8
+     - In the final mux at cold there was almost no window between the Vbc rule and the tail's
+       compliance.
+     - breaks a device rule or starves the 16 GBd stage
+     - Final-mux selector pairs at 1 mA an emitter with keep-alives, ck8's bench common mode at
+       VCC - 1.1 V, and tails judged by Vds over Vdsat.
+     - ``lane`` printing the smallest tail margin with its device at every corner.
+   * - L9
+     - The CPU table was short, and a circuit fault aimed at the lane would rerun it at every
+       corner.
+     - degrades margin
+     - CPU budgets a bench, and the circuit fault ``replica_ladder_unequal`` aimed at
+       ``rlm_trimmed``.
+     - ``[[fault]]`` entries in ``signoff/lane.toml`` and ``ci wall time``.
+   * - L10
+     - Nothing tied the committed tap map to the circuits as they are.
+     - degrades margin
+     - ``settings/tap_map.txt`` records each corner's margin for the map and the best margin; the
+       ``model`` bench recomputes both.
+     - Row ``tap_map_drift`` (at most 5%).
+   * - L11
+     - The offset cancellation holds only while both flip points lie on the DAC, and a 30 mV
+       offset puts one off it at fast.
+     - degrades margin
+     - Comparator input devices of 8 um2 and larger replica tails; the code margin with a
+       3-sigma offset is printed at every corner.
+     - ``rlm`` printing both flip codes and ``code_margin`` at every corner; ``model`` printing
+       ``trim_code_margin``.
