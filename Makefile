@@ -11,7 +11,7 @@ BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots logic tap-sweep model-eye clean
+.PHONY: all deps lane sim test blocks plots logic tap-sweep model-eye training-trace clean
 
 all: lane
 
@@ -61,6 +61,10 @@ logic:
 	cat cells/trim_dac.sp cells/predriver.sp > build/logic/cells.sp
 	SIGNOFF_DIR=$(CURDIR)/build/logic SIGNOFF_NETLIST=$(CURDIR)/build/logic/cells.sp \
 	    $(PYTHON) benches/logic.py
+
+# trim code against clock cycles, model fitted at every corner
+training-trace: deps
+	$(PYTHON) scripts/training_trace.py doc/plots/training_trace.png
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png

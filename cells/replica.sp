@@ -54,15 +54,19 @@ XM3   low   itail_m vss vss  sg13_hv_nmos w=10u l=0.5u        ; 100 uA, one bias
 * ---------------------------------------------------------------------------
 * Comparator input exchange
 * ---------------------------------------------------------------------------
-* The filter capacitors hold the inputs against the comparator's kickback,
-* which would otherwise land on the 25 kohm ladder midpoint.
+* The filter capacitors hold the inputs against the comparator's kickback.
+* Each filter sees 25 kohm, so both recover alike. With out_n's 355 ohm on
+* one filter and the ladder midpoint on the other, the kickback left a
+* difference of 1 to 2 mV during the decision that follows the exchange and
+* does not cancel.
 
 XC1   mid    vss  cap_cmim w=26u l=26u             ; 1 pF, 25 ns with the ladder
-XC2   out_n  vss  cap_cmim w=26u l=26u             ; same as XC1, equal kickback on both
-XM4   inp    swap_hv  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
+XR11  out_n  lsb  vss  rppd  w=1u   l=96.4u        ; 25 kohm, as the ladder midpoint
+XC2   lsb    vss  cap_cmim w=26u l=26u             ; same as XC1
+XM4   inp    swap_hv  lsb    vcc  sg13_hv_pmos w=2u l=0.5u   ; pMOS passes levels near VCC
 XM5   inn    swap_hv  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
 XM6   inp    swap_nb  mid    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
-XM7   inn    swap_nb  out_n  vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
+XM7   inn    swap_nb  lsb    vcc  sg13_hv_pmos w=2u l=0.5u   ; same as XM4
 
 * ---------------------------------------------------------------------------
 * Exchange control

@@ -19,33 +19,36 @@ XM30  clk_x  clk    vss  vss  sg13_hv_nmos w=10u  l=0.5u   ; overpowers XM32 at 
 XM31  clk_ls clk_i  vss  vss  sg13_hv_nmos w=10u  l=0.5u   ; same as XM30
 XM32  clk_x  clk_ls vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; cross-coupled load
 XM33  clk_ls clk_x  vcc  vcc  sg13_hv_pmos w=1u   l=0.5u   ; same as XM32
-XM1   clk_b  clk_ls vcc  vcc  sg13_hv_pmos w=2u   l=0.5u   ; buffers the shifter
-XM2   clk_b  clk_ls vss  vss  sg13_hv_nmos w=1u   l=0.5u   ; same as XM1
-XM3   clk_hv clk_b  vcc  vcc  sg13_hv_pmos w=8u   l=0.5u   ; drives the tail and four precharge gates
-XM4   clk_hv clk_b  vss  vss  sg13_hv_nmos w=4u   l=0.5u   ; same as XM3
+XM1   clk_b  clk_ls vcc  vcc  sg13_hv_pmos w=6u   l=0.5u   ; buffers the shifter, drives XM3 and XM4
+XM2   clk_b  clk_ls vss  vss  sg13_hv_nmos w=3u   l=0.5u   ; same as XM1
+XM3   clk_hv clk_b  vcc  vcc  sg13_hv_pmos w=24u  l=0.5u   ; drives the tail and 128 um2 of precharge gates
+XM4   clk_hv clk_b  vss  vss  sg13_hv_nmos w=12u  l=0.5u   ; same as XM3
 
 * ---------------------------------------------------------------------------
 * Latch
 * ---------------------------------------------------------------------------
 * The nMOS pair works because both inputs sit within 0.4 V of VCC, well
-* above its threshold plus the tail's drop. With the latch and precharge
-* devices at 0.5 to 1 um2 the offset sigma was near 10 mV against 3.5 mV
-* for the pair alone, so they are sized for area too, and a decision on a
-* fraction of a millivolt takes several ns. The trim loop clocks for 32 ns.
+* above its threshold plus the tail's drop. Every device on a latch node
+* adds its threshold mismatch to the offset, so the latch and precharge
+* devices are sized for area as well as the pair. The kit also draws each
+* device's length with a fixed 3 nm sigma, and at the start of a decision
+* the pair runs at over 1 V of overdrive, where that sets a current
+* mismatch of several mV. The pair is therefore 4 um long. A decision on
+* 0.1 mV takes up to 9 ns, and the trim loop clocks for 32 ns.
 
 XM5   tail   clk_hv vss   vss  sg13_hv_nmos w=16u l=0.5u   ; fast evaluation, twice the pair width
-XM6   xa     inp    tail  vss  sg13_hv_nmos w=8u l=1u      ; 8 um2, the pair alone gives 3.5 mV sigma
-XM7   xb     inn    tail  vss  sg13_hv_nmos w=8u l=1u      ; same as XM6
-XM8   oa     ob     xa    vss  sg13_hv_nmos w=4u l=1u      ; 4 um2, at 1 um2 the latch set a 10 mV sigma
-XM9   ob     oa     xb    vss  sg13_hv_nmos w=4u l=1u      ; same as XM8
-XM10  oa     ob     vcc   vcc  sg13_hv_pmos w=4u l=1u      ; 4 um2, as XM8
-XM11  ob     oa     vcc   vcc  sg13_hv_pmos w=4u l=1u      ; same as XM10
+XM6   xa     inp    tail  vss  sg13_hv_nmos w=16u l=4u     ; 64 um2, long against the kit's length mismatch
+XM7   xb     inn    tail  vss  sg13_hv_nmos w=16u l=4u     ; same as XM6
+XM8   oa     ob     xa    vss  sg13_hv_nmos w=16u l=1u      ; 16 um2, the largest share of the offset at 4 um2
+XM9   ob     oa     xb    vss  sg13_hv_nmos w=16u l=1u      ; same as XM8
+XM10  oa     ob     vcc   vcc  sg13_hv_pmos w=16u l=1u      ; 16 um2, as XM8
+XM11  ob     oa     vcc   vcc  sg13_hv_pmos w=16u l=1u      ; same as XM10
 
 * precharge
-XM12  oa     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; 8 um2, a mismatched turn-off unbalances the start
-XM13  ob     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; same as XM12
-XM14  xa     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; clears the pair's drains, sized as XM12
-XM15  xb     clk_hv vcc   vcc  sg13_hv_pmos w=4u l=2u      ; same as XM14
+XM12  oa     clk_hv vcc   vcc  sg13_hv_pmos w=16u l=2u      ; 32 um2, a mismatched turn-off unbalances the start
+XM13  ob     clk_hv vcc   vcc  sg13_hv_pmos w=16u l=2u      ; same as XM12
+XM14  xa     clk_hv vcc   vcc  sg13_hv_pmos w=16u l=2u      ; clears the pair's drains, sized as XM12
+XM15  xb     clk_hv vcc   vcc  sg13_hv_pmos w=16u l=2u      ; same as XM14
 
 * ---------------------------------------------------------------------------
 * Output on VDD

@@ -7,20 +7,39 @@
 
 .subckt trim_dac code0 code1 code2 code3 code4 code5 itail_l bias vcc vss
 
-* reference into the pMOS mirror
-XM1   pg   bias  vss  vss  sg13_hv_nmos w=11u l=0.5u          ; 110 uA, 1.1 bias units
-XM2   pg   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=32      ; 32 units of 3.44 uA, small gates settle in 8 ns
+* ---------------------------------------------------------------------------
+* Reference
+* ---------------------------------------------------------------------------
+* XM1 copies the bias diode, whose drain sits at its own gate. Without the
+* cascode its drain sat at the pMOS diode, 0.5 V higher at fast, and the
+* extra current set the LSB tails 8 percent high there (code 22 at fast
+* against 31 at slow). The cascode holds it near the bias diode's level.
+
+XM1   dref  bias  vss   vss  sg13_hv_nmos w=11u l=0.5u          ; 110 uA, 1.1 bias units
+XM17  pg    casc  dref  vss  sg13_hv_nmos w=11u l=0.5u          ; cascode at XM1's density
+XM2   pg    pg    vcc   vcc  sg13_hv_pmos w=2u l=1u  m=32       ; 32 units of 3.44 uA, wide for headroom over the cascode
+
+* cascode gate, two diodes at XM1's density
+XM18  cb    bias  vss   vss  sg13_hv_nmos w=1.4u l=0.5u         ; 14 uA, its own copy so no start-up is needed
+XM19  cb    cb    vcc   vcc  sg13_hv_pmos w=2u l=1u  m=4        ; 14 uA diode
+XM20  casc  cb    vcc   vcc  sg13_hv_pmos w=2u l=1u  m=4        ; 14 uA into the stack
+XM21  casc  casc  stack vss  sg13_hv_nmos w=1.4u l=0.5u         ; sets the cascode's source near the bias diode
+XM22  stack stack vss   vss  sg13_hv_nmos w=1.4u l=0.5u         ; one bias-diode drop
+
+* ---------------------------------------------------------------------------
+* Output
+* ---------------------------------------------------------------------------
 
 * fixed part
-XM3   itail_l pg vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=96      ; 330 uA, 75 percent of 0.44 mA
+XM3   itail_l pg vcc  vcc  sg13_hv_pmos w=2u l=1u  m=96      ; 330 uA, 75 percent of 0.44 mA
 
 * binary part
-XM4   s0   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=1       ; 3.44 uA
-XM5   s1   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=2       ; 6.9 uA
-XM6   s2   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=4       ; 13.8 uA
-XM7   s3   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=8       ; 27.5 uA
-XM8   s4   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=16      ; 55 uA
-XM9   s5   pg    vcc  vcc  sg13_hv_pmos w=0.5u l=1u  m=32      ; 110 uA
+XM4   s0   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=1       ; 3.44 uA
+XM5   s1   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=2       ; 6.9 uA
+XM6   s2   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=4       ; 13.8 uA
+XM7   s3   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=8       ; 27.5 uA
+XM8   s4   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=16      ; 55 uA
+XM9   s5   pg    vcc  vcc  sg13_hv_pmos w=2u l=1u  m=32      ; 110 uA
 
 * bit switches
 XM10  s0   code0 itail_l vss sg13_hv_nmos w=2u l=0.5u         ; small drop at 3.44 uA

@@ -425,3 +425,50 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        pair.
      - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
        gate.
+
+11. Trim code margin
+--------------------
+
+The code margin is the distance of the trim code from the nearer end of the DAC less a 3-sigma
+comparator offset in DAC steps (rlm bench). Before these changes it was 6.9, 16.0, 8.5 and -5.2
+codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55 mV offset bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``trim_dac``
+     - The reference nMOS that copies the bias line had its drain on the pMOS diode, 1.40 V at
+       fast against 0.87 V on the bias diode's drain, 0.05 to 0.3 V at the other corners. Its
+       channel-length modulation put 7.6 % more current into the DAC at fast and 3.5 % at
+       typical, so code 32 gave an LSB to MSB tail ratio of 0.544 at fast and 0.503 at slow. The
+       trim used 10 codes of the DAC's 32 at fast, and the untrimmed RLM was 0.891 there.
+     - A cascode holds the reference's drain near the bias diode's level, biased by two diodes
+       at the same density fed from their own copy of the bias line (28 uA). The DAC's pMOS
+       units are four times wider so the cascode keeps its headroom at slow and cold. Code 32
+       now gives 0.4985 to 0.5049 at the four corners (DC cell run), the codes are 31 to 33 and
+       the untrimmed RLM is 0.982 or better at every corner.
+   * - ``trim_dac``, first cascode
+     - The cascode gate came from two diodes fed by a 50 kohm rppd from VCC. Their current
+       went from 5 uA at slow to 18 uA at fast, and the ratio at code 32 spread from 0.484 to
+       0.498.
+     - The stack is fed by a pMOS mirror of its own nMOS copy of the bias line, so its density
+       follows the reference. A copy of pg would have needed a start-up circuit.
+   * - ``strongarm``
+     - The offset bound was 7.55 mV, of which the 4 um2 latch pairs gave the largest share. With
+       the DAC step at 0.77 to 0.83 mV at fast, a 3-sigma offset alone took 27 codes.
+     - Latch nMOS and pMOS at 16 um2 and precharge switches at 32 um2, the pair kept at 8 um2.
+       The bound is 4.84 mV. A decision on 0.1 mV takes 3.3 to 7.2 ns, so the fit's search
+       clock went from 16 to 32 ns, the loop's own compare time.
+   * - ``replica``
+     - The comparator's kickback lands on both 1 pF filters, and ``out_n`` (355 ohm) recovers
+       within a nanosecond while the ladder midpoint (25 kohm) takes 25 ns. During the
+       decision this left a difference that follows the input exchange and does not cancel.
+       A clocked transient of the replica and comparator at typical, both passes, put the
+       flip one code above the static balance with the first latch and two codes above it
+       with the larger one. The rlm bench runs the loop on the model, so it did not show.
+     - ``out_n`` reaches its filter through 25 kohm, the midpoint's own source resistance. The
+       same transient then flips both passes at the static balance (typical only).

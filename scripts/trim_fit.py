@@ -23,9 +23,9 @@ LATCH_NODES = ("xa", "xb", "oa", "ob")
 SEARCH_SPAN = 0.06
 SEARCH_STEPS = 10
 INPUT_DROP = 0.17
-CLOCK_NS = 16.0
-WINDOW_NS = 10.0         # search step, after the clock falls
-DECIDED_NS = 15.0        # q read, 8 ns of evaluation as small inputs resolve slowly
+CLOCK_NS = 32.0          # 16 ns of evaluation, the trim loop gives 32 ns
+WINDOW_NS = 20.0         # search step, after the clock falls
+DECIDED_NS = 26.0        # q read, held by the output latch
 
 # Largest misfit of the linear model against the transistor points within
 # FIT_WINDOW codes of the flip, volts. A DAC step is about 1.2 mV.

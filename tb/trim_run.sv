@@ -115,6 +115,23 @@ module trim_run;
     );
 
     // -------------------------------------------------------------------------
+    // Search trace, +trace prints the code at each compare
+    // -------------------------------------------------------------------------
+
+    bit trace;
+    int cycle = 0;
+
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge clk125)
+        if (reset_n)
+            cycle <= cycle + 1;
+
+    always @(posedge comparator_clock)
+        if (trace)
+            $display("trace cycle %0d code %0d swap %0d", cycle, trim, comparator_swap);
+
+    // -------------------------------------------------------------------------
     // Register port
     // -------------------------------------------------------------------------
 

@@ -129,10 +129,11 @@ def test_search_flip_refuses(steps):
 def test_offset_sigma_from_the_kit():
     header = corner_header.header("typical")
     netlist = (ROOT / "cells" / "strongarm.sp").read_text()
-    # pair 8 um2, latch nMOS and pMOS 4 um2, four precharge pMOS 8 um2
-    expect = np.sqrt(2 * 7e-3 ** 2 / 8 + 2 * 7e-3 ** 2 / 4 + 2 * 4.5e-3 ** 2 / 4 + 4 * 4.5e-3 ** 2 / 8)
+    # pair 64 um2, latch nMOS and pMOS 16 um2, four precharge pMOS 32 um2
+    expect = np.sqrt(2 * 7e-3 ** 2 / 64 + 2 * 7e-3 ** 2 / 16 + 2 * 4.5e-3 ** 2 / 16
+                     + 4 * 4.5e-3 ** 2 / 32)
     assert trim_fit.offset_sigma(header, netlist) == pytest.approx(expect, rel=1e-6)
-    assert 7e-3 < expect < 8e-3
+    assert 3.5e-3 < expect < 3.6e-3
     with pytest.raises(trim_fit.FitError):
         trim_fit.offset_sigma(header, netlist.replace("inp", "in1"))
 
