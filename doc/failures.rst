@@ -460,9 +460,19 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
    * - ``strongarm``
      - The offset bound was 7.55 mV, of which the 4 um2 latch pairs gave the largest share. With
        the DAC step at 0.77 to 0.83 mV at fast, a 3-sigma offset alone took 27 codes.
-     - Latch nMOS and pMOS at 16 um2 and precharge switches at 32 um2, the pair kept at 8 um2.
-       The bound is 4.84 mV. A decision on 0.1 mV takes 3.3 to 7.2 ns, so the fit's search
-       clock went from 16 to 32 ns, the loop's own compare time.
+     - First attempt: latch nMOS and pMOS at 16 um2, precharge switches at 32 um2, the pair kept
+       at 8 um2 (bound 4.84 mV). A decision on 0.1 mV then takes 3.3 to 7.2 ns, so the fit's
+       search clock went from 16 to 32 ns, the loop's own compare time.
+   * - ``strongarm``, first attempt
+     - Over eight samples at typical the offsets were -11.5 to +12.7 mV, 7.5 mV rms, above the
+       4.84 mV bound. The kit also draws each device's length with a fixed 3 nm sigma and its
+       mobility, and at the start of a decision the pair runs at over 1 V of overdrive, where
+       those set a current mismatch that the threshold-only bound leaves out. A 32 um2 pair of
+       the same 1 um length gave nearly the same offsets (-3.7, -8.8, +0.9 and +11.6 mV in
+       samples 1 to 4, against -3.7, -10.0, -1.1 and +12.7 mV).
+     - Second attempt: the pair at w = 16 um, l = 2 um gave 5.1 mV rms over the same eight
+       samples (comparator search alone). The pair at l = 4 um gave -6.0 and +7.1 mV in the two
+       largest samples and is kept (bound 3.57 mV, decision on 0.1 mV in 3.9 to 8.6 ns).
    * - ``replica``
      - The comparator's kickback lands on both 1 pF filters, and ``out_n`` (355 ohm) recovers
        within a nanosecond while the ladder midpoint (25 kohm) takes 25 ns. During the
@@ -471,4 +481,5 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        flip one code above the static balance with the first latch and two codes above it
        with the larger one. The rlm bench runs the loop on the model, so it did not show.
      - ``out_n`` reaches its filter through 25 kohm, the midpoint's own source resistance. The
-       same transient then flips both passes at the static balance (typical only).
+       same transient then flips both passes at the static balance with the 8 um2 pair, and
+       within one code of it with the final 64 um2 pair (typical only).

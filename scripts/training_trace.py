@@ -103,9 +103,15 @@ def corner_trace(folder, corner, image):
     result = trim_fit.fit(str(folder), str(header), str(netlist))
     text = run(["vvp", "-n", str(image)] + trim_fit.plusargs(result["params"], result["vos"])
                + ["+trace"], folder)
+    return read_run(text, corner)
+
+
+def read_run(text, corner):
+    """Compares, trim code and the cycle at which the trim step ended."""
     if read_figure(text, "final_state") != 5:
         raise TraceError(f"{corner}: sequencer did not reach mission")
-    return read_trace(text), read_figure(text, "trim_code"), result
+    end = sum(read_figure(text, f"cycles_{step}") for step in ("reset", "bias_wait", "trim"))
+    return read_trace(text), read_figure(text, "trim_code"), end
 
 
 # -----------------------------------------------------------------------------
@@ -113,21 +119,22 @@ def corner_trace(folder, corner, image):
 # -----------------------------------------------------------------------------
 
 def plot(traces, output):
-    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
-    for corner, (steps, code, _) in traces.items():
-        cycles = [step[0] for step in steps]
-        codes = [step[1] for step in steps]
-        axes.step(cycles, codes, where="post", color=COLOURS[corner], linewidth=1.3,
-                  label=f"{corner}, code {code}")
-        swapped = [step for step in steps if step[2]]
-        if swapped:
-            axes.plot(swapped[0][0], swapped[0][1], "o", color=COLOURS[corner], markersize=3)
-    axes.axhline(trim_fit.MID_CODE, color="0.6", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("clk125 cycles after reset")
-    axes.set_ylabel("trim code")
-    axes.set_ylim(0, trim_fit.CODES - 1)
-    axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.legend(fontsize=8, loc="lower right")
+    figure, panels = plt.subplots(len(traces), 1, figsize=(6.0, 5.2), dpi=100, sharex=True)
+    for axes, (corner, (steps, code, end)) in zip(panels, traces.items()):
+        cycles = [step[0] for step in steps] + [end]
+        codes = [step[1] for step in steps] + [code]
+        axes.step(cycles, codes, where="post", color=COLOURS[corner], linewidth=1.3)
+        for marker, swap in (("o", 0), ("x", 1)):
+            points = [step for step in steps if step[2] == swap]
+            axes.plot([step[0] for step in points], [step[1] for step in points], marker,
+                      color=COLOURS[corner], markersize=4, linestyle="none")
+        axes.axhline(trim_fit.MID_CODE, color="0.6", linewidth=0.8, linestyle=":")
+        axes.set_ylim(trim_fit.MID_CODE - 8, trim_fit.MID_CODE + 8)
+        axes.set_ylabel("code", fontsize=8)
+        axes.text(0.01, 0.8, f"{corner}, trim code {code}", transform=axes.transAxes, fontsize=8)
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+        axes.tick_params(labelsize=8)
+    panels[-1].set_xlabel("clk125 cycles after reset (o normal, x exchanged inputs)", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -136,16 +143,23 @@ def main():
     parser = argparse.ArgumentParser(description="trim code against clock cycles at each corner")
     parser.add_argument("output", nargs="?", default=str(ROOT / "doc" / "plots" / "training_trace.png"))
     parser.add_argument("--dir", default=str(ROOT / "build" / "training_trace"))
+    parser.add_argument("--from-logs", action="store_true",
+                        help="plot the harness logs of the last run in --dir without simulating")
     args = parser.parse_args()
     base = Path(args.dir).resolve()
     base.mkdir(parents=True, exist_ok=True)
-    image = build(base)
+    image = None if args.from_logs else build(base)
     traces = {}
     for corner in CORNERS:
-        traces[corner] = corner_trace(base / corner, corner, image)
-        steps, code, result = traces[corner]
-        print(f"{corner}: code {code}, {len(steps)} compares, last at cycle {steps[-1][0]}, "
-              f"offset {result['vos'] * 1e3:.3f} mV, step {result['step'] * 1e3:.3f} mV")
+        if args.from_logs:
+            log = base / corner / "vvp.log"
+            if not log.is_file():
+                raise TraceError(f"{log} missing")
+            traces[corner] = read_run(log.read_text().split("---- stderr ----")[0], corner)
+        else:
+            traces[corner] = corner_trace(base / corner, corner, image)
+        steps, code, end = traces[corner]
+        print(f"{corner}: code {code}, {len(steps)} compares, trim step ended at cycle {end}")
     plot(traces, args.output)
     return 0
 

@@ -59,7 +59,7 @@ lane --corner typical` (the same bench that `make lane` and CI run); "branch", "
 | model estimate of the smallest inner eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise | 57.0 mV typical, 63.6 mV slow, 48.9 mV cold, 49.2 mV fast | model (real-number model) |
 | tap map from the model sweep of 481 maps, smallest margin over the corners | (-1, 11, -4), best at every corner, 1.641 at slow; drift 0.003 % or less | `make tap-sweep` and model (real-number model) |
 | logic bench, failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | logic (RTL and real-number models in Icarus, no corners) |
-| RLM at the pad, main tap, trimmed and untrimmed (code 32) | 0.9965 and 0.9478 (code 27); slow 0.9905 and 0.9807 (31), cold 0.9938 and 0.9920 (31), fast 0.9941 and 0.8908 (22); 8 mismatch samples at typical 0.9746 to 0.9917 trimmed | rlm, code from the RTL on the fitted model, RLM from the schematic |
+| RLM at the pad, main tap, trimmed and untrimmed (code 32) | 0.9883 and 0.9883 (code 32); slow 0.9853 and 0.9853 (32), cold 0.9916 and 0.9820 (33), fast 0.9932 and 0.9833 (31); 8 mismatch samples at typical 0.9700 to 0.9946 trimmed; code margin with a 3-sigma offset 17.1 codes or more | rlm, code from the RTL on the fitted model, RLM from the schematic |
 
 The lane starts from the operating point of a 16 ns power-up with static clocks, runs its clocks
 for 2 ns before the first symbol and takes steps of at most 5 ps. It takes 13 to 15 CPU minutes a
