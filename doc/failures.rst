@@ -447,16 +447,24 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        typical, so code 32 gave an LSB to MSB tail ratio of 0.544 at fast and 0.503 at slow. The
        trim used 10 codes of the DAC's 32 at fast, and the untrimmed RLM was 0.891 there.
      - A cascode holds the reference's drain near the bias diode's level, biased by two diodes
-       at the same density fed from their own copy of the bias line (28 uA). The DAC's pMOS
-       units are four times wider so the cascode keeps its headroom at slow and cold. Code 32
-       now gives 0.4985 to 0.5049 at the four corners (DC cell run), the codes are 31 to 33 and
-       the untrimmed RLM is 0.982 or better at every corner.
+       at the same density fed from their own copy of the bias line (28 uA). The pMOS units are
+       four times wider (2 um), so the cascode keeps its headroom at slow and cold. The codes
+       are 31 to 33 and the untrimmed RLM is 0.982 or better at every corner.
    * - ``trim_dac``, first cascode
      - The cascode gate came from two diodes fed by a 50 kohm rppd from VCC. Their current
        went from 5 uA at slow to 18 uA at fast, and the ratio at code 32 spread from 0.484 to
        0.498.
      - The stack is fed by a pMOS mirror of its own nMOS copy of the bias line, so its density
        follows the reference. A copy of pg would have needed a start-up circuit.
+   * - ``trim_dac``, wide units
+     - With pMOS units four times wider than before (2 um) for more headroom, the 110 uA
+       reference took over 20 ns to charge their 380 um2 of gates. With supplies stepped on,
+       the LSB line reached 87 % (slow) to 99 % (fast) of its current at 16 ns, where the lane
+       takes its operating point, against 99.98 % before.
+     - Open. Units of 1 um and a 220 uA reference into 64 diode units reach over 99.96 % at
+       16 ns at every corner (stepped transient of the bias cell, the DAC and 17 LSB tails), but
+       the rlm bench then found codes 37 at typical and 38 at fast and untrimmed RLM of 0.952 and
+       0.939, so that version also needs its fixed part re-centred. It was not kept.
    * - ``strongarm``
      - The offset bound was 7.55 mV, of which the 4 um2 latch pairs gave the largest share. With
        the DAC step at 0.77 to 0.83 mV at fast, a 3-sigma offset alone took 27 codes.
