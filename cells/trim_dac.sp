@@ -10,10 +10,11 @@
 * ---------------------------------------------------------------------------
 * Reference
 * ---------------------------------------------------------------------------
-* XM1 copies the bias diode, whose drain sits at its own gate. Without the
-* cascode its drain sat at the pMOS diode, 0.5 V higher at fast, and the
-* extra current set the LSB tails 8 percent high there (code 22 at fast
-* against 31 at slow). The cascode holds it near the bias diode's level.
+* The cascode holds XM1's drain near the bias diode's level, its gate.
+* Without it the drain sat on the pMOS diode, 0.5 V higher at fast, and the
+* LSB tails ran 8 percent high there against 0.6 percent at slow. The wide
+* pMOS units keep the cascode's headroom, but the 110 uA reference takes
+* over 16 ns to charge their gates at power-up.
 
 XM1   dref  bias  vss   vss  sg13_hv_nmos w=11u l=0.5u          ; 110 uA, 1.1 bias units
 XM17  pg    casc  dref  vss  sg13_hv_nmos w=11u l=0.5u          ; cascode at XM1's density
