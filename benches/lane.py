@@ -15,9 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import decoder       # noqa: E402
+import lane_model    # noqa: E402
 import npn_stress    # noqa: E402
 import pam4          # noqa: E402
 import spice_start   # noqa: E402
+import trim_logic    # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Stimulus and timing
@@ -65,8 +67,9 @@ MAX_STEP = 5e-12
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
 PACKAGE_GROUND = (0.2, 0.2e-9)
 
-# LSB tail trim code, the lane's one trim input
-TRIM_CODE = 32
+# The model and trim fits run beside the branch bench, so the bench holds
+# two ngspice processes at once. LANE_JOBS=1 runs them one after the other.
+JOBS = int(os.environ.get("LANE_JOBS", "2"))
 
 
 def env(name):
@@ -76,25 +79,50 @@ def env(name):
     return value
 
 
-def run_branch(run_dir):
-    """Characterise the CMOS branch at this corner with its own bench."""
+# -----------------------------------------------------------------------------
+# Branch, trim and model at this corner
+# -----------------------------------------------------------------------------
+
+def start_branch(run_dir):
+    """Characterise the CMOS branch at this corner with its own bench, in the background."""
     branch_dir = run_dir / "branch"
     branch_dir.mkdir(exist_ok=True)
     child = dict(os.environ, SIGNOFF_DIR=str(branch_dir))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", str(BRANCH_BITS)],
-                            env=child, capture_output=True, text=True, cwd=ROOT)
-    (run_dir / "branch.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    log = open(run_dir / "branch.log", "w")
+    process = subprocess.Popen([sys.executable, str(ROOT / "benches" / "branch.py"), "--bits", str(BRANCH_BITS)],
+                               env=child, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+    return process, log
+
+
+def finish_branch(run_dir, process, log):
+    status = process.wait()
+    log.close()
+    if status != 0:
         sys.exit(f"lane: branch bench failed, see {run_dir / 'branch.log'}")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in (run_dir / "branch.log").read_text(errors="replace").splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
     for name in ("rout_ohm", "rise_ps", "fall_ps", "delay_ps", "power_mw", "bit_errors"):
         if name not in figures:
             sys.exit(f"lane: branch bench printed no {name}")
     return figures
+
+
+def trim_step(run_dir, header, netlist):
+    """Code that the RTL trim loop finds around the replica, DAC and comparator fitted here."""
+    _, logic = trim_logic.trim(run_dir, header, netlist)
+    trim_logic.require_mission(logic)
+    return logic
+
+
+def model_step(run_dir, header, netlist, vcc):
+    """Record eye of the lane model fitted at this corner, at the committed tap map."""
+    return lane_model.record_eye(run_dir / "model", header, netlist, vcc)
 
 
 # -----------------------------------------------------------------------------
@@ -315,20 +343,46 @@ def main():
     corner = env("SIGNOFF_CORNER")
     symbols = pam4.symbols(SYMBOLS)
 
-    # line sources from the branch at this corner
-    branch = run_branch(run_dir)
-
-    # trim code
-    code = TRIM_CODE
+    # branch, trim code and model at this corner
+    branch_run = start_branch(run_dir)
+    if JOBS < 2:
+        branch = finish_branch(run_dir, *branch_run)
+    try:
+        logic = trim_step(run_dir, header, netlist)
+        model_record = model_step(run_dir, header, netlist, vcc)
+    except trim_logic.TrimError as error:
+        sys.exit(f"lane: trim loop, {error}")
+    except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
+            lane_model.deck.DeckError, decoder.DecoderError, npn_stress.StressError) as error:
+        sys.exit(f"lane: model, {error}")
+    finally:
+        if JOBS >= 2:
+            branch = finish_branch(run_dir, *branch_run)
+    code = logic["trim_code"]
 
     # transistor lane
     try:
         figures, stress, eye = transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code)
+        error_pct = lane_model.eye_error_pct(model_record, figures)
     except (npn_stress.StressError, spice_start.SpiceError, decoder.DecoderError) as error:
         sys.exit(f"lane: {error}")
+    except lane_model.ModelError as error:
+        sys.exit(f"lane: model agreement, {error}")
 
     figures.update({
         "trim_code": code,
+        "trim_final_state": logic["final_state"],
+        "cycles_trim": logic["cycles_trim"],
+        "timeout_trim": logic["timeout_trim"],
+    })
+    for step in trim_logic.STEPS:
+        if step != "trim":
+            figures[f"cycles_{step}"] = logic[f"cycles_{step}"]
+            figures[f"timeout_{step}"] = logic[f"timeout_{step}"]
+    for k in range(3):
+        figures[f"model_eye_height_mv_{k}"] = model_record[f"eye_height_mv_{k}"]
+    figures["model_eye_error_pct"] = error_pct
+    figures.update({
         "branch_power_mw": branch["power_mw"],
         "branch_rout_ohm": branch["rout_ohm"],
         "branch_delay_ps": branch["delay_ps"],
@@ -336,9 +390,12 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"trim final state: {trim_logic.state_name(logic['final_state'])}")
     print("\n".join(npn_stress.report_lines(stress)))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.2f}")
 
     import plot_eye
     plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,

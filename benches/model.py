@@ -267,45 +267,12 @@ def model_figures(run_dir, header, netlist, vcc, corner):
 # Trim loop around the fitted replica, comparator and DAC
 # -----------------------------------------------------------------------------
 
-TRIM_STEPS = ("reset", "bias_wait", "trim", "tap_load", "prbs_check")
-TRIM_NAMES = (["trim_code", "flip_code_normal", "flip_code_swapped", "final_state", "status_failed"]
-              + [f"{kind}_{step}" for step in TRIM_STEPS for kind in ("cycles", "timeout")])
-
-
 def trim_figures(run_dir, header, netlist):
     """Code, final state and cycles that the RTL reaches around the fitted trim models."""
     import trim_fit
+    import trim_logic
 
-    fitted = trim_fit.fit(run_dir, header, netlist)
-    folder = Path(run_dir) / "trim_run"
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    sources += [ROOT / "model" / name for name in ("trim_dac.sv", "replica.sv", "strongarm.sv")]
-    sources.append(ROOT / "tb" / "trim_run.sv")
-    binary = folder / "trim_run.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(p) for p in sources],
-                              capture_output=True, text=True, cwd=folder)
-    if compiled.returncode != 0 or not binary.is_file():
-        raise BenchError(f"trim harness does not compile: {compiled.stderr.strip()[:200]}")
-    result = subprocess.run(["vvp", "-n", str(binary)] + trim_fit.plusargs(fitted["params"], fitted["vos"]),
-                            capture_output=True, text=True, cwd=folder)
-    (folder / "trim_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"trim harness failed, see {folder / 'trim_run.log'}")
-    printed = {}
-    for line in result.stdout.splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in TRIM_NAMES:
-            name = words[0].strip()
-            if name in printed:
-                raise BenchError(f"trim harness printed {name} twice")
-            try:
-                printed[name] = int(words[1])
-            except ValueError:
-                raise BenchError(f"trim harness printed {name} as {words[1].strip()}") from None
-    missing = [name for name in TRIM_NAMES if name not in printed]
-    if missing:
-        raise BenchError(f"trim harness printed no {', '.join(missing)}")
+    fitted, printed = trim_logic.trim(run_dir, header, netlist)
     figures = {f"trim_{name}" if not name.startswith("trim") else name: value for name, value in printed.items()}
     figures["trim_offset_sigma_mv"] = 1e3 * fitted["sigma"]
     figures["trim_step_mv"] = 1e3 * fitted["step"]
@@ -334,6 +301,7 @@ def main():
     import model_deck
     from tap_sweep import SweepError
     from trim_fit import FitError
+    from trim_logic import TrimError
 
     started = time.process_time()
     run_dir = Path(env("SIGNOFF_DIR"))
@@ -358,7 +326,7 @@ def main():
     try:
         figures.update(trim_figures(run_dir, header, netlist))
         figures["trim_run_failed"] = 0
-    except (FitError, BenchError) as error:
+    except (FitError, TrimError, BenchError) as error:
         print(f"model: trim loop not run, {error}", file=sys.stderr)
         figures["trim_run_failed"] = 1
     children = os.times()

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import npn_stress  # noqa: E402
 import pam4        # noqa: E402
 import trim_fit    # noqa: E402
+import trim_logic  # noqa: E402
 
 SLICES = 16
 UI = 62.5e-12
@@ -45,9 +46,6 @@ NODES_PER_FILE = 50
 # LSB over MSB tail current of slice 1, then of the replica
 TAIL_PROBES = ["@n.xs1.xm2.nsg13_hv_nmos[ids]", "@n.xs1.xm1.nsg13_hv_nmos[ids]",
                "@n.xrep.xm2.nsg13_hv_nmos[ids]", "@n.xrep.xm1.nsg13_hv_nmos[ids]"]
-
-HARNESS = ["rtl/*.sv", "model/trim_dac.sv", "model/replica.sv", "model/strongarm.sv",
-           "tb/trim_run.sv"]
 
 
 class BenchError(Exception):
@@ -170,19 +168,6 @@ def npn_worst(runs):
     vce_low = min(names, key=lambda name: merged[name][1])
     vce_high = max(names, key=lambda name: merged[name][2])
     return (merged[vbc][0], vbc), (merged[vce_low][1], vce_low), (merged[vce_high][2], vce_high)
-
-
-def read_harness(text):
-    """Figures that trim_run prints, every one required."""
-    names = ["trim_code", "flip_code_normal", "flip_code_swapped", "final_state",
-             "status_failed", "status_trim_range", "cycles_trim", "timeout_trim"]
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"trim_run printed {len(found)} lines of {name}")
-        figures[name] = int(found[0])
-    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -355,23 +340,6 @@ def run(command, folder, log_name):
     return done.stdout
 
 
-def trim_code(run_dir, result):
-    """The RTL sequencer and trim loop around the fitted model."""
-    sources = []
-    for pattern in HARNESS:
-        found = sorted(str(path) for path in ROOT.glob(pattern))
-        if not found:
-            raise BenchError(f"no {pattern}")
-        sources += found
-    folder = os.path.join(run_dir, "trim_run")
-    os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, "trim_run.vvp")
-    run(["iverilog", "-g2012", "-o", image] + sources, folder, "iverilog.log")
-    args = trim_fit.plusargs(result["params"], result["vos"])
-    text = run(["vvp", "-n", image] + args, folder, "vvp.log")
-    return read_harness(text)
-
-
 def driver_runs(run_dir, header, netlist, vdd, vcc, code):
     folder = os.path.join(run_dir, "driver")
     os.makedirs(folder, exist_ok=True)
@@ -443,11 +411,9 @@ def main():
     vdd = trim_fit.header_param(header_text, "vdd")
     vcc = trim_fit.header_param(header_text, "vcc")
 
-    result = trim_fit.fit(run_dir, header, netlist)
-    logic = trim_code(run_dir, result)
+    result, logic = trim_logic.trim(run_dir, header, netlist)
     fit_cpu = child_cpu()
-    if logic["final_state"] != 5 or logic["status_failed"]:
-        raise BenchError(f"sequencer ended in state {logic['final_state']}, not mission")
+    trim_logic.require_mission(logic)
     code = logic["trim_code"]
 
     figures = driver_runs(run_dir, header, netlist, vdd, vcc, code)
@@ -501,6 +467,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, trim_fit.FitError, npn_stress.StressError) as error:
+    except (BenchError, trim_fit.FitError, trim_logic.TrimError, npn_stress.StressError) as error:
         print(f"rlm failed: {error}", file=sys.stderr)
         sys.exit(1)

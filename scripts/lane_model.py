@@ -218,8 +218,10 @@ def eye_error_pct(model, transistors):
     """Largest relative error of the model's three inner eye heights, in %."""
     errors = []
     for k in range(3):
-        reference = transistors[f"eye_height_mv_{k}"]
-        value = model[f"eye_height_mv_{k}"]
+        name = f"eye_height_mv_{k}"
+        if name not in model or name not in transistors:
+            raise ModelError(f"no {name} to compare")
+        reference, value = transistors[name], model[name]
         if not (np.isfinite(reference) and np.isfinite(value)) or reference <= 0:
             raise ModelError(f"eye {k} of the transistor lane is closed or not finite")
         errors.append(abs(value - reference) / reference)

@@ -150,31 +150,6 @@ def test_read_wave_missing_fails(tmp_path):
         rlm.read_wave(str(tmp_path / "absent.txt"))
 
 
-HARNESS = """trim_code = 26
-flip_code_normal = 20
-flip_code_swapped = 33
-final_state = 5
-status_failed = 0
-status_trim_range = 0
-cycles_trim = 593
-timeout_trim = 8192
-"""
-
-
-def test_read_harness():
-    figures = rlm.read_harness(HARNESS)
-    assert figures["trim_code"] == 26
-    assert figures["flip_code_normal"] == 20 and figures["flip_code_swapped"] == 33
-
-
-@pytest.mark.parametrize("text", [HARNESS.replace("trim_code = 26\n", ""),
-                                  HARNESS + "trim_code = 27\n",
-                                  HARNESS.replace("= 26", "= x")])
-def test_read_harness_garbled_fails(text):
-    with pytest.raises(rlm.BenchError):
-        rlm.read_harness(text)
-
-
 def test_device_stress_known_answer():
     import npn_stress
     devices = [npn_stress.Npn("xs1.xq1", "c", "b", "e"), npn_stress.Npn("xs1.xq2", "c2", "b", "0")]

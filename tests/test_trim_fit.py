@@ -155,7 +155,7 @@ def spiceinit(folder):
 
 
 def code_found(folder, cells_dir):
-    import rlm
+    import trim_logic
     folder.mkdir()
     header = folder / "header.spice"
     header.write_text(corner_header.header("typical") + ".option seed=1\n")
@@ -163,7 +163,7 @@ def code_found(folder, cells_dir):
     netlist.write_text("".join((cells_dir / f"{cell}.sp").read_text()
                                for cell in ("bias", "static_ls", "trim_dac", "replica", "strongarm")))
     result = trim_fit.fit(str(folder), str(header), str(netlist))
-    return rlm.trim_code(str(folder), result)
+    return trim_logic.run(str(folder), result)
 
 
 @pytest.mark.ngspice

@@ -1,0 +1,81 @@
+# =============================================================================
+# test_lane_steps.py  lane trim step and model agreement
+# =============================================================================
+
+import importlib.util
+import math
+import os
+
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("lane_bench", os.path.join(ROOT, "benches", "lane.py"))
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+MISSION = {"trim_code": 29, "flip_code_normal": 27, "flip_code_swapped": 31, "final_state": 5,
+           "status_failed": 0, "status_trim_range": 0, "cycles_trim": 408, "timeout_trim": 8192}
+
+
+# -----------------------------------------------------------------------------
+# Trim step
+# -----------------------------------------------------------------------------
+
+def fake_trim(figures):
+    def trim(run_dir, header, netlist):
+        return {}, dict(figures)
+    return trim
+
+
+def test_trim_step_returns_the_logic_code(monkeypatch):
+    monkeypatch.setattr(lane.trim_logic, "trim", fake_trim(MISSION))
+    assert lane.trim_step("run", "header", "netlist")["trim_code"] == 29
+
+
+@pytest.mark.parametrize("change", [{"final_state": 7, "status_failed": 1}, {"final_state": 2},
+                                    {"status_failed": 1}])
+def test_trim_step_refuses_a_failed_state(monkeypatch, change):
+    monkeypatch.setattr(lane.trim_logic, "trim", fake_trim(dict(MISSION, **change)))
+    with pytest.raises(lane.trim_logic.TrimError):
+        lane.trim_step("run", "header", "netlist")
+
+
+# -----------------------------------------------------------------------------
+# Agreement
+# -----------------------------------------------------------------------------
+
+def heights(*values):
+    return {f"eye_height_mv_{k}": value for k, value in enumerate(values)}
+
+
+def test_error_known_answer():
+    # 2.5 %, 20 % and 4 %: the middle eye sets the figure
+    assert lane.lane_model.eye_error_pct(heights(82.0, 48.0, 52.0), heights(80.0, 60.0, 50.0)) \
+        == pytest.approx(20.0)
+
+
+def test_error_is_relative_to_the_transistors():
+    # a model eye of 60 mV against 50 mV is 20 %, the reverse 16.7 %
+    assert lane.lane_model.eye_error_pct(heights(60.0, 50.0, 50.0), heights(50.0, 50.0, 50.0)) \
+        == pytest.approx(20.0)
+    assert lane.lane_model.eye_error_pct(heights(50.0, 50.0, 50.0), heights(60.0, 50.0, 50.0)) \
+        == pytest.approx(100 / 6)
+
+
+def test_error_largest_in_both_orders():
+    model, lane_eyes = heights(70.0, 50.0, 45.0), heights(70.0, 55.0, 50.0)
+    forward = lane.lane_model.eye_error_pct(model, lane_eyes)
+    backward = lane.lane_model.eye_error_pct(heights(45.0, 50.0, 70.0), heights(50.0, 55.0, 70.0))
+    assert forward == pytest.approx(10.0) and backward == pytest.approx(10.0)
+
+
+def test_closed_or_missing_eye_refused():
+    good = heights(80.0, 60.0, 50.0)
+    for broken in (heights(80.0, -1.0, 50.0), heights(80.0, 0.0, 50.0), heights(80.0, math.nan, 50.0)):
+        with pytest.raises(lane.lane_model.ModelError):
+            lane.lane_model.eye_error_pct(good, broken)
+    with pytest.raises(lane.lane_model.ModelError):
+        lane.lane_model.eye_error_pct(heights(80.0, math.inf, 50.0), good)
+    with pytest.raises(lane.lane_model.ModelError):
+        lane.lane_model.eye_error_pct({"eye_height_mv_0": 80.0}, good)
