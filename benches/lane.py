@@ -120,9 +120,9 @@ def trim_step(run_dir, header, netlist):
     return logic
 
 
-def model_step(run_dir, header, netlist, vcc):
-    """Record eye of the lane model fitted at this corner, at the committed tap map."""
-    return lane_model.record_eye(run_dir / "model", header, netlist, vcc)
+def model_step(run_dir, header, netlist, vcc, code):
+    """Record eye of the lane model fitted at this corner and trim code, at the committed tap map."""
+    return lane_model.record_eye(run_dir / "model", header, netlist, vcc, code=code)
 
 
 # -----------------------------------------------------------------------------
@@ -336,6 +336,13 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
     return figures, npn_stress.parse(log), eye
 
 
+def cpu_seconds():
+    """This process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     run_dir = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -348,8 +355,12 @@ def main():
     if JOBS < 2:
         branch = finish_branch(run_dir, *branch_run)
     try:
+        started = cpu_seconds()
         logic = trim_step(run_dir, header, netlist)
-        model_record = model_step(run_dir, header, netlist, vcc)
+        trimmed = cpu_seconds()
+        model_record = model_step(run_dir, header, netlist, vcc, logic["trim_code"])
+        step_minutes = {"cpu_trim_minutes": (trimmed - started) / 60,
+                        "cpu_model_minutes": (cpu_seconds() - trimmed) / 60}
     except trim_logic.TrimError as error:
         sys.exit(f"lane: trim loop, {error}")
     except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
@@ -392,10 +403,9 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"trim final state: {trim_logic.state_name(logic['final_state'])}")
     print("\n".join(npn_stress.report_lines(stress)))
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    for name, value in step_minutes.items():
+        print(f"{name} = {value:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
     import plot_eye
     plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,

@@ -80,16 +80,16 @@ def finish_deck(folder, process, log, output):
     return text
 
 
-def fit(run_dir, header, netlist, vcc):
+def fit(run_dir, header, netlist, vcc, code=deck.TRIM_CODE):
     """Fit every block at the corner of header, from an ac deck and a transient deck."""
     run_dir = Path(run_dir)
-    text, pad = deck.build(header, netlist, vcc)
+    text, pad = deck.build(header, netlist, vcc, code=code)
     saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir)
     control, names = deck.control(pad, stress, saves)
     if names != TRAN_NAMES:
         raise ModelError("transient probes changed without the fit")
     tran_dir, ac_dir = run_dir / "fit_tran", run_dir / "fit_ac"
-    ac = start_deck(ac_dir, deck.build_ac(header, netlist, vcc))
+    ac = start_deck(ac_dir, deck.build_ac(header, netlist, vcc, code=code))
     finish_deck(ac_dir, *ac, "ac.txt")
     tran = start_deck(tran_dir, text + "\n" + "\n".join(control))
     log = finish_deck(tran_dir, *tran, "tran.txt")
@@ -189,16 +189,16 @@ def long_run(binary, work_dir, fitted, counts, count=LONG_SYMBOLS):
     return symbols, times, records[tuple(counts)]
 
 
-def record_eye(run_dir, header, netlist, vcc, map_path=None):
+def record_eye(run_dir, header, netlist, vcc, map_path=None, code=deck.TRIM_CODE):
     """The model's record eye at the corner of header, for the lane bench.
 
-    It fits the blocks, builds the model and decodes its 140-symbol record
-    at the committed map with the lane's decoder.
+    It fits the blocks with the trim DAC at code, builds the model and
+    decodes its 140-symbol record at the committed map with the lane's decoder.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     counts = deck.counts_of_map(map_path or ROOT / "settings" / "tap_map.txt")
-    fitted = fit(run_dir, header, netlist, vcc)
+    fitted = fit(run_dir, header, netlist, vcc, code)
     binary = build(run_dir)
     times, volts = record_run(binary, run_dir, fitted, counts)
     return model_eye.record_eye(times, volts, pam4.symbols(RECORD_SYMBOLS))

@@ -197,7 +197,7 @@ def has_coil(*files):
     return False
 
 
-def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
+def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
     """Deck text of the tap pattern transient, final muxes to the far end."""
     symbols = pattern() if symbols is None else symbols
     coil = has_coil(header, netlist)
@@ -257,7 +257,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None):
             rail = "vcc" if k == chosen else "0"
             lines.append(f"Ren{s}_{k} en{s}_{k} {rail} {REGISTER_OHM:g}")
     for k in range(6):
-        rail = "vcc" if (TRIM_CODE >> k) & 1 else "0"
+        rail = "vcc" if (code >> k) & 1 else "0"
         lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
     lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
     lines.append("")
@@ -308,7 +308,7 @@ def output_lines(coil, pad, inject):
     return lines
 
 
-def build_ac(header, netlist, vcc):
+def build_ac(header, netlist, vcc, code=TRIM_CODE):
     """Driver slices held at one inner level, for the ac run from the driver node.
 
     Each slice input sits at the predriver's levels behind its 250 ohm load,
@@ -331,7 +331,7 @@ def build_ac(header, netlist, vcc):
         lines.append(f"V{name}_high {name}_high vcc {PREDRIVER_HIGH}")
         lines.append(f"V{name}_low {name}_low vcc {PREDRIVER_LOW}")
     for k in range(6):
-        rail = "vcc" if (TRIM_CODE >> k) & 1 else "0"
+        rail = "vcc" if (code >> k) & 1 else "0"
         lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
     lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
     lines.append("")

@@ -79,3 +79,29 @@ def test_closed_or_missing_eye_refused():
         lane.lane_model.eye_error_pct(heights(80.0, math.inf, 50.0), good)
     with pytest.raises(lane.lane_model.ModelError):
         lane.lane_model.eye_error_pct({"eye_height_mv_0": 80.0}, good)
+
+
+# -----------------------------------------------------------------------------
+# Model fit decks at the trim code
+# -----------------------------------------------------------------------------
+
+def code_rails(text):
+    rails = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Rcode"):
+            rails[int(fields[0][5:])] = fields[2]
+    return [rails[k] for k in range(6)]
+
+
+@pytest.mark.parametrize("code, rails", [(27, ["vcc", "vcc", "0", "vcc", "vcc", "0"]),
+                                         (36, ["0", "0", "vcc", "0", "0", "vcc"])])
+def test_fit_decks_carry_the_code(tmp_path, code, rails):
+    deck = lane.lane_model.deck
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    transient, _ = deck.build(header, netlist, 2.5, code=code)
+    assert code_rails(transient) == rails
+    assert code_rails(deck.build_ac(header, netlist, 2.5, code=code)) == rails
+    assert code_rails(deck.build(header, netlist, 2.5)[0]) == ["0", "0", "0", "0", "0", "vcc"]
