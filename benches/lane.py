@@ -57,7 +57,7 @@ SETTLE            = 2e-9
 LATENCY_ALLOWANCE = 28 * UI
 STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
 POWER_UP          = 16e-9
-POWER_UP_STEP     = 200e-12
+POWER_UP_STEP     = 100e-12
 
 # 5 ps steps keep the lane near 10 CPU minutes. Against 2 ps steps they read
 # the eye widths 0.02 to 0.03 UI narrower and the heights up to 4 mV higher.
@@ -268,7 +268,8 @@ def control(saves, stress_lines, window):
     # The operating point is found by a power-up with static clocks, in coarse
     # steps long enough for the npn13G2 thermal nodes (about 5 ns) to settle.
     # Newton iteration, gmin and source stepping take minutes on this deck and
-    # fail under KLU.
+    # fail under KLU. Steps of 200 ps failed at fast with trim code 22 (a NaN
+    # in a slice's self-heating), so the power-up takes 100 ps steps.
     start, stop = window
     lines = [".options klu", ".control", *saves]
     lines.append(f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0")
