@@ -425,3 +425,31 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        pair.
      - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
        gate.
+
+11. Lane at the logic's trim code
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - lane bench at fast
+     - At trim code 22 the lane's power-up in 200 ps steps failed at its first transient point,
+       with a NaN in the self-heating of a slice npn13G2 (``xslice15.xq4``). At code 32 the same
+       deck converged.
+     - Power-up in 100 ps steps, which converges at code 22 (136 s of CPU for the power-up
+       against 112 s at 200 ps and code 32).
+   * - lane model agreement
+     - The model's fit decks held the trim DAC at code 32 while the transistor lane ran at the
+       logic's code (27 at typical, 22 at fast), so the model's LSB current was up to 7.5 % high.
+       Its outer eyes read 11.9 % (typical) and 12.6 % (slow) over the transistors' and its
+       middle eye low.
+     - The lane bench fits the model with the DAC at the code that the logic found. The model
+       bench keeps code 32, which its tap sweep and committed margins assume.
+   * - lane at fast
+     - The lane drew 635.6 mW at fast, 20.14 pJ/bit with the far end and the branches, over the
+       20 pJ/bit of the energy row. The trim code moves it by about 0.06 pJ/bit.
+     - Open. The supply current at fast was not broken down by block in this run.
