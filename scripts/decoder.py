@@ -19,6 +19,7 @@ SETTLE = 13
 LAG_MIN = 0
 LAG_MAX = 100
 OPENING_TOLERANCE = 1e-9
+SPLIT_PASSES = 2000
 
 
 class DecoderError(Exception):
@@ -87,12 +88,17 @@ def resample(times, volts, ui, start):
 # Level split and slicing
 # -----------------------------------------------------------------------------
 
-def four_level_split(samples):
-    """Sorted level means of a 1-D 4-means split, or None when a level is empty."""
+def four_level_split(samples, passes=SPLIT_PASSES):
+    """Sorted level means of a 1-D 4-means split, or None when a level is empty.
+
+    Each pass lowers the split's spread until no sample changes level, so the
+    split always ends. On a record whose levels are not yet separated it can
+    move one sample a pass, which took 112 passes on one model record.
+    """
     samples = np.asarray(samples, dtype=float)
     means = np.quantile(samples, [0.125, 0.375, 0.625, 0.875])
     labels = None
-    for _ in range(100):
+    for _ in range(passes):
         new_labels = slice_levels(samples, thresholds(means))
         if labels is not None and np.array_equal(new_labels, labels):
             return means
@@ -100,7 +106,7 @@ def four_level_split(samples):
         if np.any(np.bincount(labels, minlength=4) == 0):
             return None
         means = np.array([samples[labels == i].mean() for i in range(4)])
-    raise DecoderError("level split did not converge in 100 passes")
+    raise DecoderError(f"level split did not converge in {passes} passes")
 
 
 def cluster_opening(samples):

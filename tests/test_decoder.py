@@ -255,3 +255,21 @@ def test_command_line(tmp_path):
         assert run.returncode != 0
         assert run.stdout == ""
         assert "decoder:" in run.stderr
+
+
+def test_level_split_that_creeps():
+    # an exponential spread moves a few samples a pass and ends after 18 passes
+    samples = np.exp(4 * np.linspace(0, 1, 200))
+    means = decoder.four_level_split(samples)
+    assert means is not None
+    assert np.all(np.diff(means) > 0)
+    assert means == pytest.approx([3.494, 13.671, 27.651, 44.988], abs=1e-3)
+    with pytest.raises(decoder.DecoderError):
+        decoder.four_level_split(samples, passes=10)
+
+
+def test_level_split_known_levels_either_order():
+    levels = np.array([-0.3, -0.1, 0.1, 0.3])
+    samples = np.repeat(levels, 5) + np.tile([-0.01, -0.005, 0, 0.005, 0.01], 4)
+    for order in (samples, samples[::-1]):
+        assert decoder.four_level_split(order) == pytest.approx(levels)
