@@ -6,12 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lane.toml
 CORNER  ?= typical
+CORNERS ?= signoff/lane.limits.toml
 
 BLOCKS  := ecl_front ecl_back driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks plots logic tap-sweep model-eye clean
+.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye clean
 
 all: lane
 
@@ -40,11 +41,15 @@ blocks: $(BLOCKS:%=block-%)
 
 block-%:
 	mkdir -p build/blocks/$*-$(CORNER)
-	$(PYTHON) scripts/corner_header.py $(CORNER) > build/blocks/$*-$(CORNER)/corner.spice
+	$(PYTHON) scripts/corner_header.py $(CORNER) --corners $(CORNERS) > build/blocks/$*-$(CORNER)/corner.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nosdi $(OSDI)/psp103.osdi\nosdi $(OSDI)/r3_cmc.osdi\nosdi $(OSDI)/mosvar.osdi\nsetcs sourcepath = ( $$sourcepath $(CURDIR)/benches )\n' \
 	    > build/blocks/$*-$(CORNER)/.spiceinit
 	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/benches/$*.sp > run.log 2>&1; \
 	    status=$$?; tail -40 run.log; exit $$status
+
+# short benches once at the crossed corners, outside sign-off
+crossed:
+	$(PYTHON) scripts/crossed_corners.py $(if $(ONLY),--only $(ONLY)) $(if $(BENCHES),--benches $(BENCHES))
 
 # tap map from the fitted model at every corner
 tap-sweep:

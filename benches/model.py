@@ -246,8 +246,6 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     figures["ser1e6_pulse_residual_mv"] = 1e3 * residual
 
     # tap sweep at this corner against the committed file
-    if corner not in recorded:
-        raise BenchError(f"settings/tap_map.txt records no margin at {corner}")
     maps = tap_sweep.all_maps()
     _, records = lane_model.sweep_records(binary, run_dir, fitted, maps)
     _, margins, best = tap_sweep.best_maps({corner: records}, symbols, {corner: eye["latency_ui"]},
@@ -259,7 +257,8 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     figures["tap_map_best_margin"] = best_margin
     figures["tap_map_best_pre"] = best_counts[0]
     figures["tap_map_best_post"] = best_counts[2]
-    figures["tap_map_drift_pct"] = tap_sweep.drift_pct(recorded[corner], margin, best_margin)
+    if corner in recorded:
+        figures["tap_map_drift_pct"] = tap_sweep.drift_pct(recorded[corner], margin, best_margin)
     return figures
 
 
@@ -366,6 +365,11 @@ def main():
                               + children.children_system) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # A corner that the tap map does not record gets every other figure
+    # printed and still fails, because its drift has no reference.
+    if "tap_map_drift_pct" not in figures:
+        raise BenchError(f"settings/tap_map.txt records no margin at {corner}")
     return 0
 
 

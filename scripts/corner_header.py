@@ -3,6 +3,7 @@
 # corner_header.py  corner model header for the block benches
 # =============================================================================
 
+import argparse
 import os
 import sys
 import tomllib
@@ -13,10 +14,10 @@ LIMITS = ROOT / "signoff" / "lane.limits.toml"
 SECTIONS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
-def header(name):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+def header(name, source=LIMITS):
+    corners = {corner["name"]: corner for corner in tomllib.loads(Path(source).read_text())["corner"]}
     if name not in corners:
-        raise SystemExit(f"corner_header: no corner {name} in {LIMITS}")
+        raise SystemExit(f"corner_header: no corner {name} in {source}")
     corner = corners[name]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     if not models.is_dir():
@@ -37,4 +38,8 @@ def header(name):
 
 
 if __name__ == "__main__":
-    sys.stdout.write(header(sys.argv[1] if len(sys.argv) > 1 else "typical"))
+    parser = argparse.ArgumentParser(description="write a corner's model header")
+    parser.add_argument("corner", nargs="?", default="typical")
+    parser.add_argument("--corners", default=str(LIMITS), help="file holding the [[corner]] tables")
+    args = parser.parse_args()
+    sys.stdout.write(header(args.corner, args.corners))
