@@ -129,6 +129,21 @@ def prepare(corner, bench, source=CROSSINGS):
     return folder, [sys.executable, f"benches/{bench}.py"], environment, None
 
 
+def read_figures(text, errors_text=""):
+    """Figures, their places and the failure lines of a bench's printout; a repeated figure keeps its last value."""
+    figures, places = {}, {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+            if match[3]:
+                places[match[1]] = match[3]
+    errors = [line.strip() for line in errors_text.splitlines() + text.splitlines()
+              if FAILED.match(line) or re.match(r"\s*error\b", line, re.I)
+              or re.search(r"\b(failed|not converge|singular|timestep too small)\b", line, re.I)]
+    return figures, places, errors
+
+
 def run(corner, bench, source, lock):
     folder, command, environment, block_log = prepare(corner, bench, source)
     if block_log is not None and block_log.is_file():
@@ -140,17 +155,7 @@ def run(corner, bench, source, lock):
     text = (folder / "stdout.txt").read_text()
     if block_log is not None and block_log.is_file():
         text = block_log.read_text()
-    figures, places = {}, {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-            if match[3]:
-                places[match[1]] = match[3]
-    errors = [line.strip() for line in (folder / "stderr.txt").read_text().splitlines()
-              + text.splitlines()
-              if FAILED.match(line) or re.match(r"\s*error\b", line, re.I)
-              or re.search(r"\b(failed|not converge|singular|timestep too small)\b", line, re.I)]
+    figures, places, errors = read_figures(text, (folder / "stderr.txt").read_text())
     result = {"corner": corner["name"], "bench": bench, "exit": process.returncode,
               "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60, "figures": figures, "places": places,
               "errors": errors[-6:], "folder": folder}
