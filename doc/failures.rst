@@ -425,3 +425,32 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        pair.
      - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
        gate.
+
+11. Crossed corners
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``benches/branch.py`` at ff, bcs, 1.14 V, 2.375 V, 125 °C
+     - The operating point of the start deck with self-heating off does not converge (the
+       level-shifter cascode), while the same deck converges at 25 °C and at 125 °C with tt
+       MOS. A larger keep-alive and ``rshunt`` do not help.
+     - Open. A start solved at 25 °C and given as ``.nodeset`` at 125 °C converges and the
+       bench then gives 0 errors in 64 bits (datasheet, section 17.3).
+   * - ``driver_slice`` at 125 °C with VCC +5 % or ff MOS
+     - The pad current rises about 7 % (outer level 576 to 619 mV), so the driver's Vbc
+       reaches 0.405 V and its Vce 0.375 V in ``rlm``.
+     - Open. Tails that hold their current over VCC and the MOS corner, and a lower
+       predriver high level.
+   * - ``ecl_latch`` at -40 °C with VCC +5 % and wcs rppd
+     - The hold pair's Vbc is the latch swing, 0.431 V in the branch's slave latch.
+     - Open. A tail current that tracks the rppd corner.
+   * - ``benches/model.py`` at crossed corners
+     - ``settings/tap_map.txt`` records margins at the locked corners only, so the bench
+       stopped before printing any figure.
+     - It prints every figure and then fails for the missing drift reference.

@@ -59,11 +59,15 @@ def crossings(source=CROSSINGS):
     if not corners:
         raise CrossedError(f"{source} holds no [[corner]]")
     for corner in corners:
-        for key in ("name", "process", "vdd", "temp", "res", "cap", "hbt"):
+        for key in ("name", "process", "vdd", "temp"):
             if key not in corner:
                 raise CrossedError(f"corner {corner.get('name', '?')} lacks {key}")
+        if corner["process"] not in corner_header.SECTIONS:
+            raise CrossedError(f"corner {corner['name']} has no process {corner['process']}")
         if "vcc" not in corner.get("params", {}):
             raise CrossedError(f"corner {corner['name']} lacks params.vcc")
+        for key in ("res", "cap", "hbt"):
+            corner.setdefault(key, corner_header.SECTIONS[corner["process"]])
     return corners
 
 
@@ -122,7 +126,7 @@ def prepare(corner, bench, source=CROSSINGS):
         "SIGNOFF_RES":        corner["res"],
         "SIGNOFF_CAP":        corner["cap"],
         "SIGNOFF_HBT":        corner["hbt"],
-        "SIGNOFF_SEED":       "1",
+        "SIGNOFF_SEED":       "",
         "SPICE_USERINIT_DIR": str(BUILD / name / "spice"),
         "OPENBLAS_NUM_THREADS": "1",
     })

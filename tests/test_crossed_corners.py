@@ -39,9 +39,22 @@ def test_header_takes_each_section_from_its_own_field(tmp_path):
     assert "out_coil.sp" in text
 
 
-def test_missing_field_is_refused(tmp_path):
+def test_missing_passive_follows_the_process(tmp_path):
     source = tmp_path / "crossed.toml"
     source.write_text(CROSSING.replace('hbt     = "typ"\n', ""))
+    assert crossed_corners.crossings(source)[0]["hbt"] == "bcs"
+
+
+def test_missing_supply_is_refused(tmp_path):
+    source = tmp_path / "crossed.toml"
+    source.write_text(CROSSING.replace("params  = {vcc = 2.375}\n", ""))
+    with pytest.raises(CrossedError):
+        crossed_corners.crossings(source)
+
+
+def test_unknown_process_is_refused(tmp_path):
+    source = tmp_path / "crossed.toml"
+    source.write_text(CROSSING.replace('"ff"', '"nokit"'))
     with pytest.raises(CrossedError):
         crossed_corners.crossings(source)
 
