@@ -454,3 +454,11 @@ Each failure met while the lane was built is listed with its cause and its fix, 
      - ``settings/tap_map.txt`` records margins at the locked corners only, so the bench
        stopped before printing any figure.
      - It prints every figure and then fails for the missing drift reference.
+   * - ``benches/model.py`` at cold
+     - The four-level split of ``scripts/decoder.py`` on the 8127 samples of the long
+       pattern did not settle in 100 passes, so the bench printed no figure (seen with ``make
+       crossed`` and with ``signoff sim signoff/lane.toml model --corner cold``). Rerun from the
+       same model record, the split creeps one boundary sample at a time and settles after 112
+       passes at one phase, and after 57 and 58 at the others.
+     - Open. A larger pass limit, or a stop when the means move less than a microvolt, with
+       a known-answer test of a slowly settling split.
