@@ -519,3 +519,40 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
      - The lane drew 635.6 mW at fast, 20.14 pJ/bit with the far end and the branches, over the
        20 pJ/bit of the energy row. The trim code moves it by about 0.06 pJ/bit.
      - Open. The supply current at fast was not broken down by block in this run.
+
+13. Crossed corners
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``benches/branch.py`` at ff, bcs, 1.14 V, 2.375 V, 125 °C
+     - The operating point of the start deck with self-heating off does not converge (the
+       level-shifter cascode), while the same deck converges at 25 °C and at 125 °C with tt
+       MOS. A larger keep-alive and ``rshunt`` do not help.
+     - Open. A start solved at 25 °C and given as ``.nodeset`` at 125 °C converges and the
+       bench then gives 0 errors in 64 bits (datasheet, section 17.3).
+   * - ``driver_slice`` at 125 °C with VCC +5 % or ff MOS
+     - The pad current rises about 7 % (outer level 576 to 619 mV), so the driver's Vbc
+       reaches 0.405 V and its Vce 0.375 V in ``rlm``.
+     - Open. Tails that hold their current over VCC and the MOS corner, and a lower
+       predriver high level.
+   * - ``ecl_latch`` at -40 °C with VCC +5 % and wcs rppd
+     - The hold pair's Vbc is the latch swing, 0.431 V in the branch's slave latch.
+     - Open. A tail current that tracks the rppd corner.
+   * - ``benches/model.py`` at crossed corners
+     - ``settings/tap_map.txt`` records margins at the locked corners only, so the bench
+       stopped before printing any figure.
+     - It prints every figure and then fails for the missing drift reference.
+   * - ``benches/model.py`` at cold
+     - The four-level split of ``scripts/decoder.py`` on the 8127 samples of the long
+       pattern did not settle in 100 passes, so the bench printed no figure (seen with ``make
+       crossed`` and with ``signoff sim signoff/lane.toml model --corner cold``). Rerun from the
+       same model record, the split creeps one boundary sample at a time and settles after 112
+       passes at one phase, and after 57 and 58 at the others.
+     - Open. A larger pass limit, or a stop when the means move less than a microvolt, with
+       a known-answer test of a slowly settling split.
