@@ -12,6 +12,7 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|run 
 NODE_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
 INCLUDE = re.compile(r"^(\s*\.inc(?:lude)?\s+)(\S+)(.*)$", re.I)
 NODESETS_A_LINE = 8
+ROOM_TEMPERATURE = 25
 
 
 class SpiceError(Exception):
@@ -140,10 +141,25 @@ def start_point(folder, stem, body, options=()):
     included, is the start of the real operating point with self-heating on.
     """
     text, _ = cool_deck(body, folder, stem)
-    deck = f"{stem}.sp"
-    nodes = f"{stem}.nodes"
-    with open(os.path.join(folder, deck), "w") as handle:
-        handle.write(text + "".join(f"{line}\n" for line in options)
-                     + f".control\nop\nwrnodev {nodes}\n.endc\n.end\n")
-    run(folder, deck)
-    return nodeset_lines(read_nodes(os.path.join(folder, nodes)))
+
+    def cool_point(name, extra):
+        deck = f"{name}.sp"
+        nodes = f"{name}.nodes"
+        with open(os.path.join(folder, deck), "w") as handle:
+            handle.write(text + "".join(f"{line}\n" for line in list(options) + list(extra))
+                         + f".control\nop\nwrnodev {nodes}\n.endc\n.end\n")
+        run(folder, deck)
+        return read_nodes(os.path.join(folder, nodes))
+
+    # With ff devices at 125 C the point without self-heating can fail too
+    # (branch, level shifter and latch together). The solution at 25 C, given
+    # as .nodeset, leads it to the corner's temperature.
+    try:
+        nodes = cool_point(stem, [])
+    except SpiceError as first:
+        try:
+            room = cool_point(f"{stem}_room", [f".temp {ROOM_TEMPERATURE}"])
+            nodes = cool_point(f"{stem}_warm", nodeset_lines(room))
+        except SpiceError as second:
+            raise SpiceError(f"{first}; from the {ROOM_TEMPERATURE} C solution too: {second}") from None
+    return nodeset_lines(nodes)

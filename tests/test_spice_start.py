@@ -127,3 +127,22 @@ def test_start_point_in_ngspice(tmp_path, ngspice):
     assert 0.75 < float(nodes["v(xs.e)"]) < 1.0
     assert float(nodes["v(c)"]) == pytest.approx(2.5 - float(nodes["v(xs.e)"]), abs=0.05)
     assert float(nodes["v(xs.xq1.t)"]) == 0
+
+
+@pytest.mark.ngspice
+def test_start_point_tries_room_temperature_then_fails(tmp_path, ngspice):
+    import os
+    from test_npn_stress import MODELS
+    (tmp_path / "cells.sp").write_text(".subckt stage b c vss\nXQ1 c b e vss npn13G2 Nx=1\n"
+                                       "RE e vss 1k\n.ends stage\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    # the source has no value at 125 C, so neither start can succeed there
+    body = "\n".join(["start case", f".lib {os.path.join(MODELS, 'cornerHBT.lib')} hbt_typ",
+                      ".include cells.sp", ".temp 125", "Vcc vcc 0 2.5", "Vb b 0 1.8",
+                      "RC vcc c 1k", "XS b c 0 stage", "Bbad bad 0 V=1/(temper-125)",
+                      "Rbad bad 0 1k", ""])
+    with pytest.raises(SpiceError, match="from the 25 C solution too"):
+        spice_start.start_point(str(tmp_path), "case_start", body)
+    room = (tmp_path / "case_start_room.sp").read_text()
+    assert ".temp 25" in room
+    assert (tmp_path / "case_start_room.nodes").is_file()
