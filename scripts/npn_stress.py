@@ -17,6 +17,7 @@ PREFIX = "npn_stress"
 TAIL_PREFIX = "tail_stress"
 SIGNAL_CURRENT = 5e-6           # ten times a disabled predriver pair's keeper
 CARRYING = 0.5                  # share of mean current at which a tail counts
+CONDUCTING = 0.5                # share of peak collector current at which Vce counts
 SETTLED = 0.1                   # switch and tail currents agree within this share
 UNCOUNTED = 10.0                # volts added where a tail does not count
 GROUND = ("0", "gnd")
@@ -303,6 +304,11 @@ def stress_lines(npns, tails=()):
     """Lines for a .control block, to follow the transient.
 
     ngspice binds lt and gt tighter than *, so their operands are bracketed.
+    The smallest Vce counts only while the device conducts at least CONDUCTING
+    of its peak collector current, since a pair switched off by its clock pair
+    sits on its keep-alive with a low Vce and carries no signal. A device that
+    saturates while it conducts keeps its current and is still counted, and
+    Vbc, Vce at its largest and Vce over the whole run are taken at every point.
     A tail's margin counts only while it carries at least half its mean current
     and, under a switch, while the switch passes that same current
     within a tenth. A switched tail leaves saturation each time its switch opens
@@ -313,10 +319,14 @@ def stress_lines(npns, tails=()):
         c, b, e = (voltage(node) for node in device[1:])
         lines += [
             f"let npn_vbc_{i} = vecmax({b} - {c})",
-            f"let npn_vce_min_{i} = vecmin({c} - {e})",
+            f"let npn_ic_wave_{i} = {npn_name(device)}[ic]",
+            f"let npn_off_{i} = npn_ic_wave_{i} lt ({CONDUCTING} * vecmax(npn_ic_wave_{i}))",
+            f"let npn_vce_min_{i} = vecmin(({c} - {e}) + {UNCOUNTED} * (npn_off_{i} gt 0))",
             f"let npn_vce_max_{i} = vecmax({c} - {e})",
-            f"let npn_ic_{i} = mean({npn_name(device)}[ic])",
-            f'echo "{PREFIX} {device.instance} $&npn_vbc_{i} $&npn_vce_min_{i} $&npn_vce_max_{i} $&npn_ic_{i}"',
+            f"let npn_ic_{i} = mean(npn_ic_wave_{i})",
+            f"let npn_vce_run_{i} = vecmin({c} - {e})",
+            f'echo "{PREFIX} {device.instance} $&npn_vbc_{i} $&npn_vce_min_{i} $&npn_vce_max_{i} '
+            f'$&npn_ic_{i} $&npn_vce_run_{i}"',
         ]
     for i, device in enumerate(tails):
         name = mos_name(device.instance)
@@ -343,14 +353,15 @@ def control_lines(deck_text, netlists=(), base=".", vectors=()):
 def read_output(text):
     """Per-device figures from the ngspice output.
 
-    Returns {npn: (vbc_max, vce_min, vce_max, ic_mean)} and
+    Returns {npn: (vbc_max, vce_min while conducting, vce_max, ic_mean,
+    vce_min over the run)} and
     {tail: (margin, ids_mean, 1 under a switch else 0)}.
     """
     counts = re.findall(rf"^{PREFIX}_count\s+(\d+)\s+(\d+)\s*$", text, re.MULTILINE)
     if len(counts) != 1:
         raise StressError(f"expected one {PREFIX}_count line in the output, found {len(counts)}")
     tables = {PREFIX: {}, TAIL_PREFIX: {}}
-    widths = {PREFIX: 6, TAIL_PREFIX: 5}
+    widths = {PREFIX: 7, TAIL_PREFIX: 5}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] not in tables:
@@ -378,7 +389,8 @@ def worst(npns, tails=None):
     """Worst figures with the device that sets each.
 
     Signal-carrying devices are those whose mean current over the run reaches
-    SIGNAL_CURRENT; the npn extremes over every device are given as well. Tails
+    SIGNAL_CURRENT, and their smallest Vce is taken while each conducts. The
+    npn extremes over every device and the whole run are given as well. Tails
     are also given apart, straight under an emitter and under a switch.
     """
     if not npns:
@@ -386,15 +398,20 @@ def worst(npns, tails=None):
     carrying = {name: values for name, values in npns.items() if abs(values[3]) >= SIGNAL_CURRENT}
     if not carrying:
         raise StressError(f"no npn13G2 carries {SIGNAL_CURRENT * 1e6:g} uA on average")
+    never = sorted(name for name, values in carrying.items() if values[1] >= UNCOUNTED / 2)
+    if never:
+        raise StressError(f"{never[0]} has no time point at which it conducts")
     summary = {}
-    for suffix, group in (("", carrying), ("_all", npns)):
+    for suffix, group, low in (("", carrying, 1), ("_all", npns, 4)):
         names = sorted(group)
         vbc = max(names, key=lambda name: group[name][0])
-        vce_low = min(names, key=lambda name: group[name][1])
+        vce_low = min(names, key=lambda name: group[name][low])
         vce_high = max(names, key=lambda name: group[name][2])
         summary[f"vbc_max{suffix}_v"] = (group[vbc][0], vbc)
-        summary[f"vce_min{suffix}_v"] = (group[vce_low][1], vce_low)
+        summary[f"vce_min{suffix}_v"] = (group[vce_low][low], vce_low)
         summary[f"vce_max{suffix}_v"] = (group[vce_high][2], vce_high)
+    run_low = min(sorted(carrying), key=lambda name: carrying[name][4])
+    summary["vce_min_run_v"] = (carrying[run_low][4], run_low)
     if tails:
         working = {name: values for name, values in tails.items() if values[1] >= SIGNAL_CURRENT}
         if not working:

@@ -19,7 +19,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "npn_stress.py")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 MODELS = os.path.join(KIT, "models")
 OSDI = sorted(glob.glob(os.path.join(KIT, "osdi", "*.osdi")))
-SECOND = "npn_stress xa.x1.xq2 -0.09 0.95 0.95 3.1e-04"
+SECOND = "npn_stress xa.x1.xq2 -0.09 0.95 0.95 3.1e-04 0.35"
 
 
 def read(path):
@@ -59,8 +59,11 @@ def test_ground_and_global_names(tmp_path):
 def test_control_lines_name_every_device():
     before, after = npn_stress.control_lines(read(TOP), base=CASES, vectors=["v(c1)"])
     assert after[0] == 'echo "npn_stress_count 2 0"'
-    assert "let npn_vce_min_1 = vecmin(v(c2) - v(xa.x1.emitter))" in after
-    assert "let npn_ic_0 = mean(@q.xa.x1.xq1.qnpn13g2[ic])" in after
+    assert "let npn_ic_wave_0 = @q.xa.x1.xq1.qnpn13g2[ic]" in after
+    assert "let npn_off_1 = npn_ic_wave_1 lt (0.5 * vecmax(npn_ic_wave_1))" in after
+    assert "let npn_vce_min_1 = vecmin((v(c2) - v(xa.x1.emitter)) + 10.0 * (npn_off_1 gt 0))" in after
+    assert "let npn_vce_run_1 = vecmin(v(c2) - v(xa.x1.emitter))" in after
+    assert "let npn_ic_0 = mean(npn_ic_wave_0)" in after
     assert sum(line.startswith('echo "npn_stress ') for line in after) == 2
     saved = " ".join(before).split()
     assert saved.count("v(c1)") == 1
@@ -106,6 +109,7 @@ def test_worst_from_output():
     summary = npn_stress.parse(read(OUTPUT))
     assert summary["vbc_max_v"] == (-0.09, "xa.x1.xq2")
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq2")
+    assert summary["vce_min_run_v"] == (0.33, "xa.x1.xq1")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq1")
     assert summary["tail_margin_min_v"] == (0.21, "xa.xm1")
     assert summary["tail_margin_direct_min_v"] == (0.21, "xa.xm1")
@@ -127,10 +131,27 @@ def test_worst_with_devices_exchanged():
     summary = npn_stress.parse(text)
     assert summary["vbc_max_v"] == (-0.09, "xa.x1.xq1")
     assert summary["vce_min_v"] == (0.95, "xa.x1.xq1")
+    assert summary["vce_min_run_v"] == (0.33, "xa.x1.xq2")
     assert summary["vce_max_v"] == (1.3, "xa.x1.xq2")
     assert summary["tail_margin_min_v"] == (0.12, "xa.xm2")
     assert summary["tail_margin_direct_min_v"] == (0.33, "xa.xm1")
     assert summary["tail_margin_switched_min_v"] == (0.12, "xa.xm2")
+
+
+def test_conducting_and_run_vce_in_both_orders():
+    text = read(OUTPUT).replace("0.95 0.95 3.1e-04 0.35", "0.42 0.95 3.1e-04 0.35")
+    summary = npn_stress.parse(text)
+    assert summary["vce_min_v"] == (0.42, "xa.x1.xq2")
+    assert summary["vce_min_run_v"] == (0.33, "xa.x1.xq1")
+    text = read(OUTPUT).replace("1 1.3 4.2e-04 0.33", "0.38 1.3 4.2e-04 0.38")
+    summary = npn_stress.parse(text)
+    assert summary["vce_min_v"] == (0.38, "xa.x1.xq1")
+    assert summary["vce_min_run_v"] == (0.35, "xa.x1.xq2")
+
+
+def test_signal_device_that_never_conducts_fails():
+    with pytest.raises(npn_stress.StressError, match="xa.x1.xq2 has no time point"):
+        npn_stress.parse(read(OUTPUT).replace("0.95 0.95 3.1e-04", "10.95 0.95 3.1e-04"))
 
 
 def test_report_lines_keep_devices_out_of_figures():
@@ -152,6 +173,8 @@ def test_missing_device_value_fails():
         npn_stress.read_output(read(OUTPUT).replace(SECOND, "npn_stress xa.x1.xq2 -0.09"))
     with pytest.raises(npn_stress.StressError, match="garbled"):
         npn_stress.read_output(read(OUTPUT).replace("0.95 0.95", "0.95 $&npn_vce_max_1"))
+    with pytest.raises(npn_stress.StressError, match="garbled"):
+        npn_stress.read_output(read(OUTPUT).replace("3.1e-04 0.35", "3.1e-04"))
     with pytest.raises(npn_stress.StressError, match="garbled"):
         npn_stress.read_output(read(OUTPUT).replace("0.21 4.0e-04 0", "0.21 0"))
 
@@ -271,3 +294,38 @@ def test_ngspice_tail_margin(tmp_path, ngspice):
     assert tails["xt.xm3"][0] == pytest.approx(switched, abs=0.02)
     assert tails["xt.xm3"][1] > 5e-6
     assert (tails["xt.xm1"][2], tails["xt.xm3"][2]) == (0, 1)
+
+
+@pytest.mark.ngspice
+def test_ngspice_vce_while_conducting(tmp_path, ngspice):
+    # xq1 conducts with Vce 0.5 V for the first half, then is switched off
+    # with Vce 0.15 V. xq2 conducts throughout at Vce 0.3 V, at the edge of
+    # saturation, and must be caught.
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    deck = "\n".join([
+        "vce while conducting case",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        ".temp 25",
+        "Vb   b   0  0.9",
+        "Ve1  e1  0  PWL(0 0 0.49n 0 0.51n 0.6)",
+        "Vc1  c1  0  PWL(0 0.5 0.49n 0.5 0.51n 0.75)",
+        "Vc2  c2  0  0.3",
+        "Vb2  b2  0  0.85",
+        "XQ1  c1  b   e1  0  npn13G2 Nx=1",
+        "XQ2  c2  b2  0   0  npn13G2 Nx=1",
+        ".end", ""])
+    before, after = npn_stress.control_lines(deck, base=str(tmp_path))
+    control = [".control"] + before + ["tran 2p 1n"] + after + [".endc"]
+    (tmp_path / "run.sp").write_text(deck.replace(".end\n", "\n".join(control) + "\n.end\n"))
+
+    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    npns = npn_stress.read_output(run.stdout)[0]
+    # taken on the way off too, while the current is still over half its peak
+    assert 0.45 < npns["xq1"][1] <= 0.5
+    assert npns["xq1"][4] == pytest.approx(0.15, abs=1e-3)
+    assert npns["xq1"][0] == pytest.approx(0.4, abs=1e-3)
+    summary = npn_stress.parse(run.stdout)
+    assert summary["vce_min_v"] == (pytest.approx(0.3, abs=1e-3), "xq2")
+    assert summary["vbc_max_v"] == (pytest.approx(0.55, abs=1e-3), "xq2")
+    assert summary["vce_min_run_v"] == (pytest.approx(0.15, abs=1e-3), "xq1")
