@@ -58,6 +58,8 @@ SOURCE_OHM = 50.0
 CK2_COMMON_BELOW_VCC = 0.95
 CK2_SWING = 0.6                 # peak to peak, differential
 CK2_EDGE = 40e-12 / 0.6         # 40 ps 20-80 %
+CK2_LANE_PAIRS = 30             # clock pairs on the lane's ck2 buffer beyond this bench's two
+CK2_WIRE = 20e-15               # the lane's wire load estimate a side
 
 POWER_FROM = 8e-9
 
@@ -154,7 +156,22 @@ def main_deck(header, netlist, extra, words, vdd):
         "",
         "* next stage, two Nx=1 bases like the selector pair it feeds in the lane",
         "Xslave   q_p  q_n  ck2_buf_p  ck2_buf_n  slave_p  slave_n  vcc  0  nbias  ecl_latch",
+        "",
+        "* the rest of the lane's ck2 load",
+        "* The buffer drives 32 clock pairs in the lane. With two alone its edges were",
+        "* faster than the lane's and the latch clock pairs read up to 8 mV more Vbc.",
+        "* The stand-in collectors sit 0.75 V under VCC, so no stand-in sets a worst figure.",
+        ".subckt clock_pair_load ck_p ck_n collector vss bias",
+        "XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1",
+        "XQ2  collector  ck_n  tail  vss  npn13G2  Nx=1",
+        "XM1  tail  bias  vss  vss  sg13_hv_nmos  w=80u  l=0.5u  ng=8",
+        ".ends clock_pair_load",
+        "Vstand  stand_collector  0  {vcc-0.75}",
+        f"Cwck2p  ck2_buf_p  0  {CK2_WIRE:.3g}",
+        f"Cwck2n  ck2_buf_n  0  {CK2_WIRE:.3g}",
     ]
+    lines += [f"Xck2load{k}  ck2_buf_p  ck2_buf_n  stand_collector  0  nbias  clock_pair_load"
+              for k in range(CK2_LANE_PAIRS)]
     return lines
 
 

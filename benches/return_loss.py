@@ -244,7 +244,7 @@ def npn_nodes():
 
 
 def write_deck(path, header, netlist, msb, lsb):
-    high, low = "-0.2", "-0.4"
+    high, low = "-0.24", "-0.44"
     levels = {
         "mp": high if msb > 0 else low, "mn": low if msb > 0 else high,
         "lp": high if lsb > 0 else low, "ln": low if lsb > 0 else high,

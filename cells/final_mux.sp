@@ -30,30 +30,31 @@ XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 
 * -----------------------------------------------------------------------------
 * Selector
 * -----------------------------------------------------------------------------
-* The loads are 30 ohm at 10 mA rather than 50 ohm at 6 mA. The output node
-* carries about 500 fF with the predriver bases and their tails, and 50 ohm
-* gave edges near 25 ps.
+* The loads are 25 ohm at 12 mA rather than 50 ohm at 6 mA. The output node
+* carries about 500 fF with the predriver bases and their tails, and the edge
+* at 125 C is set by that RC, not by the clock.
+* 50 ohm gave edges near 25 ps and 30 ohm 21 ps at 125 C.
 
 * output loads
-XR0   vcc      q_top     vss       rppd w=20u l=0.5u        ; 10 ohm, 0.1 V common drop
-XRP   q_top    q_p       vss       rppd w=10u l=0.885u      ; 30 ohm, 0.3 V swing
-XRN   q_top    q_n       vss       rppd w=10u l=0.885u      ; 30 ohm, 0.3 V swing
+XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 0.1 V common drop at 12.6 mA
+XRP   q_top    q_p       vss       rppd w=10u l=0.738u      ; 25 ohm, 0.3 V swing
+XRN   q_top    q_n       vss       rppd w=10u l=0.738u      ; 25 ohm, 0.3 V swing
 
 * data pairs
-XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
 
 * clock pair and tail
-XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=5        ; 2 mA an emitter, half the ck8 load of Nx = 10
-XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=5        ; 2 mA an emitter, half the ck8 load of Nx = 10
-XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1000u l=0.5u ng=100 ; 10 mA tail, 10 um fingers
+XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1200u l=0.5u ng=120 ; 12 mA tail, 10 um fingers
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
 * pair with Vce near 0.3 V. 0.3 mA holds it near 0.4 V from -40 to 25 C.
-XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 9 mV on the 30 ohm loads
-XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 9 mV on the 30 ohm loads
+XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
+XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
 
 .ends final_mux

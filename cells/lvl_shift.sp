@@ -5,10 +5,10 @@
 .subckt lvl_shift line vdd vcc vss out_p out_n bias
 
 * true and complement drive
-XM1   line_n line   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u       ; complement edge matched to the pass gate
-XM2   line_n line   vss    vss  sg13_lv_nmos w=3u   l=0.13u       ; complement edge matched to the pass gate
-XM3   line_p vdd    line   vss  sg13_lv_nmos w=2u   l=0.13u       ; pass gate, one inverter delay
-XM4   line_p vss    line   vdd  sg13_lv_pmos w=4u   l=0.13u       ; pass gate, one inverter delay
+XM1   line_n line   vdd    vdd  sg13_lv_pmos w=12u  l=0.13u       ; complement edge matched to the pass gate
+XM2   line_n line   vss    vss  sg13_lv_nmos w=6u   l=0.13u       ; complement edge matched to the pass gate
+XM3   line_p vdd    line   vss  sg13_lv_nmos w=4u   l=0.13u       ; pass gate, one inverter delay, sized for the 40 um switch
+XM4   line_p vss    line   vdd  sg13_lv_pmos w=8u   l=0.13u       ; pass gate, one inverter delay, sized for the 40 um switch
 
 * loads
 XR1   vcc    out_p  vss    rppd          w=0.5u l=2.65u           ; 1.5 k, 0.3 V at 0.2 mA
@@ -33,11 +33,21 @@ XM10  drain_n bias  vss    vss  sg13_hv_nmos w=1u   l=0.5u        ; 10 uA mirror
 XM11  drain_p bias  vss    vss  sg13_hv_nmos w=1u   l=0.5u        ; 10 uA mirror, 15 mV off the high level
 
 * switches, each under its own source
-XM5   drain_n line_p src_n vss  sg13_hv_nmos w=20u  l=0.45u       ; wide, leaves 0.3 V on the source
-XM6   drain_p line_n src_p vss  sg13_hv_nmos w=20u  l=0.45u       ; wide, leaves 0.3 V on the source
+XM5   drain_n line_p src_n vss  sg13_hv_nmos w=40u  l=0.45u ng=4  ; near threshold at 0.2 mA, leaves 0.23 V on the source at -40 C
+XM6   drain_p line_n src_p vss  sg13_hv_nmos w=40u  l=0.45u ng=4  ; near threshold at 0.2 mA, leaves 0.23 V on the source at -40 C
+
+* source gate
+* The sources run at a quarter of the bias line's current density, so their
+* Vdsat sits about 0.1 V under that of a tail on the bias line and they stay
+* saturated under a switch gated from VDD at every corner.
+XM12  source_d bias     vss  vss  sg13_hv_nmos w=10u  l=0.5u         ; 0.1 mA, one bias unit
+XM13  source_d source_d vcc  vcc  sg13_hv_pmos w=20u  l=1u           ; 0.1 mA diode
+XM14  source_g source_d vcc  vcc  sg13_hv_pmos w=20u  l=1u           ; 0.1 mA copy of XM13
+XM15  source_g source_g vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4    ; 0.1 mA at a quarter of the tail density
+XC2   source_g vss      cap_cmim               w=10u  l=10u          ; holds the gate through switching
 
 * current sources
-XM7   src_n  bias   vss    vss  sg13_hv_nmos w=20u  l=0.5u ng=2   ; 0.2 mA mirror
-XM8   src_p  bias   vss    vss  sg13_hv_nmos w=20u  l=0.5u ng=2   ; 0.2 mA mirror
+XM7   src_n  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA, twice XM15
+XM8   src_p  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA, twice XM15
 
 .ends lvl_shift

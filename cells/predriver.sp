@@ -10,7 +10,7 @@
 + d_p d_n vcc vss bias
 
 * loads
-XR1   vcc  top  vss  rppd w=2u l=1.66u   ; 250 ohm, 0.8 mA sets the 0.2 V shift
+XR1   vcc  top  vss  rppd w=2u l=1.99u   ; 300 ohm, 0.24 V shift keeps the driver pairs over 0.4 V Vce at slow
 XR2   top  d_p  vss  rppd w=2u l=1.66u   ; 250 ohm, 0.8 mA sets the 0.2 V swing
 XR3   top  d_n  vss  rppd w=2u l=1.66u   ; same as XR2
 

@@ -19,6 +19,7 @@ SIGNAL_CURRENT = 5e-6           # ten times a disabled predriver pair's keeper
 CARRYING = 0.5                  # share of mean current at which a tail counts
 CONDUCTING = 0.5                # share of peak collector current at which Vce counts
 SETTLED = 0.1                   # switch and tail currents agree within this share
+SWITCHED_ON = 0.9               # share of peak current at which a tail under a switch counts
 UNCOUNTED = 10.0                # volts added where a tail does not count
 GROUND = ("0", "gnd")
 KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -309,10 +310,13 @@ def stress_lines(npns, tails=()):
     sits on its keep-alive with a low Vce and carries no signal. A device that
     saturates while it conducts keeps its current and is still counted, and
     Vbc, Vce at its largest and Vce over the whole run are taken at every point.
-    A tail's margin counts only while it carries at least half its mean current
-    and, under a switch, while the switch passes that same current
-    within a tenth. A switched tail leaves saturation each time its switch opens
-    or closes, and those instants say nothing about its compliance.
+    A tail's margin counts only while it carries at least half its mean current.
+    A tail under a switch counts only while the switch passes its current
+    within a tenth and it carries SWITCHED_ON of its on current, the mean over
+    those points. Its drain rises through triode each time the switch gate
+    ramps up, and those instants say nothing about its compliance, while a
+    tail held in triode with the switch fully on still counts, because its
+    steady current is then its on current.
     """
     lines = [f'echo "{PREFIX}_count {len(npns)} {len(tails)}"']
     for i, device in enumerate(npns):
@@ -334,7 +338,12 @@ def stress_lines(npns, tails=()):
                   f"let tail_out_{i} = tail_ids_{i} lt ({CARRYING} * mean(tail_ids_{i}))"]
         if device.switches:
             through = " + ".join(f"{mos_name(switch)}[ids]" for switch in device.switches)
-            lines.append(f"let tail_out_{i} = tail_out_{i} + (abs({through} - tail_ids_{i}) gt ({SETTLED} * tail_ids_{i}))")
+            lines += [
+                f"let tail_out_{i} = tail_out_{i} + (abs({through} - tail_ids_{i}) gt ({SETTLED} * tail_ids_{i}))",
+                f"let tail_on_{i} = tail_out_{i} lt 0.5",
+                f"let tail_steady_{i} = mean(tail_ids_{i} * tail_on_{i}) / (mean(tail_on_{i}) + 1e-12)",
+                f"let tail_out_{i} = tail_out_{i} + (tail_ids_{i} lt ({SWITCHED_ON} * tail_steady_{i}))",
+            ]
         lines += [
             f"let tail_margin_{i} = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out_{i} gt 0))",
             f"let tail_mean_{i} = mean(tail_ids_{i})",

@@ -91,7 +91,11 @@ def test_tails_found_through_switches(tmp_path):
     assert tails == [("xt.xm1", "xt.e1", "0", ()), ("xt.xm3", "xt.s2", "0", ("xt.xm2",))]
     lines = npn_stress.stress_lines(npns, tails)
     assert lines[0] == 'echo "npn_stress_count 2 2"'
+    assert "let tail_out_0 = tail_ids_0 lt (0.5 * mean(tail_ids_0))" in lines
     assert "let tail_out_1 = tail_ids_1 lt (0.5 * mean(tail_ids_1))" in lines
+    assert "let tail_on_1 = tail_out_1 lt 0.5" in lines
+    assert "let tail_steady_1 = mean(tail_ids_1 * tail_on_1) / (mean(tail_on_1) + 1e-12)" in lines
+    assert "let tail_out_1 = tail_out_1 + (tail_ids_1 lt (0.9 * tail_steady_1))" in lines
     assert ("let tail_out_1 = tail_out_1 + (abs(@n.xt.xm2.nsg13_hv_nmos[ids] - tail_ids_1) "
             "gt (0.1 * tail_ids_1))") in lines
     assert "let tail_margin_0 = vecmin(@n.xt.xm1.nsg13_hv_nmos[vsat] + 10.0 * (tail_out_0 gt 0))" in lines
@@ -329,3 +333,36 @@ def test_ngspice_vce_while_conducting(tmp_path, ngspice):
     assert summary["vce_min_v"] == (pytest.approx(0.3, abs=1e-3), "xq2")
     assert summary["vbc_max_v"] == (pytest.approx(0.55, abs=1e-3), "xq2")
     assert summary["vce_min_run_v"] == (pytest.approx(0.15, abs=1e-3), "xq1")
+
+
+@pytest.mark.ngspice
+def test_ngspice_switched_tail_in_triode_is_caught(tmp_path, ngspice):
+    # A long, narrow switch drops most of the emitter voltage, so the tail
+    # under it sits in triode for the whole on part and must read negative.
+    # The enable falls over 200 ps, as a CMOS edge would.
+    cells = TAIL_CELLS.replace("XM2  e2   en    s2   vss  sg13_hv_nmos w=40u l=0.5u",
+                               "XM2  e2   en    s2   vss  sg13_hv_nmos w=1u l=8u")
+    (tmp_path / "cells.sp").write_text(cells)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                         + "".join(f"osdi {path}\n" for path in OSDI))
+    deck = "\n".join([
+        "switched tail in triode case",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        ".include cells.sp",
+        "Vc c 0 2.0", "Vb b 0 1.5", "Vbias bias 0 0.9",
+        "Ven en 0 PWL(0 2.5 0.4n 2.5 0.6n 0)",
+        "XT c b bias en 0 tail_cell",
+        "Ve1 xt.e1 0 0.6",
+        ".end", ""])
+    before, after = npn_stress.control_lines(deck, base=str(tmp_path))
+    probe = ["print v(xt.s2) - @n.xt.xm3.nsg13_hv_nmos[vdss]"]
+    control = [".control", "op"] + probe + before + ["tran 5p 1n"] + after + [".endc"]
+    (tmp_path / "run.sp").write_text(deck.replace(".end\n", "\n".join(control) + "\n.end\n"))
+
+    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    tails = npn_stress.read_output(run.stdout)[1]
+    switched = float(re.search(r"^v\(xt.s2\) - \S+ = (\S+)", run.stdout, re.M)[1])
+    assert switched < -0.05
+    assert tails["xt.xm3"][0] == pytest.approx(switched, abs=0.02)
