@@ -19,7 +19,7 @@ SIGNAL_CURRENT = 5e-6           # ten times a disabled predriver pair's keeper
 CARRYING = 0.5                  # share of mean current at which a tail counts
 CONDUCTING = 0.5                # share of peak collector current at which Vce counts
 SETTLED = 0.1                   # switch and tail currents agree within this share
-SWITCHED_ON = 0.9               # share of peak current at which a tail under a switch counts
+SETTLED_SLEW = 0.5e9            # V/s, drain slew under which a switched tail counts
 UNCOUNTED = 10.0                # volts added where a tail does not count
 GROUND = ("0", "gnd")
 KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -312,11 +312,10 @@ def stress_lines(npns, tails=()):
     Vbc, Vce at its largest and Vce over the whole run are taken at every point.
     A tail's margin counts only while it carries at least half its mean current.
     A tail under a switch counts only while the switch passes its current
-    within a tenth and it carries SWITCHED_ON of its on current, the mean over
-    those points. Its drain rises through triode each time the switch gate
-    ramps up, and those instants say nothing about its compliance, while a
-    tail held in triode with the switch fully on still counts, because its
-    steady current is then its on current.
+    within a tenth and its drain moves slower than SETTLED_SLEW. Its drain
+    rises through triode each time the switch gate ramps up, and those
+    instants say nothing about its compliance, while a tail held in triode
+    with the switch fully on has a settled drain and still counts.
     """
     lines = [f'echo "{PREFIX}_count {len(npns)} {len(tails)}"']
     for i, device in enumerate(npns):
@@ -340,9 +339,7 @@ def stress_lines(npns, tails=()):
             through = " + ".join(f"{mos_name(switch)}[ids]" for switch in device.switches)
             lines += [
                 f"let tail_out_{i} = tail_out_{i} + (abs({through} - tail_ids_{i}) gt ({SETTLED} * tail_ids_{i}))",
-                f"let tail_on_{i} = tail_out_{i} lt 0.5",
-                f"let tail_steady_{i} = mean(tail_ids_{i} * tail_on_{i}) / (mean(tail_on_{i}) + 1e-12)",
-                f"let tail_out_{i} = tail_out_{i} + (tail_ids_{i} lt ({SWITCHED_ON} * tail_steady_{i}))",
+                f"let tail_out_{i} = tail_out_{i} + (abs(deriv({voltage(device.drain)})) gt {SETTLED_SLEW:g})",
             ]
         lines += [
             f"let tail_margin_{i} = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out_{i} gt 0))",

@@ -93,9 +93,8 @@ def test_tails_found_through_switches(tmp_path):
     assert lines[0] == 'echo "npn_stress_count 2 2"'
     assert "let tail_out_0 = tail_ids_0 lt (0.5 * mean(tail_ids_0))" in lines
     assert "let tail_out_1 = tail_ids_1 lt (0.5 * mean(tail_ids_1))" in lines
-    assert "let tail_on_1 = tail_out_1 lt 0.5" in lines
-    assert "let tail_steady_1 = mean(tail_ids_1 * tail_on_1) / (mean(tail_on_1) + 1e-12)" in lines
-    assert "let tail_out_1 = tail_out_1 + (tail_ids_1 lt (0.9 * tail_steady_1))" in lines
+    assert "let tail_out_1 = tail_out_1 + (abs(deriv(v(xt.s2))) gt 5e+08)" in lines
+    assert not any("deriv" in line for line in lines if "tail_out_0" in line)
     assert ("let tail_out_1 = tail_out_1 + (abs(@n.xt.xm2.nsg13_hv_nmos[ids] - tail_ids_1) "
             "gt (0.1 * tail_ids_1))") in lines
     assert "let tail_margin_0 = vecmin(@n.xt.xm1.nsg13_hv_nmos[vsat] + 10.0 * (tail_out_0 gt 0))" in lines
