@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lane.toml
 CORNER  ?= typical
 
-BLOCKS  := ecl_front ecl_back driver
+BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 

@@ -175,7 +175,12 @@ def main_deck(header, netlist, extra, words, vdd):
     return lines
 
 
+# The level shifter's own source gate is set too, because from the default
+# start its operating point at 125 C fails even with self-heating off.
+SHIFT_GUESS = "v(xshift{0}.source_g)=0.75 v(xshift{0}.src_n)=0.3 v(xshift{0}.src_p)=0.3"
+
 MAIN_GUESS = [
+    ".nodeset " + SHIFT_GUESS.format(""),
     ".nodeset v(nbias)=0.92 v(iref)=0.92 v(shift_p)={vcc-0.15} v(shift_n)={vcc-0.15}",
     ".nodeset v(ck2_buf_p)={vcc-0.95} v(ck2_buf_n)={vcc-0.65} v(q_p)={vcc-0.15} v(q_n)={vcc-0.15}",
     "+ v(slave_p)={vcc-0.15} v(slave_n)={vcc-0.15}",
@@ -200,7 +205,9 @@ def rout_deck(header, netlist, extra):
     return lines
 
 
-ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92"]
+ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92",
+              ".nodeset " + SHIFT_GUESS.format("_high"),
+              ".nodeset " + SHIFT_GUESS.format("_low")]
 
 
 def control(tstop, max_step, saves, vectors, out_name, stress=()):

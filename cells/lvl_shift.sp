@@ -39,15 +39,16 @@ XM6   drain_p line_n src_p vss  sg13_hv_nmos w=40u  l=0.45u ng=4  ; near thresho
 * source gate
 * The sources run at a quarter of the bias line's current density, so their
 * Vdsat sits about 0.1 V under that of a tail on the bias line and they stay
-* saturated under a switch gated from VDD at every corner.
-XM12  source_d bias     vss  vss  sg13_hv_nmos w=10u  l=0.5u         ; 0.1 mA, one bias unit
-XM13  source_d source_d vcc  vcc  sg13_hv_pmos w=20u  l=1u           ; 0.1 mA diode
-XM14  source_g source_d vcc  vcc  sg13_hv_pmos w=20u  l=1u           ; 0.1 mA copy of XM13
+* saturated under a switch gated from VDD at every corner. The gate is fed
+* from VCC through rppd rather than a pMOS mirror, which held the lane's
+* power-up at its first step. The current follows VCC - Vgs over rppd, so the
+* swing follows VCC and rppd spread cancels from it.
+XR4   vcc      source_g vss              rppd         w=0.5u l=30u   ; 15.6 k, 0.1 mA at typical
 XM15  source_g source_g vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4    ; 0.1 mA at a quarter of the tail density
 XC2   source_g vss      cap_cmim               w=10u  l=10u          ; holds the gate through switching
 
 * current sources
-XM7   src_n  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA, twice XM15
-XM8   src_p  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA, twice XM15
+XM7   src_n  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA at typical, twice XM15
+XM8   src_p  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA at typical, twice XM15
 
 .ends lvl_shift

@@ -425,3 +425,60 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        pair.
      - Open. It needs a smaller data swing or about 0.2 mA a side of keep-alive in every
        gate.
+
+11. Device rule, final-mux edge and level-shifter sources
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``scripts/npn_stress.py``
+     - The smallest Vce was taken over the whole run, so a latch or selector pair switched off
+       by its clock pair, which sits on its keep-alive and carries no signal, read about
+       0.30 V at 125 °C.
+     - The smallest Vce of a signal-carrying device is taken where its collector current is at
+       least half its peak. Vbc and the largest Vce stay over the whole run, and the smallest
+       Vce over the whole run is printed beside it.
+   * - ``final_mux`` at slow
+     - The output edge (25.6 ps in ``benches/ecl_back.sp``, 22.4 ps in the shorter
+       ``benches/final_mux_edge.sp``) is set by 30 ohm loads against about 500 fF a side, not
+       by the clock. An ideal clock with 5 ps edges at the selector gave the same edge, a ck8
+       swing of 0.36 V in place of 0.24 V saved 1.3 ps and Nx = 10 clock pairs 1.5 ps.
+     - 25 ohm loads at 12 mA with Nx = 10 clock pairs, 19.9 ps in
+       ``benches/final_mux_edge.sp`` at slow for about 0.9 pJ/bit more. ``benches/ecl_back.sp``
+       was not rerun (seven runs of about 10 CPU minutes each at slow).
+   * - ``lvl_shift``
+     - The switches, gated from VDD, left 0.17 and 0.20 V on their sources at cold and slow,
+       while the sources on the bias line needed 0.21 and 0.29 V of Vdsat, so they sat in
+       triode there even with the switch fully on.
+     - Sources at a quarter of the tail density from their own 0.1 mA diode, 40 um switches
+       and drivers twice as wide. At the operating point with the switch on the margin is
+       100 mV at cold and 80 mV at slow.
+   * - ``lvl_shift`` source gate
+     - The first source gate copied a bias unit through a pMOS mirror. Its operating point at
+       125 °C failed in the branch bench even with self-heating off, and the lane's power-up
+       stopped at its first step.
+     - The diode is fed from VCC through 15.6 k rppd, which starts like any resistor-fed node.
+       The source current then follows VCC - Vgs, 133 to 228 uA from cold to fast, and the
+       branch bench sets the source gate with ``.nodeset``.
+   * - tail margin print
+     - A tail under a switch counted wherever the switch current crossed the tail current,
+       which happens while the switch gate ramps and the tail's drain is still rising, so a
+       level shifter with 0.17 V of margin at its operating point read -0.07 V.
+     - A switched tail also needs its drain to move slower than 0.5 V/ns. A tail held in
+       triode with its switch on still counts.
+   * - ``predriver``, ``driver_slice`` at slow
+     - The driver pairs reached 0.371 V Vce in ``return_loss`` at slow, because the pad falls
+       to VCC - 0.58 V there and the coil lowers the driver node about 7 mV more.
+     - Predriver shift 0.24 V in place of 0.2 V, so the driver emitters sit 40 mV lower,
+       0.413 V at slow.
+   * - ``benches/branch.py``
+     - The bench's ck2 buffer drove the clock pairs of two latches, where the lane's drives
+       32, so its clock edges were faster and the latch clock and track pairs read 0.402 to
+       0.408 V Vbc at typical, cold and fast.
+     - The other 30 clock pairs stand in with their tails and collectors 0.75 V under VCC,
+       with the lane's 20 fF of wire a side.
