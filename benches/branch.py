@@ -63,6 +63,19 @@ CK2_WIRE = 20e-15               # the lane's wire load estimate a side
 
 POWER_FROM = 8e-9
 
+# The ck2 buffer drives 32 clock pairs in the lane. With two alone its edges
+# were faster than the lane's and the latch clock pairs read about 0.02 V more
+# Vbc. The stand-in collectors sit 0.75 V under VCC, so no stand-in sets a
+# worst figure. The cell goes in a file of its own so that the start copy
+# switches its self-heating off with the rest.
+CLOCK_LOAD = """* clock_pair_load  one lane clock pair on the ck2 buffer
+.subckt clock_pair_load ck_p ck_n collector vss bias
+XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1
+XQ2  collector  ck_n  tail  vss  npn13G2  Nx=1
+XM1  tail  bias  vss  vss  sg13_hv_nmos  w=80u  l=0.5u  ng=8
+.ends clock_pair_load
+"""
+
 # output resistance, both levels in one run, after the first word has
 # flushed the pipeline's state at the operating point
 ROUT_CURRENT = 100e-6
@@ -157,15 +170,7 @@ def main_deck(header, netlist, extra, words, vdd):
         "* next stage, two Nx=1 bases like the selector pair it feeds in the lane",
         "Xslave   q_p  q_n  ck2_buf_p  ck2_buf_n  slave_p  slave_n  vcc  0  nbias  ecl_latch",
         "",
-        "* the rest of the lane's ck2 load",
-        "* The buffer drives 32 clock pairs in the lane. With two alone its edges were",
-        "* faster than the lane's and the latch clock pairs read up to 8 mV more Vbc.",
-        "* The stand-in collectors sit 0.75 V under VCC, so no stand-in sets a worst figure.",
-        ".subckt clock_pair_load ck_p ck_n collector vss bias",
-        "XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1",
-        "XQ2  collector  ck_n  tail  vss  npn13G2  Nx=1",
-        "XM1  tail  bias  vss  vss  sg13_hv_nmos  w=80u  l=0.5u  ng=8",
-        ".ends clock_pair_load",
+        "* the rest of the lane's ck2 load, clock_pair_load from CLOCK_LOAD",
         "Vstand  stand_collector  0  {vcc-0.75}",
         f"Cwck2p  ck2_buf_p  0  {CK2_WIRE:.3g}",
         f"Cwck2n  ck2_buf_n  0  {CK2_WIRE:.3g}",
@@ -271,6 +276,9 @@ def bench(compared_count=COMPARED):
     extra = []
     if ".subckt cmos_branch" not in netlist_text.lower():
         extra.append(str(ROOT / "cells" / "cmos_branch.sp"))
+    clock_load = os.path.join(folder, "clock_pair_load.sp")
+    with open(clock_load, "w") as handle:
+        handle.write(CLOCK_LOAD)
 
     # pattern, word w input i carries line bit 8w + i
     word_count = int(np.ceil((compared_count + 8) / 8)) + 1
@@ -278,7 +286,7 @@ def bench(compared_count=COMPARED):
     words = [bits[8 * w:8 * w + 8] for w in range(word_count)]
 
     # main run
-    body = main_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra, words, vdd)
+    body = main_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra + [clock_load], words, vdd)
     vectors = ["v(ck1g_source)", "v(ck2p_source)", "v(ck2n_source)", "v(line)",
                "v(shift_p)", "v(shift_n)", "v(ck2_buf_p)", "v(ck2_buf_n)",
                "v(q_p)", "v(q_n)", "i(vbranch)"]
