@@ -64,10 +64,10 @@ CK2_WIRE = 20e-15               # the lane's wire load estimate a side
 POWER_FROM = 8e-9
 
 # The ck2 buffer drives 32 clock pairs in the lane. With two alone its edges
-# were faster than the lane's and the latch clock pairs read about 0.02 V more
-# Vbc. The stand-in collectors sit 0.75 V under VCC, so no stand-in sets a
-# worst figure. The cell goes in a file of its own so that the start copy
-# switches its self-heating off with the rest.
+# were faster than the lane's, and the latch clock pairs read up to 0.408 V
+# Vbc where the lane's stay under 0.4 V. The stand-in collectors sit 0.75 V
+# under VCC, so no stand-in sets a worst figure. The cell goes in a file of
+# its own so that the start copy switches its self-heating off with the rest.
 CLOCK_LOAD = """* clock_pair_load  one lane clock pair on the ck2 buffer
 .subckt clock_pair_load ck_p ck_n collector vss bias
 XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1

@@ -482,3 +482,8 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        0.408 V Vbc at typical, cold and fast.
      - The other 30 clock pairs stand in with their tails and collectors 0.75 V under VCC,
        with the lane's 20 fF of wire a side.
+   * - ``benches/branch.py`` at slow
+     - With the stand-ins written in the deck itself, the operating point at 125 °C failed
+       again at the level-shifter cascode, because the start copy switches self-heating off
+       only in included netlists and the 60 stand-in devices kept theirs.
+     - The stand-in cell is written to a file of its own in the run folder and included.
