@@ -457,7 +457,9 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        triode there even with the switch fully on.
      - Sources at a quarter of the tail density from their own 0.1 mA diode, 40 um switches
        and drivers twice as wide. At the operating point with the switch on the margin is
-       100 mV at cold and 80 mV at slow.
+       100 mV at cold and 80 mV at slow. In the lane at cold the print gives 49.5 mV, 0.5 mV
+       short (open). A longer XR4 (33 um) gave 9 mV more at the operating point and was not
+       run in the lane.
    * - ``lvl_shift`` source gate
      - The first source gate copied a bias unit through a pMOS mirror. Its operating point at
        125 °C failed in the branch bench even with self-heating off, and the lane's power-up
