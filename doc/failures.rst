@@ -489,3 +489,7 @@ Each failure met while the lane was built is listed with its cause and its fix, 
        again at the level-shifter cascode, because the start copy switches self-heating off
        only in included netlists and the 60 stand-in devices kept theirs.
      - The stand-in cell is written to a file of its own in the run folder and included.
+   * - ``benches/branch.py`` at fast
+     - With the present cells the first operating point at fast (self-heating off) failed, and
+       the lane at fast was not rerun.
+     - Open.
