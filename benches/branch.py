@@ -58,8 +58,23 @@ SOURCE_OHM = 50.0
 CK2_COMMON_BELOW_VCC = 0.95
 CK2_SWING = 0.6                 # peak to peak, differential
 CK2_EDGE = 40e-12 / 0.6         # 40 ps 20-80 %
+CK2_LANE_PAIRS = 30             # clock pairs on the lane's ck2 buffer beyond this bench's two
+CK2_WIRE = 20e-15               # the lane's wire load estimate a side
 
 POWER_FROM = 8e-9
+
+# The ck2 buffer drives 32 clock pairs in the lane. With two alone its edges
+# were faster than the lane's, and the latch clock pairs read up to 0.408 V
+# Vbc where the lane's stay under 0.4 V. The stand-in collectors sit 0.75 V
+# under VCC, so no stand-in sets a worst figure. The cell goes in a file of
+# its own so that the start copy switches its self-heating off with the rest.
+CLOCK_LOAD = """* clock_pair_load  one lane clock pair on the ck2 buffer
+.subckt clock_pair_load ck_p ck_n collector vss bias
+XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1
+XQ2  collector  ck_n  tail  vss  npn13G2  Nx=1
+XM1  tail  bias  vss  vss  sg13_hv_nmos  w=80u  l=0.5u  ng=8
+.ends clock_pair_load
+"""
 
 # output resistance, both levels in one run, after the first word has
 # flushed the pipeline's state at the operating point
@@ -154,11 +169,23 @@ def main_deck(header, netlist, extra, words, vdd):
         "",
         "* next stage, two Nx=1 bases like the selector pair it feeds in the lane",
         "Xslave   q_p  q_n  ck2_buf_p  ck2_buf_n  slave_p  slave_n  vcc  0  nbias  ecl_latch",
+        "",
+        "* the rest of the lane's ck2 load, clock_pair_load from CLOCK_LOAD",
+        "Vstand  stand_collector  0  {vcc-0.75}",
+        f"Cwck2p  ck2_buf_p  0  {CK2_WIRE:.3g}",
+        f"Cwck2n  ck2_buf_n  0  {CK2_WIRE:.3g}",
     ]
+    lines += [f"Xck2load{k}  ck2_buf_p  ck2_buf_n  stand_collector  0  nbias  clock_pair_load"
+              for k in range(CK2_LANE_PAIRS)]
     return lines
 
 
+# The level shifter's own source gate is set too, because from the default
+# start its operating point at 125 C fails even with self-heating off.
+SHIFT_GUESS = "v(xshift{0}.source_g)=0.75 v(xshift{0}.src_n)=0.3 v(xshift{0}.src_p)=0.3"
+
 MAIN_GUESS = [
+    ".nodeset " + SHIFT_GUESS.format(""),
     ".nodeset v(nbias)=0.92 v(iref)=0.92 v(shift_p)={vcc-0.15} v(shift_n)={vcc-0.15}",
     ".nodeset v(ck2_buf_p)={vcc-0.95} v(ck2_buf_n)={vcc-0.65} v(q_p)={vcc-0.15} v(q_n)={vcc-0.15}",
     "+ v(slave_p)={vcc-0.15} v(slave_n)={vcc-0.15}",
@@ -183,7 +210,9 @@ def rout_deck(header, netlist, extra):
     return lines
 
 
-ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92"]
+ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92",
+              ".nodeset " + SHIFT_GUESS.format("_high"),
+              ".nodeset " + SHIFT_GUESS.format("_low")]
 
 
 def control(tstop, max_step, saves, vectors, out_name, stress=()):
@@ -247,6 +276,9 @@ def bench(compared_count=COMPARED):
     extra = []
     if ".subckt cmos_branch" not in netlist_text.lower():
         extra.append(str(ROOT / "cells" / "cmos_branch.sp"))
+    clock_load = os.path.join(folder, "clock_pair_load.sp")
+    with open(clock_load, "w") as handle:
+        handle.write(CLOCK_LOAD)
 
     # pattern, word w input i carries line bit 8w + i
     word_count = int(np.ceil((compared_count + 8) / 8)) + 1
@@ -254,7 +286,7 @@ def bench(compared_count=COMPARED):
     words = [bits[8 * w:8 * w + 8] for w in range(word_count)]
 
     # main run
-    body = main_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra, words, vdd)
+    body = main_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra + [clock_load], words, vdd)
     vectors = ["v(ck1g_source)", "v(ck2p_source)", "v(ck2n_source)", "v(line)",
                "v(shift_p)", "v(shift_n)", "v(ck2_buf_p)", "v(ck2_buf_n)",
                "v(q_p)", "v(q_n)", "i(vbranch)"]
