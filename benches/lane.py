@@ -56,7 +56,7 @@ IREF              = 100e-6
 SETTLE            = 2e-9
 LATENCY_ALLOWANCE = 28 * UI
 STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
-POWER_UP          = 16e-9
+POWER_UP          = 40e-9
 POWER_UP_STEP     = 100e-12
 
 # 5 ps steps keep the lane near 10 CPU minutes. Against 2 ps steps they read

@@ -320,14 +320,10 @@ def main():
             lane_model.deck.DeckError, lane_model.model_eye.decoder.DecoderError, SweepError,
             FitError) as error:
         raise BenchError(str(error)) from None
-    # The trim loop is printed beside the model and holds no row here, so a
-    # trim fit that fails is printed as such and leaves the model rows judged.
     try:
         figures.update(trim_figures(run_dir, header, netlist))
-        figures["trim_run_failed"] = 0
-    except (FitError, TrimError, BenchError) as error:
-        print(f"model: trim loop not run, {error}", file=sys.stderr)
-        figures["trim_run_failed"] = 1
+    except (FitError, TrimError) as error:
+        raise BenchError(f"trim loop around the model: {error}") from None
     children = os.times()
     figures["cpu_minutes"] = (time.process_time() - started + children.children_user
                               + children.children_system) / 60

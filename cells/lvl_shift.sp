@@ -11,8 +11,8 @@ XM3   line_p vdd    line   vss  sg13_lv_nmos w=4u   l=0.13u       ; pass gate, o
 XM4   line_p vss    line   vdd  sg13_lv_pmos w=8u   l=0.13u       ; pass gate, one inverter delay, sized for the 40 um switch
 
 * loads
-XR1   vcc    out_p  vss    rppd          w=0.5u l=2.65u           ; 1.5 k, 0.3 V at 0.2 mA
-XR2   vcc    out_n  vss    rppd          w=0.5u l=2.65u           ; 1.5 k, 0.3 V at 0.2 mA
+XR1   vcc    out_p  vss    rppd          w=0.5u l=2.65u           ; 1.5 k, 0.27 V at 0.18 mA
+XR2   vcc    out_n  vss    rppd          w=0.5u l=2.65u           ; 1.5 k, 0.27 V at 0.18 mA
 
 * cascode base, VCC - 0.3 V
 * A deeper base puts more than 1.4 V across the off cascode at -40 C.
@@ -43,12 +43,12 @@ XM6   drain_p line_n src_p vss  sg13_hv_nmos w=40u  l=0.45u ng=4  ; near thresho
 * from VCC through rppd rather than a pMOS mirror, which held the lane's
 * power-up at its first step. The current follows VCC - Vgs over rppd, so the
 * swing follows VCC and rppd spread cancels from it.
-XR4   vcc      source_g vss              rppd         w=0.5u l=30u   ; 15.6 k, 0.1 mA at typical
+XR4   vcc      source_g vss              rppd         w=0.5u l=33u   ; 17.2 k, 0.09 mA at typical, Vdsat 50 mV under the switch at cold
 XM15  source_g source_g vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4    ; 0.1 mA at a quarter of the tail density
 XC2   source_g vss      cap_cmim               w=10u  l=10u          ; holds the gate through switching
 
 * current sources
-XM7   src_n  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA at typical, twice XM15
-XM8   src_p  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.2 mA at typical, twice XM15
+XM7   src_n  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.18 mA at typical, twice XM15
+XM8   src_p  source_g vss    vss  sg13_hv_nmos w=80u  l=0.5u ng=8   ; 0.18 mA at typical, twice XM15
 
 .ends lvl_shift

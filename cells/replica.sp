@@ -40,14 +40,14 @@ XM2   el   itail_l  vss  vss  sg13_hv_nmos w=132u l=1.5u ng=4  ; trim DAC line, 
 * ---------------------------------------------------------------------------
 * Base levels
 * ---------------------------------------------------------------------------
-* The high level is the predriver's, VCC - 0.2 V, from an rppd string on a
+* The high level is the predriver's, VCC - 0.24 V, from an rppd string on a
 * bias tail so that it tracks the predriver's own loads and the tails see
 * the same Vds. The low level sits 0.6 V below VCC, not the predriver's
 * 0.4 V. With 0.2 V an off device passes about 1.6 % of its pair's current
 * at 125 C, which in the replica lands on the other output and moved the
 * trim by 5 codes.
 
-XR9   vcc   high   vss  rppd  w=0.5u l=3.0u      ; 0.2 V at the 110 uA that the tail gives
+XR9   vcc   high   vss  rppd  w=0.5u l=3.6u      ; 0.24 V at the 110 uA that the tail gives
 XR10  high  low    vss  rppd  w=0.5u l=6.0u      ; 0.4 V more, an off device passes under 1e-4
 XM3   low   itail_m vss vss  sg13_hv_nmos w=10u l=0.5u        ; 100 uA, one bias unit
 
