@@ -8,9 +8,9 @@ Design review
 1. Findings
 -----------
 
-The plan was read before design work by reviewers who had no part in it, working from the
-requirements, the plan and the kit's model files by hand calculation. A second reading of the plan
-added the cases C1 to C4. The table below gives each finding with its failing case, severity, fix and
+The findings come from readings of the plan against the requirements and the kit's model files by
+hand calculation before design work (R rows), a second reading of the plan (C1 to C4) and a reading
+of the first lane and its runs (L1 to L11). The table below gives each finding with its failing case, severity, fix and
 the test or run that covers it. A cover marked *not built* has no test yet, and its row stands in
 ``signoff/pending``.
 

@@ -77,8 +77,8 @@ Each failure met while the lane was built is listed with its cause and its fix, 
    * - ``driver_slice``
      - rsil legs of 0.5 um have one contact (0.3 mA) but carry 0.73 mA at typical and 0.85 mA
        at fast.
-     - Legs of 1 um with three contacts, which adds about 70 fF a pad. Return loss is open
-       (section 5).
+     - Legs of 1 um with three contacts, which adds about 70 fF a pad. Return loss is then won
+       by the output coil (section 6).
    * - ``benches/return_loss.py``
      - One shared 250 ohm source on all 16 slices' bases multiplied their base-collector
        capacitance and gave 513 fF a side.
@@ -461,10 +461,15 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        reference took over 20 ns to charge their 380 um2 of gates. With supplies stepped on,
        the LSB line reached 87 % (slow) to 99 % (fast) of its current at 16 ns, where the lane
        takes its operating point, against 99.98 % before.
-     - Open. Units of 1 um and a 220 uA reference into 64 diode units reach over 99.96 % at
-       16 ns at every corner (stepped transient of the bias cell, the DAC and 17 LSB tails), but
-       the rlm bench then found codes 37 at typical and 38 at fast and untrimmed RLM of 0.952 and
-       0.939, so that version also needs its fixed part re-centred. It was not kept.
+     - Units of 1 um and a 220 uA reference into 64 diode units reach over 99.96 % at 16 ns at
+       every corner (stepped transient of the bias cell, the DAC and 17 LSB tails), but the rlm
+       bench then found codes 37 at typical and 38 at fast and untrimmed RLM of 0.952 and 0.939,
+       so that version was not kept. In the lane at cold the slow start showed: after a 16 ns
+       power-up the far-end level means moved by up to 15 mV between the two halves of the
+       record, the smallest eye was 44.8 mV and the model error 59.4 %. The lane's power-up,
+       which stands for the sequencer's bias wait, is now 40 ns (the DAC is past 99.96 % at
+       30 ns); at cold the smallest eye is then 63.9 mV and the model error 12.5 %, for about
+       1 CPU minute more.
    * - ``strongarm``
      - The offset bound was 7.55 mV, of which the 4 um2 latch pairs gave the largest share. With
        the DAC step at 0.77 to 0.83 mV at fast, a 3-sigma offset alone took 27 codes.
@@ -534,8 +539,9 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
      - The operating point of the start deck with self-heating off does not converge (the
        level-shifter cascode), while the same deck converges at 25 °C and at 125 °C with tt
        MOS. A larger keep-alive and ``rshunt`` do not help.
-     - Open. A start solved at 25 °C and given as ``.nodeset`` at 125 °C converges and the
-       bench then gives 0 errors in 64 bits (datasheet, section 17.3).
+     - ``scripts/spice_start.py`` falls back on a start solved at 25 °C, given as ``.nodeset``
+       at the bench's temperature, when the start with self-heating off fails. The bench then
+       gives 0 errors in 64 bits there (datasheet, section 15.3).
    * - ``driver_slice`` at 125 °C with VCC +5 % or ff MOS
      - The pad current rises about 7 % (outer level 576 to 619 mV), so the driver's Vbc
        reaches 0.405 V and its Vce 0.375 V in ``rlm``.
@@ -554,8 +560,8 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        crossed`` and with ``signoff sim signoff/lane.toml model --corner cold``). Rerun from the
        same model record, the split creeps one boundary sample at a time and settles after 112
        passes at one phase, and after 57 and 58 at the others.
-     - Open. A larger pass limit, or a stop when the means move less than a microvolt, with
-       a known-answer test of a slowly settling split.
+     - The pass limit is 2000, with a known-answer test of a split that creeps for 18 passes
+       and must fail with a limit of 10 (``tests/test_decoder.py``).
 
 14. Device rule, final-mux edge and level-shifter sources
 ---------------------------------------------------------
@@ -588,9 +594,8 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        triode there even with the switch fully on.
      - Sources at a quarter of the tail density from their own 0.1 mA diode, 40 um switches
        and drivers twice as wide. At the operating point with the switch on the margin is
-       100 mV at cold and 80 mV at slow. In the lane at cold the print gives 49.5 mV, 0.5 mV
-       short (open). A longer XR4 (33 um) gave 9 mV more at the operating point and was not
-       run in the lane.
+       100 mV at cold and 80 mV at slow. In the lane at cold the print gave 49.5 mV, 0.5 mV
+       short. A longer XR4 (33 um, 0.09 mA) gives 58.1 mV in the lane at cold.
    * - ``lvl_shift`` source gate
      - The first source gate copied a bias unit through a pMOS mirror. Its operating point at
        125 °C failed in the branch bench even with self-heating off, and the lane's power-up
@@ -623,4 +628,5 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
    * - ``benches/branch.py`` at fast
      - With the present cells the first operating point at fast (self-heating off) failed, and
        the lane at fast was not rerun.
-     - Open.
+     - The fallback on a 25 °C start of section 13. The branch bench at fast then gives 0 of 64
+       bits, and the lane at fast 0 of 127 symbols.
