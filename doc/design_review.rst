@@ -10,9 +10,9 @@ Design review
 
 The findings come from readings of the plan against the requirements and the kit's model files by
 hand calculation before design work (R rows), a second reading of the plan (C1 to C4) and a reading
-of the first lane and its runs (L1 to L11). The table below gives each finding with its failing case, severity, fix and
-the test or run that covers it. A cover marked *not built* has no test yet, and its row stands in
-``signoff/pending``.
+of the first lane and its runs (L1 to L11). The table below gives each finding with its failing
+case, severity, fix and the test or run that covers it. A cover marked *not built* has no test
+yet, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,10 @@ datasheet.
        neither the branch bench nor the lane ran there.
      - blocks the eye rows and prbs_corners
      - The branch bench starts in two steps: an operating point with the npn13G2 self-heating off
-       gives every node, thermal nodes included, as ``.nodeset`` for the real deck. The lane
-       starts from the operating point of a power-up with static clocks. Self-heating is on in
-       every figure.
+       gives every node, thermal nodes included, as ``.nodeset`` for the real deck, and where
+       that start fails, its solution at 25 °C is the ``.nodeset`` of the start at the bench's
+       temperature. The lane starts from the operating point of a 40 ns power-up with static
+       clocks. Self-heating is on in every figure.
      - ``branch`` and ``lane`` at slow; ``tests/test_spice_start.py``.
    * - L2
      - The pad node was 373 fF a side at typical and 419 fF at slow, so return loss was 5.8 to

@@ -544,12 +544,15 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        gives 0 errors in 64 bits there (datasheet, section 15.3).
    * - ``driver_slice`` at 125 °C with VCC +5 % or ff MOS
      - The pad current rises about 7 % (outer level 576 to 619 mV), so the driver's Vbc
-       reaches 0.405 V and its Vce 0.375 V in ``rlm``.
-     - Open. Tails that hold their current over VCC and the MOS corner, and a lower
-       predriver high level.
+       reached 0.405 V and its Vce 0.375 V in ``rlm``, and 0.448 V Vbc in ``return_loss``.
+     - The predriver's high level moved to VCC - 0.24 V (section 14), after which
+       ``return_loss`` reads 0.399 V Vbc at the crossings. Its Vce there, 0.376 V, and the
+       predriver and final-mux pairs' Vbc of 0.43 to 0.45 V remain open (datasheet, section
+       15.3; pending row ``crossed_device_rule``).
    * - ``ecl_latch`` at -40 °C with VCC +5 % and wcs rppd
      - The hold pair's Vbc is the latch swing, 0.431 V in the branch's slave latch.
-     - Open. A tail current that tracks the rppd corner.
+     - With the present cells the branch bench reads 0.404 V there. Open:
+       a tail current that tracks the rppd corner (pending row ``crossed_device_rule``).
    * - ``benches/model.py`` at crossed corners
      - ``settings/tap_map.txt`` records margins at the locked corners only, so the bench
        stopped before printing any figure.

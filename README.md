@@ -23,48 +23,52 @@ equaliser is a segmented three-tap FFE whose weights are counts of slices out of
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with estimated wire loads), at the
-typical corner unless named, from the run given beside it. The lane carries 140 PRBS7 symbols,
-so it proves no low error rate; 127 decoded symbols are compared.
+Every figure below comes from the schematic (kit devices with estimated wire loads) unless it is
+marked as a model figure, from the run given beside it. No layout is drawn or extracted yet. The
+lane carries 140 PRBS7 symbols, so it proves no low error rate; 127 decoded symbols are compared.
 
-The table gives the figures of the lane and its benches. "lane" is `signoff sim signoff/lane.toml
-lane --corner typical` (the same bench that `make lane` and CI run); "branch", "return_loss" and
-"model" and "rlm" are the benches of the same name in `signoff/lane.toml`.
+"sign-off" is one whole `signoff run signoff/lane.toml` on a clean clone (`make test`, as CI
+runs it), which runs `lane`, `branch`, `return_loss`, `rlm`, `model` and `logic` at every corner
+of `signoff/lane.limits.toml`. Its last line was `SIGNOFF OPEN`: every failure stands on the
+pending list, and the rows met are listed in the table below.
 
-| figure | value | run |
-|---|---|---|
-| PRBS7 symbol errors at the far end | 0 of 127 compared (140 sent) | lane, typical |
-| far-end eye heights, lower, middle, upper | 88.0, 72.4, 81.5 mV | lane, typical |
-| far-end eye widths, lower, middle, upper | 0.48, 0.48, 0.46 UI | lane, typical |
-| recovered sampling phase, latency | 0 UI, 19 UI | lane, typical |
-| energy (lane 532.9 mW with the far-end termination, plus 16 x 0.48 mW of branch) | 16.9 pJ/bit | lane, typical |
-| die VCC, lowest | 2.32 V | lane, typical |
-| PRBS7 symbol errors, slow, cold and fast | 0 of 127 at each | lane, slow, cold and fast |
-| far-end eye heights at slow, lower, middle, upper | 97.7, 87.3, 86.7 mV | lane, slow |
-| far-end eye widths at slow, lower, middle, upper | 0.44, 0.46, 0.43 UI | lane, slow |
-| smallest eye height and width, cold and fast | 66.0 mV and 0.45 UI, 56.6 mV and 0.48 UI | lane, cold and fast |
-| energy, slow, cold and fast | 14.9, 14.7 and 19.2 pJ/bit | lane, slow, cold and fast |
-| worst signal-carrying npn13G2 Vbc | 0.418 V typical (final-mux clock pair), 0.376 V slow (ck8 buffer input pair), 0.491 V cold, 0.503 V fast (final-mux clock pairs) | lane |
-| smallest signal-carrying npn13G2 Vce | 0.359 V typical, 0.281 V slow (final-mux data pairs), 0.440 V cold, 0.385 V fast | lane |
-| largest npn13G2 Vce | 1.23 V (cold) | lane |
-| smallest tail margin (Vds - Vdsat), tails under an emitter | 0.40 V typical, 0.25 V slow, 0.27 V cold, 0.51 V fast | lane |
-| smallest tail margin, level-shifter sources under their switches | -0.22 V typical, -0.26 V slow, -0.19 V cold, -0.05 V fast | lane |
-| CMOS branch bit errors after the first ECL latch | 0 of 64 at every corner | branch |
-| CMOS branch output resistance, 20-80 % edges, delay, power | 171 ohm, 43.6 and 47.4 ps, 178 ps, 0.51 mW | branch, typical |
-| crossing margin at the first ECL latch, setup and hold | 287 and 173 ps; 171 and 275 ps slow; 186 and 261 ps cold; 365 and 105 ps fast | branch |
-| differential return loss, 10 MHz to 8 GHz, with the output coil | 18.40 dB (R 40.1 ohm, C 222 fF a side at the driver node); 12.11 dB slow, 16.48 dB cold, 11.07 dB fast | return_loss |
-| channel insertion loss at 8 GHz | 8.20 dB | model, every corner |
-| record eye heights of the real-number model, smallest (140 PRBS7 symbols, lane decoder) | 73.1 mV typical, 85.7 mV slow, 67.8 mV cold, 59.4 mV fast | model (real-number model) |
-| long-pattern eye of the model, smallest height and width (8127 PRBS13 symbols) | 63.1 mV and 0.477 UI typical, 73.8 mV and 0.459 UI slow, 59.6 mV and 0.478 UI cold, 49.1 mV and 0.456 UI fast | model (real-number model) |
-| model estimate of the smallest inner eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise | 57.0 mV typical, 63.6 mV slow, 48.9 mV cold, 49.2 mV fast | model (real-number model) |
-| tap map from the model sweep of 481 maps, smallest margin over the corners | (-1, 11, -4), best at every corner, 1.641 at slow; drift 0.003 % or less | `make tap-sweep` and model (real-number model) |
-| logic bench, failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | logic (RTL and real-number models in Icarus, no corners) |
-| RLM at the pad, main tap, trimmed and untrimmed (code 32) | 0.9883 and 0.9883 (code 32); slow 0.9853 and 0.9853 (32), cold 0.9916 and 0.9820 (33), fast 0.9932 and 0.9833 (31); 8 mismatch samples at typical 0.9700 to 0.9946 trimmed; code margin with a 3-sigma offset 17.1 codes or more | rlm, code from the RTL on the fitted model, RLM from the schematic |
+| figure | typical | slow | cold | fast | run |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, sign-off |
+| far-end eye heights, lower, middle, upper (mV) | 81.8, 72.1, 77.3 | 93.1, 85.4, 87.8 | 68.2, 68.3, 63.9 | 69.0, 65.7, 67.5 | lane, sign-off |
+| far-end eye widths, lower, middle, upper (UI) | 0.48, 0.48, 0.46 | 0.46, 0.45, 0.44 | 0.48, 0.50, 0.46 | 0.49, 0.51, 0.48 | lane, sign-off |
+| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.62 | 16.40 | 16.21 | 21.28 | lane, sign-off (the row binds at typical) |
+| worst signal-carrying npn13G2 Vbc (V) | 0.379 | 0.384 | 0.382 | 0.390 | lane, sign-off |
+| smallest Vce while conducting, largest Vce (V) | 0.493, 1.248 | 0.407, 1.159 | 0.548, 1.292 | 0.527, 1.280 | lane, sign-off |
+| smallest tail margin, Vds over Vdsat (mV) | 127.9 | 41.9 | 58.1 | 213.4 | lane, sign-off |
+| trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane and rlm, sign-off |
+| model eye height error against the transistors (%) | 8.5 | 7.0 | 12.5 | 6.7 | lane, sign-off (model against schematic) |
+| CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off |
+| first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off |
+| differential return loss, 10 MHz to 8 GHz (dB) | 18.49 | 12.20 | 16.48 | 11.07 | return_loss, sign-off |
+| RLM at the pad, trimmed and untrimmed (code 32) | 0.9875, 0.9875 | 0.9853, 0.9853 | 0.9945, 0.9884 | 0.9925, 0.9826 | rlm, sign-off |
+| RLM trimmed over 8 mismatch samples | 0.9740 to 0.9932 | | | | rlm, sign-off |
+| channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, sign-off |
+| record eye of the model, smallest height (mV) | 78.3 | 85.4 | 69.4 | 68.1 | model, sign-off (model) |
+| PRBS13 eye of the model, smallest height (mV) and width (UI) | 67.1, 0.471 | 74.2, 0.468 | 60.4, 0.471 | 57.7, 0.480 | model, sign-off (model) |
+| model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 56.2 | 63.8 | 48.3 | 48.1 | model, sign-off (model estimate) |
+| tap map drift against `settings/tap_map.txt` (%) | 0.0013 | 0.0029 | 0.0006 | 0.0016 | model, sign-off |
+| logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
 
-The lane starts from the operating point of a 16 ns power-up with static clocks, runs its clocks
-for 2 ns before the first symbol and takes steps of at most 5 ps. It takes 13 to 15 CPU minutes a
-corner with its 32-bit branch run, and the branch bench 4.2 to 5.0 CPU minutes; each bench prints
-`cpu_minutes`.
+The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss). The tap map is
+pre -1, main +11, post -4 slices, chosen by `make tap-sweep` over 481 maps in the model at the four
+corners. The lane starts from the operating point of a 40 ns power-up with static clocks, runs its
+clocks for 2 ns before the first symbol and takes steps of at most 5 ps.
+
+CPU minutes a corner in the same run: lane 10.8 to 12.5 (with its own 32-bit branch run, trim and
+model fits), branch 3.0 to 3.9, model 1.8 to 2.6, rlm 0.7 to 1.6 (1.0 to 1.7 a mismatch sample),
+return_loss under 0.1. The whole `.ci/run` took 1083 s of wall time on this machine's 8 cores,
+which other runs shared.
+
+At five crossed corners outside sign-off (`make crossed`, datasheet section 15) every row printed
+by the short benches is met, but the device rule is not: predriver input pairs reach 0.429 to
+0.446 V Vbc and final-mux pairs 0.359 V Vce at 125 °C in the benches' own decks. That case stands
+on the pending list.
 
 The eyes below are the far-end differential records of the typical and slow lanes, 127 compared
 symbols at the recovered phase.
@@ -81,7 +85,8 @@ The rows of the specification that are not met yet, and the blocks not yet built
 ## Set-up
 
 The project needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-the packages in `requirements.txt`, Icarus Verilog 13 and Yosys with read_slang for the logic, and the `signoff` tool, which is the project's sign-off. Only
+the packages in `requirements.txt`, Icarus Verilog 13, Verilator and Yosys with read_slang for the logic
+and the model, and the `signoff` tool, which is the project's sign-off. Only
 a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed stands on the pending list.
 
