@@ -269,7 +269,10 @@ def control(saves, stress_lines, window):
     # steps long enough for the npn13G2 thermal nodes (about 5 ns) to settle.
     # Newton iteration, gmin and source stepping take minutes on this deck and
     # fail under KLU. Steps of 200 ps failed at fast with trim code 22 (a NaN
-    # in a slice's self-heating), so the power-up takes 100 ps steps.
+    # in a slice's self-heating), so the power-up takes 100 ps steps. It lasts
+    # 40 ns, the sequencer's bias wait in short: the trim DAC's pMOS gates
+    # charge from its 110 uA reference for over 20 ns, and after 16 ns the
+    # cold lane's levels still moved through the record.
     start, stop = window
     lines = [".options klu", ".control", *saves]
     lines.append(f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0")

@@ -44,7 +44,7 @@ XM6   drain_p line_n src_p vss  sg13_hv_nmos w=40u  l=0.45u ng=4  ; near thresho
 * power-up at its first step. The current follows VCC - Vgs over rppd, so the
 * swing follows VCC and rppd spread cancels from it.
 XR4   vcc      source_g vss              rppd         w=0.5u l=33u   ; 17.2 k, 0.09 mA at typical, Vdsat 50 mV under the switch at cold
-XM15  source_g source_g vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4    ; 0.1 mA at a quarter of the tail density
+XM15  source_g source_g vss  vss  sg13_hv_nmos w=40u  l=0.5u ng=4    ; 0.09 mA at a quarter of the tail density
 XC2   source_g vss      cap_cmim               w=10u  l=10u          ; holds the gate through switching
 
 * current sources
