@@ -272,6 +272,7 @@ def trim_figures(run_dir, header, netlist):
     import trim_logic
 
     fitted, printed = trim_logic.trim(run_dir, header, netlist)
+    trim_logic.require_mission(printed)
     figures = {f"trim_{name}" if not name.startswith("trim") else name: value for name, value in printed.items()}
     figures["trim_offset_sigma_mv"] = 1e3 * fitted["sigma"]
     figures["trim_step_mv"] = 1e3 * fitted["step"]
