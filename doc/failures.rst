@@ -467,9 +467,10 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        so that version was not kept. In the lane at cold the slow start showed: after a 16 ns
        power-up the far-end level means moved by up to 15 mV between the two halves of the
        record, the smallest eye was 44.8 mV and the model error 59.4 %. The lane's power-up,
-       which stands for the sequencer's bias wait, is now 40 ns (the DAC is past 99.96 % at
-       30 ns); at cold the smallest eye is then 63.9 mV and the model error 12.5 %, for about
-       1 CPU minute more.
+       which stands for the sequencer's bias wait, is now 40 ns (the same stepped transient of
+       the bias cell, the DAC and 17 LSB tails puts the DAC past 99.96 % at 30 ns); in the lane
+       bench at cold the smallest eye is then 63.9 mV and the model error 12.5 %, with the
+       lane at 10.5 to 13.4 CPU minutes a corner (schematic).
    * - ``strongarm``
      - The offset bound was 7.55 mV, of which the 4 um2 latch pairs gave the largest share. With
        the DAC step at 0.77 to 0.83 mV at fast, a 3-sigma offset alone took 27 codes.

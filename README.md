@@ -55,20 +55,22 @@ pending list, and the rows met are listed in the table below.
 | tap map drift against `settings/tap_map.txt` (%) | 0.0013 | 0.0029 | 0.0006 | 0.0016 | model, sign-off |
 | logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
 
-The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss). The tap map is
-pre -1, main +11, post -4 slices, chosen by `make tap-sweep` over 481 maps in the model at the four
-corners. The lane starts from the operating point of a 40 ns power-up with static clocks, runs its
-clocks for 2 ns before the first symbol and takes steps of at most 5 ps.
+The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
+the project's coil model). The tap map is pre -1, main +11, post -4 slices, chosen by `make
+tap-sweep` over 481 maps in the model at the four corners. The lane starts from the operating
+point of a 40 ns power-up with static clocks, runs its clocks for 2 ns before the first symbol
+and takes steps of at most 5 ps.
 
-CPU minutes a corner in the same run: lane 10.8 to 12.5 (with its own 32-bit branch run, trim and
-model fits), branch 3.0 to 3.9, model 1.8 to 2.6, rlm 0.7 to 1.6 (1.0 to 1.7 a mismatch sample),
-return_loss under 0.1. The whole `.ci/run` took 1083 s of wall time on this machine's 8 cores,
-which other runs shared.
+CPU minutes a corner, in the last whole `.ci/run` on a clean clone (the same figures as the
+sign-off run above): lane 10.3 to 11.5 (with its own 32-bit branch run, trim and model fits),
+branch 2.4 to 3.4, model 1.8 to 2.3, rlm 0.9 to 1.7 with the mismatch samples, return_loss under
+0.1. That `.ci/run` took 794 s of wall time on this machine's 8 cores; an earlier one, which
+shared the cores with other runs, took 1083 s.
 
 At five crossed corners outside sign-off (`make crossed`, datasheet section 15) every row printed
 by the short benches is met, but the device rule is not: predriver input pairs reach 0.429 to
-0.446 V Vbc and final-mux pairs 0.359 V Vce at 125 °C in the benches' own decks. That case stands
-on the pending list.
+0.446 V Vbc and final-mux pairs 0.359 V Vce at 125 °C in the benches' own decks (schematic). That
+case stands on the pending list.
 
 The eyes below are the far-end differential records of the typical and slow lanes, 127 compared
 symbols at the recovered phase.
