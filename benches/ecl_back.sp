@@ -7,7 +7,7 @@
 .include ../cells/ecl_latch.sp
 .include ../cells/ckbuf.sp
 .include ../cells/tap_chain.sp
-.include ../cells/final_mux.sp
+.include ../cells/final_stage.sp
 
 * -----------------------------------------------------------------------------
 * Timing

@@ -5,7 +5,7 @@
 .include corner.spice
 .include ../cells/bias.sp
 .include ../cells/ckbuf.sp
-.include ../cells/final_mux.sp
+.include ../cells/final_stage.sp
 
 * -----------------------------------------------------------------------------
 * Timing

@@ -15,14 +15,13 @@ BITS = ("msb", "lsb")
 # swing in volts at typical; the level follows the buffer's Vbe replica
 CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.60, 0.22),
                  ("c4",  "ck4", 4,  0.60, 0.22),
-                 ("c8t", "ck8", 6,  0.65, 0.26),
-                 ("c8f", "ck8", 10, 0.72, 0.24))
+                 ("c8t", "ck8", 6,  0.65, 0.26))
 
 # wire load estimates, farads a side
 WIRE_LINE = 10e-15
 WIRE_ECL = 8e-15
 WIRE_TAP = 10e-15
-WIRE_PREDRIVER_BUS = 250e-15
+WIRE_PREDRIVER_BUS = 250e-15     # beyond the final stage's pins
 WIRE_SLICE = 12e-15
 WIRE_DRIVER_BUS = 15e-15
 
@@ -100,13 +99,13 @@ def netlist():
                 wire(lines, f"{t}{half}{b}", WIRE_ECL)
     lines.append("")
 
-    lines.append("* final muxes")
+    lines.append("* final stage, drawn: six final muxes and their clock buffer")
+    inputs = " ".join(pair(f"{t}{half}{b}") for b in BITS for t in TAPS for half in ("e", "o"))
+    outputs = " ".join(pair(f"{t}{b}") for b in BITS for t in TAPS)
+    lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} vcc vss nbias final_stage")
     for b in BITS:
         for t in TAPS:
-            out = f"{t}{b}"
-            lines.append(f"Xfinal{t}{b} {pair(f'{t}e{b}')} {pair(f'{t}o{b}')} {pair('c8f')} {pair(out)} "
-                         f"vcc vss nbias final_mux")
-            wire(lines, out, WIRE_PREDRIVER_BUS)
+            wire(lines, f"{t}{b}", WIRE_PREDRIVER_BUS)
     lines.append("")
 
     lines.append("* static controls")

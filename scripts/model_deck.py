@@ -72,23 +72,15 @@ class DeckError(Exception):
 # -----------------------------------------------------------------------------
 
 LANE_BENCH = ROOT.parent / "benches" / "lane.py"
-LANE_TOP = ROOT.parent / "benches" / "lane_top.sp"
 
 
 def lane_clock():
-    """ck8 common mode below VCC and the final muxes' clock buffer, as the lane uses them.
-
-    The lane bench names its ck8 common mode once it differs from the other
-    clocks, and the lane top instantiates the buffer, so the fit follows both.
-    """
+    """ck8 common mode below VCC, as the lane bench sets it."""
     common = -CK8_LEVEL
     match = re.search(r"^CK8_COMMON\s*=\s*([0-9.]+)", LANE_BENCH.read_text(), re.MULTILINE)
     if match:
         common = float(match.group(1))
-    buffer = re.search(r"^Xckbuf_c8f\s+(?:\S+\s+){7}ckbuf\b(.*)$", LANE_TOP.read_text(), re.MULTILINE)
-    if buffer is None:
-        raise DeckError(f"{LANE_TOP.name} has no final-mux clock buffer Xckbuf_c8f")
-    return common, buffer.group(1).split(";")[0].strip()
+    return common
 
 
 # -----------------------------------------------------------------------------
@@ -215,17 +207,16 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
               ""]
 
     # ck8 crosses at CK8_FIRST + n * period
-    common, buffer = lane_clock()
+    common = lane_clock()
     high, low = -common + CK8_SWING / 4, -common - CK8_SWING / 4
     ramp = CK8_EDGE / 0.6
     width = CK8_PERIOD / 2 - ramp
     delay = CK8_FIRST - ramp / 2
-    lines += ["* ck8 through 50 ohm a side into the final muxes' buffer",
+    lines += ["* ck8 through 50 ohm a side into the final stage's buffer",
               f"Vck8p ck8src_p vcc PULSE({low} {high} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
               f"Vck8n ck8src_n vcc PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
               f"Rck8p ck8src_p ck8_p {CLOCK_OHM}",
               f"Rck8n ck8src_n ck8_n {CLOCK_OHM}",
-              f"Xckbuf ck8_p ck8_n c8f_p c8f_n vcc 0 nbias ckbuf {buffer}",
               ""]
 
     # E shows in the clock-high half of period n, O in the low half
@@ -244,10 +235,12 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
             for half in ("p", "n"):
                 lines.append(f"R{name}{side}{half} {name}{side}src_{half} {name}{side}_{half} {LATCH_OHM}")
                 lines.append(f"Cw_{name}{side}{half} {name}{side}_{half} 0 {WIRE_LATCH:.3g}")
-        lines.append(f"Xfinal{name} {name}e_p {name}e_n {name}o_p {name}o_n c8f_p c8f_n "
-                     f"{name}_p {name}_n vcc 0 nbias final_mux")
         lines.append(f"Cw_{name}_p {name}_p 0 {WIRE_MUX_OUT:.3g}")
         lines.append(f"Cw_{name}_n {name}_n 0 {WIRE_MUX_OUT:.3g}")
+    inputs = " ".join(f"{tap}{bit}{side}_{half}" for bit in BITS for tap in TAPS
+                      for side in ("e", "o") for half in ("p", "n"))
+    outputs = " ".join(f"{tap}{bit}_{half}" for bit in BITS for tap in TAPS for half in ("p", "n"))
+    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc 0 nbias final_stage")
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")

@@ -1,0 +1,120 @@
+* =============================================================================
+* final_stage.sp  six final muxes and their 8 GHz clock buffer
+* =============================================================================
+
+.subckt final_mux e_p e_n o_p o_n ck_p ck_n q_p q_n vcc vss bias
+
+* -----------------------------------------------------------------------------
+* Input buffers
+* -----------------------------------------------------------------------------
+* A latch output sitting at VCC cannot drive the selector bases directly, as the
+* selector collectors fall to VCC-0.4 V. The buffers shift the high level to
+* VCC-0.08 V with a 0.2 V swing and carry the selector base charge.
+
+* E buffer
+XRE0  vcc      e_top     vss       rppd w=4u  l=0.55u       ; 53 ohm, 80 mV common drop
+XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
+XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
+XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
+XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
+XME   e_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
+
+* O buffer
+XRO0  vcc      o_top     vss       rppd w=4u  l=0.55u       ; 53 ohm, 80 mV common drop
+XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
+XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
+XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
+XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
+XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
+
+* -----------------------------------------------------------------------------
+* Selector
+* -----------------------------------------------------------------------------
+* The loads are 25 ohm at 12 mA rather than 50 ohm at 6 mA. The output node
+* carries about 500 fF with the predriver bases and their tails, and the edge
+* at 125 C is set by that RC, not by the clock.
+* 50 ohm gave edges near 25 ps and 30 ohm 21 ps at 125 C.
+
+* output loads
+XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 0.1 V common drop at 12.6 mA
+XRP   q_top    q_p       vss       rppd w=10u l=0.74u       ; 25 ohm, 0.3 V swing
+XRN   q_top    q_n       vss       rppd w=10u l=0.74u       ; 25 ohm, 0.3 V swing
+
+* data pairs
+XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+
+* clock pair and tail
+XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1200u l=0.5u ng=120 ; 12 mA tail, 10 um fingers
+
+* keep-alive
+* The deselected pair's emitter would float up toward its base and leave the
+* pair with Vce near 0.3 V. 0.3 mA holds it near 0.4 V from -40 to 25 C.
+XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
+XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
+
+.ends final_mux
+
+.subckt final_stage
++ preemsb_p preemsb_n preomsb_p preomsb_n mainemsb_p mainemsb_n mainomsb_p mainomsb_n
++ postemsb_p postemsb_n postomsb_p postomsb_n preelsb_p preelsb_n preolsb_p preolsb_n
++ mainelsb_p mainelsb_n mainolsb_p mainolsb_n postelsb_p postelsb_n postolsb_p postolsb_n
++ ck8_p ck8_n premsb_p premsb_n mainmsb_p mainmsb_n postmsb_p postmsb_n
++ prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n vcc vss
++ bias
+
+* -----------------------------------------------------------------------------
+* Clock buffer
+* -----------------------------------------------------------------------------
+* The ckbuf cell at 10 units, 0.72 V shift and 0.24 V swing, written out with
+* numbers for the drawn block. Gate fingers are at most 10 um.
+
+* Vbe reference
+XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
+XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA diode, small gates for a fast start
+XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA copy of XM12
+XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1                   ; level shift for XQ5, as XQ5
+XQ3   base    base    vss    vss  npn13G2      Nx=1                   ; replica at 0.1 mA, Vce = Vbe
+XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1                   ; follower, 0.1 mA at typical
+XR4   vbe     vss     vss         rppd         w=1u    l=29.5u        ; 7.9 k, 0.1 mA at a typical Vbe
+XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; XQ5's current and XM9's
+
+* pMOS gate shift
+XR5   drain   gate_p  vss         rppd         w=0.5u  l=9.6u         ; 5 k, 0.5 V at 0.1 mA
+XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
+XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=200u  l=1u   ng=20   ; 10 x 0.1 mA, takes XM9's share out of the copy
+
+* tail gate
+XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=240u  l=0.5u ng=24   ; ten copies of XM5
+XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=130u  l=0.5u ng=13   ; about an eighth of the tail
+XC1   tail_g  vss     cap_cmim                 w=20u   l=20u          ; holds the tail gate through the clock edges
+
+* shift and loads
+XR1   vcc     top     vss         rppd         w=20u   l=5.265u       ; 0.72 V shift at 10 mA
+XR2   top     c8f_n   vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XR3   top     c8f_p   vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XC2   top     vcc     cap_cmim                 w=20u   l=20u  m=5     ; holds the high level through the edges
+
+* switching pair
+XQ1   c8f_n   ck8_p   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
+XQ2   c8f_p   ck8_n   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
+
+* tail
+XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, 7.7 copies of XM8
+
+* -----------------------------------------------------------------------------
+* Final muxes
+* -----------------------------------------------------------------------------
+
+Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n vcc vss bias final_mux
+Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n vcc vss bias final_mux
+Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n vcc vss bias final_mux
+Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n vcc vss bias final_mux
+Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n vcc vss bias final_mux
+Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n vcc vss bias final_mux
+
+.ends final_stage
