@@ -71,7 +71,10 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 * Clock buffer
 * -----------------------------------------------------------------------------
 * The ckbuf cell at 10 units, 0.72 V shift and 0.24 V swing, written out with
-* numbers for the drawn block. Gate fingers are at most 10 um.
+* numbers for the drawn block. Gate fingers are at most 10 um. The tail mirror
+* reference XM8 is 100 um in 10 um fingers: the ckbuf cell's single 130 um
+* finger carries about 27 % less current for its width, and the tail it sets
+* there is the one the lane was tuned on.
 
 * Vbe reference
 XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
@@ -90,7 +93,7 @@ XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=200u  l=1u   ng=20   ; 10 x 0.1
 
 * tail gate
 XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=240u  l=0.5u ng=24   ; ten copies of XM5
-XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=130u  l=0.5u ng=13   ; about an eighth of the tail
+XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=100u  l=0.5u ng=10   ; a tenth of the tail, fingers as XM1
 XC1   tail_g  vss     cap_cmim                 w=20u   l=20u          ; holds the tail gate through the clock edges
 
 * shift and loads
@@ -104,7 +107,7 @@ XQ1   c8f_n   ck8_p   tail   vss  npn13G2      Nx=10                  ; 1 mA per
 XQ2   c8f_p   ck8_n   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
 
 * tail
-XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, 7.7 copies of XM8
+XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, ten copies of XM8
 
 * -----------------------------------------------------------------------------
 * Final muxes
