@@ -5,6 +5,7 @@
 
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent
@@ -61,6 +62,11 @@ PROBE_SLICES    = {"pre": 0, "main": 2, "post": 15}
 TAPS = ("pre", "main", "post")
 BITS = ("msb", "lsb")
 ADVANCE = {"pre": 1, "main": 0, "post": -1}
+
+
+# Supply network between the board and the die: series R and L of each
+# supply and of ground, and the on-die decoupling lines on vcc and vss.
+Package = namedtuple("Package", "supply_ohm supply_henry ground_ohm ground_henry decap")
 
 
 class DeckError(Exception):
@@ -189,21 +195,45 @@ def has_coil(*files):
     return False
 
 
-def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
-    """Deck text of the tap pattern transient, final muxes to the far end."""
+def supply_lines(vcc, package):
+    """VCC at the die, straight or through the package; die ground and board VCC."""
+    if package is None:
+        return ["* supplies and reference", f"Vvcc vcc 0 {vcc}"], "0", "vcc"
+    lines = ["* supplies through the package",
+             f"Vvcc vcc_board 0 {vcc}",
+             f"Rpkg_vcc vcc_board vcc_pkg {package.supply_ohm:g}",
+             f"Lpkg_vcc vcc_pkg vcc {package.supply_henry:g}",
+             f"Rpkg_vss vss vss_pkg {package.ground_ohm:g}",
+             f"Lpkg_vss vss_pkg 0 {package.ground_henry:g}",
+             "",
+             "* on-die decoupling",
+             *package.decap,
+             "",
+             "* reference"]
+    return lines, "vss", "vcc_board"
+
+
+def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
+          title="pamdrv13 model fit, final muxes to the far end", channel=True, package=None):
+    """Deck text of the tap pattern transient, final muxes to the far end.
+
+    Without channel the 50 ohm far end sits at the pads. With a package the
+    die's supplies are vcc and vss, and the bench sources, the reference
+    current, the channel and the far end stay on the board's.
+    """
     symbols = pattern() if symbols is None else symbols
     coil = has_coil(header, netlist)
     pad = "pad" if coil else "drv"
-    lines = ["pamdrv13 model fit, final muxes to the far end",
+    lines = [title,
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
              ""]
 
-    lines += ["* supplies and reference",
-              f"Vvcc vcc 0 {vcc}",
-              f"Iref vcc iref {IREF}",
-              "Rref vcc iref 1Meg",
-              "Xbias iref nbias vcc 0 bias",
+    supplies, ground, board = supply_lines(vcc, package)
+    lines += supplies
+    lines += [f"Iref {board} iref {IREF}",
+              f"Rref {board} iref 1Meg",
+              f"Xbias iref nbias vcc {ground} bias",
               ""]
 
     # ck8 crosses at CK8_FIRST + n * period
@@ -213,8 +243,8 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
     width = CK8_PERIOD / 2 - ramp
     delay = CK8_FIRST - ramp / 2
     lines += ["* ck8 through 50 ohm a side into the final stage's buffer",
-              f"Vck8p ck8src_p vcc PULSE({low} {high} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
-              f"Vck8n ck8src_n vcc PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
+              f"Vck8p ck8src_p {board} PULSE({low} {high} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
+              f"Vck8n ck8src_n {board} PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
               f"Rck8p ck8src_p ck8_p {CLOCK_OHM}",
               f"Rck8n ck8src_n ck8_n {CLOCK_OHM}",
               ""]
@@ -234,25 +264,25 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
             lines.append(f"V{name}{side}n {name}{side}src_n vcc PWL({pwl_text(inverse)})")
             for half in ("p", "n"):
                 lines.append(f"R{name}{side}{half} {name}{side}src_{half} {name}{side}_{half} {LATCH_OHM}")
-                lines.append(f"Cw_{name}{side}{half} {name}{side}_{half} 0 {WIRE_LATCH:.3g}")
-        lines.append(f"Cw_{name}_p {name}_p 0 {WIRE_MUX_OUT:.3g}")
-        lines.append(f"Cw_{name}_n {name}_n 0 {WIRE_MUX_OUT:.3g}")
+                lines.append(f"Cw_{name}{side}{half} {name}{side}_{half} {ground} {WIRE_LATCH:.3g}")
+        lines.append(f"Cw_{name}_p {name}_p {ground} {WIRE_MUX_OUT:.3g}")
+        lines.append(f"Cw_{name}_n {name}_n {ground} {WIRE_MUX_OUT:.3g}")
     inputs = " ".join(f"{tap}{bit}{side}_{half}" for bit in BITS for tap in TAPS
                       for side in ("e", "o") for half in ("p", "n"))
     outputs = " ".join(f"{tap}{bit}_{half}" for bit in BITS for tap in TAPS for half in ("p", "n"))
-    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc 0 nbias final_stage")
+    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc {ground} nbias final_stage")
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")
     for s, (tap, sign) in enumerate(slice_taps(counts)):
         chosen = 2 * TAPS.index(tap) + (sign < 0)
         for k in range(6):
-            rail = "vcc" if k == chosen else "0"
+            rail = "vcc" if k == chosen else ground
             lines.append(f"Ren{s}_{k} en{s}_{k} {rail} {REGISTER_OHM:g}")
     for k in range(6):
-        rail = "vcc" if (code >> k) & 1 else "0"
+        rail = "vcc" if (code >> k) & 1 else ground
         lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
-    lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
+    lines.append(f"Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc {ground} trim_dac")
     lines.append("")
 
     lines.append("* switch matrix and driver slices")
@@ -260,28 +290,34 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE):
         enables = " ".join(f"en{s}_{k}" for k in range(6))
         for bit in BITS:
             inputs = " ".join(f"{tap}{bit}_p {tap}{bit}_n" for tap in TAPS)
-            lines.append(f"Xpd{bit}{s} {inputs} {enables} d{bit}{s}_p d{bit}{s}_n vcc 0 nbias predriver")
-            lines.append(f"Cw_d{bit}{s}_p d{bit}{s}_p 0 {WIRE_SLICE:.3g}")
-            lines.append(f"Cw_d{bit}{s}_n d{bit}{s}_n 0 {WIRE_SLICE:.3g}")
-        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc 0 driver_slice")
+            lines.append(f"Xpd{bit}{s} {inputs} {enables} d{bit}{s}_p d{bit}{s}_n vcc {ground} nbias predriver")
+            lines.append(f"Cw_d{bit}{s}_p d{bit}{s}_p {ground} {WIRE_SLICE:.3g}")
+            lines.append(f"Cw_d{bit}{s}_n d{bit}{s}_n {ground} {WIRE_SLICE:.3g}")
+        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc {ground} driver_slice")
     lines.append("")
 
-    lines += output_lines(coil, pad, inject=False)
+    lines += output_lines(coil, pad, inject=False, channel=channel, ground=ground, board=board)
     return "\n".join(lines), pad
 
 
-def output_lines(coil, pad, inject):
+def output_lines(coil, pad, inject, channel=True, ground="0", board="vcc"):
     """Driver node, coil, pads, channel and far end, with the ac probes."""
     lines = ["* driver node, coil and pads",
-             f"Cw_drv_p drv_p 0 {WIRE_PAD_BUS:.3g}",
-             f"Cw_drv_n drv_n 0 {WIRE_PAD_BUS:.3g}"]
+             f"Cw_drv_p drv_p {ground} {WIRE_PAD_BUS:.3g}",
+             f"Cw_drv_n drv_n {ground} {WIRE_PAD_BUS:.3g}"]
     if coil:
-        lines.append("Xcoil_p drv_p pad_p 0 out_coil")
-        lines.append("Xcoil_n drv_n pad_n 0 out_coil")
-    lines += [f"Xpad_p {pad}_p vcc 0 pad_esd",
-              f"Xpad_n {pad}_n vcc 0 pad_esd",
-              "",
-              "* channel, far pads and termination to VTT, the corner's VCC"]
+        lines.append(f"Xcoil_p drv_p pad_p {ground} out_coil")
+        lines.append(f"Xcoil_n drv_n pad_n {ground} out_coil")
+    lines += [f"Xpad_p {pad}_p vcc {ground} pad_esd",
+              f"Xpad_n {pad}_n vcc {ground} pad_esd",
+              ""]
+    if not channel:
+        lines += ["* termination to VTT, the corner's VCC, at the pads",
+                  f"Rterm_p {pad}_p {board} {TERMINATION_OHM:g}",
+                  f"Rterm_n {pad}_n {board} {TERMINATION_OHM:g}",
+                  ""]
+        return lines
+    lines.append("* channel, far pads and termination to VTT, the corner's VCC")
     if inject:
         lines += [f"Xchannel {pad}_p {pad}_n end_p end_n 0 channel",
                   "* zero-volt ammeters give the current into the far end",
@@ -289,10 +325,10 @@ def output_lines(coil, pad, inject):
                   "Vprobe_n end_n far_n 0"]
     else:
         lines.append(f"Xchannel {pad}_p {pad}_n far_p far_n 0 channel")
-    lines += ["Xfar_p far_p vcc 0 pad_esd",
-              "Xfar_n far_n vcc 0 pad_esd",
-              f"Rterm_p far_p vcc {TERMINATION_OHM:g}",
-              f"Rterm_n far_n vcc {TERMINATION_OHM:g}",
+    lines += [f"Xfar_p far_p {board} 0 pad_esd",
+              f"Xfar_n far_n {board} 0 pad_esd",
+              f"Rterm_p far_p {board} {TERMINATION_OHM:g}",
+              f"Rterm_n far_n {board} {TERMINATION_OHM:g}",
               ""]
     if inject:
         lines += ["* unit differential current at the driver node",

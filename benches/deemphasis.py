@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+# =============================================================================
+# deemphasis.py  post-cursor de-emphasis against post slices, transistors
+# =============================================================================
+
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_deck    # noqa: E402
+import npn_stress    # noqa: E402
+import spice_start   # noqa: E402
+import waveform      # noqa: E402
+
+UI         = model_deck.UI
+SLICES     = 16
+POSTS      = range(0, 7)
+LEAD       = 2
+RUN        = 4
+TAIL       = 0.2e-9
+MAX_STEP   = 2e-12
+# A far-end edge may sit this far off the grid that the other edges set
+EDGE_SLACK = 0.25
+
+# Symbols 0 and 3 switch the MSB and the LSB together
+LOW        = (0, 0)
+HIGH       = (1, 0)
+
+
+# A singular matrix met while gmin or source stepping finds the operating
+# point is taken back when the stepping completes. Anywhere else it fails.
+HARD_FAILURE = re.compile(r"\berror\b|aborted|timestep too small|out of memory", re.I)
+SINGULAR     = re.compile(r"singular matrix", re.I)
+STEPPED      = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Pattern
+# -----------------------------------------------------------------------------
+
+def pattern(lead=LEAD, run=RUN):
+    """A rising and a falling edge between runs of symbol 0 and symbol 3.
+
+    The leading low run is the operating point itself, so it is settled
+    however short it is.
+    """
+    return [LOW] * lead + [HIGH] * run + [LOW] * run
+
+
+def runs_of(highs):
+    """(first, last, high) of each run of equal levels."""
+    highs = [bool(level) for level in highs]
+    runs, first = [], 0
+    for n in range(1, len(highs) + 1):
+        if n == len(highs) or highs[n] != highs[first]:
+            runs.append((first, n - 1, highs[first]))
+            first = n
+    return runs
+
+
+def formula_db(post):
+    return 20 * math.log10(SLICES / (SLICES - 2 * post))
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def edge_grid(times, volts, highs, ui=UI):
+    """Time at which symbol 0 would start, fitted to every far-end edge.
+
+    The record must cross the midpoint of its extremes once at every change
+    of level, in the sent direction, and nowhere else.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    runs = runs_of(highs)
+    if len(runs) < 3:
+        raise BenchError("the pattern needs a rising and a falling edge")
+    middle = 0.5 * (volts.max() + volts.min())
+    try:
+        rising = waveform.crossings(times, volts, middle, 1)
+        falling = waveform.crossings(times, volts, middle, -1)
+    except waveform.WaveformError as error:
+        raise BenchError(f"far-end record: {error}") from None
+    found = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
+    sent = [(first, high) for first, _, high in runs[1:]]
+    if [high for _, high in found] != [high for _, high in sent]:
+        raise BenchError(f"far-end record has {len(found)} edges for the {len(sent)} sent, "
+                         "or they run the wrong way")
+    offsets = np.array([t - first * ui for (t, _), (first, _) in zip(found, sent)])
+    start = float(np.mean(offsets))
+    if np.max(np.abs(offsets - start)) > EDGE_SLACK * ui:
+        raise BenchError("far-end edges do not lie on one symbol grid")
+    return start
+
+
+def refine_grid(times, volts, highs, start, ui=UI):
+    """Start of symbol 0 from the crossing of each edge's own midpoint.
+
+    With de-emphasis an edge runs from a settled level to a first-UI level of
+    another size, so the midpoint of the record's extremes is crossed early.
+    Each edge is taken again where it crosses halfway between the symbol
+    before it and the symbol after it, sampled on the first grid.
+    """
+    centres = start + (np.arange(len(highs)) + 0.5) * ui
+    sampled = np.interp(centres, times, volts)
+    offsets = []
+    for first, _, high in runs_of(highs)[1:]:
+        level = 0.5 * (sampled[first - 1] + sampled[first])
+        window = (times >= start + (first - 0.5) * ui) & (times <= start + (first + 0.5) * ui)
+        try:
+            found = waveform.crossings(times[window], volts[window], level, 1 if high else -1)
+        except waveform.WaveformError as error:
+            raise BenchError(f"far-end record: {error}") from None
+        if len(found) != 1:
+            raise BenchError(f"the edge into symbol {first} crosses its midpoint {len(found)} times")
+        offsets.append(found[0] - first * ui)
+    return float(np.mean(offsets))
+
+
+def deemphasis(times, volts, highs, ui=UI):
+    """De-emphasis in dB, from the first UI after an edge and the settled UI.
+
+    Every symbol is sampled half a UI after the start that refine_grid fits.
+    The first-UI swing is the mean of the first symbol of each high run after
+    an edge less that of each low run after an edge. The settled swing is
+    the same of the last symbol of every run. The figure is 20 log10 of the
+    first-UI swing over the settled swing.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    runs = runs_of(highs)
+    if any(last - first < 1 for first, last, _ in runs[1:]):
+        raise BenchError("a run after an edge is shorter than two symbols")
+    start = edge_grid(times, volts, highs, ui)
+    if start + 0.5 * ui < times[0] or start + (len(highs) - 0.5) * ui > times[-1]:
+        raise BenchError("the record does not reach every symbol centre")
+    start = refine_grid(times, volts, highs, start, ui)
+    centres = start + (np.arange(len(highs)) + 0.5) * ui
+    if centres[0] < times[0] or centres[-1] > times[-1]:
+        raise BenchError("the record does not reach every symbol centre")
+    sampled = np.interp(centres, times, volts)
+
+    first = {True: [], False: []}
+    settled = {True: [], False: []}
+    for index, (begin, end, high) in enumerate(runs):
+        if index > 0:
+            first[high].append(sampled[begin])
+        settled[high].append(sampled[end])
+    first_swing = np.mean(first[True]) - np.mean(first[False])
+    settled_swing = np.mean(settled[True]) - np.mean(settled[False])
+    if first_swing <= 0 or settled_swing <= 0:
+        raise BenchError(f"swings of {first_swing * 1e3:.1f} mV and {settled_swing * 1e3:.1f} mV "
+                         "have no de-emphasis in dB")
+    return {"db": 20 * math.log10(first_swing / settled_swing),
+            "first_mv": first_swing * 1e3,
+            "settled_mv": settled_swing * 1e3,
+            "start": start}
+
+
+def monotonic(values):
+    """1 when every value exceeds the one before it, else 0."""
+    return int(all(later > earlier for earlier, later in zip(values, values[1:])))
+
+
+def worst_stress(summaries):
+    """Worst of several npn_stress summaries, each figure with its device."""
+    if not summaries:
+        raise BenchError("no device stress to compare")
+    names = set(summaries[0])
+    if any(set(summary) != names for summary in summaries):
+        raise BenchError("device stress runs give different figures")
+    worst = {}
+    for name in summaries[0]:
+        values = [summary[name] for summary in summaries]
+        if "_min" in name:
+            worst[name] = min(values, key=lambda item: item[0])
+        else:
+            worst[name] = max(values, key=lambda item: item[0])
+    return worst
+
+
+def read_far(path, stop):
+    try:
+        data = waveform.read_wrdata(str(path), ["far"], stop)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    return data["time"], data["far"]
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def log_failures(text):
+    """Lines of an ngspice log that void its run."""
+    failures, singular = [], []
+    for line in text.splitlines():
+        if HARD_FAILURE.search(line):
+            failures.append(line.strip())
+        elif SINGULAR.search(line):
+            singular.append(line.strip())
+        elif STEPPED.search(line):
+            singular = []
+    return failures + singular
+
+
+def stop_time(count):
+    return model_deck.PATTERN_START + count * UI + TAIL
+
+
+def control(saves, stress, stop):
+    return [".options klu",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *saves,
+            f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
+            "if length(time) < 100",
+            "  echo deemphasis_error = transient stopped early",
+            "end",
+            "let far = v(pad_p) - v(pad_n)",
+            "wrdata far.txt far",
+            *stress,
+            ".endc",
+            ".end",
+            ""]
+
+
+def run_post(run_dir, header, netlist, vcc, post):
+    """Far end of p post slices with the minus sign and 16 - p main slices."""
+    folder = run_dir / f"p{post}"
+    folder.mkdir(parents=True, exist_ok=True)
+    symbols = pattern()
+    text, pad = model_deck.build(header, netlist, vcc, counts=(0, SLICES - post, -post), symbols=symbols,
+                                 title=f"pamdrv13 de-emphasis, {post} post slices", channel=False)
+    if pad != "pad":
+        raise BenchError("the output coil is not defined, so the pads are not the far end")
+    saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=folder,
+                                             vectors=["v(pad_p)", "v(pad_n)"])
+    stop = stop_time(len(symbols))
+    deck = folder / "deemphasis.sp"
+    (folder / "far.txt").unlink(missing_ok=True)
+    deck.write_text(text + "\n" + "\n".join(control(saves, stress, stop)))
+    try:
+        log = spice_start.run(folder, deck.name, failure=HARD_FAILURE)
+    except spice_start.SpiceError as error:
+        raise BenchError(f"p = {post}: {error}") from None
+    failures = log_failures(log)
+    if failures:
+        raise BenchError(f"p = {post}: ngspice failed, {failures[0]}")
+    if "deemphasis_error" in log:
+        raise BenchError(f"p = {post}: transient stopped early, see {folder / (deck.name + '.log')}")
+    times, volts = read_far(folder / "far.txt", stop)
+    result = deemphasis(times, volts, [symbol == HIGH for symbol in symbols])
+    return result, npn_stress.parse(log)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+    vcc = float(env("SIGNOFF_VCC"))
+
+    measured, stresses = [], []
+    for post in POSTS:
+        result, stress = run_post(run_dir, header, netlist, vcc, post)
+        measured.append(result["db"])
+        stresses.append(stress)
+        print(f"deemphasis_p{post}_db = {result['db']:.4f}")
+        print(f"deemphasis_p{post}_formula_db = {formula_db(post):.4f}")
+        print(f"swing_p{post}_first_mv = {result['first_mv']:.2f}")
+        print(f"swing_p{post}_settled_mv = {result['settled_mv']:.2f}")
+        sys.stdout.flush()
+
+    print(f"monotonic = {monotonic(measured)}")
+    print(f"max_db = {max(measured):.4f}")
+    print("\n".join(npn_stress.report_lines(worst_stress(stresses))))
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, npn_stress.StressError, model_deck.DeckError) as error:
+        print(f"deemphasis: {error}", file=sys.stderr)
+        sys.exit(1)
