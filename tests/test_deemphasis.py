@@ -168,3 +168,19 @@ def test_singular_matrix_elsewhere_fails():
     assert deemphasis.log_failures(log) == ["Warning: singular matrix:  check node pad_p"]
     assert deemphasis.log_failures("Error: no such vector far\n") == ["Error: no such vector far"]
     assert deemphasis.log_failures("doAnalyses: TRAN:  Timestep too small\n")
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def test_deck_ends_at_the_pads():
+    text, pad = deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp",
+                                            2.5, counts=(0, 12, -4), symbols=deemphasis.pattern(), channel=False)
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.split()}
+    assert pad == "pad"
+    assert "Xchannel" not in lines and "Xfar_p" not in lines
+    assert lines["Rterm_p"] == ["pad_p", "vcc", "50"]
+    minus_post = [name for name, words in lines.items() if name.startswith("Ren") and name.endswith("_5")
+                  and words[1] == "vcc"]
+    assert len(minus_post) == 4
