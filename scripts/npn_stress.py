@@ -26,8 +26,8 @@ KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
 NODE_NAME = re.compile(r"^[a-z0-9_.#]+$")
 
 Npn = namedtuple("Npn", "instance collector base emitter")
-Mos = namedtuple("Mos", "instance drain gate source")
-Tail = namedtuple("Tail", "instance drain source switches")
+Mos = namedtuple("Mos", "instance drain gate source fingers", defaults=(1,))
+Tail = namedtuple("Tail", "instance drain source switches fingers switch_fingers", defaults=(1, ()))
 Subcircuit = namedtuple("Subcircuit", "ports cards")
 
 
@@ -239,11 +239,41 @@ def find_devices(deck_text, netlists=(), base="."):
     walk(netlist.top, "", {}, ())
     if not npns:
         raise StressError(f"no {DEVICE} instance in the deck or its netlists")
+    nmos = merge_fingers(npns, nmos)
     for device in npns + nmos:
-        for node in device[1:]:
+        for node in device[1:4]:
             if not NODE_NAME.match(node):
                 raise StressError(f"{device.instance}: node {node} cannot be used in an ngspice expression")
     return npns, nmos
+
+
+def merge_fingers(npns, nmos):
+    """One nMOS for each set of fingers that share gate, drain and source.
+
+    An extracted layout gives every finger as a device of its own, and the
+    extractor names drain and source of each finger as it finds them, so
+    alternate fingers come out reversed. Fingers on the same nodes carry the
+    same voltages, so one finger drawn the right way round stands for all of
+    them: drain on an npn13G2 emitter, or else off ground.
+    """
+    emitters = {device.emitter for device in npns} - {"0"}
+
+    def reversed_rank(device):
+        return (device.source in emitters and device.drain not in emitters,
+                device.drain == "0" and device.source != "0")
+
+    groups = {}
+    for device in nmos:
+        key = (device.gate, frozenset((device.drain, device.source)))
+        groups.setdefault(key, []).append(device)
+    merged = []
+    for fingers in groups.values():
+        best = min(fingers, key=reversed_rank)
+        if reversed_rank(best)[0]:
+            raise StressError(f"{best.instance}: source on an emitter node and no finger the other "
+                              f"way round, so its current would be read with the wrong sign")
+        merged.append(best._replace(fingers=sum(device.fingers for device in fingers)))
+    return merged
 
 
 def find_npn(deck_text, netlists=(), base="."):
@@ -260,7 +290,8 @@ def find_tails(npns, nmos):
     emitters = {device.emitter for device in npns} - {"0"}
     by_drain, by_source = {}, {}
     for device in nmos:
-        by_drain.setdefault(device.drain, []).append(device)
+        if device.drain != "0":
+            by_drain.setdefault(device.drain, []).append(device)
         by_source.setdefault(device.source, []).append(device)
     tails = {}
     for device in nmos:
@@ -269,7 +300,9 @@ def find_tails(npns, nmos):
         below = [lower for lower in by_drain.get(device.source, []) if lower is not device]
         for tail in below or [device]:
             switches = tuple(upper.instance for upper in by_source.get(tail.drain, [])) if below else ()
-            tails[tail.instance] = Tail(tail.instance, tail.drain, tail.source, switches)
+            counts = tuple(upper.fingers for upper in by_source.get(tail.drain, [])) if below else ()
+            tails[tail.instance] = Tail(tail.instance, tail.drain, tail.source, switches,
+                                        tail.fingers, counts)
     return list(tails.values())
 
 
@@ -336,9 +369,12 @@ def stress_lines(npns, tails=()):
         lines += [f"let tail_ids_{i} = {name}[ids]",
                   f"let tail_out_{i} = tail_ids_{i} lt ({CARRYING} * mean(tail_ids_{i}))"]
         if device.switches:
-            through = " + ".join(f"{mos_name(switch)}[ids]" for switch in device.switches)
+            counts = device.switch_fingers or (1,) * len(device.switches)
+            through = " + ".join(f"{count} * {mos_name(switch)}[ids]" if count > 1 else f"{mos_name(switch)}[ids]"
+                                 for switch, count in zip(device.switches, counts))
+            tail = f"{device.fingers} * tail_ids_{i}" if device.fingers > 1 else f"tail_ids_{i}"
             lines += [
-                f"let tail_out_{i} = tail_out_{i} + (abs({through} - tail_ids_{i}) gt ({SETTLED} * tail_ids_{i}))",
+                f"let tail_out_{i} = tail_out_{i} + (abs({through} - {tail}) gt ({SETTLED} * {tail}))",
                 f"let tail_out_{i} = tail_out_{i} + (abs(deriv({voltage(device.drain)})) gt {SETTLED_SLEW:g})",
             ]
         lines += [

@@ -88,7 +88,7 @@ def test_tails_found_through_switches(tmp_path):
     assert [device.instance for device in npns] == ["xt.xq1", "xt.xq2"]
     assert len(nmos) == 4
     tails = npn_stress.find_tails(npns, nmos)
-    assert tails == [("xt.xm1", "xt.e1", "0", ()), ("xt.xm3", "xt.s2", "0", ("xt.xm2",))]
+    assert [tail[:4] for tail in tails] == [("xt.xm1", "xt.e1", "0", ()), ("xt.xm3", "xt.s2", "0", ("xt.xm2",))]
     lines = npn_stress.stress_lines(npns, tails)
     assert lines[0] == 'echo "npn_stress_count 2 2"'
     assert "let tail_out_0 = tail_ids_0 lt (0.5 * mean(tail_ids_0))" in lines
@@ -365,3 +365,62 @@ def test_ngspice_switched_tail_in_triode_is_caught(tmp_path, ngspice):
     switched = float(re.search(r"^v\(xt.s2\) - \S+ = (\S+)", run.stdout, re.M)[1])
     assert switched < -0.05
     assert tails["xt.xm3"][0] == pytest.approx(switched, abs=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Extracted fingers
+# -----------------------------------------------------------------------------
+
+FINGER_CELLS = """.subckt finger_cell c b bias en vss
+XQ1  c    b     e1   vss  npn13G2 Nx=1
+X0   {first}
+X1   {second}
+X2   e1   bias  vss  vss  sg13_hv_nmos w=10u l=0.5u
+XQ2  c    b     e2   vss  npn13G2 Nx=1
+X3   e2   en    s2   vss  sg13_hv_nmos w=10u l=0.5u
+X4   s2   en    e2   vss  sg13_hv_nmos w=10u l=0.5u
+X5   s2   bias  vss  vss  sg13_hv_nmos w=10u l=0.5u
+X6   vss  bias  s2   vss  sg13_hv_nmos w=10u l=0.5u
+X7   vss  bias  s2   vss  sg13_hv_nmos w=10u l=0.5u
+X8   vss  bias  b    vss  sg13_hv_nmos w=10u l=0.5u
+.ends finger_cell
+"""
+RIGHT = "e1   bias  vss  vss  sg13_hv_nmos w=10u l=0.5u"
+REVERSED = "vss  bias  e1   vss  sg13_hv_nmos w=10u l=0.5u"
+
+
+def finger_tails(tmp_path, first, second):
+    (tmp_path / "cells.sp").write_text(FINGER_CELLS.format(first=first, second=second))
+    deck = "finger case\n.include cells.sp\nXF c b bias en 0 finger_cell\n.end\n"
+    npns, nmos = npn_stress.find_devices(deck, base=str(tmp_path))
+    return npns, nmos, npn_stress.find_tails(npns, nmos)
+
+
+@pytest.mark.parametrize("first, second", [(REVERSED, RIGHT), (RIGHT, REVERSED)])
+def test_fingers_merge_to_one_tail_the_right_way_round(tmp_path, first, second):
+    npns, nmos, tails = finger_tails(tmp_path, first, second)
+    assert len(nmos) == 4
+    tail = next(tail for tail in tails if tail.drain == "xf.e1")
+    assert tail.source == "0" and tail.fingers == 3 and not tail.switches
+    assert tail.instance == ("xf.x1" if first == REVERSED else "xf.x0")
+
+
+def test_switched_tail_compares_all_fingers(tmp_path):
+    npns, nmos, tails = finger_tails(tmp_path, RIGHT, RIGHT)
+    tail = next(tail for tail in tails if tail.drain == "xf.s2")
+    assert tail.instance == "xf.x5" and tail.fingers == 3
+    assert tail.switches == ("xf.x3",) and tail.switch_fingers == (2,)
+    lines = npn_stress.stress_lines(npns, tails)
+    index = tails.index(tail)
+    assert (f"let tail_out_{index} = tail_out_{index} + (abs(2 * @n.xf.x3.nsg13_hv_nmos[ids] - "
+            f"3 * tail_ids_{index}) gt (0.1 * 3 * tail_ids_{index}))") in lines
+    # the bias finger reversed onto ground is no switch of any tail
+    assert all("xf.x8" not in tail.switches for tail in tails)
+
+
+def test_lone_reversed_tail_fails(tmp_path):
+    (tmp_path / "cells.sp").write_text(".subckt lone c b bias vss\nXQ1 c b e1 vss npn13G2 Nx=1\n"
+                                       "X0 vss bias e1 vss sg13_hv_nmos w=10u l=0.5u\n.ends lone\n")
+    deck = "lone case\n.include cells.sp\nXL c b bias 0 lone\n.end\n"
+    with pytest.raises(npn_stress.StressError, match="wrong sign"):
+        npn_stress.find_devices(deck, base=str(tmp_path))
