@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace clean
+.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout layout-plot clean
 
 all: lane
 
@@ -73,6 +73,14 @@ training-trace: deps
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/plots/channel_loss.png
+
+# drawn final stage, klayout.db script
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/gds/final_stage.gds
+
+build/gds/final_stage.gds: layout/final_stage.py
+	$(PYTHON_EXE) layout/final_stage.py $@
 
 clean:
 	rm -rf build
