@@ -82,5 +82,8 @@ layout: build/gds/final_stage.gds
 build/gds/final_stage.gds: layout/final_stage.py
 	$(PYTHON_EXE) layout/final_stage.py $@
 
+layout-plot: build/gds/final_stage.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/final_stage.gds doc/plots/final_stage_layout.png
+
 clean:
 	rm -rf build
