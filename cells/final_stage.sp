@@ -49,7 +49,7 @@ XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter,
 * clock pair and tail
 XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
 XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1200u l=0.5u ng=60  ; 12 mA tail, 20 um fingers under 9.5 um source and drain straps
+XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1200u l=0.5u ng=120 ; 12 mA tail, 10 um fingers
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
@@ -71,7 +71,7 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 * Clock buffer
 * -----------------------------------------------------------------------------
 * The ckbuf cell at 10 units, 0.72 V shift and 0.24 V swing, written out with
-* numbers for the drawn block. Gate fingers are at most 20 um.
+* numbers for the drawn block. Gate fingers are at most 10 um.
 
 * Vbe reference
 XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
@@ -104,7 +104,7 @@ XQ1   c8f_n   ck8_p   tail   vss  npn13G2      Nx=10                  ; 1 mA per
 XQ2   c8f_p   ck8_n   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
 
 * tail
-XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=50   ; 10 mA, 7.7 copies of XM8, 20 um fingers
+XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, 7.7 copies of XM8
 
 * -----------------------------------------------------------------------------
 * Final muxes

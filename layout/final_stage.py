@@ -175,6 +175,24 @@ class Drawing:
 # Final mux
 # -----------------------------------------------------------------------------
 
+TAIL_LOW, TAIL_HIGH = 26.0, 37.6
+
+
+def tail_rows(d, cell, width, fingers, x):
+    """A wide tail as two rows of 10 um fingers, drains facing each other.
+
+    The upper row's gates are joined to the lower row's through the poly
+    between them. Returns the lower row's gate bar and the three bars.
+    """
+    lower = d.mos(cell, "nmosHV", width / 2, 0.5, fingers, x, TAIL_LOW)
+    upper = d.mos(cell, "nmosHV", width / 2, 0.5, fingers, x, TAIL_HIGH, drain_low=True)
+    first = x + 0.34
+    last = x + 0.34 + (fingers - 1) * 0.88 + 0.5
+    d.box(cell, "GatPoly", first, TAIL_LOW + 10.18, last, TAIL_HIGH - 0.6)
+    d.box(cell, "TGO", lower["box"][0], lower["box"][1], upper["box"][2], upper["box"][3])
+    return {"g": lower["g"], "s_low": lower["s"], "s_high": upper["s"],
+            "d_low": lower["d"], "d_high": upper["d"]}
+
 MUX_WIDTH = 57.0
 MUX_HEIGHT = 110.0
 ROW_K, ROW_O, ROW_E = 58.0, 72.0, 86.0
@@ -183,6 +201,7 @@ SPINE_N = (49.9, 51.2)
 SPINE_P = (52.0, 53.3)
 BIAS_LINE = (24.0, 24.8)
 VSS_RAIL = (17.8, 35.7)
+VSS_UPPER = 47.6
 VCC_TOP = (98.5, 108.5)
 VCC_BOTTOM = (0.5, 2.2)
 
@@ -283,8 +302,9 @@ def keep_alive(d, cell, mirror):
     d.mos(cell, "nmosHV", 30, 0.5, 3, MUX_WIDTH - 1.17 - 2.94 if mirror else 1.17, 53.5)
     box("Metal3", 1.2, 26.4, 2.6, 58.0)
     cuts("Via2", 1.2, 53.9, 2.6, 58.0)
-    cuts("Via2", 1.95, 26.4, 2.6, 35.5)
-    stack("Metal1", "Metal3", 1.2, 47.3, 2.6, 47.9)
+    cuts("Via2", 1.95, 26.4, 2.6, 30.5)
+    cuts("Via2", 1.95, 43.3, 2.6, 47.2)
+    stack("Metal1", "Metal3", 1.2, 48.5, 2.6, 49.1)
     stack("Metal1", "Metal3", 3.0, 52.3, 4.0, 53.24)
     box("Metal3", 3.0, 24.0, 4.0, 53.24)
     cuts("Via2", 3.0, 24.0, 4.0, 24.8)
@@ -309,17 +329,19 @@ def final_mux(d):
 
     # substrate ties
     d.ptap(cell, 0.5, 23.0, 56.5, 23.8)
-    d.ptap(cell, 0.5, 47.2, 56.5, 48.0)
+    d.ptap(cell, 0.5, 48.4, 56.5, 49.2)
 
     # selector tail
-    tail = d.mos(cell, "nmosHV", 1200, 0.5, 60, 1.95, 26.0)
+    tail = tail_rows(d, cell, 1200, 60, 1.95)
     box("Metal1", tail["g"][0], BIAS_LINE[0], tail["g"][2], tail["g"][3])
     cuts("Via1", tail["g"][0], BIAS_LINE[0], tail["g"][2], BIAS_LINE[1])
     box("Metal2", 0.0, BIAS_LINE[0], MUX_WIDTH, BIAS_LINE[1])
-    stack("Metal2", "TopMetal1", 6.0, 26.4, 20.0, 35.5)
-    stack("Metal2", "TopMetal1", 37.0, 26.4, 51.0, 35.5)
-    box("Metal3", 22.0, 36.5, 35.0, 55.2)
-    cuts("Via2", 22.0, 36.5, 35.0, 45.6)
+    for x1, x2 in ((6.0, 20.0), (37.0, 51.0)):
+        stack("Metal2", "TopMetal1", x1, 26.4, x2, 30.5)
+        stack("Metal2", "TopMetal1", x1, 43.3, x2, 47.2)
+    box("Metal3", 22.0, 31.5, 35.0, 55.2)
+    cuts("Via2", 22.0, 31.5, 35.0, 35.6)
+    cuts("Via2", 22.0, 38.0, 35.0, 42.1)
 
     # rows of npn13G2: clock pair, O pair, E pair
     for row in (ROW_K, ROW_O, ROW_E):
@@ -442,11 +464,14 @@ def clock_buffer(d):
     box("Metal3", left["e"][0], 44.0, right["e"][2], 48.3)
     cuts("Via2", *left["e"])
     cuts("Via2", *right["e"])
-    tail = d.mos(cell, "nmosHV", 1000, 0.5, 50, 51.0, 26.0)
-    box("Metal3", 40.0, 36.5, 70.0, 48.3)
-    cuts("Via2", 51.2, 36.5, 70.0, 45.6)
-    stack("Metal2", "TopMetal1", 53.0, 26.4, 74.5, 35.5)
-    stack("Metal2", "TopMetal1", 80.5, 26.4, 94.0, 35.5)
+    tail = tail_rows(d, cell, 1000, 50, 51.0)
+    box("Metal3", 51.0, 31.5, 70.0, 42.3)
+    box("Metal3", 40.0, 36.5, 52.5, 48.3)
+    cuts("Via2", 51.2, 31.5, 70.0, 35.6)
+    cuts("Via2", 51.2, 38.0, 70.0, 42.1)
+    stack("Metal2", "TopMetal1", 53.0, 26.4, 74.5, 30.5)
+    stack("Metal2", "TopMetal1", 80.5, 26.4, 94.0, 30.5)
+    stack("Metal2", "Metal5", 54.0, 43.3, 74.5, 47.2)
     mirror = d.mos(cell, "nmosHV", 130, 0.5, 13, 38.6, 26.0)
     box("TGO", 0.5, 25.1, 51.5, 36.52)
     box("Metal1", mirror["g"][0], mirror["g"][1], tail["g"][2], mirror["g"][3])
@@ -496,7 +521,7 @@ def clock_buffer(d):
     box("Metal5", 0.4, 64.6, 48.2, 65.8)
     box("Metal5", 0.4, 65.8, 74.8, 100.5)
     cuts("TopVia1", 0.4, 98.9, 74.8, 100.5)
-    box("Metal5", 53.6, 34.0, 74.8, 64.6)
+    box("Metal5", 53.6, 30.0, 74.8, 64.6)
     stack("Metal1", "TopMetal1", 22.4, 57.0, 26.2, 58.8)
     box("TopMetal1", 20.45, 55.18, 28.15, 59.12)
     box("TopMetal1", 20.45, 72.0, 28.15, 80.0)
@@ -632,6 +657,8 @@ def final_stage(d):
     d.box(top, "TopMetal1", 0.5, VCC_BOTTOM[0], 5.5, VCC_TOP[1])
     d.box(top, "TopMetal1", right - 5.0, VCC_BOTTOM[0], right, VCC_TOP[1])
     d.box(top, "TopMetal1", MARGIN - 0.5, VSS_RAIL[0], BLOCK_WIDTH - MARGIN + 0.5, VSS_RAIL[1])
+    for x1, x2 in ((MARGIN - 0.5, BUFFER_X - 0.1), (BUFFER_X + BUFFER_WIDTH, BLOCK_WIDTH - MARGIN + 0.5)):
+        d.box(top, "TopMetal1", x1, VSS_RAIL[1] - 1.0, x2, VSS_UPPER)
     d.label(top, "TopMetal1", "vcc", 0.5, VCC_TOP[0], 5.5, VCC_TOP[1])
     d.label(top, "TopMetal1", "vss", MARGIN - 0.5, VSS_RAIL[0], MARGIN + 4.5, VSS_RAIL[1])
     d.label(top, "Metal2", "bias", MARGIN, BIAS_LINE[0], MARGIN + 0.5, BIAS_LINE[1])
