@@ -197,8 +197,8 @@ MUX_WIDTH = 57.0
 MUX_HEIGHT = 110.0
 ROW_K, ROW_O, ROW_E = 58.0, 72.0, 86.0
 LEFT, RIGHT = 8.0, 32.35
-SPINE_N = (49.9, 51.2)
-SPINE_P = (52.0, 53.3)
+SPINE_N = (49.3, 50.6)
+SPINE_P = (52.2, 53.5)
 BIAS_LINE = (24.0, 24.8)
 VSS_RAIL = (17.8, 35.7)
 VSS_UPPER = 47.6
@@ -339,7 +339,8 @@ def final_mux(d):
     for x1, x2 in ((6.0, 20.0), (37.0, 51.0)):
         stack("Metal2", "TopMetal1", x1, 26.4, x2, 30.5)
         stack("Metal2", "TopMetal1", x1, 43.3, x2, 47.2)
-    box("Metal3", 22.0, 31.5, 35.0, 55.2)
+    box("Metal3", 22.0, 31.5, 35.0, 42.3)
+    box("Metal3", 25.0, 42.3, 32.0, 55.2)
     cuts("Via2", 22.0, 31.5, 35.0, 35.6)
     cuts("Via2", 22.0, 38.0, 35.0, 42.1)
 
@@ -351,11 +352,11 @@ def final_mux(d):
         cuts("Via2", *left["e"])
         cuts("Via2", *right["e"])
 
-    # clock pair bases to the spine
-    box("Metal1", 8.0, 52.05, 20.0, 57.0)
-    stack("Metal1", "Metal4", 8.0, 52.05, 20.0, 53.25)
-    box("Metal1", 37.35, 49.95, 49.35, 57.0)
-    stack("Metal1", "Metal4", 37.35, 49.95, 49.35, 51.15)
+    # clock pair bases to the spine, fed at their middles
+    box("Metal1", 14.3, SPINE_P[0] + 0.05, 18.3, 57.0)
+    stack("Metal1", "Metal4", 14.3, SPINE_P[0] + 0.05, 18.3, SPINE_P[1] - 0.05)
+    box("Metal1", 38.7, SPINE_N[0] + 0.05, 42.7, 57.0)
+    stack("Metal1", "Metal4", 38.7, SPINE_N[0] + 0.05, 42.7, SPINE_N[1] - 0.05)
 
     # clock pair collectors: E emitters on Metal4, O emitters on Metal3
     box("Metal1", 7.075, 59.02, 25.575, 63.0)
