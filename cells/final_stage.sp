@@ -34,11 +34,13 @@ XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 
 * carries about 500 fF with the predriver bases and their tails, and the edge
 * at 125 C is set by that RC, not by the clock.
 * 50 ohm gave edges near 25 ps and 30 ohm 21 ps at 125 C.
+* XRP and XRN are 13 um wide because they carry up to 14.5 mA at fast, and
+* rppd allows 1.2 mA/um.
 
 * output loads
 XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 0.1 V common drop at 12.6 mA
-XRP   q_top    q_p       vss       rppd w=10u l=0.74u       ; 25 ohm, 0.3 V swing
-XRN   q_top    q_n       vss       rppd w=10u l=0.74u       ; 25 ohm, 0.3 V swing
+XRP   q_top    q_p       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.3 V swing
+XRN   q_top    q_n       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.3 V swing
 
 * data pairs
 XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
