@@ -29,12 +29,19 @@ lane: deps
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# unit tests, then the whole sign-off
-test: deps
+# unit tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: deps layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	status=0; \
+	for config in $(CONFIGS); do \
+	    echo "---- signoff run $$config ----"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
 
 # block benches, plain decks, one run folder each
 blocks: $(BLOCKS:%=block-%)
