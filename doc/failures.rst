@@ -634,3 +634,86 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        the lane at fast was not rerun.
      - The fallback on a 25 °C start of section 13. The branch bench at fast then gives 0 of 64
        bits, and the lane at fast 0 of 127 symbols.
+
+15. Drawn final stage
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``final_stage`` clock buffer
+     - Written out with 10 um gate fingers on every device, the buffer's tail fell from
+       10.9 mA to about 8.6 mA, its high level rose from VCC - 0.78 V to VCC - 0.62 V and the
+       final-mux clock pairs reached 0.47 to 0.55 V Vbc (model fit deck, de-emphasis and edge
+       benches, schematic). The ckbuf cell's tail mirror reference is one 130 um finger,
+       which carries about 27 % less current for its width than 10 um fingers, and the lane
+       was tuned on that ratio.
+     - Mirror reference XM8 100 um in ten 10 um fingers, a tenth of the tail XM1. The tail is
+       10.7 mA at typical and the clock pairs stay at 0.26 to 0.36 V Vbc in the edge bench
+       (extracted).
+   * - ``final_stage`` loads
+     - The final-mux loads XRP and XRN, rppd 10 um wide, carry 13.5 mA settled and 14.5 mA at
+       the peak at fast, over rppd's 1.2 mA/um.
+     - 13 um wide with l = 1.045 um, the same 26.2 ohm in the kit's model (1.11 mA/um at fast).
+   * - ``layout/final_stage.py``
+     - An n-tap via stack reached Metal4 under the gate_n line and shorted it to VCC (LVS).
+     - The stack stops below the line.
+   * - ``layout/final_stage.py``
+     - A TopMetal1 strap to the tail-gate capacitor was narrower than the metal around its
+       via stack (TM1.b notch), a pMOS stood more than 20 um from an n-tap (LU.a), a local vss
+       plate joined the rail into TopMetal1 wider than 30 um (Slt.c.TM1), and thick-oxide gaps
+       of 0.5 to 0.76 um lay between neighbouring sg13_hv devices (TGO.e).
+     - Strap as wide as its via outline, a second n-tap along the pMOS row, a shorter plate
+       with the follower resistor's vss end on Metal2, one thick-oxide shape over each group.
+   * - ``layout/final_stage.py``
+     - Redrawn with ten fingers in place of thirteen, the mirror's drain bar ended short of the
+       diode strap, and LVS split tail_g.
+     - A Metal2 stub carries the drain bar to the strap.
+   * - ``benches/final_stage_edge.sp``
+     - Probe names built from control variables are not translated to the extracted
+       netlist's names, so the extracted run failed.
+     - The 65 npn13G2 devices are written out by name in the deck.
+   * - ``scripts/npn_stress.py``
+     - In the extracted netlist each gate finger is a device and alternate fingers have drain
+       and source exchanged. A tail whose source is ground then took every finger with its
+       drain on ground as a switch above it, and ngspice refused the 35,000-character
+       expressions of the model fit deck ("let: too many args").
+     - Fingers on the same gate, drain and source stand as one device, taken from a finger
+       whose drain is on the emitter node or off ground, with the finger count in the
+       switch-current check. A device with its drain on ground is never a switch, and a tail
+       with no finger the right way round fails the bench.
+
+16. De-emphasis and supply benches
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``benches/supply.py`` at slow
+     - The ideal-supply deck's operating point failed under KLU with gmin and source stepping
+       and with the lane's 40 ns power-up (NaN in the self-heating network at the first step),
+       while the package deck converged.
+     - Both runs use ngspice's default solver and reach the operating point by gmin stepping
+       in about 13 s, at about twice the transient CPU time.
+   * - ``benches/supply.py``
+     - A package run started from a power-up and an ideal run started by gmin stepping gave
+       eye widths 0.007 UI apart with no supply difference in them.
+     - Both runs start the same way.
+   * - ``benches/deemphasis.py``
+     - A singular-matrix warning printed during gmin stepping that then completed voided a
+       finished run (p = 4 at typical).
+     - Such a warning is taken back when the stepping completes; anywhere else it fails the run.
+   * - ``benches/deemphasis.py``
+     - Seven transistor runs of the final stage, 32 predrivers and 16 slices cost 4.1 to 6.6
+       CPU minutes a corner (operating point 5 to 12 s, transient about 16 s, stress print
+       about 15 s, parsing 3 s each), against the 1 CPU minute of the architecture's budget.
+     - Not mended: the budget cannot hold seven transistor runs. The bench keeps one fault
+       entry, so the faults add one rerun at four corners. See datasheet section 8.3.

@@ -16,6 +16,7 @@ TAIL_DEVICE = "sg13_hv_nmos"
 PREFIX = "npn_stress"
 TAIL_PREFIX = "tail_stress"
 SIGNAL_CURRENT = 5e-6           # ten times a disabled predriver pair's keeper
+SWITCHED_CURRENT = 50e-6        # a tail under a switch that passes less is switched off
 CARRYING = 0.5                  # share of mean current at which a tail counts
 CONDUCTING = 0.5                # share of peak collector current at which Vce counts
 SETTLED = 0.1                   # switch and tail currents agree within this share
@@ -455,7 +456,9 @@ def worst(npns, tails=None):
     run_low = min(sorted(carrying), key=lambda name: carrying[name][4])
     summary["vce_min_run_v"] = (carrying[run_low][4], run_low)
     if tails:
-        working = {name: values for name, values in tails.items() if values[1] >= SIGNAL_CURRENT}
+        # A tail under an off switch still carries the switch's leakage, a few uA
+        working = {name: values for name, values in tails.items()
+                   if values[1] >= (SWITCHED_CURRENT if values[2] else SIGNAL_CURRENT)}
         if not working:
             raise StressError(f"no tail carries {SIGNAL_CURRENT * 1e6:g} uA on average")
         never = [name for name, values in working.items() if values[0] >= UNCOUNTED / 2]

@@ -202,6 +202,19 @@ def test_tail_never_counted_fails():
         npn_stress.parse(read(OUTPUT).replace("xa.xm1 0.21", "xa.xm1 10.3"))
 
 
+@pytest.mark.parametrize("mean, fails", [(5.4e-06, False), (60e-06, True)])
+def test_switched_tail_off_is_left_out(mean, fails):
+    # a tail under an off switch carries leakage, one under an on switch must count
+    text = read(OUTPUT).replace("tail_stress xa.xm2 -0.40 1.0e-09 1", f"tail_stress xa.xm2 9.76 {mean:.2e} 1")
+    if fails:
+        with pytest.raises(npn_stress.StressError, match="xa.xm2 never carried"):
+            npn_stress.parse(text)
+    else:
+        summary = npn_stress.parse(text)
+        assert summary["tail_margin_min_v"] == (0.21, "xa.xm1")
+        assert "tail_margin_switched_min_v" not in summary
+
+
 def test_no_signal_device_fails():
     text = read(OUTPUT).replace("4.2e-04", "1e-07").replace("3.1e-04", "1e-07")
     with pytest.raises(npn_stress.StressError, match="carries"):
