@@ -27,7 +27,7 @@ KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
 NODE_NAME = re.compile(r"^[a-z0-9_.#]+$")
 
 Npn = namedtuple("Npn", "instance collector base emitter")
-Mos = namedtuple("Mos", "instance drain gate source fingers", defaults=(1,))
+Mos = namedtuple("Mos", "instance drain gate source fingers bulk", defaults=(1, "0"))
 Tail = namedtuple("Tail", "instance drain source switches fingers switch_fingers", defaults=(1, ()))
 Subcircuit = namedtuple("Subcircuit", "ports cards")
 
@@ -225,7 +225,7 @@ def find_devices(deck_text, netlists=(), base="."):
             elif name == TAIL_DEVICE:
                 if len(nodes) != 4:
                     raise StressError(f"{instance}: {TAIL_DEVICE} needs d, g, s and b")
-                nmos.append(Mos(instance, *nodes[:3]))
+                nmos.append(Mos(instance, *nodes[:3], 1, nodes[3]))
             elif name in netlist.subcircuits:
                 if name in chain:
                     raise StressError(f"{instance}: subcircuit {name} instantiates itself")
@@ -248,6 +248,11 @@ def find_devices(deck_text, netlists=(), base="."):
     return npns, nmos
 
 
+def ground_nodes(nmos):
+    """Ground and the nMOS bulk nodes, which are the substrate's."""
+    return {"0"} | {device.bulk for device in nmos}
+
+
 def merge_fingers(npns, nmos):
     """One nMOS for each set of fingers that share gate, drain and source.
 
@@ -257,11 +262,12 @@ def merge_fingers(npns, nmos):
     same voltages, so one finger drawn the right way round stands for all of
     them: drain on an npn13G2 emitter, or else off ground.
     """
-    emitters = {device.emitter for device in npns} - {"0"}
+    ground = ground_nodes(nmos)
+    emitters = {device.emitter for device in npns} - ground
 
     def reversed_rank(device):
         return (device.source in emitters and device.drain not in emitters,
-                device.drain == "0" and device.source != "0")
+                device.drain in ground and device.source not in ground)
 
     groups = {}
     for device in nmos:
@@ -270,9 +276,9 @@ def merge_fingers(npns, nmos):
     merged = []
     for fingers in groups.values():
         best = min(fingers, key=reversed_rank)
-        if reversed_rank(best)[0]:
-            raise StressError(f"{best.instance}: source on an emitter node and no finger the other "
-                              f"way round, so its current would be read with the wrong sign")
+        if len(fingers) > 1 and reversed_rank(best)[0]:
+            raise StressError(f"{best.instance}: source on an emitter node in each of its "
+                              f"{len(fingers)} fingers, so its current would be read with the wrong sign")
         merged.append(best._replace(fingers=sum(device.fingers for device in fingers)))
     return merged
 
@@ -288,10 +294,11 @@ def find_tails(npns, nmos):
     drain of another nMOS. It is then a switch in series with a tail, and may
     sit in triode by design, so the nMOS below it is taken as the tail instead.
     """
-    emitters = {device.emitter for device in npns} - {"0"}
+    ground = ground_nodes(nmos)
+    emitters = {device.emitter for device in npns} - ground
     by_drain, by_source = {}, {}
     for device in nmos:
-        if device.drain != "0":
+        if device.drain not in ground:
             by_drain.setdefault(device.drain, []).append(device)
         by_source.setdefault(device.source, []).append(device)
     tails = {}

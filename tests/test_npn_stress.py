@@ -431,9 +431,23 @@ def test_switched_tail_compares_all_fingers(tmp_path):
     assert all("xf.x8" not in tail.switches for tail in tails)
 
 
-def test_lone_reversed_tail_fails(tmp_path):
+def test_tail_with_every_finger_reversed_fails(tmp_path):
     (tmp_path / "cells.sp").write_text(".subckt lone c b bias vss\nXQ1 c b e1 vss npn13G2 Nx=1\n"
-                                       "X0 vss bias e1 vss sg13_hv_nmos w=10u l=0.5u\n.ends lone\n")
-    deck = "lone case\n.include cells.sp\nXL c b bias 0 lone\n.end\n"
+                                       "X0 vss bias e1 vss sg13_hv_nmos w=10u l=0.5u\n"
+                                       "X1 vss bias e1 vss sg13_hv_nmos w=10u l=0.5u\n.ends lone\n")
+    deck = "lone case\n.include cells.sp\nXL c b bias vss lone\nVss vss 0 0\n.end\n"
     with pytest.raises(npn_stress.StressError, match="wrong sign"):
         npn_stress.find_devices(deck, base=str(tmp_path))
+
+
+def test_single_device_on_an_emitter_and_ground_emitters_stand(tmp_path):
+    # a diode-connected npn puts its emitter on the substrate node, and a
+    # lone device with its source on an emitter is no tail
+    (tmp_path / "cells.sp").write_text(".subckt bias_like iref vss\nXQ1 iref iref vss vss npn13G2 Nx=1\n"
+                                       "XM1 iref iref vss vss sg13_hv_nmos w=10u l=0.5u\n"
+                                       "XQ2 vcc iref e2 vss npn13G2 Nx=1\n"
+                                       "XM2 out iref e2 vss sg13_hv_nmos w=10u l=0.5u\n.ends bias_like\n")
+    deck = "bias case\n.include cells.sp\nXB iref vss bias_like\nVss vss 0 0\n.end\n"
+    npns, nmos = npn_stress.find_devices(deck, base=str(tmp_path))
+    assert [device.instance for device in nmos] == ["xb.xm1", "xb.xm2"]
+    assert npn_stress.find_tails(npns, nmos) == []
