@@ -23,6 +23,9 @@ import waveform      # noqa: E402
 UI         = model_deck.UI
 SLICES     = 16
 POSTS      = range(0, 7)
+# Device stress is read at the two ends of the range, which use every tap and
+# sign that the others do and hold the pad's widest and narrowest settled levels
+STRESSED   = (0, 6)
 LEAD       = 2
 RUN        = 4
 TAIL       = 0.2e-9
@@ -249,8 +252,11 @@ def run_post(run_dir, header, netlist, vcc, post):
                                  title=f"pamdrv13 de-emphasis, {post} post slices", channel=False)
     if pad != "pad":
         raise BenchError("the output coil is not defined, so the pads are not the far end")
-    saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=folder,
-                                             vectors=["v(pad_p)", "v(pad_n)"])
+    if post in STRESSED:
+        saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=folder,
+                                                 vectors=["v(pad_p)", "v(pad_n)"])
+    else:
+        saves, stress = ["save v(pad_p) v(pad_n)"], []
     stop = stop_time(len(symbols))
     deck = folder / "deemphasis.sp"
     (folder / "far.txt").unlink(missing_ok=True)
@@ -266,7 +272,7 @@ def run_post(run_dir, header, netlist, vcc, post):
         raise BenchError(f"p = {post}: transient stopped early, see {folder / (deck.name + '.log')}")
     times, volts = read_far(folder / "far.txt", stop)
     result = deemphasis(times, volts, [symbol == HIGH for symbol in symbols])
-    return result, npn_stress.parse(log)
+    return result, npn_stress.parse(log) if post in STRESSED else None
 
 
 def cpu_seconds():
@@ -298,7 +304,8 @@ def main():
     for post in POSTS:
         result, stress = run_post(run_dir, header, netlist, vcc, post)
         measured.append(result["db"])
-        stresses.append(stress)
+        if stress is not None:
+            stresses.append(stress)
         print(f"deemphasis_p{post}_db = {result['db']:.4f}")
         print(f"deemphasis_p{post}_formula_db = {formula_db(post):.4f}")
         print(f"swing_p{post}_first_mv = {result['first_mv']:.2f}")
