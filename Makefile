@@ -21,12 +21,13 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: transistor lane at one corner, with its eye plot
-lane: deps
+lane: deps layout
+	@echo "lane: final_stage extracted from build/gds/final_stage.gds, every other block schematic"
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
 
 # one bench at one corner
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # unit tests, then the whole sign-off of every configuration
@@ -63,7 +64,7 @@ tap-sweep:
 	$(PYTHON) scripts/tap_sweep.py
 
 # model bench at slow, with its record eye plot
-model-eye: deps
+model-eye: deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner slow
 	cp build/signoff/lane.sim.model/spec/model/slow/model_eye.png doc/plots/model_eye_slow.png
 

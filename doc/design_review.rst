@@ -203,8 +203,12 @@ datasheet.
        corner.
      - degrades margin
      - CPU budgets a bench, and the circuit fault ``replica_ladder_unequal`` aimed at
-       ``rlm_trimmed``.
-     - ``[[fault]]`` entries in ``signoff/lane.toml`` and ``ci wall time``.
+       ``rlm_trimmed``. The second circuit fault, ``post_minus_unexchanged``, is aimed at the
+       short ``deemphasis`` bench with one entry, and the layout fault ``ck_n_via_short`` at
+       LVS of the drawn block alone. The ``deemphasis`` bench still takes several times its
+       budget of one CPU minute (datasheet section 8.3).
+     - ``[[fault]]`` entries in ``signoff/lane.toml`` and ``signoff/final_stage.toml``, and
+       ``ci wall time``.
    * - L10
      - Nothing tied the committed tap map to the circuits as they are.
      - degrades margin
