@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout layout-plot clean
+.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -21,19 +21,19 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: transistor lane at one corner, with its eye plot
-lane: deps layout
+lane: deps extract
 	@echo "lane: final_stage extracted from build/gds/final_stage.gds, every other block schematic"
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
 
 # one bench at one corner
-sim: layout
+sim: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # unit tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: deps layout
+test: deps extract
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -64,7 +64,7 @@ tap-sweep:
 	$(PYTHON) scripts/tap_sweep.py
 
 # model bench at slow, with its record eye plot
-model-eye: deps layout
+model-eye: deps extract
 	$(SIGNOFF) sim $(CONFIG) model --corner slow
 	cp build/signoff/lane.sim.model/spec/model/slow/model_eye.png doc/plots/model_eye_slow.png
 
@@ -89,6 +89,13 @@ layout: build/gds/final_stage.gds
 
 build/gds/final_stage.gds: layout/final_stage.py
 	$(PYTHON_EXE) layout/final_stage.py $@
+
+# Magic's extraction through signoff, with parallel gate fingers merged
+extract: build/extracted/final_stage_merged.spice
+
+build/extracted/final_stage_merged.spice: build/gds/final_stage.gds scripts/merge_fingers.py cells/final_stage.sp
+	$(SIGNOFF) extract signoff/final_stage.toml final_stage
+	$(PYTHON) scripts/merge_fingers.py build/extracted/final_stage.spice $@
 
 layout-plot: build/gds/final_stage.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/final_stage.gds doc/plots/final_stage_layout.png
