@@ -94,8 +94,9 @@ build/gds/final_stage.gds: layout/final_stage.py
 extract: build/extracted/final_stage_merged.spice
 
 build/extracted/final_stage_merged.spice: build/gds/final_stage.gds scripts/merge_fingers.py cells/final_stage.sp
-	$(SIGNOFF) extract signoff/final_stage.toml final_stage
-	$(PYTHON) scripts/merge_fingers.py build/extracted/final_stage.spice $@
+	$(SIGNOFF) extract -D extracted= --out build/signoff/extract --to build/extracted/magic \
+	    signoff/final_stage.toml final_stage
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/final_stage.spice $@
 
 layout-plot: build/gds/final_stage.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/final_stage.gds doc/plots/final_stage_layout.png
