@@ -7,8 +7,8 @@
 Magic gives every finger of a multi-finger MOS as a device of its own, so the
 final stage's tails come out as 100 and more instances, and ngspice evaluates
 each. Fingers with the same model, length, finger width, gate, bulk and
-drain-source pair are merged into one device with ng fingers and the summed
-junction areas and perimeters. Every other card, capacitors included, is
+drain-source pair are merged into one finger with m equal to their count and
+their mean junction areas and perimeters. Every other card, capacitors included, is
 copied as it is. Where drain or source is the bulk node, it becomes the
 source, since the extractor names the two sides of each finger as it finds
 them.
@@ -58,8 +58,9 @@ def parse_mos(line):
     for key in ("w", "l"):
         if key not in params:
             raise MergeError(f"{words[0]}: no {key}")
-    if "ng" in params and value(params["ng"]) != 1:
-        raise MergeError(f"{words[0]}: already has ng={params['ng']}")
+    for key in ("ng", "m"):
+        if key in params and value(params[key]) != 1:
+            raise MergeError(f"{words[0]}: already has {key}={params[key]}")
     return words[0], words[1:5], words[5], params
 
 
@@ -98,12 +99,12 @@ def merge(text):
                 totals[side] += value(finger[side if same else other])
                 totals[other] += value(finger[other if same else side])
         count = len(fingers)
-        width = value(params["w"]) * count
+        mean = {key: total / count for key, total in totals.items()}
         rest = " ".join(f"{key}={text}" for key, text in params.items()
-                        if key not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
-        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={params['l']} ng={count} "
-                      f"ad={totals['ad']:.6g} as={totals['as']:.6g} pd={totals['pd']:.6g} "
-                      f"ps={totals['ps']:.6g} {rest}".rstrip())
+                        if key not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps"))
+        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} w={params['w']} l={params['l']} "
+                      f"ad={mean['ad']:.6g} as={mean['as']:.6g} pd={mean['pd']:.6g} "
+                      f"ps={mean['ps']:.6g} m={count} {rest}".rstrip())
     before = sum(len(fingers) for fingers in groups.values())
     return "\n".join(merged) + "\n", before, len(groups)
 

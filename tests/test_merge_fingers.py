@@ -35,18 +35,18 @@ def test_fingers_merge_with_sides_kept_apart():
     # drain on a, source on the bulk node, although the first finger came reversed
     assert words[1:6] == ["a", "g", "vss", "vss", "sg13_hv_nmos"]
     params = dict(word.split("=") for word in words[6:])
-    assert float(params["w"]) == pytest.approx(20e-6)
-    assert params["ng"] == "2" and params["l"] == "0.5u" and params["pre_layout"] == "0"
-    # X0 reversed: its source side (2p, 5u) is the drain a
-    assert float(params["ad"]) == pytest.approx(2e-12 + 4e-12)
-    assert float(params["as"]) == pytest.approx(1e-12 + 8e-12)
-    assert float(params["pd"]) == pytest.approx(5e-6 + 7e-6)
-    assert float(params["ps"]) == pytest.approx(3e-6 + 11e-6)
+    assert params["w"] == "10u" and params["m"] == "2" and params["l"] == "0.5u"
+    assert params["pre_layout"] == "0" and "ng" not in params
+    # X0 reversed: its source side (2p, 5u) is the drain a; areas are the mean of a finger
+    assert float(params["ad"]) == pytest.approx((2e-12 + 4e-12) / 2)
+    assert float(params["as"]) == pytest.approx((1e-12 + 8e-12) / 2)
+    assert float(params["pd"]) == pytest.approx((5e-6 + 7e-6) / 2)
+    assert float(params["ps"]) == pytest.approx((3e-6 + 11e-6) / 2)
 
 
 def test_other_widths_and_cards_stay():
     out, before, after, cards = merged_cards(EXTRACTED)
-    assert dict(word.split("=") for word in cards["X2"][6:])["ng"] == "1"
+    assert dict(word.split("=") for word in cards["X2"][6:])["m"] == "1"
     assert "X3 b vss vss rppd l=1u w=2u b=0" in out
     assert "Cw0 a b 1.5e-15" in out
     assert out.index("X0 ") < out.index("X2 ") < out.index("X3 ")
