@@ -717,3 +717,12 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        about 15 s, parsing 3 s each), against the 1 CPU minute of the architecture's budget.
      - Not mended: the budget cannot hold seven transistor runs. The bench keeps one fault
        entry, so the faults add one rerun at four corners. See datasheet section 8.3.
+   * - ``scripts/merge_fingers.py``
+     - Magic's netlist gives each of the final stage's 1103 gate fingers as a device, and the
+       lane's operating point at fast took 97 s against 58 s on the schematic, its transient
+       about twice as long. Merged into devices of ng fingers with summed areas, the lane at
+       fast stalled in its power-up (over 24 CPU minutes in the operating point, 40 CPU minutes
+       for the bench in a CI run), while typical, slow and cold ran normally.
+     - One finger with m equal to the count and the mean junction areas: the operating point at
+       fast takes 66 s and the first 0.5 ns 75 s, against 58 s and 61 s on the schematic.
+
