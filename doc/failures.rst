@@ -713,10 +713,13 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
      - Such a warning is taken back when the stepping completes; anywhere else it fails the run.
    * - ``benches/deemphasis.py``
      - Seven transistor runs of the final stage, 32 predrivers and 16 slices cost 4.1 to 6.6
-       CPU minutes a corner (operating point 5 to 12 s, transient about 16 s, stress print
-       about 15 s, parsing 3 s each), against the 1 CPU minute of the architecture's budget.
-     - Not mended: the budget cannot hold seven transistor runs. The bench keeps one fault
-       entry, so the faults add one rerun at four corners. See datasheet section 8.3.
+       CPU minutes a corner on the schematic (operating point 5 to 12 s, transient about 16 s,
+       stress print about 15 s, parsing 3 s each), against the 1 CPU minute of the
+       architecture's budget, and 4.6 to 5.9 on the extracted final stage with the stress read
+       at p = 0 and 6 only (sign-off run).
+     - Not mended: the budget cannot hold seven transistor runs. Stress is read at p = 0 and 6,
+       and the bench keeps one fault entry, so the faults add one rerun at four corners. See
+       datasheet section 8.3.
    * - ``scripts/merge_fingers.py``
      - Magic's netlist gives each of the final stage's 1103 gate fingers as a device, and the
        lane's operating point at fast took 97 s against 58 s on the schematic, its transient

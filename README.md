@@ -23,36 +23,44 @@ equaliser is a segmented three-tap FFE whose weights are counts of slices out of
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with estimated wire loads) unless it is
-marked as a model figure, from the run given beside it. No layout is drawn or extracted yet. The
-lane carries 140 PRBS7 symbols, so it proves no low error rate; 127 decoded symbols are compared.
+The final stage, the six final muxes with their 8 GHz clock buffer, is drawn by a klayout.db
+script and extracted (Magic, capacitance only, through signoff). The lane and every bench that
+holds the final stage (`lane`, `model`, `deemphasis`, `supply`) simulate that extracted netlist;
+every other block is schematic, with kit devices, junction areas and estimated wire loads. The
+run column says which. Model figures are marked. The lane carries 140 PRBS7 symbols, so it
+proves no low error rate; 127 decoded symbols are compared.
 
-"sign-off" is one whole `signoff run signoff/lane.toml` on a clean clone (`make test`, as CI
-runs it), which runs `lane`, `branch`, `return_loss`, `rlm`, `model` and `logic` at every corner
-of `signoff/lane.limits.toml`. Its last line was `SIGNOFF OPEN`: every failure stands on the
-pending list, and the rows met are listed in the table below.
+"sign-off" is one whole `.ci/run` on a clean clone with an empty HOME (`make test`), which runs
+`signoff run signoff/final_stage.toml` (DRC, LVS, extraction and the block's edge row) and
+`signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`, `rlm`, `model`, `deemphasis`,
+`supply` and `logic` at the corners of `signoff/lane.limits.toml`). Their last lines were
+`SIGNOFF PASS` and `SIGNOFF OPEN`: every failure of the lane stands on the pending list.
 
 | figure | typical | slow | cold | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, sign-off |
-| far-end eye heights, lower, middle, upper (mV) | 81.8, 72.1, 77.3 | 93.1, 85.4, 87.8 | 68.2, 68.3, 63.9 | 69.0, 65.7, 67.5 | lane, sign-off |
-| far-end eye widths, lower, middle, upper (UI) | 0.48, 0.48, 0.46 | 0.46, 0.45, 0.44 | 0.48, 0.50, 0.46 | 0.49, 0.51, 0.48 | lane, sign-off |
-| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.62 | 16.40 | 16.21 | 21.28 | lane, sign-off (the row binds at typical) |
-| worst signal-carrying npn13G2 Vbc (V) | 0.379 | 0.384 | 0.382 | 0.390 | lane, sign-off |
-| smallest Vce while conducting, largest Vce (V) | 0.493, 1.248 | 0.407, 1.159 | 0.548, 1.292 | 0.527, 1.280 | lane, sign-off |
-| smallest tail margin, Vds over Vdsat (mV) | 127.9 | 41.9 | 58.1 | 213.4 | lane, sign-off |
+| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, sign-off (extracted final stage) |
+| far-end eye heights, lower, middle, upper (mV) | 83.8, 74.0, 79.1 | 90.8, 85.6, 86.8 | 68.8, 68.6, 64.3 | 68.9, 66.0, 67.5 | lane, sign-off (extracted final stage) |
+| far-end eye widths, lower, middle, upper (UI) | 0.49, 0.49, 0.47 | 0.46, 0.46, 0.44 | 0.46, 0.51, 0.46 | 0.49, 0.51, 0.48 | lane, sign-off (extracted final stage) |
+| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.61 | 16.40 | 16.21 | 21.27 | lane, sign-off (the row binds at typical) |
+| worst signal-carrying npn13G2 Vbc (V) | 0.390 | 0.382 | 0.382 | 0.389 | lane, sign-off |
+| smallest Vce while conducting, largest Vce (V) | 0.492, 1.251 | 0.419, 1.159 | 0.549, 1.296 | 0.524, 1.289 | lane, sign-off |
+| smallest tail margin, Vds over Vdsat (mV) | 127.9 | 41.9 | 58.1 | 213.2 | lane, sign-off |
 | trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane and rlm, sign-off |
-| model eye height error against the transistors (%) | 8.5 | 7.0 | 12.5 | 6.7 | lane, sign-off (model against schematic) |
-| CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off |
-| first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off |
-| differential return loss, 10 MHz to 8 GHz (dB) | 18.49 | 12.20 | 16.48 | 11.07 | return_loss, sign-off |
-| RLM at the pad, trimmed and untrimmed (code 32) | 0.9875, 0.9875 | 0.9853, 0.9853 | 0.9945, 0.9884 | 0.9925, 0.9826 | rlm, sign-off |
-| RLM trimmed over 8 mismatch samples | 0.9740 to 0.9932 | | | | rlm, sign-off |
+| model eye height error against the transistors (%) | 7.0 | 10.1 | 10.0 | 6.8 | lane, sign-off (model against transistors) |
+| CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off (schematic) |
+| first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off (schematic) |
+| differential return loss, 10 MHz to 8 GHz (dB) | 18.48 | 12.20 | 16.48 | 11.07 | return_loss, sign-off (schematic) |
+| RLM at the pad, trimmed and untrimmed (code 32) | 0.9875, 0.9875 | 0.9853, 0.9853 | 0.9945, 0.9884 | 0.9925, 0.9826 | rlm, sign-off (schematic) |
+| RLM trimmed over 8 mismatch samples | 0.9740 to 0.9932 | | | | rlm, sign-off (schematic) |
+| de-emphasis at p = 4 (formula 6.02 dB) and at p = 6 (dB) | 6.17, 12.15 | 6.14, 12.13 | 6.27, 12.24 | 6.11, 12.10 | deemphasis, sign-off (extracted final stage) |
+| far-end eye-width loss from the package supply network (UI) | | 0.0085 | | | supply, sign-off (extracted final stage; the row is set at slow) |
+| final stage 20-80 % output edge into its predriver load (ps) | 16.81 | 21.64 | 18.04 | 13.83 | final_stage edge, sign-off (extracted) |
+| final stage area, wiring capacitance | 49,830 um², 4,400 fF | | | | final_stage, sign-off (extracted layout) |
 | channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, sign-off |
-| record eye of the model, smallest height (mV) | 78.3 | 85.4 | 69.4 | 68.1 | model, sign-off (model) |
-| PRBS13 eye of the model, smallest height (mV) and width (UI) | 67.1, 0.471 | 74.2, 0.468 | 60.4, 0.471 | 57.7, 0.480 | model, sign-off (model) |
-| model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 56.2 | 63.8 | 48.3 | 48.1 | model, sign-off (model estimate) |
-| tap map drift against `settings/tap_map.txt` (%) | 0.0013 | 0.0029 | 0.0006 | 0.0016 | model, sign-off |
+| record eye of the model, smallest height (mV) | 79.3 | 85.7 | 69.9 | 69.1 | model, sign-off (model) |
+| PRBS13 eye of the model, smallest height (mV) and width (UI) | 68.1, 0.469 | 75.4, 0.475 | 60.9, 0.473 | 58.4, 0.480 | model, sign-off (model) |
+| model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 55.4 | 64.5 | 48.3 | 48.0 | model, sign-off (model estimate) |
+| tap map drift against `settings/tap_map.txt` (%) | 0.1127 | 1.9920 | 1.2873 | 0.4175 | model, sign-off |
 | logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
@@ -61,23 +69,32 @@ tap-sweep` over 481 maps in the model at the four corners. The lane starts from 
 point of a 40 ns power-up with static clocks, runs its clocks for 2 ns before the first symbol
 and takes steps of at most 5 ps.
 
-CPU minutes a corner, in the last whole `.ci/run` on a clean clone (the same figures as the
-sign-off run above): lane 10.3 to 11.5 (with its own 32-bit branch run, trim and model fits),
-branch 2.4 to 3.4, model 1.8 to 2.3, rlm 0.9 to 1.7 with the mismatch samples, return_loss under
-0.1. That `.ci/run` took 794 s of wall time on this machine's 8 cores; an earlier one, which
-shared the cores with other runs, took 1083 s.
+CPU minutes a corner in the sign-off run: lane 11.9 to 14.1 (with its own 32-bit branch run,
+trim and model fits; cold is 0.14 over its budget of 14), branch 3.1 to 4.3, model 2.4 to 2.8,
+rlm 1.0 to 1.7 with the mismatch samples, deemphasis 4.6 to 5.9 (budget 1, datasheet section
+8.3), supply 15.8 for its two runs at slow, return_loss under 0.1, and about one for the final
+stage's edge bench. That `.ci/run` took 1941 s of wall time on this machine's 8 cores, with the
+three faults of the lane adding 593 s after its benches.
 
-At five crossed corners outside sign-off (`make crossed`, datasheet section 15) every row printed
-by the short benches is met, but the device rule is not: predriver input pairs reach 0.429 to
-0.446 V Vbc and final-mux pairs 0.359 V Vce at 125 °C in the benches' own decks (schematic). That
-case stands on the pending list.
+At five crossed corners outside sign-off (`make crossed`, datasheet section 15, run on the
+schematic before the final stage was drawn) every row printed by the short benches is met, but
+the device rule is not: predriver input pairs reach 0.429 to 0.446 V Vbc and final-mux pairs
+0.359 V Vce at 125 °C in the benches' own decks. The benches whose latch-like or static sources
+stand in for the blocks before the final stage also miss it at the locked corners, by up to
+20 mV of Vbc and down to 0.283 V of Vce, while the lane meets it at every corner. Both cases
+stand on the pending list.
 
-The eyes below are the far-end differential records of the typical and slow lanes, 127 compared
-symbols at the recovered phase.
+The eyes below are the far-end differential records of the typical and slow lanes of the
+sign-off run, with the extracted final stage, 127 compared symbols at the recovered phase.
 
 ![far-end eye at typical](doc/plots/eye_typical.png)
 
 ![far-end eye at slow](doc/plots/eye_slow.png)
+
+The drawn final stage (`make layout-plot`) has its inputs at the bottom and its outputs to the
+predrivers at the top. It is 454 um by 110 um.
+
+![final stage layout](doc/plots/final_stage_layout.png)
 
 ![channel insertion loss](doc/plots/channel_loss.png)
 
