@@ -4,8 +4,6 @@
 # =============================================================================
 
 import importlib.util
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -144,24 +142,12 @@ def check_run(folder, status):
     return die_min, npn_stress.parse(text)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 def main():
+    env = deemphasis.env
     run_dir = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     for path in (header, netlist):
@@ -192,7 +178,7 @@ def main():
     print(f"vcc_die_min_v = {finished[1][0]:.4f}")
     print(f"eye_width_loss_ui = {width_loss(eyes['ideal'], eyes['package']):.4f}")
     print("\n".join(npn_stress.report_lines(deemphasis.worst_stress([stress for _, stress in finished]))))
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"cpu_seconds = {deemphasis.cpu_seconds():.1f}")
     return 0
 
 

@@ -307,10 +307,10 @@ def find_tails(npns, nmos):
             continue
         below = [lower for lower in by_drain.get(device.source, []) if lower is not device]
         for tail in below or [device]:
-            switches = tuple(upper.instance for upper in by_source.get(tail.drain, [])) if below else ()
-            counts = tuple(upper.fingers for upper in by_source.get(tail.drain, [])) if below else ()
-            tails[tail.instance] = Tail(tail.instance, tail.drain, tail.source, switches,
-                                        tail.fingers, counts)
+            uppers = by_source.get(tail.drain, []) if below else []
+            tails[tail.instance] = Tail(tail.instance, tail.drain, tail.source,
+                                        tuple(upper.instance for upper in uppers), tail.fingers,
+                                        tuple(upper.fingers for upper in uppers))
     return list(tails.values())
 
 
