@@ -8,1089 +8,298 @@ pamdrv13 datasheet
 1. Description
 --------------
 
-pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2. Sixteen eighth-rate lines
-from a CMOS 8:1 tree enter sixteen level shifters and an npn13G2 ECL serialiser. Two ECL 2:1
-stages at 2 and 4 GHz give the even and odd half-rate streams of each bit, two tap latch chains at
-8 GHz split them into pre, main and post streams, and six final 2:1 muxes deliver the six 16 GBd
-tap streams. A static switch matrix of 32 predrivers assigns each of the sixteen HBT current-mode
-driver slices to one tap with its sign, so the taps are weighted in sixteenths. Each slice has an
-MSB pair of 0.88 mA and an LSB pair of 0.44 mA into rsil back-termination of 640 ohm a side, which
-gives 40 ohm a side for the whole driver. A TopMetal2 coil of 0.53 nH joins each side of the
-driver to its pad. An sg13_hv current DAC sets the LSB tails for level trim.
+pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
+with its SystemVerilog logic and a real-number model. A gearbox takes 256-bit words at 125 MHz, a
+CMOS 8:1 tree serialises them onto sixteen eighth-rate lines, and an npn13G2 ECL tree carries them
+to half rate and splits them into pre, main and post tap streams. Sixteen identical HBT
+current-mode slices drive the line. A static switch matrix assigns each slice to one tap with its
+sign, so the slice is a segmented three-tap FFE whose weights are counts of slices out of 16. A
+driver replica and a StrongARM comparator trim the LSB current of every slice, which keeps the four
+levels evenly spaced over process, supply and temperature.
 
-The six final muxes and their 8 GHz clock buffer are drawn as one block (section 8.2), and the
-lane and every bench that holds that block simulate its extracted netlist. Every other block is
-schematic: kit devices with junction areas and estimated wire loads. Each figure names the run that
-made it and says whether it comes from the extracted layout, the schematic or the model.
+The six final muxes and their 8 GHz clock buffer are drawn and extracted (section 12). Every other
+block is schematic, with kit devices, junction areas and estimated wire loads. Each figure names
+the run that made it and says whether it comes from the extracted layout, the schematic or the
+model.
 
-2. Data path and symbol order
------------------------------
+The main features are listed below.
 
-A symbol is the Gray pair (g1, g0), mapped to binary weights MSB = g1 and LSB = g1 xor g0, so the
-level is 2 MSB + LSB with each bit taken as +1 or -1. Symbol k of the stream is carried by line
-k mod 8 of its bit (MSB lines 0 to 7, LSB lines 8 to 15). The first ECL stage merges lines j and
-j + 4, the second merges streams m and m + 2 into the even (E) and odd (O) streams, and the final
-muxes send E while ck8 is high.
+====================  ========================================================================
+Feature               Value
+====================  ========================================================================
+Line rate             16 GBd PAM4, 32 Gb/s, Gray coded
+Process               IHP SG13G2: npn13G2, sg13_lv and sg13_hv devices, rsil, rppd, cap_cmim
+Supplies              VCC 2.5 V and VDD 1.2 V, each ±5 %
+Junction temperature  -40 to 125 °C
+Data input            256 bits at 125 MHz, geared to 16 lines at 2 Gb/s
+Equaliser             three-tap FFE of 16 slices, map (-1, 11, -4) for the project's channel
+Output                CML, 40 ohm a side back-termination at typical, 0.53 nH coil to each pad
+Level trim            6-bit LSB current DAC over ±25 %, replica loop with offset cancellation
+Energy                18.61 pJ/bit at typical (sign-off run, lane with extracted final stage)
+Logic                 125 MHz, bring-up sequencer with time-outs, PRBS7 generator and checker
+Views                 SPICE netlists, SystemVerilog RTL and real-number model, layout script
+                      of the final stage
+====================  ========================================================================
+
+2. Block diagram
+----------------
+
+The diagram below shows one lane. Data runs along the top row from left to right and along the
+middle row from right to left. The level-trim loop and the logic are in the bottom row.
+
+::
+
+  data[255:0]  +----------+ 128 b    +------------+ line0-15 +---------+  +---------+  +---------+
+  125 MHz ---->| gearbox  |--------->| CMOS 8:1   |--------->| level   |->| ECL 2:1 |->| ECL 2:1 |
+               | (RTL)    | 250 MHz  | branch x16 | 2 Gb/s   | shifter |  | ck2, x8 |  | ck4, x4 |
+               +----------+          +------------+          | x16     |  +---------+  +----+----+
+                                                             +---------+    E, O x MSB, LSB |
+                                                                            8 Gb/s          v
+  +-------+  +------+  +-----------+  +---------------+ 6 x    +---------------+ 12 x  +-----------+
+  | pad   |<-| coil |<-| driver    |<-| predriver x32 |<-------| final stage   |<------| tap latch |
+  | and   |  | x2   |  | slice x16 |  | switch matrix | 16 GBd | final 2:1 x6, | 8 Gb/s| chains x2 |
+  | ESD   |  +------+  +-----^-----+  +-------^-------+        | ckbuf8        |       | ck8       |
+  +---+---+                  | LSB tails      | enables        +---------------+       +-----------+
+      |                      |                | (static_ls)
+      v pad_p, pad_n   +-----+-----+          |
+    channel,           | trim DAC  |<---------+-----------------------------------+
+    far end            +-----+-----+  code[5:0], sel[95:0]                        |
+                             | LSB line                                           |
+                       +-----v------+ inp, inn +-----------+  q   +---------------+------------+
+                       | replica    |--------->| StrongARM |----->| lane_logic: registers,     |
+                       | and ladder |          |           |<-----| sequencer, trim loop, PRBS |
+                       +-----^------+          +-----------+ clk  +---+------------------------+
+                             |                                        |
+                             +------------------ swap ----------------+
+
+The gearbox, registers, sequencer, trim loop and PRBS generator and checker are the RTL top level
+``lane_logic``. The predrivers form the switch matrix. Each has six input pairs (three taps, two
+signs), and one enable turns on the pair that the register setting selects. Nothing switches in
+series with a 16 GBd net. Each block is one subcircuit under ``cells/``, named as in the table
+below.
+
+===============  ================  =======================================================
+Block            Cell              Function
+===============  ================  =======================================================
+CMOS 8:1 branch  ``cmos_branch``   seven retimed ``cmos_mux2`` stages at 250 MHz to 1 GHz
+Level shifter    ``lvl_shift``     VDD line into 0.3 V ECL, npn13G2 cascodes
+ECL 2:1          ``ecl_mux2``      three ``ecl_latch`` and a selector, at 2 and 4 GHz
+Tap latch chain  ``tap_chain``     pre, main and post streams of one bit, 1 UI apart
+Final stage      ``final_stage``   six final 2:1 muxes and their 8 GHz ``ckbuf``, drawn
+Clock buffer     ``ckbuf``         bench clock to a Vbe-tracking clock level
+Predriver        ``predriver``     six pairs, one tail on, 0.2 V swing
+Driver slice     ``driver_slice``  MSB pair 0.88 mA, LSB pair 0.44 mA, 640 ohm rsil a side
+Trim DAC         ``trim_dac``      sg13_hv, LSB tails of 16 slices and the replica
+Replica          ``replica``       one slice with a 16-times load and an rppd ladder
+Comparator       ``strongarm``     sg13_hv StrongARM latch, output on VDD
+Register level   ``static_ls``     sg13_hv level shifter from VDD to VCC
+Output coil      ``out_coil``      project's model of the TopMetal2 coil
+Pad              ``pad_esd``       kit ESD diodes and cap_cmim, 150 fF a side
+Bias             ``bias``          tail bias line from the reference current
+===============  ================  =======================================================
+
+2.1 Data path and symbol order
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A symbol is the Gray pair (g1, g0), mapped to binary weights MSB = g1 and LSB = g1 xor g0. The
+level is 2 MSB + LSB with each bit taken as +1 or -1, which gives the Gray order 00, 01, 11, 10
+from the lowest level up. Symbol k of the stream is carried by line k mod 8 of its bit (MSB lines 0
+to 7, LSB lines 8 to 15). The first ECL stage merges lines j and j + 4, the second merges streams m
+and m + 2 into the even (E) and odd (O) streams, and the final muxes send E while ck8 is high.
 
 The tap chain of each bit captures E and O on the rising edge of ck8 and holds O one more half
 period, so the pre stream leaves the chain in symbol order. Each further latch pair delays the
-stream by exactly 1 UI with E and O exchanged, which gives main 1 UI after pre and post 2 UI after
-pre.
-
-.. list-table:: Tap chain latches (H open while ck8 is high, L open while it is low)
-   :header-rows: 1
-
-   * - Output
-     - Latch
-     - Input
-   * - pre E
-     - L
-     - E
-   * - O capture
-     - L
-     - O
-   * - pre O
-     - H
-     - O capture
-   * - main E
-     - L
-     - pre O
-   * - main O
-     - H
-     - pre E
-   * - post E
-     - L
-     - main O
-   * - post O
-     - H
-     - main E
-
-3. Ports of the lane top level
-------------------------------
-
-The lane top level (``benches/lane_top.sp``, generated by ``scripts/make_lane_top.py``) has the
-ports below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Level
-     - Function
-   * - ``line0`` to ``line15``
-     - 0 to VDD, 2 Gb/s
-     - eighth-rate data from the CMOS branches, MSB on 0 to 7
-   * - ``ck2_p/n``, ``ck4_p/n``
-     - 0.6 Vppd at VCC - 0.95 V
-     - bench clocks into the clock buffers
-   * - ``ck8_p/n``
-     - 0.6 Vppd at VCC - 1.1 V
-     - bench clock into both ck8 clock buffers
-   * - ``sel0`` to ``sel95``
-     - 0 to VDD, static
-     - tap map, six one-hot enables per slice (pre +, pre -, main +, main -, post +, post -)
-   * - ``code0`` to ``code5``
-     - 0 to VDD, static
-     - LSB trim code, 32 is mid-scale
-   * - ``iref``
-     - 100 uA in
-     - bias reference
-   * - ``pad_p``, ``pad_n``
-     - CML to VTT
-     - driver outputs
-   * - ``vcc``, ``vdd``, ``vss``
-     - 2.5 V, 1.2 V, 0
-     - supplies
-
-Every register bit reaches its VCC block through ``static_ls``, an sg13_hv level shifter with
-VDD and VCC ports, because a VDD-level enable would leave an sg13_hv switch at VCC partly on.
-
-4. Operating conditions
------------------------
-
-The corners are those of the locked limits. Headroom is set at the cold corner against the die
-supply behind the bench package (0.8 nH and 0.8 ohm on each supply, 0.2 nH and 0.2 ohm on ground).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - MOS
-     - R, C, HBT
-     - VDD
-     - VCC
-     - Tj
-   * - typical
-     - tt
-     - typ
-     - 1.20 V
-     - 2.500 V
-     - 25 °C
-   * - slow
-     - ss
-     - wcs
-     - 1.14 V
-     - 2.375 V
-     - 125 °C
-   * - cold
-     - ss
-     - wcs
-     - 1.14 V
-     - 2.375 V
-     - -40 °C
-   * - fast
-     - ff
-     - bcs
-     - 1.26 V
-     - 2.625 V
-     - -40 °C
-
-5. Clocks
----------
-
-Every clock comes from the bench through 50 ohm with fixed phases at every corner. Phases are
-given on the time base where ck1g rises at n x 1 ns, as the first rising crossing of the
-differential clock at the bench source.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Clock
-     - Period
-     - Rising crossing
-     - 20-80 %
-   * - ck1g
-     - 1 ns
-     - 0 ps
-     - 60 ps
-   * - ck2
-     - 500 ps
-     - 100 ps
-     - 40 ps
-   * - ck4
-     - 250 ps
-     - 245 ps
-     - 25 ps
-   * - ck8
-     - 125 ps
-     - 70 ps
-     - 15 ps
-
-The ck2 phase puts the capture of the first ECL latch between 0.1 and 0.6 ns of delay from the
-ck1g edge to the latch input, which holds the branch and level shifter at every corner. The ck4
-and ck8 phases keep the margins that the block benches ``benches/ecl_front.sp`` and
-``benches/ecl_back.sp`` measured at the former ck2 phase, shifted with it.
-
-5.1 Clock levels
-^^^^^^^^^^^^^^^^
-
-Each clock buffer (``ckbuf``) drives the lower, clock pairs of its gates. A clock pair's collector
-sits one Vbe under the data level of the pair above it, so its base-collector voltage is that Vbe
-less the depth of the clock high level under VCC. The buffer's tail current is therefore the Vbe
-of a replica npn13G2 over rppd, and its shared load resistor drops a set share of that Vbe. The
-high level follows Vbe over temperature and HBT process, and rppd spread cancels out of both the
-level and the swing. The reference loop draws about 0.34 mA a buffer.
-
-The share is set for each buffer between two limits, which both bind at -40 °C and at fast. The
-served clock pairs must stay at most 0.4 V forward base to collector, which needs a deep level,
-and so must the buffer's own input pair, whose base sits at the bench clock's high level, which
-needs a shallow one. The bench clocks are referred to the board VCC, so on the die their common
-mode sits about 0.17 V nearer VCC. The ck8 common mode is VCC - 1.1 V because the final-mux
-buffer needs the deepest level. The buffers are set as below, with level and swing given at
-typical.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Buffer
-     - Clock
-     - Serves
-     - Tail
-     - High level under VCC
-     - Swing
-   * - ``c2``
-     - ck2
-     - first ECL stage, 32 clock pairs
-     - 4 mA
-     - 0.60 V
-     - 0.22 V
-   * - ``c4``
-     - ck4
-     - second ECL stage, 16 clock pairs
-     - 4 mA
-     - 0.60 V
-     - 0.22 V
-   * - ``c8t``
-     - ck8
-     - tap latches, 14 clock pairs
-     - 6 mA
-     - 0.65 V
-     - 0.26 V
-   * - ``c8f``
-     - ck8
-     - final muxes, 6 clock pairs of Nx = 10
-     - 10 mA
-     - 0.72 V
-     - 0.24 V
-
-The final mux runs its selector at 12 mA into 26 ohm loads, with data and clock pairs of Nx = 10
-at 1.2 mA an emitter, and shifts its input buffers 0.08 V under VCC, so its clock pairs sit about
-0.3 V forward at -40 °C while their tail keeps over 0.3 V of Vds. Each deselected selector pair
-carries a 0.3 mA keep-alive. The output edge at 125 °C is set by the load resistance against
-about 500 fF a side (32 predriver bases and the bus), not by the clock. With the former 30 ohm
-loads, in a working copy of ``benches/final_mux_edge.sp``, an ideal clock with 5 ps edges at the
-selector gave the same edge within 0.5 ps, and a ck8 swing raised from 0.24 to 0.36 V shortened
-it by 1.3 ps. The final-mux edge bench (``make block-final_mux_edge CORNER=NAME``, about
-10 CPU seconds) drives one final mux from 340 ohm sources into its full load, with the other five
-clock pairs on the buffer, and gives the edges below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Rise, 20-80 %
-     - Fall, 20-80 %
-     - Settled swing, differential
-   * - typical
-     - 14.8 ps
-     - 14.9 ps
-     - 0.637 V
-   * - slow
-     - 19.7 ps
-     - 19.9 ps
-     - 0.626 V
-   * - cold
-     - 15.5 ps
-     - 15.6 ps
-     - 0.616 V
-   * - fast
-     - 12.0 ps
-     - 12.0 ps
-     - 0.639 V
-
-The same figure in ``benches/ecl_back.sp``, where the tap latches drive the final muxes, was
-25.6 ps at slow with the former 30 ohm loads. That bench was not rerun with the present cells.
-
-The device rule is measured as follows in the lane and branch benches. An npn13G2 whose mean
-collector current over the run is at least 5 uA carries signal. Its Vbc and its largest Vce are
-taken over the whole run. Its smallest Vce is taken only where its collector current is at least
-half its peak, because a pair that its clock pair has switched off sits on its keep-alive with a
-lower Vce and carries no signal then. A device that saturates while it conducts keeps its current
-and is still judged, and it also shows as Vbc over 0.4 V. The smallest Vce over the whole run is
-printed beside it as ``vce_min_run_v``. The tail margin is Vds over Vdsat of each nMOS tail. A
-tail straight under an emitter counts while it carries at least half its mean current. A tail
-under a switch counts while the switch passes its current within a tenth and its drain moves
-slower than 0.5 V/ns, which leaves out the ramps of the switch gate but still judges a tail held
-in triode with its switch on.
-
-The lane bench gives the device figures below at each corner with the present cells, in the
-whole sign-off run on a clean clone. Vce is the smallest while conducting, with the smallest over
-the whole run in brackets.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Worst Vbc
-     - Vce, smallest and largest
-     - Smallest tail margin, switched and direct
-   * - typical
-     - 0.379 V, predriver pair
-     - 0.493 V (predriver pair, 0.395 V), 1.248 V (driver)
-     - 0.128 V level-shifter source, 0.247 V ck8 final-mux buffer
-   * - slow
-     - 0.384 V, final-mux data pair
-     - 0.407 V (final-mux pair, 0.303 V), 1.159 V (driver)
-     - 0.042 V level-shifter source, 0.189 V ck8 final-mux buffer
-   * - cold
-     - 0.382 V, predriver pair
-     - 0.548 V (predriver pair, 0.468 V), 1.292 V (driver)
-     - 0.058 V level-shifter source, 0.095 V ck8 final-mux buffer
-   * - fast
-     - 0.390 V, ck8 final-mux buffer input pair
-     - 0.527 V (predriver pair, 0.459 V), 1.280 V (driver)
-     - 0.213 V level-shifter source, 0.300 V final-mux tail
-
-Vbc holds 0.4 V and Vce lies between 0.4 and 1.4 V at every corner. The smallest tail margin at
-cold, where the architecture asks 50 mV, is 58.1 mV at a level-shifter source under its switch;
-at slow the same sources keep 41.9 mV, where no margin is set. The lane's eye at slow is 85.4 mV
-and 0.44 UI.
-
-6. Tap setting
---------------
-
-The tap map is one register setting for the channel, used at every corner (``settings/tap_map.txt``).
-It is written by the tap sweep of the real-number model (``make tap-sweep``, section 14), which
-runs every map in the model fitted at all four corners and keeps the map with the largest
-smallest margin. The sweep chose (-1, 11, -4), one slice on pre with minus sign, eleven on main
-and four on post with minus sign.
-
-An earlier linear estimate (``scripts/tap_fit.py``) reached the same map. A 1 UI current pulse
-into 40 ohm and 222 fF a side at the driver node, through the output coil of section 7 to 150 fF
-at the pad, with a 12 ps transmitter pole, the channel, 150 fF at the far pad and 50 ohm a side
-gives the cursors 0.0521 (pre), 0.5899 (main), 0.1697, 0.0613 and 0.0307 (posts) of the far-end
-DC level. A zero-forcing fit gives (-1, 12, -3) slices, and of its neighbours (-1, 11, -4) keeps
-the most margin, because (-1, 12, -3) leaves 0.291 UI at 60 ohm of back-termination (slow). These
-are linear estimates, not transistor figures.
-
-7. Output coil
---------------
-
-A series coil joins each side of the driver node (32 collectors, 16 rsil legs and the bus) to its
-pad (pad and ESD), so the driver capacitance, the coil and the pad capacitance form a matched pi
-section. Without it the pad node held 373 fF a side at typical and 419 fF at slow, and the return
-loss was 5.8 to 8.0 dB. The coil is a square spiral in TopMetal2 with a TopMetal1 underpass,
-spaced to the rule for wide lines. It is not drawn yet, and its model is computed from the
-geometry below.
-
-.. list-table:: Coil geometry
-   :header-rows: 1
-
-   * - Turns
-     - Width
-     - Space
-     - Outer, inner diameter
-     - TopMetal2 length
-     - Ends
-   * - 2
-     - 8 um
-     - 5 um
-     - 96 um, 54 um
-     - 600 um
-     - 8 um TopMetal1 underpass, 8 TopVia2 at each end
-
-The kit has no inductor model, so ``cells/out_coil.sp`` is the project's own model of this
-passive structure, written from the geometry by ``scripts/coil_model.py`` with ideal R, L and C
-elements. The inductance is the current-sheet expression for a square spiral of S. S. Mohan,
-M. del Mar Hershenson, S. P. Boyd and T. H. Lee ("Simple Accurate Expressions for Planar Spiral
-Inductances", IEEE Journal of Solid-State Circuits, vol. 34, no. 10, 1999). The series
-resistance is the DC value below the skin corner of 0.93 GHz, where the skin depth equals the
-3 um metal thickness, and rises as the square root of frequency above it. Five parallel R-L
-sections in series with the DC resistance follow this within 2 % from 10 MHz to 40 GHz, and
-they also give the falling internal inductance. The oxide capacitance is split between the ends,
-each end reaching the substrate through the spreading resistance and capacitance of a disc of the
-coil's area, as in the model of C. P. Yue and S. S. Wong ("Physical Modeling of Spiral Inductors
-on Silicon", IEEE Transactions on Electron Devices, vol. 47, no. 3, 2000). The ``sub`` port is
-tied to ground. The figures taken from the kit are listed below.
-
-.. list-table:: Process figures used by the coil model
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Source
-   * - TopMetal2 sheet resistance
-     - 11 mohm/sq (7.5 to 14.5)
-     - SG13G2 Process Specification, section 2.13
-   * - TopMetal2 temperature coefficient
-     - 3800 ppm/K
-     - SG13G2 Process Specification, section 2.13
-   * - Substrate resistivity
-     - 50 ohm cm
-     - SG13G2 Process Specification, section 2.13
-   * - TopMetal2, TopMetal1, TopVia2 current
-     - 16 mA/um, 15 mA/um, 10 mA a via
-     - SG13G2 Process Specification, section 2.15
-   * - TopMetal2 thickness, height over substrate
-     - 3.0 um, 11.23 um (STI, ILD0 to ILTM2 and the metals between)
-     - SG13G2 Process Specification, section 2.16
-   * - Oxide permittivity
-     - 4.11, from 13 aF/um2 across 2.8 um (TopMetal2 to TopMetal1)
-     - SG13G2 Process Specification, sections 2.16 and 2.17
-   * - TopMetal2 width, space, wide-line space
-     - 2.0, 2.0, 5.0 um
-     - SG13G2 Layout Rules, section 5.25
-   * - TopVia2 size, space, enclosure
-     - 0.90, 1.06, 0.50 um
-     - SG13G2 Layout Rules, section 5.24
-
-The model gives 0.825 ohm at DC and 27 °C, 0.493 nH of current-sheet inductance, 7.8 fF of oxide
-capacitance at each end and 4.6 kohm with 11.4 fF of substrate under each. Temperature enters
-through the coefficient of the metal, half of it on the skin sections because they follow the
-square root of resistivity. The spread of the sheet resistance is not in the corners. The DC
-current is at most 11.7 mA (slow), which is 1.5 mA/um in both metals and 1.5 mA a via, well
-inside the limits.
-
-The table below gives the return loss of the pads at each corner, the R and C of one side of the
-driver node, and the coil's series L, R and Q at 8 GHz, taken from -1/Y21 of the coil alone. They
-come from ``signoff sim signoff/lane.toml return_loss --corner NAME``, an ac analysis of the
-schematic with wire loads (16 slices at their operating point with static data, the coils, the
-pads and a 100 ohm differential port), which takes under 0.1 CPU minutes at each corner. The
-worst of symbols 3 and 1 is given.
-
-.. list-table:: Return loss and coil at 8 GHz, schematic with wire loads
-   :header-rows: 1
-
-   * - Corner
-     - Return loss, 10 MHz to 8 GHz
-     - Driver node R, C a side
-     - Coil L, R, Q
-     - Coil DC current
-   * - typical
-     - 18.47 dB
-     - 40.1 ohm, 221 fF
-     - 0.535 nH, 2.43 ohm, 11.1
-     - 10.5 mA
-   * - slow
-     - 12.20 dB
-     - 60.0 ohm, 253 fF
-     - 0.539 nH, 2.82 ohm, 9.6
-     - 11.7 mA
-   * - cold
-     - 16.48 dB
-     - 36.4 ohm, 226 fF
-     - 0.532 nH, 2.17 ohm, 12.3
-     - 9.1 mA
-   * - fast
-     - 11.07 dB
-     - 27.6 ohm, 207 fF
-     - 0.532 nH, 2.17 ohm, 12.3
-     - 9.2 mA
-
-At fast the 27.6 ohm back-termination sets a floor near 11 dB at low frequency, which no coil
-can raise, so a T-coil would gain nothing there and the series coil was kept.
-
-8. Characteristics
-------------------
-
-The table below gives the main figures of the sign-off run, one whole ``.ci/run`` on a clean
-clone. The lane, ``deemphasis`` and ``supply`` simulate the extracted final stage, and every
-other block is schematic. The lane's figures at every corner are in section 8.1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Run
-   * - Far-end PRBS7 symbol errors
-     - 0 of 127, 0 of 127, 0 of 127, 0 of 127 at typical, slow, cold and fast
-     - lane, extracted final stage
-   * - Far-end eye heights (lower, middle, upper), typical
-     - 83.8, 74.0, 79.1 mV
-     - lane, extracted final stage
-   * - Far-end eye widths (lower, middle, upper), typical
-     - 0.49, 0.49, 0.47 UI
-     - lane, extracted final stage
-   * - Smallest eye height and width, every corner
-     - 74.0 mV and 0.47 UI, 85.6 mV and 0.44 UI, 64.3 mV and 0.46 UI, 66.0 mV and 0.48 UI (typical, slow, cold, fast)
-     - lane, extracted final stage
-   * - Energy, lane with far-end termination plus 16 branches
-     - 18.61 pJ/bit at typical (587.4 mW); 16.40, 16.21, 21.27 at slow, cold and fast
-     - lane, extracted final stage
-   * - Worst signal-carrying npn13G2 Vbc, every corner
-     - 0.390 V
-     - lane, extracted final stage
-   * - npn13G2 Vce while conducting, smallest and largest, every corner
-     - 0.419 V, 1.296 V
-     - lane, extracted final stage
-   * - Smallest tail margin (Vds over Vdsat)
-     - 127.9, 41.9, 58.1, 213.2 mV (typical, slow, cold, fast)
-     - lane, extracted final stage
-   * - Differential return loss, 10 MHz to 8 GHz, with the output coil
-     - 18.48, 12.20, 16.48, 11.07 dB (typical, slow, cold, fast)
-     - return_loss, schematic
-   * - De-emphasis at p = 4 (formula 6.02 dB)
-     - 6.17, 6.14, 6.27, 6.11 dB (typical, slow, cold, fast)
-     - deemphasis, extracted final stage
-   * - Eye-width loss from the package supply network, slow
-     - 0.0085 UI (0.4898 UI ideal, 0.4813 UI with the package)
-     - supply, extracted final stage
-
-The device rules of the architecture, as measured in section 5.1, are met by the lane at all four
-corners: Vbc at most 0.4 V and Vce from 0.4 to 1.4 V for every signal-carrying npn13G2, and every
-tail at least 50 mV over its Vdsat at cold. The level-shifter sources, whose margin is set by
-their switches, are the smallest (58.1 mV at cold). The benches whose latch-like or static sources
-stand in for the blocks before the final stage are not the lane: there the final-mux data pairs
-read 0.407 to 0.420 V Vbc (``deemphasis``, ``supply`` and the model's fit decks) and down to
-0.283 V Vce (the final stage's edge bench at slow), and the case stands on the pending list.
-
-8.1 Lane at every corner
-^^^^^^^^^^^^^^^^^^^^^^^^
-
-The lane bench sends 140 PRBS7 symbols (280 bits) from the eighth-rate lines through the transistor
-slice, the package network, the pads and the channel, and decodes 127 of them at the far end, so
-it proves no low error rate. The lane's line sources carry the branch's output resistance, edges
-and delay, which the bench measures itself at its corner from 32 bits. The lane starts from the
-operating point of a 40 ns power-up in 100 ps steps with static clocks, runs its clocks for 2 ns
-before the first symbol and takes steps of at most 5 ps. The power-up stands for the sequencer's
-bias wait: the trim DAC's wide pMOS units take over 20 ns to charge from its 110 uA reference
-(Design failures, section 11), and after a 16 ns power-up the cold lane's levels were still
-moving through the record. Against 2 ps steps at typical, the eye heights read 1 to 4 mV higher
-and the eye widths 0.02 to 0.03 UI narrower.
-
-Before the lane, the bench makes its trim code as the product does. It fits the replica, trim
-DAC and comparator at its corner (``scripts/trim_fit.py``) and runs the RTL sequencer and trim
-loop in Icarus around them (``tb/trim_run.sv``), and a final state other than mission fails the
-bench. It then fits the real-number model at its corner with the DAC at that code and runs the
-model's 140-symbol record at the committed map (-1, 11, -4). The model's eyes come from the same
-record, the same 127 symbols, the same far-end differential node and the same decoder as the
-transistors', with no noise. The model error is the largest of the three relative errors of the
-model's inner eye heights against the transistors'. With ``LANE_JOBS`` unset the trim and model
-fits run while the branch is characterised, and ``LANE_JOBS=1`` runs them one after the other.
-
-The figures below come from the sign-off run, one whole ``.ci/run`` on a clean clone, with the
-extracted final stage and every other block schematic (model for the model's eye heights). The
-last row compares the eye heights of the last sign-off run on the schematic, before the final
-stage was drawn.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - cold
-     - fast
-   * - Symbol errors, symbols compared
-     - 0 of 127
-     - 0 of 127
-     - 0 of 127
-     - 0 of 127
-   * - Eye heights, lower, middle, upper (mV)
-     - 83.8, 74.0, 79.1
-     - 90.8, 85.6, 86.8
-     - 68.8, 68.6, 64.3
-     - 68.9, 66.0, 67.5
-   * - Eye widths, lower, middle, upper (UI)
-     - 0.49, 0.49, 0.47
-     - 0.46, 0.46, 0.44
-     - 0.46, 0.51, 0.46
-     - 0.49, 0.51, 0.48
-   * - Recovered phase (UI) and latency (UI)
-     - 0.156, 19
-     - 0.375, 19
-     - 0.219, 19
-     - 0.016, 19
-   * - Energy (pJ/bit)
-     - 18.61
-     - 16.40
-     - 16.21
-     - 21.27
-   * - Lane power (mW)
-     - 587.4
-     - 517.3
-     - 511.4
-     - 671.5
-   * - Lowest die VCC (V)
-     - 2.293
-     - 2.195
-     - 2.189
-     - 2.403
-   * - Trim code, final state
-     - 32, mission
-     - 32, mission
-     - 33, mission
-     - 31, mission
-   * - Trim cycles of time-out
-     - 149 of 8192
-     - 149 of 8192
-     - 149 of 8192
-     - 223 of 8192
-   * - Model eye heights (mV)
-     - 87.2, 79.3, 80.9
-     - 98.4, 85.7, 95.5
-     - 75.6, 69.9, 70.7
-     - 73.5, 70.0, 69.6
-   * - Model eye height error (%)
-     - 7.0
-     - 10.1
-     - 10.0
-     - 6.8
-   * - Worst Vbc (V), device
-     - 0.390, ``xfinal.xfinalpremsb_xq4``
-     - 0.382, ``xfinal.xfinalpremsb_xq4``
-     - 0.382, ``xs2lsb0.xb2.xq3``
-     - 0.389, ``xpdmsb0.xq3``
-   * - Smallest Vce while conducting (V), device
-     - 0.492, ``xpdmsb0.xq4``
-     - 0.419, ``xfinal.xfinalpostmsb_xq2``
-     - 0.549, ``xpdmsb0.xq4``
-     - 0.524, ``xpdmsb0.xq4``
-   * - Largest Vce (V)
-     - 1.251
-     - 1.159
-     - 1.296
-     - 1.289
-   * - Smallest tail margin (mV), device
-     - 127.9, ``xls8.xm8``
-     - 41.9, ``xls5.xm7``
-     - 58.1, ``xls8.xm8``
-     - 213.2, ``xls8.xm8``
-   * - CPU minutes (trim, model)
-     - 11.85 (0.37, 1.88)
-     - 12.42 (0.21, 1.76)
-     - 14.14 (0.30, 2.06)
-     - 13.94 (0.45, 1.92)
-   * - Schematic eye heights, last sign-off before the final stage was drawn (mV)
-     - 81.8, 72.1, 77.3
-     - 93.1, 85.4, 87.8
-     - 68.2, 68.3, 63.9
-     - 69.0, 65.7, 67.5
-
-The energy counts the lane, its far-end termination and 16 CMOS branches. The energy row is set at
-the typical corner (18.6 pJ/bit); at fast the lane draws 671.5 mW, 21.27 pJ/bit. The model's eye
-heights lie 6.8 to 10.1 % above the transistors' at the four corners, within the 20 % of the
-agreement row. Its outer eyes carry most of the error. Against the schematic lane the extracted
-final stage moves the eye heights by less than 2.4 mV at every corner, and the device rule holds
-in the lane with the drawn block at every corner.
-
-The lane took 11.9 to 14.1 CPU minutes a corner (last row). The cold corner is 0.14 minutes over
-the budget of 14 in this run, which shared the machine's 8 cores with the other benches; in the
-last sign-off run on the schematic the same corner took 12.5. The trim fit and its harness take
-0.2 to 0.5 of them, the model fit, Verilator build and record 1.8 to 2.1, the 32-bit branch bench
-about 3, and the transistor lane with its 40 ns power-up the rest.
-
-8.2 Final stage layout
-^^^^^^^^^^^^^^^^^^^^^^
-
-The six final muxes and their 8 GHz clock buffer are drawn as one leaf block, ``final_stage``, by
-``layout/final_stage.py`` (klayout.db, the kit's PCells, hand-written paths). ``make layout``
-writes ``build/gds/final_stage.gds``; the GDS and the extraction are not committed. The lane and
-every bench that holds the block simulate its extracted netlist (Magic, capacitance only), and
-``signoff/final_stage.toml`` signs the block off on its own with DRC in the kit's deck, LVS and
-one row.
-
-The block is 454 um by 110 um (49,830 um² as signoff measures it). The final mux is drawn once,
-57 um by 110 um, and placed six times: the three MSB muxes left of a 96 um column that holds the
-clock buffer, the three LSB muxes right of it. The 24 data inputs enter on Metal1 at the bottom
-edge, facing the tap latches, and ck8 enters on Metal4 at the bottom of the centre column. The
-12 outputs leave on Metal4 at the top edge, facing the predrivers, each through the same short
-stub. Inside a mux the rows run from the bottom as input buffers, selector tail, clock spine,
-clock pairs, O pairs, E pairs, loads and the VCC rail, so each row's collectors go straight up
-to the row above and no signal crosses another. The c8f pair runs as two Metal4 lines 1.3 um
-wide and 1.6 um apart under the clock pairs, about 40 um from the outputs. The buffer's switching
-pair sits in the left half of its column, so the MSB muxes are nearer to it; the six output
-crossings of the extracted block lie within 0.01 ps of each other at typical.
-
-The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at
-the top.
-
-.. image:: plots/final_stage_layout.png
-
-VCC is a 10 um TopMetal1 rail along the top (150 mA at 15 mA/um) and vss runs on TopMetal1 over
-the tails, 18 to 30 um wide, against about 95 mA for the six muxes and 11 mA for the buffer.
-The narrowest high-current strips carry 1.9 mA/um on Metal2 to Metal5. Every rppd stays under
-1.2 mA/um at its largest current at fast and slow (final-mux loads 1.11 mA/um at fast, the
-input-buffer loads 1.01 mA/um, the others 0.56 mA/um or less).
-
-The table below gives the wiring capacitance of the extracted netlist (sign-off run of
-``signoff/final_stage.toml``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Capacitance
-   * - All wiring (``final_stage.wiring_fF``)
-     - 4,400 fF
-   * - c8f_p, c8f_n (of which to each other)
-     - 111.7 fF, 125.0 fF (16.8 fF)
-   * - Each output side
-     - 26.2 to 26.6 fF
-   * - ck8_p, ck8_n
-     - 8.9 fF each
-
-The block's own row is its worst 20-80 % differential output edge, rise or fall, over the six
-muxes. In ``benches/final_stage_edge.sp`` ck8 arrives through 50 ohm a side with 25 ps edges,
-each data input through 340 ohm from a latch-like source, and each output carries 16 running and
-16 idle predriver input pairs and the 250 fF bus estimate. The limit of 25 ps (0.4 UI) is the
-project's own. The table below gives the row at each corner on the schematic (single-corner runs
-made while the block was drawn) and on the extracted netlist that sign-off simulates (``signoff
-run signoff/final_stage.toml``), with the device stress of the latter. Magic's netlist, with every
-finger a device, gives the same edges within 0.01 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Schematic (ps)
-     - Extracted (ps)
-     - Worst Vbc, smallest Vce (V), extracted
-   * - typical
-     - 15.26
-     - 16.81
-     - 0.390, 0.365
-   * - slow
-     - 20.10
-     - 21.64
-     - 0.385, 0.283
-   * - cold
-     - 16.32
-     - 18.04
-     - 0.382, 0.443
-   * - fast
-     - 12.22
-     - 13.83
-     - 0.391, 0.427
-
-The drawn wiring costs 1.5 to 1.7 ps of edge. The bench takes about one CPU minute a corner on
-the extracted netlist. Its smallest Vce, 0.365 V at typical and 0.283 V at slow, is on a final-mux
-data pair whose latch-like sources hold their high level at the die VCC. In the lane the same
-pairs keep 0.42 V or more at slow (section 8.1), and the case stands on the pending list
-(``bench_device_rule``).
-
-8.3 De-emphasis
-^^^^^^^^^^^^^^^
-
-The post tap is made of slices assigned to the post stream with the minus sign. With p post slices
-and 16 - p main slices, the first UI after an edge carries 16 slice currents and a settled symbol
-16 - 2p, so the de-emphasis is 20 log10(16 / (16 - 2p)), 6.02 dB at p = 4. The ``deemphasis``
-bench measures it on transistors with the extracted final stage. The final stage is fed by
-latch-like sources through the latch's output resistance and ck8 through 50 ohm a side, and it
-drives the 32 predrivers, the 16 driver slices with the trim DAC at code 32, the output coils and
-the pads. The far end is 50 ohm a side to VTT at the pads, with no channel, and the pre tap is
-off. Symbol 0 is held for two UI, then symbol 3 and symbol 0 for four UI each, so the MSB and the
-LSB switch together. The far-end voltage is sampled half a UI after each edge crosses the midpoint
-between the symbols on either side of it, and the de-emphasis is 20 log10 of the first UI's swing
-over the settled swing. Each p is one transient from its operating point.
-
-The table below gives the measured de-emphasis beside the formula (sign-off run, extracted final
-stage).
-
-.. list-table::
-   :header-rows: 1
-
-   * - p
-     - Formula (dB)
-     - typical
-     - slow
-     - cold
-     - fast
-   * - 0
-     - 0.00
-     - 0.23
-     - 0.19
-     - 0.38
-     - 0.15
-   * - 1
-     - 1.16
-     - 1.37
-     - 1.33
-     - 1.50
-     - 1.30
-   * - 2
-     - 2.50
-     - 2.69
-     - 2.65
-     - 2.81
-     - 2.62
-   * - 3
-     - 4.08
-     - 4.25
-     - 4.22
-     - 4.37
-     - 4.19
-   * - 4
-     - 6.02
-     - 6.17
-     - 6.14
-     - 6.27
-     - 6.11
-   * - 5
-     - 8.52
-     - 8.64
-     - 8.62
-     - 8.74
-     - 8.59
-   * - 6
-     - 12.04
-     - 12.15
-     - 12.13
-     - 12.24
-     - 12.10
-
-The de-emphasis rises with every post slice at each corner and reaches 12.10 to 12.24 dB at
-p = 6. At p = 0 the first UI after an edge lies 1.8 to 4.4 % above the settled level, and the
-measured figures stay 0.06 to 0.38 dB above the formula at every p. The bench reads device
-stress at p = 0 and p = 6, which use every tap and sign of the others and hold the pad's widest
-and narrowest settled levels. It takes 4.6 to 5.9 CPU minutes a corner, against the budget of one
-in the architecture: seven transients of this size cannot be held to it.
-
-8.4 Supply network
+stream by exactly 1 UI with E and O exchanged, which puts main 1 UI after pre and post 2 UI after
+pre. The latches are listed below, H open while ck8 is high and L while it is low.
+
+=========  =====  =========
+Output     Latch  Input
+=========  =====  =========
+pre E      L      E
+O capture  L      O
+pre O      H      O capture
+main E     L      pre O
+main O     H      pre E
+post E     L      main O
+post O     H      main E
+=========  =====  =========
+
+3. Pins
+-------
+
+3.1 Lane top level
 ^^^^^^^^^^^^^^^^^^
 
-The ``supply`` bench sends the same 140 PRBS7 symbols twice at the slow corner, with the committed
-tap map and trim code 32, from the extracted final stage through the predrivers, the driver, the
-coils, the pads and the channel to the far-end pads and termination. In the first run VCC is ideal
-at the die. In the second, VCC is fed through 0.8 nH and 0.8 ohm and ground through 0.2 nH and
-0.2 ohm, with the on-die VCC decap of about 270 pF (cap_cmim) damped by 2.4 ohm of rppd, as the lane
-has them. The termination, VTT, ck8 and the reference current are on the board side. The bench
-holds no VDD load, so the VDD decap is left out. Both runs start from their operating point by gmin
-stepping, with ngspice's default solver, and the lane's decoder compares 127 symbols.
+The lane top level ``lane_top`` (``benches/lane_top.sp``, generated by
+``scripts/make_lane_top.py``) holds the data path from the level shifters to the pads with the trim
+DAC, the bias and the on-die decap. Its ports are listed below.
 
-The table below gives the results of the sign-off run (extracted final stage).
+=======================  ========================  ==============================================
+Port                     Level                     Function
+=======================  ========================  ==============================================
+``line0`` to ``line15``  0 to VDD, 2 Gb/s          eighth-rate data from the CMOS branches, MSB
+                                                   on 0 to 7
+``ck2_p/n``              0.6 Vppd at VCC - 0.95 V  2 GHz clock of the first ECL stage
+``ck4_p/n``              0.6 Vppd at VCC - 0.95 V  4 GHz clock of the second ECL stage
+``ck8_p/n``              0.6 Vppd at VCC - 1.1 V   8 GHz clock of the tap latches and final stage
+``sel0`` to ``sel95``    0 to VDD, static          tap map, six one-hot enables a slice (pre +,
+                                                   pre -, main +, main -, post +, post -)
+``code0`` to ``code5``   0 to VDD, static          LSB trim code, 32 is mid-scale
+``iref``                 100 uA in                 bias reference
+``pad_p``, ``pad_n``     CML to VTT                driver outputs
+``vcc``                  2.5 V                     ECL, driver, DAC and register level supply
+``vdd``                  1.2 V                     level shifter and register level supply
+``vss``                  0 V                       ground
+=======================  ========================  ==============================================
 
-.. list-table::
-   :header-rows: 1
+Every register bit reaches its VCC block through ``static_ls``, because a VDD-level enable would
+leave an sg13_hv switch at VCC partly on. The replica and comparator (section 8) are cells of their
+own beside the lane top level.
 
-   * - Figure
-     - Ideal supplies
-     - Package network
-   * - Symbol errors, of 127
-     - 0
-     - 0
-   * - Smallest far-end eye width (UI)
-     - 0.490
-     - 0.481
-   * - Smallest far-end eye height (mV)
-     - 83.3
-     - 81.4
-   * - Lowest die VCC (V)
-     - 2.375
-     - 2.243
-
-The package network costs 0.0085 UI of eye width, against the specification's 0.06 UI. The
-bench took 15.8 CPU minutes for both runs, within the budget of 10 a run. The
-mux-and-driver bench draws its current without the rest of the lane, so the die droops less than
-in the lane (2.195 V at slow, section 8.1); the lane itself runs on the package network at every
-corner.
-
-9. Logic
---------
+3.2 Logic
+^^^^^^^^^
 
 The logic is synthesisable SystemVerilog with the top level ``lane_logic``. It runs at 125 MHz
-(``clk125``), and only the output side of the gearbox runs at 250 MHz (``clk250``). It holds the
-gearbox, a PRBS7 generator and checker, the registers, the level-trim loop and the bring-up
-sequencer. Its ports are listed below.
+(``clk125``), and only the output side of the gearbox runs at 250 MHz (``clk250``). Its ports are
+listed below.
 
-.. list-table::
-   :header-rows: 1
+================================  =====  ======  =======================================
+Port                              Width  Clock   Function
+================================  =====  ======  =======================================
+``clk125``, ``clk250``            1              logic clock and gearbox output clock,
+                                                 rising edges aligned
+``reset_n``                       1      async   reset, asserted low, released through
+                                                 two flops in each clock domain
+``data``                          256    clk125  128 Gray symbols, symbol k at bits
+                                                 2k + 1 (g1) and 2k (g0), symbol 0 first
+``lines``                         128    clk250  to the CMOS branches, bit 8j + i is bit
+                                                 i of line j
+``address``, ``write_data``       8, 16  clk125  register port
+``write_enable``, ``read_data``   1, 16  clk125  register port
+``bias_ready``                    1      async   bias settled, read through two flops
+``comparator_q``                  1      async   StrongARM decision, high when inp is
+                                                 above inn
+``comparator_clock``              1      clk125  StrongARM clock
+``comparator_swap``               1      clk125  comparator input exchange
+``replica_msb``, ``replica_lsb``  1, 1   static  replica data, held at 1 and 0
+``trim``                          6      clk125  trim DAC code (``code0`` to ``code5``)
+``sel``                           96     clk125  predriver enables, ``sel[6s + k]`` for
+                                                 slice s
+================================  =====  ======  =======================================
 
-   * - Port
-     - Width
-     - Clock
-     - Function
-   * - ``clk125``, ``clk250``
-     - 1
-     -
-     - logic clock and gearbox output clock, rising edges aligned
-   * - ``reset_n``
-     - 1
-     - async
-     - reset, asserted low, released through two flops in each clock domain
-   * - ``data``
-     - 256
-     - clk125
-     - 128 Gray symbols, symbol k at bits 2k + 1 (g1) and 2k (g0), symbol 0 first
-   * - ``lines``
-     - 128
-     - clk250
-     - to the CMOS branches, bit 8j + i is bit i of line j
-   * - ``address``, ``write_data``, ``write_enable``, ``read_data``
-     - 8, 16, 1, 16
-     - clk125
-     - register port
-   * - ``bias_ready``
-     - 1
-     - async
-     - bias settled, read through two flops
-   * - ``comparator_q``
-     - 1
-     - async
-     - StrongARM decision, high when inp is above inn
-   * - ``comparator_clock``, ``comparator_swap``
-     - 1, 1
-     - clk125
-     - StrongARM clock and input exchange
-   * - ``replica_msb``, ``replica_lsb``
-     - 1, 1
-     - static
-     - replica data, held at 1 and 0
-   * - ``trim``
-     - 6
-     - clk125
-     - trim DAC code (``code0`` to ``code5``)
-   * - ``sel``
-     - 96
-     - clk125
-     - predriver enables, ``sel[6s + k]`` for slice s
-
-Each symbol is mapped to binary weights (MSB = g1, LSB = g1 xor g0) before the gearbox. The
-gearbox sends symbols 0 to 63 of each 256-bit word in its first 250 MHz word and symbols 64 to
-127 in the second. In each 128-bit word, bit 8j + i is bit i in time order of line j, which is
-d_i of CMOS branch j. Line j < 8 carries the MSB of symbol j + 8i of that word and line 8 + j
-carries its LSB.
+Each symbol is mapped to binary weights before the gearbox. The gearbox sends symbols 0 to 63 of
+each 256-bit word in its first 250 MHz word and symbols 64 to 127 in the second. In each 128-bit
+word, bit 8j + i is bit i in time order of line j, which is d_i of CMOS branch j. Line j < 8
+carries the MSB of symbol j + 8i of that word and line 8 + j carries its LSB.
 
 The two clocks come from one source, and clk250 rises at every edge of clk125. The gearbox
 registers each input word on clk125 together with a toggle bit. Its clk250 registers read the word
 only at the clk250 edge that coincides with the falling edge of clk125, which gives 4 ns of setup
-and 4 ns of hold, and send the stored second half at the following edge. The toggle is read at
-both clk250 edges, so at the coincident edge it is a zero-cycle hold path from clk125 to clk250,
-which the clock tree must meet and the flow times. The gearbox's aligned flag is a static level
-and returns to clk125 through two flops.
+and 4 ns of hold, and send the stored second half at the following edge. The toggle is read at both
+clk250 edges, so at the coincident edge it is a zero-cycle hold path from clk125 to clk250, which
+the clock tree must meet and the flow times. The gearbox's aligned flag is a static level and
+returns to clk125 through two flops.
 
 A word sampled from ``data`` on a clk125 edge leaves in its first half 12 ns later and in its
 second half 16 ns later. The PRBS reaches the lines from the start of its sequence, and its first
 symbol leaves 28 ns (seven clk250 periods) after the clk125 edge on which the sequencer enters its
 PRBS self-check. The generator is the PRBS7 of the lane benches (x^7 + x^6 + 1, seed 0x7F, bit
-pairs with g1 first), so its 16 line streams equal the lane's line sources bit for bit. The
-checker reads the selected symbol words at the gearbox input. It takes its state from the first
-word and then runs on its own, so one wrong symbol is counted once.
+pairs with g1 first), so its 16 line streams equal the lane's line sources bit for bit. The checker
+reads the selected symbol words at the gearbox input. It takes its state from the first word and
+then runs on its own, so one wrong symbol is counted once.
 
-10. Registers
--------------
+4. Registers
+------------
+
+4.1 Register map
+^^^^^^^^^^^^^^^^
 
 The register port is sampled on the rising edge of clk125. A write takes ``address`` and
-``write_data`` while ``write_enable`` is high, and ``read_data`` shows the register at
-``address`` one clock later. Registers are 16 bits wide, and unused bits and addresses read 0.
-The registers are listed below. Status bits are sticky and cleared only by reset.
+``write_data`` while ``write_enable`` is high, and ``read_data`` shows the register at ``address``
+one clock later. Registers are 16 bits wide, and unused bits and addresses read 0. Status bits are
+sticky and cleared only by reset. The registers are listed below.
 
-.. list-table::
-   :header-rows: 1
+============  ===========  ===================  ==========  ======  ===============================
+Address       Name         Bits                 Reset       Access  Function
+============  ===========  ===================  ==========  ======  ===============================
+0x00          control      [0] mission_prbs,    0           RW,     [0] sends the PRBS in mission
+                           [1] insert_error                 [1] W   instead of ``data``. Writing 1
+                                                                    to [1] inverts g0 of symbol 0
+                                                                    in the next PRBS word, and [1]
+                                                                    reads 0.
+0x01          status       [9:0]                0           R       sticky status bits (4.2)
+0x02          state        [2:0]                0           R       sequencer state (4.2)
+0x03          trim_code    [5:0]                32          RW      trim DAC code outside the trim
+                                                                    step, written by the sequencer
+                                                                    after a successful trim
+0x04          flip_codes   [5:0], [6],          0           R       normal flip code and its found
+                           [13:8], [14]                             flag, swapped flip code and its
+                                                                    found flag
+0x05          settle       [7:0]                32          RW      clk125 cycles of settling
+                                                                    before each compare and of
+                                                                    valid tap map in the tap load
+0x06          prbs_words   [15:0]               64          RW      256-bit words compared in the
+                                                                    PRBS self-check
+0x07          prbs_errors  [15:0]               0           R       symbols in error, saturating
+0x08 to 0x0C  timeout      [15:0]               256, 4096,  RW      time-out of each step in clk125
+                                                8192, 256,          cycles (reset, bias wait,
+                                                1024                trim, tap load, PRBS check)
+0x10 to 0x14  cycles       [15:0]               0           R       clk125 cycles each step used,
+                                                                    written when it ends or times
+                                                                    out
+0x20 + s      tap          [2:1] tap, [0] sign  0b010       RW      slice s (0 to 15): tap 0 pre,
+                                                                    1 main, 2 post, sign 1 for
+                                                                    minus
+============  ===========  ===================  ==========  ======  ===============================
 
-   * - Address
-     - Name
-     - Bits
-     - Reset
-     - Access
-     - Function
-   * - 0x00
-     - control
-     - [0] mission_prbs, [1] insert_error
-     - 0
-     - RW, [1] W
-     - [0] sends the PRBS in mission instead of ``data``; writing 1 to [1] inverts g0 of symbol
-       0 in the next PRBS word, and [1] reads 0
-   * - 0x01
-     - status
-     - [9:0]
-     - 0
-     - R
-     - sticky status bits, table below
-   * - 0x02
-     - state
-     - [2:0]
-     - 0
-     - R
-     - sequencer state, table below
-   * - 0x03
-     - trim_code
-     - [5:0]
-     - 32
-     - RW
-     - trim DAC code outside the trim step, written by the sequencer after a successful trim
-   * - 0x04
-     - flip_codes
-     - [5:0], [6], [13:8], [14]
-     - 0
-     - R
-     - normal flip code and its found flag, swapped flip code and its found flag
-   * - 0x05
-     - settle
-     - [7:0]
-     - 32
-     - RW
-     - clk125 cycles of settling before each compare and of valid tap map in the tap load
-   * - 0x06
-     - prbs_words
-     - [15:0]
-     - 64
-     - RW
-     - 256-bit words compared in the PRBS self-check
-   * - 0x07
-     - prbs_errors
-     - [15:0]
-     - 0
-     - R
-     - symbols in error, saturating
-   * - 0x08 to 0x0C
-     - timeout
-     - [15:0]
-     - 256, 4096, 8192, 256, 1024
-     - RW
-     - time-out of each step in clk125 cycles (reset, bias wait, trim, tap load, PRBS
-       self-check)
-   * - 0x10 to 0x14
-     - cycles
-     - [15:0]
-     - 0
-     - R
-     - clk125 cycles each step used, written when it ends or times out
-   * - 0x20 + s
-     - tap
-     - [2:1] tap, [0] sign
-     - 0b010
-     - RW
-     - slice s (0 to 15): tap 0 pre, 1 main, 2 post, sign 1 for minus
+The 3-bit code of slice s is the index k of the enable it turns on, ``sel[6s + k]`` with k = 2 tap
++ sign (0 pre +, 1 pre -, 2 main +, 3 main -, 4 post +, 5 post -). Codes 6 and 7 turn nothing on
+and make the map invalid. Every enable is held low until the tap load step and again in the failed
+state. The ``trim`` outputs carry the search code during the trim step and the trim_code register
+otherwise.
 
-The 3-bit code of slice s is the index k of the enable it turns on, ``sel[6s + k]`` with
-k = 2 tap + sign (0 pre +, 1 pre -, 2 main +, 3 main -, 4 post +, 5 post -). Codes 6 and 7 turn
-nothing on and make the map invalid. Every enable is held low until the tap load step and again in
-the failed state. The ``trim`` outputs carry the search code during the trim step and the
-trim_code register otherwise.
-
-11. Bring-up sequencer
-----------------------
+4.2 Bring-up sequencer
+^^^^^^^^^^^^^^^^^^^^^^
 
 After reset the sequencer runs its steps in order, each against its own time-out. A step's count
 starts at 0 on entry and rises by one every clk125 cycle, and the step fails in the cycle in which
 its count reaches its time-out, even if its condition is met in that cycle. A step that needs N
 cycles therefore passes with a time-out of N + 1 and fails with N. The states are listed below.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - State
-     - Ends when
-     - Time-out
-   * - 0
-     - reset
-     - the gearbox has aligned to clk125
-     - 0x08, 256
-   * - 1
-     - bias wait
-     - ``bias_ready`` is high
-     - 0x09, 4096
-   * - 2
-     - trim
-     - the trim loop has found both flip codes and the trim code lies between 1 and 62
-     - 0x0A, 8192
-   * - 3
-     - tap load
-     - every slice code is valid for ``settle`` cycles, with the enables on
-     - 0x0B, 256
-   * - 4
-     - PRBS self-check
-     - the checker has compared ``prbs_words`` words without error
-     - 0x0C, 1024
-   * - 5
-     - mission
-     - never, ``lines`` carry ``data`` or the PRBS
-     -
-   * - 7
-     - failed
-     - reset only
-     -
+====  ===============  =========================================================  ==========
+Code  State            Ends when                                                  Time-out
+====  ===============  =========================================================  ==========
+0     reset            the gearbox has aligned to clk125                          0x08, 256
+1     bias wait        ``bias_ready`` is high                                     0x09, 4096
+2     trim             the trim loop has found both flip codes and the trim code  0x0A, 8192
+                       lies between 1 and 62
+3     tap load         every slice code is valid for ``settle`` cycles, with the  0x0B, 256
+                       enables on
+4     PRBS self-check  the checker has compared ``prbs_words`` words without      0x0C, 1024
+                       error
+5     mission          never, ``lines`` carry ``data`` or the PRBS
+7     failed           reset only
+====  ===============  =========================================================  ==========
 
 Each way of failing sets the failed bit and its own status bit. The status bits are listed below.
 
-.. list-table::
-   :header-rows: 1
+======  ==========  ==========================================================================
+Bit     Name        Set when
+======  ==========  ==========================================================================
+0       mission     the sequencer enters mission
+1       failed      the sequencer enters the failed state
+2       trim_range  a flip point is not on the DAC, because a search reached code 63 or code 0
+                    without a flip
+3       trim_end    the trim code is 0 or 63
+4       prbs_error  the checker finds a symbol in error, which fails the self-check and in
+                    mission is only counted
+5 to 9  timeout     reset, bias wait, trim, tap load or PRBS self-check ran into its time-out
+======  ==========  ==========================================================================
 
-   * - Bit
-     - Name
-     - Set when
-   * - 0
-     - mission
-     - the sequencer enters mission
-   * - 1
-     - failed
-     - the sequencer enters the failed state
-   * - 2
-     - trim_range
-     - a flip point is not on the DAC, because a search reached code 63 or code 0 without a flip
-   * - 3
-     - trim_end
-     - the trim code is 0 or 63
-   * - 4
-     - prbs_error
-     - the checker finds a symbol in error, which fails the self-check and in mission is only
-       counted
-   * - 5 to 9
-     - timeout
-     - reset, bias wait, trim, tap load or PRBS self-check ran into its time-out
+The bias cell has no ready output yet, so ``bias_ready`` is driven by the testbenches.
+
+4.3 Trim loop
+^^^^^^^^^^^^^
 
 The trim loop holds the replica at its static code, MSB current on ``out_p`` and LSB current on
 ``out_n``, so that the comparator sees the ladder midpoint against the LSB output. In the normal
@@ -1100,428 +309,592 @@ cycles, holds ``comparator_clock`` high for four cycles and reads the decision t
 which takes ``settle`` + 5 cycles (37 at reset). The flip code of a pass is the lowest code judged
 to carry too much LSB current, and the trim code is the mean of the two flip codes rounded down,
 which is the code nearest the offset-free balance. The comparator offset cancels only while both
-flip codes lie on the DAC. A whole trim takes at most 66 compares, 2443 cycles at reset, inside
-the trim time-out of 8192.
+flip codes lie on the DAC. A whole trim takes at most 66 compares, 2443 cycles at reset, inside the
+trim time-out of 8192.
 
-The bias cell has no ready output yet, so ``bias_ready`` is driven by the testbenches.
+5. Operating conditions
+-----------------------
 
-12. Logic verification
-----------------------
+The slice is specified at the four corners below, which are those of the locked limits. The
+supplies reach the die through the bench package, 0.8 nH and 0.8 ohm on each supply and 0.2 nH and
+0.2 ohm on ground, with about 270 pF of cap_cmim decap on VCC and 68 pF on VDD, each damped by
+rppd. Headroom is set at the cold corner against the die supply.
 
-The logic bench (``benches/logic.py``, the ``logic`` bench of the sign-off) runs the RTL with the
-real-number models of the trim DAC, replica and StrongARM in Icarus. It closes the sequencer and
-trim loop around the models, checks every register, each time-out and its boundary, the PRBS
-checker with inserted errors, the data port order and the enables of a mixed tap map, and compares
-the 16 line streams of the PRBS with those of the lane's line sources for 1024 symbols. A separate
-reset test counts unknown output bits while reset is held and eight cycles after its release, and
-Yosys reads the RTL through read_slang. No corner bears on these runs. The figures below come from
-``signoff sim signoff/lane.toml logic --corner typical``, which took about half a CPU minute.
+=======  ===  =========  ======  =======  ======
+Corner   MOS  R, C, HBT  VDD     VCC      Tj
+=======  ===  =========  ======  =======  ======
+typical  tt   typ        1.20 V  2.500 V  25 °C
+slow     ss   wcs        1.14 V  2.375 V  125 °C
+cold     ss   wcs        1.14 V  2.375 V  -40 °C
+fast     ff   bcs        1.26 V  2.625 V  -40 °C
+=======  ===  =========  ======  =======  ======
 
-.. list-table::
-   :header-rows: 1
+The far end is 50 ohm a side to VTT, which is the corner's VCC, behind the project's channel of
+8.20 dB insertion loss at 8 GHz (model bench, sign-off run) and 150 fF of pad and ESD a side.
 
-   * - Figure
-     - Value
-     - Limit
-   * - failed self-checks
-     - 0
-     - 0
-   * - self-checks
-     - 503
-     - at least 100
-   * - out-of-range trim flagged as failed
-     - 1
-     - 1
-   * - unknown outputs after reset
-     - 0 of 250 bits, twice
-     - 0
-   * - line stream bits compared, in error
-     - 2048, 0
-     -
+5.1 Clock inputs
+^^^^^^^^^^^^^^^^
 
-The trim cases use the nominal model (2.5 V, 330 uA fixed, bit currents 3.44 uA to 110 uA,
-0.88 mA MSB current, 640 ohm loads, ratio 0.5) with the changes named. Their results are listed
-below, with the balance as the offset-free fractional code from the model equations and a flip
-code of -1 for one that was not found or whose pass did not run.
+Every clock comes from the bench through 50 ohm a side, with fixed phases at every corner. Phases
+are given on the time base where ck1g rises at n x 1 ns, as the first rising crossing of the clock
+at the bench source. The clocks of the ECL tree are listed below.
 
-.. list-table::
-   :header-rows: 1
+=====  ======  ===============  =======  ====================================
+Clock  Period  Rising crossing  20-80 %  Form
+=====  ======  ===============  =======  ====================================
+ck1g   1 ns    0 ps             60 ps    single-ended, 0 to VDD
+ck2    500 ps  100 ps           40 ps    differential, 0.6 Vppd, VCC - 0.95 V
+ck4    250 ps  245 ps           25 ps    differential, 0.6 Vppd, VCC - 0.95 V
+ck8    125 ps  70 ps            15 ps    differential, 0.6 Vppd, VCC - 1.1 V
+=====  ======  ===============  =======  ====================================
 
-   * - Case
-     - Flip codes
-     - Trim code
-     - Balance
-     - End state
-   * - nominal
-     - 32, 33
-     - 32
-     - 32.00
-     - mission
-   * - offset +10 mV, -10 mV
-     - 37, 28 and 28, 37
-     - 32
-     - 32.00
-     - mission
-   * - offset +25 mV, -25 mV
-     - 44, 21 and 21, 44
-     - 32
-     - 32.00
-     - mission
-   * - ratio 0.48
-     - 27, 27
-     - 27
-     - 26.87
-     - mission
-   * - ratio 0.53, offset +5 mV
-     - 42, 38
-     - 40
-     - 39.67
-     - mission
-   * - LSB load 600 ohm
-     - 41, 41
-     - 41
-     - 40.53
-     - mission
-   * - ratio 0.70
-     - -1, -1
-     - 32 (unchanged)
-     - above the DAC
-     - failed, trim_range
-   * - ratio 0.35
-     - -1, -1
-     - 32 (unchanged)
-     - below the DAC
-     - failed, trim_range
-   * - offset +80 mV
-     - -1, -1
-     - 32 (unchanged)
-     - 32.00
-     - failed, trim_range
-   * - ratio 0.60, offset +20 mV
-     - -1, -1
-     - 32 (unchanged)
-     - 57.60
-     - failed, trim_range
-   * - ratio 0.60, offset -20 mV
-     - 49, -1
-     - 32 (unchanged)
-     - 57.60
-     - failed, trim_range
-   * - balance at code 62.5
-     - 63, 63
-     - 32 (unchanged)
-     - 62.52
-     - failed, trim_end
+The ck2 phase puts the capture of the first ECL latch between 0.1 and 0.6 ns of delay from the ck1g
+edge to the latch input, which holds the branch and level shifter at every corner. The ck4 and ck8
+phases keep the margins that the block benches ``benches/ecl_front.sp`` and ``benches/ecl_back.sp``
+measured, shifted with the ck2 phase. The bench clock common modes are referred to the board VCC,
+so on the die they sit about 0.17 V nearer VCC.
 
-The trim harness ``tb/trim_run.sv`` (top ``trim_run``) runs the same logic and models from reset
-to mission or the failed state with the model parameters as plusargs, each a real in SI units and
-each required: ``+vcc``, ``+i_fixed``, ``+i_bit0`` to ``+i_bit5``, ``+i_msb``, ``+r_lsb``,
-``+r_msb``, ``+ratio`` and ``+vos``. It prints ``trim_code``, ``flip_code_normal``,
-``flip_code_swapped``, ``final_state``, the status bits as ``status_NAME`` and, for each step,
-``cycles_STEP`` and ``timeout_STEP`` (steps reset, bias_wait, trim, tap_load and prbs_check),
-each as ``name = number``, and the final state's name on a line of its own. A missing or
-non-numeric plusarg ends the run through ``$fatal`` with a non-zero exit.
+5.2 Clock levels
+^^^^^^^^^^^^^^^^
 
-13. Level trim
---------------
+Each clock buffer (``ckbuf``) drives the lower, clock pairs of its gates. A clock pair's collector
+sits one Vbe under the data level of the pair above it, so its base-collector voltage is that Vbe
+less the depth of the clock high level under VCC. The buffer's tail current is therefore the Vbe of
+a replica npn13G2 over rppd, and its shared load resistor drops a set share of that Vbe. The high
+level follows Vbe over temperature and HBT process, and rppd spread cancels out of both the level
+and the swing. The reference draws about 0.34 mA a buffer.
+
+The share is set for each buffer between two limits, which both bind at -40 °C and at fast. The
+served clock pairs must stay at most 0.4 V forward base to collector, which needs a deep level, and
+so must the buffer's own input pair, whose base sits at the bench clock's high level, which needs a
+shallow one. The ck8 common mode is VCC - 1.1 V because the final-mux buffer needs the deepest
+level. The buffers are set as below, with level and swing at typical.
+
+=======  =====  ==================================  =====  ================  ======
+Buffer   Clock  Serves                              Tail   High level under  Swing
+                                                           VCC
+=======  =====  ==================================  =====  ================  ======
+``c2``   ck2    first ECL stage, 32 clock pairs     4 mA   0.60 V            0.22 V
+``c4``   ck4    second ECL stage, 16 clock pairs    4 mA   0.60 V            0.22 V
+``c8t``  ck8    tap latches, 14 clock pairs         6 mA   0.65 V            0.26 V
+``c8f``  ck8    final muxes, 6 clock pairs Nx = 10  10 mA  0.72 V            0.24 V
+=======  =====  ==================================  =====  ================  ======
+
+The final mux runs its selector at 12 mA into 26 ohm loads, with data and clock pairs of Nx = 10 at
+1.2 mA an emitter, and shifts its input buffers 0.08 V under VCC, so its clock pairs sit about
+0.3 V forward at -40 °C while their tail keeps over 0.3 V of Vds. Each deselected selector pair
+carries a 0.3 mA keep-alive. The output edge at 125 °C is set by the load resistance against about
+500 fF a side (32 predriver bases and the bus), not by the clock.
+
+6. Electrical characteristics
+-----------------------------
+
+Every figure in this section comes from the sign-off run, one whole ``.ci/run`` on a clean clone
+with an empty HOME (``make test``). It runs ``signoff run signoff/final_stage.toml`` and ``signoff
+run signoff/lane.toml`` at the four corners of section 5, and their last lines were ``SIGNOFF
+PASS`` and ``SIGNOFF OPEN``. The ``lane``, ``deemphasis``, ``supply`` and ``model`` benches
+simulate the extracted final stage with every other block schematic. The ``branch``,
+``return_loss`` and ``rlm`` benches hold no final stage and are schematic throughout. Model figures
+are marked as such.
+
+6.1 Lane
+^^^^^^^^
+
+The lane bench sends 140 Gray-coded PRBS7 symbols (280 bits) from the eighth-rate lines through the
+transistor slice, the package network, the coils, the pads and the channel, and decodes 127 of them
+at the far end. It proves no low error rate. The line sources carry the CMOS branch's output
+resistance, edges and delay, which the bench measures at its corner from a 32-bit branch run of its
+own. The decoder recovers its own sampling phase from the far-end differential waveform, as a
+retimer's CDR would, and gives the height and width of each of the three eyes.
+
+The lane starts from the operating point of a 40 ns power-up in 100 ps steps with static clocks,
+which stands for the sequencer's bias wait (section 8.2). It runs its clocks for 2 ns before the
+first symbol and takes steps of at most 5 ps. Against 2 ps steps at typical the eye heights read 1
+to 4 mV higher and the eye widths 0.02 to 0.03 UI narrower. The tap map is the committed register
+setting (-1, 11, -4) at every corner. The bench makes the trim code as the product does. It fits
+the replica, trim DAC and comparator at its corner (``scripts/trim_fit.py``) and runs the RTL
+sequencer and trim loop around them in Icarus (``tb/trim_run.sv``). A final state other than
+mission fails the bench.
+
+The bench then fits the real-number model at its corner with the DAC at that code and runs the
+model's 140-symbol record at the same map. The model's eyes come from the same record, the same 127
+symbols, the same far-end node and the same decoder, with no noise. The model error is the largest
+of the three relative errors of the model's inner eye heights against the transistors'.
+
+The lane's figures are given below (sign-off run, extracted final stage and schematic, model where
+named). Eye heights and widths are given for the lower, middle and upper eye, and the model's eye
+heights are model figures. Energy counts the lane, its far-end termination and 16 CMOS branches
+(section 11).
+
+==========================  ================  ================  ================  ================
+Figure                      typical           slow              cold              fast
+==========================  ================  ================  ================  ================
+Symbol errors, of compared  0 of 127          0 of 127          0 of 127          0 of 127
+Eye heights (mV)            83.8, 74.0, 79.1  90.8, 85.6, 86.8  68.8, 68.6, 64.3  68.9, 66.0, 67.5
+Eye widths (UI)             0.49, 0.49, 0.47  0.46, 0.46, 0.44  0.46, 0.51, 0.46  0.49, 0.51, 0.48
+Phase, latency (UI)         0.156, 19         0.375, 19         0.219, 19         0.016, 19
+Energy (pJ/bit)             18.61             16.40             16.21             21.27
+Lane power (mW)             587.4             517.3             511.4             671.5
+Lowest die VCC (V)          2.293             2.195             2.189             2.403
+Trim code, final state      32, mission       32, mission       33, mission       31, mission
+Trim cycles, of time-out    149 of 8192       149 of 8192       149 of 8192       223 of 8192
+Model eye heights (mV)      87.2, 79.3, 80.9  98.4, 85.7, 95.5  75.6, 69.9, 70.7  73.5, 70.0, 69.6
+Model eye height error (%)  7.0               10.1              10.0              6.8
+==========================  ================  ================  ================  ================
+
+Every corner is free of errors, and the smallest eye at slow, 85.6 mV and 0.44 UI, is where the
+specification sets its eye rows (30 mV and 0.30 UI). The energy row is set at typical. The model's
+eye heights lie 6.8 to 10.1 % above the transistors', within the 20 % of the agreement row, and its
+outer eyes carry most of the error. The lane took 11.85, 12.42, 14.14 and 13.94 CPU minutes at
+typical, slow, cold and fast. Of these the trim fit and its harness took 0.21 to 0.45, the model
+fit, Verilator build and record 1.76 to 2.06 and the 32-bit branch run about 3. The cold corner ran
+0.14 minutes over the budget of 14 in this run, which shared the machine's 8 cores with the other
+benches.
+
+The far-end eyes of the typical and slow lanes are shown below, 127 compared symbols at the
+recovered phase.
+
+.. image:: plots/eye_typical.png
+
+.. image:: plots/eye_slow.png
+
+6.2 Return loss
+^^^^^^^^^^^^^^^
+
+The ``return_loss`` bench is an ac analysis of the 16 slices at their operating point with static
+data, the output coils, the pads and a 100 ohm differential port. It gives the worst of symbols 3
+and 1, the R and C of one side of the driver node, and the coil's series L, R and Q at 8 GHz from
+-1/Y21 of the coil alone. Its figures are given below (sign-off run, schematic with wire loads).
+
+=================================  =======  ======  ======  ======
+Figure                             typical  slow    cold    fast
+=================================  =======  ======  ======  ======
+Return loss, 10 MHz to 8 GHz (dB)  18.485   12.202  16.482  11.066
+Driver node R a side (ohm)         40.06    60.00   36.40   27.56
+Driver node C a side (fF)          220.7    252.3   226.0   206.4
+Coil L at 8 GHz (nH)               0.5345   0.5385  0.5316  0.5316
+Coil R at 8 GHz (ohm)              2.431    2.815   2.171   2.171
+Coil Q at 8 GHz                    11.05    9.62    12.31   12.31
+Coil DC current (mA)               10.29    11.67   8.98    8.94
+=================================  =======  ======  ======  ======
+
+The specification asks at least 8 dB. The bench takes under 0.05 CPU minutes a corner.
+
+6.3 De-emphasis
+^^^^^^^^^^^^^^^
+
+The measured post-cursor de-emphasis is given below beside the formula 20 log10(16 / (16 - 2p)) for
+p post slices (sign-off run, extracted final stage). The bench is described in section 9.
+
+=  ============  =======  =====  =====  =====
+p  Formula (dB)  typical  slow   cold   fast
+=  ============  =======  =====  =====  =====
+0  0.00          0.23     0.19   0.38   0.15
+1  1.16          1.37     1.33   1.50   1.30
+2  2.50          2.69     2.65   2.81   2.62
+3  4.08          4.25     4.22   4.37   4.19
+4  6.02          6.17     6.14   6.27   6.11
+5  8.52          8.64     8.62   8.74   8.59
+6  12.04         12.15    12.13  12.24  12.10
+=  ============  =======  =====  =====  =====
+
+The de-emphasis rises with every post slice at each corner and reaches 12.10 to 12.24 dB at p = 6,
+against the specification's 6 dB or more. At p = 0 the first UI after an edge lies 1.8 to 4.4 %
+above the settled level, and the measured figures stay 0.06 to 0.38 dB above the formula at every
+p.
+
+6.4 Level mismatch
+^^^^^^^^^^^^^^^^^^
+
+RLM at the pad with the main tap only, after trim and at mid-scale code 32, is given below with the
+trim figures. The code and both flip codes come from the RTL on the fitted model, RLM and the
+comparator's flip point from the schematic transient (sign-off run, ``rlm`` bench, schematic). The
+bench is described in section 8.3.
+
+==============================  =======  ======  ======  ======
+Figure                          typical  slow    cold    fast
+==============================  =======  ======  ======  ======
+RLM after trim                  0.9875   0.9853  0.9945  0.9925
+RLM at code 32, untrimmed       0.9875   0.9853  0.9884  0.9826
+Trim code                       32       32      33      31
+Flip codes, normal and swapped  32, 32   32, 32  33, 33  31, 31
+DAC step in the replica (mV)    1.086    1.492   0.991   0.771
+Code margin at 3 sigma (codes)  21.15    23.83   19.20   17.12
+Trim step cycles, of 8192       149      149     149     223
+CPU minutes                     1.70     0.97    1.57    1.69
+==============================  =======  ======  ======  ======
+
+The specification asks 0.95 after trim. Over eight mismatch samples at typical, RLM after trim lies
+between 0.9740 and 0.9932 (section 8.4).
+
+6.5 Supply network
+^^^^^^^^^^^^^^^^^^
+
+The ``supply`` bench sends the same 140 PRBS7 symbols twice at the slow corner from the final stage
+through the predrivers, the driver, the coils, the pads and the channel, once with VCC ideal at the
+die and once through the package network of section 5. Its figures are given below (sign-off run,
+extracted final stage, 127 symbols compared).
+
+================================  ==============  ===============
+Figure                            Ideal supplies  Package network
+================================  ==============  ===============
+Symbol errors, of 127             0               0
+Smallest far-end eye width (UI)   0.4898          0.4813
+Smallest far-end eye height (mV)  83.34           81.43
+Lowest die VCC (V)                2.375           2.243
+================================  ==============  ===============
+
+The package network costs 0.0085 UI of eye width, against the specification's 0.06 UI. The bench
+took 15.8 CPU minutes for both runs, within its budget of 10 a run. It draws the current of the
+final stage and driver alone, so the die droops less than in the lane (2.195 V at slow, section
+6.1), and the lane itself runs on the package network at every corner.
+
+6.6 Device stress
+^^^^^^^^^^^^^^^^^
+
+Every signal-carrying npn13G2 must keep its base at most 0.4 V above its collector and its
+collector-emitter voltage between 0.4 and 1.4 V, and every nMOS tail at least 50 mV of Vds over
+Vdsat at cold. Every circuit bench measures this as follows (``scripts/npn_stress.py``).
+
+* An npn13G2 whose mean collector current over the run is at least 5 uA carries signal. Its Vbc and
+  its largest Vce are taken over the whole run.
+* Its smallest Vce is taken only where its collector current is at least half its peak, because a
+  pair that its clock pair has switched off sits on its keep-alive and carries no signal then. A
+  device that saturates while it conducts still shows as Vbc over 0.4 V. The smallest Vce over the
+  whole run is printed beside it.
+* A tail straight under an emitter counts while it carries at least half its mean current. A tail
+  under a switch counts while the switch passes its current within a tenth and its drain moves
+  slower than 0.5 V/ns, which leaves out the ramps of the switch gate but still judges a tail held
+  in triode with its switch on.
+
+The lane's figures are given below (sign-off run, extracted final stage and schematic).
+
+===================================  =======  =====  =====  =====
+Figure                               typical  slow   cold   fast
+===================================  =======  =====  =====  =====
+Worst Vbc (V)                        0.390    0.382  0.382  0.389
+Smallest Vce while conducting (V)    0.492    0.419  0.549  0.524
+Smallest Vce over the whole run (V)  0.364    0.286  0.441  0.430
+Largest Vce (V)                      1.251    1.159  1.296  1.289
+Smallest switched tail margin (mV)   127.9    41.9   58.1   213.2
+Smallest direct tail margin (mV)     247.4    182.3  101.8  317.9
+===================================  =======  =====  =====  =====
+
+The worst Vbc is on the final-mux pair ``xfinal.xfinalpremsb_xq4`` at typical and slow, on
+``xs2lsb0.xb2.xq3`` at cold and on the predriver pair ``xpdmsb0.xq3`` at fast. The smallest Vce
+while conducting is on the predriver pair ``xpdmsb0.xq4`` at typical, cold and fast and on the
+final-mux pair ``xfinal.xfinalpostmsb_xq2`` at slow. The smallest switched tail margin is at a
+level-shifter source (``xls8.xm8``, at slow ``xls5.xm7``).
+
+The lane meets the device rule at every corner. The smallest tail margin at cold is 58.1 mV, at a
+level-shifter source under its switch. At slow the same sources keep 41.9 mV, where no margin is
+set.
+
+The benches whose latch-like or static sources stand in for the blocks ahead of the final stage or
+of the predrivers read more stress than the lane. Their worst Vbc and smallest Vce while conducting
+are given below in volts, with misses of the rule marked by an asterisk (sign-off run, kind as
+named).
+
+================================  =============  ==============  =============  =============
+Bench (kind)                      typical        slow            cold           fast
+================================  =============  ==============  =============  =============
+``deemphasis`` (extracted)        0.418*, 0.474  0.407*, 0.386*  0.414*, 0.529  0.413*, 0.524
+``model`` fit decks (extracted)   0.420*, 0.476  0.408*, 0.391*  0.416*, 0.529  0.415*, 0.509
+``supply`` (extracted)                           0.409*, 0.367*
+``final_stage`` edge (extracted)  0.390, 0.365*  0.385, 0.283*   0.382, 0.443   0.391, 0.427
+``rlm`` (schematic)               0.404*, 0.484  0.400, 0.416    0.408*, 0.539  0.415*, 0.517
+``return_loss`` (schematic)       0.283, 0.564   0.356, 0.414    0.214, 0.691   0.212, 0.680
+``branch`` (schematic)            0.370, 0.516   0.365, 0.444    0.374, 0.562   0.382, 0.546
+================================  =============  ==============  =============  =============
+
+In ``deemphasis`` and the model's fit decks the misses are on final-mux data pairs, whose
+latch-like sources hold their high level at the die VCC. In ``supply`` the Vbc miss is on the same
+pairs and the Vce miss on a driver pair, and in the final stage's edge bench the smallest Vce is on
+the final-mux data pairs. In ``rlm`` the worst Vbc is that of a main predriver's input pair
+(``xpm1.xq1``), whose base the bench holds at the static high level of VCC - 0.1 V for whole
+symbols. Its smallest Vce over the whole run, 0.117 V at slow, belongs to the disabled pre and post
+pairs of the predrivers, which carry no signal in this bench. In the lane, where the real blocks
+drive these pairs, every device meets the rule. The case stands on the pending list as
+``bench_device_rule``.
+
+6.7 CMOS branch
+^^^^^^^^^^^^^^^
+
+The ``branch`` bench simulates one CMOS 8:1 branch alone, loaded by a level shifter and the first
+ECL latch with its ck2 buffer. The other 30 clock pairs of that buffer stand in with their tails
+and collectors. The bench compares 64 bits after the latch and prints the latch's setup and hold at
+the fixed bench phase. Its figures are given below (sign-off run, schematic).
+
+=======================================  ============  ============  ============  ============
+Figure                                   typical       slow          cold          fast
+=======================================  ============  ============  ============  ============
+Bit errors after the first ECL latch     0 of 64       0 of 64       0 of 64       0 of 64
+First ECL latch setup, hold (ps)         283.4, 175.7  160.6, 282.8  165.8, 275.5  369.0, 102.4
+Line output resistance, high, low (ohm)  171.5, 124.9  233.8, 171.7  197.4, 129.6  120.2, 105.8
+Line 20-80 % rise, fall (ps)             61.6, 66.1    84.7, 92.7    66.2, 72.9    47.0, 51.0
+Delay, clock to line (ps)                190.6         258.8         248.9         144.4
+Power (mW)                               0.531         0.476         0.470         0.599
+CPU minutes                              3.12          4.29          3.71          3.34
+=======================================  ============  ============  ============  ============
+
+6.8 Logic
+^^^^^^^^^
+
+The ``logic`` bench runs the RTL with the real-number models of the trim DAC, replica and StrongARM
+in Icarus. It closes the sequencer and trim loop around the models, checks every register, each
+time-out and its boundary, the PRBS checker with inserted errors, the data port order and the
+enables of a mixed tap map, and compares the 16 line streams of the PRBS with those of the lane's
+line sources for 1024 symbols. A separate reset test counts unknown output bits while reset is held
+and eight cycles after its release, and Yosys reads the RTL through read_slang. No corner bears on
+these runs. The figures are given below (sign-off run).
+
+===================================  ====================  ===========
+Figure                               Value                 Limit
+===================================  ====================  ===========
+Failed self-checks                   0                     0
+Self-checks                          503                   100 or more
+Out-of-range trim flagged as failed  1                     1
+Unknown outputs after reset          0 of 250 bits, twice  0
+Line stream bits compared, in error  2048, 0
+===================================  ====================  ===========
+
+The trim cases use the nominal model (2.5 V, 330 uA fixed, bit currents 3.44 uA to 110 uA, 0.88 mA
+MSB current, 640 ohm loads, ratio 0.5) with the changes named. Their results are listed below. The
+balance is the offset-free fractional code from the model equations, and a flip code of -1 is one
+that was not found or whose pass did not run.
+
+=========================  =================  ==============  =============  ==================
+Case                       Flip codes         Trim code       Balance        End state
+=========================  =================  ==============  =============  ==================
+nominal                    32, 33             32              32.00          mission
+offset +10 mV, -10 mV      37, 28 and 28, 37  32              32.00          mission
+offset +25 mV, -25 mV      44, 21 and 21, 44  32              32.00          mission
+ratio 0.48                 27, 27             27              26.87          mission
+ratio 0.53, offset +5 mV   42, 38             40              39.67          mission
+LSB load 600 ohm           41, 41             41              40.53          mission
+ratio 0.70                 -1, -1             32 (unchanged)  above the DAC  failed, trim_range
+ratio 0.35                 -1, -1             32 (unchanged)  below the DAC  failed, trim_range
+offset +80 mV              -1, -1             32 (unchanged)  32.00          failed, trim_range
+ratio 0.60, offset +20 mV  -1, -1             32 (unchanged)  57.60          failed, trim_range
+ratio 0.60, offset -20 mV  49, -1             32 (unchanged)  57.60          failed, trim_range
+balance at code 62.5       63, 63             32 (unchanged)  62.52          failed, trim_end
+=========================  =================  ==============  =============  ==================
+
+6.9 Planted faults
+^^^^^^^^^^^^^^^^^^
+
+Four deliberate slips are applied by sign-off to copies of the project, each as a patch under
+``tests/faults/``. Each was caught in the sign-off run by the row listed below.
+
+==========================  =================================  ==================================
+Fault                       Slip                               Caught by, in the sign-off run
+==========================  =================================  ==================================
+``trim_top_unchecked``      trim loop without its range check  ``logic_trim_fail_flagged``, 0
+                            at the top of the DAC
+``replica_ladder_unequal``  lower ladder half drawn 0.8 um     ``rlm_trimmed``, 0.8325 to 0.8422
+                            wide, 25 % above the upper half    at the four corners
+``post_minus_unexchanged``  post tap's minus pair wired as     ``deemphasis_monotonic``, 0 at the
+                            its plus pair                      four corners
+``ck_n_via_short``          final-mux clock base via stack     LVS of the final stage, c8f_n and
+                            one layer short of the spine       c8f_p unmatched
+==========================  =================================  ==================================
+
+7. Tap map and its sweep
+------------------------
+
+The tap map is one register setting for the channel, used at every corner. It is (-1, 11, -4):
+slice 0 on pre with the minus sign, slices 1 to 11 on main with the plus sign and slices 12 to 15
+on post with the minus sign. It is kept in ``settings/tap_map.txt``, which ``make tap-sweep``
+(``scripts/tap_sweep.py``) writes.
+
+The sweep fits the real-number model (section 13) at all four corners, with corner headers from
+``scripts/corner_header.py``, and runs every map in one model run a corner. A map is a pre count
+and a post count, each with its sign, and the rest of the 16 slices on main with the plus sign,
+which makes 481 maps. Each map's 140-symbol record is decoded as the lane's is, and its margin is
+the smaller of the smallest eye height over 30 mV and the smallest eye width over 0.30 UI. A height
+bound from every phase of the record orders the maps, so only the maps that can still win are
+decoded, and the choice is exact. The map with the largest smallest margin over the corners is
+written to the file with each corner's margin for that map and the best margin found at that
+corner. In a run with earlier cells ``make tap-sweep`` took 9.4 CPU minutes for the four corners.
+
+The model bench repeats the sweep at its corner and prints the largest relative change of the two
+margins against the file (``tap_map_drift_pct``). The project row ``tap_map_drift`` holds it at
+most 5 %, so a circuit change that leaves the map stale fails the sign-off. The margins are given
+below. Those in the file come from the ``make tap-sweep`` run that wrote it (model fitted to the
+schematic, before the final stage was drawn), and the others from the model bench of the sign-off
+run (model fitted with the extracted final stage).
+
+====================================  ============  ============  ============  ============
+Figure (model)                        typical       slow          cold          fast
+====================================  ============  ============  ============  ============
+Margin of (-1, 11, -4), file          1.6671        1.6472        1.6654        1.6622
+Margin of (-1, 11, -4), sign-off run  1.6652        1.6800        1.6440        1.6553
+Best map at the corner, sign-off run  (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)
+Drift against the file (%)            0.1127        1.9920        1.2873        0.4175
+====================================  ============  ============  ============  ============
+
+The chosen map is also the best map at each corner alone, in the file and in the sign-off run.
+
+8. Level trim
+-------------
 
 The LSB tails of the 16 slices and of a driver replica mirror one line from the trim DAC, so one
-code sets them all. The replica (``cells/replica.sp``) is one slice loaded on each output by the
-640 ohm rsil leg of the slice and an 800 ohm rppd that stands for 16 times the 50 ohm far end. Its
-bases are wired to the trim state, MSB current in ``out_p`` and LSB current in ``out_n``. An rppd
-ladder of two equal 50 kohm halves from VCC to ``out_p`` gives the midpoint ``mid`` half the MSB
-step below VCC and draws about 3 uA, under 1 % of the LSB current. A second ladder on ``out_n``
-keeps both loads equal. ``mid`` carries a 1 pF cap_cmim filter against the comparator's
-kickback, and ``out_n`` reaches an equal filter through 25 kohm of rppd, the midpoint's own source
-resistance, so both filters recover alike from a kickback. The filtered nodes reach the comparator
-through four sg13_hv pMOS switches that exchange them while ``swap`` is asserted. The replica's
-high base level is the predriver's, VCC - 0.2 V. Its low level is VCC - 0.6 V, because with
-0.2 V an off device at 125 °C passes 1.6 % of its pair's current onto the other output. The replica's tails have the slice's W/L at three times the
-length, nine times the area, so that their mismatch against the mean of the 16 slices stays small.
-The longer tails carry less current than the slice's (0.90 times at typical, 0.71 times at fast),
-so the replica's levels are smaller than the pad's, but their LSB to MSB ratio tracks the slices'
-within 0.33 % at every corner.
+code sets them all. The trim loop of section 4.3 compares a replica level against a ladder midpoint
+with the comparator inputs normal and then exchanged, and takes the mean of the two flip codes, so
+the comparator offset cancels while both flip codes lie on the DAC.
+
+8.1 Replica and comparator
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The replica (``cells/replica.sp``) is one slice loaded on each output by the 640 ohm rsil leg of
+the slice and an 800 ohm rppd that stands for 16 times the 50 ohm far end. Its bases are wired to
+the trim state, MSB current in ``out_p`` and LSB current in ``out_n``. An rppd ladder of two equal
+50 kohm halves from VCC to ``out_p`` gives the midpoint ``mid`` half the MSB step below VCC and
+draws about 3 uA, under 1 % of the LSB current. A second ladder on ``out_n`` keeps both loads
+equal. ``mid`` carries a 1 pF cap_cmim filter against the comparator's kickback, and ``out_n``
+reaches an equal filter through 25 kohm of rppd, the midpoint's own source resistance, so both
+filters recover alike from a kickback. Four sg13_hv pMOS switches exchange the filtered nodes while
+``swap`` is asserted.
+
+The replica's high base level is the predriver's, VCC - 0.24 V. Its low level is VCC - 0.6 V,
+because with 0.2 V between the bases an off device at 125 °C passes 1.6 % of its pair's current
+onto the other output. The replica's tails have the slice's W/L at three times the length, nine
+times the area, so that their mismatch against the mean of the 16 slices stays small. The longer
+tails carry less current than the slice's (0.90 times at typical, 0.71 times at fast), so the
+replica's levels are smaller than the pad's, but their LSB to MSB ratio tracks the slices' within
+0.33 % at every corner.
 
 The comparator (``cells/strongarm.sp``) is a StrongARM latch on VCC with an sg13_hv nMOS input
 pair, which works because both inputs sit within 0.4 V of VCC. The input pair is 16 um by 4 um a
 device, the cross-coupled pairs 16 um2 and the precharge switches 32 um2. The pair is long because
 the kit draws each device's length with a fixed 3 nm sigma, which at the pair's overdrive early in
-a decision set most of the offset of a 1 um pair. The kit's threshold mismatch of every device on
-a latch node, each referred to the input as it stands, gives an offset sigma of 3.57 mV
-(``offset_sigma_mv``). A decision on 0.1 mV takes 3.9 to 8.6 ns over the corners, inside the
-loop's 32 ns. Its clock comes up to VCC through a level shifter of its own, and a set-reset latch
-on VDD holds ``q`` between decisions. ``q`` is asserted when ``inp`` is above ``inn`` at the
-rising clock edge.
-
-The trim DAC (``cells/trim_dac.sp``) copies the bias line at 110 uA into a pMOS mirror of
-3.44 uA units. 96 units are always on, 75 % of the LSB current, and six binary groups of 1 to
-32 units follow the code bits, so code 32 gives 0.44 mA and one code 0.78 % of it. The DAC's
-diode on ``itail_l`` is the slice's LSB tail device. The nMOS that copies the bias line is
-cascoded, so that its drain sits near the bias diode's own level at every corner, and the
-cascode gate comes from two diodes at the same current density fed from their own copy of the
-bias line. Without the cascode that drain sat 0.05 to 0.54 V above the bias diode's, and code 32
-set the LSB tails 0.6 % to 8.8 % above half the MSB tails. The cascode branch adds 28 uA to the
-replica, bias and DAC budget. The pMOS units are 2 um wide so that the cascode keeps its headroom,
-and the 110 uA reference takes over 16 ns to charge their 380 um2 of gates. With supplies
-stepped on, the LSB line reaches 87 % (slow) to 99 % (fast) of its current 16 ns later and over
-99.96 % at 30 ns, so the lane bench takes its operating point from a 40 ns power-up, which stands
-for the sequencer's bias wait (Design failures, section 11). The LSB to MSB tail ratio at code 32 is given below for
-each corner (DC run of the bias cell, the DAC and one slice's tail devices with their drains at
-VCC - 1.1 V).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - typical
-     - slow
-     - cold
-     - fast
-   * - LSB over MSB tail current at code 32
-     - 0.5028
-     - 0.4998
-     - 0.4985
-     - 0.5049
-   * - the same without the cascode
-     - 0.5214
-     - 0.5032
-     - 0.5058
-     - 0.5438
+a decision set most of the offset of a 1 um pair. The kit's threshold mismatch of every device on a
+latch node, each referred to the input, gives an offset sigma of 3.57 mV (``offset_sigma_mv``). A
+decision on 0.1 mV takes 3.9 to 8.6 ns over the corners, inside the loop's 32 ns. Its clock comes
+up to VCC through a level shifter of its own, and a set-reset latch on VDD holds ``q`` between
+decisions. ``q`` is asserted when ``inp`` is above ``inn`` at the rising clock edge.
 
 The ports of the replica and the comparator are listed below.
 
-.. list-table::
-   :header-rows: 1
+=============  ================================  ================================================
+Cell           Port                              Function
+=============  ================================  ================================================
+``replica``    ``swap``                          VDD logic level, exchanges the comparator inputs
+                                                 when high
+``replica``    ``inp``, ``inn``                  to the comparator, ``out_n`` on ``inp`` and
+                                                 ``mid`` on ``inn`` while ``swap`` is low
+``replica``    ``out_p``, ``out_n``, ``mid``     replica outputs and ladder midpoint
+``replica``    ``itail_m``, ``itail_l``          tail bias line and trim DAC line, as the slices
+``strongarm``  ``inp``, ``inn``, ``clk``, ``q``  inputs near VCC, VDD clock from the logic, VDD
+                                                 decision
+both           ``vdd``, ``vcc``, ``vss``         supplies
+=============  ================================  ================================================
 
-   * - Cell
-     - Port
-     - Function
-   * - ``replica``
-     - ``swap``
-     - VDD logic level, exchanges the comparator inputs when high
-   * - ``replica``
-     - ``inp``, ``inn``
-     - to the comparator, ``out_n`` on ``inp`` and ``mid`` on ``inn`` while ``swap`` is low
-   * - ``replica``
-     - ``out_p``, ``out_n``, ``mid``
-     - replica outputs and ladder midpoint
-   * - ``replica``
-     - ``itail_m``, ``itail_l``
-     - tail bias line and trim DAC line, as the slices
-   * - ``strongarm``
-     - ``inp``, ``inn``, ``clk``, ``q``
-     - inputs near VCC, VDD clock from the logic, VDD decision
-   * - both
-     - ``vdd``, ``vcc``, ``vss``
-     - supplies
+8.2 Trim DAC
+^^^^^^^^^^^^
 
-The trim loop of section 11 steps the code from 32 with the inputs normal and then exchanged, and
-takes the mean of the two flip codes, so the comparator offset cancels while both flip codes lie
-on the DAC.
+The trim DAC (``cells/trim_dac.sp``) copies the bias line at 110 uA into a pMOS mirror of 3.44 uA
+units. 96 units are always on, 75 % of the LSB current, and six binary groups of 1 to 32 units
+follow the code bits, so code 32 gives 0.44 mA and one code 0.78 % of it. The DAC's diode on
+``itail_l`` is the slice's LSB tail device. The nMOS that copies the bias line is cascoded, so that
+its drain sits near the bias diode's own level at every corner, and the cascode gate comes from two
+diodes at the same current density fed from their own copy of the bias line (28 uA). The pMOS units
+are 2 um wide so that the cascode keeps its headroom.
 
-The rlm bench (``benches/rlm.py``) makes the trim code as the product does, then measures the pad.
-It first simulates the trim DAC, replica and comparator at its corner or mismatch sample
+The 110 uA reference takes over 16 ns to charge the units' 380 um2 of gates. With supplies stepped
+on, the LSB line reaches 87 % (slow) to 99 % (fast) of its current 16 ns later and over 99.96 % at
+30 ns. The lane bench therefore takes its operating point from a 40 ns power-up, which stands for
+the sequencer's bias wait.
+
+The LSB to MSB tail ratio at code 32 is given below for each corner (DC run of the bias cell, the
+DAC and one slice's tail devices with their drains at VCC - 1.1 V, schematic).
+
+====================================  =======  ======  ======  ======
+Figure                                typical  slow    cold    fast
+====================================  =======  ======  ======  ======
+LSB over MSB tail current at code 32  0.5028   0.4998  0.4985  0.5049
+====================================  =======  ======  ======  ======
+
+8.3 Level trim bench
+^^^^^^^^^^^^^^^^^^^^
+
+The ``rlm`` bench (``benches/rlm.py``) makes the trim code as the product does, then measures the
+pad. It first simulates the trim DAC, replica and comparator at its corner or mismatch sample
 (``scripts/trim_fit.py``). A DC sweep over the 64 codes gives the replica's tail currents and
-outputs, and the comparator input ``mid - out_n`` is fitted against the code bits, weighted
-within 16 codes of the flip, which gives the DAC, replica and ladder parameters of the
-real-number models. A successive approximation over ten decisions with a 32 ns clock finds the
-comparator's flip point, whose negative is the model's offset. The RTL sequencer and trim loop
-then run in Icarus around the fitted models (``tb/trim_run.sv``), and the code they find drives
-the transistor deck: 32 predrivers with only main plus enabled, 16 slices, the trim DAC through
-``static_ls``, the bus, the output coils and pads into 50 ohm a side to VTT at the corner's VCC,
-through the package network. The main-tap sources stand in for the final muxes, 50 ohm a side with
-250 fF of bus, VCC - 0.1 V and VCC - 0.4 V with 18 ps edges, and send a 16-symbol pattern that
-holds every pair of levels once, led in by its own last four symbols. The mean level of each
-symbol is taken at the phase with the widest smallest eye, and RLM follows section 6 of the
-architecture. The same deck runs again at code 32 for the untrimmed figure. The deck keeps the
-replica and comparator in the same order as the fit, so a mismatch sample draws the same devices
-in both, and the bench stops when the ladder ratio of the two decks differs.
+outputs, and the comparator input ``mid - out_n`` is fitted against the code bits, weighted within
+16 codes of the flip, which gives the DAC, replica and ladder parameters of the real-number models.
+A successive approximation over ten decisions with a 32 ns clock finds the comparator's flip point,
+whose negative is the model's offset. The RTL sequencer and trim loop then run in Icarus around the
+fitted models (``tb/trim_run.sv``).
 
-The table below gives the results at each corner from the ``rlm`` bench of a whole ``signoff run
-signoff/lane.toml`` on a clean clone (the same run as ``make test``). The code and both flip codes
-come from the RTL on the fitted model. RLM and the npn13G2 figures come from the schematic
-transient. The comparator offset is the
-schematic's flip point. With no mismatch both flip codes are equal, or one apart, and the offset
-is within the search's resolution of 0.12 mV.
-
-.. list-table:: Level trim at each corner
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Flip codes
-     - RLM trimmed
-     - RLM untrimmed
-     - DAC step in the replica
-     - Code margin at 3 sigma
-     - Vbc max, Vce min of signal devices
-     - CPU minutes
-   * - typical
-     - 32
-     - 32, 32
-     - 0.9875
-     - 0.9875
-     - 1.09 mV
-     - 21.2
-     - 0.404 V*, 0.484 V
-     - 1.26
-   * - slow
-     - 32
-     - 32, 32
-     - 0.9853
-     - 0.9853
-     - 1.49 mV
-     - 23.8
-     - 0.400 V, 0.416 V
-     - 0.70
-   * - cold
-     - 33
-     - 33, 33
-     - 0.9945
-     - 0.9884
-     - 0.99 mV
-     - 19.2
-     - 0.408 V*, 0.539 V
-     - 1.27
-   * - fast
-     - 31
-     - 31, 31
-     - 0.9925
-     - 0.9826
-     - 0.77 mV
-     - 17.1
-     - 0.415 V*, 0.517 V
-     - 1.57
+The code they find drives the transistor deck: 32 predrivers with only main plus enabled, 16
+slices, the trim DAC through ``static_ls``, the bus, the output coils and pads into 50 ohm a side
+to VTT at the corner's VCC, through the package network. Sources of 50 ohm a side with 250 fF of
+bus stand in for the final muxes, at VCC - 0.1 V and VCC - 0.4 V with 18 ps edges, and send a
+16-symbol pattern that holds every pair of levels once, led in by its own last four symbols. The
+mean level of each symbol is taken at the phase with the widest smallest eye, and RLM follows from
+Vmid = (V0 + V3) / 2, ES1 = (V1 - Vmid) / (V0 - Vmid), ES2 = (V2 - Vmid) / (V3 - Vmid) and RLM =
+min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2). The same deck runs again at code 32 for the untrimmed
+figure. It keeps the replica and comparator in the same order as the fit, so a mismatch sample
+draws the same devices in both, and the bench stops when the ladder ratio of the two decks differs.
 
 The code margin (``code_margin``) is the distance of the code from the nearer end of the DAC less
-three times the comparator's offset sigma of 3.57 mV (``offset_sigma_mv``), in DAC steps of the
-replica. That sigma is the kit's threshold mismatch of every device on a latch node, each taken
-as if it sat at the input. It is used because a corner run has no mismatch and its own flip point
-is zero, and because it follows the cell's sizes at every run. It leaves out the kit's length and
-mobility mismatch, so the spread measured over the samples (section 13.1) is also given there
-with the margin it leaves. The margin is smallest at fast, where the replica's step is 0.77 mV, so
-a 3-sigma offset takes 13.9 codes and the ratio error one code of the 31 codes to the nearer end.
+three times the comparator's offset sigma of 3.57 mV, in DAC steps of the replica. That sigma is
+used because a corner run has no mismatch and its own flip point is zero. It leaves out the kit's
+length and mobility mismatch, so the spread measured over the samples is given in section 8.4 with
+the margin it leaves. The margin is smallest at fast, where the replica's step is 0.77 mV, so a
+3-sigma offset takes 13.9 codes and the ratio error one code of the 31 codes to the nearer end.
 
-The untrimmed figure meets 0.95 at every corner. The trimmed figure at typical and slow is set by
-the two inner levels, whose eye ratios differ by 0.002 to 0.003 (0.3313 and 0.3294 at typical), so
-no common trim brings both to one third. The loop's code is the lowest code that reads too much
-LSB current, which lies up to one code above the balance. At typical and slow a code one lower
-would give about 0.996, an estimate from the slope of the levels that was not run. The devices with the smallest Vce over the whole run, 0.117 V at slow, are
-the disabled pre and post pairs of the predrivers, whose bases sit at static levels in this bench
-and whose emitters hang on their 0.5 uA keepers. They carry no signal; the table gives the
-smallest Vce of the signal-carrying devices. The largest Vbc (asterisked where over 0.4 V) is that
-of a main predriver's input pair (``xpm1.xq1``), whose base this bench holds at the stand-in's
-static high level of VCC - 0.1 V for whole symbols. In the lane, where the final muxes drive the
-same pairs, the worst Vbc of every device is 0.390 V or less at every corner (section 8.1). The
-bench's figure is printed and held to no row; the stand-in's high level was not compared with the
-final muxes' in these runs.
+The untrimmed figure meets 0.95 at every corner (section 6.4). The trimmed figure at typical and
+slow is set by the two inner levels, whose eye ratios differ by about 0.003 (0.3317 and 0.3292 at
+typical, from the sign-off run's levels), so no common trim brings both to one third. The loop's
+code is the lowest code that reads too much LSB current, which lies up to one code above the
+balance. A code one lower would give about 0.996 at typical and slow, an estimate from the slope of
+the levels that was not run. At the eye centre the LSB pair, at half the MSB pair's current, is a
+little slower than the MSB pair, so its cursor is about 1 % smaller than the static ratio gives.
+The trim sets the static ratio, so this remains.
 
-The ``[[fault]]`` entry ``replica_ladder_unequal`` draws the ladder's lower half 0.8 um wide, 25 %
-above the upper half. The fit then finds a ladder ratio of 0.445, the loop trims the LSB current
-to 0.445 of the MSB current at code 16, and RLM after trim is 0.834 at typical, so
-``rlm_trimmed`` fails (run on a patched copy at typical, 2.38 CPU minutes).
+The trim harness ``tb/trim_run.sv`` (top ``trim_run``) runs the logic and models from reset to
+mission or the failed state with the model parameters as plusargs, each a real in SI units and each
+required: ``+vcc``, ``+i_fixed``, ``+i_bit0`` to ``+i_bit5``, ``+i_msb``, ``+r_lsb``, ``+r_msb``,
+``+ratio`` and ``+vos``. It prints ``trim_code``, ``flip_code_normal``, ``flip_code_swapped``,
+``final_state``, the status bits as ``status_NAME`` and, for each step, ``cycles_STEP`` and
+``timeout_STEP``, each as ``name = number``. A missing or non-numeric plusarg ends the run through
+``$fatal`` with a non-zero exit.
 
-At the eye centre the LSB pair, at half the MSB pair's current, is a little slower than the MSB
-pair, so its cursor is about 1 % smaller than the static ratio gives (a least-squares fit of a cold
-waveform). The trim sets the static ratio, so this remains. It cost 0.01 in RLM at cold with the
-replica's first tails.
+8.4 Mismatch
+^^^^^^^^^^^^
 
-13.1 Mismatch
-^^^^^^^^^^^^^
+The eight mismatch samples at typical are given below, each with the kit's mismatch sections and
+its own seed (sign-off run, ``rlm`` bench). The codes come from the RTL on the model fitted to that
+sample, the offset is the sample's schematic flip point, and RLM comes from the schematic
+transient.
 
-The table below gives the eight mismatch samples at typical from the same sign-off run, each with
-the kit's mismatch sections and its own seed. The codes come from the RTL on the model fitted to
-that sample, the offset is the sample's schematic flip point, and RLM comes from the schematic
-transient. Each sample took 1.0 to 1.7 CPU minutes. The predriver input pair's Vbc under the
-bench's static stand-in reads 0.417 to 0.447 V over the samples.
-
-.. list-table:: Level trim over mismatch at typical
-   :header-rows: 1
-
-   * - Sample
-     - Code
-     - Flip codes
-     - Comparator offset
-     - RLM trimmed
-     - RLM untrimmed
-     - Slice 1 over replica tail ratio
-     - Code margin at 3 sigma
-   * - 1
-     - 22
-     - 21, 24
-     - -1.5 mV
-     - 0.9843
-     - 0.9085
-     - 1.03823
-     - 13.2
-   * - 2
-     - 29
-     - 24, 35
-     - -5.9 mV
-     - 0.9840
-     - 0.9777
-     - 0.99846
-     - 19.6
-   * - 3
-     - 34
-     - 34, 35
-     - -1.0 mV
-     - 0.9740
-     - 0.9531
-     - 0.97479
-     - 19.1
-   * - 4
-     - 34
-     - 41, 28
-     - 7.1 mV
-     - 0.9892
-     - 0.9697
-     - 0.99342
-     - 18.9
-   * - 5
-     - 28
-     - 25, 31
-     - -3.5 mV
-     - 0.9932
-     - 0.9563
-     - 0.98299
-     - 18.3
-   * - 6
-     - 30
-     - 29, 32
-     - -1.7 mV
-     - 0.9909
-     - 0.9832
-     - 1.02097
-     - 20.1
-   * - 7
-     - 28
-     - 25, 32
-     - -4.5 mV
-     - 0.9925
-     - 0.9539
-     - 1.01373
-     - 18.4
-   * - 8
-     - 30
-     - 30, 30
-     - 0.0 mV
-     - 0.9930
-     - 0.9763
-     - 0.97647
-     - 20.3
+======  ====  ==========  ======  =========  =======  ============  ===========
+Sample  Code  Flip codes  Offset  RLM after  RLM at   Slice 1 over  Code margin
+                          (mV)    trim       code 32  replica tail  at 3 sigma
+======  ====  ==========  ======  =========  =======  ============  ===========
+1       22    21, 24      -1.5    0.9843     0.9085   1.03823       13.2
+2       29    24, 35      -5.9    0.9840     0.9777   0.99846       19.6
+3       34    34, 35      -1.0    0.9740     0.9531   0.97479       19.1
+4       34    41, 28      7.1     0.9892     0.9697   0.99342       18.9
+5       28    25, 31      -3.5    0.9932     0.9563   0.98299       18.3
+6       30    29, 32      -1.7    0.9909     0.9832   1.02097       20.1
+7       28    25, 32      -4.5    0.9925     0.9539   1.01373       18.4
+8       30    30, 30      0.0     0.9930     0.9763   0.97647       20.3
+======  ====  ==========  ======  =========  =======  ============  ===========
 
 Every sample meets 0.95 after trim, the lowest at 0.9740 (sample 3), while sample 1 misses it
-untrimmed. The codes span 22 to 34 around the nominal 32. The offsets span -5.9 to +7.1 mV,
-3.93 mV rms, a little above the 3.57 mV threshold-only sigma. Eight samples set an rms only to
-about 25 %, so the two agree within that, and with 3.93 mV a 3-sigma offset takes 15.3 codes of
-the 0.77 mV step at fast, which leaves 15.7 codes to the nearer end of the DAC there. Every pair of
-flip codes lies on the DAC. The replica's own tail ratio differs from slice 1's by up to 3.8 %,
-but the pad follows the mean of 16 slices, and the largest trimmed error of the pad ratio is
-about 2 % (sample 3).
+untrimmed. The codes span 22 to 34 around the nominal 32. The offsets span -5.9 to +7.1 mV, 3.93 mV
+rms, a little above the 3.57 mV threshold-only sigma. Eight samples set an rms only to about 25 %,
+so the two agree within that. With 3.93 mV a 3-sigma offset takes 15.3 codes of the 0.77 mV step at
+fast, which leaves 15.7 codes to the nearer end of the DAC there. Every pair of flip codes lies on
+the DAC. The replica's own tail ratio differs from slice 1's by up to 3.8 %, but the pad follows
+the mean of 16 slices, and the largest trimmed error of the pad ratio is about 2 % (sample 3). Each
+sample took 0.89 to 1.54 CPU minutes.
 
-13.2 Training trace
-^^^^^^^^^^^^^^^^^^^
+8.5 Training trace
+^^^^^^^^^^^^^^^^^^
 
 The plot below shows the code that the trim loop presents at each compare against clk125 cycles
 after reset, at each corner, from ``make training-trace``. The script fits the models at each
@@ -1532,18 +905,198 @@ and six at fast, and the trim step ends within 226 cycles of reset.
 
 .. image:: plots/training_trace.png
 
-14. Real-number model
+9. De-emphasis
+--------------
+
+The post tap is made of slices assigned to the post stream with the minus sign. With p post slices
+and 16 - p main slices, the first UI after an edge carries 16 slice currents and a settled symbol
+16 - 2p, so the de-emphasis is 20 log10(16 / (16 - 2p)), 6.02 dB at p = 4.
+
+The ``deemphasis`` bench measures it on transistors with the extracted final stage. Latch-like
+sources feed the final stage through the latch's output resistance and ck8 arrives through 50 ohm a
+side. The final stage drives the 32 predrivers, the 16 slices with the trim DAC at code 32, the
+output coils and the pads. The far end is 50 ohm a side to VTT at the pads, with no channel, and
+the pre tap is off. Symbol 0 is held for two UI, then symbol 3 and symbol 0 for four UI each, so
+the MSB and the LSB switch together. The far-end voltage is sampled half a UI after each edge
+crosses the midpoint between the symbols on either side of it, and the de-emphasis is 20 log10 of
+the first UI's swing over the settled swing. Each p is one transient from its operating point. The
+bench reads device stress at p = 0 and p = 6, which use every tap and sign of the others and hold
+the pad's widest and narrowest settled levels. The figures are in section 6.3.
+
+The bench takes 4.6 to 5.9 CPU minutes a corner in the sign-off run, against the budget of one in
+the architecture, because seven transients of this size cannot be held to it.
+
+10. Return loss and output coil
+-------------------------------
+
+A series coil joins each side of the driver node (32 collectors, 16 rsil legs and the bus) to its
+pad (pad and ESD), so the driver capacitance, the coil and the pad capacitance form a matched pi
+section. The coil is a square spiral in TopMetal2 with a TopMetal1 underpass, spaced to the rule
+for wide lines. It is not drawn yet, and its model is computed from the geometry below.
+
+=====  =====  =====  ============  ================  ===========================================
+Turns  Width  Space  Outer, inner  TopMetal2 length  Ends
+                     diameter
+=====  =====  =====  ============  ================  ===========================================
+2      8 um   5 um   96 um, 54 um  600 um            8 um TopMetal1 underpass, 8 TopVia2 at each
+                                                     end
+=====  =====  =====  ============  ================  ===========================================
+
+The kit has no inductor model, so ``cells/out_coil.sp`` is the project's own model of this passive
+structure, written from the geometry by ``scripts/coil_model.py`` with ideal R, L and C elements.
+The inductance is the current-sheet expression for a square spiral of S. S. Mohan, M. del Mar
+Hershenson, S. P. Boyd and T. H. Lee ("Simple Accurate Expressions for Planar Spiral Inductances",
+IEEE Journal of Solid-State Circuits, vol. 34, no. 10, 1999). The series resistance is the DC value
+below the skin corner of 0.93 GHz, where the skin depth equals the 3 um metal thickness, and rises
+as the square root of frequency above it. Five parallel R-L sections in series with the DC
+resistance follow this within 2 % from 10 MHz to 40 GHz, and they also give the falling internal
+inductance. The oxide capacitance is split between the ends, each end reaching the substrate
+through the spreading resistance and capacitance of a disc of the coil's area, as in the model of
+C. P. Yue and S. S. Wong ("Physical Modeling of Spiral Inductors on Silicon", IEEE Transactions on
+Electron Devices, vol. 47, no. 3, 2000). The ``sub`` port is tied to ground. The figures taken from
+the kit's SG13G2 Process Specification and SG13G2 Layout Rules are listed below with their
+sections.
+
+=======================================  ===========================  ===========================
+Figure                                   Value                        Source
+=======================================  ===========================  ===========================
+TopMetal2 sheet resistance               11 mohm/sq (7.5 to 14.5)     Process Specification, 2.13
+TopMetal2 temperature coefficient        3800 ppm/K                   Process Specification, 2.13
+Substrate resistivity                    50 ohm cm                    Process Specification, 2.13
+TopMetal2, TopMetal1, TopVia2 current    16 mA/um, 15 mA/um, 10 mA a  Process Specification, 2.15
+                                         via
+TopMetal2 thickness, height over         3.0 um, 11.23 um (STI, ILD0  Process Specification, 2.16
+substrate                                to ILTM2 and the metals
+                                         between)
+Oxide permittivity                       4.11, from 13 aF/um2 across  Process Specification, 2.16
+                                         2.8 um (TopMetal2 to         and 2.17
+                                         TopMetal1)
+TopMetal2 width, space, wide-line space  2.0, 2.0, 5.0 um             Layout Rules, 5.25
+TopVia2 size, space, enclosure           0.90, 1.06, 0.50 um          Layout Rules, 5.24
+=======================================  ===========================  ===========================
+
+The model gives 0.825 ohm at DC and 27 °C, 0.493 nH of current-sheet inductance, 7.8 fF of oxide
+capacitance at each end and 4.6 kohm with 11.4 fF of substrate under each. Temperature enters
+through the coefficient of the metal, half of it on the skin sections because they follow the
+square root of resistivity. The spread of the sheet resistance is not in the corners. The DC
+current is at most 11.67 mA (slow, section 6.2), which is 1.5 mA/um in both metals and 1.5 mA a
+via, well inside the limits.
+
+The return loss at each corner is given in section 6.2. At fast the back-termination of 27.6 ohm
+sets a floor near 11 dB at low frequency, so a T-coil would gain nothing there and the series coil
+was kept.
+
+11. Energy
+----------
+
+Energy is the power of the lane with its far-end termination plus 16 times the power of one CMOS
+branch, over 32 Gb/s. The lane bench takes the branch power from its own 32-bit branch run at its
+corner. The figures are given below (sign-off run, extracted final stage and schematic).
+
+==================================  =======  =====  =====  =====
+Figure                              typical  slow   cold   fast
+==================================  =======  =====  =====  =====
+Lane with far-end termination (mW)  587.4    517.3  511.4  671.5
+One CMOS branch (mW)                0.512    0.459  0.453  0.577
+Lane plus 16 branches (mW)          595.5    524.7  518.7  680.8
+Energy (pJ/bit)                     18.61    16.40  16.21  21.27
+==================================  =======  =====  =====  =====
+
+The specification's limit of 20 pJ/bit holds at typical, where the slice uses 18.61 pJ/bit. At fast
+it uses 21.27 pJ/bit, where no limit is set. The supply current is not broken down by block in the
+sign-off run.
+
+12. Drawn final stage
+---------------------
+
+The six final muxes and their 8 GHz clock buffer are drawn as one leaf block, ``final_stage``, by
+``layout/final_stage.py`` (klayout.db, the kit's PCells, hand-written paths). ``make layout``
+writes ``build/gds/final_stage.gds``, and the GDS and the extraction are not committed. The lane
+and every bench that holds the block simulate its extracted netlist (Magic, capacitance only), with
+the parallel gate fingers of each device merged (``make extract``, section 15).
+``signoff/final_stage.toml`` signs the block off on its own with DRC in the kit's deck, LVS and one
+row.
+
+The block is 454 um by 110 um (49,830 um² as signoff measures it). The final mux is drawn once,
+57 um by 110 um, and placed six times: the three MSB muxes left of a 96 um column that holds the
+clock buffer, the three LSB muxes right of it. The 24 data inputs enter on Metal1 at the bottom
+edge, facing the tap latches, and ck8 enters on Metal4 at the bottom of the centre column. The 12
+outputs leave on Metal4 at the top edge, facing the predrivers, each through the same short stub.
+Inside a mux the rows run from the bottom as input buffers, selector tail, clock spine, clock
+pairs, O pairs, E pairs, loads and the VCC rail, so each row's collectors go straight up to the row
+above and no signal crosses another. The c8f pair runs as two Metal4 lines 1.3 um wide and 1.6 um
+apart under the clock pairs, about 40 um from the outputs. The buffer's switching pair sits in the
+left half of its column, so the MSB muxes are nearer to it. The six output crossings of the
+extracted block lie within 0.01 ps of each other at typical.
+
+The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at
+the top.
+
+.. image:: plots/final_stage_layout.png
+
+VCC is a 10 um TopMetal1 rail along the top (150 mA at 15 mA/um) and vss runs on TopMetal1 over the
+tails, 18 to 30 um wide, against about 95 mA for the six muxes and 11 mA for the buffer. The
+narrowest high-current strips carry 1.9 mA/um on Metal2 to Metal5. Every rppd stays under 1.2 mA/um
+at its largest current at fast and slow (final-mux loads 1.11 mA/um at fast, the input-buffer loads
+1.01 mA/um, the others 0.56 mA/um or less).
+
+The wiring capacitance of the extracted netlist is given below (sign-off run of
+``signoff/final_stage.toml``).
+
+======================================  ===============
+Net                                     Capacitance
+======================================  ===============
+All wiring (``final_stage.wiring_fF``)  4,400 fF
+c8f_p, c8f_n (of which to each other)   111.7, 125.0 fF
+                                        (16.8 fF)
+Each output side                        26.2 to 26.6 fF
+ck8_p, ck8_n                            8.9 fF each
+======================================  ===============
+
+The block's own row is its worst 20-80 % differential output edge, rise or fall, over the six
+muxes, at most 25 ps (0.4 UI), a limit of the project's own. In ``benches/final_stage_edge.sp`` ck8
+arrives through 50 ohm a side with 25 ps edges, each data input through 340 ohm from a latch-like
+source, and each output carries 16 running and 16 idle predriver input pairs and the 250 fF bus
+estimate. The row is given below on the schematic (single-corner runs made while the block was
+drawn) and on the extracted netlist that the sign-off run simulated.
+
+=======  ==============  ==============
+Corner   Schematic (ps)  Extracted (ps)
+=======  ==============  ==============
+typical  15.26           16.81
+slow     20.10           21.64
+cold     16.32           18.04
+fast     12.22           13.83
+=======  ==============  ==============
+
+The drawn wiring costs 1.5 to 1.7 ps of edge. Magic's netlist with every finger a device gives the
+same edges within 0.01 ps. The bench takes about one CPU minute a corner on the extracted netlist,
+and its device stress is in section 6.6.
+
+The lane's eye heights with the extracted block and in the last sign-off run on the schematic,
+before the block was drawn, are compared below (lower, middle, upper, in mV).
+
+========================  ================  ================  ================  ================
+Lane                      typical           slow              cold              fast
+========================  ================  ================  ================  ================
+Extracted, sign-off run   83.8, 74.0, 79.1  90.8, 85.6, 86.8  68.8, 68.6, 64.3  68.9, 66.0, 67.5
+Schematic, last sign-off  81.8, 72.1, 77.3  93.1, 85.4, 87.8  68.2, 68.3, 63.9  69.0, 65.7, 67.5
+run before the drawing
+========================  ================  ================  ================  ================
+
+The extracted block moves the eye heights by less than 2.4 mV at every corner, and the lane meets
+the device rule with the drawn block at every corner.
+
+13. Real-number model
 ---------------------
 
 The real-number model (``model/``) is SystemVerilog with real-valued nets, one module for each
 block of the data path and one for the channel. The top level ``lane_model`` builds the lane from
 them with the tap map and steps every module on one tick of 1/16 UI (3.91 ps). Every parameter
 comes from short transistor runs at the corner, which the model bench (``benches/model.py``) makes
-through the corner's header and netlist, so a circuit change reaches the model at its next run.
-The model is built with Verilator for the bench and the tap sweep, and the known-answer tests run
-the same sources in Icarus.
-
-The modules and their equations are listed below.
+through the corner's header and netlist, so a circuit change reaches the model at its next run. The
+model is built with Verilator for the bench and the tap sweep, and the known-answer tests run the
+same sources in Icarus. The modules and their equations are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1560,7 +1113,7 @@ The modules and their equations are listed below.
    * - ``tap_chain``
      - tap latch chains
      - pre, main and post streams 1 UI apart
-     - not fitted (section 2)
+     - not fitted (section 2.1)
    * - ``final_mux``
      - final 2:1 mux
      - clock-to-output delay, differential swing, two equal poles
@@ -1590,678 +1143,325 @@ The modules and their equations are listed below.
      - differential voltage placed around VTT
      - not fitted
 
-The fit uses two decks. The transient deck holds the six final muxes with their clock buffer
-(ck8 through 50 ohm a side), 32 predrivers, 16 slices, the trim DAC at code 32, the output coils,
-pads, channel, far pads and 50 ohm terminations to VTT. Sources of 357 ohm with 0.3 V swing and
-25 ps edges stand in for the tap latches and carry 20 PRBS7 symbols on the map (-2, 11, -3), so
-every tap carries data and both signs appear. It runs 1.95 ns under KLU. The ac deck holds the
-slices at one inner level and drives a unit differential current into the driver node from 0 to
-128 GHz on the model's frequency grid. The pad and far-end voltages give, by inverse FFT with a
-held step, the responses of ``output_network`` and of ``channel``. The final mux is fitted to its
-output, the predriver to its output on the measured final-mux output, and the slices to the
-far-end voltage on the measured predriver outputs through both responses, which is what the far
-end sees. Each module's one-tick latency and the fitted delays move every path alike, so they set
-the latency and not the eye.
+13.1 Fit
+^^^^^^^^
+
+The fit uses two decks. The transient deck holds the final stage with ck8 through 50 ohm a side, 32
+predrivers, 16 slices, the trim DAC at code 32, the output coils, pads, channel, far pads and
+50 ohm terminations to VTT. Sources of 357 ohm with 0.3 V swing and 25 ps edges stand in for the
+tap latches and carry 20 PRBS7 symbols on the map (-2, 11, -3), so every tap carries data and both
+signs appear. It runs 1.95 ns under KLU. The ac deck holds the slices at one inner level and drives
+a unit differential current into the driver node from 0 to 128 GHz on the model's frequency grid.
+The pad and far-end voltages give, by inverse FFT with a held step, the responses of
+``output_network`` and of ``channel``. The final mux is fitted to its output, the predriver to its
+output on the measured final-mux output, and the slices to the far-end voltage on the measured
+predriver outputs through both responses, which is what the far end sees. Each module's one-tick
+latency and the fitted delays move every path alike, so they set the latency and not the eye.
 
 The channel's response is checked against its S21. The inverse FFT of S21 between 50 ohm ports,
-applied to a 1 UI pulse, differs from a transient pulse of the same channel by at most
-0.07 % of its peak at every corner (model bench).
+applied to a 1 UI pulse, differs from a transient pulse of the same channel by 0.068 % of its peak
+at every corner (model bench, sign-off run).
 
-14.1 Fitted parameters
-^^^^^^^^^^^^^^^^^^^^^^
+The fitted parameters are given below with the rms residual of each fit (model bench, sign-off run,
+fitted with the extracted final stage). Tail currents are the slices' own, each moving half its
+value into each side of the driver node.
 
-The table gives the fitted parameters at each corner with the rms residual of each fit (model
-bench at each corner in the whole sign-off run on a clean clone). Tail currents are the slices' own, each moving half its value into each
-side of the driver node.
+============================================  ===========  ===========  ===========  ===========
+Parameter                                     typical      slow         cold         fast
+============================================  ===========  ===========  ===========  ===========
+Final mux clock-to-output delay (ps)          7.8          7.8          7.8          7.8
+Final mux swing, MSB, LSB, differential (mV)  679, 683     676, 685     683, 695     664, 689
+Final mux pole (ps, two poles)                9.15         14.06        10.58        6.15
+Final mux fit residual (mV rms)               40.9         29.3         41.8         44.2
+Predriver amplitude (mV)                      220          222          221          221
+Predriver knee (mV)                           144          149          138          143
+Predriver pole (ps)                           6.82         8.95         7.82         5.34
+Predriver fit residual (mV rms)               9.3          7.8          8.9          11.6
+Slice MSB tail (mA)                           0.960        0.890        0.883        1.043
+Slice LSB tail (mA)                           0.482        0.453        0.438        0.525
+Slice knee (mV)                               40           43           34           51
+Slice pole (ps)                               2.23         2.75         2.16         1.35
+Driver compression k                          -0.0329      +0.0080      -0.0432      -0.0285
+Far-end fit residual (mV rms, % of signal)    2.11 (1.46)  1.56 (0.95)  2.24 (1.78)  1.87 (1.51)
+Output network at DC (ohm)                    45.6         56.3         43.2         36.2
+Channel flight time (ps)                      234.4        234.4        234.4        234.4
+Channel gain at DC, far pads loading          0.9259       0.9259       0.9259       0.9259
+Response taps, network and channel            1006, 1018   1009, 1018   1005, 1018   1003, 1018
+============================================  ===========  ===========  ===========  ===========
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - typical
-     - slow
-     - cold
-     - fast
-   * - final mux clock-to-output delay (ps)
-     - 7.8
-     - 7.8
-     - 7.8
-     - 7.8
-   * - final mux swing, differential (mV)
-     - 661
-     - 658
-     - 655
-     - 653
-   * - final mux pole (ps, two poles)
-     - 7.79
-     - 12.42
-     - 8.91
-     - 5.11
-   * - final mux fit residual (mV rms)
-     - 28.4
-     - 21.0
-     - 29.6
-     - 34.2
-   * - predriver amplitude (mV)
-     - 227
-     - 225
-     - 225
-     - 231
-   * - predriver knee (mV)
-     - 174
-     - 158
-     - 159
-     - 186
-   * - predriver pole (ps)
-     - 6.25
-     - 8.59
-     - 7.39
-     - 4.75
-   * - predriver fit residual (mV rms)
-     - 8.9
-     - 7.5
-     - 8.7
-     - 11.0
-   * - slice MSB tail (mA)
-     - 0.961
-     - 0.890
-     - 0.883
-     - 1.040
-   * - slice LSB tail (mA)
-     - 0.485
-     - 0.454
-     - 0.440
-     - 0.526
-   * - slice knee (mV)
-     - 44
-     - 51
-     - 38
-     - 40
-   * - slice pole (ps)
-     - 2.11
-     - 2.67
-     - 2.11
-     - 1.20
-   * - driver compression k
-     - -0.0183
-     - +0.0080
-     - -0.0352
-     - -0.0266
-   * - far-end fit residual (mV rms, % of signal)
-     - 1.67 (1.2 %)
-     - 1.45 (0.9 %)
-     - 1.91 (1.5 %)
-     - 1.28 (1.0 %)
-   * - output network at DC (ohm)
-     - 45.6
-     - 56.3
-     - 43.2
-     - 36.2
-   * - channel flight time (ps)
-     - 234.4
-     - 234.4
-     - 234.4
-     - 234.4
-   * - channel gain at DC, far pads loading
-     - 0.9259
-     - 0.9259
-     - 0.9259
-     - 0.9259
-   * - response taps, network and channel
-     - 1006 and 1018
-     - 1009 and 1018
-     - 1005 and 1018
-     - 1003 and 1018
-
-14.2 Tap sweep
-^^^^^^^^^^^^^^
-
-The product runs one register setting at every temperature, so the tap map is chosen once for
-the channel. ``make tap-sweep`` (``scripts/tap_sweep.py``) fits the model at all four corners,
-with corner headers from ``scripts/corner_header.py`` and the cells as the sign-off gives them,
-and runs every map in one model run a corner. A map is a pre count and a post count, each with
-its sign, and the rest of the 16 slices on main with plus sign, which makes 481 maps. Each map's
-140-symbol record is decoded as the lane's is, and its margin is the smaller of the smallest eye
-height over 30 mV and the smallest eye width over 0.30 UI. A height bound from every phase of the
-record orders the maps, so only the maps that can still win are decoded, and the choice is exact.
-The map with the largest smallest margin over the corners is written to ``settings/tap_map.txt``
-with each corner's margin for that map and the best margin found at that corner.
-
-The sweep chose (-1, 11, -4), and it is also the best map at each corner alone.
-
-The margins of the chosen map and the best margins at each corner are given below. The margins
-and best maps come from ``make tap-sweep`` with the present cells, which rewrote
-``settings/tap_map.txt``. The drift comes from the model bench at each corner in the whole
-sign-off run on a clean clone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - cold
-     - fast
-   * - margin of (-1, 11, -4)
-     - 1.6671
-     - 1.6472
-     - 1.6654
-     - 1.6622
-   * - best margin at the corner
-     - 1.6671
-     - 1.6472
-     - 1.6654
-     - 1.6622
-   * - best map at the corner
-     - (-1, 11, -4)
-     - (-1, 11, -4)
-     - (-1, 11, -4)
-     - (-1, 11, -4)
-   * - drift against the file (%)
-     - 0.0013
-     - 0.0029
-     - 0.0006
-     - 0.0016
-
-The model bench repeats the sweep at its corner and prints the largest relative change of the
-two margins against the file (``tap_map_drift_pct``), which the project row ``tap_map_drift``
-holds at most 5 %, so a circuit change that leaves the map stale fails the sign-off.
-
-14.3 Eyes
+13.2 Eyes
 ^^^^^^^^^
 
 Three eyes come from the model at the committed map. The record eye uses the lane's 140 PRBS7
-symbols, the far-end differential node and the decoder of the transistor lane, with no noise, so
-it compares with the transistor lane like for like. The long-pattern eye uses 8191 symbols of
-PRBS13 (x^13 + x^12 + x^2 + x + 1, successive bit pairs), of which 8127 are compared after the
-first 64, by the same sampling rule at the record's latency. The SER 1e-6 eye is an estimate: the
-cursors at each of 64 phases are fitted by least squares on the long record (4 pre- and 60
-post-cursors), the other cursors spread over equally likely levels with 1 mV rms Gaussian noise,
-0.01 UI rms Gaussian jitter mixes neighbouring phases, and each level keeps 1e-6 of its samples
-beyond the eye's edge, at the best common phase. The nonlinear part that the cursors leave out is
-given as the pulse residual. All figures below come from the model (the ``model`` bench at each
-corner in the whole sign-off run on a clean clone), not from transistors.
+symbols, the far-end differential node and the decoder of the transistor lane, with no noise, so it
+compares with the transistor lane like for like. The long-pattern eye uses 8191 symbols of PRBS13
+(x^13 + x^12 + x^2 + x + 1, successive bit pairs), of which 8127 are compared after the first 64,
+by the same sampling rule at the record's latency. The SER 1e-6 eye is an estimate. The cursors at
+each of 64 phases are fitted by least squares on the long record (4 pre- and 60 post-cursors), the
+other cursors are spread over equally likely levels with 1 mV rms Gaussian noise, 0.01 UI rms
+Gaussian jitter mixes neighbouring phases, and each level keeps 1e-6 of its samples beyond the
+eye's edge, at the best common phase. The nonlinear part that the cursors leave out is given as the
+pulse residual. The figures are given below (model bench, sign-off run, model figures with the trim
+DAC at code 32). Record eyes are given for the lower, middle and upper eye, the long pattern and
+the estimate for the smallest eye.
 
-.. list-table::
-   :header-rows: 1
+==========================  ================  ================  ================  ================
+Figure (model)              typical           slow              cold              fast
+==========================  ================  ================  ================  ================
+Record eye heights (mV)     87.2, 79.3, 80.9  98.4, 85.7, 95.5  74.8, 70.8, 69.9  74.3, 69.1, 70.3
+Record eye widths (UI)      0.50, 0.54, 0.50  0.50, 0.53, 0.51  0.49, 0.55, 0.50  0.50, 0.55, 0.50
+Record symbol errors        0 of 127          0 of 127          0 of 127          0 of 127
+Long pattern (mV, UI)       68.1, 0.469       75.4, 0.475       60.9, 0.473       58.4, 0.480
+Long pattern symbol errors  0 of 8127         0 of 8127         0 of 8127         0 of 8127
+SER 1e-6 estimate (mV)      55.4              64.5              48.3              48.0
+Pulse residual (mV rms)     1.38              1.53              1.33              1.09
+Channel loss at 8 GHz (dB)  8.20              8.20              8.20              8.20
+==========================  ================  ================  ================  ================
 
-   * - Figure (model)
-     - typical
-     - slow
-     - cold
-     - fast
-   * - record eye heights, lower, middle, upper (mV)
-     - 86.9, 78.3, 81.2
-     - 99.6, 85.4, 93.5
-     - 76.0, 69.4, 70.7
-     - 74.4, 68.1, 70.4
-   * - record eye widths, lower, middle, upper (UI)
-     - 0.500, 0.537, 0.500
-     - 0.494, 0.524, 0.494
-     - 0.500, 0.543, 0.501
-     - 0.499, 0.547, 0.499
-   * - record symbol errors, of 127
-     - 0
-     - 0
-     - 0
-     - 0
-   * - long pattern, smallest height (mV) and width (UI)
-     - 67.1, 0.471
-     - 74.2, 0.468
-     - 60.4, 0.471
-     - 57.7, 0.480
-   * - long pattern symbol errors, of 8127
-     - 0
-     - 0
-     - 0
-     - 0
-   * - SER 1e-6 estimate, smallest inner eye (mV)
-     - 56.2
-     - 63.8
-     - 48.3
-     - 48.1
-   * - pulse residual of the estimate (mV rms)
-     - 1.01
-     - 1.18
-     - 1.11
-     - 1.22
-   * - channel pulse against S21 (% of peak)
-     - 0.068
-     - 0.068
-     - 0.068
-     - 0.068
-   * - channel insertion loss at 8 GHz (dB)
-     - 8.20
-     - 8.20
-     - 8.20
-     - 8.20
-
-The lane bench compares the model with the transistors at every corner (section 8.1). It fits the
-model at its own corner with the trim DAC at the code that the logic found there, runs the
-140-symbol record at the committed map and decodes it with the lane's decoder. The model bench
-keeps the DAC at code 32 in its fits, which its tap sweep and the margins in
-``settings/tap_map.txt`` assume, so its record eyes above differ from the lane bench's model eyes
-by the trim.
-
-The record eye at slow is shown below (``make model-eye``).
+The stretch row asks for an SER 1e-6 estimate of at least 15 mV. The 140-symbol record holds every
+run of three symbols but not the worst patterns of the post-cursor tail, so the long-pattern eye is
+the smaller. The lane bench fits the model at its own corner with the trim DAC at the code that the
+logic found there, so its model eyes (section 6.1) differ from the record eyes above by the trim at
+cold and fast. The record eye at slow is shown below (``make model-eye``).
 
 .. image:: plots/model_eye_slow.png
 
-14.4 Trim loop around the model
+13.3 Trim loop around the model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 After the model, the bench runs the replica, comparator and DAC fit (``scripts/trim_fit.py``) at
-its corner and the trim harness ``tb/trim_run.sv`` around the fitted models, and prints the trim
-code, both flip codes, the final state, the cycles of each sequencer step against its time-out,
-and the code margin with a 3-sigma comparator offset. A trim fit or trim loop that fails, or a
-final state other than mission, fails the bench.
+its corner and the trim harness ``tb/trim_run.sv`` around the fitted models. It prints the trim
+code, both flip codes, the final state, the cycles of each sequencer step against its time-out, and
+the code margin with a 3-sigma comparator offset. A trim fit or trim loop that fails, or a final
+state other than mission, fails the bench. In the sign-off run the codes, flip codes, DAC steps and
+code margins equal those of the rlm bench (section 6.4) at every corner, and the logic reached
+mission with 3 of 256 cycles (reset), 0 of 4,096 (bias wait), 32 of 256 (tap load) and 67 of 1,024
+(PRBS check) beside the trim step.
 
-The trim figures at each corner are given below (model bench at each corner in the whole sign-off
-run on a clean clone). At every corner the
-logic reached mission (state 5), both flip codes were equal because the fitted comparator offset
-is under one DAC step, and the steps used 3 of 256 cycles (reset), 0 of 4,096 (bias wait), 32 of
-256 (tap load) and 67 of 1,024 (PRBS check) beside the trim step in the table. The figures agree
-with the rlm bench at each corner.
+The model bench took 2.65, 2.39, 2.52 and 2.81 CPU minutes at typical, slow, cold and fast in the
+sign-off run, against a budget of 4.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - cold
-     - fast
-   * - trim code
-     - 32
-     - 32
-     - 33
-     - 31
-   * - flip codes, normal and swapped
-     - 32, 32
-     - 32, 32
-     - 33, 33
-     - 31, 31
-   * - final state
-     - 5
-     - 5
-     - 5
-     - 5
-   * - trim step cycles of its time-out
-     - 149 of 8192
-     - 149 of 8192
-     - 149 of 8192
-     - 223 of 8192
-   * - DAC step in the replica (mV)
-     - 1.087
-     - 1.493
-     - 0.992
-     - 0.771
-   * - comparator offset sigma (mV)
-     - 3.57
-     - 3.57
-     - 3.57
-     - 3.57
-   * - code margin with a 3-sigma offset (codes)
-     - 21.2
-     - 23.8
-     - 19.2
-     - 17.1
-
-14.5 CPU time
-^^^^^^^^^^^^^
-
-In the whole sign-off run on a clean clone the model bench took 2.00 CPU minutes at typical, 1.81
-at slow, 2.26 at cold and 2.56 at fast, against a budget of 4. An earlier run with the former cells
-printed 3.39 to 3.92 CPU minutes, of which the transient fit deck took 1.5 to 2.2, Verilator 0.3,
-the sweep of 481 maps about 0.5 and the trim fit up to 0.8; the cause of the difference was not
-isolated. ``make tap-sweep`` took 9.4 CPU minutes for the four corners in that earlier run.
-
-15. Crossed corners
+14. Crossed corners
 -------------------
 
-The four locked corners of section 4 move process, supply and temperature together. Five
-crossings inside the same ranges (each supply ±5 %, junction temperature -40 to 125 °C, the
-kit's MOS, resistor, capacitor and HBT corners) were simulated once outside sign-off, so that no
-block is closed on a lucky pairing. They are listed in ``settings/crossed_corners.toml`` in the
-fields of a sign-off corner and are given in the table below. The runs of this section were made
-on the schematic before the final stage was drawn, with six ``final_mux`` instances and a ckbuf
-instance where the ``final_stage`` cell now stands, and have not been repeated on the drawn block.
+The four corners of section 5 move process, supply and temperature together. Five crossings inside
+the same ranges (each supply ±5 %, junction temperature -40 to 125 °C, the kit's MOS, resistor,
+capacitor and HBT corners) were simulated once outside sign-off, so that no block is closed on a
+lucky pairing. They are listed in ``settings/crossed_corners.toml`` in the fields of a sign-off
+corner and are given below. The runs of this section were made on the schematic before the final
+stage was drawn, with six ``final_mux`` instances and a ``ckbuf`` instance where the
+``final_stage`` cell now stands, and have not been repeated on the drawn block.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 6 10 8 8 8 40
+======================  ===  =========  ======  =======  ======  ==================================
+Crossing                MOS  R, C, HBT  VDD     VCC      Tj      Reason
+======================  ===  =========  ======  =======  ======  ==================================
+slow_cold_high          ss   wcs        1.26 V  2.625 V  -40 °C  highest Vbe with the most supply,
+                                                                 so the largest collector voltages,
+                                                                 with the slowest CMOS branch
+fast_hot_low            ff   bcs        1.14 V  2.375 V  125 °C  least ECL headroom, leakiest CMOS
+                                                                 and the shortest hold at the first
+                                                                 ECL latch
+slow_hot_high           ss   wcs        1.26 V  2.625 V  125 °C  most power and self-heating,
+                                                                 largest collector voltages while
+                                                                 hot
+fast_mos_slow_passives  ff   wcs        1.14 V  2.375 V  125 °C  rsil at its highest (7.98 ohm/sq
+                                                                 and +31 % at 125 °C), so the
+                                                                 largest back-termination and pad
+                                                                 swing, and the lowest driver Vce
+slow_mos_fast_passives  ss   bcs        1.26 V  2.625 V  -40 °C  rsil at its lowest (6.02 ohm/sq
+                                                                 and -20 % at -40 °C), so the
+                                                                 smallest back-termination, with
+                                                                 device stress on the most supply
+======================  ===  =========  ======  =======  ======  ==================================
 
-   * - Crossing
-     - MOS
-     - R, C, HBT
-     - VDD
-     - VCC
-     - Tj
-     - Reason
-   * - slow_cold_high
-     - ss
-     - wcs
-     - 1.26 V
-     - 2.625 V
-     - -40 °C
-     - highest Vbe with the most supply, so the largest collector voltages, with the slowest
-       CMOS branch
-   * - fast_hot_low
-     - ff
-     - bcs
-     - 1.14 V
-     - 2.375 V
-     - 125 °C
-     - least ECL headroom, leakiest CMOS and the shortest hold at the first ECL latch
-   * - slow_hot_high
-     - ss
-     - wcs
-     - 1.26 V
-     - 2.625 V
-     - 125 °C
-     - most power and self-heating, largest collector voltages while hot
-   * - fast_mos_slow_passives
-     - ff
-     - wcs
-     - 1.14 V
-     - 2.375 V
-     - 125 °C
-     - rsil at its highest (7.98 ohm/sq and +31 % at 125 °C), so the largest back-termination
-       and pad swing, and the lowest driver Vce on the least supply
-   * - slow_mos_fast_passives
-     - ss
-     - bcs
-     - 1.26 V
-     - 2.625 V
-     - -40 °C
-     - rsil at its lowest (6.02 ohm/sq and -20 % at -40 °C), so the smallest back-termination
-       for return loss, with device stress on the most supply
-
-15.1 Benches
+14.1 Benches
 ^^^^^^^^^^^^
 
 ``make crossed`` runs ``scripts/crossed_corners.py``. For each crossing it writes the header as
-sign-off does (the kit's ``.lib`` sections, the bond pad, ``.option seed=1``, ``.temp``,
-``.param vdd`` and ``vcc`` and the coil model), writes each bench's cells from
-``signoff/lane.toml`` and sets the ``SIGNOFF_*`` environment and a ``.spiceinit`` with one thread
-and the kit's OSDI models. It then runs ``return_loss``, ``rlm`` (no mismatch sample), ``model``
-and ``branch``, and the plain decks through ``make block-NAME`` with the crossing's header. At most
-two benches run at once. Each bench's figures go to ``build/crossed/results_*.txt`` and a short
-table to ``build/crossed/summary_*.txt``, and the target exits non-zero when a bench fails.
-``ONLY`` and ``BENCHES`` pick crossings and benches. For comparison, ``return_loss``, ``rlm``
-and ``model`` were also run at the locked slow corner by the same script
-(``--corners signoff/lane.limits.toml``), and the slow figures quoted below come from those runs.
+sign-off does (the kit's ``.lib`` sections, the bond pad, ``.option seed=1``, ``.temp``, ``.param
+vdd`` and ``vcc`` and the coil model), writes each bench's cells from ``signoff/lane.toml`` and
+sets the ``SIGNOFF_*`` environment and a ``.spiceinit`` with one thread and the kit's OSDI models.
+It then runs ``return_loss``, ``rlm`` (no mismatch sample), ``model`` and ``branch``, and the plain
+decks through ``make block-NAME`` with the crossing's header. At most two benches run at once. Each
+bench's figures go to ``build/crossed/results_*.txt`` and a short table to
+``build/crossed/summary_*.txt``, and the target exits non-zero when a bench fails. ``ONLY`` and
+``BENCHES`` pick crossings and benches.
 
-The figures below come from the run of ``make crossed`` with the present cells (the lane's 40 ns
-power-up, the level-shifter sources at 0.09 mA, the replica's high level at VCC - 0.24 V):
-``return_loss`` and ``ecl_front`` at every crossing in one run, and ``rlm``, ``model``,
-``branch`` and ``driver`` at every crossing in a second (``BENCHES="rlm model branch driver"``,
-two runs of the script side by side). ``ecl_back`` was started at slow_cold_high and failed there
-with a measurement that did not run (its data-order measure was placed at a negative time), and
-the run was stopped for time, so ``ecl_back`` has no figure from the present cells at any
-crossing. The model bench exits with a failure at every crossing, because
-``settings/tap_map.txt`` records a margin at the locked corners only, so its drift row has no
-reference there; it prints its other figures, which are given below. The lane bench (10 to
-14 CPU minutes a run) was not run at any crossing. The ``driver`` block deck ran at the three
-125 °C crossings; at the two -40 °C crossings it had reached 0.55 ns of its record in 1 ps steps
-after 30 and 36 CPU minutes and was stopped, so it has no figure there ("stopped" below).
+The figures below come from two runs of ``make crossed`` side by side with the cells of that time
+(the lane's 40 ns power-up, the level-shifter sources at 0.09 mA, the replica's high level at VCC -
+0.24 V): ``return_loss`` and ``ecl_front`` at every crossing in one, and ``rlm``, ``model``,
+``branch`` and ``driver`` at every crossing in the other. What was not run is listed below.
 
-15.2 Results
+* ``ecl_back`` failed at slow_cold_high with a measurement that did not run (its data-order measure
+  was placed at a negative time), and the run was stopped for time, so it has no figure at any
+  crossing.
+* The model bench exits with a failure at every crossing, because ``settings/tap_map.txt`` records
+  a margin at the locked corners only, so its drift row has no reference there. It prints its other
+  figures, which are given below.
+* The lane bench was not run at any crossing.
+* The ``driver`` block deck ran at the three 125 °C crossings. At the two -40 °C crossings it had
+  reached 0.55 ns of its record in 1 ps steps after 30 and 36 CPU minutes and was stopped, so it
+  has no figure there ("stopped" below).
+
+14.2 Results
 ^^^^^^^^^^^^
 
-Every figure below is from the schematic with wire loads, except the model's eyes, which are
-model figures from parameters fitted at the crossing. Return loss, RLM, branch errors and the
-latch margins are held to their rows in the locked limits. The npn13G2 figures are held to the
-device rule of the architecture: Vbc at most 0.4 V and Vce from 0.4 to 1.4 V for a
-signal-carrying device, and the Vds of every tail at least 50 mV over its Vdsat. The command
-benches take the smallest Vce while a device conducts at least half its peak current; the block
-decks (``driver``, ``ecl_front``) take it over the whole run, and ``ecl_front``'s smallest Vce
-(0.28 to 0.49 V) belongs to latch hold pairs that carry no current while they read it, so it is
-left out. Misses are marked with an asterisk.
+Every figure below is from the schematic with wire loads, except the model's eyes, which are model
+figures from parameters fitted at the crossing. Return loss, RLM, branch errors and the latch
+margins are held to their rows in the locked limits, and the npn13G2 figures to the device rule of
+section 6.6. The command benches take the smallest Vce while a device conducts at least half its
+peak current. The block decks (``driver``, ``ecl_front``) take it over the whole run, and
+``ecl_front``'s smallest Vce (0.28 to 0.49 V) belongs to latch hold pairs that carry no current
+while they read it, so it is left out. Misses are marked with an asterisk. The columns are
+slow_cold_high (SCH), fast_hot_low (FHL), slow_hot_high (SHH), fast_mos_slow_passives (FMSP) and
+slow_mos_fast_passives (SMFP).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
-
-   * - Figure
-     - slow_cold_high
-     - fast_hot_low
-     - slow_hot_high
-     - fast_mos_slow_passives
-     - slow_mos_fast_passives
-   * - Return loss, 10 MHz to 8 GHz, dB (at least 8)
-     - 16.48
-     - 18.40
-     - 12.15
-     - 12.11
-     - 11.07
-   * - Driver node R (ohm) and C (fF) a side
-     - 36.4, 226
-     - 45.4, 224
-     - 60.0, 256
-     - 60.0, 258
-     - 27.6, 206
-   * - RLM trimmed (at least 0.95), untrimmed, code
-     - 0.9919, 0.9919, 32
-     - 0.9836, 0.9737, 31
-     - 0.9880, 0.9782, 31
-     - 0.9842, 0.9744, 31
-     - 0.9894, 0.9894, 32
-   * - Trim code margin at 3 sigma (codes)
-     - 20.8
-     - 21.9
-     - 24.2
-     - 23.7
-     - 18.1
-   * - CMOS branch errors of 64 bits, latch setup and hold (ps)
-     - 0, 261, 192
-     - 0, 315, 150
-     - 0, 238, 210
-     - 0, 311, 154
-     - 0, 266, 188
-   * - Front-end ECL stages, order errors
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Model record eye, smallest height (mV) and width (UI)
-     - 74.8, 0.50
-     - 80.2, 0.50
-     - 91.2, 0.50
-     - 89.6, 0.50
-     - 64.0, 0.50
-   * - Model PRBS13 eye height, SER 1e-6 estimate (mV)
-     - 65.0, 51.8
-     - 70.8, 59.5
-     - 79.0, 68.8
-     - 78.3, 68.4
-     - 54.8, 44.3
-   * - Worst Vbc (V), branch
-     - 0.404*
-     - 0.360
-     - 0.390
-     - 0.389
-     - 0.358
-   * - Worst Vbc (V), rlm (predriver main input pair under the static stand-in)
-     - 0.441*
-     - 0.363
-     - 0.429*
-     - 0.446*
-     - 0.357
-   * - Worst Vbc (V), model fit decks
-     - 0.430* (predriver)
-     - 0.373
-     - 0.433* (final mux)
-     - 0.440* (predriver)
-     - 0.376
-   * - Worst Vbc (V), return_loss, driver (block), ecl_front (block)
-     - 0.253, stopped, 0.402*
-     - 0.322, 0.361, 0.356
-     - 0.397, 0.425*, 0.391
-     - 0.399, 0.445*, 0.388
-     - 0.178, stopped, 0.416*
-   * - Smallest Vce while conducting (V), branch, model fit
-     - 0.544, 0.503
-     - 0.418, 0.397*
-     - 0.431, 0.360*
-     - 0.431, 0.359*
-     - 0.566, 0.546
-   * - Smallest Vce (V), return_loss, driver (block)
-     - 0.656, stopped
-     - 0.426, 0.420
-     - 0.377*, 0.385*
-     - 0.376*, 0.368*
-     - 0.712, stopped
-   * - Largest Vce (V), branch, model fit
-     - 1.287, 1.212
-     - 1.142, 1.189
-     - 1.359, 1.358
-     - 1.207, 1.206
-     - 1.195, 1.169
-   * - Smallest tail margin (V), branch, model fit
-     - 0.177, 0.384
-     - 0.152, 0.247
-     - 0.150, 0.469
-     - 0.177, 0.231
-     - 0.156, 0.391
-
-15.3 Misses at the crossings
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+================================  ==========  ==========  ==========  ==========  ==========
+Figure                            SCH         FHL         SHH         FMSP        SMFP
+================================  ==========  ==========  ==========  ==========  ==========
+Return loss to 8 GHz (dB)         16.48       18.40       12.15       12.11       11.07
+Driver node R a side (ohm)        36.4        45.4        60.0        60.0        27.6
+Driver node C a side (fF)         226         224         256         258         206
+RLM after trim                    0.9919      0.9836      0.9880      0.9842      0.9894
+RLM untrimmed                     0.9919      0.9737      0.9782      0.9744      0.9894
+Trim code                         32          31          31          31          32
+Code margin at 3 sigma (codes)    20.8        21.9        24.2        23.7        18.1
+Branch errors, of 64 bits         0           0           0           0           0
+Latch setup, hold (ps)            261, 192    315, 150    238, 210    311, 154    266, 188
+Front-end ECL order errors        0           0           0           0           0
+Model record eye (mV, UI)         74.8, 0.50  80.2, 0.50  91.2, 0.50  89.6, 0.50  64.0, 0.50
+Model PRBS13 eye height (mV)      65.0        70.8        79.0        78.3        54.8
+Model SER 1e-6 estimate (mV)      51.8        59.5        68.8        68.4        44.3
+Worst Vbc (V), branch             0.404*      0.360       0.390       0.389       0.358
+Worst Vbc (V), rlm                0.441*      0.363       0.429*      0.446*      0.357
+Worst Vbc (V), model fit decks    0.430*      0.373       0.433*      0.440*      0.376
+Worst Vbc (V), return_loss        0.253       0.322       0.397       0.399       0.178
+Worst Vbc (V), driver block       stopped     0.361       0.425*      0.445*      stopped
+Worst Vbc (V), ecl_front block    0.402*      0.356       0.391       0.388       0.416*
+Smallest Vce (V), branch          0.544       0.418       0.431       0.431       0.566
+Smallest Vce (V), model fit       0.503       0.397*      0.360*      0.359*      0.546
+Smallest Vce (V), return_loss     0.656       0.426       0.377*      0.376*      0.712
+Smallest Vce (V), driver block    stopped     0.420       0.385*      0.368*      stopped
+Largest Vce (V), branch           1.287       1.142       1.359       1.207       1.195
+Largest Vce (V), model fit        1.212       1.189       1.358       1.206       1.169
+Smallest tail margin (V), branch  0.177       0.152       0.150       0.177       0.156
+Smallest tail margin (V), model   0.384       0.247       0.469       0.231       0.391
+================================  ==========  ==========  ==========  ==========  ==========
 
 Every row of the locked limits that these benches print is met at every crossing: return loss
 11.07 dB or more, RLM 0.9836 or more after trim, no branch errors with 150 ps or more of latch
-margin, and the model's SER estimate 44.3 mV or more. The branch bench now starts at
-fast_hot_low, where it did not before (Design failures, section 13). The device rule is missed at
-four of the five crossings, in the table below. The circuits were not changed for these cases;
-they stand as the pending row ``crossed_device_rule``.
+margin, and the model's SER estimate 44.3 mV or more. The CPU minutes a run were under 0.1 for
+``return_loss``, 0.91 to 1.13 for ``rlm``, 1.91 to 2.32 for ``model``, 3.25 to 7.10 for ``branch``
+(7.10 at fast_hot_low, where its start falls back on the 25 °C solution), 6.48 to 7.34 for
+``ecl_front`` and 7.20 to 10.19 for the ``driver`` deck where it finished.
+
+14.3 Misses
+^^^^^^^^^^^
+
+The device rule is missed at four of the five crossings, in the cases below. The circuits were not
+changed for them, and they stand on the pending list as ``crossed_device_rule``. The causes are
+likely ones, not isolated by runs of their own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 28 38 34
 
    * - Case
-     - Likely cause (not isolated by a run of its own)
+     - Likely cause
      - Proposed fix
    * - Predriver input pair Vbc 0.43 to 0.45 V at slow_cold_high, slow_hot_high and
        fast_mos_slow_passives
-     - The predriver pair's base follows the final mux's high level near VCC, while its
-       collector sits at the predriver's low level, which falls with the load current. With
-       VCC 5 % high or wcs rppd the load drop grows, and the pair goes further forward. The
-       ``rlm`` stand-in (VCC - 0.1 V, static) and the model's fit decks both show it; the lane
-       was not run at the crossings.
+     - The pair's base follows the final mux's high level near VCC, while its collector sits at
+       the predriver's low level, which falls with the load current. With VCC 5 % high or wcs
+       rppd the load drop grows. The ``rlm`` stand-in and the model's fit decks both show it.
      - A predriver load current that tracks rppd (a Vbe over rppd reference like the clock
        buffers'), so that its swing holds over the resistor corner and the supply.
    * - Final-mux pair Vbc 0.433 V and Vce 0.36 V at 125 °C (model fit decks at slow_hot_high,
        fast_mos_slow_passives, 0.397 V at fast_hot_low)
-     - The final mux's 25 ohm loads at 12 mA leave little room between the Vbc and Vce rules
-       at 125 °C, where Vbe is about 0.15 V lower than at typical.
-     - The final-mux levels from a Vbe-tracking reference, as the clock levels are, so that
-       its emitters follow Vbe.
-   * - Driver Vce 0.37 to 0.39 V and Vbc 0.425 to 0.445 V at 125 °C (return_loss, driver
-       block deck at slow_hot_high and fast_mos_slow_passives)
+     - The final mux's 26 ohm loads at 12 mA leave little room between the Vbc and Vce rules at
+       125 °C, where Vbe is about 0.15 V lower than at typical.
+     - The final-mux levels from a Vbe-tracking reference, as the clock levels are, so that its
+       emitters follow Vbe.
+   * - Driver Vce 0.37 to 0.39 V and Vbc 0.425 to 0.445 V at 125 °C (``return_loss``,
+       ``driver`` block deck at slow_hot_high and fast_mos_slow_passives)
      - The pad's swing grows with wcs rsil at 125 °C (60 ohm a side), so the on transistor's
        collector falls under its base from the predriver.
      - The same predriver reference, with a driver base level that follows the pad's
        back-termination corner.
    * - Latch hold pair Vbc 0.402 to 0.404 V at slow_cold_high (branch slave latch,
-       ``ecl_front`` second stage); clock pair 0.416 V in ``ecl_front`` at
+       ``ecl_front`` second stage), clock pair 0.416 V in ``ecl_front`` at
        slow_mos_fast_passives
      - A latch's hold pair sees its own swing as Vbc, largest with wcs rppd and VCC 5 % high.
-       The clock pair figure comes from the block deck's own clock source, not from ckbuf.
+       The clock pair figure comes from the block deck's own clock source, not from ``ckbuf``.
      - A tail current set over a replica rppd for the latches. The block deck's clock levels
        were not changed.
 
-15.4 CPU time
-^^^^^^^^^^^^^
-
-The table below gives the CPU minutes of each bench at each crossing in the runs above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - return_loss
-     - rlm
-     - model
-     - branch
-     - ecl_front
-     - driver
-   * - slow_cold_high
-     - 0.03
-     - 1.13
-     - 2.28
-     - 3.67
-     - 6.85
-     - 30.1 (stopped)
-   * - fast_hot_low
-     - 0.06
-     - 0.95
-     - 2.32
-     - 7.10
-     - 7.34
-     - 8.93
-   * - slow_hot_high
-     - 0.05
-     - 0.91
-     - 1.91
-     - 4.07
-     - 7.26
-     - 7.20
-   * - fast_mos_slow_passives
-     - 0.05
-     - 1.02
-     - 2.10
-     - 3.81
-     - 6.58
-     - 10.19
-   * - slow_mos_fast_passives
-     - 0.03
-     - 0.91
-     - 2.24
-     - 3.25
-     - 6.48
-     - 35.7 (stopped)
-
-``return_loss`` is a set of small-signal runs and takes about two CPU seconds. The branch bench at fast_hot_low takes 7.1 CPU minutes because its start falls back on the 25 °C
-solution.
-
-16. Departures from the architecture
+15. Departures from the architecture
 ------------------------------------
 
-The circuits keep the budgets of the architecture where they could, with these departures.
+The circuits keep the budgets of the architecture where they could, with the departures below.
 
 * The ck2 capture sits at 100 ps + n x 500 ps instead of 400 ps, because the branch and level
   shifter take 296 ps at typical and about 400 ps at slow.
-* The final muxes run at 12 mA with 26 ohm loads (42 mA budget for six, 94 mA used with their
-  input buffers and keep-alives) to drive about 500 fF per output side within 20 ps at slow.
-  Their clock buffer has a 10 mA tail.
+* The final muxes run at 12 mA with 26 ohm loads (42 mA budget for six, 94 mA used with their input
+  buffers and keep-alives) to drive about 500 fF per output side within 20 ps at slow. Their clock
+  buffer has a 10 mA tail.
 * ck8 arrives at VCC - 1.1 V, as the architecture allows, and the clock buffers draw their tails
-  from their own Vbe references (section 5.1).
+  from their own Vbe references (section 5.2).
 * The ECL latches carry a 20 uA keep-alive on each idle emitter node, and the level shifter uses
   npn13G2 cascodes with a 10 uA keep-alive. Its current sources run at a quarter of the tail
-  density from a gate of their own, fed from VCC through rppd, so their current follows VCC
-  (133 to 228 uA from cold to fast) instead of the bias line.
+  density from a gate of their own, fed from VCC through rppd, so their current follows VCC (133 to
+  228 uA from cold to fast) instead of the bias line.
 * The predriver's high level is VCC - 0.24 V and its low level VCC - 0.44 V, 40 mV under the
-  architecture's levels, so the driver pairs keep 0.4 V Vce at slow (0.413 V in the
-  return_loss bench).
+  architecture's levels, so the driver pairs keep 0.4 V Vce at slow (0.414 V in the sign-off run's
+  ``return_loss`` bench).
 * The bias cell drives the tail gate line with a 5 mA diode, because about 40 pF of tail gates on
   the 100 uA reference alone settled in some 40 ns.
 * The on-die decap has series rppd resistors that damp its resonance with the package.
 * The lane top level is named ``lane_top``.
-* The final stage's clock buffer is the ckbuf cell written out with numbers and 10 um gate
+* The final stage's clock buffer is the ``ckbuf`` cell written out with numbers and 10 um gate
   fingers. Its tail mirror reference is 100 um in ten fingers, a tenth of the tail, where the
-  ckbuf cell uses one 130 um finger (section 8.2 and the design failures).
-* The extracted netlist that the benches simulate is Magic's with the parallel gate fingers of
-  each device merged into one finger with m equal to their count and their mean junction areas
-  and perimeters, and every capacitor kept (``scripts/merge_fingers.py``, ``make extract``).
-  Magic's own netlist gives every finger as a device and doubles the lane's simulation time.
-* The ``deemphasis`` bench takes several CPU minutes a corner against the budget of one
-  (section 8.3), because it runs seven transients of the final stage, 32 predrivers and 16
-  slices, one for each p.
+  ``ckbuf`` cell uses one 130 um finger.
+* The extracted netlist that the benches simulate is Magic's with the parallel gate fingers of each
+  device merged into one finger with m equal to their count and their mean junction areas and
+  perimeters, and every capacitor kept (``scripts/merge_fingers.py``, ``make extract``). Magic's
+  own netlist gives every finger as a device and doubles the lane's simulation time.
+* The ``deemphasis`` bench takes 4.6 to 5.9 CPU minutes a corner against the budget of one (section
+  9), and the lane took 14.14 CPU minutes at cold against 14 in the sign-off run (section 6.1).
 
-17. Open items
+16. Open items
 --------------
 
 Rows of the specification not yet met and blocks not yet built are listed in ``signoff/pending``
-with their reasons.
+with their reasons. The open design items that this datasheet describes are listed below.
+
+=======================  ============================================================  =======
+Item                     State                                                         Section
+=======================  ============================================================  =======
+``bench_device_rule``    device rule missed in the benches whose stand-in sources      6.6
+                         drive the final stage or predrivers, met in the lane
+``crossed_device_rule``  device rule missed at four crossed corners, outside sign-off  14.3
+Bias ready               the bias cell has no ready output, so ``bias_ready`` comes    4.2
+                         from the testbenches
+=======================  ============================================================  =======
+
+17. Design history
+------------------
+
+The design failures met while the slice was built, with their causes and fixes, are kept in Design
+failures (``doc/failures.rst``). Two earlier results that are not kept elsewhere are given here.
+
+Before the model sweep, a linear estimate (``scripts/tap_fit.py``) reached the same tap map. A 1 UI
+current pulse into 40 ohm and 222 fF a side at the driver node, through the output coil to 150 fF
+at the pad, with a 12 ps transmitter pole, the channel, 150 fF at the far pad and 50 ohm a side
+gives the cursors 0.0521 (pre), 0.5899 (main), 0.1697, 0.0613 and 0.0307 (posts) of the far-end DC
+level. A zero-forcing fit gives (-1, 12, -3) slices, and of its neighbours (-1, 11, -4) keeps the
+most margin, because (-1, 12, -3) leaves 0.291 UI at 60 ohm of back-termination (slow). These are
+linear estimates, not transistor figures.
+
+Before the final stage was drawn, the final mux was characterised alone by
+``benches/final_mux_edge.sp`` (``make block-final_mux_edge CORNER=NAME``, about 10 CPU seconds). It
+drives one final mux from 340 ohm sources into its full load, with the other five clock pairs on
+the buffer. On the schematic of the present cell it gave rise and fall edges (20-80 %) of 14.8 and
+14.9 ps at typical, 19.7 and 19.9 ps at slow, 15.5 and 15.6 ps at cold and 12.0 ps at fast, with a
+settled differential swing of 0.616 to 0.639 V.
