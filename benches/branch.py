@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import capture_window  # noqa: E402
 import npn_stress     # noqa: E402
 import pam4           # noqa: E402
 import spice_start    # noqa: E402
@@ -25,8 +26,8 @@ class BenchError(Exception):
     pass
 
 
-FAILURES = (BenchError, npn_stress.StressError, spice_start.SpiceError, waveform.WaveformError,
-            OSError, ValueError, IndexError)
+FAILURES = (BenchError, capture_window.WindowError, npn_stress.StressError, spice_start.SpiceError,
+            waveform.WaveformError, OSError, ValueError, IndexError)
 
 # -----------------------------------------------------------------------------
 # Time base
@@ -84,6 +85,19 @@ ROUT_STEP = 9.0e-9
 ROUT_LOADED = (9.5e-9, 11.5e-9)
 ROUT_TSTOP = 11.5e-9
 ROUT_MAX_STEP = 20e-12
+
+# capture window of the d inputs, searched in rounds of one transient, every
+# input changing once near each ck250 edge, half of them rising
+WINDOW_EDGES = 4                     # ck250 edges a round, from the first at 1.5 ns
+WINDOW_ROUNDS = 2
+WINDOW_SPAN = (-500e-12, 500e-12)    # data at the source less the ck250 edge, first round
+WINDOW_READ = 3.5e-9                 # slave read while the selector passes it on
+WINDOW_MAX_STEP = 5e-12
+CROSSING_FILE = ROOT / "flow" / "gearbox_crossing.tcl"
+
+# slave output behind each d input in the 250 MHz stage
+CAPTURE_NODE = {0: "xmux04.a", 4: "xmux04.b1", 2: "xmux26.a", 6: "xmux26.b1",
+                1: "xmux15.a", 5: "xmux15.b1", 3: "xmux37.a", 7: "xmux37.b1"}
 
 
 # -----------------------------------------------------------------------------
@@ -191,6 +205,8 @@ MAIN_GUESS = [
     "+ v(slave_p)={vcc-0.15} v(slave_n)={vcc-0.15}",
 ]
 
+WINDOW_GUESS = MAIN_GUESS[:2]
+
 
 def rout_deck(header, netlist, extra):
     """Two branches, lines held high and low, each with a current step."""
@@ -209,6 +225,38 @@ def rout_deck(header, netlist, extra):
         ]
     return lines
 
+
+def window_direction(index, edge):
+    """+1 when input index rises at ck250 edge number edge, -1 when it falls."""
+    return +1 if (index + edge) % 2 == 0 else -1
+
+
+def window_source(index, offsets, vdd):
+    """One data input toggling once near each ck250 edge."""
+    level = 0 if window_direction(index, 0) > 0 else 1
+    points = [(0.0, level * vdd)]
+    for k, offset in enumerate(offsets):
+        t_mid = CK250_RISE + k * WORD + offset
+        points.append((t_mid - DATA_EDGE / 2, level * vdd))
+        level = 1 - level
+        points.append((t_mid + DATA_EDGE / 2, level * vdd))
+    return pwl(points)
+
+
+def window_deck(header, netlist, extra, offsets, vdd):
+    lines = deck_head(header, netlist, extra)
+    lines += [
+        "",
+        "* branch and level shifter",
+        "Xbranch  d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g line vdd_branch 0  cmos_branch",
+        "Xshift   line  vdd_shift  vcc  0  shift_p  shift_n  nbias  lvl_shift",
+        "",
+        "* data, one transition at a set offset from each ck250 edge",
+    ]
+    for i in range(8):
+        lines.append(f"Vd{i}  d{i}_source  0  {window_source(i, offsets[i], vdd)}")
+        lines.append(f"Rd{i}  d{i}_source  d{i}  {SOURCE_OHM:g}")
+    return lines
 
 ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92",
               ".nodeset " + SHIFT_GUESS.format("_high"),
@@ -247,6 +295,80 @@ def run_deck(folder, name, body, guess, tstop, max_step, vectors, stress=False):
 
 
 # -----------------------------------------------------------------------------
+# Capture window
+# -----------------------------------------------------------------------------
+
+def window_slots(direction):
+    """(edge, input) pairs of one data direction, edge by edge."""
+    return [(k, i) for k in range(WINDOW_EDGES) for i in range(8) if window_direction(i, k) == direction]
+
+
+def window_round(env, extra, plan, vdd, name):
+    """One transient; (scheduled offset, measured offset, outcome) of each test, by direction.
+
+    The measured offset is the data's mid-supply crossing at the d pin less
+    that of the ck250 bench source, so the clock's 50 ohm and the branch's
+    clock pin load lie inside it.
+    """
+    folder = env["SIGNOFF_DIR"]
+    offsets = {i: [0.0] * WINDOW_EDGES for i in range(8)}
+    for direction in (+1, -1):
+        slots = window_slots(direction)
+        if len(plan[direction]) != len(slots):
+            raise BenchError(f"{len(plan[direction])} offsets for {len(slots)} tests")
+        for (k, i), offset in zip(slots, plan[direction]):
+            offsets[i][k] = offset
+    tstop = CK250_RISE + (WINDOW_EDGES - 1) * WORD + WINDOW_READ + 0.1e-9
+    nodes = [f"v(xbranch.{CAPTURE_NODE[i]})" for i in range(8)]
+    vectors = ["v(ck250_source)"] + [f"v(d{i})" for i in range(8)] + nodes
+    body = window_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], extra, offsets, vdd)
+    _, data = run_deck(folder, name, body, WINDOW_GUESS, tstop, WINDOW_MAX_STEP, vectors)
+    t = data["time"]
+
+    def near(times, nominal, what):
+        times = times[np.abs(times - nominal) < WORD / 4]
+        if len(times) != 1:
+            raise BenchError(f"{name}: {len(times)} {what} crossings near {nominal * 1e9:.2f} ns")
+        return times[0]
+
+    clock = crossings(t, data["v(ck250_source)"], vdd / 2, +1)
+    results = {+1: [], -1: []}
+    for k in range(WINDOW_EDGES):
+        nominal = CK250_RISE + k * WORD
+        edge = near(clock, nominal, "ck250")
+        for i in range(8):
+            direction = window_direction(i, k)
+            pin = near(crossings(t, data[f"v(d{i})"], vdd / 2, direction), nominal, f"d{i}")
+            level = sample(t, data[nodes[i]], [edge + WINDOW_READ])[0]
+            outcome = capture_window.outcome(level, direction, vdd)
+            results[direction].append((offsets[i][k], pin - edge, outcome))
+    return results
+
+
+def window_search(env, extra, vdd):
+    """Capture setup, hold and the wider final bracket, in seconds.
+
+    The eight inputs are the same latch on the same clock net, so their tests
+    are pooled by data direction. A spread between inputs wider than the test
+    spacing shows as a capture that is not monotonic, which fails the bench.
+    """
+    count = len(window_slots(+1))
+    plan = {direction: capture_window.first_offsets(WINDOW_SPAN, count) for direction in (+1, -1)}
+    history = {+1: [], -1: []}
+    for number in range(WINDOW_ROUNDS):
+        results = window_round(env, extra, plan, vdd, f"branch_window{number}")
+        for direction in (+1, -1):
+            history[direction] += results[direction]
+            scheduled = capture_window.bracket([(s, o) for s, _, o in history[direction]])
+            if number + 1 < WINDOW_ROUNDS:
+                plan[direction] = capture_window.inner_offsets(scheduled, count)
+    brackets = [capture_window.bracket([(m, o) for _, m, o in history[direction]])
+                for direction in (+1, -1)]
+    setup, hold = capture_window.window(brackets)
+    return setup, hold, max(high - low for low, high in brackets)
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
@@ -262,13 +384,15 @@ def environment():
     return env
 
 
-def bench(compared_count=COMPARED):
+def bench(compared_count=COMPARED, crossing_window=True):
     """Run the bench, comparing compared_count bits after the latency."""
     tstop = CK2_RISE + (LATENCY_EDGES + compared_count) * BIT + 0.4e-9
     power_words = int((tstop - BIT - POWER_FROM) // WORD)
     env = environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
+    if crossing_window:
+        crossing = capture_window.read_crossing(CROSSING_FILE)
 
     # the branch level, when only its leaf is listed
     with open(env["SIGNOFF_NETLIST"]) as handle:
@@ -369,16 +493,30 @@ def bench(compared_count=COMPARED):
         ("latch_setup_ps", latch_setup * 1e12),
         ("latch_hold_ps", latch_hold * 1e12),
     ]
+
+    # capture window of the d inputs and the gearbox output delays over it
+    if crossing_window:
+        setup, hold, step = window_search(env, extra, vdd)
+        setup_margin, hold_margin = capture_window.crossing_margins(setup * 1e12, hold * 1e12, crossing)
+        figures += [
+            ("capture_setup_ps", setup * 1e12),
+            ("capture_hold_ps", hold * 1e12),
+            ("capture_step_ps", step * 1e12),
+            ("gearbox_setup_margin_ps", setup_margin),
+            ("gearbox_hold_margin_ps", hold_margin),
+        ]
     return figures, stress
 
 
 def main():
     try:
         compared_count = COMPARED
+        crossing_window = True
         if "--bits" in sys.argv[1:]:
             # a shorter run for a bench that needs only the line's drive and timing
             compared_count = int(sys.argv[sys.argv.index("--bits") + 1])
-        figures, stress = bench(compared_count)
+            crossing_window = False
+        figures, stress = bench(compared_count, crossing_window)
     except FAILURES as error:
         print(f"branch bench failed: {error}", file=sys.stderr)
         return 1

@@ -94,3 +94,34 @@ def test_settle_keeps_bench_phases():
 def test_run_covers_symbols_and_latency():
     assert lane.STOP - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
     assert lane.STOP <= 15e-9
+
+
+def pwl_points(card):
+    """(time, volts) pairs of a pwl source card."""
+    body = re.search(r"pwl\(([^)]*)\)", card).group(1).split()
+    return [(float(t.rstrip("p")) * 1e-12, float(v)) for t, v in zip(body[::2], body[1::2])]
+
+
+def test_branch_window_sources_toggle_at_their_offsets():
+    offsets = {i: [-100e-12 * (i + 1), 20e-12, -30e-12, 40e-12] for i in range(8)}
+    lines = branch.window_deck("header", "netlist", [], offsets, 1.2)
+    for i in range(8):
+        card = next(line for line in lines if line.startswith(f"Vd{i} "))
+        points = pwl_points(card)
+        assert points[0] == (0.0, 0.0 if i % 2 == 0 else 1.2)
+        for k, offset in enumerate(offsets[i]):
+            start, stop = points[1 + 2 * k], points[2 + 2 * k]
+            mid = 0.5 * (start[0] + stop[0])
+            assert mid == pytest.approx(branch.CK250_RISE + k * branch.WORD + offset, abs=0.01e-12)
+            rising = stop[1] > start[1]
+            assert rising == (branch.window_direction(i, k) > 0)
+            assert stop[0] - start[0] == pytest.approx(branch.DATA_EDGE, abs=0.1e-12)
+        assert any(line.startswith(f"Rd{i} ") and line.split()[3] == "50" for line in lines)
+
+
+def test_branch_window_slots_split_the_inputs_evenly():
+    rising = branch.window_slots(+1)
+    falling = branch.window_slots(-1)
+    assert len(rising) == len(falling) == 4 * branch.WINDOW_EDGES
+    assert set(rising).isdisjoint(falling)
+    assert sorted(rising + falling) == [(k, i) for k in range(branch.WINDOW_EDGES) for i in range(8)]

@@ -1,0 +1,4 @@
+# test input: one line is not a set line
+set ck250m_phase_ns        3.0
+set gearbox_output_max_ns  0.25 ; set x 1
+set gearbox_output_min_ns  -0.15

@@ -1,0 +1,4 @@
+# test input: a value that is not a number
+set ck250m_phase_ns        3.0
+set gearbox_output_max_ns  0.25ns
+set gearbox_output_min_ns  -0.15
