@@ -2,13 +2,15 @@
 # test_branch_window.py  capture window search and crossing file
 # =============================================================================
 
+import importlib.util
 import os
+import sys
 
 import pytest
 
 import capture_window
 from capture_window import WindowError
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 # -----------------------------------------------------------------------------
@@ -155,3 +157,31 @@ def test_outcome_of_bad_input_fails():
         capture_window.outcome(1.2, 0, 1.2)
     with pytest.raises(WindowError):
         capture_window.outcome(float("nan"), +1, 1.2)
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def branch_bench():
+    spec = importlib.util.spec_from_file_location("branch", os.path.join(ROOT, "benches", "branch.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", ["crossing_missing.tcl", "crossing_garbled.tcl"])
+def test_bench_fails_before_simulating_without_a_good_crossing_file(tmp_path, monkeypatch, capsys, name):
+    branch = branch_bench()
+    for stem in ("header", "netlist"):
+        (tmp_path / f"{stem}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+    monkeypatch.setattr(branch, "CROSSING_FILE", os.path.join(CASES, name))
+    monkeypatch.setattr(sys, "argv", ["branch.py"])
+    assert branch.main() == 1
+    assert name in capsys.readouterr().err
+    assert not any(path.suffix == ".sp" for path in tmp_path.iterdir())
