@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane sim test ibis blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -33,7 +33,7 @@ sim: extract
 # unit tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: deps extract
+test: deps extract ibis
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -43,6 +43,12 @@ test: deps extract
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \
 	exit $$status
+
+# IBIS file of the driver at four corners, compared with ibis/pamdrv13.ibs by sign-off
+IBIS_JOBS ?= 4
+
+ibis: deps extract
+	$(PYTHON) ibis/make_ibis.py --jobs $(IBIS_JOBS)
 
 # block benches, plain decks, one run folder each
 blocks: $(BLOCKS:%=block-%)

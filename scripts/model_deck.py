@@ -214,12 +214,15 @@ def supply_lines(vcc, package):
 
 
 def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
-          title="pamdrv13 model fit, final muxes to the far end", channel=True, package=None):
+          title="pamdrv13 model fit, final muxes to the far end", channel=True, package=None,
+          driver_load=None):
     """Deck text of the tap pattern transient, final muxes to the far end.
 
     Without channel the 50 ohm far end sits at the pads. With a package the
     die's supplies are vcc and vss, and the bench sources, the reference
-    current, the channel and the far end stay on the board's.
+    current, the channel and the far end stay on the board's. Lines given as
+    driver_load replace the coil, pads and everything behind them, so the
+    driver node drv_p, drv_n keeps only its bus wiring.
     """
     symbols = pattern() if symbols is None else symbols
     coil = has_coil(header, netlist)
@@ -296,6 +299,13 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
         lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc {ground} driver_slice")
     lines.append("")
 
+    if driver_load is not None:
+        lines += ["* driver node",
+                  f"Cw_drv_p drv_p {ground} {WIRE_PAD_BUS:.3g}",
+                  f"Cw_drv_n drv_n {ground} {WIRE_PAD_BUS:.3g}",
+                  *driver_load,
+                  ""]
+        return "\n".join(lines), "drv"
     lines += output_lines(coil, pad, inject=False, channel=channel, ground=ground, board=board)
     return "\n".join(lines), pad
 
