@@ -54,27 +54,31 @@ FIXTURE_OHM = 50.0
 MAIN_ONLY   = (0, 16, 0)
 LOW, HIGH   = 0, 3
 EDGE_SPAN   = 8
-WAVE_SYMBOLS = [LOW] * 4 + [HIGH] * EDGE_SPAN + [LOW] * EDGE_SPAN
-WAVE_TAIL   = 0.2e-9
+WAVE_SYMBOLS = [LOW] * 2 + [HIGH] * EDGE_SPAN + [LOW] * EDGE_SPAN
+WAVE_TAIL   = 0.1e-9
 
 # The driver's sweeps stop at DRIVER_LOW: below about -2.2 V the forward
 # base-collector junctions of the 32 driver HBTs carry over 0.7 A from VCC
 # and the sweep finds no operating point with self-heating on.
 DRIVER_LOW  = -2.0
 CLAMP_LOW   = -3.1
-SWEEP_HIGH  = 5.5
-SWEEP_STEP  = 0.05
+CLAMP_HIGH  = 5.5
 CLAMP_STEP  = 0.025
 AC_POINTS   = 80
 AC_HIGH     = 8e9
+# pad bias for its capacitance: the mean of one side, about half the swing below VCC
+PAD_BELOW_VCC = 0.25
 
-# Table voltages: coarse beyond the rails, 50 mV where the driver works.
-# For [Pulldown] and [GND Clamp] they are pin volts, for [Pullup] and
-# [POWER Clamp] volts below VCC.
-IV_GRID = np.round(np.concatenate([[-2.65, -2.4],
-                                   np.arange(-2.20, -0.79, 0.20),
-                                   np.arange(-0.60, 3.201, 0.05),
-                                   np.arange(3.40, 5.401, 0.20)]), 3)
+# Table voltages: coarse beyond the rails, 0.1 V between them and 50 mV
+# where each state works (the pulldown near VCC, the pullup near 0 V below
+# VCC). For Pulldown and GND Clamp they are pin volts, for Pullup and POWER
+# Clamp volts below VCC.
+IV_GRID = np.unique(np.round(np.concatenate([[-2.65, -2.4],
+                                             np.arange(-2.2, -0.79, 0.2),
+                                             np.arange(-0.6, 3.201, 0.1),
+                                             np.arange(-0.25, 0.751, 0.1),
+                                             np.arange(1.55, 2.951, 0.1),
+                                             np.arange(3.4, 5.401, 0.2)]), 3))
 
 # Waveforms start this long before the typical corner's 50 % crossing and
 # share that start at every corner, so the corners keep their own delays.
@@ -136,10 +140,15 @@ def crossing(time, value, level, rising):
     return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
 
 
-def edge_figures(time, value):
-    """Start and end levels and the 20-80 % time of one edge table."""
+def edge_figures(time, value, start=None, end=None):
+    """Start and end levels and the 20-80 % time of one edge table.
+
+    The levels default to the table's first and last points. Given DC levels,
+    the clock ripple on the low level does not move the thresholds.
+    """
     value = np.asarray(value, dtype=float)
-    start, end = float(value[0]), float(value[-1])
+    start = float(value[0]) if start is None else float(start)
+    end = float(value[-1]) if end is None else float(end)
     swing = end - start
     if abs(swing) < 1e-3:
         raise IbisError("edge table does not change level")
@@ -199,33 +208,46 @@ def wave_deck(header, netlist, vcc, code):
                                                          "vsense_n#branch"]
 
 
+def sweep_points(vcc, symbol):
+    """Pin voltages of the two sweeps, out from the state's own operating point.
+
+    Each sweep walks from the table point nearest the operating point to one
+    end, because a first point at -VCC does not converge. Pulldown points are
+    its table voltages, Pullup points VCC less its table voltages.
+    """
+    if symbol == LOW:
+        volts = table_grid("pulldown")
+        start = volts[np.argmin(np.abs(volts - vcc))]
+    else:
+        volts = np.round(vcc - table_grid("pullup"), 6)
+        start = vcc
+    volts = np.sort(volts)
+    if not np.any(np.isclose(volts, start)):
+        raise IbisError(f"sweep start {start:g} V is no table point")
+    down = volts[volts <= start + 1e-9][::-1]
+    up = volts[volts >= start - 1e-9]
+    return down, up
+
+
 def sweep_deck(header, netlist, vcc, code, symbol):
     """Driver held at one symbol, the p side of the driver node swept.
 
-    Each sweep starts at VCC, where the operating point is the driver's own,
-    and walks out to one end, because a first point at -VCC does not converge.
+    A behavioural source maps a step index onto the table voltages, so the
+    sweep visits exactly the table points and each one starts from the last.
     """
-    start = sweep_start(vcc, symbol)
-    load = ["* p side swept, n side on the fixture",
-            f"Vpin drv_p 0 dc {start:g}",
+    down, up = sweep_points(vcc, symbol)
+    pairs = [(-k, volt) for k, volt in enumerate(up)][::-1] + [(k, volt) for k, volt in enumerate(down)][1:]
+    mapping = ", ".join(f"{index}, {volt:.4f}" for index, volt in pairs)
+    load = ["* p side swept through an ammeter, n side on the fixture",
+            "Vstep step 0 dc 0",
+            f"Bpin pin 0 V = pwl(v(step), {mapping})",
+            "Vpin pin drv_p 0",
             f"Rfix_n vcc drv_n {FIXTURE_OHM:g}"]
     text, _ = model_deck.build(header, netlist, vcc, counts=MAIN_ONLY, symbols=symbols_of([symbol] * 8),
                                code=code, title=f"pamdrv13 IBIS, driver node swept at symbol {symbol}",
                                driver_load=load)
-    low = start - SWEEP_STEP * np.floor((start - DRIVER_LOW) / SWEEP_STEP + 1e-6)
-    high = start + SWEEP_STEP * np.floor((SWEEP_HIGH - start) / SWEEP_STEP + 1e-6)
-    return text, [[f"dc vpin {start:.4f} {low:.4f} {-SWEEP_STEP:g}", "wrdata iv_down.txt i(vpin)"],
-                  [f"dc vpin {start:.4f} {high:.4f} {SWEEP_STEP:g}", "wrdata iv_up.txt i(vpin)"]], ["vpin#branch"]
-
-
-def sweep_start(vcc, symbol):
-    """First point of a sweep, chosen so that the sweep lands on the table voltages.
-
-    [Pulldown] is tabulated in pin volts and [Pullup] in volts below VCC.
-    """
-    if symbol == LOW:
-        return round(round(vcc / SWEEP_STEP) * SWEEP_STEP, 6)
-    return vcc
+    return text, [[f"dc vstep 0 {len(down) - 1} 1", "wrdata iv_down.txt v(pin) i(vpin)"],
+                  [f"dc vstep 0 {1 - len(up)} -1", "wrdata iv_up.txt v(pin) i(vpin)"]], ["v(pin)", "vpin#branch"]
 
 
 def passive_deck(header, netlist, vcc, common):
@@ -256,7 +278,7 @@ def passive_deck(header, netlist, vcc, common):
              "",
              ".control",
              "set wr_singlescale",
-             f"dc vpin {CLAMP_LOW:g} {SWEEP_HIGH:g} {CLAMP_STEP:g}",
+             f"dc vpin {CLAMP_LOW:g} {CLAMP_HIGH:g} {CLAMP_STEP:g}",
              "wrdata clamp.txt i(vpin) i(vpower) i(vground)",
              f"ac lin {AC_POINTS} {AC_HIGH / AC_POINTS:g} {AC_HIGH:g}",
              "let ypad = -i(vpad)",
@@ -272,11 +294,10 @@ def passive_deck(header, netlist, vcc, common):
     return "\n".join(lines)
 
 
-def circuit_control(text, netlist, folder, groups, vectors, klu=True):
+def circuit_control(text, netlist, folder, groups, vectors):
     """Deck with its analyses in groups, the npn13G2 stress printed after each."""
     saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=folder, vectors=vectors)
-    lines = [".options klu"] if klu else []
-    lines += [".control", "set wr_singlescale", *saves]
+    lines = [".options klu", ".control", "set wr_singlescale", *saves]
     for k, group in enumerate(groups):
         if k:
             lines.append(f"echo {STRESS_SPLIT}")
@@ -332,29 +353,32 @@ def corner_setup(name, work, netlist):
 
 def trim_code(corner):
     """Code that the RTL trim loop settles on around the corner's fitted replica."""
-    before = os.times()
     try:
-        fitted, figures = trim_logic.trim(corner["folder"], corner["header"], corner["netlist"])
+        _, figures = trim_logic.trim(corner["folder"], corner["header"], corner["netlist"])
         trim_logic.require_mission(figures)
     except trim_logic.TrimError as error:
         raise IbisError(f"{corner['name']} trim: {error}") from None
-    after = os.times()
     corner["code"] = figures["trim_code"]
-    corner["trim_seconds"] = (after.children_user - before.children_user
-                              + after.children_system - before.children_system)
     return corner
 
 
+def children_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def stress_of(log, label):
-    """Worst Vbc, smallest conducting Vce and largest Vce over the groups of a run."""
+    """Worst Vbc, smallest conducting Vce and largest Vce over the groups of a run, with devices."""
     worst = []
     for part in log.split(STRESS_SPLIT):
         try:
             summary = npn_stress.parse(part)
         except npn_stress.StressError as error:
             raise IbisError(f"{label}: {error}") from None
-        worst.append((summary["vbc_max_v"][0], summary["vce_min_v"][0], summary["vce_max_v"][0]))
-    return max(item[0] for item in worst), min(item[1] for item in worst), max(item[2] for item in worst)
+        worst.append((summary["vbc_max_v"], summary["vce_min_v"], summary["vce_max_v"]))
+    return (max((item[0] for item in worst), key=lambda pair: pair[0]),
+            min((item[1] for item in worst), key=lambda pair: pair[0]),
+            max((item[2] for item in worst), key=lambda pair: pair[0]))
 
 
 def wave_run(corner):
@@ -368,14 +392,18 @@ def wave_run(corner):
 
 
 def sweep_run(corner, symbol, label):
+    """Pin voltage and current into the pin over both sweeps, in rising voltage."""
     folder = corner["folder"] / label
     text, groups, vectors = sweep_deck(corner["header"], corner["netlist"], corner["vcc"],
                                        corner["code"], symbol)
-    log, seconds = run_deck(folder, circuit_control(text, corner["netlist"], folder, groups, vectors, klu=False),
+    log, seconds = run_deck(folder, circuit_control(text, corner["netlist"], folder, groups, vectors),
                             ["iv_down.txt", "iv_up.txt"])
-    down = read_columns(folder / "iv_down.txt", 2, 60)
-    up = read_columns(folder / "iv_up.txt", 2, 40)
-    iv = np.concatenate([down[::-1], up[1:]])
+    down_points, up_points = sweep_points(corner["vcc"], symbol)
+    down = read_columns(folder / "iv_down.txt", 3, down_points.size)
+    up = read_columns(folder / "iv_up.txt", 3, up_points.size)
+    if down.shape[0] != down_points.size or up.shape[0] != up_points.size:
+        raise IbisError(f"{label}: sweep stopped short")
+    iv = np.concatenate([down[::-1, 1:], up[1:, 1:]])
     return {"iv": iv, "stress": stress_of(log, label), "seconds": seconds}
 
 
@@ -383,7 +411,7 @@ def passive_run(corner, common):
     folder = corner["folder"] / "passive"
     log, seconds = run_deck(folder, passive_deck(corner["header"], corner["netlist"], corner["vcc"], common),
                             ["clamp.txt", "passive.txt"])
-    rows = int(round((SWEEP_HIGH - CLAMP_LOW) / CLAMP_STEP)) + 1
+    rows = int(round((CLAMP_HIGH - CLAMP_LOW) / CLAMP_STEP)) + 1
     return {"clamp": read_columns(folder / "clamp.txt", 4, rows),
             "passive": read_columns(folder / "passive.txt", 11, AC_POINTS),
             "seconds": seconds}
@@ -403,7 +431,7 @@ def table_grid(key):
         return IV_GRID[IV_GRID >= DRIVER_LOW - 1e-9]
     if key == "pullup":
         lowest_vcc = min(lane_model.corner_vcc(name) for name in CORNERS)
-        return IV_GRID[IV_GRID <= lowest_vcc - DRIVER_LOW - SWEEP_STEP + 1e-9]
+        return IV_GRID[IV_GRID <= lowest_vcc - DRIVER_LOW + 1e-9]
     return IV_GRID
 
 
@@ -430,27 +458,26 @@ def corner_figures(corner, wave, pulldown, pullup, passive):
     figures.update(r_drv=r_drv, c_drv=c_drv, c_comp=c_drv + c_coil_a, coil_l=coil_l, coil_r=coil_r,
                    coil_q=coil_q, c_pad=c_pad, c_pin=c_pad + c_coil_b)
 
-    # I-V into the pin, the source current reversed
-    pin_volts = pulldown["iv"][:, 0]
-    figures["pulldown"] = sample_table(pin_volts, -pulldown["iv"][:, 1], table_grid("pulldown"))
-    figures["pullup"] = sample_table(vcc - pullup["iv"][:, 0], -pullup["iv"][:, 1], table_grid("pullup"))
+    # I-V into the pin
+    pin_volts, pin_amps = pulldown["iv"][:, 0], pulldown["iv"][:, 1]
+    up_volts, up_amps = pullup["iv"][:, 0], pullup["iv"][:, 1]
+    figures["pulldown"] = sample_table(pin_volts, pin_amps, table_grid("pulldown"))
+    figures["pullup"] = sample_table(vcc - up_volts, up_amps, table_grid("pullup"))
     clamp = passive["clamp"]
     figures["gnd_clamp"] = sample_table(clamp[:, 0], clamp[:, 3], IV_GRID)
     figures["power_clamp"] = sample_table(vcc - clamp[:, 0], clamp[:, 2], IV_GRID)
 
     # fixture levels and output resistance from the tables
-    low = fixture_level(pin_volts, -pulldown["iv"][:, 1], vcc)
-    high = fixture_level(pullup["iv"][:, 0], -pullup["iv"][:, 1], vcc)
-    figures.update(level_low=low, level_high=high,
-                   r_pulldown=slope_resistance(pin_volts, -pulldown["iv"][:, 1], low),
-                   r_pullup=slope_resistance(pullup["iv"][:, 0], -pullup["iv"][:, 1], high))
+    low = fixture_level(pin_volts, pin_amps, vcc)
+    high = fixture_level(up_volts, up_amps, vcc)
+    figures.update(level_low=low, level_high=high, r_pulldown=slope_resistance(pin_volts, pin_amps, low),
+                   r_pullup=slope_resistance(up_volts, up_amps, high))
 
     tran = wave["tran"]
     figures["time"] = tran[:, 0]
     figures["wave"] = tran[:, 1]
     figures["stress"] = {"wave": wave["stress"], "pulldown": pulldown["stress"], "pullup": pullup["stress"]}
-    figures["seconds"] = (corner["trim_seconds"] + wave["seconds"] + pulldown["seconds"]
-                          + pullup["seconds"] + passive["seconds"])
+    figures["seconds"] = wave["seconds"] + pulldown["seconds"] + pullup["seconds"] + passive["seconds"]
     return figures
 
 
@@ -552,11 +579,13 @@ def model_lines(name, corners, figures, windows):
         for key in ("rising", "falling"):
             grid, table = wave_table(item, windows[key])
             tables[key].append(table)
-            edge[key] = edge_figures(grid, table)
+            levels = (item["level_low"], item["level_high"])
+            edge[key] = edge_figures(grid, table, *(levels if key == "rising" else levels[::-1]))
         edges.append(edge)
     lines = [f"[Model] {name}",
              "Model_type Output",
-             "C_comp " + " ".join(number(item["c_comp"], 3) for item in data) + " NA" * (3 - len(data)),
+             "C_comp " + " ".join(number(value, 3) for value in by_value([item["c_comp"] for item in data]))
+             + " NA" * (3 - len(data)),
              "",
              "[Voltage Range] " + " ".join(f"{vcc:g}" for vcc in vccs) + " NA" * (3 - len(data)),
              "[Temperature Range] " + " ".join(f"{temp:g}" for temp in temps) + " NA" * (3 - len(data)),
@@ -574,6 +603,12 @@ def model_lines(name, corners, figures, windows):
     return lines, edges
 
 
+def by_value(values):
+    """typ, then the smaller and the larger of the other two, as IBIS orders
+    C_comp and package values."""
+    return [values[0]] + sorted(values[1:])
+
+
 def corner_temperature(name):
     return float(corner_header.header(name).split(".temp ", 1)[1].split()[0])
 
@@ -586,9 +621,9 @@ def ibis_text(figures, windows):
     typical = figures["typical"]
     pin = [pin_value(typical["coil_r"], "", 1, 3), pin_value(typical["coil_l"], "nH", 1e9, 4),
            pin_value(typical["c_pin"], "fF", 1e15, 1)]
-    package = {"R_pkg": [(figures[c]["coil_r"], "", 1, 3) for c in COLUMNS],
-               "L_pkg": [(figures[c]["coil_l"], "nH", 1e9, 4) for c in COLUMNS],
-               "C_pkg": [(figures[c]["c_pin"], "fF", 1e15, 1) for c in COLUMNS]}
+    package = {"R_pkg": [(value, "", 1, 3) for value in by_value([figures[c]["coil_r"] for c in COLUMNS])],
+               "L_pkg": [(value, "nH", 1e9, 4) for value in by_value([figures[c]["coil_l"] for c in COLUMNS])],
+               "C_pkg": [(value, "fF", 1e15, 1) for value in by_value([figures[c]["c_pin"] for c in COLUMNS])]}
     lines = ["[IBIS Ver] 5.1",
              "[Comment Char] |_char",
              f"[File Name] {FILE_NAME}",
@@ -620,7 +655,8 @@ def ibis_text(figures, windows):
              "[Component] pamdrv13",
              "[Manufacturer] pamdrv13 project",
              "| The IP has no package. [Package] repeats the pin values of the coil",
-             "| and pad at the typical, slow and fast corners.",
+             "| and pad over the typical, slow and fast corners. Its min and max, like",
+             "| those of C_comp, are the smaller and larger value, not a corner.",
              "[Package]",
              f"| {'variable':<8}" + columns(["typ", "min", "max"], 12)]
     for name, values in package.items():
@@ -680,14 +716,15 @@ def report(figures, edges):
               f" {item['coil_l'] * 1e9:9.4f} {item['coil_q']:7.2f} {item['level_low']:7.4f}"
               f" {item['level_high']:7.4f} {item['level_high'] - item['level_low']:8.4f}"
               f" {item['r_pulldown']:9.2f} {item['r_pullup']:9.2f} {rise * 1e12:8.2f} {fall * 1e12:8.2f}")
-    print("npn13G2 stress, worst Vbc, smallest Vce while conducting, largest Vce (V)")
+    print("npn13G2 stress, worst Vbc, smallest Vce while conducting, largest Vce (V);"
+          " the pad and coil runs hold no npn13G2")
     for corner in CORNERS:
         for run, (vbc, vce_min, vce_max) in figures[corner]["stress"].items():
-            note = "" if run == "wave" else f"  (pin swept {DRIVER_LOW:g} to {SWEEP_HIGH:g} V)"
-            print(f"{corner:<8} {run:<9} vbc_max_v = {vbc:.4f}  vce_min_v = {vce_min:.4f}"
-                  f"  vce_max_v = {vce_max:.4f}{note}")
+            note = "" if run == "wave" else ", pin swept over the table"
+            print(f"{corner:<8} {run:<9} vbc_max_v = {vbc[0]:.4f}  vce_min_v = {vce_min[0]:.4f}"
+                  f"  vce_max_v = {vce_max[0]:.4f}  ({vbc[1]}, {vce_min[1]}, {vce_max[1]}{note})")
     for corner in CORNERS:
-        print(f"{corner}: cpu_minutes = {figures[corner]['seconds'] / 60:.3f}")
+        print(f"{corner}: cpu_minutes = {figures[corner]['seconds'] / 60:.3f} (its four ngspice runs)")
 
 
 def main(argv=None):
@@ -706,12 +743,14 @@ def main(argv=None):
     corners = {name: corner_setup(name, work, netlist) for name in CORNERS}
     os.environ.setdefault("SPICE_USERINIT_DIR", str(work / "typical"))
 
+    started = children_seconds()
     with ThreadPoolExecutor(args.jobs) as pool:
         for corner in pool.map(trim_code, corners.values()):
             print(f"{corner['name']}: trim code {corner['code']}", flush=True)
+        trim_seconds = children_seconds() - started
         runs = {}
         for name, corner in corners.items():
-            common = corner["vcc"] - 0.25
+            common = corner["vcc"] - PAD_BELOW_VCC
             runs[name] = (pool.submit(wave_run, corner), pool.submit(sweep_run, corner, LOW, "pulldown"),
                           pool.submit(sweep_run, corner, HIGH, "pullup"), pool.submit(passive_run, corner, common))
         figures = {name: corner_figures(corners[name], *(job.result() for job in jobs))
@@ -724,6 +763,8 @@ def main(argv=None):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     report(figures, edges)
+    print(f"trim fits and trim loops, four corners: cpu_minutes = {trim_seconds / 60:.3f}")
+    print(f"whole build: cpu_minutes = {(children_seconds() - started) / 60:.3f}")
     print(f"wrote {output}")
     return 0
 

@@ -50,6 +50,18 @@ def test_sample_table_refuses_bad_sweeps(x, y, grid):
         make_ibis.sample_table(x, y, grid)
 
 
+@pytest.mark.parametrize("vcc", [2.5, 2.375, 2.625])
+def test_sweeps_visit_every_table_point_once(vcc):
+    down, up = make_ibis.sweep_points(vcc, make_ibis.LOW)
+    assert np.all(np.diff(down) < 0) and np.all(np.diff(up) > 0) and down[0] == up[0]
+    assert abs(down[0] - vcc) <= 0.025 + 1e-9
+    assert np.allclose(np.sort(np.concatenate([down, up[1:]])), make_ibis.table_grid("pulldown"))
+    down, up = make_ibis.sweep_points(vcc, make_ibis.HIGH)
+    assert down[0] == up[0] == vcc
+    assert np.allclose(np.sort(vcc - np.concatenate([down, up[1:]])), make_ibis.table_grid("pullup"))
+    assert down[-1] >= make_ibis.DRIVER_LOW - 1e-9
+
+
 def test_capacitance_of_an_ac_run():
     freq = np.linspace(0.1e9, 8e9, 80)
     admittance = 1 / 40.0 + 2j * np.pi * freq * 250e-15
@@ -78,6 +90,11 @@ def test_edge_figures_of_both_edges():
     assert t2080 == pytest.approx(30e-12, abs=0.01e-12)
     with pytest.raises(make_ibis.IbisError):
         make_ibis.edge_figures(time, np.full(time.size, 2.5))
+
+    # ripple at the start moves the table's end points but not given DC levels
+    ripple = rising + 0.02 * (time < 50e-12)
+    assert make_ibis.edge_figures(time, ripple)[2] != pytest.approx(60e-12, abs=1e-12)
+    assert make_ibis.edge_figures(time, ripple, 2.0, 2.5)[2] == pytest.approx(60e-12, abs=0.01e-12)
 
 
 def test_fixture_level_and_slope():
@@ -138,7 +155,7 @@ def test_columns_and_table_sizes(committed):
     assert main.trange == pytest.approx([25, 125, -40])
     assert cold.vrange == pytest.approx([2.375])
     assert cold.trange == pytest.approx([-40])
-    sizes = {"pulldown": 95, "pullup": 92, "gnd_clamp": 98, "power_clamp": 98}
+    sizes = {"pulldown": 83, "pullup": 80, "gnd_clamp": 86, "power_clamp": 86}
     for key, size in sizes.items():
         for model in (main, cold):
             assert model.iv_data.curves[key].v.size == size
@@ -179,7 +196,8 @@ def test_low_level_from_the_tables(committed):
 def test_c_comp_and_pins(committed):
     main = committed.model_dict["models"]["pamdrv13_tx"]
     cold = committed.model_dict["models"]["pamdrv13_tx_cold"]
-    expect = [C_COMP_FF[name] * 1e-15 for name in ("typical", "slow", "fast")]
+    # typ, then the smaller and the larger value
+    expect = [C_COMP_FF["typical"] * 1e-15] + sorted(C_COMP_FF[name] * 1e-15 for name in ("slow", "fast"))
     assert main.ccomp == pytest.approx(expect, rel=2e-3)
     assert cold.ccomp[0] == pytest.approx(C_COMP_FF["cold"] * 1e-15, rel=2e-3)
     pins = committed.model_dict["components"]["pamdrv13"].pins
@@ -189,6 +207,30 @@ def test_c_comp_and_pins(committed):
         assert values["R_pin"] == pytest.approx(R_PIN_OHM, rel=1e-3)
         assert values["L_pin"] == pytest.approx(L_PIN_NH * 1e-9, rel=1e-3)
         assert values["C_pin"] == pytest.approx(C_PIN_FF * 1e-15, rel=1e-3)
+
+
+def waveform_rows(text, keyword, model):
+    """Numeric rows of one waveform table of one model, read here because
+    pyibis-ami skips the waveform keywords."""
+    block = text.split(f"[Model] {model}\n", 1)[1]
+    block = block.split(f"[{keyword}]\n", 1)[1].split("\n[", 1)[0]
+    rows = [line.split() for line in block.splitlines()
+            if line.strip() and not line.startswith("|") and "=" not in line]
+    return np.array(rows, dtype=float)
+
+
+def test_waveform_levels_and_direction():
+    text = COMMITTED.read_text()
+    for keyword, first, last in (("Rising Waveform", "low", "high"), ("Falling Waveform", "high", "low")):
+        rows = waveform_rows(text, keyword, "pamdrv13_tx")
+        assert rows.shape == (501, 4)
+        for column, (corner, vcc) in enumerate((("typical", 2.5), ("slow", 2.375), ("fast", 2.625)), start=1):
+            levels = {"low": LOW_LEVEL[corner], "high": vcc}
+            # the low level carries the final stage's clock ripple, the high level does not
+            assert rows[0, column] == pytest.approx(levels[first], abs=0.04 if first == "low" else 0.01)
+            assert rows[-1, column] == pytest.approx(levels[last], abs=0.04 if last == "low" else 0.01)
+    rows = waveform_rows(text, "Rising Waveform", "pamdrv13_tx_cold")
+    assert rows.shape == (501, 2)
 
 
 def test_waveform_tables_within_limits():
