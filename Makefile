@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane sim test ami ami-corners blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -21,19 +21,19 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: transistor lane at one corner, with its eye plot
-lane: deps extract
+lane: deps extract ami
 	@echo "lane: final_stage extracted from build/gds/final_stage.gds, every other block schematic"
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
 
 # one bench at one corner
-sim: extract
+sim: extract ami
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # unit tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: deps extract
+test: deps extract ami
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -43,6 +43,23 @@ test: deps extract
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \
 	exit $$status
+
+# IBIS-AMI transmitter model, library beside its parameter file
+AMI_FLAGS := -std=c++17 -O2 -fPIC -shared -Wall -Wextra
+
+ami: build/ami/pamdrv13_tx.so build/ami/pamdrv13_tx.ami
+
+build/ami/pamdrv13_tx.so: ami/pamdrv13_tx.cpp ami/corners.h
+	mkdir -p build/ami
+	$(CXX) $(AMI_FLAGS) -o $@ ami/pamdrv13_tx.cpp
+
+build/ami/pamdrv13_tx.ami: ami/pamdrv13_tx.ami
+	mkdir -p build/ami
+	cp $< $@
+
+# corner levels of the AMI model from the model fitted at each corner
+ami-corners: deps extract
+	$(PYTHON) ami/make_corners.py
 
 # block benches, plain decks, one run folder each
 blocks: $(BLOCKS:%=block-%)

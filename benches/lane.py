@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import ami_lane      # noqa: E402
 import decoder       # noqa: E402
 import lane_model    # noqa: E402
 import npn_stress    # noqa: E402
@@ -121,8 +122,28 @@ def trim_step(run_dir, header, netlist):
 
 
 def model_step(run_dir, header, netlist, vcc, code):
-    """Record eye of the lane model fitted at this corner and trim code, at the committed tap map."""
-    return lane_model.record_eye(run_dir / "model", header, netlist, vcc, code=code)
+    """Record eye and fit of the lane model at this corner and trim code, at the committed tap map."""
+    return lane_model.record_eye(run_dir / "model", header, netlist, vcc, code=code, with_fit=True)
+
+
+def ami_step(run_dir, header, netlist, corner, fitted, transistors):
+    """IBIS-AMI eye of the same record, its agreement and the drift of its committed levels."""
+    committed = ami_lane.read_corners()
+    if corner not in committed:
+        raise ami_lane.AmiError(f"ami/corners.h has no corner {corner}")
+    fitted_levels = ami_lane.trimmed_levels(fitted["parameters"])
+    eye, buffer, _ = ami_lane.run(run_dir / "ami", corner, header, netlist)
+    figures = {f"ami_eye_height_mv_{k}": eye[f"eye_height_mv_{k}"] for k in range(3)}
+    figures.update({f"ami_eye_width_ui_{k}": eye[f"eye_width_ui_{k}"] for k in range(3)})
+    figures.update({
+        "ami_symbol_errors": eye["symbol_errors"],
+        "ami_eye_error_pct": lane_model.eye_error_pct(eye, transistors),
+        "ami_level_drift_pct": ami_lane.level_drift_pct(committed[corner]["levels"], fitted_levels),
+        "ami_trim_code": committed[corner]["trim_code"],
+        "ami_rout_ohm": buffer.r_out,
+        "ami_swing_mv": buffer.swing * 1e3,
+    })
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -362,7 +383,7 @@ def main():
         started = cpu_seconds()
         logic = trim_step(run_dir, header, netlist)
         trimmed = cpu_seconds()
-        model_record = model_step(run_dir, header, netlist, vcc, logic["trim_code"])
+        model_record, model_fitted = model_step(run_dir, header, netlist, vcc, logic["trim_code"])
         step_minutes = {"cpu_trim_minutes": (trimmed - started) / 60,
                         "cpu_model_minutes": (cpu_seconds() - trimmed) / 60}
     except trim_logic.TrimError as error:
@@ -384,6 +405,14 @@ def main():
     except lane_model.ModelError as error:
         sys.exit(f"lane: model agreement, {error}")
 
+    # IBIS-AMI model on the same record
+    before_ami = cpu_seconds()
+    try:
+        ami_figures = ami_step(run_dir, header, netlist, corner, model_fitted, figures)
+    except (ami_lane.AmiError, lane_model.ModelError) as error:
+        sys.exit(f"lane: IBIS-AMI, {error}")
+    step_minutes["cpu_ami_minutes"] = (cpu_seconds() - before_ami) / 60
+
     figures.update({
         "trim_code": code,
         "trim_final_state": logic["final_state"],
@@ -397,6 +426,7 @@ def main():
     for k in range(3):
         figures[f"model_eye_height_mv_{k}"] = model_record[f"eye_height_mv_{k}"]
     figures["model_eye_error_pct"] = error_pct
+    figures.update(ami_figures)
     figures.update({
         "branch_power_mw": branch["power_mw"],
         "branch_rout_ohm": branch["rout_ohm"],

@@ -189,11 +189,12 @@ def long_run(binary, work_dir, fitted, counts, count=LONG_SYMBOLS):
     return symbols, times, records[tuple(counts)]
 
 
-def record_eye(run_dir, header, netlist, vcc, map_path=None, code=deck.TRIM_CODE):
+def record_eye(run_dir, header, netlist, vcc, map_path=None, code=deck.TRIM_CODE, with_fit=False):
     """The model's record eye at the corner of header, for the lane bench.
 
     It fits the blocks with the trim DAC at code, builds the model and
     decodes its 140-symbol record at the committed map with the lane's decoder.
+    With with_fit the fit is returned beside the eye.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -201,7 +202,8 @@ def record_eye(run_dir, header, netlist, vcc, map_path=None, code=deck.TRIM_CODE
     fitted = fit(run_dir, header, netlist, vcc, code)
     binary = build(run_dir)
     times, volts = record_run(binary, run_dir, fitted, counts)
-    return model_eye.record_eye(times, volts, pam4.symbols(RECORD_SYMBOLS))
+    eye = model_eye.record_eye(times, volts, pam4.symbols(RECORD_SYMBOLS))
+    return (eye, fitted) if with_fit else eye
 
 
 def corner_record_eye(run_dir):
