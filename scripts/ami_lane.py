@@ -192,9 +192,10 @@ def read_waveforms(text, name, column):
             current["fixture"][setting.group(1).lower()] = None if value.upper() == "NA" else ibis_number(value)
             continue
         words = line.split()
-        if len(words) != 4:
-            raise AmiError(f"[Model] {name}: waveform row '{line.strip()}' is not time and three voltages")
-        value = words[1 + COLUMN_INDEX[column]]
+        if not 2 <= len(words) <= 4:
+            raise AmiError(f"[Model] {name}: waveform row '{line.strip()}' is not time and one to three voltages")
+        index = 1 + COLUMN_INDEX[column]
+        value = words[index] if index < len(words) else "NA"
         current["rows"].append((ibis_number(words[0]),
                                 ibis_number(words[1] if value.upper() == "NA" else value)))
 
@@ -215,16 +216,34 @@ def read_waveforms(text, name, column):
     return out
 
 
+def table_volts(keyword, reference, v_pin):
+    return reference - v_pin if keyword in ("pullup", "power_clamp") else v_pin - reference
+
+
 def curve_resistance(iv_data, keyword, reference, v_pin, column):
     """Small-signal resistance of one I-V table at a pin voltage, None off the table."""
     if keyword not in iv_data.curves:
         return None
-    curve = iv_data.curves[keyword]
-    table_volts = reference - v_pin if keyword in ("pullup", "power_clamp") else v_pin - reference
     try:
-        return curve.impedance(table_volts, column)
+        return iv_data.curves[keyword].impedance(table_volts(keyword, reference, v_pin), column)
     except ValueError:
         return None
+
+
+def clamp_conductance(iv_data, keyword, reference, high, low, column):
+    """Conductance of a clamp table over the swing, from its current at both levels.
+
+    A clamp is off over the swing, and the slope at a level can sit on the
+    knee of a table, so the chord across the swing is taken instead.
+    """
+    if keyword not in iv_data.curves:
+        return 0.0
+    curve = iv_data.curves[keyword]
+    ends = [table_volts(keyword, reference, v_pin) for v_pin in (high, low)]
+    if min(ends) < curve.v[0] or max(ends) > curve.v[-1]:
+        raise AmiError(f"[{keyword}] does not cover the swing")
+    currents = np.interp(ends, curve.v, curve.current(column))
+    return float(abs(currents[0] - currents[1]) / (high - low))
 
 
 def table_references(lines, vcc, column):
@@ -256,17 +275,14 @@ def output_resistance(model, references, high, low, column):
     iv_data = model.iv_data
     if iv_data is None or "pullup" not in iv_data.curves or "pulldown" not in iv_data.curves:
         raise AmiError("the model has no [Pullup] and [Pulldown] tables")
+    clamps = sum(clamp_conductance(iv_data, clamp, references[clamp], high, low, column)
+                 for clamp in ("power_clamp", "gnd_clamp"))
     states = []
     for driver, v_pin in (("pullup", high), ("pulldown", low)):
         resistance = curve_resistance(iv_data, driver, references[driver], v_pin, column)
         if resistance is None:
             raise AmiError(f"[{driver}] does not reach the pin voltage {v_pin:.3f} V")
-        conductance = 1 / resistance
-        for clamp in ("power_clamp", "gnd_clamp"):
-            clamp_resistance = curve_resistance(iv_data, clamp, references[clamp], v_pin, column)
-            if clamp_resistance is not None:
-                conductance += 1 / clamp_resistance
-        states.append(1 / conductance)
+        states.append(1 / (1 / resistance + clamps))
     return float(np.mean(states))
 
 

@@ -200,6 +200,28 @@ def test_buffer_pins_and_c_comp():
     assert buffer.pins["pad_n"] == pytest.approx((0.9, 0.60e-9, 160e-15))
 
 
+def clamp_case(tmp_path, keyword, rows):
+    """The typed case with one clamp table added to pamdrv13_tx."""
+    table = f"[{keyword}]\n" + "".join(f"{v:6.2f}  {i:.6f}  {i:.6f}  {i:.6f}\n" for v, i in rows)
+    text = CASE.read_text().replace("[Pullup]\n", table + "|\n[Pullup]\n", 1)
+    path = tmp_path / "clamped.ibs"
+    path.write_text(text)
+    return path
+
+
+def test_clamp_conducting_over_the_swing_joins_the_output_resistance(tmp_path):
+    resistor = [(v, v / 100) for v in (-2.5, 0.0, 2.5, 5.0)]
+    buffer = ami_lane.read_buffer(clamp_case(tmp_path, "GND Clamp", resistor), "typical")
+    assert buffer.r_out == pytest.approx(1 / (1 / 40 + 1 / 100), rel=1e-3)
+
+
+def test_clamp_with_its_knee_at_the_high_level_stays_off(tmp_path):
+    # 0 V below VCC is the high level, and the segment below it conducts
+    knee = [(-2.5, -0.25), (0.0, 0.0), (2.5, 0.0), (5.0, 0.0)]
+    buffer = ami_lane.read_buffer(clamp_case(tmp_path, "POWER Clamp", knee), "typical")
+    assert buffer.r_out == pytest.approx(40.0, rel=1e-3)
+
+
 def test_missing_or_garbled_ibis_fails(tmp_path):
     with pytest.raises(ami_lane.AmiError, match="no IBIS file"):
         ami_lane.read_buffer(tmp_path / "none.ibs", "typical")
@@ -208,10 +230,13 @@ def test_missing_or_garbled_ibis_fails(tmp_path):
     garbled.write_text(text.replace("[Model]         pamdrv13_tx_cold", "[Model]         other_cold"))
     with pytest.raises(ami_lane.AmiError, match="pamdrv13_tx_cold"):
         ami_lane.read_buffer(garbled, "cold")
-    short = tmp_path / "short.ibs"
-    short.write_text(text.replace("20ps       2.03333   1.85682   2.20422\n", "20ps       2.03333   1.85682\n", 1))
-    with pytest.raises(ami_lane.AmiError):
-        ami_lane.read_buffer(short, "typical")
+    garbled = tmp_path / "row.ibs"
+    garbled.write_text(text.replace("20ps       2.03333   1.85682   2.20422\n", "20ps       2.03333   1.85682   2.2 x\n", 1))
+    with pytest.raises(ami_lane.AmiError, match="waveform row"):
+        ami_lane.read_buffer(garbled, "typical")
+    garbled.write_text(text.replace("20ps       2.03333   1.85682   2.20422\n", "20ps       2.03333   one   2.20422\n", 1))
+    with pytest.raises(ami_lane.AmiError, match="not an IBIS number"):
+        ami_lane.read_buffer(garbled, "slow")
     with pytest.raises(ami_lane.AmiError, match="no IBIS column"):
         ami_lane.read_buffer(CASE, "nokit")
 
