@@ -193,6 +193,15 @@ def test_buffer_reads_the_corner_column(corner, r_out, vcc, swing):
     assert buffer.falling.volts[-1] == pytest.approx(vcc - swing, abs=1e-5)
 
 
+def test_waveform_rows_with_the_typical_column_alone(tmp_path):
+    path = tmp_path / "typ_only.ibs"
+    text = CASE.read_text()
+    path.write_text(text.replace("   NA        NA\n", "\n"))
+    assert path.read_text() != text
+    buffer = ami_lane.read_buffer(path, "cold")
+    assert buffer.swing == pytest.approx(0.47368, abs=1e-5)
+
+
 def test_buffer_pins_and_c_comp():
     buffer = ami_lane.read_buffer(CASE, "slow")
     assert buffer.c_comp == pytest.approx(0.30e-12)
