@@ -101,6 +101,10 @@ IBIS_FILE      = ROOT / "ibis" / "pamdrv13.ibs"
 COLUMNS        = {"typical": ("pamdrv13_tx", "typ"), "slow": ("pamdrv13_tx", "min"),
                   "fast": ("pamdrv13_tx", "max"), "cold": ("pamdrv13_tx_cold", "typ")}
 COLUMN_INDEX   = {"typ": 0, "min": 1, "max": 2}
+
+# IBIS orders C_comp by value, and the slow corner (min column) takes the
+# largest, as a simulator pairs it.
+C_COMP_COLUMN  = {"typ": "typ", "min": "max", "max": "min"}
 PINS           = ("pad_p", "pad_n")
 FIXTURE_OHM    = 50.0
 
@@ -321,7 +325,7 @@ def read_buffer(ibis_path, corner):
         raise AmiError(f"pyibis-ami cannot read {ibis_path}: {error}") from None
 
     vcc = column_value(model.vrange, column, "[Voltage Range]")
-    c_comp = column_value(model.ccomp, column, "C_comp")
+    c_comp = column_value(model.ccomp, C_COMP_COLUMN[column], "C_comp")
     text = ibis_path.read_text(errors="replace")
     waveforms = read_waveforms(text, name, column)
     chosen = {}

@@ -203,6 +203,8 @@ def test_waveform_rows_with_the_typical_column_alone(tmp_path):
 
 
 def test_buffer_pins_and_c_comp():
+    assert ami_lane.read_buffer(CASE, "fast").c_comp == pytest.approx(0.20e-12)
+    assert ami_lane.read_buffer(CASE, "typical").c_comp == pytest.approx(0.25e-12)
     buffer = ami_lane.read_buffer(CASE, "slow")
     assert buffer.c_comp == pytest.approx(0.30e-12)
     assert buffer.pins["pad_p"] == pytest.approx((0.8, 0.53e-9, 150e-15))

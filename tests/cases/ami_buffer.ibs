@@ -28,7 +28,7 @@ pamdrv13_tx_cold  cold corner
 |
 [Model]         pamdrv13_tx
 Model_type      Output
-C_comp          0.25pF   0.30pF   0.20pF
+C_comp          0.25pF   0.20pF   0.30pF
 |
 [Voltage Range] 2.5      2.375    2.625
 [Temperature Range] 25   125      -40
