@@ -44,16 +44,21 @@ test: deps extract ami
 	cat signoff/pending; \
 	exit $$status
 
-# IBIS-AMI transmitter model, library beside its parameter file
+# IBIS-AMI transmitter model, library beside its parameter file and the
+# IBIS file that names them both
 AMI_FLAGS := -std=c++17 -O2 -fPIC -shared -Wall -Wextra
 
-ami: build/ami/pamdrv13_tx.so build/ami/pamdrv13_tx.ami
+ami: build/ami/pamdrv13_tx.so build/ami/pamdrv13_tx.ami $(if $(wildcard ibis/pamdrv13.ibs),build/ami/pamdrv13.ibs)
 
 build/ami/pamdrv13_tx.so: ami/pamdrv13_tx.cpp ami/corners.h
 	mkdir -p build/ami
 	$(CXX) $(AMI_FLAGS) -o $@ ami/pamdrv13_tx.cpp
 
 build/ami/pamdrv13_tx.ami: ami/pamdrv13_tx.ami
+	mkdir -p build/ami
+	cp $< $@
+
+build/ami/pamdrv13.ibs: ibis/pamdrv13.ibs
 	mkdir -p build/ami
 	cp $< $@
 
