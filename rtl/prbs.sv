@@ -88,12 +88,18 @@ module prbs (
     // -------------------------------------------------------------------------
 
     // The first valid word seeds the checker, which then runs on its own
-    // state, so one wrong symbol counts once.
+    // state, so one wrong symbol counts once. The count of wrong symbols is
+    // registered before it is added, because the compare, the count over 128
+    // symbols and the saturating sum do not fit one clk125 period at the slow
+    // corner. Words are counted as compared in the same later clock, so the
+    // sequencer never sees a word compared before its errors are counted.
     logic [6:0]   check_state;
     logic         locked;
     logic [255:0] expected;
     logic [127:0] symbol_wrong;
     logic [7:0]   wrong_count;
+    logic [7:0]   wrong_held;
+    logic         held_valid;
 
     assign expected = sequence_word(check_state);
 
@@ -109,23 +115,36 @@ module prbs (
         if (reset) begin
             check_state    <= SEED;
             locked         <= 1'b0;
+            wrong_held     <= '0;
+            held_valid     <= 1'b0;
             error_count    <= '0;
             error_seen     <= 1'b0;
             words_compared <= '0;
-        end else if (!check_valid) begin
-            locked         <= 1'b0;
-        end else if (!locked) begin
-            locked         <= 1'b1;
-            check_state    <= last_state(check_word);
-            words_compared <= '0;
         end else begin
-            check_state    <= last_state(expected);
-            if (words_compared != 16'hFFFF)
-                words_compared <= words_compared + 16'd1;
-            if (wrong_count != 0) begin
-                error_seen  <= 1'b1;
-                error_count <= (17'(error_count) + 17'(wrong_count) > 17'hFFFF)
-                             ? 16'hFFFF : error_count + 16'(wrong_count);
+            held_valid <= 1'b0;
+
+            // compare
+            if (!check_valid) begin
+                locked         <= 1'b0;
+            end else if (!locked) begin
+                locked         <= 1'b1;
+                check_state    <= last_state(check_word);
+                words_compared <= '0;
+            end else begin
+                check_state    <= last_state(expected);
+                wrong_held     <= wrong_count;
+                held_valid     <= 1'b1;
+            end
+
+            // count
+            if (held_valid) begin
+                if (words_compared != 16'hFFFF)
+                    words_compared <= words_compared + 16'd1;
+                if (wrong_held != 0) begin
+                    error_seen  <= 1'b1;
+                    error_count <= (17'(error_count) + 17'(wrong_held) > 17'hFFFF)
+                                 ? 16'hFFFF : error_count + 16'(wrong_held);
+                end
             end
         end
 
