@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test blocks crossed plots logic tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane sim test blocks crossed plots logic flow tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -74,6 +74,13 @@ logic:
 	cat cells/trim_dac.sp cells/predriver.sp > build/logic/cells.sp
 	SIGNOFF_DIR=$(CURDIR)/build/logic SIGNOFF_NETLIST=$(CURDIR)/build/logic/cells.sp \
 	    $(PYTHON) benches/logic.py
+
+# logic through the stock ORFS flow outside sign-off, against the schematic capture cell
+flow:
+	mkdir -p build/flow
+	cp cells/cmos_mux2.sp build/flow/cells.sp
+	SIGNOFF_DIR=$(CURDIR)/build/flow SIGNOFF_NETLIST=$(CURDIR)/build/flow/cells.sp \
+	    $(PYTHON) benches/flow.py
 
 # trim code against clock cycles, model fitted at every corner
 training-trace: deps
