@@ -53,3 +53,7 @@ export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
 # placement seed
 export OR_SEED            = 1
+
+# The bench times the routed design itself, one Liberty corner at a time, so
+# the flow's own reports over both corners in one session are skipped.
+export SKIP_REPORT_METRICS = 1
