@@ -32,6 +32,13 @@ class BenchError(Exception):
 # Report reading
 # -----------------------------------------------------------------------------
 
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no report {path}")
+    return path.read_text(errors="replace")
+
+
 def route_violations(text):
     """Violations left by the detailed router, from its last count."""
     if not re.search(r"\[INFO DRT-0198\] Complete detail routing", text):
@@ -43,6 +50,14 @@ def route_violations(text):
     if not counts[-1].isdigit():
         raise BenchError(f"violation count {counts[-1]} is not a number")
     return int(counts[-1])
+
+
+def drc_report_violations(text):
+    """Violations listed in the detailed router's DRC report, one 'violation type' each."""
+    count = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    if count == 0 and text.strip():
+        raise BenchError("the DRC report holds text but no violation entry")
+    return count
 
 
 def worst_slacks(text):
@@ -178,10 +193,12 @@ def run_flow(work):
     run([str(FLOW / "run.sh"), str(work)], work, work / "flow.log")
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
-    for path in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.log"):
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    for path in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.log",
+                 reports / "5_route_drc.rpt"):
         if not path.is_file():
             raise BenchError(f"the flow wrote no {path}")
-    return results, logs
+    return results, logs, reports
 
 
 def time_corner(folder, results, corner):
@@ -200,13 +217,11 @@ def time_corner(folder, results, corner):
                FLOW_PATHS=str(folder / f"paths_{corner}.txt"))
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                 str(FLOW / "timing.tcl")], folder, folder / f"timing_{corner}.log", env)
-    if not applied.is_file():
-        raise BenchError(f"the {corner} timing run wrote back no constraints")
     setup, hold = worst_slacks(text)
     return {
         "setup": setup,
         "hold": hold,
-        "derate_pct": applied_derate_pct(applied.read_text()),
+        "derate_pct": applied_derate_pct(read_report(applied)),
         "cells": printed_figure(text, "cells"),
         "core_area_um2": printed_figure(text, "core_area_um2"),
     }
@@ -227,9 +242,12 @@ def bench():
     check_capture_cell(netlist.read_text())
 
     start = child_cpu_seconds()
-    results, logs = run_flow(folder / "orfs")
+    results, logs, reports = run_flow(folder / "orfs")
     flow_cpu = child_cpu_seconds() - start
-    violations = route_violations((logs / "5_2_route.log").read_text(errors="replace"))
+    violations = drc_report_violations(read_report(reports / "5_route_drc.rpt"))
+    logged = route_violations(read_report(logs / "5_2_route.log"))
+    if violations != logged:
+        raise BenchError(f"the DRC report lists {violations} violations, the router's log {logged}")
 
     corners = {corner: time_corner(folder, results, corner) for corner in LIBERTY}
     if corners["slow"]["cells"] != corners["fast"]["cells"]:

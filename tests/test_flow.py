@@ -46,6 +46,24 @@ def test_route_violations_garbled():
         flow.route_violations(text)
 
 
+def test_drc_report_known_answer():
+    assert flow.drc_report_violations(case("flow_route_drc.rpt")) == 3
+
+
+def test_drc_report_clean_is_empty():
+    assert flow.drc_report_violations("") == 0
+
+
+def test_missing_report_file(tmp_path):
+    with pytest.raises(flow.BenchError):
+        flow.read_report(tmp_path / "5_route_drc.rpt")
+
+
+def test_drc_report_garbled():
+    with pytest.raises(flow.BenchError):
+        flow.drc_report_violations("detailed routing aborted\n")
+
+
 # -----------------------------------------------------------------------------
 # Timing run
 # -----------------------------------------------------------------------------
