@@ -99,3 +99,7 @@ set_output_delay -clock ck250m -min $gearbox_output_min_ns [get_ports {lines[*]}
 # Each line bit drives one cmos_mux2 data input, a latch input of about
 # 2.5 fF, and about 100 um of wiring to its branch.
 set_load 0.025 [get_ports {lines[*]}]
+
+# The branch's window was measured with 100 ps data edges, and its guard band
+# holds edges of up to 300 ps at the d pins.
+set_max_transition 0.3 [get_ports {lines[*]}]
