@@ -9,7 +9,7 @@ pamdrv13 datasheet
 --------------
 
 pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
-with its SystemVerilog logic and a real-number model. A gearbox takes 256-bit words at 125 MHz, a
+with its SystemVerilog logic, a real-number model and an IBIS-AMI model of the driver. A gearbox takes 256-bit words at 125 MHz, a
 CMOS 8:1 tree serialises them onto sixteen eighth-rate lines, and an npn13G2 ECL tree carries them
 to half rate and splits them into pre, main and post tap streams. Sixteen identical HBT
 current-mode slices drive the line. A static switch matrix assigns each slice to one tap with its
@@ -17,10 +17,10 @@ sign, so the slice is a segmented three-tap FFE whose weights are counts of slic
 driver replica and a StrongARM comparator trim the LSB current of every slice, which keeps the four
 levels evenly spaced over process, supply and temperature.
 
-The six final muxes and their 8 GHz clock buffer are drawn and extracted (section 12). Every other
-block is schematic, with kit devices, junction areas and estimated wire loads. Each figure names
-the run that made it and says whether it comes from the extracted layout, the schematic or the
-model.
+The six final muxes and their 8 GHz clock buffer are drawn and extracted (section 12), and the
+logic is placed and routed by the kit's stock OpenROAD flow (section 14). Every other block is
+schematic, with kit devices, junction areas and estimated wire loads. Each figure names the run
+that made it and says whether it comes from the extracted layout, the schematic or the model.
 
 The main features are listed below.
 
@@ -38,7 +38,8 @@ Level trim            6-bit LSB current DAC over ±25 %, replica loop with offse
 Energy                18.61 pJ/bit at typical (sign-off run, lane with extracted final stage)
 Logic                 125 MHz, bring-up sequencer with time-outs, PRBS7 generator and checker
 Views                 SPICE netlists, SystemVerilog RTL and real-number model, layout script
-                      of the final stage
+                      of the final stage, OpenROAD flow of the logic, IBIS 5.1 file and
+                      IBIS-AMI model of the driver
 ====================  ========================================================================
 
 2. Block diagram
@@ -73,7 +74,7 @@ middle row from right to left. The level-trim loop and the logic are in the bott
                              +------------------ swap ----------------+
 
 The gearbox, registers, sequencer, trim loop and PRBS generator and checker are the RTL top level
-``lane_logic``. The predrivers form the switch matrix. Each has six input pairs (three taps, two
+``lane_logic``, which the OpenROAD flow places and routes (section 14). The predrivers form the switch matrix. Each has six input pairs (three taps, two
 signs), and one enable turns on the pair that the register setting selects. Nothing switches in
 series with a 16 GBd net. Each block is one subcircuit under ``cells/``, named as in the table
 below.
@@ -197,7 +198,7 @@ registers each input word on clk125 together with a toggle bit. Its clk250 regis
 only at the clk250 edge that coincides with the falling edge of clk125, which gives 4 ns of setup
 and 4 ns of hold, and send the stored second half at the following edge. The toggle is read at both
 clk250 edges, so at the coincident edge it is a zero-cycle hold path from clk125 to clk250, which
-the clock tree must meet and the flow times. The gearbox's aligned flag is a static level and
+the clock tree must meet and the flow times (section 14). The gearbox's aligned flag is a static level and
 returns to clk125 through two flops.
 
 A word sampled from ``data`` on a clk125 edge leaves in its first half 12 ns later and in its
@@ -386,6 +387,45 @@ The final mux runs its selector at 12 mA into 26 ohm loads, with data and clock 
 carries a 0.3 mA keep-alive. The output edge at 125 °C is set by the load resistance against about
 500 fF a side (32 predriver bases and the bus), not by the clock.
 
+5.3 Gearbox crossing
+^^^^^^^^^^^^^^^^^^^^
+
+The gearbox launches ``lines`` on clk250, and each CMOS branch takes its d inputs into the
+master-slave latches of its 250 MHz stage on the rising edge of ck250m. Both clocks come from the
+bench with fixed phases. The clocks of the CMOS tree and of the logic are listed below on the time
+base of section 5.1, as the mid-supply rising crossing at the bench source. Each is single-ended,
+0 to VDD.
+
+======  ======  ===============  =======  ==========================================
+Clock   Period  Rising crossing  20-80 %  Drives
+======  ======  ===============  =======  ==========================================
+ck500m  2 ns    500 ps           60 ps    CMOS branch, 500 MHz stage
+ck250m  4 ns    1,500 ps         60 ps    CMOS branch, 250 MHz stage
+clk250  4 ns    2,500 ps         100 ps   gearbox output registers
+clk125  8 ns    2,500 ps         100 ps   logic, rising with every other clk250 edge
+======  ======  ===============  =======  ==========================================
+
+ck250m rises 3.0 ns after clk250. The gearbox's delay from the clk250 pin to a line, estimated from
+the kit's Liberty with a clock tree of three to four buffer levels, a port buffer and the 5 %
+derate, is about 0.4 ns at fast and 1.4 ns at slow. At this phase that delay lies between the setup
+check on the following ck250m edge and the hold check on the edge before, with 1.3 ns or more of
+slack each way. The branch bench changes its data 1.0 ns after clk250 (3.5 ns + n x 4 ns), inside
+that range.
+
+The branch bench measures the capture window of the d inputs at every corner (section 6.7). Over
+the four corners the data must be stable from 76.4 ps (slow and cold) to 17.5 ps (fast) ahead of
+the ck250m edge at the bench source. The flow times ``lines`` against a virtual clock ck250m with
+the output delays of ``flow/gearbox_crossing.tcl``, 0.18 ns for ``-max`` and -0.09 ns for ``-min``,
+which are the worst setup and hold over the corners, each with a guard band of 100 ps. The band
+also holds data edges of up to 300 ps 20-80 % at the d pins, which move the window to 147.0 ps of
+setup and -96.0 ps of hold at slow and to 88.1 ps and -45.0 ps at fast (window search alone with
+300 ps data edges, schematic, outside sign-off). The SDC therefore limits the transition of
+``lines`` to 0.3 ns.
+
+The rows ``gearbox_setup_cover`` and ``gearbox_hold_cover`` of the project's configuration hold
+the two output delays to the window that the branch bench measures at every corner, so a circuit
+change that widens the window fails the sign-off.
+
 6. Electrical characteristics
 -----------------------------
 
@@ -395,7 +435,9 @@ run signoff/lane.toml`` at the four corners of section 5, and their last lines w
 PASS`` and ``SIGNOFF OPEN``. The ``lane``, ``deemphasis``, ``supply`` and ``model`` benches
 simulate the extracted final stage with every other block schematic. The ``branch``,
 ``return_loss`` and ``rlm`` benches hold no final stage and are schematic throughout. Model figures
-are marked as such.
+are marked as such. Three groups of figures come from later runs, which are named where they are
+given: the AMI agreement (section 6.1), the capture window of the CMOS branch (section 6.7) and the
+routed logic (section 6.8).
 
 6.1 Lane
 ^^^^^^^^
@@ -440,16 +482,18 @@ Trim code, final state      32, mission       32, mission       33, mission     
 Trim cycles, of time-out    149 of 8192       149 of 8192       149 of 8192       223 of 8192
 Model eye heights (mV)      87.2, 79.3, 80.9  98.4, 85.7, 95.5  75.6, 69.9, 70.7  73.5, 70.0, 69.6
 Model eye height error (%)  7.0               10.1              10.0              6.8
+AMI eye height error (%)    5.60              5.86              10.60             1.83
 ==========================  ================  ================  ================  ================
 
 Every corner is free of errors, and the smallest eye at slow, 85.6 mV and 0.44 UI, is where the
 specification sets its eye rows (30 mV and 0.30 UI). The energy row is set at typical. The model's
 eye heights lie 6.8 to 10.1 % above the transistors', within the 20 % of the agreement row, and its
-outer eyes carry most of the error. The lane took 11.85, 12.42, 14.14 and 13.94 CPU minutes at
-typical, slow, cold and fast. Of these the trim fit and its harness took 0.21 to 0.45, the model
-fit, Verilator build and record 1.76 to 2.06 and the 32-bit branch run about 3. The cold corner ran
-0.14 minutes over the budget of 14 in this run, which shared the machine's 8 cores with the other
-benches.
+outer eyes carry most of the error. The AMI row comes from ``scripts/ami_lane.py`` run afterwards on
+the transistor records of this sign-off run with the committed IBIS file (section 16.4). The lane
+took 11.85, 12.42, 14.14 and 13.94 CPU minutes at typical, slow, cold and fast. Of these the trim
+fit and its harness took 0.21 to 0.45, the model fit, Verilator build and record 1.76 to 2.06 and
+the 32-bit branch run about 3. The cold corner ran 0.14 minutes over the budget of 14 in this run,
+which shared the machine's 8 cores with the other benches.
 
 The far-end eyes of the typical and slow lanes are shown below, 127 compared symbols at the
 recovered phase.
@@ -637,6 +681,34 @@ Power (mW)                               0.531         0.476         0.470      
 CPU minutes                              3.12          4.29          3.71          3.34
 =======================================  ============  ============  ============  ============
 
+The same bench also measures the capture window of the branch's d inputs against ck250m (section
+5.3). The branch and its level shifter run with their bench clocks and 50 ohm data sources of
+100 ps edges, and every d input changes once near each ck250m edge, half of them rising. The bit
+that the 250 MHz stage's slave holds 3.5 ns after the edge, while its selector passes it on, shows
+whether the new bit was captured. An offset is the data's mid-supply crossing at the d pin less
+that of the ck250m source, so the 50 ohm and the clock pin load are part of it. A first transient
+spreads 16 offsets a direction over ±500 ps and a second places 16 more inside the bracket found.
+The eight inputs are the same latch on the same clock net, so their tests are pooled, and a capture
+that is not monotonic in the offset fails the bench. Setup is the latest offset at which the new
+bit was still captured, negated, and hold the earliest offset at which the old bit was kept, so the
+bracket widens the window rather than narrowing it. The cover is the margin of the output delays
+of ``flow/gearbox_crossing.tcl`` over the window, which the rows ``gearbox_setup_cover`` and
+``gearbox_hold_cover`` hold at 0 ps or more.
+
+The window is given below (``signoff sim signoff/lane.toml branch`` at each corner after the
+sign-off run, schematic, with the committed crossing file).
+
+=========================  ============  ============  ============  ============
+Figure                     typical       slow          cold          fast
+=========================  ============  ============  ============  ============
+d setup, hold (ps)         56.8, -29.3   76.4, -33.3   76.4, -37.2   45.0, -17.5
+Search bracket (ps)        3.9           3.9           3.9           4.0
+Setup, hold cover (ps)     123.2, 119.3  103.6, 123.3  103.6, 127.2  135.0, 107.5
+=========================  ============  ============  ============  ============
+
+The search's two transients take 1.2 to 1.5 CPU minutes, so the bench took 4.3 to 5.7 CPU minutes
+a corner in these runs against its budget of 8.
+
 6.8 Logic
 ^^^^^^^^^
 
@@ -679,6 +751,19 @@ ratio 0.60, offset +20 mV  -1, -1             32 (unchanged)  57.60          fai
 ratio 0.60, offset -20 mV  49, -1             32 (unchanged)  57.60          failed, trim_range
 balance at code 62.5       63, 63             32 (unchanged)  62.52          failed, trim_end
 =========================  =================  ==============  =============  ==================
+
+The routed logic's rows are given below (``flow`` bench, one ``signoff sim signoff/lane.toml
+flow`` run on the present RTL, made before the measured crossing file was committed, routed layout
+timed with the kit's Liberty). The flow and its remaining figures are described in section 14.
+
+=================================  ======  ===========
+Figure                             Value   Limit
+=================================  ======  ===========
+Worst slack at slow (ns)           0.2917  0 or more
+Worst slack at fast (ns)           0.0865  0 or more
+Violations after detailed routing  0       0
+Derate applied (%)                 5       5 or more
+=================================  ======  ===========
 
 6.9 Planted faults
 ^^^^^^^^^^^^^^^^^^
@@ -1013,7 +1098,7 @@ The six final muxes and their 8 GHz clock buffer are drawn as one leaf block, ``
 ``layout/final_stage.py`` (klayout.db, the kit's PCells, hand-written paths). ``make layout``
 writes ``build/gds/final_stage.gds``, and the GDS and the extraction are not committed. The lane
 and every bench that holds the block simulate its extracted netlist (Magic, capacitance only), with
-the parallel gate fingers of each device merged (``make extract``, section 15).
+the parallel gate fingers of each device merged (``make extract``, section 18).
 ``signoff/final_stage.toml`` signs the block off on its own with DRC in the kit's deck, LVS and one
 row.
 
@@ -1241,7 +1326,344 @@ mission with 3 of 256 cycles (reset), 0 of 4,096 (bias wait), 32 of 256 (tap loa
 The model bench took 2.65, 2.39, 2.52 and 2.81 CPU minutes at typical, slow, cold and fast in the
 sign-off run, against a budget of 4.
 
-14. Crossed corners
+14. Logic implementation
+------------------------
+
+The logic is taken through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by
+``flow/run.sh`` with ``flow/config.mk`` and ``flow/constraint.sdc``. Yosys reads ``rtl/`` through
+read_slang and maps it to the sg13g2 standard cells. The flow places the cells in a square core at
+45 % utilisation with one free site beside each cell, builds the clock trees of clk125 and clk250,
+routes on Metal2 to Metal5, adds fill and writes the GDS. Repair sees the slow (1.08 V, 125 °C) and
+fast (1.32 V, -40 °C) Liberty corners together, with 0.05 ns of setup and 0.1 ns of hold margin,
+and the placement seed is fixed. Leaf clusters of the clock tree hold at most 8 sinks, the fanout
+that the Liberty allows. The global router keeps 70 % of the Metal2 tracks back
+(``flow/fastroute.tcl``), because every Metal1 pin needs Metal2 for its via and a full Metal2
+doubled the time of detailed routing.
+
+The ``flow`` bench (``benches/flow.py``) runs the flow and then times the routed design in OpenROAD
+with one Liberty corner loaded at a time (``flow/timing.tcl``), the SDC with its derate of 0.95
+early and 1.05 late, propagated clocks and the parasitics extracted from the routed layout. The
+derate is read back from the constraints that the timer holds, and the violations are counted from
+the detailed router's last DRC report. The bench also checks that the netlist of the CMOS branch's
+first stage (``cmos_mux2``) takes each line on one latch data input. ``make flow`` runs the same
+bench outside sign-off.
+
+14.1 Constraints
+^^^^^^^^^^^^^^^^
+
+The ports are constrained as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Ports
+     - Constraint
+     - Reason
+   * - ``clk125``, ``clk250``
+     - 8 ns and 4 ns, rising together at 0 ns, 0.1 ns edge, uncertainty 0.1 ns for setup and
+       0.05 ns for hold
+     - one bench source, clk250 rising at every clk125 edge
+   * - ``data``, ``address``, ``write_data``, ``write_enable``
+     - input delay 4.0 ns maximum and 0.1 ns minimum against clk125, driven by sg13g2_buf_4
+     - launched by the host's clk125 registers, which get half the period
+   * - ``read_data``
+     - output delay 4.0 ns maximum and 0 ns minimum against clk125, 20 fF
+     - captured by the host on the next clk125 edge
+   * - ``reset_n``, ``bias_ready``, ``comparator_q``
+     - maximum delay 8 ns, no hold check
+     - asynchronous, into the release flops and the two-flop synchronisers
+   * - ``trim``, ``sel``, ``comparator_clock``, ``comparator_swap``, ``replica_msb``,
+       ``replica_lsb``
+     - output delay 4.0 ns maximum and 0 ns minimum against clk125, 100 fF
+     - read as levels by the DAC, predrivers and StrongARM, settled within the launching cycle
+   * - ``lines``
+     - output delay 0.18 ns maximum and -0.09 ns minimum against the virtual ck250m, 3.0 ns after
+       clk250, 25 fF, transition at most 0.3 ns
+     - captured by the CMOS branches on ck250m (section 5.3)
+
+14.2 Results
+^^^^^^^^^^^^
+
+The figures below come from one ``signoff sim signoff/lane.toml flow`` run on the present RTL
+(routed layout, timed with the kit's Liberty). That run was made before the measured crossing file
+was committed, so its slack on ``lines`` is against the earlier estimate of ck250m 2.0 ns after
+clk250 with output delays of 0.3 ns and -0.2 ns. The rows of the specification are in section 6.8.
+
+===================================  ==============  ==============
+Figure                               slow            fast
+===================================  ==============  ==============
+Worst setup slack (ns)               0.3194          1.1084
+Worst hold slack (ns)                0.2917          0.0865
+``lines`` setup, hold slack (ns)     0.3917, 2.8362  1.1084, 2.2783
+Cells without fill                   8,431
+Core area (um²)                      278,430
+===================================  ==============  ==============
+
+At both corners the worst path is a hold path from the ``source`` register to the gearbox's word
+register. The worst setup path runs from ``address`` through the register decode at slow and ends
+on ``lines`` at fast. The lines change between 0.48 ns (fast, earliest) and 1.31 ns (slow, latest)
+after the clk250 edge at the bench source, inside the estimate of section 5.3. The flow took
+15.06 CPU minutes on two cores (15.15 with the two timing runs), against the budget of 15 in the
+architecture, and 9 to 11 minutes of wall time. Detailed routing takes about 9 of the CPU minutes.
+
+14.3 What the flow does not check
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The flow does not check everything that a tape-out needs. The flow's own LVS is not run, because
+the stock ``make lvs`` fails as installed. Apart from the detailed router's own count there is no
+DRC, and no KLayout DRC deck is run on the flow's GDS. Antenna violations are repaired and counted
+by the flow (0 after routing) but are not signed off. One parasitic extraction with the flow's
+nominal OpenRCX rules serves both corners, and the typical corner is not timed.
+
+15. IBIS model
+--------------
+
+The driver is delivered with an IBIS 5.1 file, ``ibis/pamdrv13.ibs``, for board and channel
+simulation. ``ibis/make_ibis.py`` (``make ibis``) generates it from ngspice runs of the transistor
+driver, which are the extracted final stage, the 32 predrivers, the 16 slices, the trim DAC and the
+bias, with sources standing in for the tap latches. All 16 slices sit on the main tap, and the
+driver switches the full PAM4 swing, MSB and LSB together, from symbol 0 to symbol 3 and back. Each
+corner runs with the trim code that the RTL trim loop settles on around that corner's fitted
+replica and comparator. The file is committed with its generator, ``make test`` rebuilds it before
+sign-off, and sign-off holds the committed file equal to the rebuilt one.
+
+15.1 Models and columns
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The file holds one component, ``pamdrv13``, with two models behind the model selector
+``pamdrv13_tx_select``. The models are listed below with the corner behind each column and the
+trim code used there (``make ibis`` runs, extracted final stage).
+
+====================  ======  =======  =========  ======  =======  =========
+Model                 Column  Corner   MOS, R,    Tj      VCC      Trim code
+                                       C, HBT
+====================  ======  =======  =========  ======  =======  =========
+``pamdrv13_tx``       typ     typical  tt, typ    25 °C   2.500 V  32
+``pamdrv13_tx``       min     slow     ss, wcs    125 °C  2.375 V  32
+``pamdrv13_tx``       max     fast     ff, bcs    -40 °C  2.625 V  31
+``pamdrv13_tx_cold``  typ     cold     ss, wcs    -40 °C  2.375 V  33
+====================  ======  =======  =========  ======  =======  =========
+
+The I-V tables, waveforms, ramps, voltage range and temperature range follow the corners of the
+columns. C_comp and the package values list the typical value first and then the smaller and the
+larger of the other two, as IBIS orders them, so their min column belongs to the fast corner. Both
+models name the AMI model of section 16 in their algorithmic model section.
+
+15.2 Tables
+^^^^^^^^^^^
+
+The IBIS buffer is placed at the driver node, the node of the 32 collectors, the 16 rsil legs and
+the bus wiring, and the output coil and the pad follow it as the pin parasitics. Each corner takes
+four ngspice runs. An ac run at symbol 0 gives C_comp, and a transient of symbols 0, 3 and 0 into
+50 ohm to VCC at both sides gives the rising and falling waveforms and the ramps. Two DC sweeps of
+the p side, at symbol 0 and symbol 3 with the n side on the 50 ohm fixture, give Pulldown and
+Pullup. The pad cell and the coil alone give the clamps and the pin values.
+
+Each sweep steps a behavioural source through exactly the table voltages, walking out from the
+state's operating point, because a first point at -VCC does not converge. The driver tables start
+at -2.0 V on the pin instead of -VCC. Below about -2.2 V the forward base-collector junctions of the
+driver HBTs carry over 0.7 A from VCC, and the transistor model finds no operating point with
+self-heating on, so simulators extrapolate the tables there. Pullup and Pulldown each hold the
+whole state of one side, because the 40 ohm back-termination to VCC conducts in both states. The
+ESD diodes sit at the pad, behind the coil, so they are kept out of the driver tables, and the
+clamp tables are the pad cell alone with its current split by the terminal that carries it.
+
+C_comp is the capacitance a side of the driver node, from its differential admittance over 10 MHz
+to 8 GHz as the return-loss bench fits it, plus the coil's shunt capacitance at its driver end.
+C_pin is the pad cell at 0.25 V below VCC plus the coil's shunt capacitance at its pad end. L_pin
+and R_pin are the coil's series inductance and resistance at 8 GHz from -1/Y21, as in section 6.2.
+The component has no package, so the package section repeats the pin values.
+
+The waveforms are taken at the driver node with the coil and pad removed, into R_fixture = 50 ohm
+to V_fixture = VCC, at 1 ps steps over 500 ps. Every column starts 50 ps before the typical
+corner's 50 % crossing, so each corner keeps its own delay. With constant data the final stage's
+8 GHz clock leaves a 16 GHz ripple on the low level (section 15.3), which the waveforms keep, so
+their low ends can differ from the DC low level by up to 30 mV. The 20-80 % times and the ramps
+are therefore taken against the DC levels of the I-V tables.
+
+A whole build took 16.6 to 19.4 CPU minutes in four builds on this machine, about 5 minutes of wall
+time with four ngspice runs at once (``IBIS_JOBS``), and the four builds gave the same file byte for
+byte. The waveform runs read the npn13G2 stress as the benches do. With sources standing in for the
+tap latches they miss the device rule as the benches of section 6.6 do, on the final-mux data pairs
+(Vbc 0.407 to 0.418 V at every corner and Vce 0.387 V at slow, ``make ibis`` runs), and the case
+stands on the pending list as ``bench_device_rule``.
+
+15.3 Key figures
+^^^^^^^^^^^^^^^^
+
+The figures of one side at each corner are listed below (``make ibis`` runs, extracted final stage,
+every other block schematic). The levels are those of the p side into the 50 ohm fixture at the
+driver node, from the I-V tables. The output resistance is the slope of each table at its level,
+and R ac is the real part of the driver node's admittance at symbol 0.
+
+===========================================  ============  ============  ============  ============
+Figure                                       typical       slow          fast          cold
+===========================================  ============  ============  ============  ============
+Low level, high level (V)                    1.981, 2.500  1.785, 2.372  2.177, 2.625  1.923, 2.375
+Swing a side (V)                             0.518         0.587         0.449         0.452
+Output resistance, low and high state (ohm)  39.95, 39.99  59.70, 59.83  27.50, 27.53  36.32, 36.34
+R ac of the driver node (ohm)                40.22         60.30         27.62         36.56
+Rising, falling edge 20-80 % (ps)            11.61, 8.86   16.68, 13.28  8.76, 6.28    11.75, 8.62
+C_comp (fF)                                  225.0         256.1         210.8         232.7
+Driver node without the coil's end (fF)      220.1         251.2         205.8         227.8
+C_pin (fF)                                   155.7         168.4         143.1         163.8
+Low-level ripple, peak to peak (mV)          54.4          33.9          55.4          51.6
+===========================================  ============  ============  ============  ============
+
+The pin section gives the typical corner's R_pin, L_pin and C_pin. The edges are those of the
+driver node into 50 ohm without the coil and pad, so they are faster than the edges at the pad.
+
+15.4 Use
+^^^^^^^^
+
+The model selector ``pamdrv13_tx_select`` is assigned to both pins, ``pad_p`` and ``pad_n``, which
+the differential pin section pairs with ``pad_n`` inverting. ``pamdrv13_tx`` with its typ, min and
+max columns covers the typical, slow and fast corners, and ``pamdrv13_tx_cold`` covers -40 °C at the
+low supply. The far end must terminate each side in 50 ohm to VTT, the corner's VCC. The tables hold
+all 16 slices on the main tap, so the FFE taps, the de-emphasis and the level trim are left to the
+AMI model.
+
+16. IBIS-AMI model
+------------------
+
+The transmitter's IBIS-AMI model ``pamdrv13_tx`` is a C++17 library built by g++. ``make ami``
+writes ``build/ami/pamdrv13_tx.so`` beside its parameter file ``pamdrv13_tx.ami`` and a copy of the
+IBIS file, whose two models name it. The library holds the committed tap map and the trimmed PAM4
+levels of each corner. The analog part of the link (driver, pins, channel and far end) comes from
+the IBIS tables, so the library holds only the equaliser and the level map.
+
+The corner data are generated. ``make ami-corners`` runs ``ami/make_corners.py``, which fits the
+lane model at each corner with the trim code that the logic's trim loop finds there and writes
+``ami/corners.h``. The file is committed with its generator, and the lane bench holds it to the
+circuit (section 16.4).
+
+16.1 Parameters
+^^^^^^^^^^^^^^^
+
+The parameter file declares the parameters below.
+
+========================  =====  =====================================
+Parameter                 Usage  Value
+========================  =====  =====================================
+``AMI_Version``           Info   7.0
+``Init_Returns_Impulse``  Info   True
+``GetWave_Exists``        Info   True
+``Modulation``            Info   PAM4
+``corner``                In     typical (default), slow, cold or fast
+========================  =====  =====================================
+
+The corner must match the IBIS column in use: typical with the typ column of ``pamdrv13_tx``, slow
+with min, fast with max, and cold with ``pamdrv13_tx_cold``. An unknown corner makes AMI_Init
+return 0 with a message that lists the four corners.
+
+16.2 Equations
+^^^^^^^^^^^^^^
+
+Each slice adds its MSB and LSB tail currents with signs m and l (+1 or -1), so the driver node
+carries the fraction f = (I_msb m + I_lsb l) / (I_msb + I_lsb) of full scale. The lane model
+compresses it as f (1 - c f²), and the library's level of a symbol is that value scaled so that the
+outer levels are -1/2 and +1/2 of a unit swing, the full PAM4 swing that the IBIS waveforms carry.
+The fitted currents, compression and inner levels of each corner are given below (``make
+ami-corners``, model fitted at the corner, as committed in ``ami/corners.h``).
+
+=======  =========  ===========  ===========  ========  ============
+Corner   Trim code  I_msb (mA)   I_lsb (mA)   c         Inner levels
+=======  =========  ===========  ===========  ========  ============
+typical  32         0.95956      0.48200      -0.03289  ±0.16094
+slow     32         0.88990      0.45334      +0.00802  ±0.16368
+cold     33         0.88304      0.44180      -0.04284  ±0.16045
+fast     31         1.04310      0.52075      -0.02874  ±0.16286
+=======  =========  ===========  ===========  ========  ============
+
+AMI_GetWave gives each input sample the symbol of the nearest ideal level of -1/2, -1/6, 1/6 and
+1/2, replaces it by that symbol's trimmed level x[n] and applies the tap map at the bit time T, in
+samples::
+
+   y[n] = (p x[n] + m x[n - T] + q x[n - 2T]) / 16
+
+with p = -1, m = +11 and q = -4 slices (``settings/tap_map.txt``), so the pre-cursor tap adds 1 UI
+of latency. The first call holds its first level as the history, so a record starts settled.
+AMI_Init applies the same three taps to the impulse response it is given and returns it, leaving
+any aggressor rows unchanged. The bit time must be a whole number of sample intervals.
+
+16.3 Use with pyibis-ami
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The library loads in pyibis-ami 10.1. The example below initialises it at the slow corner with an
+impulse response ``h`` (V/s) sampled every ``dt`` and runs a PAM4 wave of ideal levels through it.
+Note that the properties of the initializer are set after it is built, because its keyword
+overrides bypass their setters.
+
+::
+
+   from pyibisami.ami.configurator import AMIParamConfigurator
+   from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+   config = AMIParamConfigurator(open("build/ami/pamdrv13_tx.ami").read())
+   init = AMIModelInitializer({"root_name": config.root_name, "corner": "slow"},
+                              info_params=config.info_ami_params)
+   init.sample_interval = dt          # 62.5 ps / 32
+   init.bit_time = 62.5e-12
+   init.channel_response = list(h)
+
+   model = AMIModel("build/ami/pamdrv13_tx.so")
+   model.initialize(init)
+   print(model.msg)                   # corner, trim code, taps and levels
+   out, _, _ = model.getWave(wave)    # wave holds -0.5, -1/6, 1/6 and 0.5
+
+pyibis-ami's initialize discards AMI_Init's return value, so a caller must check ``model.msg`` for
+the model's error message, as ``scripts/ami_lane.py`` does.
+
+16.4 Agreement with the transistor lane
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``scripts/ami_lane.py`` builds the AMI lane from the IBIS file. It reads the corner's column with
+pyibis-ami's reader and reads the waveform tables itself, because pyibis-ami 10.1 skips them. The
+buffer becomes a Thevenin source behind the output resistance R with C_comp at the driver node,
+whose voltage reproduces each waveform v(t) in its fixture::
+
+   v_th = v + R (C_comp dv/dt + (v - V_fixture) / R_fixture)
+
+R is the mean of the Pullup slope at the high level and the Pulldown slope at the low level, with
+the clamps' conductance over the swing in parallel. C_comp takes its max column at slow and its min
+column at fast, as IBIS orders it by value. Each side then carries R_pin and L_pin in series and
+C_pin to ground, the project's channel, the far pads and 50 ohm to VTT, as in the lane. One short
+ngspice run gives the far-end differential step response, which initialises the library. GetWave
+runs the lane's 140 PRBS7 symbols at 32 samples a UI, held at symbol 0 for 64 UI before and at the
+last symbol for 24 UI after. Its output convolved with the step response is the far-end record, and
+the lane's decoder compares the same 127 symbols by the same sampling rule as for the transistors.
+
+The lane bench runs this step after the transistor lane at its corner and prints the AMI eyes,
+``ami_eye_error_pct`` (the largest error of the three inner eye heights against the transistors,
+at most 20 % by the specification's agreement row) and ``ami_level_drift_pct``. The drift is the
+largest difference of the levels in ``ami/corners.h`` against the levels fitted in that run, in %
+of the swing, and the project row ``ami_level_drift`` holds it at most 2 %, so a circuit change that
+makes the corner table stale fails the sign-off. The AMI step adds about 0.08 CPU minutes to the
+lane.
+
+The agreement is given below (``scripts/ami_lane.py`` on the transistor records of the sign-off
+run's lanes, extracted final stage, with the committed IBIS file). The lane bench itself, run once
+through ``signoff sim`` at typical with the same IBIS file, printed the same AMI figures
+(``ami_eye_error_pct`` 5.595 and ``ami_level_drift_pct`` 3.0e-5).
+
+=======  ===================  ===================  ================  =======  ==========
+Corner   Transistor eye       AMI eye heights      AMI eye widths    AMI      AMI eye
+         heights (mV)         (mV)                 (UI)              errors   height
+                                                                     of 127   error (%)
+=======  ===================  ===================  ================  =======  ==========
+typical  83.84, 74.05, 79.11  82.49, 72.56, 74.69  0.53, 0.55, 0.52  0        5.60
+slow     90.85, 85.63, 86.76  94.81, 81.10, 81.68  0.50, 0.53, 0.49  0        5.86
+cold     68.77, 68.58, 64.26  69.22, 61.31, 62.44  0.53, 0.57, 0.52  0        10.60
+fast     68.86, 66.00, 67.48  69.93, 64.80, 66.90  0.52, 0.55, 0.52  0        1.83
+=======  ===================  ===================  ================  =======  ==========
+
+The AMI eyes are 0.03 to 0.07 UI wider than the transistors' (section 6.1). The AMI record is linear
+and carries none of the transistor lane's clock ripple or tap-to-tap timing, which is the likely
+cause, though it was not isolated. The largest height error is the cold corner's middle eye,
+10.6 % low.
+
+17. Crossed corners
 -------------------
 
 The four corners of section 5 move process, supply and temperature together. Five crossings inside
@@ -1274,7 +1696,7 @@ slow_mos_fast_passives  ss   bcs        1.26 V  2.625 V  -40 °C  rsil at its lo
                                                                  device stress on the most supply
 ======================  ===  =========  ======  =======  ======  ==================================
 
-14.1 Benches
+17.1 Benches
 ^^^^^^^^^^^^
 
 ``make crossed`` runs ``scripts/crossed_corners.py``. For each crossing it writes the header as
@@ -1303,7 +1725,7 @@ The figures below come from two runs of ``make crossed`` side by side with the c
   reached 0.55 ns of its record in 1 ps steps after 30 and 36 CPU minutes and was stopped, so it
   has no figure there ("stopped" below).
 
-14.2 Results
+17.2 Results
 ^^^^^^^^^^^^
 
 Every figure below is from the schematic with wire loads, except the model's eyes, which are model
@@ -1355,7 +1777,7 @@ margin, and the model's SER estimate 44.3 mV or more. The CPU minutes a run were
 (7.10 at fast_hot_low, where its start falls back on the 25 °C solution), 6.48 to 7.34 for
 ``ecl_front`` and 7.20 to 10.19 for the ``driver`` deck where it finished.
 
-14.3 Misses
+17.3 Misses
 ^^^^^^^^^^^
 
 The device rule is missed at four of the five crossings, in the cases below. The circuits were not
@@ -1396,7 +1818,7 @@ likely ones, not isolated by runs of their own.
      - A tail current set over a replica rppd for the latches. The block deck's clock levels
        were not changed.
 
-15. Departures from the architecture
+18. Departures from the architecture
 ------------------------------------
 
 The circuits keep the budgets of the architecture where they could, with the departures below.
@@ -1428,24 +1850,42 @@ The circuits keep the budgets of the architecture where they could, with the dep
   own netlist gives every finger as a device and doubles the lane's simulation time.
 * The ``deemphasis`` bench takes 4.6 to 5.9 CPU minutes a corner against the budget of one (section
   9), and the lane took 14.14 CPU minutes at cold against 14 in the sign-off run (section 6.1).
+  The flow took 15.06 CPU minutes against 15 (section 14.2).
 
-16. Open items
+19. Open items
 --------------
 
-Rows of the specification not yet met and blocks not yet built are listed in ``signoff/pending``
-with their reasons. The open design items that this datasheet describes are listed below.
+Rows of the specification not yet met are listed in ``signoff/pending`` with their reasons. The
+open design items that this datasheet describes are listed below.
 
 =======================  ============================================================  =======
 Item                     State                                                         Section
 =======================  ============================================================  =======
-``bench_device_rule``    device rule missed in the benches whose stand-in sources      6.6
-                         drive the final stage or predrivers, met in the lane
-``crossed_device_rule``  device rule missed at four crossed corners, outside sign-off  14.3
+``bench_device_rule``    device rule missed in the benches and the IBIS generator's    6.6,
+                         waveform runs, whose stand-in sources drive the final stage   15.2
+                         or predrivers, met in the lane
+``crossed_device_rule``  device rule missed at four crossed corners, outside sign-off  17.3
 Bias ready               the bias cell has no ready output, so ``bias_ready`` comes    4.2
                          from the testbenches
 =======================  ============================================================  =======
 
-17. Design history
+The rows below were added with the IBIS-AMI model and the logic flow and have not yet been printed
+by a sign-off run, so they stay on the pending list until one has. Each was met in the run named
+with it.
+
+===========================  ===================================================  =======
+Row                          Figure in the run named                              Section
+===========================  ===================================================  =======
+``ami_agreement``            ``ami_eye_error_pct`` 1.83 to 10.60 %, limit 20 %    16.4
+                             (``scripts/ami_lane.py`` on the sign-off run's
+                             transistor records)
+``flow_slack_slow``          worst slack 0.2917 ns (one ``flow`` bench run)       6.8
+``flow_slack_fast``          worst slack 0.0865 ns (the same run)                 6.8
+``flow_route_violations``    0 after detailed routing (the same run)              6.8
+``flow_derate``              5 % read back from the timer (the same run)          6.8
+===========================  ===================================================  =======
+
+20. Design history
 ------------------
 
 The design failures met while the slice was built, with their causes and fixes, are kept in Design
