@@ -11,8 +11,7 @@ Design review
 The findings come from readings of the plan against the requirements and the kit's model files by
 hand calculation before design work (R rows), a second reading of the plan (C1 to C4) and a reading
 of the first lane and its runs (L1 to L11). The table below gives each finding with its failing
-case, severity, fix and the test or run that covers it. A cover marked *not built* has no test
-yet, and its row stands in ``signoff/pending``.
+case, severity, fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +65,11 @@ yet, and its row stands in ``signoff/pending``.
    * - R7
      - The IBIS-AMI agreement row ran at the cold corner, for which no IBIS data existed.
      - blocks ami_agreement
-     - A second [Model] from the cold run.
-     - *not built* (IBIS pending).
+     - A second [Model] from the cold run, ``pamdrv13_tx_cold`` in ``ibis/pamdrv13.ibs``,
+       which the AMI model's cold corner pairs with.
+     - ``make ibis`` builds the cold model, and sign-off holds the committed file equal to the
+       rebuilt one. The ``lane`` bench at cold prints ``ami_eye_error_pct`` from that model
+       (10.60 % on the sign-off run's transistor records, datasheet section 16.4).
    * - R8
      - The agreement rows compared a peak-distortion eye with a record eye, which differ by 25 to
        50% with no model error.
@@ -75,7 +77,7 @@ yet, and its row stands in ``signoff/pending``.
      - All eyes come from the same 140-symbol record and sampling rule.
      - ``tests/test_decoder.py`` case in which the record eye and the peak-distortion eye differ;
        the model's record eye through the same decoder (``model`` bench, ``tests/test_model_eye.py``);
-       the AMI eye is *not built*.
+       the AMI eye through the same decoder (``lane`` bench, ``scripts/ami_lane.py``).
    * - R9
      - The package drop was left out of headroom, and a bench clock at VCC - 0.8 V forward-biased
        the clock pair by 0.44 V.
@@ -113,10 +115,12 @@ yet, and its row stands in ``signoff/pending``.
      - The crossing from the gearbox on clk250 to the CMOS tree on ck250m has no phase and no output
        constraint, so the flow reports no slack on it.
      - degrades margin
-     - A fixed phase between clk250 and ck250m, and output delays in the flow taken from the
-       branch's measured capture window at each corner.
-     - *not built*. The gearbox exists in ``rtl/``; the bench-clock phase and the flow's
-       output delays are pending (``gearbox_crossing``).
+     - ck250m rises 3.0 ns after clk250, and the flow's output delays on ``lines``
+       (``flow/gearbox_crossing.tcl``, 0.18 ns and -0.09 ns) are the branch's worst measured
+       capture window over the corners with 100 ps of guard band.
+     - ``branch`` bench measuring the window at every corner, with the rows
+       ``gearbox_setup_cover`` and ``gearbox_hold_cover``; the ``flow`` bench's slack on
+       ``lines`` against ck250m (datasheet sections 5.3, 6.7 and 14).
    * - C4
      - Static controls from 1.2 V logic reach the VCC blocks with no level shifter, so a pMOS switch
        at 2.2 V keeps 1.06 V of gate drive when it should be off.
@@ -206,7 +210,7 @@ datasheet.
        ``rlm_trimmed``. The second circuit fault, ``post_minus_unexchanged``, is aimed at the
        short ``deemphasis`` bench with one entry, and the layout fault ``ck_n_via_short`` at
        LVS of the drawn block alone. The ``deemphasis`` bench still takes several times its
-       budget of one CPU minute (datasheet section 8.3).
+       budget of one CPU minute (datasheet section 9).
      - ``[[fault]]`` entries in ``signoff/lane.toml`` and ``signoff/final_stage.toml``, and
        ``ci wall time``.
    * - L10

@@ -542,14 +542,14 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        MOS. A larger keep-alive and ``rshunt`` do not help.
      - ``scripts/spice_start.py`` falls back on a start solved at 25 °C, given as ``.nodeset``
        at the bench's temperature, when the start with self-heating off fails. The bench then
-       gives 0 errors in 64 bits there (datasheet, section 15.3).
+       gives 0 errors in 64 bits there (datasheet, section 17.2).
    * - ``driver_slice`` at 125 °C with VCC +5 % or ff MOS
      - The pad current rises about 7 % (outer level 576 to 619 mV), so the driver's Vbc
        reached 0.405 V and its Vce 0.375 V in ``rlm``, and 0.448 V Vbc in ``return_loss``.
      - The predriver's high level moved to VCC - 0.24 V (section 14), after which
        ``return_loss`` reads 0.399 V Vbc at the crossings. Its Vce there, 0.376 V, and the
        predriver and final-mux pairs' Vbc of 0.43 to 0.45 V remain open (datasheet, section
-       15.3; pending row ``crossed_device_rule``).
+       17.3; pending row ``crossed_device_rule``).
    * - ``ecl_latch`` at -40 °C with VCC +5 % and wcs rppd
      - The hold pair's Vbc is the latch swing, 0.431 V in the branch's slave latch.
      - With the present cells the branch bench reads 0.404 V there. Open:
@@ -719,7 +719,7 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
        at p = 0 and 6 only (sign-off run).
      - Not mended: the budget cannot hold seven transistor runs. Stress is read at p = 0 and 6,
        and the bench keeps one fault entry, so the faults add one rerun at four corners. See
-       datasheet section 8.3.
+       datasheet section 9.
    * - ``scripts/merge_fingers.py``
      - Magic's netlist gives each of the final stage's 1103 gate fingers as a device, and the
        lane's operating point at fast took 97 s against 58 s on the schematic, its transient
@@ -729,3 +729,91 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
      - One finger with m equal to the count and the mean junction areas: the operating point at
        fast takes 66 s and the first 0.5 ns 75 s, against 58 s and 61 s on the schematic.
 
+
+17. Logic flow
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``rtl/prbs.sv``
+     - The PRBS checker's compare, its count of 128 symbols and the saturating add missed clk125
+       by 1.15 ns at slow (routed, 5 % derate).
+     - The count is registered and added in the next cycle, and a word is counted as compared in
+       that same cycle. The logic bench still passes, 0 failures of 503 checks.
+   * - ``flow/config.mk``, ``flow/fastroute.tcl``
+     - Detailed routing took over 20 CPU minutes, because the global router filled Metal2, which
+       every Metal1 pin needs for its via. The first whole flow took 31 CPU minutes.
+     - One site of padding beside each cell, and 70 % of the Metal2 tracks kept back from the
+       global router. The whole flow then took 15.1 CPU minutes.
+
+18. IBIS generator
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``ibis/make_ibis.py``
+     - A DC sweep whose first point was -3.1 V never converged, with gmin stepping, source
+       stepping and a transient operating point all failing.
+     - Each sweep starts at the state's own operating point and walks outward to each end.
+   * - ``ibis/make_ibis.py``
+     - Below about -2.2 V on the pin the forward base-collector junctions of the driver HBTs
+       carry over 0.7 A from VCC, and the model with self-heating finds no DC solution.
+     - The driver tables stop at -2.0 V, with the reason in the file's comments. Simulators
+       extrapolate below it.
+   * - ``ibis/make_ibis.py``
+     - ngspice notes on stderr landed inside the buffered stress lines, and
+       ``npn_stress.parse`` refused them as garbled.
+     - stderr goes to a file of its own, and both files are checked for errors.
+   * - ``ibis/make_ibis.py``
+     - Uniform sweeps in steps of 10 to 50 mV took 2 to 4 CPU minutes each at cold.
+     - A behavioural source steps through exactly the table voltages, under KLU. The two sweeps
+       at cold went from 205 and 226 s to 72 and 61 s, with values within 1.2 uA.
+   * - ``ibis/pamdrv13.ibs``
+     - pyibis-ami refused ``[`` inside the notes text, package rows indented away from column 1
+       and the platform name ``Linux_gcc_x86_64``.
+     - Plain notes, rows in column 1 and ``Linux_gcc_64``.
+   * - ``ibis/make_ibis.py``
+     - Sampled every 50 ps, the 16 GHz clock ripple on the low level looked like a 4 GHz wander.
+     - Edge times are measured against the DC levels, and the ripple is measured and written
+       into the file.
+
+19. IBIS-AMI model
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``scripts/ami_lane.py``
+     - pyibis-ami's initialize discards AMI_Init's return value, so a refused corner would have
+       carried on silently with a null handle.
+     - The lane refuses the run on the model's error message.
+   * - ``scripts/ami_lane.py``
+     - pyibis-ami 10.1 does not parse the rising and falling waveform tables.
+     - A small reader of those tables of its own.
+   * - ``scripts/ami_lane.py``
+     - The first IBIS file's clamp tables had their knee exactly at the high level, so the slope
+       at that point took the conducting segment and gave 24 ohm instead of 40 ohm.
+     - The clamps count by their chord across the swing.
+   * - ``ibis/make_ibis.py``, ``scripts/ami_lane.py``
+     - IBIS orders C_comp by value, so its min column holds the fast corner's value, while the
+       corners had been read as min for slow.
+     - The slow corner takes the max column and the fast corner the min, in the generator and
+       in the AMI lane.
+   * - ``scripts/ami_lane.py``
+     - The keyword overrides of ``AMIModelInitializer`` skip its setters and crash on plain
+       floats.
+     - The properties are set after the initializer is built.
