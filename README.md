@@ -4,10 +4,10 @@
 
 # pamdrv13
 
-pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP.
-Sixteen eighth-rate CMOS lines at 2 Gb/s are shifted into an npn13G2 ECL tree, serialised to half
-rate, split into pre, main and post tap streams and driven off chip by sixteen identical HBT
-current-mode slices. A static switch matrix assigns each slice to one tap with its sign, so the
+pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
+with an IBIS-AMI model of its driver. Sixteen eighth-rate CMOS lines at 2 Gb/s are shifted into an
+npn13G2 ECL tree, serialised to half rate, split into pre, main and post tap streams and driven off
+chip by sixteen identical HBT current-mode slices. A static switch matrix assigns each slice to one tap with its sign, so the
 equaliser is a segmented three-tap FFE whose weights are counts of slices out of 16.
 
 ```
@@ -62,6 +62,9 @@ proves no low error rate; 127 decoded symbols are compared.
 | model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 55.4 | 64.5 | 48.3 | 48.0 | model, sign-off (model estimate) |
 | tap map drift against `settings/tap_map.txt` (%) | 0.1127 | 1.9920 | 1.2873 | 0.4175 | model, sign-off |
 | logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
+| CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, `signoff sim` after the sign-off run (schematic) |
+| IBIS-AMI inner eye height error against the transistors (%) | 5.60 | 5.86 | 10.60 | 1.83 | `scripts/ami_lane.py` on the sign-off run's lane records (AMI model against extracted final stage) |
+| routed logic: worst slack at slow and fast (ns), violations after detailed routing | 0.2917, 0.0865, 0 | | | | flow, one `signoff sim` run (routed layout, kit Liberty) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
 the project's coil model). The tap map is pre -1, main +11, post -4 slices, chosen by `make
@@ -72,11 +75,11 @@ and takes steps of at most 5 ps.
 CPU minutes a corner in the sign-off run: lane 11.9 to 14.1 (with its own 32-bit branch run,
 trim and model fits; cold is 0.14 over its budget of 14), branch 3.1 to 4.3, model 2.4 to 2.8,
 rlm 1.0 to 1.7 with the mismatch samples, deemphasis 4.6 to 5.9 (budget 1, datasheet section
-8.3), supply 15.8 for its two runs at slow, return_loss under 0.1, and about one for the final
+9), supply 15.8 for its two runs at slow, return_loss under 0.1, and about one for the final
 stage's edge bench. That `.ci/run` took 1941 s of wall time on this machine's 8 cores, with the
 three faults of the lane adding 593 s after its benches.
 
-At five crossed corners outside sign-off (`make crossed`, datasheet section 15, run on the
+At five crossed corners outside sign-off (`make crossed`, datasheet section 17, run on the
 schematic before the final stage was drawn) every row printed by the short benches is met, but
 the device rule is not: predriver input pairs reach 0.429 to 0.446 V Vbc and final-mux pairs
 0.359 V Vce at 125 °C in the benches' own decks. The benches whose latch-like or static sources
@@ -105,8 +108,9 @@ The rows of the specification that are not met yet, and the blocks not yet built
 
 The project needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 the packages in `requirements.txt`, Icarus Verilog 13, Verilator and Yosys with read_slang for the logic
-and the model, a Python with KLayout's `klayout` module (`$PYTHON_EXE`) for the layout script, and
-the `signoff` tool, which is the project's sign-off. Only
+and the model, the OpenROAD flow scripts with the ihp-sg13g2 platform (`$FLOW_HOME`) for the flow,
+g++ for the AMI model, a Python with KLayout's `klayout` module (`$PYTHON_EXE`) for the layout
+script, and the `signoff` tool, which is the project's sign-off. Only
 a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed stands on the pending list.
 
@@ -119,7 +123,11 @@ make lane        # transistor lane at typical, prints its figures, writes doc/pl
 make logic       # logic bench, reset test and Yosys read of the RTL
 make tap-sweep   # fits the model at four corners, sweeps every tap map, writes settings/tap_map.txt
 make model-eye   # model bench at slow, writes doc/plots/model_eye_slow.png
-make test        # unit tests, then the whole sign-off of each configuration, then the pending list
+make flow        # logic through the stock OpenROAD flow, timed routed at slow and fast
+make ibis        # IBIS file of the driver at four corners, build/ibis/pamdrv13.ibs
+make ami         # IBIS-AMI library and parameter file with the IBIS file, build/ami/
+make ami-corners # fits the model at four corners, writes ami/corners.h
+make test        # unit tests, IBIS and AMI builds, the whole sign-off of each configuration, then the pending list
 ```
 
 `make lane CORNER=slow` runs another corner, and `make sim BENCH=branch` runs one bench.
@@ -129,11 +137,14 @@ make test        # unit tests, then the whole sign-off of each configuration, th
 | folder      | contents                                                              |
 |-------------|-----------------------------------------------------------------------|
 | `cells/`    | one subcircuit a block, sized with the reason beside each device      |
-| `benches/`  | sign-off benches (`lane`, `branch`, `return_loss`, `model`, `logic`, `rlm`, `deemphasis`, `supply`, `final_stage_edge.sp`) and block benches |
+| `benches/`  | sign-off benches (`lane`, `branch`, `return_loss`, `model`, `logic`, `flow`, `rlm`, `deemphasis`, `supply`, `final_stage_edge.sp`) and block benches |
 | `rtl/`      | synthesisable SystemVerilog logic, top level `lane_logic`             |
 | `model/`    | real-number SystemVerilog models of the blocks                        |
 | `tb/`       | logic bench, reset test and the trim harness `trim_run`               |
-| `scripts/`  | stimulus, far-end decoder, device stress, channel fit, tap fit, trim fit, model fit and tap sweep, finger merge of the extraction, plots |
+| `flow/`     | ORFS configuration of `lane_logic`, its constraints, the gearbox crossing and the timing script |
+| `ibis/`     | IBIS generator `make_ibis.py` and the IBIS file `pamdrv13.ibs` it writes |
+| `ami/`      | IBIS-AMI model source and parameter file, `corners.h` and its generator `make_corners.py` |
+| `scripts/`  | stimulus, far-end decoder, device stress, channel fit, tap fit, trim fit, model fit and tap sweep, capture window, AMI lane, finger merge of the extraction, plots |
 | `settings/` | the tap map register setting, generated by `scripts/tap_sweep.py`     |
 | `layout/`   | the final stage's klayout.db script and its plot                      |
 | `signoff/`  | sign-off configurations, the locked limits and the pending list       |
