@@ -221,6 +221,8 @@ def time_corner(folder, results, corner):
     return {
         "setup": setup,
         "hold": hold,
+        "lines_setup": printed_figure(text, "lines_setup_slack"),
+        "lines_hold": printed_figure(text, "lines_hold_slack"),
         "derate_pct": applied_derate_pct(read_report(applied)),
         "cells": printed_figure(text, "cells"),
         "core_area_um2": printed_figure(text, "core_area_um2"),
@@ -259,6 +261,9 @@ def bench():
     for corner, timing in corners.items():
         figures[f"setup_slack_{corner}_ns"] = timing["setup"]
         figures[f"hold_slack_{corner}_ns"] = timing["hold"]
+    for corner, timing in corners.items():
+        figures[f"lines_setup_slack_{corner}_ns"] = timing["lines_setup"]
+        figures[f"lines_hold_slack_{corner}_ns"] = timing["lines_hold"]
     figures["route_violations"] = violations
     figures["derate_pct"] = worst(*(timing["derate_pct"] for timing in corners.values()))
     figures["cells"] = int(corners["slow"]["cells"])

@@ -28,6 +28,16 @@ puts "setup:"
 report_worst_slack -max -digits 4
 puts "hold:"
 report_worst_slack -min -digits 4
+# gearbox lines against the virtual ck250m, the crossing into the branches
+foreach {kind delay} {setup max hold min} {
+    set ends [find_timing_paths -to [get_ports {lines[*]}] -path_delay $delay -group_path_count 1]
+    if {[llength $ends] != 1} {
+        puts stderr "timing.tcl: no $kind path to the lines"
+        exit 1
+    }
+    puts "lines_${kind}_slack = [sta::format_time [[lindex $ends 0] slack] 4]"
+}
+
 puts "unconstrained:"
 check_setup -verbose -unconstrained_endpoints
 

@@ -160,3 +160,11 @@ def test_capture_cell_input_not_on_a_latch():
     assert rewired != text
     with pytest.raises(flow.BenchError):
         flow.check_capture_cell(rewired)
+
+
+def test_lines_slacks():
+    text = case("flow_timing.log")
+    assert flow.printed_figure(text, "lines_setup_slack") == pytest.approx(1.5117)
+    assert flow.printed_figure(text, "lines_hold_slack") == pytest.approx(1.9462)
+    with pytest.raises(flow.BenchError):
+        flow.printed_figure(text.replace("lines_hold_slack = 1.9462\n", ""), "lines_hold_slack")
