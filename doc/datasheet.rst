@@ -430,14 +430,13 @@ change that widens the window fails the sign-off.
 -----------------------------
 
 Every figure in this section comes from the sign-off run, one whole ``.ci/run`` on a clean clone
-with an empty HOME (``make test``). It runs ``signoff run signoff/final_stage.toml`` and ``signoff
-run signoff/lane.toml`` at the four corners of section 5, and their last lines were ``SIGNOFF
-PASS`` and ``SIGNOFF OPEN``. The ``lane``, ``deemphasis``, ``supply`` and ``model`` benches
-simulate the extracted final stage with every other block schematic. The ``branch``,
+with an empty HOME (``make test``) of commit 0b345f5. It runs ``signoff run
+signoff/final_stage.toml`` and ``signoff run signoff/lane.toml`` at the four corners of section 5,
+and both last lines were ``SIGNOFF PASS``. The ``lane``, ``deemphasis``, ``supply`` and ``model``
+benches simulate the extracted final stage with every other block schematic. The ``branch``,
 ``return_loss`` and ``rlm`` benches hold no final stage and are schematic throughout. Model figures
-are marked as such. Three groups of figures come from later runs, which are named where they are
-given: the AMI agreement (section 6.1), the capture window of the CMOS branch (section 6.7) and the
-routed logic (section 6.8).
+are marked as such. The circuit figures are equal to those of the previous sign-off run, before
+the flow, the capture window and the AMI model were added; only the CPU times differ.
 
 6.1 Lane
 ^^^^^^^^
@@ -488,12 +487,12 @@ AMI eye height error (%)    5.60              5.86              10.60           
 Every corner is free of errors, and the smallest eye at slow, 85.6 mV and 0.44 UI, is where the
 specification sets its eye rows (30 mV and 0.30 UI). The energy row is set at typical. The model's
 eye heights lie 6.8 to 10.1 % above the transistors', within the 20 % of the agreement row, and its
-outer eyes carry most of the error. The AMI row comes from ``scripts/ami_lane.py`` run afterwards on
-the transistor records of this sign-off run with the committed IBIS file (section 16.4). The lane
-took 11.85, 12.42, 14.14 and 13.94 CPU minutes at typical, slow, cold and fast. Of these the trim
-fit and its harness took 0.21 to 0.45, the model fit, Verilator build and record 1.76 to 2.06 and
-the 32-bit branch run about 3. The cold corner ran 0.14 minutes over the budget of 14 in this run,
-which shared the machine's 8 cores with the other benches.
+outer eyes carry most of the error. The AMI row is the lane bench's own AMI step with the
+committed IBIS file (section 16.4). The lane took 12.26, 12.30, 14.28 and 14.94 CPU minutes at
+typical, slow, cold and fast. Of these the trim fit and its harness took 0.2 to 0.5, the model
+fit, Verilator build and record about 2, the AMI step 0.08 and the 32-bit branch run about 3. The
+cold and fast corners ran 0.28 and 0.94 minutes over the budget of 14 in this run, which shared
+the machine's 8 cores with the other benches.
 
 The far-end eyes of the typical and slow lanes are shown below, 127 compared symbols at the
 recovered phase.
@@ -695,8 +694,7 @@ bracket widens the window rather than narrowing it. The cover is the margin of t
 of ``flow/gearbox_crossing.tcl`` over the window, which the rows ``gearbox_setup_cover`` and
 ``gearbox_hold_cover`` hold at 0 ps or more.
 
-The window is given below (``signoff sim signoff/lane.toml branch`` at each corner after the
-sign-off run, schematic, with the committed crossing file).
+The window is given below (sign-off run, schematic, with the committed crossing file).
 
 =========================  ============  ============  ============  ============
 Figure                     typical       slow          cold          fast
@@ -706,8 +704,8 @@ Search bracket (ps)        3.9           3.9           3.9           4.0
 Setup, hold cover (ps)     123.2, 119.3  103.6, 123.3  103.6, 127.2  135.0, 107.5
 =========================  ============  ============  ============  ============
 
-The search's two transients take 1.2 to 1.5 CPU minutes, so the bench took 4.3 to 5.7 CPU minutes
-a corner in these runs against its budget of 8.
+The search's two transients take 1.2 to 1.5 CPU minutes, so the bench took 5.0 to 6.5 CPU minutes
+a corner in the sign-off run against its budget of 8.
 
 6.8 Logic
 ^^^^^^^^^
@@ -752,9 +750,8 @@ ratio 0.60, offset -20 mV  49, -1             32 (unchanged)  57.60          fai
 balance at code 62.5       63, 63             32 (unchanged)  62.52          failed, trim_end
 =========================  =================  ==============  =============  ==================
 
-The routed logic's rows are given below (``flow`` bench, one ``signoff sim signoff/lane.toml
-flow`` run on the present RTL, made before the measured crossing file was committed, routed layout
-timed with the kit's Liberty). The flow and its remaining figures are described in section 14.
+The routed logic's rows are given below (``flow`` bench, sign-off run, routed layout timed with
+the kit's Liberty). The flow and its remaining figures are described in section 14.
 
 =================================  ======  ===========
 Figure                             Value   Limit
@@ -1385,27 +1382,27 @@ The ports are constrained as listed below.
 14.2 Results
 ^^^^^^^^^^^^
 
-The figures below come from one ``signoff sim signoff/lane.toml flow`` run on the present RTL
-(routed layout, timed with the kit's Liberty). That run was made before the measured crossing file
-was committed, so its slack on ``lines`` is against the earlier estimate of ck250m 2.0 ns after
-clk250 with output delays of 0.3 ns and -0.2 ns. The rows of the specification are in section 6.8.
+The figures below come from the ``flow`` bench of the sign-off run (routed layout, timed with the
+kit's Liberty, ck250m 3.0 ns after clk250 with the output delays of section 5.3). The rows of the
+specification are in section 6.8.
 
 ===================================  ==============  ==============
 Figure                               slow            fast
 ===================================  ==============  ==============
-Worst setup slack (ns)               0.3194          1.1084
+Worst setup slack (ns)               0.3194          2.2284
 Worst hold slack (ns)                0.2917          0.0865
-``lines`` setup, hold slack (ns)     0.3917, 2.8362  1.1084, 2.2783
+``lines`` setup, hold slack (ns)     1.5117, 1.9462  2.2284, 1.3883
 Cells without fill                   8,431
-Core area (um²)                      278,430
+Core area (um²)                      278,431
 ===================================  ==============  ==============
 
 At both corners the worst path is a hold path from the ``source`` register to the gearbox's word
 register. The worst setup path runs from ``address`` through the register decode at slow and ends
 on ``lines`` at fast. The lines change between 0.48 ns (fast, earliest) and 1.31 ns (slow, latest)
 after the clk250 edge at the bench source, inside the estimate of section 5.3. The flow took
-15.06 CPU minutes on two cores (15.15 with the two timing runs), against the budget of 15 in the
-architecture, and 9 to 11 minutes of wall time. Detailed routing takes about 9 of the CPU minutes.
+14.35 CPU minutes on two cores (14.44 with the two timing runs) in the sign-off run, against the
+budget of 15 in the architecture, and 15.06 in an earlier run on a loaded machine. Detailed
+routing takes about 9 of the CPU minutes.
 
 14.3 What the flow does not check
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1642,10 +1639,10 @@ of the swing, and the project row ``ami_level_drift`` holds it at most 2 %, so a
 makes the corner table stale fails the sign-off. The AMI step adds about 0.08 CPU minutes to the
 lane.
 
-The agreement is given below (``scripts/ami_lane.py`` on the transistor records of the sign-off
-run's lanes, extracted final stage, with the committed IBIS file). The lane bench itself, run once
-through ``signoff sim`` at typical with the same IBIS file, printed the same AMI figures
-(``ami_eye_error_pct`` 5.595 and ``ami_level_drift_pct`` 3.0e-5).
+The agreement is given below (the lane bench's AMI step in the sign-off run, against its
+transistor lane with the extracted final stage, with the committed IBIS file). The same figures
+came from ``scripts/ami_lane.py`` on the transistor records of the previous sign-off run. The
+largest ``ami_level_drift_pct`` was 3.0e-5 % (typical).
 
 =======  ===================  ===================  ================  =======  ==========
 Corner   Transistor eye       AMI eye heights      AMI eye widths    AMI      AMI eye
@@ -1849,14 +1846,15 @@ The circuits keep the budgets of the architecture where they could, with the dep
   perimeters, and every capacitor kept (``scripts/merge_fingers.py``, ``make extract``). Magic's
   own netlist gives every finger as a device and doubles the lane's simulation time.
 * The ``deemphasis`` bench takes 4.6 to 5.9 CPU minutes a corner against the budget of one (section
-  9), and the lane took 14.14 CPU minutes at cold against 14 in the sign-off run (section 6.1).
-  The flow took 15.06 CPU minutes against 15 (section 14.2).
+  9), and the lane took 14.28 and 14.94 CPU minutes at cold and fast against 14 in the sign-off
+  run (section 6.1). The flow took 14.35 CPU minutes against 15 in the sign-off run and 15.06 in an
+  earlier run (section 14.2).
 
 19. Open items
 --------------
 
-Rows of the specification not yet met are listed in ``signoff/pending`` with their reasons. The
-open design items that this datasheet describes are listed below.
+Every row of the specification was met in the sign-off run. The open design items, which
+``signoff/pending`` lists with their reasons, are given below.
 
 =======================  ============================================================  =======
 Item                     State                                                         Section
@@ -1868,22 +1866,6 @@ Item                     State                                                  
 Bias ready               the bias cell has no ready output, so ``bias_ready`` comes    4.2
                          from the testbenches
 =======================  ============================================================  =======
-
-The rows below were added with the IBIS-AMI model and the logic flow and have not yet been printed
-by a sign-off run, so they stay on the pending list until one has. Each was met in the run named
-with it.
-
-===========================  ===================================================  =======
-Row                          Figure in the run named                              Section
-===========================  ===================================================  =======
-``ami_agreement``            ``ami_eye_error_pct`` 1.83 to 10.60 %, limit 20 %    16.4
-                             (``scripts/ami_lane.py`` on the sign-off run's
-                             transistor records)
-``flow_slack_slow``          worst slack 0.2917 ns (one ``flow`` bench run)       6.8
-``flow_slack_fast``          worst slack 0.0865 ns (the same run)                 6.8
-``flow_route_violations``    0 after detailed routing (the same run)              6.8
-``flow_derate``              5 % read back from the timer (the same run)          6.8
-===========================  ===================================================  =======
 
 20. Design history
 ------------------

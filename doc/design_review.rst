@@ -69,7 +69,7 @@ case, severity, fix and the test or run that covers it.
        which the AMI model's cold corner pairs with.
      - ``make ibis`` builds the cold model, and sign-off holds the committed file equal to the
        rebuilt one. The ``lane`` bench at cold prints ``ami_eye_error_pct`` from that model
-       (10.60 % on the sign-off run's transistor records, datasheet section 16.4).
+       (10.60 % in the sign-off run, datasheet section 16.4).
    * - R8
      - The agreement rows compared a peak-distortion eye with a record eye, which differ by 25 to
        50% with no model error.

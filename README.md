@@ -33,8 +33,9 @@ proves no low error rate; 127 decoded symbols are compared.
 "sign-off" is one whole `.ci/run` on a clean clone with an empty HOME (`make test`), which runs
 `signoff run signoff/final_stage.toml` (DRC, LVS, extraction and the block's edge row) and
 `signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`, `rlm`, `model`, `deemphasis`,
-`supply` and `logic` at the corners of `signoff/lane.limits.toml`). Their last lines were
-`SIGNOFF PASS` and `SIGNOFF OPEN`: every failure of the lane stands on the pending list.
+`supply` at the corners of `signoff/lane.limits.toml`, `logic` and `flow` once, and the rebuilt
+IBIS file against the committed one). The figures below are from the sign-off run of commit
+0b345f5, whose two last lines were both `SIGNOFF PASS`.
 
 | figure | typical | slow | cold | fast | run |
 |---|---|---|---|---|---|
@@ -62,9 +63,12 @@ proves no low error rate; 127 decoded symbols are compared.
 | model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 55.4 | 64.5 | 48.3 | 48.0 | model, sign-off (model estimate) |
 | tap map drift against `settings/tap_map.txt` (%) | 0.1127 | 1.9920 | 1.2873 | 0.4175 | model, sign-off |
 | logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
-| CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, `signoff sim` after the sign-off run (schematic) |
-| IBIS-AMI inner eye height error against the transistors (%) | 5.60 | 5.86 | 10.60 | 1.83 | `scripts/ami_lane.py` on the sign-off run's lane records (AMI model against extracted final stage) |
-| routed logic: worst slack at slow and fast (ns), violations after detailed routing | 0.2917, 0.0865, 0 | | | | flow, one `signoff sim` run (routed layout, kit Liberty) |
+| CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, sign-off (schematic) |
+| cover of the gearbox output delays over that window, setup and hold (ps) | 123.2, 119.3 | 103.6, 123.3 | 103.6, 127.2 | 135.0, 107.5 | branch, sign-off (schematic) |
+| IBIS-AMI inner eye height error against the transistors (%) | 5.60 | 5.86 | 10.60 | 1.83 | lane, sign-off (AMI model with the IBIS file against the extracted final stage) |
+| routed logic: worst slack at slow and fast, setup and hold together (ns) | 0.2917, 0.0865 | | | | flow, sign-off (routed layout, kit Liberty, 5 % derate) |
+| routed logic: slack of the lines against ck250m, setup and hold, at slow and at fast (ns) | 1.5117, 1.9462 and 2.2284, 1.3883 | | | | flow, sign-off |
+| routed logic: violations after detailed routing, cells, core area | 0, 8,431, 278,431 um² | | | | flow, sign-off |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
 the project's coil model). The tap map is pre -1, main +11, post -4 slices, chosen by `make
@@ -72,12 +76,14 @@ tap-sweep` over 481 maps in the model at the four corners. The lane starts from 
 point of a 40 ns power-up with static clocks, runs its clocks for 2 ns before the first symbol
 and takes steps of at most 5 ps.
 
-CPU minutes a corner in the sign-off run: lane 11.9 to 14.1 (with its own 32-bit branch run,
-trim and model fits; cold is 0.14 over its budget of 14), branch 3.1 to 4.3, model 2.4 to 2.8,
-rlm 1.0 to 1.7 with the mismatch samples, deemphasis 4.6 to 5.9 (budget 1, datasheet section
-9), supply 15.8 for its two runs at slow, return_loss under 0.1, and about one for the final
-stage's edge bench. That `.ci/run` took 1941 s of wall time on this machine's 8 cores, with the
-three faults of the lane adding 593 s after its benches.
+CPU minutes a corner in the sign-off run: lane 12.3 to 14.9 (with its own 32-bit branch run,
+trim and model fits and the AMI step; cold is 0.28 and fast 0.94 over the budget of 14), branch
+5.0 to 6.5 with the capture-window search, model 2.6 to 3.1, rlm 0.8 to 1.8 with the mismatch
+samples, deemphasis 4.6 to 5.9 (budget 1, datasheet section 9), supply 17.4 for its two runs at
+slow, return_loss under 0.1, about one for the final stage's edge bench, and 14.4 for the flow
+(budget 15). Before sign-off, `make ibis` rebuilt the IBIS file in 15.9 CPU minutes. That
+`.ci/run` took 2488 s of wall time on this machine's 8 cores, with the three faults of the lane
+adding 584 s after its benches.
 
 At five crossed corners outside sign-off (`make crossed`, datasheet section 17, run on the
 schematic before the final stage was drawn) every row printed by the short benches is met, but
