@@ -1853,7 +1853,8 @@ The circuits keep the budgets of the architecture where they could, with the dep
 19. Open items
 --------------
 
-Every row of the specification was met in the sign-off run. The open design items, which
+Every row of the specification was met in the sign-off run, and ``signoff run --release`` on both
+configurations at the same commit ended ``SIGNOFF PASS``. The open design items, which
 ``signoff/pending`` lists with their reasons, are given below.
 
 =======================  ============================================================  =======
