@@ -1854,7 +1854,7 @@ The circuits keep the budgets of the architecture where they could, with the dep
 --------------
 
 Every row of the specification was met in the sign-off run, and ``signoff run --release`` on both
-configurations at the same commit ended ``SIGNOFF PASS``. The open design items, which
+configurations (final_stage at f1185fd, lane at the sign-off run's commit) ended ``SIGNOFF PASS``. The open design items, which
 ``signoff/pending`` lists with their reasons, are given below.
 
 =======================  ============================================================  =======

@@ -109,7 +109,8 @@ predrivers at the top. It is 454 um by 110 um.
 
 The rows of the specification that are not met yet, and the blocks not yet built, are listed in
 `signoff/pending`, which CI prints. `signoff run --release` on both configurations, run on this
-machine at commit 0b345f5, ended `SIGNOFF PASS` and refused nothing. The pending list then held
+machine (final_stage at f1185fd, lane at 0b345f5, with no change to the final stage between
+them), ended `SIGNOFF PASS` and refused nothing. The pending list then held
 only the project's own rows (the device rule in stand-in benches and at crossed corners, and the
 bias cell's missing ready output), which the release bars do not judge.
 
