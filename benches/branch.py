@@ -153,7 +153,8 @@ def deck_head(header, netlist, extra):
     return lines
 
 
-def main_deck(header, netlist, extra, words, vdd):
+def branch_lines(header, netlist, extra, sources, about):
+    """Bench head, branch and level shifter, and the eight data inputs through 50 ohm."""
     lines = deck_head(header, netlist, extra)
     lines += [
         "",
@@ -161,12 +162,17 @@ def main_deck(header, netlist, extra, words, vdd):
         "Xbranch  d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g line vdd_branch 0  cmos_branch",
         "Xshift   line  vdd_shift  vcc  0  shift_p  shift_n  nbias  lvl_shift",
         "",
-        "* data, 250 Mb/s",
+        f"* data, {about}",
     ]
-    for i in range(8):
-        bits = [words[w][i] for w in range(len(words))]
-        lines.append(f"Vd{i}  d{i}_source  0  {data_source(bits, vdd)}")
+    for i, source in enumerate(sources):
+        lines.append(f"Vd{i}  d{i}_source  0  {source}")
         lines.append(f"Rd{i}  d{i}_source  d{i}  {SOURCE_OHM:g}")
+    return lines
+
+
+def main_deck(header, netlist, extra, words, vdd):
+    sources = [data_source([words[w][i] for w in range(len(words))], vdd) for i in range(8)]
+    lines = branch_lines(header, netlist, extra, sources, "250 Mb/s")
     high = f"{{vcc-{CK2_COMMON_BELOW_VCC - CK2_SWING / 4:.4g}}}"
     low = f"{{vcc-{CK2_COMMON_BELOW_VCC + CK2_SWING / 4:.4g}}}"
     lines += [
@@ -244,19 +250,8 @@ def window_source(index, offsets, vdd):
 
 
 def window_deck(header, netlist, extra, offsets, vdd):
-    lines = deck_head(header, netlist, extra)
-    lines += [
-        "",
-        "* branch and level shifter",
-        "Xbranch  d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g line vdd_branch 0  cmos_branch",
-        "Xshift   line  vdd_shift  vcc  0  shift_p  shift_n  nbias  lvl_shift",
-        "",
-        "* data, one transition at a set offset from each ck250 edge",
-    ]
-    for i in range(8):
-        lines.append(f"Vd{i}  d{i}_source  0  {window_source(i, offsets[i], vdd)}")
-        lines.append(f"Rd{i}  d{i}_source  d{i}  {SOURCE_OHM:g}")
-    return lines
+    sources = [window_source(i, offsets[i], vdd) for i in range(8)]
+    return branch_lines(header, netlist, extra, sources, "one transition at a set offset from each ck250 edge")
 
 ROUT_GUESS = [".nodeset v(nbias)=0.92 v(iref)=0.92",
               ".nodeset " + SHIFT_GUESS.format("_high"),

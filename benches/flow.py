@@ -12,6 +12,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import cell_netlist  # noqa: E402
+
 FLOW = ROOT / "flow"
 DESIGN = "lane_logic"
 PLATFORM = "ihp-sg13g2"
@@ -119,34 +123,9 @@ def worst(*values):
 # Capture cell
 # -----------------------------------------------------------------------------
 
-def subcircuits(text):
-    """Ports and instances (nodes, cell) of every .subckt, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    cells = {}
-    current = None
-    for line in lines:
-        words = [word.lower() for word in line.split()]
-        if words[0] == ".subckt" and len(words) > 1:
-            current = cells.setdefault(words[1], {"ports": [w for w in words[2:] if "=" not in w],
-                                                  "instances": []})
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            nodes = [w for w in words[1:] if "=" not in w]
-            if len(nodes) >= 2:
-                current["instances"].append((nodes[:-1], nodes[-1]))
-    return cells
-
-
 def check_capture_cell(text):
     """The branch's first stage takes each line on a latch data input."""
-    cells = subcircuits(text)
+    cells = cell_netlist.subcircuits(text)
     if CAPTURE_CELL not in cells:
         raise BenchError(f"subcircuit {CAPTURE_CELL} is not in the netlist")
     if LATCH_CELL not in cells or not cells[LATCH_CELL]["ports"]:

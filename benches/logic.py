@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import cell_netlist  # noqa: E402
 import pam4     # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -61,19 +62,7 @@ def parse_figures(text, names):
 
 def subcircuit_ports(text):
     """Port names of every .subckt, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    ports = {}
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            ports[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
-    return ports
+    return {name: cell["ports"] for name, cell in cell_netlist.subcircuits(text).items()}
 
 
 def numbered_ports(ports, stem):

@@ -24,6 +24,7 @@ import npn_stress     # noqa: E402
 import pam4           # noqa: E402
 import return_loss    # noqa: E402
 import trim_logic     # noqa: E402
+import waveform       # noqa: E402
 
 # -----------------------------------------------------------------------------
 # File layout
@@ -130,14 +131,13 @@ def capacitance(freq, admittance):
 
 def crossing(time, value, level, rising):
     """First time value passes level in the given direction, interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    passed = value >= level if rising else value <= level
-    hits = np.flatnonzero(passed[1:] & ~passed[:-1])
+    try:
+        hits = waveform.crossings(time, value, level, +1 if rising else -1)
+    except waveform.WaveformError as error:
+        raise IbisError(str(error)) from None
     if hits.size == 0:
         raise IbisError(f"waveform never {'rises' if rising else 'falls'} through {level:.4f} V")
-    k = hits[0]
-    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    return float(hits[0])
 
 
 def edge_figures(time, value, start=None, end=None):

@@ -39,6 +39,31 @@ def netlist(cells, folder=ROOT / "cells", includes=None):
     return "\n".join(parts) + "\n"
 
 
+def subcircuits(text):
+    """Ports and instances (nodes, cell) of every .subckt, continuation lines joined, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    cells = {}
+    current = None
+    for line in lines:
+        words = [word.lower() for word in line.split()]
+        if words[0] == ".subckt" and len(words) > 1:
+            current = cells.setdefault(words[1], {"ports": [w for w in words[2:] if "=" not in w],
+                                                  "instances": []})
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) >= 2:
+                current["instances"].append((nodes[:-1], nodes[-1]))
+    return cells
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the netlist of a bench's cells")
     parser.add_argument("bench")
