@@ -265,6 +265,9 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
     ports += [f"sel{k}" for k in range(96)] + [f"code{k}" for k in range(6)]
     ports += ["iref", "pad_p", "pad_n", "vcc_die", "vdd_die", "vss_die"]
     lines.append("Xlane " + " ".join(ports) + " lane_top")
+    # The power-up steps the supplies far faster than any real ramp, so the
+    # clamp's trigger starts charged, at board VCC, or it would fire throughout.
+    lines.append(f".ic v(xlane.xclamp.trigger)={vcc} v(xlane.xclamp.xc1.1)={vcc}")
     lines.append("")
 
     lines.append("* channel and far end")
@@ -282,7 +285,8 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
 # Run and measure
 # -----------------------------------------------------------------------------
 
-SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
+SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)",
+         "@n.xlane.xclamp.xm3.nsg13_hv_nmos[ids]"]
 
 
 def control(saves, stress_lines, window):
@@ -308,6 +312,8 @@ def control(saves, stress_lines, window):
         lines.append(f"print i_{supply}")
     lines.append(f"meas tran vcc_die_min min v(vcc_die) from={SETTLE:.4e} to={stop:.4e}")
     lines.append("print vcc_die_min")
+    lines.append(f"meas tran clamp_max max @n.xlane.xclamp.xm3.nsg13_hv_nmos[ids] from={SETTLE:.4e} to={stop:.4e}")
+    lines.append("print clamp_max")
     lines.extend(stress_lines)
     lines += [".endc", ".end"]
     return lines
@@ -354,6 +360,7 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
         "energy_pj_per_bit": energy,
         "lane_power_mw": power_w * 1e3,
         "vcc_die_min_v": printed(log, "vcc_die_min"),
+        "clamp_current_max_ua": printed(log, "clamp_max") * 1e6,
     }
     for k in range(3):
         figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]

@@ -1,16 +1,19 @@
 * =============================================================================
-* pad_esd.sp  output pad with kit ESD diodes and fill capacitor
+* pad_esd.sp  output pad with kit ESD diodes
 * =============================================================================
-* The kit bondpad model is empty, so the pad's own capacitance is a cap_cmim
-* sized to bring the node to 150 fF at the output common mode.
+* The kit bondpad model is empty, so the pad's capacitance is the diodes'.
+* Their series resistance sets the pad voltage in a zap, so the pad's 150 fF
+* goes into diode area. A second diode to ground would bring the node to
+* 152 fF, over the 150 fF that the channel and eye budgets assume, so the last
+* 19 fF is a cap_cmim.
 
 .subckt pad_esd pad vcc vss
 
-* ESD clamps
-XD1   vcc  pad  vss  diodevdd_2kv   ; kit 2 kV diode to VCC, 27 fF at the pad
-XD2   vcc  pad  vss  diodevss_2kv   ; kit 2 kV diode to ground, 21 fF at the pad
+* ESD diodes
+XD1   vcc  pad  vss  diodevdd_2kv m=4   ; 2.1 ohm to VCC, 110 fF at the pad
+XD2   vcc  pad  vss  diodevss_2kv m=1   ; 5.7 ohm to ground, 21 fF at the pad
 
-* pad capacitance
-XC1   pad  vss  cap_cmim w=8.2u l=8.2u   ; 102 fF fills the diodes up to 150 fF
+* remainder
+XC1   pad  vss  cap_cmim w=3.5u l=3.5u   ; 19 fF, node at 150 fF at the output common mode
 
 .ends pad_esd

@@ -135,6 +135,10 @@ def netlist():
     lines.append("Xpad_n pad_n vcc vss pad_esd")
     lines.append("")
 
+    lines.append("* ESD rail clamp")
+    lines.append("Xclamp vcc vss rail_clamp")
+    lines.append("")
+
     lines.append("* on-die decoupling")
     lines.append("* The series resistors damp the resonance of the decap with the package")
     lines.append("* inductance, which otherwise rings for several ns after every load step.")
