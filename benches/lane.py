@@ -342,6 +342,8 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
         sys.exit(f"lane: {error}")
     if "lane_error" in log:
         sys.exit(f"lane: transient stopped early, see {run_dir / 'lane.log'}")
+    if "IC on non-existent node" in log:
+        sys.exit(f"lane: an .ic names a node that the deck lacks, see {run_dir / 'lane.sp.log'}")
 
     # supplies: the source currents are negative when they deliver
     power_w = -(vcc * printed(log, "i_vcc") + vdd * printed(log, "i_vdd") + vcc * printed(log, "i_tt"))
