@@ -9,8 +9,8 @@
 .subckt rail_clamp vcc vss
 
 * trigger
-XR1   vcc   trigger  vss  rppd w=1u l=500u   ; 130 kohm, with XC1 a time constant near 0.8 us
-XC1   trigger  vss  cap_cmim w=70u l=70u     ; about 6 pF, linear so the time constant holds at any VCC
+XR1   vcc   trigger  vss  rppd w=1u l=500u   ; 128 kohm, with XC1 a time constant near 1 us
+XC1   trigger  vss  cap_cmim w=70u l=70u     ; 7.4 pF, linear so the time constant holds at any VCC
 
 * inverter
 XM1   gate  trigger  vcc  vcc  sg13_hv_pmos w=200u l=0.5u ng=20   ; charges the clamp gate within 1 ns
