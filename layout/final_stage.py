@@ -23,10 +23,11 @@ LAYERS = {
     "Metal1":    (8, 0),   "Via1":      (19, 0),  "Metal2":    (10, 0),
     "Via2":      (29, 0),  "Metal3":    (30, 0),  "Via3":      (49, 0),
     "Metal4":    (50, 0),  "Via4":      (66, 0),  "Metal5":    (67, 0),
-    "TopVia1":   (125, 0), "TopMetal1": (126, 0),
+    "TopVia1":   (125, 0), "TopMetal1": (126, 0),  "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 PINS = {metal: (LAYERS[metal][0], 2) for metal in METALS}
 
 # cut size, space inside an array, enclosure by the lower and the upper metal
@@ -36,6 +37,7 @@ CUT_RULES = {
     "Via3":    (0.19, 0.29, 0.05, 0.05),
     "Via4":    (0.19, 0.29, 0.05, 0.05),
     "TopVia1": (0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
 }
 GRID = 0.005
 
@@ -203,7 +205,9 @@ BIAS_LINE = (24.0, 24.8)
 VSS_RAIL = (17.8, 35.7)
 VSS_UPPER = 47.6
 VCC_TOP = (98.5, 108.5)
-VCC_BOTTOM = (0.5, 2.2)
+VCC_BOTTOM = (0.5, 3.0)
+VCC_STRAP_TOP = (80.5, 110.0)
+VCC_STRAP_BOTTOM = (0.5, 12.5)
 
 
 def mirrored(rect, mirror):
@@ -661,8 +665,21 @@ def final_stage(d):
     d.box(top, "TopMetal1", MARGIN - 0.5, VSS_RAIL[0], BLOCK_WIDTH - MARGIN + 0.5, VSS_RAIL[1])
     for x1, x2 in ((MARGIN - 0.5, BUFFER_X - 0.1), (BUFFER_X + BUFFER_WIDTH, BLOCK_WIDTH - MARGIN + 0.5)):
         d.box(top, "TopMetal1", x1, VSS_RAIL[1] - 1.0, x2, VSS_UPPER)
-    d.label(top, "TopMetal1", "vcc", 0.5, VCC_TOP[0], 5.5, VCC_TOP[1])
-    d.label(top, "TopMetal1", "vss", MARGIN - 0.5, VSS_RAIL[0], MARGIN + 4.5, VSS_RAIL[1])
+
+    # TopMetal2 straps over the rails, pins at both ends
+    # The straps stay under 30 um wide, so they need no slits, and 5 um apart.
+    for y1, y2 in (VCC_STRAP_BOTTOM, VCC_STRAP_TOP):
+        d.box(top, "TopMetal2", 0.5, y1, right, y2)
+        for x1, x2 in ((0.5, 5.5), (right - 5.0, right)):
+            d.label(top, "TopMetal2", "vcc", x1, y1, x2, y2)
+    d.box(top, "TopMetal2", 0.5, VSS_RAIL[0], right, VSS_UPPER)
+    for x1, x2 in ((0.5, 5.5), (right - 5.0, right)):
+        d.label(top, "TopMetal2", "vss", x1, VSS_RAIL[0], x2, VSS_UPPER)
+    d.cuts(top, "TopVia2", 0.5, VCC_BOTTOM[0], right, VCC_BOTTOM[1])
+    d.cuts(top, "TopVia2", 0.5, VCC_TOP[0], right, VCC_TOP[1])
+    d.cuts(top, "TopVia2", MARGIN - 0.5, VSS_RAIL[0], BUFFER_X - 0.1, VSS_UPPER)
+    d.cuts(top, "TopVia2", BUFFER_X - 0.1, VSS_RAIL[0], BUFFER_X + BUFFER_WIDTH, VSS_RAIL[1])
+    d.cuts(top, "TopVia2", BUFFER_X + BUFFER_WIDTH, VSS_RAIL[0], BLOCK_WIDTH - MARGIN + 0.5, VSS_UPPER)
     d.label(top, "Metal2", "bias", MARGIN, BIAS_LINE[0], MARGIN + 0.5, BIAS_LINE[1])
 
     # c8f spine, the buffer at its centre
