@@ -76,7 +76,7 @@ XFS
 + in_mainlsb_ep in_mainlsb_en in_mainlsb_op in_mainlsb_on in_postlsb_ep in_postlsb_en in_postlsb_op in_postlsb_on
 + ck8_p ck8_n q_premsb_p q_premsb_n q_mainmsb_p q_mainmsb_n q_postmsb_p q_postmsb_n
 + q_prelsb_p q_prelsb_n q_mainlsb_p q_mainlsb_n q_postlsb_p q_postlsb_n vcc vss
-+ bias final_stage
++ bias vss final_stage
 
 * -----------------------------------------------------------------------------
 * Predriver load

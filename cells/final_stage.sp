@@ -67,7 +67,20 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 + mainelsb_p mainelsb_n mainolsb_p mainolsb_n postelsb_p postelsb_n postolsb_p postolsb_n
 + ck8_p ck8_n premsb_p premsb_n mainmsb_p mainmsb_n postmsb_p postmsb_n
 + prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n vcc vss
-+ bias
++ bias bias_vss
+
+* -----------------------------------------------------------------------------
+* Tail bias copy
+* -----------------------------------------------------------------------------
+* The global bias line sets a current against the bias cell's own ground,
+* bias_vss, which is routed beside it. That current is mirrored into a diode
+* on this block's vss, so a rise of the block's ground does not cut the tails
+* through their gate bias. Every tail below hangs on the local line tail_bias.
+
+XM20  copy_mirror  bias         bias_vss  vss  sg13_hv_nmos w=20u l=0.5u ng=2  ; 0.2 mA, two tail units
+XM21  copy_mirror  copy_mirror  vcc       vcc  sg13_hv_pmos w=20u l=1u   ng=2  ; 0.2 mA diode, long against Vds error
+XM22  tail_bias    copy_mirror  vcc       vcc  sg13_hv_pmos w=60u l=1u   ng=6  ; three copies of XM21
+XM23  tail_bias    tail_bias    vss       vss  sg13_hv_nmos w=60u l=0.5u ng=6  ; 0.6 mA diode at the tail density
 
 * -----------------------------------------------------------------------------
 * Clock buffer
@@ -79,7 +92,7 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 * there is the one the lane was tuned on.
 
 * Vbe reference
-XM10  gate_r  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
+XM10  gate_r  tail_bias vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
 XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA diode, small gates for a fast start
 XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA copy of XM12
 XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1                   ; level shift for XQ5, as XQ5
@@ -90,8 +103,8 @@ XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; XQ5's cu
 
 * pMOS gate shift
 XR5   drain   gate_p  vss         rppd         w=0.5u  l=9.6u         ; 5 k, 0.5 V at 0.1 mA
-XM9   gate_p  bias    vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
-XM11  tail_g  bias    vss    vss  sg13_hv_nmos w=200u  l=1u   ng=20   ; 10 x 0.1 mA, takes XM9's share out of the copy
+XM9   gate_p  tail_bias vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
+XM11  tail_g  tail_bias vss    vss  sg13_hv_nmos w=200u  l=1u   ng=20   ; 10 x 0.1 mA, takes XM9's share out of the copy
 
 * tail gate
 XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=240u  l=0.5u ng=24   ; ten copies of XM5
@@ -115,11 +128,11 @@ XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, t
 * Final muxes
 * -----------------------------------------------------------------------------
 
-Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n vcc vss bias final_mux
-Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n vcc vss bias final_mux
-Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n vcc vss bias final_mux
-Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n vcc vss bias final_mux
-Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n vcc vss bias final_mux
-Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n vcc vss bias final_mux
+Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n vcc vss tail_bias final_mux
+Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n vcc vss tail_bias final_mux
+Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n vcc vss tail_bias final_mux
+Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n vcc vss tail_bias final_mux
+Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n vcc vss tail_bias final_mux
+Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n vcc vss tail_bias final_mux
 
 .ends final_stage

@@ -625,13 +625,90 @@ def clock_buffer(d):
 
 
 # -----------------------------------------------------------------------------
+# Tail bias copy
+# -----------------------------------------------------------------------------
+
+COPY_WIDTH = 20.0
+COPY_PMOS_Y = 84.0
+BIAS_IN = (21.5, 22.3)
+BIAS_RETURN = (26.5, 27.5)
+
+
+def bias_copy(d):
+    """Column at the block's left end: the converter and local diode on the
+    tail row, the pMOS mirror under the top vcc rail.
+    """
+    cell = d.layout.create_cell("bias_copy")
+
+    def box(layer, *rect):
+        d.box(cell, layer, *rect)
+
+    def stack(lower, upper, *rect):
+        d.stack(cell, lower, upper, *rect)
+
+    def cuts(cut, *rect):
+        d.cuts(cell, cut, *rect)
+
+    # local diode and converter
+    diode = d.mos(cell, "nmosHV", 60, 0.5, 6, 1.0, TAIL_LOW, drain_low=True)
+    converter = d.mos(cell, "nmosHV", 20, 0.5, 2, 9.0, TAIL_LOW)
+    box("TGO", 0.73, TAIL_LOW - 0.9, 11.33, TAIL_LOW + 10.52)
+
+    # local tail line from the diode to the first mux
+    box("Metal2", 0.0, BIAS_LINE[0], COPY_WIDTH, BIAS_LINE[1])
+    box("Metal1", diode["g"][0], BIAS_LINE[0], diode["g"][2], diode["g"][3])
+    cuts("Via1", diode["g"][0], BIAS_LINE[0], diode["g"][2], BIAS_LINE[1])
+    box("Metal2", diode["d"][0], BIAS_LINE[0], diode["d"][0] + 1.0, diode["d"][1])
+    stack("Metal2", "TopMetal1", 1.2, diode["s"][1], 6.4, diode["s"][3])
+
+    # substrate tie
+    d.ptap(cell, 0.5, 22.8, 8.0, 23.8)
+    stack("Metal1", "TopMetal1", 1.0, 22.9, 7.5, 23.7)
+
+    # converter gate from the bias pin
+    box("Metal1", converter["g"][0], BIAS_IN[0], 10.0, converter["g"][3])
+    cuts("Via1", converter["g"][0], BIAS_IN[0], 10.0, BIAS_IN[1])
+    box("Metal2", 0.0, BIAS_IN[0], 10.0, BIAS_IN[1])
+
+    # converter source to the bias return pin
+    stack("Metal2", "Metal3", 9.0, converter["s"][1], 11.0, converter["s"][3])
+    box("Metal3", 0.0, BIAS_RETURN[0], 11.0, BIAS_RETURN[1])
+
+    # pMOS mirror in its well
+    mirror = d.mos(cell, "pmosHV", 20, 1, 2, 1.0, COPY_PMOS_Y, drain_low=True)
+    copy = d.mos(cell, "pmosHV", 60, 1, 6, 6.0, COPY_PMOS_Y, drain_low=True)
+    box("NWell", 0.0, COPY_PMOS_Y - 2.4, 18.5, COPY_PMOS_Y + 12.0)
+    box("TGO", 0.3, COPY_PMOS_Y - 0.9, 15.3, COPY_PMOS_Y + 10.8)
+    d.place(cell, "ntap1", {"w": "1u", "l": "10u"}, 16.2, COPY_PMOS_Y)
+    box("Metal1", mirror["g"][0], mirror["g"][1], copy["g"][2], mirror["g"][3])
+    box("Metal2", mirror["s"][0], mirror["s"][1], 17.1, 100.5)
+    stack("Metal1", "Metal2", 16.3, COPY_PMOS_Y + 5.5, 17.1, COPY_PMOS_Y + 9.5)
+    stack("Metal2", "TopMetal1", 1.0, 98.9, 17.1, 100.4)
+
+    # mirror diode and the converter drain
+    stack("Metal1", "Metal3", 1.0, COPY_PMOS_Y - 1.4, 2.0, mirror["g"][3])
+    box("Metal3", 1.0, COPY_PMOS_Y - 2.4, 2.0, mirror["d"][3])
+    cuts("Via2", 1.0, mirror["d"][1], 2.0, mirror["d"][3])
+    box("Metal3", 1.0, COPY_PMOS_Y - 2.4, 11.0, COPY_PMOS_Y - 1.4)
+    stack("Metal2", "Metal3", 9.0, converter["d"][1], 11.0, converter["d"][3])
+    box("Metal3", 9.0, converter["d"][1], 11.0, COPY_PMOS_Y - 1.4)
+
+    # copy drain down to the local tail line
+    box("Metal3", 12.5, BIAS_LINE[0], 13.5, copy["d"][3])
+    cuts("Via2", 12.5, copy["d"][1], 13.5, copy["d"][3])
+    cuts("Via2", 12.5, BIAS_LINE[0], 13.5, BIAS_LINE[1])
+    return cell
+
+
+# -----------------------------------------------------------------------------
 # Block
 # -----------------------------------------------------------------------------
 
 MARGIN = 8.0
 TAPS = ("pre", "main", "post")
-BUFFER_X = MARGIN + 3 * MUX_WIDTH
-BLOCK_WIDTH = 2 * MARGIN + 6 * MUX_WIDTH + BUFFER_WIDTH
+MUX_X = MARGIN + COPY_WIDTH
+BUFFER_X = MUX_X + 3 * MUX_WIDTH
+BLOCK_WIDTH = 2 * MARGIN + COPY_WIDTH + 6 * MUX_WIDTH + BUFFER_WIDTH
 
 
 def mux_places():
@@ -639,7 +716,7 @@ def mux_places():
     places = []
     for side, bit in enumerate(("msb", "lsb")):
         for k, tap in enumerate(TAPS):
-            x = MARGIN + k * MUX_WIDTH + side * (3 * MUX_WIDTH + BUFFER_WIDTH)
+            x = MUX_X + k * MUX_WIDTH + side * (3 * MUX_WIDTH + BUFFER_WIDTH)
             places.append((x, tap, bit))
     return places
 
@@ -648,7 +725,9 @@ def final_stage(d):
     top = d.layout.create_cell("final_stage")
     mux = final_mux(d)
     buffer = clock_buffer(d)
+    copy = bias_copy(d)
     top.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(BUFFER_X, 0.0)))
+    top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(MARGIN, 0.0)))
     for x, tap, bit in mux_places():
         top.insert(db.DCellInstArray(mux.cell_index(), db.DTrans(x, 0.0)))
         mux_ports(d, top, x, {
@@ -680,7 +759,12 @@ def final_stage(d):
     d.cuts(top, "TopVia2", MARGIN - 0.5, VSS_RAIL[0], BUFFER_X - 0.1, VSS_UPPER)
     d.cuts(top, "TopVia2", BUFFER_X - 0.1, VSS_RAIL[0], BUFFER_X + BUFFER_WIDTH, VSS_RAIL[1])
     d.cuts(top, "TopVia2", BUFFER_X + BUFFER_WIDTH, VSS_RAIL[0], BLOCK_WIDTH - MARGIN + 0.5, VSS_UPPER)
-    d.label(top, "Metal2", "bias", MARGIN, BIAS_LINE[0], MARGIN + 0.5, BIAS_LINE[1])
+
+    # global bias line and its ground return, in at the left end
+    d.box(top, "Metal2", 0.5, BIAS_IN[0], MARGIN + 0.5, BIAS_IN[1])
+    d.box(top, "Metal3", 0.5, BIAS_RETURN[0], MARGIN + 0.5, BIAS_RETURN[1])
+    d.label(top, "Metal2", "bias", 0.5, BIAS_IN[0], 1.0, BIAS_IN[1])
+    d.label(top, "Metal3", "bias_vss", 0.5, BIAS_RETURN[0], 1.0, BIAS_RETURN[1])
 
     # c8f spine, the buffer at its centre
     for y1, y2 in (SPINE_N, SPINE_P):

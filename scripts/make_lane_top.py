@@ -102,7 +102,7 @@ def netlist():
     lines.append("* final stage, drawn: six final muxes and their clock buffer")
     inputs = " ".join(pair(f"{t}{half}{b}") for b in BITS for t in TAPS for half in ("e", "o"))
     outputs = " ".join(pair(f"{t}{b}") for b in BITS for t in TAPS)
-    lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} vcc vss nbias final_stage")
+    lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} vcc vss nbias vss final_stage")
     for b in BITS:
         for t in TAPS:
             wire(lines, f"{t}{b}", WIRE_PREDRIVER_BUS)

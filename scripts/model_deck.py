@@ -273,7 +273,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     inputs = " ".join(f"{tap}{bit}{side}_{half}" for bit in BITS for tap in TAPS
                       for side in ("e", "o") for half in ("p", "n"))
     outputs = " ".join(f"{tap}{bit}_{half}" for bit in BITS for tap in TAPS for half in ("p", "n"))
-    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc {ground} nbias final_stage")
+    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc {ground} nbias {ground} final_stage")
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")
