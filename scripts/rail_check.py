@@ -41,7 +41,6 @@ REFERENCE_TEMPERATURE = 25.0
 PIXEL = 0.5              # um
 DIE_DROP = 0.17          # V, package drop as in the edge bench
 TOLERANCE = 1e-9         # relative residual of the solve
-LIMIT_MV = 10.0
 
 SUPPLIES = ("vcc", "vss")
 
@@ -190,9 +189,10 @@ class Grid:
         self.ny = box.height() // step + 3
         self.step = step
         self.index = {}
-        self.coverage = {}
         count = 0
         links = []
+        # Edge pixels conduct in proportion to their covered share, so a rail
+        # whose edge falls between grid lines keeps its drawn width.
         for metal, region in regions.items():
             cover = np.array(region.rasterize(self.origin, db.Vector(step, step), self.nx, self.ny)) / step ** 2
             cover[cover < 0.01] = 0.0
@@ -201,7 +201,6 @@ class Grid:
             number[filled] = np.arange(count, count + filled.sum())
             count += filled.sum()
             self.index[metal] = number
-            self.coverage[metal] = cover
             conductance = 1.0 / sheet[metal]
             for a, b, ca, cb in ((number[:, :-1], number[:, 1:], cover[:, :-1], cover[:, 1:]),
                                  (number[:-1, :], number[1:, :], cover[:-1, :], cover[1:, :])):
@@ -229,15 +228,6 @@ class Grid:
         cover = np.array(region.rasterize(self.origin, db.Vector(self.step, self.step), self.nx, self.ny))
         chosen = self.index[metal][(cover > 0) & (self.index[metal] >= 0)]
         return chosen
-
-    def place(self, node):
-        for metal, number in self.index.items():
-            where = np.argwhere(number == node)
-            if len(where):
-                row, column = where[0]
-                return ((self.origin.x + (column + 0.5) * self.step) * self.dbu,
-                        (self.origin.y + (row + 0.5) * self.step) * self.dbu)
-        return (float("nan"), float("nan"))
 
 
 def solve(grid, fixed, injected):
@@ -320,9 +310,9 @@ def rail_drop(layout, top, name, currents, sheet):
     for group, current in currents.items():
         if group not in places:
             raise RailError(f"{name}: no drawn place for {group}")
-        nodes = [grid.node("TopMetal1", point) for point in taps if places[group].contains(point)]
-        nodes = [(node, point) for node, point in zip(nodes, [p for p in taps if places[group].contains(p)])
-                 if node >= 0]
+        inside = [point for point in taps if places[group].contains(point)]
+        nodes = [(grid.node("TopMetal1", point), point) for point in inside]
+        nodes = [(node, point) for node, point in nodes if node >= 0]
         if not nodes and current != 0:
             raise RailError(f"{name}: {group} draws {current * 1e3:.2f} mA but has no TopVia1 under the rail")
         share = current / max(len(nodes), 1)
