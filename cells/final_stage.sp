@@ -93,36 +93,36 @@ XM23  tail_bias    tail_bias    vss       vss  sg13_hv_nmos w=60u l=0.5u ng=6  ;
 
 * Vbe reference
 XM10  gate_r  tail_bias vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
-XM12  gate_r  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA diode, small gates for a fast start
-XM4   gate_n  gate_r  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA copy of XM12
-XQ4   gate_n  gate_n  base   vss  npn13G2      Nx=1                   ; level shift for XQ5, as XQ5
-XQ3   base    base    vss    vss  npn13G2      Nx=1                   ; replica at 0.1 mA, Vce = Vbe
-XQ5   drain   gate_n  vbe    vss  npn13G2      Nx=1                   ; follower, 0.1 mA at typical
-XR4   vbe     vss     vss         rppd         w=1u    l=29.5u        ; 7.9 k, 0.1 mA at a typical Vbe
-XM5   drain   gate_p  vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; XQ5's current and XM9's
+XM12  gate_r  gate_r    vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA diode, small gates for a fast start
+XM4   gate_n  gate_r    vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; 0.1 mA copy of XM12
+XQ4   gate_n  gate_n    base   vss  npn13G2      Nx=1                   ; level shift for XQ5, as XQ5
+XQ3   base    base      vss    vss  npn13G2      Nx=1                   ; replica at 0.1 mA, Vce = Vbe
+XQ5   drain   gate_n    vbe    vss  npn13G2      Nx=1                   ; follower, 0.1 mA at typical
+XR4   vbe     vss       vss         rppd         w=1u    l=29.5u        ; 7.9 k, 0.1 mA at a typical Vbe
+XM5   drain   gate_p    vcc    vcc  sg13_hv_pmos w=24u   l=0.5u ng=3    ; XQ5's current and XM9's
 
 * pMOS gate shift
-XR5   drain   gate_p  vss         rppd         w=0.5u  l=9.6u         ; 5 k, 0.5 V at 0.1 mA
+XR5   drain   gate_p    vss         rppd         w=0.5u  l=9.6u         ; 5 k, 0.5 V at 0.1 mA
 XM9   gate_p  tail_bias vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
 XM11  tail_g  tail_bias vss    vss  sg13_hv_nmos w=200u  l=1u   ng=20   ; 10 x 0.1 mA, takes XM9's share out of the copy
 
 * tail gate
-XM7   tail_g  gate_p  vcc    vcc  sg13_hv_pmos w=240u  l=0.5u ng=24   ; ten copies of XM5
-XM8   tail_g  tail_g  vss    vss  sg13_hv_nmos w=100u  l=0.5u ng=10   ; a tenth of the tail, fingers as XM1
-XC1   tail_g  vss     cap_cmim                 w=20u   l=20u          ; holds the tail gate through the clock edges
+XM7   tail_g  gate_p    vcc    vcc  sg13_hv_pmos w=240u  l=0.5u ng=24   ; ten copies of XM5
+XM8   tail_g  tail_g    vss    vss  sg13_hv_nmos w=100u  l=0.5u ng=10   ; a tenth of the tail, fingers as XM1
+XC1   tail_g  vss       cap_cmim                 w=20u   l=20u          ; holds the tail gate through the clock edges
 
 * shift and loads
-XR1   vcc     top     vss         rppd         w=20u   l=5.265u       ; 0.72 V shift at 10 mA
-XR2   top     c8f_n   vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
-XR3   top     c8f_p   vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
-XC2   top     vcc     cap_cmim                 w=20u   l=20u  m=5     ; holds the high level through the edges
+XR1   vcc     top       vss         rppd         w=20u   l=5.265u       ; 0.72 V shift at 10 mA
+XR2   top     c8f_n     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XR3   top     c8f_p     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XC2   top     vcc       cap_cmim                 w=20u   l=20u  m=5     ; holds the high level through the edges
 
 * switching pair
-XQ1   c8f_n   ck8_p   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
-XQ2   c8f_p   ck8_n   tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
+XQ1   c8f_n   ck8_p     tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
+XQ2   c8f_p   ck8_n     tail   vss  npn13G2      Nx=10                  ; 1 mA per emitter, under ikf
 
 * tail
-XM1   tail    tail_g  vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, ten copies of XM8
+XM1   tail    tail_g    vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA, ten copies of XM8
 
 * -----------------------------------------------------------------------------
 * Final muxes
