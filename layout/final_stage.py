@@ -635,8 +635,8 @@ BIAS_RETURN = (26.5, 27.5)
 
 
 def bias_copy(d):
-    """Column at the block's left end: the converter and local diode on the
-    tail row, the pMOS mirror under the top vcc rail.
+    """Column at the block's left end, with the converter and the local diode
+    on the tail row and the pMOS mirror under the top vcc rail.
     """
     cell = d.layout.create_cell("bias_copy")
 
