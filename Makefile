@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test ibis ami ami-corners blocks crossed plots logic flow tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane sim test ibis ami ami-corners blocks crossed crossed-lane plots logic flow tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -86,6 +86,15 @@ block-%:
 # short benches once at the crossed corners, outside sign-off
 crossed:
 	$(PYTHON) scripts/crossed_corners.py $(if $(ONLY),--only $(ONLY)) $(if $(BENCHES),--benches $(BENCHES))
+
+# whole lane once at each crossing, outside CI, one crossing after another
+# The AMI model holds the four locked corners only, so the lane is told to
+# report its AMI step as not run at a crossing rather than fail on it.
+CROSSED_LANE_OPTIONS ?= --skip-ami
+
+crossed-lane: deps extract
+	$(PYTHON) scripts/crossed_corners.py --benches lane --workers 1 $(if $(ONLY),--only $(ONLY)) \
+	    --lane-options="$(CROSSED_LANE_OPTIONS)"
 
 # tap map from the fitted model at every corner
 tap-sweep:

@@ -244,11 +244,7 @@ def npn_nodes():
 
 
 def write_deck(path, header, netlist, msb, lsb):
-    high, low = "-0.24", "-0.44"
-    levels = {
-        "mp": high if msb > 0 else low, "mn": low if msb > 0 else high,
-        "lp": high if lsb > 0 else low, "ln": low if lsb > 0 else high,
-    }
+    signs = {"m": msb, "l": lsb}
     probe = sorted({name for triple in npn_nodes() for name in triple})
     lines = [
         "* return loss at the pads",
@@ -261,13 +257,16 @@ def write_deck(path, header, netlist, msb, lsb):
         "Xbias  iref  nbias vcc 0 bias",
         "Xdac   0 0 0 0 0 vcc itail_l nbias vcc 0 trim_dac",
         "",
-        "* static data, each base through its own predriver's 250 ohm load",
+        "* static data from each slice's own predriver loads and tail, so the",
+        "* base levels follow rppd and the tail mirror as the predriver's do",
     ]
-    for net, level in levels.items():
-        lines.append(f"V{net}   s{net}  vcc   {level}")
     for s in range(1, SLICES + 1):
-        for net in levels:
-            lines.append(f"R{net}{s}  s{net}  {net}{s}  250")
+        for tap, sign in signs.items():
+            low = f"{tap}n{s}" if sign > 0 else f"{tap}p{s}"
+            lines += [f"XRt{tap}{s}  vcc       top{tap}{s}  0  rppd w=2u l=1.99u",
+                      f"XRp{tap}{s}  top{tap}{s}  {tap}p{s}     0  rppd w=2u l=1.16u",
+                      f"XRn{tap}{s}  top{tap}{s}  {tap}n{s}     0  rppd w=2u l=1.16u",
+                      f"XMt{tap}{s}  {low}  nbias  0  0  sg13_hv_nmos w=80u l=0.5u ng=8"]
         lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} drvp drvn nbias itail_l vcc 0 driver_slice")
     lines += [
         "",

@@ -154,6 +154,24 @@ def carries_signal(instance):
     return bool(re.match(r"^(xs\d+\.xq[1-4]|xp[ml]\d+\.xq[56]|xrep\.xq[1-4])$", instance))
 
 
+# predriver pairs, all of them for Vbc and the enabled ones for Vce, and the slices' pairs
+STRESS_GROUPS = {
+    "predriver": (r"^xp[ml]\d+\.xq\d+$", r"^xp[ml]\d+\.xq[56]$"),
+    "driver":    (r"^xs\d+\.xq[1-4]$", r"^xs\d+\.xq[1-4]$"),
+}
+
+
+def group_worst(runs, vbc_pattern, vce_pattern):
+    """Largest Vbc over one set of devices and the Vce range over another."""
+    pick = [{name: value for name, value in values.items() if re.match(vbc_pattern, name)}
+            for values in runs]
+    vbc, _, _ = npn_worst(pick)
+    pick = [{name: value for name, value in values.items() if re.match(vce_pattern, name)}
+            for values in runs]
+    _, vce_low, vce_high = npn_worst(pick)
+    return vbc, vce_low, vce_high
+
+
 def npn_worst(runs):
     """Largest Vbc and the Vce range, each with its device, over several runs."""
     merged = {}
@@ -459,6 +477,11 @@ def main():
     print(f"vce_min at {vce_low[1]}")
     print(f"vce_max at {vce_high[1]}")
     print(f"vce_min_signal at {active_low[1]}")
+    for group, patterns in STRESS_GROUPS.items():
+        worst = group_worst([trimmed["stress"], untrimmed["stress"]], *patterns)
+        for (value, device), figure in zip(worst, ("vbc_max", "vce_min", "vce_max")):
+            print(f"{group}_{figure}_v = {value:.4f}")
+            print(f"{group}_{figure} at {device}")
     print(f"cpu_fit_minutes = {fit_cpu / 60:.2f}")
     print(f"cpu_minutes = {child_cpu() / 60:.2f}")
     return 0

@@ -10,9 +10,15 @@
 + d_p d_n vcc vss bias
 
 * loads
-XR1   vcc  top  vss  rppd w=2u l=1.99u   ; 300 ohm, 0.24 V shift keeps the driver pairs over 0.4 V Vce at slow
-XR2   top  d_p  vss  rppd w=2u l=1.66u   ; 250 ohm, 0.8 mA sets the 0.2 V swing
-XR3   top  d_n  vss  rppd w=2u l=1.66u   ; same as XR2
+* The swing is 0.14 V, smaller than the ECL swings, because at 125 C both
+* pairs keep the device rule only in a narrow window. The input pairs need
+* the low level within Vbe - 0.4 V of the final mux's high level, about
+* VCC - 0.45 V, and the driver pairs need the high level at least 0.27 V
+* down from VCC when rsil is at its highest. Both drops grow about 12 % with
+* wcs rppd at 125 C, where the driver pair's off device passes about 1.5 %.
+XR1   vcc  top  vss  rppd w=2u l=1.99u   ; 300 ohm, 0.24 V shift keeps the driver pairs over 0.4 V Vce at 125 C
+XR2   top  d_p  vss  rppd w=2u l=1.16u   ; 175 ohm, 0.14 V swing at 0.8 mA keeps the input pairs under 0.4 V Vbc
+XR3   top  d_n  vss  rppd w=2u l=1.16u   ; same as XR2
 
 * pre plus and minus
 XQ1   d_n  pre_p  e0  vss  npn13G2 Nx=1   ; 0.8 mA, smallest collector load

@@ -81,6 +81,25 @@ def spice_header(corner, source=CROSSINGS):
     return "\n".join(lines) + "\n"
 
 
+def drawn_cells(config=cell_netlist.CONFIG):
+    """Extracted netlists of the drawn cells, which every bench holding them simulates."""
+    entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return {entry["name"]: ROOT / entry["extracted"] for entry in entries if "extracted" in entry}
+
+
+def bench_netlist(bench, config=cell_netlist.CONFIG):
+    """A bench's cells as sign-off gives them, drawn cells from their extraction."""
+    cells = cell_netlist.bench_cells(bench, config)
+    drawn = drawn_cells(config)
+    parts = [cell_netlist.netlist([cell for cell in cells if cell not in drawn], includes=[])]
+    for cell in cells:
+        if cell in drawn:
+            if not drawn[cell].is_file():
+                raise CrossedError(f"{drawn[cell]} missing, make extract writes it")
+            parts.append(f"* ---- {cell}, extracted ----\n" + drawn[cell].read_text())
+    return "\n".join(parts) + "\n"
+
+
 def spice_init():
     osdi = sorted((PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:
@@ -95,7 +114,7 @@ def spice_init():
 # Jobs
 # -----------------------------------------------------------------------------
 
-def prepare(corner, bench, source=CROSSINGS):
+def prepare(corner, bench, source=CROSSINGS, lane_options=()):
     """Folder, command and environment of one bench at one crossing."""
     name = corner["name"]
     folder = BUILD / name / bench
@@ -110,7 +129,7 @@ def prepare(corner, bench, source=CROSSINGS):
     header = BUILD / name / "header.spice"
     header.write_text(spice_header(corner, source))
     netlist = folder / "netlist.sp"
-    netlist.write_text(cell_netlist.netlist(cell_netlist.bench_cells(bench), includes=[]))
+    netlist.write_text(bench_netlist(bench))
     run_dir = folder / "run"
     run_dir.mkdir(exist_ok=True)
     environment = dict(os.environ)
@@ -130,7 +149,10 @@ def prepare(corner, bench, source=CROSSINGS):
         "SPICE_USERINIT_DIR": str(BUILD / name / "spice"),
         "OPENBLAS_NUM_THREADS": "1",
     })
-    return folder, [sys.executable, f"benches/{bench}.py"], environment, None
+    command = [sys.executable, f"benches/{bench}.py"]
+    if bench == "lane":
+        command += list(lane_options)
+    return folder, command, environment, None
 
 
 def read_figures(text, errors_text=""):
@@ -148,8 +170,8 @@ def read_figures(text, errors_text=""):
     return figures, places, errors
 
 
-def run(corner, bench, source, lock):
-    folder, command, environment, block_log = prepare(corner, bench, source)
+def run(corner, bench, source, lock, lane_options=()):
+    folder, command, environment, block_log = prepare(corner, bench, source, lane_options)
     if block_log is not None and block_log.is_file():
         block_log.unlink()
     with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
@@ -208,6 +230,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="crossings to run, all when left out")
     parser.add_argument("--benches", nargs="*", default=DEFAULT_BENCHES)
     parser.add_argument("--workers", type=int, default=MAX_WORKERS)
+    parser.add_argument("--lane-options", default="", help="options passed on to the lane bench")
     args = parser.parse_args(argv)
 
     corners = crossings(args.corners)
@@ -226,7 +249,8 @@ def main(argv=None):
     lock = threading.Lock()
     BUILD.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda job: run(job[0], job[1], args.corners, lock), jobs))
+        results = list(pool.map(lambda job: run(job[0], job[1], args.corners, lock,
+                                                 args.lane_options.split()), jobs))
 
     order = {corner["name"]: index for index, corner in enumerate(corners)}
     results.sort(key=lambda item: (order[item["corner"]], args.benches.index(item["bench"])))

@@ -33,9 +33,9 @@ CLOCK_OHM       = 50.0
 LATCH_OHM       = 357.0
 LATCH_SWING     = 0.3
 LATCH_EDGE      = 25e-12
-PREDRIVER_OHM   = 250.0
+PREDRIVER_OHM   = 175.0
 PREDRIVER_HIGH  = -0.24
-PREDRIVER_LOW   = -0.44
+PREDRIVER_LOW   = -0.38
 BUFFER_DELAY    = 20e-12
 WIRE_LATCH      = 20e-15
 WIRE_MUX_OUT    = 250e-15
@@ -350,7 +350,7 @@ def output_lines(coil, pad, inject, channel=True, ground="0", board="vcc"):
 def build_ac(header, netlist, vcc, code=TRIM_CODE):
     """Driver slices held at one inner level, for the ac run from the driver node.
 
-    Each slice input sits at the predriver's levels behind its 250 ohm load,
+    Each slice input sits at the predriver's levels behind its 175 ohm load,
     MSB high and LSB low, so both pad sides carry tail current.
     """
     coil = has_coil(header, netlist)

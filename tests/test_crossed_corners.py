@@ -91,3 +91,37 @@ def test_figures_places_and_failures():
 def test_garbled_figure_is_not_read():
     figures, _, _ = crossed_corners.read_figures("min_db = 1x2\nr_ohm = \n")
     assert figures == {}
+
+
+# -----------------------------------------------------------------------------
+# Drawn cells and lane options
+# -----------------------------------------------------------------------------
+
+LANE_CONFIG = """
+[[bench]]
+name    = "lane"
+command = "python3 benches/lane.py"
+cell    = ["bias", "final_stage"]
+
+[[cell]]
+name      = "final_stage"
+extracted = "{extracted}"
+"""
+
+
+def test_drawn_cell_comes_from_its_extraction(tmp_path):
+    extracted = tmp_path / "final_stage_merged.spice"
+    extracted.write_text(".subckt final_stage a b\nR1 a b 1k\n.ends final_stage\n")
+    config = tmp_path / "lane.toml"
+    config.write_text(LANE_CONFIG.format(extracted=extracted))
+    text = crossed_corners.bench_netlist("lane", config)
+    assert text.count(".subckt final_stage") == 1
+    assert "R1 a b 1k" in text
+    assert ".subckt bias " in text
+
+
+def test_missing_extraction_is_refused(tmp_path):
+    config = tmp_path / "lane.toml"
+    config.write_text(LANE_CONFIG.format(extracted=tmp_path / "absent.spice"))
+    with pytest.raises(CrossedError):
+        crossed_corners.bench_netlist("lane", config)

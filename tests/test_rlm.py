@@ -160,3 +160,35 @@ def test_device_stress_known_answer():
     assert values["xs1.xq2"] == pytest.approx((-0.2, 2.3, 2.3))
     with pytest.raises(rlm.BenchError):
         rlm.device_stress(devices, {key: value for key, value in volts.items() if key != "e"})
+
+
+# -----------------------------------------------------------------------------
+# Stress groups
+# -----------------------------------------------------------------------------
+
+STRESS_RUN = {"xpm1.xq1": (0.43, 0.07, 0.9), "xpm1.xq5": (0.35, 0.46, 1.1),
+              "xpl2.xq6": (0.31, 0.52, 1.2), "xs1.xq1": (0.36, 0.47, 1.0),
+              "xs2.xq4": (0.30, 0.44, 1.3), "xrep.xq1": (0.50, 0.20, 1.5)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_predriver_group_counts_its_own_devices(order):
+    runs = [dict(list(STRESS_RUN.items())[::order])]
+    vbc, vce_low, vce_high = rlm.group_worst(runs, *rlm.STRESS_GROUPS["predriver"])
+    assert vbc == (0.43, "xpm1.xq1")
+    assert vce_low == (0.46, "xpm1.xq5")
+    assert vce_high == (1.2, "xpl2.xq6")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_driver_group_leaves_out_the_replica(order):
+    runs = [dict(STRESS_RUN), {"xs1.xq1": (0.38, 0.41, 0.9)}][::order]
+    vbc, vce_low, vce_high = rlm.group_worst(runs, *rlm.STRESS_GROUPS["driver"])
+    assert vbc == (0.38, "xs1.xq1")
+    assert vce_low == (0.41, "xs1.xq1")
+    assert vce_high == (1.3, "xs2.xq4")
+
+
+def test_empty_group_fails():
+    with pytest.raises(rlm.BenchError):
+        rlm.group_worst([{"xrep.xq1": (0.5, 0.2, 1.5)}], *rlm.STRESS_GROUPS["driver"])
