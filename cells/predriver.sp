@@ -15,7 +15,9 @@
 * the low level within Vbe - 0.4 V of the final mux's high level, about
 * VCC - 0.45 V, and the driver pairs need the high level at least 0.27 V
 * down from VCC when rsil is at its highest. Both drops grow about 12 % with
-* wcs rppd at 125 C, where the driver pair's off device passes about 1.5 %.
+* wcs rppd at 125 C. The driver's MSB pair is then not fully switched, and
+* its step loses about 1 % more than the LSB step, which the trim does not
+* see.
 XR1   vcc  top  vss  rppd w=2u l=1.99u   ; 300 ohm, 0.24 V shift keeps the driver pairs over 0.4 V Vce at 125 C
 XR2   top  d_p  vss  rppd w=2u l=1.16u   ; 175 ohm, 0.14 V swing at 0.8 mA keeps the input pairs under 0.4 V Vbc
 XR3   top  d_n  vss  rppd w=2u l=1.16u   ; same as XR2
