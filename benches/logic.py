@@ -17,7 +17,7 @@ import cell_netlist  # noqa: E402
 import pam4     # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-MODELS = [ROOT / "model" / name for name in ("trim_dac.sv", "replica.sv", "strongarm.sv")]
+MODELS = [ROOT / "model" / name for name in ("trim_dac.sv", "replica.sv", "strongarm.sv", "bias.sv")]
 TOP = "lane_logic"
 LINE_SYMBOLS = 1024             # 128 bits a line, as tb/logic_bench.sv expects
 
@@ -158,7 +158,7 @@ def bench():
     # self-checking bench
     vvp = compile_tb(folder, "logic_bench", RTL + MODELS + [ROOT / "tb" / "logic_bench.sv"])
     result = simulate(folder, "logic_bench", vvp, [f"+lines={folder / 'lines.txt'}"])
-    figures = parse_figures(result.stdout, ["failures", "checks", "trim_fail_flagged",
+    figures = parse_figures(result.stdout, ["failures", "checks", "trim_fail_flagged", "bias_fail_flagged",
                                             "line_bits_compared", "line_bit_errors"])
     if figures["line_bits_compared"] != 16 * len(lines[0]):
         raise BenchError(f"{figures['line_bits_compared']} line bits compared, {16 * len(lines[0])} written")
@@ -194,7 +194,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    for name in ("failures", "checks", "trim_fail_flagged", "reset_unknown_outputs",
+    for name in ("failures", "checks", "trim_fail_flagged", "bias_fail_flagged", "reset_unknown_outputs",
                  "line_bits_compared", "line_bit_errors", "rtl_trim_bits", "rtl_enable_bits"):
         print(f"{name} = {figures[name]}")
     return 0

@@ -51,7 +51,7 @@ module logic_bench;
     logic [7:0]   address = '0;
     logic [15:0]  write_data = '0;
     logic         write_enable = 1'b0;
-    logic         bias_ready = 1'b0;
+    logic         bias_ready;
     logic [15:0]  read_data;
     logic [127:0] lines;
     logic         comparator_q, comparator_clock, comparator_swap;
@@ -59,6 +59,9 @@ module logic_bench;
     logic [5:0]   trim;
     logic [95:0]  sel;
     real          i_lsb, inp, inn;
+    real          i_ref = 0.0;
+
+    localparam real I_REFERENCE = 100e-6;
 
     lane_logic dut (
         .clk125           (clk125),
@@ -96,6 +99,10 @@ module logic_bench;
 
     strongarm comparator (
         .inp (inp), .inn (inn), .vos (vos), .clk (comparator_clock), .q (comparator_q)
+    );
+
+    bias bias_cell (
+        .iref (i_ref), .ready (bias_ready)
     );
 
     // -------------------------------------------------------------------------
@@ -224,15 +231,18 @@ module logic_bench;
         vos      = 0.0;
     endtask
 
-    // reset with the bias flag low, so that registers can be set first
+    // Reset with the reference off, so that registers can be set first. The
+    // flag follows the reference only after the cell's filter time, so reset
+    // is held until it has fallen.
     task automatic restart();
-        bias_ready   = 1'b0;
+        i_ref        = 0.0;
         clk250_on    = 1'b1;
         write_enable = 1'b0;
         data         = '0;
         @(negedge clk125) reset_n = 1'b0;
         repeat (3) @(negedge clk125);
-        reset_n = 1'b1;
+        wait (bias_ready === 1'b0);
+        @(negedge clk125) reset_n = 1'b1;
         repeat (8) @(negedge clk125);
     endtask
 
@@ -280,7 +290,7 @@ module logic_bench;
         real         balance;
 
         restart();
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
 
         flip_normal  = expected_flip(1'b0);
@@ -404,14 +414,14 @@ module logic_bench;
         check(state == S_FAILED && value[B_TRIM_END], "trim code at the end of the DAC not flagged");
 
         // a failed state is left only through reset
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         write_register(CONTROL, 16'h0001);
         repeat (2000) @(posedge clk125);
         read_register(STATE, value);
         check(value[2:0] == S_FAILED, "failed state left without reset");
         nominal_models();
         restart();
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "reset does not clear the failed state");
     endtask
@@ -512,7 +522,7 @@ module logic_bench;
         for (int s = 0; s < 16; s++)
             write_register(TAP + 8'(s), 16'(map[s]));
         check(sel == '0, "enables follow the map before the tap load");
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "tap map case did not reach mission");
 
@@ -540,7 +550,7 @@ module logic_bench;
         nominal_models();
         if (step == 0) begin
             // no 250 MHz clock, so the gearbox never aligns
-            bias_ready   = 1'b0;
+            i_ref        = 0.0;
             @(negedge clk125) reset_n = 1'b0;
             clk250_on    = 1'b0;
             repeat (3) @(negedge clk125);
@@ -554,7 +564,7 @@ module logic_bench;
         if (step == 4)
             write_register(PRBS_WORDS, 16'd200);
         if (step != 1)
-            bias_ready = 1'b1;
+            i_ref      = I_REFERENCE;
         settle(state, 20000);
         clk250_on = 1'b1;
 
@@ -576,23 +586,82 @@ module logic_bench;
 
         nominal_models();
         restart();
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         read_register(CYCLES + 8'd4, needed);
 
         restart();
         write_register(TIMEOUT + 8'd4, needed);
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_FAILED, $sformatf("PRBS step of %0d cycles passes a time-out of %0d", needed, needed));
 
         restart();
         write_register(TIMEOUT + 8'd4, needed + 16'd1);
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, $sformatf("PRBS step of %0d cycles fails a time-out of %0d", needed, needed + 1));
         read_register(CYCLES + 8'd4, value);
         check(value == needed, $sformatf("PRBS step took %0d cycles, then %0d", needed, value));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Bias wait against the bias cell's flag
+    // -------------------------------------------------------------------------
+
+    int bias_fail_flagged = 0;
+
+    // A reference that never sets the flag ends the bias wait at its reset
+    // time-out, before the trim step has driven the DAC or the comparator.
+    task automatic bias_absent_case(input real current, input string tag);
+        logic [2:0]  state;
+        logic [15:0] value;
+        logic [9:0]  expected_status;
+        logic        trim_entered = 1'b0;
+
+        nominal_models();
+        restart();
+        i_ref = current;
+        fork
+            settle(state, 20000);
+            forever @(negedge clk125) trim_entered |= dut.trim_run;
+        join_any
+        disable fork;
+
+        check(bias_ready === 1'b0, {tag, " sets the bias flag"});
+        check(state == S_FAILED, $sformatf("%s ends in state %0d, expected failed", tag, state));
+        expected_status = '0;
+        expected_status[B_FAILED]        = 1'b1;
+        expected_status[B_TIMEOUT + 1]   = 1'b1;
+        check_status(expected_status, tag);
+        read_register(CYCLES + 8'd1, value);
+        check(value == timeout_reset(1), $sformatf("%s bias wait ended after %0d cycles", tag, value));
+        check(!trim_entered, {tag, " entered the trim step"});
+        check(trim == 6'd32 && sel == '0, {tag, " drove the DAC or the predriver enables"});
+        read_register(STATUS, value);
+        if (state == S_FAILED && value[B_FAILED] && value[B_TIMEOUT + 1] && !trim_entered)
+            bias_fail_flagged++;
+    endtask
+
+    task automatic bias_cases();
+        logic [2:0]  state;
+        logic [15:0] value;
+        int          late;
+
+        bias_absent_case(0.0, "no reference");
+        bias_absent_case(30e-6, "reference of 30 uA");
+
+        // a reference that arrives late but inside the time-out
+        late = 2000;
+        nominal_models();
+        restart();
+        repeat (late) @(posedge clk125);
+        i_ref = I_REFERENCE;
+        settle(state, 20000);
+        check(state == S_MISSION, $sformatf("late reference ends in state %0d", state));
+        read_register(CYCLES + 8'd1, value);
+        check(value >= late && value <= late + 20,
+              $sformatf("bias wait took %0d cycles for a reference after %0d", value, late));
     endtask
 
     // -------------------------------------------------------------------------
@@ -609,7 +678,7 @@ module logic_bench;
         nominal_models();
         restart();
         write_register(CONTROL, 16'h0001);
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "PRBS mission case did not reach mission");
         repeat (500) @(posedge clk125);
@@ -636,7 +705,7 @@ module logic_bench;
         // an error during the self-check fails the sequencer
         restart();
         write_register(PRBS_WORDS, 16'd400);
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         wait_state(S_PRBS_CHECK, 20000, reached);
         check(reached, "PRBS self-check never entered");
         repeat (40) @(negedge clk125);
@@ -695,7 +764,7 @@ module logic_bench;
         nominal_models();
         restart();
         capture_armed = 1'b1;
-        bias_ready    = 1'b1;
+        i_ref         = I_REFERENCE;
         wait_state(S_PRBS_CHECK, 20000, reached);
         check(reached, "PRBS self-check never entered for the line streams");
         repeat (LINE_BITS / 8 + LATENCY + 4) @(posedge clk250);
@@ -728,7 +797,7 @@ module logic_bench;
 
         nominal_models();
         restart();
-        bias_ready = 1'b1;
+        i_ref      = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "data port case did not reach mission");
 
@@ -780,6 +849,7 @@ module logic_bench;
             timeout_case(step, step == 0 ? "reset" : step == 1 ? "bias wait" : step == 2 ? "trim"
                                 : step == 3 ? "tap load" : "PRBS self-check");
         timeout_edge_case();
+        bias_cases();
         prbs_cases();
         line_cases();
         data_cases();
@@ -787,6 +857,7 @@ module logic_bench;
         $display("line_bits_compared = %0d", line_bits_compared);
         $display("line_bit_errors = %0d", line_bit_errors);
         $display("trim_fail_flagged = %0d", trim_fail_flagged);
+        $display("bias_fail_flagged = %0d", bias_fail_flagged);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
