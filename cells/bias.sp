@@ -45,12 +45,12 @@ XM14  s4     nbias  vss    vss   sg13_hv_nmos w=10u  l=0.5u          ; same as X
 XC1   vcc    sense  cap_cmim                  w=20u  l=20u           ; about 0.6 pF
 
 * VCC flag
-XM15  ok     sense  vcc    vcc   sg13_hv_pmos w=1u   l=0.5u          ; one gate load
-XM16  ok     sense  vss    vss   sg13_hv_nmos w=1u   l=0.5u          ; one gate load
+XM15  ok     sense  vcc    vcc   sg13_hv_pmos w=1u   l=0.5u          ; drives two gates
+XM16  ok     sense  vss    vss   sg13_hv_nmos w=1u   l=0.5u          ; same as XM15
 
 * down to VDD
 * The load is always on, so ready reads low while VCC is absent.
-XM17  rb     ok     vss    vss   sg13_hv_nmos w=2u   l=0.5u          ; overpowers XM18 at 1.14 V, hv for the VCC gate
+XM17  rb     ok     vss    vss   sg13_hv_nmos w=2u   l=0.5u          ; gate at VCC, far stronger than XM18
 XM18  rb     vss    vdd    vdd   sg13_lv_pmos w=0.15u l=2u           ; weak load, about 2 uA while ready
 XM19  ready  rb     vdd    vdd   sg13_lv_pmos w=1u   l=0.13u         ; drives the logic's input and its wire
 XM20  ready  rb     vss    vss   sg13_lv_nmos w=0.5u l=0.13u         ; same as XM19
