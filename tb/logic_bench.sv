@@ -290,7 +290,7 @@ module logic_bench;
         real         balance;
 
         restart();
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
 
         flip_normal  = expected_flip(1'b0);
@@ -414,14 +414,14 @@ module logic_bench;
         check(state == S_FAILED && value[B_TRIM_END], "trim code at the end of the DAC not flagged");
 
         // a failed state is left only through reset
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         write_register(CONTROL, 16'h0001);
         repeat (2000) @(posedge clk125);
         read_register(STATE, value);
         check(value[2:0] == S_FAILED, "failed state left without reset");
         nominal_models();
         restart();
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "reset does not clear the failed state");
     endtask
@@ -522,7 +522,7 @@ module logic_bench;
         for (int s = 0; s < 16; s++)
             write_register(TAP + 8'(s), 16'(map[s]));
         check(sel == '0, "enables follow the map before the tap load");
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "tap map case did not reach mission");
 
@@ -564,7 +564,7 @@ module logic_bench;
         if (step == 4)
             write_register(PRBS_WORDS, 16'd200);
         if (step != 1)
-            i_ref      = I_REFERENCE;
+            i_ref = I_REFERENCE;
         settle(state, 20000);
         clk250_on = 1'b1;
 
@@ -586,19 +586,19 @@ module logic_bench;
 
         nominal_models();
         restart();
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         read_register(CYCLES + 8'd4, needed);
 
         restart();
         write_register(TIMEOUT + 8'd4, needed);
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_FAILED, $sformatf("PRBS step of %0d cycles passes a time-out of %0d", needed, needed));
 
         restart();
         write_register(TIMEOUT + 8'd4, needed + 16'd1);
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, $sformatf("PRBS step of %0d cycles fails a time-out of %0d", needed, needed + 1));
         read_register(CYCLES + 8'd4, value);
@@ -678,7 +678,7 @@ module logic_bench;
         nominal_models();
         restart();
         write_register(CONTROL, 16'h0001);
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "PRBS mission case did not reach mission");
         repeat (500) @(posedge clk125);
@@ -705,7 +705,7 @@ module logic_bench;
         // an error during the self-check fails the sequencer
         restart();
         write_register(PRBS_WORDS, 16'd400);
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         wait_state(S_PRBS_CHECK, 20000, reached);
         check(reached, "PRBS self-check never entered");
         repeat (40) @(negedge clk125);
@@ -797,7 +797,7 @@ module logic_bench;
 
         nominal_models();
         restart();
-        i_ref      = I_REFERENCE;
+        i_ref = I_REFERENCE;
         settle(state, 20000);
         check(state == S_MISSION, "data port case did not reach mission");
 
