@@ -140,7 +140,7 @@ def deck_head(header, netlist, extra):
         "* bias reference",
         "Iref     vcc    iref   dc 100u",
         "Rref     vcc    iref   1Meg",
-        "Xbias    iref   nbias  vcc  0  bias",
+        "Xbias    iref   nbias  bias_ready  vcc  vdd_shift  0  bias",
         "",
         "* CMOS clocks",
         f"Vck1g    ck1g_source   0  {clock_source(CK1G_RISE, 1e-9, 0, '{vdd}', CMOS_EDGE)}",

@@ -118,7 +118,7 @@ XCd2   vdd  vss  cap_cmim w=30u l=30u m=40    ; 54 pF, register bits only
 * reference current
 Iref   vcc   iref  100u
 Rref   vcc   iref  1meg
-Xbias  iref  nbias vcc vss bias
+Xbias  iref  nbias bias_ready vcc vdd vss bias
 
 * trim code 32
 Rq0    q0   vss  1k

@@ -50,7 +50,7 @@ XCDD1  vdd      0        cap_cmim w=100u l=100u
 VGND   ground   0        0     ; ground as a vector for the npn print
 IREF   vcc      iref     100u
 RREF   vcc      iref     1Meg
-XBIAS  iref     bias     vcc      0        bias
+XBIAS  iref     bias     bias_ready vcc  vdd      0        bias
 
 * =============================================================================
 * lines, 2 Gb/s, 50 ps 20-80% through the branch output resistance

@@ -30,7 +30,7 @@ VCL   vcl  0  {vdie-0.3}
 
 IREF  vcc  iref  100u
 RREF  vcc  iref  1Meg
-XBIAS iref bias vcc vss bias
+XBIAS iref bias bias_ready vcc vss vss bias
 
 .nodeset v(bias)=0.92 v(iref)=0.92
 

@@ -258,7 +258,7 @@ def write_deck(path, header, netlist, msb, lsb):
         "Vcc    vcc   0     {vcc}",
         "Iref   vcc   iref  100u",
         "Rref   vcc   iref  1meg",
-        "Xbias  iref  nbias vcc 0 bias",
+        "Xbias  iref  nbias bias_ready vcc 0 0 bias",
         "Xdac   0 0 0 0 0 vcc itail_l nbias vcc 0 trim_dac",
         "",
         "* static data, each base through its own predriver's 250 ohm load",

@@ -54,7 +54,10 @@ def netlist():
     lines.append("")
 
     lines.append("* bias")
-    lines.append("Xbias iref nbias vcc vss bias")
+    lines.append("Xbias iref nbias bias_ready vcc vdd vss bias")
+    lines.append("Cw_bias_ready bias_ready vss 2e-14   ; wire load estimate")
+    lines.append("Xready_p ready_in bias_ready vdd vdd sg13_lv_pmos w=0.84u l=0.13u   ; logic input")
+    lines.append("Xready_n ready_in bias_ready vss vss sg13_lv_nmos w=0.42u l=0.13u   ; logic input")
     lines.append("")
 
     lines.append("* level shifters")

@@ -236,7 +236,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     lines += supplies
     lines += [f"Iref {board} iref {IREF}",
               f"Rref {board} iref 1Meg",
-              f"Xbias iref nbias vcc {ground} bias",
+              f"Xbias iref nbias bias_ready vcc {ground} {ground} bias",
               ""]
 
     # ck8 crosses at CK8_FIRST + n * period
@@ -363,7 +363,7 @@ def build_ac(header, netlist, vcc, code=TRIM_CODE):
              f"Vvcc vcc 0 {vcc}",
              f"Iref vcc iref {IREF}",
              "Rref vcc iref 1Meg",
-             "Xbias iref nbias vcc 0 bias",
+             "Xbias iref nbias bias_ready vcc 0 0 bias",
              "",
              "* predriver levels through their loads"]
     for name, high, low in (("msb", "p", "n"), ("lsb", "n", "p")):

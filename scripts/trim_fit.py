@@ -111,7 +111,7 @@ def block_lines(header, netlist, vdd, code, inputs=("inp", "inn")):
              "* bias and register bits",
              "Iref   vcc   iref  100u",
              "Rref   vcc   iref  1meg",
-             "Xbias  iref  nbias vcc vss bias"]
+             "Xbias  iref  nbias bias_ready vcc vdd vss bias"]
     for k, bit in enumerate(code_bits(code)):
         lines.append(f"Vq{k}    q{k}s  vss   dc {vdd if bit else 0}")
         lines.append(f"Rq{k}    q{k}s  q{k}   1k")
