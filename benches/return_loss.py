@@ -11,6 +11,10 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+
+import pad_deck  # noqa: E402
+
 SLICES = 16
 PORT_OHM = 100.0
 FREQ_LOW = 10e6
@@ -256,10 +260,9 @@ def write_deck(path, header, netlist, msb, lsb):
         f".include {netlist}",
         "",
         "Vcc    vcc   0     {vcc}",
-        "Iref   vcc   iref  100u",
-        "Rref   vcc   iref  1meg",
-        "Xbias  iref  nbias vcc 0 bias",
-        "Xdac   0 0 0 0 0 vcc itail_l nbias vcc 0 trim_dac",
+        *pad_deck.reference("vcc"),
+        pad_deck.bias("iref", "nbias", "vcc", "0"),
+        pad_deck.trim_dac(["0"] * 5 + ["vcc"], "itail_l", "nbias", "vcc", "0"),
         "",
         "* static data, each base through its own predriver's 250 ohm load",
     ]
@@ -268,7 +271,8 @@ def write_deck(path, header, netlist, msb, lsb):
     for s in range(1, SLICES + 1):
         for net in levels:
             lines.append(f"R{net}{s}  s{net}  {net}{s}  250")
-        lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} drvp drvn nbias itail_l vcc 0 driver_slice")
+        lines.append(pad_deck.driver_slice(f"Xs{s}", (f"mp{s}", f"mn{s}"), (f"lp{s}", f"ln{s}"), ("drvp", "drvn"),
+                                           "nbias", "itail_l", "vcc", "0"))
     lines += [
         "",
         "* driver node bus, coils and pads",
@@ -276,10 +280,10 @@ def write_deck(path, header, netlist, msb, lsb):
         "Cwbn   drvn  0    15f",
         "Vsensep coilp drvp 0",
         "Vsensen coiln drvn 0",
-        "Xcoilp coilp padp 0  out_coil",
-        "Xcoiln coiln padn 0  out_coil",
-        "Xpadp  padp  vcc  0  pad_esd",
-        "Xpadn  padn  vcc  0  pad_esd",
+        pad_deck.out_coil("Xcoilp", "coilp", "padp", "0"),
+        pad_deck.out_coil("Xcoiln", "coiln", "padn", "0"),
+        pad_deck.pad_esd("Xpadp", "padp", "vcc", "0"),
+        pad_deck.pad_esd("Xpadn", "padn", "vcc", "0"),
         "",
         "* 100 ohm port and a differential 1 A ac drive",
         "Rtp    padp  vcc  50",
@@ -344,7 +348,7 @@ def run_coil(run_dir, header):
         f".include {header}",
         "Va     a  0  dc 0 ac 1",
         "Vb     b  0  0",
-        "Xcoil  a  b  0  out_coil",
+        pad_deck.out_coil("Xcoil", "a", "b", "0"),
         ".control",
         "set wr_singlescale",
         f"ac lin 80 {COIL_FREQ / 80:g} {COIL_FREQ:g}",

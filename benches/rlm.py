@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import npn_stress  # noqa: E402
+import pad_deck    # noqa: E402
 import pam4        # noqa: E402
 import trim_fit    # noqa: E402
 import trim_logic  # noqa: E402
@@ -264,22 +265,22 @@ def rlm_deck(header, netlist, vdd, vcc, code, symbols):
     lines += ["Vidlep sidlep vcc dc -0.1", "Vidlen sidlen vcc dc -0.4",
               "Ridlep sidlep idle_p 50", "Ridlen sidlen idle_n 50"]
     lines += ["", "* slices"]
-    enables = " ".join(f"en{k}" for k in range(6))
+    enables = [f"en{k}" for k in range(6)]
+    idle = ("idle_p", "idle_n")
     for s in range(1, SLICES + 1):
-        lines.append(f"Xpm{s}  idle_p idle_n mm_p mm_n idle_p idle_n {enables} "
-                     f"dmp{s} dmn{s} vcc vss nbias predriver")
-        lines.append(f"Xpl{s}  idle_p idle_n lm_p lm_n idle_p idle_n {enables} "
-                     f"dlp{s} dln{s} vcc vss nbias predriver")
-        lines.append(f"Xs{s}   dmp{s} dmn{s} dlp{s} dln{s} drv_p drv_n nbias itail_l vcc vss driver_slice")
+        msb, lsb = (f"dmp{s}", f"dmn{s}"), (f"dlp{s}", f"dln{s}")
+        lines.append(pad_deck.predriver(f"Xpm{s}", idle, ("mm_p", "mm_n"), idle, enables, msb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.predriver(f"Xpl{s}", idle, ("lm_p", "lm_n"), idle, enables, lsb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.driver_slice(f"Xs{s}", msb, lsb, ("drv_p", "drv_n"), "nbias", "itail_l", "vcc", "vss"))
     lines += [
         "",
         "* driver bus, coils, pads and far end",
         "Cwdp   drv_p  vss  15f   ; wire load estimate",
         "Cwdn   drv_n  vss  15f   ; wire load estimate",
-        "Xcoilp drv_p  pad_p vss out_coil",
-        "Xcoiln drv_n  pad_n vss out_coil",
-        "Xpadp  pad_p  vcc  vss  pad_esd",
-        "Xpadn  pad_n  vcc  vss  pad_esd",
+        pad_deck.out_coil("Xcoilp", "drv_p", "pad_p", "vss"),
+        pad_deck.out_coil("Xcoiln", "drv_n", "pad_n", "vss"),
+        pad_deck.pad_esd("Xpadp", "pad_p", "vcc", "vss"),
+        pad_deck.pad_esd("Xpadn", "pad_n", "vcc", "vss"),
         "Vtt    vtt    0    dc {vcc}",
         "Rfp    pad_p  vtt  50",
         "Rfn    pad_n  vtt  50",

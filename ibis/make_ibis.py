@@ -21,6 +21,7 @@ import corner_header  # noqa: E402
 import lane_model     # noqa: E402
 import model_deck     # noqa: E402
 import npn_stress     # noqa: E402
+import pad_deck       # noqa: E402
 import pam4           # noqa: E402
 import return_loss    # noqa: E402
 import trim_logic     # noqa: E402
@@ -262,19 +263,19 @@ def passive_deck(header, netlist, vcc, common):
              "Vpin pin 0 dc 0",
              "Vpower vcc_pad vcc 0",
              "Vground vss_pad 0 0",
-             "Xclamp pin vcc_pad vss_pad pad_esd",
+             pad_deck.pad_esd("Xclamp", "pin", "vcc_pad", "vss_pad"),
              "",
              "* pad alone at the output common mode",
              f"Vpad pad 0 dc {common:.4f} ac 1",
-             "Xpad pad vcc 0 pad_esd",
+             pad_deck.pad_esd("Xpad", "pad", "vcc", "0"),
              "",
              "* coil driven from each end, the other end held",
              "Va a 0 dc 0 ac 1",
              "Vb b 0 0",
-             "Xcoil a b 0 out_coil",
+             pad_deck.out_coil("Xcoil", "a", "b", "0"),
              "Vc c 0 0",
              "Vd d 0 dc 0 ac 1",
-             "Xcoil_back c d 0 out_coil",
+             pad_deck.out_coil("Xcoil_back", "c", "d", "0"),
              "",
              ".control",
              "set wr_singlescale",

@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
-import pam4  # noqa: E402
+import pad_deck  # noqa: E402
+import pam4      # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Timing and levels
@@ -42,7 +43,6 @@ WIRE_MUX_OUT    = 250e-15
 WIRE_SLICE      = 12e-15
 WIRE_PAD_BUS    = 15e-15
 REGISTER_OHM    = 1e3
-IREF            = 100e-6
 TERMINATION_OHM = 50.0
 
 PATTERN_START   = 0.3e-9
@@ -234,9 +234,8 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
 
     supplies, ground, board = supply_lines(vcc, package)
     lines += supplies
-    lines += [f"Iref {board} iref {IREF}",
-              f"Rref {board} iref 1Meg",
-              f"Xbias iref nbias vcc {ground} bias",
+    lines += [*pad_deck.reference(board),
+              pad_deck.bias("iref", "nbias", "vcc", ground),
               ""]
 
     # ck8 crosses at CK8_FIRST + n * period
@@ -285,18 +284,21 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     for k in range(6):
         rail = "vcc" if (code >> k) & 1 else ground
         lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
-    lines.append(f"Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc {ground} trim_dac")
+    codes = [f"code{k}" for k in range(6)]
+    lines.append(pad_deck.trim_dac(codes, "itail_l", "nbias", "vcc", ground, name="Xtrim"))
     lines.append("")
 
     lines.append("* switch matrix and driver slices")
     for s in range(16):
-        enables = " ".join(f"en{s}_{k}" for k in range(6))
+        enables = [f"en{s}_{k}" for k in range(6)]
         for bit in BITS:
-            inputs = " ".join(f"{tap}{bit}_p {tap}{bit}_n" for tap in TAPS)
-            lines.append(f"Xpd{bit}{s} {inputs} {enables} d{bit}{s}_p d{bit}{s}_n vcc {ground} nbias predriver")
+            taps = [pad_deck.pair(f"{tap}{bit}") for tap in TAPS]
+            lines.append(pad_deck.predriver(f"Xpd{bit}{s}", *taps, enables, pad_deck.pair(f"d{bit}{s}"),
+                                            "vcc", ground, "nbias"))
             lines.append(f"Cw_d{bit}{s}_p d{bit}{s}_p {ground} {WIRE_SLICE:.3g}")
             lines.append(f"Cw_d{bit}{s}_n d{bit}{s}_n {ground} {WIRE_SLICE:.3g}")
-        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc {ground} driver_slice")
+        lines.append(pad_deck.driver_slice(f"Xslice{s}", pad_deck.pair(f"dmsb{s}"), pad_deck.pair(f"dlsb{s}"),
+                                           pad_deck.pair("drv"), "nbias", "itail_l", "vcc", ground))
     lines.append("")
 
     if driver_load is not None:
@@ -316,10 +318,10 @@ def output_lines(coil, pad, inject, channel=True, ground="0", board="vcc"):
              f"Cw_drv_p drv_p {ground} {WIRE_PAD_BUS:.3g}",
              f"Cw_drv_n drv_n {ground} {WIRE_PAD_BUS:.3g}"]
     if coil:
-        lines.append(f"Xcoil_p drv_p pad_p {ground} out_coil")
-        lines.append(f"Xcoil_n drv_n pad_n {ground} out_coil")
-    lines += [f"Xpad_p {pad}_p vcc {ground} pad_esd",
-              f"Xpad_n {pad}_n vcc {ground} pad_esd",
+        lines.append(pad_deck.out_coil("Xcoil_p", "drv_p", "pad_p", ground))
+        lines.append(pad_deck.out_coil("Xcoil_n", "drv_n", "pad_n", ground))
+    lines += [pad_deck.pad_esd("Xpad_p", f"{pad}_p", "vcc", ground),
+              pad_deck.pad_esd("Xpad_n", f"{pad}_n", "vcc", ground),
               ""]
     if not channel:
         lines += ["* termination to VTT, the corner's VCC, at the pads",
@@ -335,8 +337,8 @@ def output_lines(coil, pad, inject, channel=True, ground="0", board="vcc"):
                   "Vprobe_n end_n far_n 0"]
     else:
         lines.append(f"Xchannel {pad}_p {pad}_n far_p far_n 0 channel")
-    lines += [f"Xfar_p far_p {board} 0 pad_esd",
-              f"Xfar_n far_n {board} 0 pad_esd",
+    lines += [pad_deck.pad_esd("Xfar_p", "far_p", board, "0"),
+              pad_deck.pad_esd("Xfar_n", "far_n", board, "0"),
               f"Rterm_p far_p {board} {TERMINATION_OHM:g}",
               f"Rterm_n far_n {board} {TERMINATION_OHM:g}",
               ""]
@@ -361,9 +363,8 @@ def build_ac(header, netlist, vcc, code=TRIM_CODE):
              "",
              "* supplies and reference",
              f"Vvcc vcc 0 {vcc}",
-             f"Iref vcc iref {IREF}",
-             "Rref vcc iref 1Meg",
-             "Xbias iref nbias vcc 0 bias",
+             *pad_deck.reference("vcc"),
+             pad_deck.bias("iref", "nbias", "vcc", "0"),
              "",
              "* predriver levels through their loads"]
     for name, high, low in (("msb", "p", "n"), ("lsb", "n", "p")):
@@ -372,7 +373,7 @@ def build_ac(header, netlist, vcc, code=TRIM_CODE):
     for k in range(6):
         rail = "vcc" if (code >> k) & 1 else "0"
         lines.append(f"Rcode{k} code{k} {rail} {REGISTER_OHM:g}")
-    lines.append("Xtrim code0 code1 code2 code3 code4 code5 itail_l nbias vcc 0 trim_dac")
+    lines.append(pad_deck.trim_dac([f"code{k}" for k in range(6)], "itail_l", "nbias", "vcc", "0", name="Xtrim"))
     lines.append("")
     lines.append("* driver slices")
     for s in range(16):
@@ -380,7 +381,8 @@ def build_ac(header, netlist, vcc, code=TRIM_CODE):
             for side in ("p", "n"):
                 level = "high" if side == high else "low"
                 lines.append(f"R{name}{s}{side} {name}_{level} d{name}{s}_{side} {PREDRIVER_OHM:g}")
-        lines.append(f"Xslice{s} dmsb{s}_p dmsb{s}_n dlsb{s}_p dlsb{s}_n drv_p drv_n nbias itail_l vcc 0 driver_slice")
+        lines.append(pad_deck.driver_slice(f"Xslice{s}", pad_deck.pair(f"dmsb{s}"), pad_deck.pair(f"dlsb{s}"),
+                                           pad_deck.pair("drv"), "nbias", "itail_l", "vcc", "0"))
     lines.append("")
     lines += output_lines(coil, pad, inject=True)
     n = STEPS_PER_UI * RECORD_UI

@@ -12,6 +12,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pad_deck  # noqa: E402
+
 BITS = 6
 CODES = 1 << BITS
 MID_CODE = CODES // 2
@@ -109,16 +113,15 @@ def block_lines(header, netlist, vdd, code, inputs=("inp", "inn")):
     """
     lines = [f".include {header}", f".include {netlist}", "",
              "* bias and register bits",
-             "Iref   vcc   iref  100u",
-             "Rref   vcc   iref  1meg",
-             "Xbias  iref  nbias vcc vss bias"]
+             *pad_deck.reference("vcc"),
+             pad_deck.bias("iref", "nbias", "vcc", "vss")]
     for k, bit in enumerate(code_bits(code)):
         lines.append(f"Vq{k}    q{k}s  vss   dc {vdd if bit else 0}")
         lines.append(f"Rq{k}    q{k}s  q{k}   1k")
     for k in range(BITS):
         lines.append(f"Xlq{k}   q{k} vdd vcc vss code{k} static_ls")
     lines += [
-        "Xdac   code0 code1 code2 code3 code4 code5 itail_l nbias vcc vss trim_dac",
+        pad_deck.trim_dac([f"code{k}" for k in range(BITS)], "itail_l", "nbias", "vcc", "vss"),
         "",
         "* replica and comparator",
         "Vsw    sws   vss   dc 0",

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# =============================================================================
+# pad_deck.py  instance lines of the driver at the pad
+# =============================================================================
+
+# Every deck that holds the driver at the pad writes its blocks through
+# these, so a change of a cell's ports is one line here.
+
+
+def pair(name):
+    """The (p, n) nets of a differential name."""
+    return (f"{name}_p", f"{name}_n")
+
+
+def nets(*groups):
+    """Net names of single nets and (p, n) pairs, in order."""
+    names = []
+    for group in groups:
+        names += [group] if isinstance(group, str) else list(group)
+    return " ".join(names)
+
+
+# -----------------------------------------------------------------------------
+# Bias and trim
+# -----------------------------------------------------------------------------
+
+def reference(supply, iref="iref"):
+    """100 uA reference current into the bias cell's input."""
+    return [f"Iref {supply} {iref} 100u",
+            f"Rref {supply} {iref} 1meg"]
+
+
+def bias(iref, nbias, vcc, vss, name="Xbias"):
+    return f"{name} {iref} {nbias} {vcc} {vss} bias"
+
+
+def trim_dac(codes, itail, nbias, vcc, vss, name="Xdac"):
+    return f"{name} {nets(*codes)} {itail} {nbias} {vcc} {vss} trim_dac"
+
+
+# -----------------------------------------------------------------------------
+# Predriver and slice
+# -----------------------------------------------------------------------------
+
+def predriver(name, pre, main, post, enables, out, vcc, vss, nbias):
+    return f"{name} {nets(pre, main, post, *enables, out)} {vcc} {vss} {nbias} predriver"
+
+
+def driver_slice(name, msb, lsb, out, nbias, itail, vcc, vss):
+    return f"{name} {nets(msb, lsb, out)} {nbias} {itail} {vcc} {vss} driver_slice"
+
+
+# -----------------------------------------------------------------------------
+# Coil and pad
+# -----------------------------------------------------------------------------
+
+def out_coil(name, inner, outer, vss):
+    return f"{name} {inner} {outer} {vss} out_coil"
+
+
+def pad_esd(name, pad, vcc, vss):
+    return f"{name} {pad} {vcc} {vss} pad_esd"
