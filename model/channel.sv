@@ -13,39 +13,6 @@ module channel #(
     output real  far
 );
 
-    real taps [0:SIZE-1];
-    real history [0:2*SIZE-1];
-    int  length;
-    int  delay;
-    int  head = 0;
-    real sum;
-
-    initial begin
-        string path;
-        int    file;
-        if (!$value$plusargs("channel=%s", path))
-            $fatal(1, "channel: no +channel= response file");
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "channel: cannot open %s", path);
-        if ($fscanf(file, "%d %d", delay, length) != 2 || length < 1 || delay < 0 || delay + length > SIZE)
-            $fatal(1, "channel: bad response header in %s", path);
-        for (int k = 0; k < length; k++)
-            if ($fscanf(file, "%f", taps[k]) != 1)
-                $fatal(1, "channel: response %s ends at tap %0d", path, k);
-        $fclose(file);
-        for (int k = 0; k < 2 * SIZE; k++)
-            history[k] = 0.0;
-    end
-
-    always @(posedge tick) begin
-        history[head]        = pad;
-        history[head + SIZE] = pad;
-        sum = 0.0;
-        for (int k = 0; k < length; k++)
-            sum += taps[k] * history[head + SIZE - delay - k];
-        head = (head + 1) & (SIZE - 1);
-        far <= sum;
-    end
+    response_ladder #(.SIZE(SIZE), .NAME("channel")) ladder (.tick(tick), .sample(pad), .result(far));
 
 endmodule

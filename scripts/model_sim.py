@@ -17,7 +17,8 @@ import pam4                # noqa: E402
 
 MODEL_DIR = ROOT / "model"
 SOURCES = ("ecl_front.sv", "tap_chain.sv", "final_mux.sv", "predriver.sv", "driver_slice.sv",
-           "driver.sv", "output_network.sv", "channel.sv", "far_end.sv", "lane_model.sv")
+           "driver.sv", "response_ladder.sv", "output_network.sv", "channel.sv", "far_end.sv",
+           "lane_model.sv")
 DT = deck.DT
 SETTLE_SYMBOLS = 64
 TAIL_SYMBOLS = 24
