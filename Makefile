@@ -8,7 +8,7 @@ CONFIG  := signoff/lane.toml
 CORNER  ?= typical
 CORNERS ?= signoff/lane.limits.toml
 
-BLOCKS  := ecl_front ecl_back final_mux_edge driver
+BLOCKS  := ecl_front driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 

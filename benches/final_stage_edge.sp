@@ -7,9 +7,9 @@
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
-* As in final_mux_edge.sp: ck8_p crosses ck8_n rising at the source at
-* t = tck + n*125 ps, and E and O carry runs of three bits, so each output
-* holds six UI between its edges. All six muxes switch together.
+* ck8_p crosses ck8_n rising at the source at t = tck + n*125 ps, and E and O
+* carry runs of three bits, so each output holds six UI between its edges. All
+* six muxes switch together.
 
 .param tck      = 100p
 .param tstop    = 2.1n
@@ -19,7 +19,8 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-* The die supply sits 0.17 V under the corner's VCC, as in ecl_back.sp.
+* The die supply sits 0.17 V under the corner's VCC, the drop that the rest of
+* the lane draws through the package at -40 C.
 
 .param die_drop = 0.17
 .param vdie     = {vcc - die_drop}
@@ -83,8 +84,8 @@ XFS
 * -----------------------------------------------------------------------------
 * Each output side carries 32 predriver bases, sixteen running and sixteen
 * idle, and the bus beyond the block's pins. The running pairs are separate
-* instances, as in final_mux_edge.sp, because m scales the kit HBT's current
-* but not its thermal resistance.
+* instances, because m scales the kit HBT's current but not its thermal
+* resistance.
 
 .subckt predriver_pair a b vcl vss bias
 XQA   vcl  a  tail  vss  npn13G2 Nx=1                         ; predriver input device
@@ -171,7 +172,7 @@ foreach mux premsb mainmsb postmsb prelsb mainlsb postlsb
   let edge_rising[2] = 1
   let edge_rise_max = -1
   let edge_fall_max = -1
-  source $ROOT/benches/ecl_back_edges.sp
+  source $ROOT/benches/final_stage_edges.sp
   remcirc
   if edge_rise_max < 0 or edge_fall_max < 0
     echo edges of $mux not measured
@@ -246,7 +247,7 @@ set device_emitter   = ( $device_emitter xfs.xfinalpostlsb.e_tail xfs.xfinalpost
 set device_collector = ( $device_collector q_postlsb_n q_postlsb_p q_postlsb_n q_postlsb_p xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_o )
 set device_base      = ( $device_base xfs.xfinalpostlsb.e_buf_p xfs.xfinalpostlsb.e_buf_n xfs.xfinalpostlsb.o_buf_p xfs.xfinalpostlsb.o_buf_n xfs.c8f_p xfs.c8f_n )
 set device_emitter   = ( $device_emitter xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_o xfs.xfinalpostlsb.sel_o xfs.xfinalpostlsb.sel_tail xfs.xfinalpostlsb.sel_tail )
-source $ROOT/benches/ecl_back_stress.sp
+source $ROOT/benches/final_stage_stress.sp
 remcirc
 echo npn13G2 devices checked: $&device_total
 echo vbc_max_v = $&vbc_max_v

@@ -23,8 +23,8 @@ BUILD = ROOT / "build" / "crossed"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 COMMAND_BENCHES = ["return_loss", "rlm", "model", "branch", "lane"]
-BLOCK_BENCHES   = ["ecl_front", "ecl_back", "driver"]
-DEFAULT_BENCHES = ["return_loss", "ecl_front", "ecl_back", "driver", "rlm", "model", "branch"]
+BLOCK_BENCHES   = ["ecl_front", "driver"]
+DEFAULT_BENCHES = ["return_loss", "ecl_front", "driver", "rlm", "model", "branch"]
 MAX_WORKERS     = 2
 
 # figures of the summary table, by bench

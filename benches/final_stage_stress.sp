@@ -1,5 +1,5 @@
 * =============================================================================
-* ecl_back_stress.sp  worst npn13G2 Vbc and Vce after a start time
+* final_stage_stress.sp  worst npn13G2 Vbc and Vce after a start time
 * =============================================================================
 * Reads the string lists device_collector, device_base and device_emitter and
 * the vector stress_from. Sets measure_failed on any node it cannot read.

@@ -1,5 +1,5 @@
 * =============================================================================
-* ecl_back_edges.sp  20-80% edge times of a differential output
+* final_stage_edges.sp  20-80% edge times of a differential output
 * =============================================================================
 * Reads edge_plus and edge_minus, the vectors edge_start (search start of each
 * edge) and edge_rising (1 rising, 0 falling), and the settled levels
