@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 
 import pad_deck  # noqa: E402
+import waveform  # noqa: E402
 
 SLICES = 16
 PORT_OHM = 100.0
@@ -37,27 +38,10 @@ class BenchError(Exception):
 
 def read_table(path, columns, min_rows):
     """Numbers of a wrdata file, refused when short, ragged or not finite."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} missing")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != columns:
-                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
-            rows.append(values)
-    table = np.array(rows, dtype=float)
-    if len(rows) < min_rows:
-        raise BenchError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: value not finite")
-    return table
+    try:
+        return waveform.read_table(path, columns, min_rows)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 def side_rc(freq, y_side):

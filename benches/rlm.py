@@ -20,6 +20,7 @@ import pad_deck    # noqa: E402
 import pam4        # noqa: E402
 import trim_fit    # noqa: E402
 import trim_logic  # noqa: E402
+import waveform    # noqa: E402
 
 SLICES = 16
 UI = 62.5e-12
@@ -107,28 +108,10 @@ def level_means(time, volts, symbols, ui, start, first):
 
 
 def read_table(path, columns, min_rows=100):
-    """Numbers of a wrdata file, refused when short, ragged or not finite."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} missing")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != columns:
-                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
-            rows.append(values)
-    if len(rows) < min_rows:
-        raise BenchError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: value not finite")
-    return table
+    try:
+        return waveform.read_table(path, columns, min_rows)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_wave(path):

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pad_deck  # noqa: E402
+import waveform  # noqa: E402
 
 BITS = 6
 CODES = 1 << BITS
@@ -198,24 +199,7 @@ def offset_deck(header, netlist, vdd, vcc):
 
 def read_search(path, vdd):
     """Decisions and input of the search, read half a cycle after each edge."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path} missing")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise FitError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != 3:
-                raise FitError(f"{path}: {len(values)} columns, 3 expected")
-            rows.append(values)
-    table = np.array(rows, dtype=float)
-    if len(rows) < 100 or not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: short or not finite")
+    table = read_table(path, 3, 100)
     time, dif, q = table[:, 0], table[:, 1], table[:, 2]
     half = CLOCK_NS / 2 * 1e-9
     steps = []
@@ -265,29 +249,18 @@ def run_deck(folder, name, lines):
     return done.stdout
 
 
+def read_table(path, columns, min_rows):
+    try:
+        return waveform.read_table(path, columns, min_rows)
+    except waveform.WaveformError as error:
+        raise FitError(str(error)) from None
+
+
 def read_points(path):
     """Rows of the code sweep, refused when short, ragged or not finite."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path} missing")
-    width = 1 + len(probe_names())
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise FitError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != width:
-                raise FitError(f"{path}: {len(values)} columns, {width} expected")
-            rows.append(values)
-    table = np.array(rows, dtype=float)
-    if len(rows) != CODES:
-        raise FitError(f"{path}: {len(rows)} codes, {CODES} expected")
-    if not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: value not finite")
+    table = read_table(path, 1 + len(probe_names()), CODES)
+    if len(table) != CODES:
+        raise FitError(f"{path}: {len(table)} codes, {CODES} expected")
     if not np.allclose(table[:, 0], np.arange(CODES)):
         raise FitError(f"{path}: codes out of order")
     return table

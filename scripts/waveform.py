@@ -42,6 +42,31 @@ def read_wrdata(path, expected, t_end):
     return data
 
 
+def read_table(path, columns, min_rows=1):
+    """Numbers of a wrdata file without names, refused when short, ragged or not finite."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path} missing")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                values = [float(field) for field in text.split()]
+            except ValueError:
+                raise WaveformError(f"{path}: unparsed line {text[:60]!r}") from None
+            if len(values) != columns:
+                raise WaveformError(f"{path}: {len(values)} columns, {columns} expected")
+            rows.append(values)
+    if len(rows) < min_rows:
+        raise WaveformError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
+    table = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: value not finite")
+    return table
+
+
 # -----------------------------------------------------------------------------
 # Edges and timing
 # -----------------------------------------------------------------------------

@@ -154,3 +154,28 @@ def test_wrdata_garbled_fails(tmp_path):
     garbled = write_record(tmp_path / "garbled.txt", 12, "1e-9 x\n")
     with pytest.raises(WaveformError, match="garbled"):
         waveform.read_wrdata(garbled, ["v(a)"], 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Tables without names
+# -----------------------------------------------------------------------------
+
+def test_read_table_known_answer(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 1.0e-9  2.5\n\n 2.0e-9  -0.5\n")
+    table = waveform.read_table(str(path), 2, 2)
+    assert table.shape == (2, 2)
+    assert table[1, 1] == -0.5 and table[0, 0] == 1.0e-9
+
+
+@pytest.mark.parametrize("text", ["1 2\n3\n", "1 2\n3 x\n", "1 2\n3 nan\n", "1 2\n"])
+def test_read_table_refuses_garbled_or_short(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError):
+        waveform.read_table(str(path), 2, 2)
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        waveform.read_table(str(tmp_path / "absent.txt"), 2)
