@@ -25,11 +25,16 @@ SLICES     = 16
 POSTS      = range(0, 7)
 # Device stress is read at the two ends of the range, which use every tap and
 # sign that the others do and hold the pad's widest and narrowest settled levels
-STRESSED   = (0, 6)
+STRESSED   = ("p0", "p6")
 LEAD       = 2
-RUN        = 4
-TAIL       = 0.2e-9
+RUN        = 2
 MAX_STEP   = 2e-12
+
+# The pattern starts at the clock's first edge, two ck8 periods ahead of the
+# model fit's start. The run ends 0.1 ns after the last symbol is sent, about
+# 30 ps after the far end has shown it at typical.
+START      = model_deck.PATTERN_START - 2 * model_deck.CK8_PERIOD
+TAIL       = 0.1e-9
 # A far-end edge may sit this far off the grid that the other edges set
 EDGE_SLACK = 0.25
 
@@ -43,6 +48,7 @@ HIGH       = (1, 0)
 HARD_FAILURE = re.compile(r"\berror\b|aborted|timestep too small|out of memory", re.I)
 SINGULAR     = re.compile(r"singular matrix", re.I)
 STEPPED      = re.compile(r"(gmin|source) stepping completed", re.I)
+RUN_MARK     = "deemphasis_run"
 
 
 class BenchError(Exception):
@@ -60,6 +66,11 @@ def pattern(lead=LEAD, run=RUN):
     however short it is.
     """
     return [LOW] * lead + [HIGH] * run + [LOW] * run
+
+
+def runs():
+    """(name, signed tap counts) of each transient, in the order printed."""
+    return [(f"p{post}", (0, SLICES - post, -post)) for post in POSTS]
 
 
 def runs_of(highs):
@@ -135,19 +146,22 @@ def refine_grid(times, volts, highs, start, ui=UI):
 
 
 def deemphasis(times, volts, highs, ui=UI):
-    """De-emphasis in dB, from the first UI after an edge and the settled UI.
+    """De-emphasis in dB, from the first UI after an edge and the settled level.
 
     Every symbol is sampled half a UI after the start that refine_grid fits.
     The first-UI swing is the mean of the first symbol of each high run after
     an edge less that of each low run after an edge. The settled swing is
-    the same of the last symbol of every run. The figure is 20 log10 of the
-    first-UI swing over the settled swing.
+    twice the last symbol of the leading low run, which is the operating
+    point, since the differential far end is symmetric. The figure is 20 log10
+    of the first-UI swing over the settled swing.
     """
     times = np.asarray(times, float)
     volts = np.asarray(volts, float)
     runs = runs_of(highs)
     if any(last - first < 1 for first, last, _ in runs[1:]):
         raise BenchError("a run after an edge is shorter than two symbols")
+    if runs[0][2]:
+        raise BenchError("the pattern must lead with a low run")
     start = edge_grid(times, volts, highs, ui)
     if start + 0.5 * ui < times[0] or start + (len(highs) - 0.5) * ui > times[-1]:
         raise BenchError("the record does not reach every symbol centre")
@@ -158,13 +172,10 @@ def deemphasis(times, volts, highs, ui=UI):
     sampled = np.interp(centres, times, volts)
 
     first = {True: [], False: []}
-    settled = {True: [], False: []}
-    for index, (begin, end, high) in enumerate(runs):
-        if index > 0:
-            first[high].append(sampled[begin])
-        settled[high].append(sampled[end])
+    for begin, _, high in runs[1:]:
+        first[high].append(sampled[begin])
     first_swing = np.mean(first[True]) - np.mean(first[False])
-    settled_swing = np.mean(settled[True]) - np.mean(settled[False])
+    settled_swing = -2 * sampled[runs[0][1]]
     if first_swing <= 0 or settled_swing <= 0:
         raise BenchError(f"swings of {first_swing * 1e3:.1f} mV and {settled_swing * 1e3:.1f} mV "
                          "have no de-emphasis in dB")
@@ -222,57 +233,97 @@ def log_failures(text):
 
 
 def stop_time(count):
-    return model_deck.PATTERN_START + count * UI + TAIL
+    return START + count * UI + TAIL
 
 
-def control(saves, stress, stop):
-    return [".options klu",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            *saves,
-            f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-            "if length(time) < 100",
-            "  echo deemphasis_error = transient stopped early",
-            "end",
-            "let far = v(pad_p) - v(pad_n)",
-            "wrdata far.txt far",
-            *stress,
-            ".endc",
-            ".end",
-            ""]
+def register_alters(vcc, counts):
+    """alter lines that set every tap enable for signed counts."""
+    lines = []
+    for s, chosen in enumerate(model_deck.enabled_bits(counts)):
+        lines += [f"alter ven{s}_{k} dc = {vcc if k == chosen else 0}" for k in range(6)]
+    return lines
 
 
-def run_post(run_dir, header, netlist, vcc, post):
-    """Far end of p post slices with the minus sign and 16 - p main slices."""
-    folder = run_dir / f"p{post}"
-    folder.mkdir(parents=True, exist_ok=True)
+def control(vcc, saves, stress, stop):
+    """One transient a run, each from its own operating point.
+
+    The runs share one ngspice session, and the runs whose stress is read go
+    last, as their save list slows the others.
+    """
+    order = [item for item in runs() if item[0] not in STRESSED] + \
+            [item for item in runs() if item[0] in STRESSED]
+    lines = [".options klu",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "save v(pad_p) v(pad_n)"]
+    for name, counts in order:
+        if name == order[-len(STRESSED)][0]:
+            lines += saves
+        lines += [f"echo {RUN_MARK} {name}",
+                  *register_alters(vcc, counts),
+                  f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
+                  "if length(time) < 100",
+                  f"  echo deemphasis_error = transient {name} stopped early",
+                  "end",
+                  "let far = v(pad_p) - v(pad_n)",
+                  f"wrdata far_{name}.txt far"]
+        if name in STRESSED:
+            lines += stress
+        lines.append("destroy all")
+    return lines + [".endc", ".end", ""]
+
+
+def split_log(log):
+    """{run name: its part of the log}, each run's part after its mark."""
+    parts = {}
+    for block in log.split(RUN_MARK)[1:]:
+        name, _, text = block.partition("\n")
+        parts[name.strip()] = text
+    missing = [name for name, _ in runs() if name not in parts]
+    if missing:
+        raise BenchError(f"the log holds no run {missing[0]}")
+    return parts
+
+
+def run_all(run_dir, header, netlist, vcc):
+    """De-emphasis of every run and the device stress of the stressed ones."""
     symbols = pattern()
-    text, pad = model_deck.build(header, netlist, vcc, counts=(0, SLICES - post, -post), symbols=symbols,
-                                 title=f"pamdrv13 de-emphasis, {post} post slices", channel=False)
+    first_counts = runs()[0][1]
+    text, pad = model_deck.build(header, netlist, vcc, counts=first_counts, symbols=symbols,
+                                 title="pamdrv13 de-emphasis, post slices", channel=False, start=START,
+                                 register_sources=True)
     if pad != "pad":
         raise BenchError("the output coil is not defined, so the pads are not the far end")
-    if post in STRESSED:
-        saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=folder,
-                                                 vectors=["v(pad_p)", "v(pad_n)"])
-    else:
-        saves, stress = ["save v(pad_p) v(pad_n)"], []
+    saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir,
+                                             vectors=["v(pad_p)", "v(pad_n)"])
     stop = stop_time(len(symbols))
-    deck = folder / "deemphasis.sp"
-    (folder / "far.txt").unlink(missing_ok=True)
-    deck.write_text(text + "\n" + "\n".join(control(saves, stress, stop)))
+    deck = run_dir / "deemphasis.sp"
+    for name, _ in runs():
+        (run_dir / f"far_{name}.txt").unlink(missing_ok=True)
+    deck.write_text(text + "\n" + "\n".join(control(vcc, saves, stress, stop)))
     try:
-        log = spice_start.run(folder, deck.name, failure=HARD_FAILURE)
+        log = spice_start.run(run_dir, deck.name, failure=HARD_FAILURE)
     except spice_start.SpiceError as error:
-        raise BenchError(f"p = {post}: {error}") from None
+        raise BenchError(str(error)) from None
     failures = log_failures(log)
     if failures:
-        raise BenchError(f"p = {post}: ngspice failed, {failures[0]}")
+        raise BenchError(f"ngspice failed, {failures[0]}")
     if "deemphasis_error" in log:
-        raise BenchError(f"p = {post}: transient stopped early, see {folder / (deck.name + '.log')}")
-    times, volts = read_far(folder / "far.txt", stop)
-    result = deemphasis(times, volts, [symbol == HIGH for symbol in symbols])
-    return result, npn_stress.parse(log) if post in STRESSED else None
+        raise BenchError(f"a transient stopped early, see {deck}.log")
+    parts = split_log(log)
+
+    results, stresses = {}, []
+    highs = [symbol == HIGH for symbol in symbols]
+    for name, _ in runs():
+        times, volts = read_far(run_dir / f"far_{name}.txt", stop)
+        try:
+            results[name] = deemphasis(times, volts, highs)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
+        if name in STRESSED:
+            stresses.append(npn_stress.parse(parts[name]))
+    return results, stresses
 
 
 def cpu_seconds():
@@ -300,17 +351,15 @@ def main():
             raise BenchError(f"{path} is missing")
     vcc = float(env("SIGNOFF_VCC"))
 
-    measured, stresses = [], []
+    results, stresses = run_all(run_dir, header, netlist, vcc)
+    measured = []
     for post in POSTS:
-        result, stress = run_post(run_dir, header, netlist, vcc, post)
+        result = results[f"p{post}"]
         measured.append(result["db"])
-        if stress is not None:
-            stresses.append(stress)
         print(f"deemphasis_p{post}_db = {result['db']:.4f}")
         print(f"deemphasis_p{post}_formula_db = {formula_db(post):.4f}")
         print(f"swing_p{post}_first_mv = {result['first_mv']:.2f}")
         print(f"swing_p{post}_settled_mv = {result['settled_mv']:.2f}")
-        sys.stdout.flush()
 
     print(f"monotonic = {monotonic(measured)}")
     print(f"max_db = {max(measured):.4f}")

@@ -104,6 +104,11 @@ def slice_taps(counts):
     return taps
 
 
+def enabled_bits(counts):
+    """Index of the one enable set in each slice's six for signed counts."""
+    return [2 * TAPS.index(tap) + (sign < 0) for tap, sign in slice_taps(counts)]
+
+
 def counts_of_map(path):
     """Signed (pre, main, post) counts of a tap map file, main all plus."""
     counts = {"pre": [], "main": [], "post": []}
@@ -215,15 +220,19 @@ def supply_lines(vcc, package):
 
 def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
           title="pamdrv13 model fit, final muxes to the far end", channel=True, package=None,
-          driver_load=None):
+          driver_load=None, start=PATTERN_START, register_sources=False):
     """Deck text of the tap pattern transient, final muxes to the far end.
 
     Without channel the 50 ohm far end sits at the pads. With a package the
     die's supplies are vcc and vss, and the bench sources, the reference
     current, the channel and the far end stay on the board's. Lines given as
     driver_load replace the coil, pads and everything behind them, so the
-    driver node drv_p, drv_n keeps only its bus wiring.
+    driver node drv_p, drv_n keeps only its bus wiring. With register_sources
+    each register bit is a source Ven{s}_{k} at 0 V or VCC behind its 1 k, so
+    a run can alter the tap map, which needs the die's VCC on the source.
     """
+    if register_sources and package is not None:
+        raise DeckError("register sources stand for the die's VCC, which a package moves")
     symbols = pattern() if symbols is None else symbols
     coil = has_coil(header, netlist)
     pad = "pad" if coil else "drv"
@@ -252,7 +261,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
               ""]
 
     # E shows in the clock-high half of period n, O in the low half
-    start_period = PATTERN_START / CK8_PERIOD
+    start_period = start / CK8_PERIOD
     first_high = CK8_FIRST + BUFFER_DELAY + int(round(start_period)) * CK8_PERIOD
     streams = tap_bits(symbols)
     lines.append("* tap streams from latch-like sources, E and O of each final mux")
@@ -276,9 +285,12 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")
-    for s, (tap, sign) in enumerate(slice_taps(counts)):
-        chosen = 2 * TAPS.index(tap) + (sign < 0)
+    for s, chosen in enumerate(enabled_bits(counts)):
         for k in range(6):
+            if register_sources:
+                lines.append(f"Ven{s}_{k} enr{s}_{k} {ground} dc {vcc if k == chosen else 0}")
+                lines.append(f"Ren{s}_{k} en{s}_{k} enr{s}_{k} {REGISTER_OHM:g}")
+                continue
             rail = "vcc" if k == chosen else ground
             lines.append(f"Ren{s}_{k} en{s}_{k} {rail} {REGISTER_OHM:g}")
     for k in range(6):

@@ -357,38 +357,44 @@ def stress_lines(npns, tails=()):
     rises through triode each time the switch gate ramps up, and those
     instants say nothing about its compliance, while a tail held in triode
     with the switch fully on has a settled drain and still counts.
+
+    Each device reuses the same vector names, cleared first. ngspice slows
+    with every new vector name in a plot (five times over 500 devices), and
+    the clearing keeps a failed let from echoing the last device's figure.
     """
     lines = [f'echo "{PREFIX}_count {len(npns)} {len(tails)}"']
-    for i, device in enumerate(npns):
+    for device in npns:
         c, b, e = (voltage(node) for node in device[1:])
         lines += [
-            f"let npn_vbc_{i} = vecmax({b} - {c})",
-            f"let npn_ic_wave_{i} = {npn_name(device)}[ic]",
-            f"let npn_off_{i} = npn_ic_wave_{i} lt ({CONDUCTING} * vecmax(npn_ic_wave_{i}))",
-            f"let npn_vce_min_{i} = vecmin(({c} - {e}) + {UNCOUNTED} * (npn_off_{i} gt 0))",
-            f"let npn_vce_max_{i} = vecmax({c} - {e})",
-            f"let npn_ic_{i} = mean(npn_ic_wave_{i})",
-            f"let npn_vce_run_{i} = vecmin({c} - {e})",
-            f'echo "{PREFIX} {device.instance} $&npn_vbc_{i} $&npn_vce_min_{i} $&npn_vce_max_{i} '
-            f'$&npn_ic_{i} $&npn_vce_run_{i}"',
+            "unlet npn_vbc npn_ic_wave npn_off npn_vce_min npn_vce_max npn_ic npn_vce_run",
+            f"let npn_vbc = vecmax({b} - {c})",
+            f"let npn_ic_wave = {npn_name(device)}[ic]",
+            f"let npn_off = npn_ic_wave lt ({CONDUCTING} * vecmax(npn_ic_wave))",
+            f"let npn_vce_min = vecmin(({c} - {e}) + {UNCOUNTED} * (npn_off gt 0))",
+            f"let npn_vce_max = vecmax({c} - {e})",
+            "let npn_ic = mean(npn_ic_wave)",
+            f"let npn_vce_run = vecmin({c} - {e})",
+            f'echo "{PREFIX} {device.instance} $&npn_vbc $&npn_vce_min $&npn_vce_max '
+            '$&npn_ic $&npn_vce_run"',
         ]
-    for i, device in enumerate(tails):
+    for device in tails:
         name = mos_name(device.instance)
-        lines += [f"let tail_ids_{i} = {name}[ids]",
-                  f"let tail_out_{i} = tail_ids_{i} lt ({CARRYING} * mean(tail_ids_{i}))"]
+        lines += ["unlet tail_ids tail_out tail_margin tail_mean",
+                  f"let tail_ids = {name}[ids]",
+                  f"let tail_out = tail_ids lt ({CARRYING} * mean(tail_ids))"]
         if device.switches:
             counts = device.switch_fingers or (1,) * len(device.switches)
             through = " + ".join(f"{count} * {mos_name(switch)}[ids]" if count > 1 else f"{mos_name(switch)}[ids]"
                                  for switch, count in zip(device.switches, counts))
-            tail = f"{device.fingers} * tail_ids_{i}" if device.fingers > 1 else f"tail_ids_{i}"
+            tail = f"{device.fingers} * tail_ids" if device.fingers > 1 else "tail_ids"
             lines += [
-                f"let tail_out_{i} = tail_out_{i} + (abs({through} - {tail}) gt ({SETTLED} * {tail}))",
-                f"let tail_out_{i} = tail_out_{i} + (abs(deriv({voltage(device.drain)})) gt {SETTLED_SLEW:g})",
+                f"let tail_out = tail_out + (abs({through} - {tail}) gt ({SETTLED} * {tail}))",
+                f"let tail_out = tail_out + (abs(deriv({voltage(device.drain)})) gt {SETTLED_SLEW:g})",
             ]
         lines += [
-            f"let tail_margin_{i} = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out_{i} gt 0))",
-            f"let tail_mean_{i} = mean(tail_ids_{i})",
-            f'echo "{TAIL_PREFIX} {device.instance} $&tail_margin_{i} $&tail_mean_{i} {int(bool(device.switches))}"',
+            f"let tail_margin = vecmin({name}[vsat] + {UNCOUNTED} * (tail_out gt 0))",
+            "let tail_mean = mean(tail_ids)",
+            f'echo "{TAIL_PREFIX} {device.instance} $&tail_margin $&tail_mean {int(bool(device.switches))}"',
         ]
     return lines
 

@@ -79,7 +79,7 @@ def test_inverted_record_is_refused():
 
 def test_record_ending_early_is_refused():
     times, volts, highs = far_record(2)
-    keep = times < START + 8 * UI
+    keep = times < START + (len(highs) - 2) * UI
     with pytest.raises(deemphasis.BenchError):
         deemphasis.deemphasis(times[keep], volts[keep], highs)
 
@@ -95,6 +95,60 @@ def test_extra_edge_is_refused():
 
 def test_runs_of_the_pattern():
     assert deemphasis.runs_of([0, 0, 1, 1, 1, 1, 0, 0, 0, 0]) == [(0, 1, False), (2, 5, True), (6, 9, False)]
+
+
+def test_settled_level_comes_from_the_leading_run():
+    # the runs after the edges sit 3 % short of their level in their second
+    # symbol, which the figure must not see
+    times, volts, highs = far_record(4)
+    late = times > START + 3 * UI
+    volts = volts.copy()
+    volts[late] *= 0.97
+    result = deemphasis.deemphasis(times, volts, highs)
+    assert result["settled_mv"] == pytest.approx(2 * 8 * 35, rel=1e-3)
+    assert result["first_mv"] == pytest.approx(16 * 35 * (1 + 0.97), rel=1e-3)
+
+    # a leading run at twice the level halves the settled swing's share
+    lead = times < START + 2 * UI
+    volts[lead] *= 2
+    doubled = deemphasis.deemphasis(times, volts, highs)
+    assert doubled["settled_mv"] == pytest.approx(2 * result["settled_mv"], rel=1e-3)
+
+
+def test_pattern_leading_high_is_refused():
+    times, volts, highs = far_record(2)
+    with pytest.raises(deemphasis.BenchError):
+        deemphasis.deemphasis(times, -volts, [not high for high in highs])
+
+
+# -----------------------------------------------------------------------------
+# Runs in one session
+# -----------------------------------------------------------------------------
+
+def test_register_alters_set_the_tap_map():
+    lines = deemphasis.register_alters(2.5, (0, 12, -4))
+    assert len(lines) == 16 * 6
+    high = [line.split()[1] for line in lines if line.endswith("= 2.5")]
+    assert high == [f"ven{s}_2" for s in range(12)] + [f"ven{s}_5" for s in range(12, 16)]
+    assert all(line.endswith("= 0") for line in lines if line.split()[1] not in high)
+
+
+def test_stressed_runs_go_last_with_their_saves():
+    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9)
+    marks = [line.split()[2] for line in lines if line.startswith(f"echo {deemphasis.RUN_MARK}")]
+    assert marks == ["p1", "p2", "p3", "p4", "p5", "p0", "p6"]
+    assert lines.index("save many") < lines.index(f"echo {deemphasis.RUN_MARK} p0")
+    assert lines.index("save many") > lines.index(f"echo {deemphasis.RUN_MARK} p5")
+    assert lines.count("echo stress") == 2
+    assert lines.count("destroy all") == 7
+
+
+def test_log_split_by_run():
+    log = "".join(f"{deemphasis.RUN_MARK} p{post}\nfigure {post}\n" for post in range(7))
+    parts = deemphasis.split_log("header\n" + log)
+    assert parts["p3"].strip() == "figure 3"
+    with pytest.raises(deemphasis.BenchError):
+        deemphasis.split_log(log.replace(f"{deemphasis.RUN_MARK} p5", "p5"))
 
 
 # -----------------------------------------------------------------------------

@@ -53,17 +53,19 @@ def test_ground_and_global_names(tmp_path):
     deck = "ground case\n.include cells.sp\nXT out in cell\nXQ9 gnd in 0 0 npn13G2\n.end\n"
     devices = npn_stress.find_npn(deck, base=str(tmp_path))
     assert devices == [("xt.xq1", "out", "in", "vee"), ("xq9", "0", "in", "0")]
-    assert "let npn_vbc_1 = vecmax(v(in) - 0)" in npn_stress.stress_lines(devices)
+    assert "let npn_vbc = vecmax(v(in) - 0)" in npn_stress.stress_lines(devices)
 
 
 def test_control_lines_name_every_device():
     before, after = npn_stress.control_lines(read(TOP), base=CASES, vectors=["v(c1)"])
     assert after[0] == 'echo "npn_stress_count 2 0"'
-    assert "let npn_ic_wave_0 = @q.xa.x1.xq1.qnpn13g2[ic]" in after
-    assert "let npn_off_1 = npn_ic_wave_1 lt (0.5 * vecmax(npn_ic_wave_1))" in after
-    assert "let npn_vce_min_1 = vecmin((v(c2) - v(xa.x1.emitter)) + 10.0 * (npn_off_1 gt 0))" in after
-    assert "let npn_vce_run_1 = vecmin(v(c2) - v(xa.x1.emitter))" in after
-    assert "let npn_ic_0 = mean(npn_ic_wave_0)" in after
+    assert "let npn_ic_wave = @q.xa.x1.xq1.qnpn13g2[ic]" in after
+    assert "let npn_off = npn_ic_wave lt (0.5 * vecmax(npn_ic_wave))" in after
+    assert "let npn_vce_min = vecmin((v(c2) - v(xa.x1.emitter)) + 10.0 * (npn_off gt 0))" in after
+    assert "let npn_vce_run = vecmin(v(c2) - v(xa.x1.emitter))" in after
+    assert "let npn_ic = mean(npn_ic_wave)" in after
+    # every device clears the names before it sets them
+    assert sum(line.startswith("unlet npn_vbc ") for line in after) == 2
     assert sum(line.startswith('echo "npn_stress ') for line in after) == 2
     saved = " ".join(before).split()
     assert saved.count("v(c1)") == 1
@@ -91,13 +93,16 @@ def test_tails_found_through_switches(tmp_path):
     assert [tail[:4] for tail in tails] == [("xt.xm1", "xt.e1", "0", ()), ("xt.xm3", "xt.s2", "0", ("xt.xm2",))]
     lines = npn_stress.stress_lines(npns, tails)
     assert lines[0] == 'echo "npn_stress_count 2 2"'
-    assert "let tail_out_0 = tail_ids_0 lt (0.5 * mean(tail_ids_0))" in lines
-    assert "let tail_out_1 = tail_ids_1 lt (0.5 * mean(tail_ids_1))" in lines
-    assert "let tail_out_1 = tail_out_1 + (abs(deriv(v(xt.s2))) gt 5e+08)" in lines
-    assert not any("deriv" in line for line in lines if "tail_out_0" in line)
-    assert ("let tail_out_1 = tail_out_1 + (abs(@n.xt.xm2.nsg13_hv_nmos[ids] - tail_ids_1) "
-            "gt (0.1 * tail_ids_1))") in lines
-    assert "let tail_margin_0 = vecmin(@n.xt.xm1.nsg13_hv_nmos[vsat] + 10.0 * (tail_out_0 gt 0))" in lines
+    first = lines[lines.index("let tail_ids = @n.xt.xm1.nsg13_hv_nmos[ids]"):]
+    first = first[:first.index("unlet tail_ids tail_out tail_margin tail_mean")]
+    second = lines[lines.index("let tail_ids = @n.xt.xm3.nsg13_hv_nmos[ids]"):]
+    assert "let tail_out = tail_ids lt (0.5 * mean(tail_ids))" in first
+    assert "let tail_out = tail_ids lt (0.5 * mean(tail_ids))" in second
+    assert "let tail_out = tail_out + (abs(deriv(v(xt.s2))) gt 5e+08)" in second
+    assert not any("deriv" in line for line in first)
+    assert ("let tail_out = tail_out + (abs(@n.xt.xm2.nsg13_hv_nmos[ids] - tail_ids) "
+            "gt (0.1 * tail_ids))") in second
+    assert "let tail_margin = vecmin(@n.xt.xm1.nsg13_hv_nmos[vsat] + 10.0 * (tail_out gt 0))" in first
     saved = " ".join(npn_stress.save_lines(npns, tails)).split()
     assert "@n.xt.xm1.nsg13_hv_nmos[vsat]" in saved and "@n.xt.xm3.nsg13_hv_nmos[ids]" in saved
     assert "@n.xt.xm2.nsg13_hv_nmos[ids]" in saved
@@ -424,9 +429,9 @@ def test_switched_tail_compares_all_fingers(tmp_path):
     assert tail.instance == "xf.x5" and tail.fingers == 3
     assert tail.switches == ("xf.x3",) and tail.switch_fingers == (2,)
     lines = npn_stress.stress_lines(npns, tails)
-    index = tails.index(tail)
-    assert (f"let tail_out_{index} = tail_out_{index} + (abs(2 * @n.xf.x3.nsg13_hv_nmos[ids] - "
-            f"3 * tail_ids_{index}) gt (0.1 * 3 * tail_ids_{index}))") in lines
+    own = lines[lines.index("let tail_ids = @n.xf.x5.nsg13_hv_nmos[ids]"):]
+    assert ("let tail_out = tail_out + (abs(2 * @n.xf.x3.nsg13_hv_nmos[ids] - "
+            "3 * tail_ids) gt (0.1 * 3 * tail_ids))") in own[:own.index('let tail_mean = mean(tail_ids)')]
     # the bias finger reversed onto ground is no switch of any tail
     assert all("xf.x8" not in tail.switches for tail in tails)
 
