@@ -329,12 +329,13 @@ def output_lines(coil, pad, inject, channel=True, ground="0", board="vcc"):
     lines = ["* driver node, coil and pads",
              f"Cw_drv_p drv_p {ground} {WIRE_PAD_BUS:.3g}",
              f"Cw_drv_n drv_n {ground} {WIRE_PAD_BUS:.3g}"]
+    names = ("Xcoil_p", "Xcoil_n", "Xpad_p", "Xpad_n")
     if coil:
-        lines.append(pad_deck.out_coil("Xcoil_p", "drv_p", "pad_p", ground))
-        lines.append(pad_deck.out_coil("Xcoil_n", "drv_n", "pad_n", ground))
-    lines += [pad_deck.pad_esd("Xpad_p", f"{pad}_p", "vcc", ground),
-              pad_deck.pad_esd("Xpad_n", f"{pad}_n", "vcc", ground),
-              ""]
+        lines += pad_deck.coils_and_pads(pad_deck.pair("drv"), pad_deck.pair("pad"), "vcc", ground, names)
+    else:
+        lines += [pad_deck.pad_esd(names[2], "drv_p", "vcc", ground),
+                  pad_deck.pad_esd(names[3], "drv_n", "vcc", ground)]
+    lines.append("")
     if not channel:
         lines += ["* termination to VTT, the corner's VCC, at the pads",
                   f"Rterm_p {pad}_p {board} {TERMINATION_OHM:g}",

@@ -60,3 +60,11 @@ def out_coil(name, inner, outer, vss):
 
 def pad_esd(name, pad, vcc, vss):
     return f"{name} {pad} {vcc} {vss} pad_esd"
+
+
+def coils_and_pads(inner, outer, vcc, vss, names=("Xcoilp", "Xcoiln", "Xpadp", "Xpadn")):
+    """Both output coils from the (p, n) inner nodes and the pad cells at the outer ones."""
+    return [out_coil(names[0], inner[0], outer[0], vss),
+            out_coil(names[1], inner[1], outer[1], vss),
+            pad_esd(names[2], outer[0], vcc, vss),
+            pad_esd(names[3], outer[1], vcc, vss)]
