@@ -3,9 +3,6 @@
 # pad_deck.py  instance lines of the driver at the pad
 # =============================================================================
 
-# Every deck that holds the driver at the pad writes its blocks through
-# these, so a change of a cell's ports is one line here.
-
 
 def pair(name):
     """The (p, n) nets of a differential name."""
