@@ -238,3 +238,18 @@ def test_deck_ends_at_the_pads():
     minus_post = [name for name, words in lines.items() if name.startswith("Ren") and name.endswith("_5")
                   and words[1] == "vcc"]
     assert len(minus_post) == 4
+
+
+def test_register_sources_stand_for_the_rails():
+    text, _ = deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp",
+                                          2.5, counts=(0, 12, -4), symbols=deemphasis.pattern(), channel=False,
+                                          register_sources=True)
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.split()}
+    assert lines["Ren13_5"] == ["en13_5", "enr13_5", "1000"]
+    assert lines["Ven13_5"] == ["enr13_5", "0", "dc", "2.5"]
+    assert lines["Ven13_2"] == ["enr13_2", "0", "dc", "0"]
+    assert lines["Ven0_2"] == ["enr0_2", "0", "dc", "2.5"]
+    package = deemphasis.model_deck.Package(0.1, 1e-9, 0.1, 1e-9, [])
+    with pytest.raises(deemphasis.model_deck.DeckError):
+        deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp", 2.5,
+                                    package=package, register_sources=True)
