@@ -243,7 +243,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
 
     supplies, ground, board = supply_lines(vcc, package)
     lines += supplies
-    lines += [*pad_deck.reference(board),
+    lines += [*pad_deck.reference(board, current="0.0001"),
               pad_deck.bias("iref", "nbias", "vcc", ground),
               ""]
 
@@ -376,7 +376,7 @@ def build_ac(header, netlist, vcc, code=TRIM_CODE):
              "",
              "* supplies and reference",
              f"Vvcc vcc 0 {vcc}",
-             *pad_deck.reference("vcc"),
+             *pad_deck.reference("vcc", current="0.0001"),
              pad_deck.bias("iref", "nbias", "vcc", "0"),
              "",
              "* predriver levels through their loads"]

@@ -21,9 +21,14 @@ def nets(*groups):
 # Bias and trim
 # -----------------------------------------------------------------------------
 
-def reference(supply, iref="iref"):
-    """100 uA reference current into the bias cell's input."""
-    return [f"Iref {supply} {iref} 100u",
+def reference(supply, iref="iref", current="100u"):
+    """100 uA reference current into the bias cell's input.
+
+    ngspice reads 100u and 0.0001 as two doubles one step apart, and the
+    IBIS sweeps move in their fifth digit between them, so the model decks
+    keep their 0.0001.
+    """
+    return [f"Iref {supply} {iref} {current}",
             f"Rref {supply} {iref} 1meg"]
 
 
