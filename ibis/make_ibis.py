@@ -644,6 +644,9 @@ def ibis_text(figures, windows):
              "        Trim codes, from the trim loop at each corner: " + ", ".join(
                  f"{c} {figures[c]['code']}" for c in CORNERS[:2]) + ",",
              "        " + ", ".join(f"{c} {figures[c]['code']}" for c in CORNERS[2:]) + ".",
+             "        The far end is DC-coupled, 50 ohm a side to the slice's own VCC,",
+             "        which is an operating condition of the IP. The tables do not hold",
+             "        for an AC-coupled far end.",
              "[Disclaimer] Simulated data of SPICE-level IP, not measured silicon.",
              "",
              "[Component] pamdrv13",

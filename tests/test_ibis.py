@@ -139,6 +139,13 @@ def committed():
     return IBISModel(str(COMMITTED))
 
 
+def test_far_end_coupling_is_stated():
+    notes = COMMITTED.read_text().split("[Notes]", 1)[1].split("[Disclaimer]", 1)[0]
+    text = " ".join(notes.split())
+    assert "far end is DC-coupled, 50 ohm a side to the slice's own VCC" in text
+    assert "AC-coupled" in text
+
+
 def test_models_and_selector(committed):
     assert set(committed.model_dict["models"]) == {"pamdrv13_tx", "pamdrv13_tx_cold"}
     selector = committed.model_dict["model_selectors"]["pamdrv13_tx_select"]
