@@ -11,6 +11,11 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+
+import pad_deck  # noqa: E402
+import waveform  # noqa: E402
+
 SLICES = 16
 PORT_OHM = 100.0
 FREQ_LOW = 10e6
@@ -33,27 +38,10 @@ class BenchError(Exception):
 
 def read_table(path, columns, min_rows):
     """Numbers of a wrdata file, refused when short, ragged or not finite."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} missing")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != columns:
-                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
-            rows.append(values)
-    table = np.array(rows, dtype=float)
-    if len(rows) < min_rows:
-        raise BenchError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: value not finite")
-    return table
+    try:
+        return waveform.read_table(path, columns, min_rows)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 def side_rc(freq, y_side):
@@ -252,10 +240,9 @@ def write_deck(path, header, netlist, msb, lsb):
         f".include {netlist}",
         "",
         "Vcc    vcc   0     {vcc}",
-        "Iref   vcc   iref  100u",
-        "Rref   vcc   iref  1meg",
-        "Xbias  iref  nbias bias_ready vcc 0 0 bias",
-        "Xdac   0 0 0 0 0 vcc itail_l nbias vcc 0 trim_dac",
+        *pad_deck.reference("vcc"),
+        pad_deck.bias("iref", "nbias", "vcc", "0"),
+        pad_deck.trim_dac(["0"] * 5 + ["vcc"], "itail_l", "nbias", "vcc", "0"),
         "",
         "* static data from each slice's own predriver loads and tail, so the",
         "* base levels follow rppd and the tail mirror as the predriver's do",
@@ -267,7 +254,8 @@ def write_deck(path, header, netlist, msb, lsb):
                       f"XRp{tap}{s}  top{tap}{s}  {tap}p{s}     0  rppd w=2u l=1.16u",
                       f"XRn{tap}{s}  top{tap}{s}  {tap}n{s}     0  rppd w=2u l=1.16u",
                       f"XMt{tap}{s}  {low}  nbias  0  0  sg13_hv_nmos w=80u l=0.5u ng=8"]
-        lines.append(f"Xs{s} mp{s} mn{s} lp{s} ln{s} drvp drvn nbias itail_l vcc 0 driver_slice")
+        lines.append(pad_deck.driver_slice(f"Xs{s}", (f"mp{s}", f"mn{s}"), (f"lp{s}", f"ln{s}"), ("drvp", "drvn"),
+                                           "nbias", "itail_l", "vcc", "0"))
     lines += [
         "",
         "* driver node bus, coils and pads",
@@ -275,10 +263,7 @@ def write_deck(path, header, netlist, msb, lsb):
         "Cwbn   drvn  0    15f",
         "Vsensep coilp drvp 0",
         "Vsensen coiln drvn 0",
-        "Xcoilp coilp padp 0  out_coil",
-        "Xcoiln coiln padn 0  out_coil",
-        "Xpadp  padp  vcc  0  pad_esd",
-        "Xpadn  padn  vcc  0  pad_esd",
+        *pad_deck.coils_and_pads(("coilp", "coiln"), ("padp", "padn"), "vcc", "0"),
         "",
         "* 100 ohm port and a differential 1 A ac drive",
         "Rtp    padp  vcc  50",
@@ -343,7 +328,7 @@ def run_coil(run_dir, header):
         f".include {header}",
         "Va     a  0  dc 0 ac 1",
         "Vb     b  0  0",
-        "Xcoil  a  b  0  out_coil",
+        pad_deck.out_coil("Xcoil", "a", "b", "0"),
         ".control",
         "set wr_singlescale",
         f"ac lin 80 {COIL_FREQ / 80:g} {COIL_FREQ:g}",

@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import npn_stress  # noqa: E402
+import pad_deck    # noqa: E402
 import pam4        # noqa: E402
 import trim_fit    # noqa: E402
 import trim_logic  # noqa: E402
+import waveform    # noqa: E402
 
 SLICES = 16
 UI = 62.5e-12
@@ -106,28 +108,10 @@ def level_means(time, volts, symbols, ui, start, first):
 
 
 def read_table(path, columns, min_rows=100):
-    """Numbers of a wrdata file, refused when short, ragged or not finite."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} missing")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                values = [float(field) for field in text.split()]
-            except ValueError:
-                raise BenchError(f"{path}: unparsed line {text[:60]!r}")
-            if len(values) != columns:
-                raise BenchError(f"{path}: {len(values)} columns, {columns} expected")
-            rows.append(values)
-    if len(rows) < min_rows:
-        raise BenchError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: value not finite")
-    return table
+    try:
+        return waveform.read_table(path, columns, min_rows)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_wave(path):
@@ -282,22 +266,19 @@ def rlm_deck(header, netlist, vdd, vcc, code, symbols):
     lines += ["Vidlep sidlep vcc dc -0.1", "Vidlen sidlen vcc dc -0.4",
               "Ridlep sidlep idle_p 50", "Ridlen sidlen idle_n 50"]
     lines += ["", "* slices"]
-    enables = " ".join(f"en{k}" for k in range(6))
+    enables = [f"en{k}" for k in range(6)]
+    idle = ("idle_p", "idle_n")
     for s in range(1, SLICES + 1):
-        lines.append(f"Xpm{s}  idle_p idle_n mm_p mm_n idle_p idle_n {enables} "
-                     f"dmp{s} dmn{s} vcc vss nbias predriver")
-        lines.append(f"Xpl{s}  idle_p idle_n lm_p lm_n idle_p idle_n {enables} "
-                     f"dlp{s} dln{s} vcc vss nbias predriver")
-        lines.append(f"Xs{s}   dmp{s} dmn{s} dlp{s} dln{s} drv_p drv_n nbias itail_l vcc vss driver_slice")
+        msb, lsb = (f"dmp{s}", f"dmn{s}"), (f"dlp{s}", f"dln{s}")
+        lines.append(pad_deck.predriver(f"Xpm{s}", idle, ("mm_p", "mm_n"), idle, enables, msb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.predriver(f"Xpl{s}", idle, ("lm_p", "lm_n"), idle, enables, lsb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.driver_slice(f"Xs{s}", msb, lsb, ("drv_p", "drv_n"), "nbias", "itail_l", "vcc", "vss"))
     lines += [
         "",
         "* driver bus, coils, pads and far end",
         "Cwdp   drv_p  vss  15f   ; wire load estimate",
         "Cwdn   drv_n  vss  15f   ; wire load estimate",
-        "Xcoilp drv_p  pad_p vss out_coil",
-        "Xcoiln drv_n  pad_n vss out_coil",
-        "Xpadp  pad_p  vcc  vss  pad_esd",
-        "Xpadn  pad_n  vcc  vss  pad_esd",
+        *pad_deck.coils_and_pads(("drv_p", "drv_n"), ("pad_p", "pad_n"), "vcc", "vss"),
         "Vtt    vtt    0    dc {vcc}",
         "Rfp    pad_p  vtt  50",
         "Rfn    pad_n  vtt  50",
