@@ -3,22 +3,26 @@
 # lane.py  transistor lane bench, PRBS7 from lines to far end
 # =============================================================================
 
+import argparse
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ami_lane      # noqa: E402
+import crossings     # noqa: E402
 import decoder       # noqa: E402
 import lane_model    # noqa: E402
 import npn_stress    # noqa: E402
 import pam4          # noqa: E402
+import record_length # noqa: E402
 import spice_start   # noqa: E402
 import trim_logic    # noqa: E402
 
@@ -52,13 +56,13 @@ CLOCK_SOURCE_OHM = 50.0
 # The slice starts from its operating point with DC supplies, so clocks run
 # from the first edge and the lines wait until SETTLE, a whole number of ck1g
 # periods to keep the bench phases. The far end then needs the symbols plus
-# the pipeline and channel latency, about 18 UI at typical.
-IREF              = 100e-6
-SETTLE            = 2e-9
-LATENCY_ALLOWANCE = 28 * UI
-STOP              = SETTLE + SYMBOLS * UI + LATENCY_ALLOWANCE
-POWER_UP          = 40e-9
-POWER_UP_STEP     = 100e-12
+# the branch delay, the slice's own latency (about 9 UI) and the channel's
+# measured delay, so a longer channel lengthens the record.
+IREF            = 100e-6
+SETTLE          = 2e-9
+SLICE_ALLOWANCE = 14
+POWER_UP        = 40e-9
+POWER_UP_STEP   = 100e-12
 
 # 5 ps steps keep the lane near 10 CPU minutes. Against 2 ps steps they read
 # the eye widths 0.02 to 0.03 UI narrower and the heights up to 4 mV higher.
@@ -67,6 +71,20 @@ MAX_STEP = 5e-12
 # package network, per supply
 PACKAGE_SUPPLY = (0.8, 0.8e-9)
 PACKAGE_GROUND = (0.2, 0.2e-9)
+
+# AC-coupled far end: a retimer on a 1.2 V rail, whose 50 ohm input
+# terminations sit at a common mode of two thirds of its rail
+COUPLING_FARAD = 100e-9
+RECEIVER_RAIL  = 1.2
+RECEIVER_VTT   = 0.8
+
+# VCC groups of benches/lane_top.sp, each through its own ammeter
+SUPPLY_GROUPS = ("driver", "predrivers", "final_stage", "tap_chains", "ecl_stages", "level_shifters",
+                 "clock_buffers", "trim_dac", "bias", "static_controls", "other")
+
+# The reference current, its 1 Meg and the clock sources also hang on the
+# board VCC, so the groups fall short of i_vcc by about 0.1 mA.
+SUPPLY_SUM_TOLERANCE = 0.5e-3
 
 # The model and trim fits run beside the branch bench, so the bench holds
 # two ngspice processes at once. LANE_JOBS=1 runs them one after the other.
@@ -212,7 +230,33 @@ def line_source(name, node, bits, period, start, edge, high):
     return f"{name} {node} 0 V = {high / 2:.4f} * ({total} {terms})"
 
 
-def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
+def far_end(lines, vcc, coupling, precharge=None):
+    """DC-coupled to VCC, AC-coupled to a receiver, or open for the pre-charge run."""
+    lines.append("* channel and far end")
+    lines.append("Xchannel pad_p pad_n far_p far_n 0 channel")
+    if coupling == "dc":
+        lines.append("Xfar_p far_p vcc_board 0 pad_esd")
+        lines.append("Xfar_n far_n vcc_board 0 pad_esd")
+        lines.append("Rterm_p far_p vtt 50")
+        lines.append("Rterm_n far_n vtt 50")
+        lines.append(f"Vtt vtt 0 {vcc}")
+    elif coupling == "ac":
+        lines.append("* The coupling capacitors are board parts, off chip, so they are plain")
+        lines.append("* capacitors. The power-up starts every capacitor empty, so each one's")
+        lines.append("* DC value, measured with the far end open, is a source in series.")
+        for side in ("p", "n"):
+            lines.append(f"Vcharge_{side} far_{side} couple_{side} {precharge[side]:.6f}")
+            lines.append(f"Ccouple_{side} couple_{side} rx_{side} {COUPLING_FARAD:g}")
+            lines.append(f"Xfar_{side} rx_{side} vrx 0 pad_esd")
+            lines.append(f"Rterm_{side} rx_{side} vtt 50")
+        lines.append(f"Vtt vtt 0 {RECEIVER_VTT}")
+        lines.append(f"Vrx vrx 0 {RECEIVER_RAIL}")
+    elif coupling != "open":
+        raise ValueError(f"no far-end coupling {coupling}")
+    lines.append("")
+
+
+def build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="dc", precharge=None):
     lines = ["pamdrv13 lane, PRBS7 from the eighth-rate lines to the far end",
              f".include {header}",
              f".include {netlist}"]
@@ -267,14 +311,7 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
     lines.append("Xlane " + " ".join(ports) + " lane_top")
     lines.append("")
 
-    lines.append("* channel and far end")
-    lines.append("Xchannel pad_p pad_n far_p far_n 0 channel")
-    lines.append("Xfar_p far_p vcc_board 0 pad_esd")
-    lines.append("Xfar_n far_n vcc_board 0 pad_esd")
-    lines.append("Rterm_p far_p vtt 50")
-    lines.append("Rterm_n far_n vtt 50")
-    lines.append(f"Vtt vtt 0 {vcc}")
-    lines.append("")
+    far_end(lines, vcc, coupling, precharge)
     return lines
 
 
@@ -283,9 +320,10 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code):
 # -----------------------------------------------------------------------------
 
 SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
+METERS = {group: f"i(v.xlane.vmeter_{group})" for group in SUPPLY_GROUPS}
 
 
-def control(saves, stress_lines, window):
+def control(saves, stress_lines, window, stop, crossing_lines=()):
     # The operating point is found by a power-up with static clocks, in coarse
     # steps long enough for the npn13G2 thermal nodes (about 5 ns) to settle.
     # Newton iteration, gmin and source stepping take minutes on this deck and
@@ -294,19 +332,28 @@ def control(saves, stress_lines, window):
     # 40 ns, the sequencer's bias wait in short: the trim DAC's pMOS gates
     # charge from its 110 uA reference for over 20 ns, and after 16 ns the
     # cold lane's levels still moved through the record.
-    start, stop = window
+    start, end = window
     lines = [".options klu", ".control", *saves]
     lines.append(f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0")
-    lines.append(f"tran 1p {STOP:.4e} {SETTLE:.4e} {MAX_STEP:.1e}")
+    lines.append(f"tran 1p {stop:.4e} {SETTLE:.4e} {MAX_STEP:.1e}")
     lines.append("if length(time) < 100")
     lines.append("  echo lane_error = transient stopped early")
     lines.append("end")
     lines.append("wrdata far.txt v(far_p)-v(far_n)")
     lines.append("wrdata pad.txt v(pad_p)-v(pad_n)")
+    lines.extend(crossing_lines)
+
+    # supplies and block groups
     for supply in ("vcc", "vdd", "tt"):
-        lines.append(f"meas tran i_{supply} avg i(V{supply}) from={start:.4e} to={stop:.4e}")
+        lines.append(f"meas tran i_{supply} avg i(V{supply}) from={start:.4e} to={end:.4e}")
         lines.append(f"print i_{supply}")
-    lines.append(f"meas tran vcc_die_min min v(vcc_die) from={SETTLE:.4e} to={stop:.4e}")
+    for group, meter in METERS.items():
+        lines.append(f"meas tran i_{group} avg {meter} from={start:.4e} to={end:.4e}")
+        lines.append(f"print i_{group}")
+    for side in ("p", "n"):
+        lines.append(f"meas tran pad_{side}_mean avg v(pad_{side}) from={start:.4e} to={end:.4e}")
+        lines.append(f"print pad_{side}_mean")
+    lines.append(f"meas tran vcc_die_min min v(vcc_die) from={SETTLE:.4e} to={end:.4e}")
     lines.append("print vcc_die_min")
     lines.extend(stress_lines)
     lines += [".endc", ".end"]
@@ -322,14 +369,44 @@ def printed(log, name):
     return float(match.group(1))
 
 
-def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
-    """The slice from the lines to the far end; returns its figures and record."""
-    lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code)
+def record_stop(branch, channel_delay, symbols=SYMBOLS):
+    """End of the transient: the symbols after SETTLE at their measured latency."""
+    slots = record_length.record_slots(symbols, branch["delay_ps"] * 1e-12 + channel_delay, UI, SLICE_ALLOWANCE)
+    return SETTLE + (slots + 1) * UI
+
+
+def precharge(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
+    """Pad voltages after the power-up with the far end open, the coupling capacitors' DC side."""
+    folder = run_dir / "precharge"
+    folder.mkdir(exist_ok=True)
+    lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="open")
+    lines += [".options klu", ".control", "save v(pad_p) v(pad_n)",
+              f"optran 0 0 0 {POWER_UP_STEP:.1e} {POWER_UP:.1e} 0", "op",
+              "print v(pad_p) v(pad_n)", ".endc", ".end"]
+    (folder / "precharge.sp").write_text("\n".join(lines) + "\n")
+    try:
+        log = spice_start.run(folder, "precharge.sp")
+    except spice_start.SpiceError as error:
+        sys.exit(f"lane: pre-charge run, {error}")
+    pads = {side: printed(log, rf"v\(pad_{side}\)") for side in ("p", "n")}
+
+    # PRBS data holds each pad at the pair's common mode on average
+    common = 0.5 * (pads["p"] + pads["n"])
+    return {side: common - RECEIVER_VTT for side in ("p", "n")}, pads
+
+
+def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code, stop, coupling="dc",
+                    charge=None):
+    """The slice from the lines to the far end; returns its figures, stress and record."""
+    lines = build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling, charge)
     body = "\n".join(lines) + "\n"
-    saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED)
-    window = (SETTLE + 2e-9, STOP - 0.5e-9)
+    saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED + list(METERS.values()))
+    npns, _ = npn_stress.find_devices(body, base=run_dir)
+    captures = crossings.lane_captures(npns)
+    crossing_lines, columns = crossings.control_lines(captures)
+    window = (SETTLE + 2e-9, stop - 0.5e-9)
     deck = run_dir / "lane.sp"
-    deck.write_text(body + "\n".join(control(saves, stress, window)) + "\n")
+    deck.write_text(body + "\n".join(control(saves, stress, window, stop, crossing_lines)) + "\n")
     try:
         log = spice_start.run(run_dir, deck.name)
     except spice_start.SpiceError as error:
@@ -338,27 +415,56 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code):
         sys.exit(f"lane: transient stopped early, see {run_dir / 'lane.log'}")
 
     # supplies: the source currents are negative when they deliver
-    power_w = -(vcc * printed(log, "i_vcc") + vdd * printed(log, "i_vdd") + vcc * printed(log, "i_tt"))
+    vtt = vcc if coupling == "dc" else RECEIVER_VTT
+    i_vcc, i_vdd, i_tt = (printed(log, f"i_{supply}") for supply in ("vcc", "vdd", "tt"))
+    power_w = -(vcc * i_vcc + vdd * i_vdd + vtt * i_tt)
     branch_w = 16 * branch["power_mw"] * 1e-3
     energy = (power_w + branch_w) / BIT_RATE * 1e12
+    groups = {group: printed(log, f"i_{group}") for group in SUPPLY_GROUPS}
+    supplies = supply_figures(groups, -i_vcc, -i_vdd, branch_w)
 
     # the record starts at SETTLE; slot 0 begins one UI later
     eye = decoder.decode_file(run_dir / "far.txt", symbols, UI, start=SETTLE + UI)
-    figures = {
-        "symbol_errors": eye["symbol_errors"],
-        "symbols_compared": eye["symbols_compared"],
-        "eye_height_min_mv": eye["eye_height_min_mv"],
-        "eye_width_min_ui": eye["eye_width_min_ui"],
-        "phase_ui": eye["phase_ui"],
-        "latency_ui": eye["latency_ui"],
+    figures = eye_figures(eye)
+    figures.update({
         "energy_pj_per_bit": energy,
         "lane_power_mw": power_w * 1e3,
         "vcc_die_min_v": printed(log, "vcc_die_min"),
-    }
+        "pad_common_mode_v": 0.5 * (printed(log, "pad_p_mean") + printed(log, "pad_n_mean")),
+    })
+
+    # internal crossings, from the record's own waveforms
+    times, table = crossings.read_record(run_dir, columns)
+    crossing_figures, crossing_lines = crossings.report(crossings.stage_margins(times, table, captures))
+    return figures, supplies, crossing_figures, crossing_lines, npn_stress.parse(log), eye
+
+
+def eye_figures(eye):
+    figures = {name: eye[name] for name in ("symbol_errors", "symbols_compared", "eye_height_min_mv",
+                                            "eye_width_min_ui", "phase_ui", "latency_ui")}
     for k in range(3):
         figures[f"eye_height_mv_{k}"] = eye[f"eye_height_mv_{k}"]
         figures[f"eye_width_ui_{k}"] = eye[f"eye_width_ui_{k}"]
-    return figures, npn_stress.parse(log), eye
+    return figures
+
+
+def supply_figures(groups, i_vcc, i_vdd, branch_w):
+    """VCC current of each block group in mA, their sum against the lane's, and VDD power."""
+    figures = {f"vcc_{group}_ma": current * 1e3 for group, current in groups.items()}
+    total = sum(groups.values())
+    figures["vcc_groups_sum_ma"] = total * 1e3
+    figures["i_vcc_ma"] = i_vcc * 1e3
+    if abs(i_vcc - total) > SUPPLY_SUM_TOLERANCE:
+        sys.exit(f"lane: the block groups draw {total * 1e3:.2f} mA of the {i_vcc * 1e3:.2f} mA from VCC")
+    figures["i_vdd_ma"] = i_vdd * 1e3
+    figures["branches_vdd_power_mw"] = branch_w * 1e3
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
 
 
 def cpu_seconds():
@@ -368,82 +474,147 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def options(argv=None):
+    coupling = os.environ.get("LANE_COUPLING", "dc")
+    skip = os.environ.get("LANE_SKIP_AMI", "")
+    if coupling not in ("dc", "ac"):
+        sys.exit(f"lane: LANE_COUPLING is {coupling}, not dc or ac")
+    parser = argparse.ArgumentParser(description="transistor lane at the corner that sign-off sets")
+    parser.add_argument("--ac-coupled", action="store_true", default=coupling == "ac",
+                        help="far end through coupling capacitors to a receiver's own common mode (LANE_COUPLING=ac)")
+    parser.add_argument("--skip-ami", action="store_true", default=skip == "1",
+                        help="leave out the AMI step at a corner that ami/corners.h does not hold (LANE_SKIP_AMI=1)")
+    return parser.parse_args(argv)
+
+
+def model_agreement(model_record, figures):
+    """Height error in % and width error in UI of the model's record eye."""
+    try:
+        return lane_model.eye_error_pct(model_record, figures), lane_model.eye_width_error_ui(model_record, figures)
+    except lane_model.ModelError as error:
+        sys.exit(f"lane: model agreement, {error}")
+
+
+def ami_refusal(corner, skip):
+    """Why the AMI step is not run, or None when it runs."""
+    held = corner in ami_lane.read_corners()
+    if skip and held:
+        sys.exit(f"lane: --skip-ami refused, ami/corners.h holds corner {corner}")
+    if skip:
+        return f"ami/corners.h holds no corner {corner}, and --skip-ami was given"
+    return None
+
+
+def main(argv=None):
+    args = options(argv)
     run_dir = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vcc, vdd = float(env("SIGNOFF_VCC")), float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     symbols = pam4.symbols(SYMBOLS)
+    coupling = "ac" if args.ac_coupled else "dc"
+    refusal = ami_refusal(corner, args.skip_ami)
 
-    # branch, trim code and model at this corner
+    # branch, trim code and channel delay at this corner
     branch_run = start_branch(run_dir)
     if JOBS < 2:
         branch = finish_branch(run_dir, *branch_run)
     try:
         started = cpu_seconds()
         logic = trim_step(run_dir, header, netlist)
-        trimmed = cpu_seconds()
-        model_record, model_fitted = model_step(run_dir, header, netlist, vcc, logic["trim_code"])
-        step_minutes = {"cpu_trim_minutes": (trimmed - started) / 60,
-                        "cpu_model_minutes": (cpu_seconds() - trimmed) / 60}
+        step_minutes = {"cpu_trim_minutes": (cpu_seconds() - started) / 60}
+        channel_delay = record_length.channel_delay(run_dir / "channel", [header, netlist])
     except trim_logic.TrimError as error:
         sys.exit(f"lane: trim loop, {error}")
-    except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
-            lane_model.deck.DeckError, decoder.DecoderError, npn_stress.StressError) as error:
-        sys.exit(f"lane: model, {error}")
+    except record_length.RecordError as error:
+        sys.exit(f"lane: channel delay, {error}")
     finally:
         if JOBS >= 2:
             branch = finish_branch(run_dir, *branch_run)
     code = logic["trim_code"]
+    stop = record_stop(branch, channel_delay)
+    sizing = {"channel_delay_ps": channel_delay * 1e12, "record_ui": (stop - SETTLE) / UI}
+
+    # The model is fitted beside the transistor lane, but its figures follow
+    # the lane's, so a refusal there leaves the lane's figures printed.
+    pool = ThreadPoolExecutor(max_workers=1)
+    model_run = None
+    if coupling == "dc":
+        model_call = (model_step, run_dir, header, netlist, vcc, code)
+        model_run = pool.submit(*model_call) if JOBS >= 2 else None
 
     # transistor lane
+    charge = None
     try:
-        figures, stress, eye = transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code)
-        error_pct = lane_model.eye_error_pct(model_record, figures)
-    except (npn_stress.StressError, spice_start.SpiceError, decoder.DecoderError) as error:
+        if coupling == "ac":
+            charge, pads = precharge(run_dir, header, netlist, branch, symbols, vcc, vdd, code)
+            sizing.update({"precharge_pad_p_v": pads["p"], "precharge_pad_n_v": pads["n"],
+                           "coupling_charge_v": charge["p"]})
+        figures, supplies, crossing_figures, crossing_lines, stress, eye = transistor_lane(
+            run_dir, header, netlist, branch, symbols, vcc, vdd, code, stop, coupling, charge)
+    except (npn_stress.StressError, spice_start.SpiceError, decoder.DecoderError,
+            crossings.CrossingError) as error:
         sys.exit(f"lane: {error}")
-    except lane_model.ModelError as error:
-        sys.exit(f"lane: model agreement, {error}")
+    figures.update({"trim_code": code, "trim_final_state": logic["final_state"]})
+    print(f"far end: {'AC-coupled to a receiver at ' + str(RECEIVER_VTT) + ' V' if coupling == 'ac' else 'DC-coupled to VCC'}")
+    print_figures(figures)
+    print_figures(sizing)
+    print_figures(supplies)
+    print_figures(crossing_figures)
+    print("\n".join(crossing_lines))
+    print(f"trim final state: {trim_logic.state_name(logic['final_state'])}")
+    print("\n".join(npn_stress.report_lines(stress)))
+    sys.stdout.flush()
 
-    # IBIS-AMI model on the same record
-    before_ami = cpu_seconds()
-    try:
-        ami_figures = ami_step(run_dir, header, netlist, corner, model_fitted, figures)
-    except (ami_lane.AmiError, lane_model.ModelError) as error:
-        sys.exit(f"lane: IBIS-AMI, {error}")
-    step_minutes["cpu_ami_minutes"] = (cpu_seconds() - before_ami) / 60
+    import plot_eye
+    plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,
+                       title=f"far-end eye, transistor lane, {corner}")
 
-    figures.update({
-        "trim_code": code,
-        "trim_final_state": logic["final_state"],
-        "cycles_trim": logic["cycles_trim"],
-        "timeout_trim": logic["timeout_trim"],
-    })
+    # trim loop and branch
+    later = {"cycles_trim": logic["cycles_trim"], "timeout_trim": logic["timeout_trim"]}
     for step in trim_logic.STEPS:
         if step != "trim":
-            figures[f"cycles_{step}"] = logic[f"cycles_{step}"]
-            figures[f"timeout_{step}"] = logic[f"timeout_{step}"]
-    for k in range(3):
-        figures[f"model_eye_height_mv_{k}"] = model_record[f"eye_height_mv_{k}"]
-    figures["model_eye_error_pct"] = error_pct
-    figures.update(ami_figures)
-    figures.update({
+            later[f"cycles_{step}"] = logic[f"cycles_{step}"]
+            later[f"timeout_{step}"] = logic[f"timeout_{step}"]
+    later.update({
         "branch_power_mw": branch["power_mw"],
         "branch_rout_ohm": branch["rout_ohm"],
         "branch_delay_ps": branch["delay_ps"],
         "branch_bit_errors": branch["bit_errors"],
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"trim final state: {trim_logic.state_name(logic['final_state'])}")
-    print("\n".join(npn_stress.report_lines(stress)))
+    print_figures(later)
+
+    # model and IBIS-AMI model
+    if coupling == "ac":
+        print("model and AMI steps: not run, both model the DC-coupled far end")
+    else:
+        try:
+            model_record, model_fitted = model_run.result() if model_run else model_step(*model_call[1:])
+        except (lane_model.ModelError, lane_model.model_fit.FitError, lane_model.model_eye.EyeError,
+                lane_model.deck.DeckError, decoder.DecoderError, npn_stress.StressError) as error:
+            sys.exit(f"lane: model, {error}")
+        model_figures = {f"model_eye_height_mv_{k}": model_record[f"eye_height_mv_{k}"] for k in range(3)}
+        model_figures.update({f"model_eye_width_ui_{k}": model_record[f"eye_width_ui_{k}"] for k in range(3)})
+        model_figures["model_latency_ui"] = model_record["latency_ui"]
+        print_figures(model_figures)
+        error_pct, width_error = model_agreement(model_record, figures)
+        print_figures({"model_eye_error_pct": error_pct, "model_width_error_ui": width_error})
+
+        if refusal:
+            print(f"AMI step: not run, {refusal}")
+        else:
+            before_ami = cpu_seconds()
+            try:
+                ami_figures = ami_step(run_dir, header, netlist, corner, model_fitted, figures)
+            except (ami_lane.AmiError, lane_model.ModelError) as error:
+                sys.exit(f"lane: IBIS-AMI, {error}")
+            step_minutes["cpu_ami_minutes"] = (cpu_seconds() - before_ami) / 60
+            print_figures(ami_figures)
+    pool.shutdown()
+
     for name, value in step_minutes.items():
         print(f"{name} = {value:.2f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
-
-    import plot_eye
-    plot_eye.plot_file(run_dir / "far.txt", run_dir / "eye.png", eye, UI, start=SETTLE + UI,
-                       title=f"far-end eye, transistor lane, {corner}")
 
 
 if __name__ == "__main__":

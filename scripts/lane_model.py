@@ -28,6 +28,10 @@ AC_NAMES = ["ac_pad", "ac_far", "ac_end"]
 RECORD_SYMBOLS = 140
 LONG_SYMBOLS = 8191
 
+# record tail beyond the fitted output network's and channel's bulk delays,
+# in UI: the model's own latency with a few UI to spare
+RECORD_ALLOWANCE = 19
+
 build = model_sim.build
 ModelError = model_sim.ModelError
 
@@ -165,10 +169,17 @@ def fit_tables(ac_table, tran_table, vcc, stress=None):
 # Runs
 # -----------------------------------------------------------------------------
 
+def record_tail(fitted):
+    """Symbols after the record that cover its latency, from the fitted bulk delays."""
+    delay = (fitted["network"][0] + fitted["channel"][0]) * deck.DT
+    return RECORD_ALLOWANCE + int(np.ceil(delay / deck.UI))
+
+
 def record_run(binary, work_dir, fitted, counts):
     """140-symbol record of one map, as times and far-end volts."""
     symbols = pam4.symbols(RECORD_SYMBOLS)
-    times, records = model_sim.run(binary, work_dir, fitted, symbols, [counts], name="record")
+    times, records = model_sim.run(binary, work_dir, fitted, symbols, [counts], name="record",
+                                   tail=record_tail(fitted))
     return times, records[tuple(counts)]
 
 
@@ -180,7 +191,8 @@ def record_latency(binary, work_dir, fitted, counts=deck.FIT_MAP):
 
 
 def sweep_records(binary, work_dir, fitted, maps):
-    return model_sim.run(binary, work_dir, fitted, pam4.symbols(RECORD_SYMBOLS), maps, name="sweep")
+    return model_sim.run(binary, work_dir, fitted, pam4.symbols(RECORD_SYMBOLS), maps, name="sweep",
+                         tail=record_tail(fitted))
 
 
 def long_run(binary, work_dir, fitted, counts, count=LONG_SYMBOLS):
@@ -228,3 +240,16 @@ def eye_error_pct(model, transistors):
             raise ModelError(f"eye {k} of the transistor lane is closed or not finite")
         errors.append(abs(value - reference) / reference)
     return 100 * max(errors)
+
+
+def eye_width_error_ui(model, transistors):
+    """Largest absolute difference of the three eye widths, in UI."""
+    errors = []
+    for k in range(3):
+        name = f"eye_width_ui_{k}"
+        if name not in model or name not in transistors:
+            raise ModelError(f"no {name} to compare")
+        if not (np.isfinite(model[name]) and np.isfinite(transistors[name])):
+            raise ModelError(f"eye width {k} is not finite")
+        errors.append(abs(model[name] - transistors[name]))
+    return max(errors)

@@ -4,6 +4,7 @@
 # =============================================================================
 """Write benches/lane_top.sp, the transmitter slice from the 16 lines to the pads."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,19 @@ WIRE_PREDRIVER_BUS = 250e-15     # beyond the final stage's pins
 WIRE_SLICE = 12e-15
 WIRE_DRIVER_BUS = 15e-15
 
+# VCC supply groups, each through its own ammeter: group, instance prefixes
+SUPPLY_GROUPS = (("driver",          ("Xslice",)),
+                 ("predrivers",      ("Xpd",)),
+                 ("final_stage",     ("Xfinal",)),
+                 ("tap_chains",      ("Xchain",)),
+                 ("ecl_stages",      ("Xs1", "Xs2")),
+                 ("level_shifters",  ("Xls",)),
+                 ("clock_buffers",   ("Xckbuf_",)),
+                 ("trim_dac",        ("Xtrim",)),
+                 ("bias",            ("Xbias",)),
+                 ("static_controls", ("Xsel", "Xcode")),
+                 ("other",           ("X",)))
+
 
 def pair(name):
     return f"{name}_p {name}_n"
@@ -33,6 +47,35 @@ def pair(name):
 def wire(lines, name, farads):
     for side in ("p", "n"):
         lines.append(f"Cw_{name}_{side} {name}_{side} vss {farads:.3g}   ; wire load estimate")
+
+
+def supply_group(instance):
+    for group, prefixes in SUPPLY_GROUPS:
+        if instance.startswith(prefixes):
+            return group
+    return None
+
+
+def split_supplies(lines):
+    """Each instance's vcc node moved onto the ammeter of its supply group."""
+    split = []
+    for line in lines:
+        body, mark, note = line.partition(";")
+        tokens = body.split()
+        group = supply_group(tokens[0]) if tokens else None
+        if group:
+            body = re.sub(r"(?<=\s)vcc(?=\s|$)", f"vcc_{group}", body)
+        split.append(body + mark + note)
+    return split
+
+
+def supply_meters():
+    lines = ["* supply ammeters",
+             "* Measurement points, not part of the circuit: 0 V sources that the lane",
+             "* bench reads as the VCC current of each block group."]
+    for group, _ in SUPPLY_GROUPS:
+        lines.append(f"Vmeter_{group} vcc vcc_{group} 0")
+    return lines + [""]
 
 
 def netlist():
@@ -143,6 +186,7 @@ def netlist():
     lines.append("Xdecap_vdd vdd decap_vdd cap_cmim w=30u l=30u m=50    ; about 68 pF")
     lines.append("Xdamp_vdd decap_vdd vss vss rppd w=10u l=1u m=6        ; 5.5 ohm, damping near 0.85")
     lines.append("")
+    lines = split_supplies(lines) + supply_meters()
     lines.append(".ends lane_top")
     return "\n".join(lines) + "\n"
 

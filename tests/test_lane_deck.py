@@ -92,8 +92,10 @@ def test_settle_keeps_bench_phases():
 
 
 def test_run_covers_symbols_and_latency():
-    assert lane.STOP - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
-    assert lane.STOP <= 15e-9
+    # branch 0.35 ns and the design channel's 0.31 ns
+    stop = lane.record_stop({"delay_ps": 350.0}, 313e-12)
+    assert stop - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
+    assert stop <= 15e-9
 
 
 def pwl_points(card):

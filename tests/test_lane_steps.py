@@ -6,9 +6,11 @@ import importlib.util
 import math
 import os
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
+import pam4
 
 spec = importlib.util.spec_from_file_location("lane_bench", os.path.join(ROOT, "benches", "lane.py"))
 lane = importlib.util.module_from_spec(spec)
@@ -105,3 +107,82 @@ def test_fit_decks_carry_the_code(tmp_path, code, rails):
     assert code_rails(transient) == rails
     assert code_rails(deck.build_ac(header, netlist, 2.5, code=code)) == rails
     assert code_rails(deck.build(header, netlist, 2.5)[0]) == ["0", "0", "0", "0", "0", "vcc"]
+
+
+# -----------------------------------------------------------------------------
+# Width agreement
+# -----------------------------------------------------------------------------
+
+def widths(*values):
+    return {f"eye_width_ui_{k}": value for k, value in enumerate(values)}
+
+
+def test_width_error_known_answer():
+    # 0.02, 0.19 and 0.05 UI: the middle eye sets the figure
+    assert lane.lane_model.eye_width_error_ui(widths(0.51, 0.49, 0.35), widths(0.49, 0.30, 0.30)) \
+        == pytest.approx(0.19)
+
+
+def test_width_error_largest_in_both_orders():
+    forward = lane.lane_model.eye_width_error_ui(widths(0.55, 0.50, 0.49), widths(0.19, 0.45, 0.47))
+    backward = lane.lane_model.eye_width_error_ui(widths(0.49, 0.50, 0.55), widths(0.47, 0.45, 0.19))
+    assert forward == pytest.approx(0.36) and backward == pytest.approx(0.36)
+
+
+def test_width_error_missing_width_fails():
+    with pytest.raises(lane.lane_model.ModelError):
+        lane.lane_model.eye_width_error_ui(widths(0.5, 0.5), widths(0.5, 0.5, 0.5))
+
+
+# -----------------------------------------------------------------------------
+# A failing lane reports its figures
+# -----------------------------------------------------------------------------
+
+def closed_eye_record():
+    """PAM4 record with half a symbol of post-cursor, which closes every eye."""
+    levels = np.array([2 * pam4.level_index(s) - 3 for s in pam4.symbols(lane.SYMBOLS)]) / 3.0
+    slots = np.zeros(lane.SYMBOLS + 16)
+    slots[6:6 + lane.SYMBOLS] = levels
+    slots = slots + 0.5 * np.roll(slots, 1)
+    times = np.arange(slots.size * 64) * lane.UI / 64
+    return times, 0.1 * np.repeat(slots, 64)
+
+
+def test_closed_eye_prints_errors_before_the_model_refuses(capsys):
+    eye = lane.decoder.decode(*closed_eye_record(), pam4.symbols(lane.SYMBOLS))
+    figures = lane.eye_figures(eye)
+    lane.print_figures(figures)
+    with pytest.raises(SystemExit, match="eye 0 of the transistor lane is closed"):
+        lane.model_agreement(dict(heights(60.0, 60.0, 60.0), **widths(0.5, 0.5, 0.5)), figures)
+    printed = capsys.readouterr().out
+    assert "symbol_errors = 48" in printed
+    assert "eye_height_min_mv = -33.3333" in printed
+
+
+# -----------------------------------------------------------------------------
+# Record length
+# -----------------------------------------------------------------------------
+
+def test_record_grows_with_the_channel_delay():
+    branch = {"delay_ps": 350.0}
+    design = lane.record_stop(branch, 313e-12)
+    longer = lane.record_stop(branch, 313e-12 + 10 * lane.UI)
+    assert (longer - design) / lane.UI == pytest.approx(10)
+    # 140 symbols, 2 decoder slots, 11 UI of branch and channel, 14 of slice, 1 before slot 0
+    assert (design - lane.SETTLE) / lane.UI == pytest.approx(168)
+
+
+def test_model_record_tail_grows_with_the_fitted_delay():
+    steps = int(round(lane.UI / lane.lane_model.deck.DT))
+    design = {"network": (0, [1.0]), "channel": (4 * steps + 3, [1.0])}
+    longer = {"network": (0, [1.0]), "channel": (14 * steps + 3, [1.0])}
+    assert lane.lane_model.record_tail(design) == lane.lane_model.RECORD_ALLOWANCE + 5
+    assert lane.lane_model.record_tail(longer) - lane.lane_model.record_tail(design) == 10
+
+
+def test_skip_ami_refused_at_a_held_corner(monkeypatch):
+    monkeypatch.setattr(lane.ami_lane, "read_corners", lambda: {"typical": {}})
+    with pytest.raises(SystemExit, match="refused"):
+        lane.ami_refusal("typical", True)
+    assert lane.ami_refusal("typical", False) is None
+    assert "holds no corner slow_cold_high" in lane.ami_refusal("slow_cold_high", True)
