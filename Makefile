@@ -12,7 +12,7 @@ BLOCKS  := ecl_front ecl_back final_mux_edge driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane sim test ibis ami ami-corners blocks crossed plots logic flow tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane lane-ac sim test ibis ami ami-corners blocks crossed plots logic flow tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -25,6 +25,12 @@ lane: deps extract ami
 	@echo "lane: final_stage extracted from build/gds/final_stage.gds, every other block schematic"
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+
+# far end AC-coupled through board capacitors, once, a record outside sign-off
+AC_CORNER ?= slow
+
+lane-ac: extract ami
+	LANE_COUPLING=ac $(SIGNOFF) sim $(CONFIG) lane --corner $(AC_CORNER) --out build/lane_ac
 
 # one bench at one corner
 sim: extract ami

@@ -130,7 +130,10 @@ def prepare(corner, bench, source=CROSSINGS):
         "SPICE_USERINIT_DIR": str(BUILD / name / "spice"),
         "OPENBLAS_NUM_THREADS": "1",
     })
-    return folder, [sys.executable, f"benches/{bench}.py"], environment, None
+    command = [sys.executable, f"benches/{bench}.py"]
+    if bench == "lane":
+        command.append("--skip-ami")
+    return folder, command, environment, None
 
 
 def read_figures(text, errors_text=""):
