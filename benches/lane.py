@@ -320,7 +320,8 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="dc", 
 # -----------------------------------------------------------------------------
 
 SAVED = ["v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(vcc_die)", "i(vvcc)", "i(vvdd)", "i(vtt)"]
-METERS = {group: f"i(v.xlane.vmeter_{group})" for group in SUPPLY_GROUPS}
+METER_OHM = 1e-3
+METERS = {group: f"v(xlane.vcc_{group})" for group in SUPPLY_GROUPS}
 
 
 def control(saves, stress_lines, window, stop, crossing_lines=()):
@@ -348,7 +349,8 @@ def control(saves, stress_lines, window, stop, crossing_lines=()):
         lines.append(f"meas tran i_{supply} avg i(V{supply}) from={start:.4e} to={end:.4e}")
         lines.append(f"print i_{supply}")
     for group, meter in METERS.items():
-        lines.append(f"meas tran i_{group} avg {meter} from={start:.4e} to={end:.4e}")
+        lines.append(f"let i_{group}_wave = (v(vcc_die) - {meter}) / {METER_OHM:g}")
+        lines.append(f"meas tran i_{group} avg i_{group}_wave from={start:.4e} to={end:.4e}")
         lines.append(f"print i_{group}")
     for side in ("p", "n"):
         lines.append(f"meas tran pad_{side}_mean avg v(pad_{side}) from={start:.4e} to={end:.4e}")

@@ -27,6 +27,7 @@ WIRE_SLICE = 12e-15
 WIRE_DRIVER_BUS = 15e-15
 
 # VCC supply groups, each through its own ammeter: group, instance prefixes
+METER_OHM = 1e-3
 SUPPLY_GROUPS = (("driver",          ("Xslice",)),
                  ("predrivers",      ("Xpd",)),
                  ("final_stage",     ("Xfinal",)),
@@ -71,10 +72,11 @@ def split_supplies(lines):
 
 def supply_meters():
     lines = ["* supply ammeters",
-             "* Measurement points, not part of the circuit: 0 V sources that the lane",
-             "* bench reads as the VCC current of each block group."]
+             "* Measurement points, not part of the circuit: shunts whose drop the lane",
+             "* bench reads as the VCC current of each block group. 0 V sources in their",
+             "* place made the lane's power-up fail under KLU."]
     for group, _ in SUPPLY_GROUPS:
-        lines.append(f"Vmeter_{group} vcc vcc_{group} 0")
+        lines.append(f"Rmeter_{group} vcc vcc_{group} {METER_OHM:g}   ; ammeter, under 0.2 mV at 150 mA")
     return lines + [""]
 
 

@@ -127,3 +127,13 @@ def test_branch_window_slots_split_the_inputs_evenly():
     assert len(rising) == len(falling) == 4 * branch.WINDOW_EDGES
     assert set(rising).isdisjoint(falling)
     assert sorted(rising + falling) == [(k, i) for k in range(branch.WINDOW_EDGES) for i in range(8)]
+
+
+def test_supply_groups_match_the_top_level():
+    spec = importlib.util.spec_from_file_location("make_lane_top", os.path.join(ROOT, "scripts", "make_lane_top.py"))
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert lane.SUPPLY_GROUPS == tuple(group for group, _ in generator.SUPPLY_GROUPS)
+    assert lane.METER_OHM == generator.METER_OHM
+    with open(os.path.join(ROOT, "benches", "lane_top.sp")) as handle:
+        assert handle.read() == generator.netlist()
