@@ -558,7 +558,10 @@ def main(argv=None):
             crossings.CrossingError) as error:
         sys.exit(f"lane: {error}")
     figures.update({"trim_code": code, "trim_final_state": logic["final_state"]})
-    print(f"far end: {'AC-coupled to a receiver at ' + str(RECEIVER_VTT) + ' V' if coupling == 'ac' else 'DC-coupled to VCC'}")
+    if coupling == "ac":
+        print(f"far end: AC-coupled, {COUPLING_FARAD * 1e9:g} nF, 50 ohm a side to {RECEIVER_VTT} V")
+    else:
+        print("far end: DC-coupled, 50 ohm a side to VCC")
     print_figures(figures)
     print_figures(sizing)
     print_figures(supplies)
