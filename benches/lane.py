@@ -424,6 +424,7 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code, s
     energy = (power_w + branch_w) / BIT_RATE * 1e12
     groups = {group: printed(log, f"i_{group}") for group in SUPPLY_GROUPS}
     supplies = supply_figures(groups, -i_vcc, -i_vdd, branch_w)
+    supplies["i_termination_ma"] = -i_tt * 1e3
 
     # the record starts at SETTLE; slot 0 begins one UI later
     eye = decoder.decode_file(run_dir / "far.txt", symbols, UI, start=SETTLE + UI)
