@@ -151,7 +151,7 @@ def prepare(corner, bench, source=CROSSINGS, lane_options=()):
     })
     command = [sys.executable, f"benches/{bench}.py"]
     if bench == "lane":
-        command += list(lane_options)
+        command += ["--skip-ami"] + [option for option in lane_options if option != "--skip-ami"]
     return folder, command, environment, None
 
 

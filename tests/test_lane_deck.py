@@ -92,8 +92,10 @@ def test_settle_keeps_bench_phases():
 
 
 def test_run_covers_symbols_and_latency():
-    assert lane.STOP - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
-    assert lane.STOP <= 15e-9
+    # branch 0.35 ns and the design channel's 0.31 ns
+    stop = lane.record_stop({"delay_ps": 350.0}, 313e-12)
+    assert stop - lane.SETTLE >= (lane.SYMBOLS + 18) * lane.UI
+    assert stop <= 15e-9
 
 
 def pwl_points(card):
@@ -125,3 +127,13 @@ def test_branch_window_slots_split_the_inputs_evenly():
     assert len(rising) == len(falling) == 4 * branch.WINDOW_EDGES
     assert set(rising).isdisjoint(falling)
     assert sorted(rising + falling) == [(k, i) for k in range(branch.WINDOW_EDGES) for i in range(8)]
+
+
+def test_supply_groups_match_the_top_level():
+    spec = importlib.util.spec_from_file_location("make_lane_top", os.path.join(ROOT, "scripts", "make_lane_top.py"))
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert lane.SUPPLY_GROUPS == tuple(group for group, _ in generator.SUPPLY_GROUPS)
+    assert lane.METER_OHM == generator.METER_OHM
+    with open(os.path.join(ROOT, "benches", "lane_top.sp")) as handle:
+        assert handle.read() == generator.netlist()
