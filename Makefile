@@ -93,13 +93,14 @@ block-%:
 crossed:
 	$(PYTHON) scripts/crossed_corners.py $(if $(ONLY),--only $(ONLY)) $(if $(BENCHES),--benches $(BENCHES))
 
-# whole lane once at each crossing, outside CI, one crossing after another
+# whole lane once at each crossing, outside CI, CROSSED_WORKERS crossings at a time
 # The AMI model holds the four locked corners only, so the lane is told to
 # report its AMI step as not run at a crossing rather than fail on it.
 CROSSED_LANE_OPTIONS ?= --skip-ami
+CROSSED_WORKERS      ?= 1
 
 crossed-lane: deps extract
-	$(PYTHON) scripts/crossed_corners.py --benches lane --workers 1 $(if $(ONLY),--only $(ONLY)) \
+	$(PYTHON) scripts/crossed_corners.py --benches lane --workers $(CROSSED_WORKERS) $(if $(ONLY),--only $(ONLY)) \
 	    --lane-options="$(CROSSED_LANE_OPTIONS)"
 
 # tap map from the fitted model at every corner
