@@ -19,11 +19,15 @@ from pyibisami.ibis.file import IBISModel  # noqa: E402
 COMMITTED = ROOT / "ibis" / "pamdrv13.ibs"
 
 # Figures that make_ibis.py printed for the committed file
-C_COMP_FF = {"typical": 225.0, "slow": 256.1, "fast": 210.8, "cold": 232.7}
-R_PIN_OHM = 2.431
-L_PIN_NH  = 0.5345
-C_PIN_FF  = 155.7
-LOW_LEVEL = {"typical": 1.9812, "slow": 1.7848, "fast": 2.1765}
+C_COMP_FF  = {"typical": 226.3, "slow": 262.6, "fast": 209.9, "cold": 231.7}
+R_PIN_OHM  = 2.431
+L_PIN_NH   = 0.5345
+C_PIN_FF   = 154.6
+LOW_LEVEL  = {"typical": 1.9840, "slow": 1.7969, "fast": 2.1769}
+
+# The off pair of a slice keeps a few % of its tail on the 0.15 V predriver
+# swing, most at 125 C, so the high level sits under the fixture's VCC.
+HIGH_LEVEL = {"typical": 2.4968, "slow": 2.3595, "fast": 2.6246}
 
 
 # -----------------------------------------------------------------------------
@@ -205,15 +209,15 @@ def test_c_comp_and_pins(committed):
     cold = committed.model_dict["models"]["pamdrv13_tx_cold"]
     # typ, then the smaller and the larger value
     expect = [C_COMP_FF["typical"] * 1e-15] + sorted(C_COMP_FF[name] * 1e-15 for name in ("slow", "fast"))
-    assert main.ccomp == pytest.approx(expect, rel=2e-3)
-    assert cold.ccomp[0] == pytest.approx(C_COMP_FF["cold"] * 1e-15, rel=2e-3)
+    assert main.ccomp == pytest.approx(expect, rel=2e-3, abs=0)
+    assert cold.ccomp[0] == pytest.approx(C_COMP_FF["cold"] * 1e-15, rel=2e-3, abs=0)
     pins = committed.model_dict["components"]["pamdrv13"].pins
     assert set(pins) == {"pad_p(pad_p)", "pad_n(pad_n)"}
     for model, values in pins.values():
         assert model == "pamdrv13_tx_select"
         assert values["R_pin"] == pytest.approx(R_PIN_OHM, rel=1e-3)
-        assert values["L_pin"] == pytest.approx(L_PIN_NH * 1e-9, rel=1e-3)
-        assert values["C_pin"] == pytest.approx(C_PIN_FF * 1e-15, rel=1e-3)
+        assert values["L_pin"] == pytest.approx(L_PIN_NH * 1e-9, rel=1e-3, abs=0)
+        assert values["C_pin"] == pytest.approx(C_PIN_FF * 1e-15, rel=1e-3, abs=0)
 
 
 def waveform_rows(text, keyword, model):
@@ -232,7 +236,7 @@ def test_waveform_levels_and_direction():
         rows = waveform_rows(text, keyword, "pamdrv13_tx")
         assert rows.shape == (501, 4)
         for column, (corner, vcc) in enumerate((("typical", 2.5), ("slow", 2.375), ("fast", 2.625)), start=1):
-            levels = {"low": LOW_LEVEL[corner], "high": vcc}
+            levels = {"low": LOW_LEVEL[corner], "high": HIGH_LEVEL[corner]}
             # the low level carries the final stage's clock ripple, the high level does not
             assert rows[0, column] == pytest.approx(levels[first], abs=0.04 if first == "low" else 0.01)
             assert rows[-1, column] == pytest.approx(levels[last], abs=0.04 if last == "low" else 0.01)
