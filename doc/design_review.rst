@@ -46,8 +46,8 @@ case, severity, fix and the test or run that covers it.
        fixed-current stages change swing.
      - blocks the eye at slow
      - rppd for every CML load, ladder and bias resistor, rsil only for the back-termination.
-     - Final-mux block bench at slow (``benches/ecl_back.sp``) and the ``model`` bench's tap
-       sweep at slow.
+     - Final-mux block bench at slow (``benches/ecl_back.sp``, since removed, now the final
+       stage's edge bench) and the ``model`` bench's tap sweep at slow.
    * - R5
      - No run made a trim code from the real logic at slow, cold, fast or for a mismatch sample.
      - blocks rlm and prbs_corners
@@ -227,3 +227,143 @@ datasheet.
        3-sigma offset is printed at every corner.
      - ``rlm`` printing both flip codes and ``code_margin`` at every corner; ``model`` printing
        ``trim_code_margin``.
+
+3. Review of the signed-off lane and of the output conditions
+--------------------------------------------------------------
+
+The signed-off lane was read again as a designer would at a review: its cells, the lane top level,
+the benches, the drawn final stage and its script, the pending list and a clean-clone sign-off run,
+with the whole lane also run at two crossed corners and on two channels that the benches were never
+tuned on (S1 to S8). The plan's answer to those findings, its output conditions and protection, the
+second post-cursor tap and the 20 GBd bin, was then read by hand calculation and four short
+operating points of kit devices (P1 to P5). The table below gives each finding in the same form.
+Figures of the runs that cover them are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No clamp joined VCC and VSS, so a 2 kV zap into VCC put at least 3.2 V on the decap path
+       and several volts more at the pad, where 32 collectors sit behind the coil.
+     - the pads would fail ESD qualification
+     - ``rail_clamp``, an RC-triggered sg13_hv clamp in the lane top level, with its capacitance
+       and leakage simulated, and four diodes to VCC and one to VSS at each pad (P3).
+     - ``esd`` bench, 16 pad zaps and a rail zap (clamp 1.29 A, rails 2.94 V), row
+       ``esd_vcb_1kv``; lane at typical with the clamp in place (datasheet section 18). The pad
+       voltage is printed but held by no row, since the row was set on the collector-to-base
+       voltage (P3).
+   * - S2
+     - Every bench tied the far end to VCC. AC-coupled, the back-termination carries all the DC
+       current, the pad's common mode falls and the driver pairs go forward base to collector.
+     - a condition of use that no document stated
+     - DC coupling, 50 ohm a side to the slice's own VCC, is an operating condition in the
+       datasheet and in the IBIS file's [Notes]. The lane runs one AC-coupled case at slow as a
+       record (``--ac-coupled``, ``make lane-ac``).
+     - ``make lane-ac`` at slow: 0 of 127 errors, driver pairs 0.656 V forward and 0.122 V Vce,
+       so AC coupling is not supported (datasheet section 5.4); ``tests/test_ibis.py`` checks the
+       note.
+   * - S3
+     - The final stage's TopMetal1 rails had pins at one end, and the extracted netlist holds no
+       resistance. The rail check on that drawing gave a VCC drop of 31.6 to 59.4 mV and a VSS
+       rise of 12.9 to 23.8 mV at the far muxes.
+     - degrades margin on the fastest nodes
+     - TopMetal2 straps over the rails with pins at both ends, the tail bias copied as a current
+       against the bias cell's own ground (port ``bias_vss``), and a rail check from the GDS.
+     - Rows ``final_stage_vcc_drop`` and ``final_stage_vss_rise`` (bench ``rails`` of
+       ``signoff/final_stage.toml``, worst 4.19 and 2.56 mV at slow); ``tests/test_rail_check.py``;
+       the ``tool:`` row ``rail_resistance`` on the pending list.
+   * - S4
+     - The device rule failed at reachable crossings: predriver pairs 0.43 to 0.45 V Vbc, driver
+       pairs 0.37 to 0.39 V Vce at 125 °C, a second-stage ECL pair at 0.415 V and a final-mux pair
+       at 0.28 V Vce in the whole lane.
+     - breaks the device rule
+     - Predriver loads of 175 ohm a side (swing 0.15 V), the return-loss bench's driver bases from
+       predriver loads, the crossings judged in ``signoff/crossed.toml``, and the whole lane at the
+       crossings as the target ``make crossed-lane``. The final-mux and ECL latch cases are not
+       mended.
+     - ``signoff/crossed.toml`` (11 of 11 rows met); ``make crossed-lane``, whose results are not
+       recorded yet (datasheet section 17.4); pending row ``crossed_device_rule``.
+   * - S5
+     - The lane printed no setup or hold at the ck4 stage, the tap chains or the final muxes, so
+       zero errors proved a margin above zero but not its size.
+     - degrades margin unseen
+     - ``scripts/crossings.py`` measures each crossing from the lane's own waveforms, with the
+       final mux's setup and hold taken to its opening and closing edges.
+     - Rows ``crossing_ck4_setup`` to ``crossing_final_hold`` (at least 10 ps);
+       ``tests/test_crossings.py``. The hold rows at the ck4 stage and the tap chains miss at
+       typical and fast and stand on the pending list.
+   * - S6
+     - On a channel with more delay the decoder locked early and the bench refused at the model
+       step without printing the lane's errors or eyes, and at a crossed corner the AMI step
+       refused with no lane figure printed. The model's width error was unseen.
+     - a failing lane was reported as not measured
+     - The record is sized from the branch's and the channel's measured delays, the transistor
+       figures are printed before the model and AMI steps, ``model_width_error_ui`` is printed,
+       and ``--skip-ami`` leaves the AMI step out at a corner that the AMI model does not hold.
+     - ``tests/test_behavioural_lane.py`` (a channel 10 UI longer decodes with 0 errors),
+       ``tests/test_lane_steps.py`` (a closed eye prints its errors first); the lane at typical,
+       slow and fast.
+   * - S7
+     - The supply current was not broken down by block, and two more final muxes at the present
+       current would take the slice over 20 pJ/bit.
+     - blocks the energy row of the second post tap
+     - Each block group takes VCC through its own 1 mOhm measurement shunt, and the lane prints
+       the group currents and the far-end termination's share. The eight-mux budget is set by P2.
+     - Lane at typical, slow and fast (final stage 104.5 of 221.8 mA at typical, datasheet
+       section 11.1).
+   * - S8
+     - ``benches/final_mux_edge.sp`` instantiated a cell that no longer existed, seven
+       ``ecl_back`` decks were referenced only by each other, and two layout runs at once collide
+       in the kit's PCell library.
+     - minor
+     - The stale decks are removed, the two decks that the final stage's edge bench sources are
+       renamed for it, and layouts run one at a time.
+     - ``make blocks CORNER=typical`` (``ecl_front`` and ``driver`` both exit 0); the final
+       stage's edge bench gives identical figures before and after the rename;
+       ``tests/test_ecl_front_measure.py``, ``tests/test_final_stage_edge.py``.
+   * - P1
+     - An RC-triggered rail clamp fires through the lane's sub-nanosecond power-up, about 150 mA
+       and 30 pJ/bit.
+     - blocks the energy row
+     - The clamp's trigger starts charged to VCC by ``.ic`` in the lane, and the datasheet states
+       a VCC ramp of no less than 20 us, 20.8 trigger time constants at typical. The lane stops
+       when an ``.ic`` names a node that the deck lacks.
+     - Lane at typical with the clamp (56 pA, 18.61 pJ/bit); the ``esd`` bench's ramp, 5 % step
+       and rail zap, row ``esd_clamp_off``.
+   * - P2
+     - The eight-mux budget of 94 mA was what six muxes draw, which would slow each selector's
+       edge to about 25 ps at slow.
+     - blocks the final stage's edge row
+     - About 115 mA for eight muxes and their buffer, held by the lane's group currents, with
+       savings elsewhere to keep the slice under 19 pJ/bit. The eight-mux stage is not built yet.
+     - The final stage's group current in the lane (104.5 mA at typical for six muxes and the
+       buffer) and the energy row at typical.
+   * - P3
+     - One diodevdd_2kv of about 8.3 ohm leaves the pad about 10 V over VCC at 2 kV, against a
+       BVcbo of 3.8 V.
+     - blocks the ESD row
+     - The pad's 150 fF is spent on four diodevdd_2kv and one diodevss_2kv with a 19 fF
+       remainder, and the row holds the driver's collector-to-base voltage at 1 kV.
+     - ``esd`` bench, rows ``esd_vcb_1kv`` (2.19 V) and ``esd_vcb_2kv`` (stretch, 3.47 V).
+   * - P4
+     - The CPU table did not fit CI's hour at the measured packing, with the de-emphasis bench at
+       4.6 to 5.9 CPU minutes a corner.
+     - blocks the CI limit
+     - The de-emphasis transients share one session, start from their operating points and run
+       six UI, and the stress print reuses its vector names. The bench still takes 4.3 to 6.0 CPU
+       minutes a corner, and the lane rose to 21 to 32. The 20 GBd record is not built yet.
+     - Each bench's printed CPU minutes; pending rows ``deemphasis_cpu`` and ``lane_cpu``. CI's
+       wall time has not been measured since.
+   * - P5
+     - The rlm and return-loss decks read predriver pairs at 0.43 to 0.45 V Vbc and driver pairs at
+       0.376 V Vce at three crossings, and nothing in the plan changed those levels.
+     - breaks the device rule
+     - Predriver loads of 175 ohm a side instead of the plan's Vbe-over-rppd load current, whose
+       swing would shrink to about 0.10 V at 125 °C (datasheet section 19).
+     - ``signoff/crossed.toml`` rows ``crossed_predriver_*`` and ``crossed_driver_*``, all met.

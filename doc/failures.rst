@@ -6,6 +6,8 @@ Design failures
 ===============
 
 Each failure met while the lane was built is listed with its cause and its fix, in the order met.
+Decks that have since been removed (``benches/ecl_back.sp`` and its variants,
+``benches/final_mux_edge.sp``) are still named where a failure was met in them.
 
 1. Front end and clock buffers
 ------------------------------
@@ -817,3 +819,149 @@ codes at typical, slow, cold and fast, with codes 27, 31, 31 and 22 and the 7.55
      - The keyword overrides of ``AMIModelInitializer`` skip its setters and crash on plain
        floats.
      - The properties are set after the initializer is built.
+
+20. Protection, rails, crossings and bias ready
+-----------------------------------------------
+
+The failures below were met while the rail clamp, the pad diodes, the final stage's straps and bias
+copy, the lane's crossing and supply measurements, the predriver's crossed-corner levels and the
+bias ready output were added. Those marked open are not fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``rail_clamp`` in the lane
+     - The clamp fired through the lane's 40 ns power-up, whose supplies start in under a
+       nanosecond. A deck of clamp, decap and package with the lane's power-up drew 0.40 A at the
+       start of the transient and pulled die VCC to 1.86 V at typical.
+     - The trigger starts charged to VCC by ``.ic`` in the lane, and the supply ramp is an
+       operating condition.
+   * - ``rail_clamp`` in the lane
+     - ``.ic`` on the trigger node was ignored by the power-up. A capacitor takes its initial
+       charge from its own terminals, and cap_cmim's capacitor sits on an internal node behind
+       its series resistor. A gate-capacitance trigger of the first design did not take the value
+       either.
+     - A cap_cmim trigger with ``.ic`` on both the trigger node and the cap_cmim's internal node.
+       In a small deck the settled clamp then drew 41 pA against 0.56 A without the ``.ic``.
+       The lane stops when an ``.ic`` names a missing node, because ngspice only warns.
+   * - ``benches/esd.py``
+     - An ideal HBM step, the charged capacitor straight into 1.5 kohm, lifted the whole die by
+       347 V in the first picosecond, because the die floats on its package inductance. The pad
+       peak read 349 V at 1 kV.
+     - 1.36 uH in series for the standard's fastest rise of 2 ns.
+   * - ``benches/esd.py``
+     - The step check read the clamp cell's supply current and found 248 uA, which was the
+       displacement current of the clamp's drain junction during the 100 ps edge and the trigger
+       resistor's charging current, not a firing.
+     - The trigger checks read the clamp transistor's channel current.
+   * - ``rail_clamp``
+     - A stated ramp of 10 us was 10.4 trigger time constants at typical and under ten at slow,
+       where the time constant is 1.19 us.
+     - The stated ramp is 20 us, 16.8 time constants at slow.
+   * - ``final_stage`` layout
+     - The 1.7 um bottom VCC rail of TopMetal1 could not enclose a 0.9 um TopVia2 by 0.5 um on
+       each side (TV2.c).
+     - The rail is 2.5 um wide, with nothing else on TopMetal1 within 7 um.
+   * - ``final_stage`` layout
+     - A ThickGateOx box drawn 0.02 um short of the pmosHV PCell's own left a 0.7 um notch in the
+       bias copy column (TGO.e, 0.86 um).
+     - The column's ThickGateOx covers the PCells' own.
+   * - ``final_stage`` bias copy
+     - The copy's gain moves with corner, -4.3 % at slow to +3.2 % at fast of a mux's current
+       (extracted), because the converter sits at VCC less the pMOS diode's Vsg while the bias
+       cell's diode sits at its own Vgs, and channel-length modulation acts on the difference.
+       A longer pMOS changed nothing, a longer converter made it worse through its threshold, and
+       an sg13_lv cascode halved the gate-voltage error but would see over 1.32 V before the bias
+       line is up, while an sg13_hv cascode has no headroom at slow.
+     - Open. A pMOS current output of the bias cell delivered to the block's local diode would
+       remove it.
+   * - ``final_stage`` bias copy
+     - The converter's body is the block's substrate, so a rise of the block's ground
+       forward-biases it, +2.4 % of the block's current for 20 mV.
+     - Accepted. The straps hold the block's own rise to 2.6 mV, about 0.3 %, against -11.9 %
+       for 20 mV with the global line.
+   * - ``benches/lane.py``, ``scripts/make_lane_top.py``
+     - With an ideal 0 V source between VCC and each of the eleven block groups the power-up at
+       typical ran over 15 CPU minutes and failed with a time step too small at
+       ``xlane.xs1msb0.xa1.xq5``.
+     - 1 mOhm shunts as the measurement points. The power-up with the shunts finishes in about 90
+       CPU seconds with pad voltages within 11 uV of the lane without meters.
+   * - ``ecl_mux2``, ``tap_chain``
+     - Hold at the slave latch of a master-slave pair on one clock net is the master's
+       clock-to-output delay: 8.3 ps at ``xs2lsb1.xb2`` and 9.2 ps at ``xchainlsb.xpreo`` at
+       typical, 5.7 and 6.7 ps at fast, against the 10 ps rows.
+     - Open. A slower master or a slave clock a few ps early. The rows stand on the pending list.
+   * - ``benches/lane.py``
+     - The lane took 21 to 32 CPU minutes a corner against 14 after the shunts, the crossing
+       waveforms and the longer record were added. The transient alone took about 19 CPU
+       minutes at fast on a lightly loaded machine, against 14.9 for the whole earlier bench.
+     - Open. The eleven shunts and the extra waveform writes are the suspects. No A/B timing was
+       run.
+   * - ``predriver``
+     - The input pairs reached 0.43 to 0.45 V Vbc at slow_cold_high, slow_hot_high and
+       fast_mos_slow_passives in ``rlm``. The low level is a fixed current on rppd, so with wcs
+       rppd and VCC 5 % high it fell 0.51 V under VCC while the final mux's high level stayed
+       0.1 V under it.
+     - Per-side loads of 175 ohm instead of 250, a swing of 0.15 V at typical, with the 0.24 V
+       shift kept.
+   * - ``benches/return_loss.py``
+     - The driver pairs read 0.376 V Vce at slow_hot_high and fast_mos_slow_passives, on the
+       bench's fixed stand-in 0.24 V under VCC for the predriver's high level, which grows to
+       0.277 V in the predriver with wcs rppd at 125 °C.
+     - The bench takes its base levels from predriver loads and an nbias tail, so they follow the
+       corner as the predriver's do.
+   * - ``predriver``, ``driver_slice``
+     - With the smaller swing the driver's MSB pair is not fully switched at 125 °C, and RLM
+       after trim fell from 0.984 to 0.992 to 0.956 to 0.985 at the crossings.
+     - Open. It holds the 0.95 row.
+   * - ``bias`` ready detector
+     - The filter capacitor went from the sense node to ground, so the node started at 0 V, which
+       reads as a tail above threshold, and ready followed VDD up during the ramp before any
+       reference.
+     - The capacitor goes to VCC, so the sense node rises with the supply.
+   * - ``bias`` ready detector
+     - A single w = 2 um tail copy on nbias gave thresholds of 16 to 26 uA over the corners,
+       because the narrow device's ratio to the w = 10 um tail fingers moved with corner.
+     - Five tail fingers of w = 10 um in series, a copy ratio within 4.5 to 5.1. The rest of the
+       spread, 45 to 60 uA, is that of the threshold's rppd current.
+   * - ``benches/bias.py``
+     - The bench printed 1.327 V across sg13_lv nodes at fast, which was trapezoidal ringing of
+       ready's edge, alternating 60 mV from step to step.
+     - The bench integrates with gear, and the worst is then 1.267 V at VDD 1.26 V.
+   * - ``benches/bias.py``
+     - A transient ramp of the reference at 5 uA/us overshot the threshold by about 6 uA, since
+       near the threshold the small difference current slews the 0.6 pF filter slowly.
+     - The threshold comes from a DC sweep up and then down, which keeps ready's state from point
+       to point.
+   * - ``model/bias.sv``
+     - An event-driven model of the flag failed 155 checks in Icarus 13, because the variable of
+       the forked block was shared.
+     - The model re-evaluates every 4 ns and changes ready once the reference has stood past its
+       threshold for the hold time.
+   * - ``tb/logic_bench.sv``
+     - The restart could release reset while ready was still high from the case before, so the
+       sequencer left the bias wait before the registers were written.
+     - The restart holds reset until the flag has fallen.
+   * - ``benches/deemphasis.py``
+     - In one session the stress print at p = 0 and p = 6 took about 100 CPU seconds each, against
+       44 before, because ngspice slows with every new vector name in a plot.
+     - ``scripts/npn_stress.py`` reuses one set of names, cleared with ``unlet`` before each
+       device.
+   * - ``benches/deemphasis.py``
+     - ``.nodeset`` of every node from a first operating point stopped with "KLU mode cannot
+       create a new element" and then ran out of memory.
+     - Dropped. Each run keeps its own operating point from a cold start.
+   * - ``benches/deemphasis.py``
+     - Settled levels from two-UI runs moved p = 6 by +0.07 dB, because the far end still
+       settles 0.3 % after 1.5 UI.
+     - The settled level is taken from the operating point of the leading run.
+   * - ``scripts/pad_deck.py``, ``ibis/make_ibis.py``
+     - The rebuilt IBIS file differed in one value (cold Pulldown at 0.600 V), because the shared
+       reference line wrote 100u where the model decks had 0.0001, two doubles one step apart,
+       and the sweep converged to a point that moved with it.
+     - The shared line keeps each deck's spelling of the current, and the model decks keep
+       0.0001.

@@ -7,8 +7,11 @@
 pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
 with an IBIS-AMI model of its driver. Sixteen eighth-rate CMOS lines at 2 Gb/s are shifted into an
 npn13G2 ECL tree, serialised to half rate, split into pre, main and post tap streams and driven off
-chip by sixteen identical HBT current-mode slices. A static switch matrix assigns each slice to one tap with its sign, so the
-equaliser is a segmented three-tap FFE whose weights are counts of slices out of 16.
+chip by sixteen identical HBT current-mode slices. A static switch matrix assigns each slice to one
+tap with its sign, so the equaliser is a segmented three-tap FFE whose weights are counts of slices
+out of 16. Each pad carries four ESD diodes to VCC and one to VSS, and an RC-triggered clamp joins
+VCC and VSS. The far end must be DC-coupled, 50 ohm a side to the slice's own VCC, and VCC must
+rise in no less than 20 us.
 
 ```
  16 lines    +--------+   +-----------+   +-----------+   +----------+   +-----------+   +--------+
@@ -31,11 +34,16 @@ run column says which. Model figures are marked. The lane carries 140 PRBS7 symb
 proves no low error rate; 127 decoded symbols are compared.
 
 "sign-off" is one whole `.ci/run` on a clean clone with an empty HOME (`make test`), which runs
-`signoff run signoff/final_stage.toml` (DRC, LVS, extraction and the block's edge row) and
-`signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`, `rlm`, `model`, `deemphasis`,
-`supply` at the corners of `signoff/lane.limits.toml`, `logic` and `flow` once, and the rebuilt
-IBIS file against the committed one). The figures below are from the sign-off run of commit
-0b345f5, whose two last lines were both `SIGNOFF PASS`.
+three configurations: `signoff run signoff/final_stage.toml` (DRC, LVS, extraction, the block's
+edge row and its two rail rows), `signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`,
+`rlm`, `model`, `deemphasis`, `supply` and `bias` at the corners of `signoff/lane.limits.toml`,
+`esd`, `logic` and `flow` once, and the rebuilt IBIS file against the committed one) and `signoff
+run signoff/crossed.toml` (`return_loss` and `rlm` at the five crossed corners). The rows down to
+the routed logic below are from the sign-off run of commit 0b345f5, whose two last lines were both
+`SIGNOFF PASS`, made before the rail clamp, the new pad diodes, the 175 ohm predriver loads, the
+bias ready output, the final stage's straps and bias copy and the lane's supply shunts, so the next
+sign-off run will replace them. The rows after them come from the runs they name, each a `signoff
+sim` or `signoff run` at the commit given.
 
 | figure | typical | slow | cold | fast | run |
 |---|---|---|---|---|---|
@@ -56,7 +64,6 @@ IBIS file against the committed one). The figures below are from the sign-off ru
 | de-emphasis at p = 4 (formula 6.02 dB) and at p = 6 (dB) | 6.17, 12.15 | 6.14, 12.13 | 6.27, 12.24 | 6.11, 12.10 | deemphasis, sign-off (extracted final stage) |
 | far-end eye-width loss from the package supply network (UI) | | 0.0085 | | | supply, sign-off (extracted final stage; the row is set at slow) |
 | final stage 20-80 % output edge into its predriver load (ps) | 16.81 | 21.64 | 18.04 | 13.83 | final_stage edge, sign-off (extracted) |
-| final stage area, wiring capacitance | 49,830 um², 4,400 fF | | | | final_stage, sign-off (extracted layout) |
 | channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, sign-off |
 | record eye of the model, smallest height (mV) | 79.3 | 85.7 | 69.9 | 69.1 | model, sign-off (model) |
 | PRBS13 eye of the model, smallest height (mV) and width (UI) | 68.1, 0.469 | 75.4, 0.475 | 60.9, 0.473 | 58.4, 0.480 | model, sign-off (model) |
@@ -69,6 +76,20 @@ IBIS file against the committed one). The figures below are from the sign-off ru
 | routed logic: worst slack at slow and fast, setup and hold together (ns) | 0.2917, 0.0865 | | | | flow, sign-off (routed layout, kit Liberty, 5 % derate) |
 | routed logic: slack of the lines against ck250m, setup and hold, at slow and at fast (ns) | 1.5117, 1.9462 and 2.2284, 1.3883 | | | | flow, sign-off |
 | routed logic: violations after detailed routing, cells, core area | 0, 8,431, 278,431 um² | | | | flow, sign-off |
+| final stage 20-80 % output edge with the rail straps and bias copy (ps) | 16.71 | 21.51 | 17.95 | 13.71 | `signoff run signoff/final_stage.toml` at 75ce832, SIGNOFF PASS (extracted) |
+| final stage area, wiring capacitance | 52,030 um², 4,625 fF | | | | same run (extracted layout) |
+| final stage worst VCC drop and VSS rise, pins to a tap (mV, rows at most 10) | 2.26, 1.56 | 4.19, 2.56 | 2.20, 1.39 | 1.90, 1.34 | rails, same run (rail check on the drawn GDS, extracted block currents) |
+| driver collector-to-base voltage in an HBM zap at 1 kV and 2 kV (V, BVcbo 3.8) | 2.19, 3.47 | | | | esd, `signoff sim` at 7f351a3 (schematic, unpowered slice, typical models) |
+| pad voltage and clamp current in an HBM zap at 1 kV and 2 kV | 4.46 V, 0.65 A and 7.24 V, 1.29 A | | | | esd, same run |
+| rail clamp channel current on the 20 us VCC ramp and on a 5 % VCC step (uA) | 0.0013, 8.2e-5 | | | | esd, same run |
+| lane with the clamp and new pad: errors, energy (pJ/bit), lowest die VCC (V) | 0 of 127, 18.61, 2.294 | | | | lane, `signoff sim` at 18b51c8 (extracted final stage) |
+| internal crossings, setup and hold at ck4, tap chains, final muxes (ps; hold rows at least 10) | 130.1, 8.3; 67.5, 9.2; 38.8, 18.0 | 125.7, 11.7; 64.3, 12.9; 31.5, 23.5 | not run | 133.7, 5.7; 69.8, 6.7; 43.7, 14.3 | lane, `signoff sim` at fce7ea9, 5c724cf and a5d7227 (extracted final stage) |
+| VCC current of the final stage, of the whole lane (mA) | 104.5 of 221.8 | 97.9 of 204.2 | not run | 112.6 of 243.0 | lane, same runs (extracted final stage; every group in datasheet section 11.1) |
+| AC-coupled far end: errors, smallest eye (mV, UI), driver Vbc and Vce (V) | | 0 of 127, 87.1, 0.45, 0.656 and 0.122 | | | `make lane-ac`, `signoff sim` at fce7ea9 (extracted final stage; a record, outside the device rule) |
+| bias ready delay from the reference (ns) and rising threshold (uA) | 97.1, 52.0 | 92.8, 44.9 | 93.8, 45.4 | 104.1, 60.2 | bias, `signoff sim` at 63d27bf (schematic) |
+| RLM trimmed with the 175 ohm predriver loads | 0.9725 | 0.9535 | 0.9824 | 0.9855 | rlm, `scripts/crossed_corners.py` at the locked corners at d082d7e (schematic) |
+| RLM trimmed over 8 mismatch samples with the 175 ohm predriver loads | 0.9626 to 0.9938 | | | | rlm, `signoff sim` on main after the merges (schematic) |
+| crossed configuration: rows met, worst return loss (dB), RLM trimmed, predriver Vbc (V), driver Vce (V) | 11 of 11, 11.07, 0.9559, 0.383, 0.435 | | | | `signoff run signoff/crossed.toml` at d082d7e, SIGNOFF PASS (schematic, worst of five crossings) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
 the project's coil model). The tap map is pre -1, main +11, post -4 slices, chosen by `make
@@ -79,19 +100,23 @@ and takes steps of at most 5 ps.
 CPU minutes a corner in the sign-off run: lane 12.3 to 14.9 (with its own 32-bit branch run,
 trim and model fits and the AMI step; cold is 0.28 and fast 0.94 over the budget of 14), branch
 5.0 to 6.5 with the capture-window search, model 2.6 to 3.1, rlm 0.8 to 1.8 with the mismatch
-samples, deemphasis 4.6 to 5.9 (budget 1, datasheet section 9), supply 17.4 for its two runs at
-slow, return_loss under 0.1, about one for the final stage's edge bench, and 14.4 for the flow
-(budget 15). Before sign-off, `make ibis` rebuilt the IBIS file in 15.9 CPU minutes. That
-`.ci/run` took 2488 s of wall time on this machine's 8 cores, with the three faults of the lane
-adding 584 s after its benches.
+samples, deemphasis 4.6 to 5.9, supply 17.4 for its two runs at slow, return_loss under 0.1, about
+one for the final stage's edge bench, and 14.4 for the flow (budget 15). Before sign-off, `make
+ibis` rebuilt the IBIS file in 15.9 CPU minutes. That `.ci/run` took 2488 s of wall time on this
+machine's 8 cores, with the three faults of the lane adding 584 s after its benches. Since then
+the lane has taken 21 to 32 CPU minutes a corner against 14, the deemphasis bench 4.3 to 6.0 in
+one session against 1.5 (datasheet section 9), the esd bench 0.6 for its one run, the bias bench
+under 0.1 a corner and `signoff/crossed.toml` 11.85 in all, in runs on a machine shared with other
+work. CI's wall time has not been measured since.
 
-At five crossed corners outside sign-off (`make crossed`, datasheet section 17, run on the
-schematic before the final stage was drawn) every row printed by the short benches is met, but
-the device rule is not: predriver input pairs reach 0.429 to 0.446 V Vbc and final-mux pairs
-0.359 V Vce at 125 °C in the benches' own decks. The benches whose latch-like or static sources
-stand in for the blocks before the final stage also miss it at the locked corners, by up to
-20 mV of Vbc and down to 0.283 V of Vce, while the lane meets it at every corner. Both cases
-stand on the pending list.
+At the five crossed corners `signoff/crossed.toml` holds return loss, RLM and the device rule of
+the predriver and driver pairs, and with predriver loads of 175 ohm a side every row is met
+(datasheet section 17). The final-mux pairs (0.359 V Vce at 125 °C) and ECL latch hold pairs
+(0.404 to 0.415 V Vbc at slow_cold_high) still miss the rule in the earlier `make crossed` runs and
+the whole lane, and `make crossed-lane` has not yet been recorded on the present circuits. The
+benches whose latch-like or static sources stand in for the blocks before the final stage also
+miss it at the locked corners, by up to 20 mV of Vbc and down to 0.283 V of Vce, while the lane
+meets it at every corner. Both cases stand on the pending list.
 
 The eyes below are the far-end differential records of the typical and slow lanes of the
 sign-off run, with the extracted final stage, 127 compared symbols at the recovered phase.
@@ -101,62 +126,71 @@ sign-off run, with the extracted final stage, 127 compared symbols at the recove
 ![far-end eye at slow](doc/plots/eye_slow.png)
 
 The drawn final stage (`make layout-plot`) has its inputs at the bottom and its outputs to the
-predrivers at the top. It is 454 um by 110 um.
+predrivers at the top. It is 473 um by 110 um, with the tail bias copy at its left end and
+TopMetal2 straps over its rails.
 
 ![final stage layout](doc/plots/final_stage_layout.png)
 
 ![channel insertion loss](doc/plots/channel_loss.png)
 
 The rows of the specification that are not met yet, and the blocks not yet built, are listed in
-`signoff/pending`, which CI prints. `signoff run --release` on both configurations, run on this
-machine (final_stage at f1185fd, lane at 0b345f5, with no change to the final stage between
-them), ended `SIGNOFF PASS` and refused nothing. The pending list then held
-only the project's own rows (the device rule in stand-in benches and at crossed corners, and the
-bias cell's missing ready output), which the release bars do not judge.
+`signoff/pending`, which CI prints. `signoff run --release` on the two configurations of that
+time, run on this machine (final_stage at f1185fd, lane at 0b345f5, with no change to the final
+stage between them), ended `SIGNOFF PASS` and refused nothing. The pending list now holds the
+20 GBd rows of the locked limits, each until the bin is built, the hold rows at the ck4 stage and
+the tap chains, the lane's and the deemphasis bench's CPU time, the device rule in stand-in benches
+and at crossed corners, and the `tool:` row for the rail resistance that signoff does not extract.
 
 ## Set-up
 
 The project needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-the packages in `requirements.txt`, Icarus Verilog 13, Verilator and Yosys with read_slang for the logic
-and the model, the OpenROAD flow scripts with the ihp-sg13g2 platform (`$FLOW_HOME`) for the flow,
+the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, pyibis-ami), Icarus Verilog
+13, Verilator and Yosys with read_slang for the logic and the model, the OpenROAD flow scripts with the ihp-sg13g2 platform (`$FLOW_HOME`) for the flow,
 g++ for the AMI model, a Python with KLayout's `klayout` module (`$PYTHON_EXE`) for the layout
 script, and the `signoff` tool, which is the project's sign-off. Only
 a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed stands on the pending list.
 
 ```
-make deps        # python packages
-make layout      # draws the final stage, build/gds/final_stage.gds
-make extract     # Magic's extraction of the final stage through signoff, fingers merged
-make layout-plot # writes doc/plots/final_stage_layout.png
-make lane        # transistor lane at typical, prints its figures, writes doc/plots/eye_typical.png
-make logic       # logic bench, reset test and Yosys read of the RTL
-make tap-sweep   # fits the model at four corners, sweeps every tap map, writes settings/tap_map.txt
-make model-eye   # model bench at slow, writes doc/plots/model_eye_slow.png
-make flow        # logic through the stock OpenROAD flow, timed routed at slow and fast
-make ibis        # IBIS file of the driver at four corners, build/ibis/pamdrv13.ibs
-make ami         # IBIS-AMI library and parameter file with the IBIS file, build/ami/
-make ami-corners # fits the model at four corners, writes ami/corners.h
-make test        # unit tests, IBIS and AMI builds, the whole sign-off of each configuration, then the pending list
+make deps         # python packages
+make layout       # draws the final stage, build/gds/final_stage.gds
+make extract      # Magic's extraction of the final stage through signoff, fingers merged
+make layout-plot  # writes doc/plots/final_stage_layout.png
+make lane         # transistor lane at typical, prints its figures, writes doc/plots/eye_typical.png
+make lane-ac      # lane at slow with an AC-coupled far end, a record in build/lane_ac
+make logic        # logic bench, reset test and Yosys read of the RTL
+make tap-sweep    # fits the model at four corners, sweeps every tap map, writes settings/tap_map.txt
+make model-eye    # model bench at slow, writes doc/plots/model_eye_slow.png
+make flow         # logic through the stock OpenROAD flow, timed routed at slow and fast
+make ibis         # IBIS file of the driver at four corners, build/ibis/pamdrv13.ibs
+make ami          # IBIS-AMI library and parameter file with the IBIS file, build/ami/
+make ami-corners  # fits the model at four corners, writes ami/corners.h
+make crossed      # short benches and block decks at the five crossed corners, outside sign-off
+make crossed-lane # whole lane at each crossed corner without the AMI step, outside sign-off
+make blocks       # block decks ecl_front and driver at CORNER
+make test         # unit tests, IBIS and AMI builds, the whole sign-off of each configuration, then the pending list
 ```
 
-`make lane CORNER=slow` runs another corner, and `make sim BENCH=branch` runs one bench.
+`make lane CORNER=slow` runs another corner, and `make sim BENCH=branch` runs one bench of
+`signoff/lane.toml` (also `esd` and `bias`). `make sim CONFIG=signoff/final_stage.toml
+BENCH=rails` runs the final stage's rail check, and `make lane-ac AC_CORNER=typical` moves the
+AC-coupled record to another corner.
 
 ## Contents
 
 | folder      | contents                                                              |
 |-------------|-----------------------------------------------------------------------|
-| `cells/`    | one subcircuit a block, sized with the reason beside each device      |
-| `benches/`  | sign-off benches (`lane`, `branch`, `return_loss`, `model`, `logic`, `flow`, `rlm`, `deemphasis`, `supply`, `final_stage_edge.sp`) and block benches |
+| `cells/`    | one subcircuit a block, sized with the reason beside each device, with the pad diodes `pad_esd` and the rail clamp `rail_clamp` |
+| `benches/`  | sign-off benches (`lane`, `branch`, `return_loss`, `model`, `logic`, `flow`, `rlm`, `deemphasis`, `supply`, `esd`, `bias`, `final_stage_edge.sp`) and the block decks `ecl_front.sp` and `driver.sp` |
 | `rtl/`      | synthesisable SystemVerilog logic, top level `lane_logic`             |
-| `model/`    | real-number SystemVerilog models of the blocks                        |
+| `model/`    | real-number SystemVerilog models of the blocks, the bias ready flag and the shared response ladder |
 | `tb/`       | logic bench, reset test and the trim harness `trim_run`               |
 | `flow/`     | ORFS configuration of `lane_logic`, its constraints, the gearbox crossing and the timing script |
 | `ibis/`     | IBIS generator `make_ibis.py` and the IBIS file `pamdrv13.ibs` it writes |
 | `ami/`      | IBIS-AMI model source and parameter file, `corners.h` and its generator `make_corners.py` |
-| `scripts/`  | stimulus, far-end decoder, device stress, channel fit, tap fit, trim fit, model fit and tap sweep, capture window, AMI lane, finger merge of the extraction, plots |
+| `scripts/`  | stimulus, far-end decoder, device stress, channel fit, tap fit, trim fit, model fit and tap sweep, capture window, internal crossings, record length, rail check, crossed corners, AMI lane, finger merge of the extraction, plots |
 | `settings/` | the tap map register setting, generated by `scripts/tap_sweep.py`     |
 | `layout/`   | the final stage's klayout.db script and its plot                      |
-| `signoff/`  | sign-off configurations, the locked limits and the pending list       |
+| `signoff/`  | sign-off configurations (`final_stage.toml`, `lane.toml`, `crossed.toml`), the locked limits and the pending list |
 | `tests/`    | unit tests of the measurement code, and their inputs in `tests/cases/` |
 | `doc/`      | datasheet, design review, design failures and plots                   |
