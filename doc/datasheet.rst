@@ -922,15 +922,15 @@ the line. An sg13_hv inverter on VCC and a down-shift into an sg13_lv inverter o
 The ``bias`` bench ramps VCC and VDD over 200 ns through the package with the lane's decap and
 brings the 100 uA reference in 500 ns later with a 10 ns edge. nbias carries 40 pF of cap_cmim for
 the tail gates and one tail unit as a probe, and ready drives an sg13_lv inverter and 20 fF of
-wire. The thresholds come from a DC sweep of the reference up and then down in 0.25 uA steps, which
-keeps ready's state from point to point. The figures are given below with the limits of the
-project's rows (``signoff sim`` of the bias bench at commit 63d27bf, schematic).
+wire. The delay runs from the reference's 50 % point to ready at VDD/2. The thresholds come from a
+DC sweep of the reference up and then down in 0.25 uA steps, which keeps ready's state from point
+to point. The figures are given below with the limits of the project's rows (``signoff sim`` of the
+bias bench at commit 63d27bf, schematic).
 
 =============================================  =======  =====  =====  =====  ============
 Figure                                         typical  slow   cold   fast   Limit
 =============================================  =======  =====  =====  =====  ============
-Delay, reference at 50 % to ready at VDD/2     97.1     92.8   93.8   104.1  3200 or less
-(ns)
+Delay, reference to ready (ns)                 97.1     92.8   93.8   104.1  3200 or less
 Tail current at the ready edge (% of settled)  100      100    100    100    97 or more
 Rising threshold, into iref (uA)               52.0     44.9   45.4   60.2   30 to 80
 Falling threshold (uA)                         44.3     38.2   38.6   51.2   25 or more
@@ -943,8 +943,8 @@ Widest voltage across sg13_lv nodes (V)        1.209    1.148  1.157  1.267  1.3
 
 The delay row is a tenth of the bias wait's reset time-out, which leaves the rest of it to the
 reference source's own start. The thresholds follow the rppd current of the threshold source, so
-they spread from 45 to 60 uA over the corners, and the 100 uA reference clears the rising threshold
-with 40 % to spare at fast. The logic bench drives ``bias_ready`` from a real-number model of the
+they spread from 45 to 60 uA over the corners, and the rising threshold stays at most 60 % of the
+100 uA reference. The logic bench drives ``bias_ready`` from a real-number model of the
 flag (``model/bias.sv``) fed with a reference current. With no reference or a 30 uA one the
 sequencer ends failed with status bits 1 and 6 only and enables no predriver, and the row
 ``logic_bias_fail_flagged`` counts both cases (``make logic`` at commit 5442cbe, 0 failures of 535
@@ -1116,11 +1116,11 @@ required: ``+vcc``, ``+i_fixed``, ``+i_bit0`` to ``+i_bit5``, ``+i_msb``, ``+r_l
 8.4 Mismatch
 ^^^^^^^^^^^^
 
-The eight mismatch samples at typical are given below, each with the kit's mismatch sections and
-its own seed (previous sign-off run, ``rlm`` bench, before the 175 ohm predriver loads and the bias
-ready detector, whose added devices change the samples' draws). The codes come from the RTL on the model fitted to that
-sample, the offset is the sample's schematic flip point, and RLM comes from the schematic
-transient.
+The eight mismatch samples at typical are given below, each with the kit's mismatch sections and its
+own seed (previous sign-off run, ``rlm`` bench, before the 175 ohm predriver loads and the bias
+ready detector, whose added devices change the samples' draws). The codes come from the RTL on the
+model fitted to that sample, the offset is the sample's schematic flip point, and RLM comes from the
+schematic transient.
 
 ======  ====  ==========  ======  =========  =======  ============  ===========
 Sample  Code  Flip codes  Offset  RLM after  RLM at   Slice 1 over  Code margin
@@ -1320,15 +1320,15 @@ edge row and two rail rows.
 The block is 473 um by 110 um (52,030 um² as signoff measures it, ``signoff run
 signoff/final_stage.toml`` at commit 75ce832). A 20 um column at its left end holds the tail bias
 copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed six times: the three
-MSB muxes left of a 96 um column that holds the clock buffer, the three LSB muxes right of it. The 24 data inputs enter on Metal1 at the bottom
-edge, facing the tap latches, and ck8 enters on Metal4 at the bottom of the centre column. The 12
-outputs leave on Metal4 at the top edge, facing the predrivers, each through the same short stub.
-Inside a mux the rows run from the bottom as input buffers, selector tail, clock spine, clock
-pairs, O pairs, E pairs, loads and the VCC rail, so each row's collectors go straight up to the row
-above and no signal crosses another. The c8f pair runs as two Metal4 lines 1.3 um wide and 1.6 um
-apart under the clock pairs, about 40 um from the outputs. The buffer's switching pair sits in the
-left half of its column, so the MSB muxes are nearer to it. The six output crossings of the
-extracted block lie within 0.01 ps of each other at typical.
+MSB muxes left of a 96 um column that holds the clock buffer, the three LSB muxes right of it. The
+24 data inputs enter on Metal1 at the bottom edge, facing the tap latches, and ck8 enters on Metal4
+at the bottom of the centre column. The 12 outputs leave on Metal4 at the top edge, facing the
+predrivers, each through the same short stub. Inside a mux the rows run from the bottom as input
+buffers, selector tail, clock spine, clock pairs, O pairs, E pairs, loads and the VCC rail, so each
+row's collectors go straight up to the row above and no signal crosses another. The c8f pair runs as
+two Metal4 lines 1.3 um wide and 1.6 um apart under the clock pairs, about 40 um from the outputs.
+The buffer's switching pair sits in the left half of its column, so the MSB muxes are nearer to it.
+The six output crossings of the extracted block lie within 0.01 ps of each other at typical.
 
 The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at
 the top.
@@ -1778,10 +1778,10 @@ stands on the pending list as ``bench_device_rule``.
 
 The figures of one side at each corner are listed below (``make ibis`` runs, extracted final stage,
 every other block schematic). They are from the builds before the new pad, rail clamp, predriver
-loads, bias cell and final stage, and the committed file was rebuilt with those at commit
-1c2ad08. The levels are those of the p side into the 50 ohm fixture at the
-driver node, from the I-V tables. The output resistance is the slope of each table at its level,
-and R ac is the real part of the driver node's admittance at symbol 0.
+loads, bias cell and final stage, and the committed file was rebuilt with those at commit 1c2ad08.
+The levels are those of the p side into the 50 ohm fixture at the driver node, from the I-V tables.
+The output resistance is the slope of each table at its level, and R ac is the real part of the
+driver node's admittance at symbol 0.
 
 ===========================================  ============  ============  ============  ============
 Figure                                       typical       slow          fast          cold
@@ -1807,9 +1807,8 @@ The model selector ``pamdrv13_tx_select`` is assigned to both pins, ``pad_p`` an
 the differential pin section pairs with ``pad_n`` inverting. ``pamdrv13_tx`` with its typ, min and
 max columns covers the typical, slow and fast corners, and ``pamdrv13_tx_cold`` covers -40 °C at the
 low supply. The far end must be DC-coupled and terminate each side in 50 ohm to VTT, the corner's
-VCC, as the file's [Notes] state (section 5.4). The tables hold
-all 16 slices on the main tap, so the FFE taps, the de-emphasis and the level trim are left to the
-AMI model.
+VCC, as the file's [Notes] state (section 5.4). The tables hold all 16 slices on the main tap, so
+the FFE taps, the de-emphasis and the level trim are left to the AMI model.
 
 16. IBIS-AMI model
 ------------------
@@ -2243,8 +2242,7 @@ place.
 Figure                                      typical  slow   cold   fast
 ==========================================  =======  =====  =====  =====
 Pad capacitance at the output CM (fF)       150.3    158.5  144.5  142.7
-Earlier pad, one diode each and 102 fF      150.8    163.1  158.8  138.6
-cap_cmim (fF)
+Earlier pad with a 102 fF filler (fF)       150.8    163.1  158.8  138.6
 Clamp leakage at 125 °C, 2.625 V (nA)       40       13     13     134
 Die VCC while the clamp carries 1.33 A (V)  3.07     3.57   3.02   2.68
 Trigger time constant (us)                  0.96     1.19   1.15   0.77
