@@ -1851,15 +1851,16 @@ carries the fraction f = (I_msb m + I_lsb l) / (I_msb + I_lsb) of full scale. Th
 compresses it as f (1 - c f²), and the library's level of a symbol is that value scaled so that the
 outer levels are -1/2 and +1/2 of a unit swing, the full PAM4 swing that the IBIS waveforms carry.
 The fitted currents, compression and inner levels of each corner are given below (``make
-ami-corners``, model fitted at the corner, as committed in ``ami/corners.h``).
+ami-corners``, model fitted at the corner, as committed in ``ami/corners.h`` at commit 7e70555,
+after the predriver and bias changes).
 
 =======  =========  ===========  ===========  ========  ============
 Corner   Trim code  I_msb (mA)   I_lsb (mA)   c         Inner levels
 =======  =========  ===========  ===========  ========  ============
-typical  32         0.95956      0.48200      -0.03289  ±0.16094
-slow     32         0.88990      0.45334      +0.00802  ±0.16368
-cold     33         0.88304      0.44180      -0.04284  ±0.16045
-fast     31         1.04310      0.52075      -0.02874  ±0.16286
+typical  32         0.94757      0.48283      -0.01040  ±0.16096
+slow     32         0.85863      0.44573      +0.01201  ±0.16001
+cold     33         0.88394      0.44774      -0.00468  ±0.16310
+fast     31         1.04166      0.52294      -0.02224  ±0.16255
 =======  =========  ===========  ===========  ========  ============
 
 AMI_GetWave gives each input sample the symbol of the nearest ideal level of -1/2, -1/6, 1/6 and
@@ -1928,10 +1929,10 @@ of the swing, and the project row ``ami_level_drift`` holds it at most 2 %, so a
 makes the corner table stale fails the sign-off. The AMI step adds about 0.08 CPU minutes to the
 lane.
 
-The agreement is given below (the lane bench's AMI step in the sign-off run, against its
-transistor lane with the extracted final stage, with the committed IBIS file). The same figures
-came from ``scripts/ami_lane.py`` on the transistor records of the previous sign-off run. The
-largest ``ami_level_drift_pct`` was 3.0e-5 % (typical).
+The agreement is given below (the lane bench's AMI step in the previous sign-off run, against its
+transistor lane with the extracted final stage, with the IBIS file and corner table of that time).
+The same figures came from ``scripts/ami_lane.py`` on the transistor records of the previous
+sign-off run. The largest ``ami_level_drift_pct`` was 3.0e-5 % (typical).
 
 =======  ===================  ===================  ================  =======  ==========
 Corner   Transistor eye       AMI eye heights      AMI eye widths    AMI      AMI eye
@@ -2057,20 +2058,20 @@ The figures at each crossing are given below (``scripts/crossed_corners.py --ben
 rlm`` at commit d082d7e, schematic). The driver figures marked static come from ``return_loss``,
 the others from ``rlm`` behind the predrivers.
 
-=====================================  ============  ============  ============  ============  ============
-Figure                                 SCH           FHL           SHH           FMSP          SMFP
-=====================================  ============  ============  ============  ============  ============
-Return loss to 8 GHz (dB)              16.48         18.33         12.07         12.03         11.07
-RLM after trim                         0.9854        0.9596        0.9589        0.9559        0.9850
-RLM untrimmed                          0.9854        0.9497        0.9492        0.9461        0.9850
-Trim code                              32            31            31            31            32
-Predriver Vbc (V)                      0.379         0.310         0.367         0.383         0.305
-Predriver Vce, smallest, largest (V)   0.572, 0.894  0.481, 0.762  0.455, 0.742  0.440, 0.740  0.620, 0.920
-Driver Vbc (V)                         0.255         0.316         0.340         0.340         0.229
-Driver Vce, smallest, largest (V)      0.659, 1.258  0.435, 1.036  0.436, 1.111  0.435, 1.118  0.664, 1.186
-Driver Vbc, static (V)                 0.178         0.299         0.329         0.329         0.153
-Driver Vce, static, smallest (V)       0.731         0.449         0.444         0.445         0.736
-=====================================  ============  ============  ============  ============  ============
+================================  ============  ============  ============  ============  ============
+Figure                            SCH           FHL           SHH           FMSP          SMFP
+================================  ============  ============  ============  ============  ============
+Return loss to 8 GHz (dB)         16.48         18.33         12.07         12.03         11.07
+RLM after trim                    0.9854        0.9596        0.9589        0.9559        0.9850
+RLM untrimmed                     0.9854        0.9497        0.9492        0.9461        0.9850
+Trim code                         32            31            31            31            32
+Predriver Vbc (V)                 0.379         0.310         0.367         0.383         0.305
+Predriver Vce, least, most (V)    0.572, 0.894  0.481, 0.762  0.455, 0.742  0.440, 0.740  0.620, 0.920
+Driver Vbc (V)                    0.255         0.316         0.340         0.340         0.229
+Driver Vce, least, most (V)       0.659, 1.258  0.435, 1.036  0.436, 1.111  0.435, 1.118  0.664, 1.186
+Driver Vbc, static (V)            0.178         0.299         0.329         0.329         0.153
+Driver Vce, static, least (V)     0.731         0.449         0.444         0.445         0.736
+================================  ============  ============  ============  ============  ============
 
 The smaller swing costs RLM. The driver's MSB pair is not fully switched by it at 125 °C, so the MSB
 step shrinks about 4 % against the LSB's 3 %, and the replica, whose bases are 0.36 V apart, does
@@ -2255,16 +2256,17 @@ fast (``signoff sim`` of return_loss at commit 18b51c8, schematic).
 ^^^^^^^^^^^^^
 
 The ``esd`` bench zaps each pad to VSS and to VCC in both polarities at 1 kV and 2 kV through the
-HBM network, 100 pF and 1.5 kohm with 1.36 uH in series for the standard's fastest rise of 2 ns.
-The slice is unpowered, with its package, decap, clamp and the 16 slices in place, each driver base
-on its predriver load, and the other supply pin open on 100 Mohm. The models take the typical
+HBM network, 100 pF and 1.5 kohm with 1.36 uH in series for the standard's fastest rise of 2 ns. The
+slice is unpowered, with its package, decap, clamp and the 16 slices in place, and the other supply
+pin open on 100 Mohm. Each driver base sits on a resistor stand-in of its predriver load, 300 ohm
+common and 250 ohm a side, the loads before the change to 175 ohm. The models take the typical
 corner, because no supply or operating corner bears on an unpowered slice, so the bench runs once
 (``no_corners``). It prints the peak collector-to-base, emitter-to-base and collector-to-emitter
 voltage of the driver pairs, the peak pad voltage against the grounded pin and the peak clamp
 current. The row ``esd_vcb_1kv`` holds the collector-to-base voltage at 1 kV to the smallest BVcbo
-of npn13G2, 3.8 V (SG13G2 Process Specification, section 3.1), and the stretch row
-``esd_vcb_2kv`` holds the 2 kV figure to the same. Both pads give the same figures, which are
-given below (``signoff sim`` of esd at commits 7f351a3 and 650dcf9 with equal figures, schematic).
+of npn13G2, 3.8 V (SG13G2 Process Specification, section 3.1), and the stretch row ``esd_vcb_2kv``
+holds the 2 kV figure to the same. Both pads give the same figures, which are given below (``signoff
+sim`` of esd at commits 7f351a3 and 650dcf9 with equal figures, schematic).
 
 =================  ======  ======  ======  ========  =========
 Zap                Vcb     Veb     Vce     Pad       Clamp
@@ -2351,9 +2353,10 @@ The circuits keep the budgets of the architecture where they could, with the dep
 * The predriver's loads are 175 ohm a side, a swing of 0.15 V at typical, where the architecture
   takes the load current from a Vbe-over-rppd reference (section 17.2). With the whole load current
   from Vbe over rppd both drops scale with Vbe. The driver needs the high level at least 0.29 V
-  under VCC at 125 °C and the input pairs need the low level within 0.46 V at -40 °C, which would
-  leave a swing of about 0.10 V hot. A split with the level shift on a fixed nbias current and the
-  switched tail from Vbe over rppd would keep the swing at the fast corners. It was not built.
+  under VCC at 125 °C and the input pairs need the low level within 0.46 V of VCC at -40 °C,
+  which would leave a swing of about 0.10 V hot. A split with the level shift on a fixed nbias
+  current and the switched tail from Vbe over rppd would keep the swing at the fast corners. It
+  was not built.
 * The bias cell drives the tail gate line with a 5 mA diode, because about 40 pF of tail gates on
   the 100 uA reference alone settled in some 40 ns.
 * The on-die decap has series rppd resistors that damp its resonance with the package.
@@ -2397,7 +2400,7 @@ Item                       State                                                
                            the final stage or predrivers, met in the lane
 ``crossed_device_rule``    device rule missed at the crossings by final-mux pairs     17.3
                            and ECL latch hold pairs, outside sign-off
-``rail_resistance``        ``tool:`` row, signoff extracts no resistance, so the      12.1
+``rail_resistance``        ``tool:`` row, as signoff extracts no resistance, and the  12.1
                            rail check stands in for the drawn block's supply drop
 20 GBd rows                the locked limits of the 20 GBd bin (``prbs20_corners``,   none
                            ``prbs20_corners_count``, ``eye_height_20gbd``,
@@ -2416,7 +2419,8 @@ The open points below are held by no row.
   12.1).
 * The whole lane has not been run at the crossings with the present circuits (section 17.4), nor
   at cold with the crossing margins (section 6.10).
-* The tables of sections 6.1 to 6.9, 11 and 15.3 are from runs before the present circuits.
+* The tables of sections 6.1 to 6.9, 7, 11, 13, 15.3 and 16.4 are from runs before the present
+  circuits.
 
 21. Design history
 ------------------
@@ -2434,8 +2438,8 @@ linear estimates, not transistor figures.
 
 Before the final stage was drawn, the final mux was characterised alone by a block deck that has
 since been removed, together with the earlier decks of the tap chains and final muxes, once the
-final stage had its own edge bench and the lane measured its crossings. The deck drove one final
-mux from 340 ohm sources into its full load, with the other five clock pairs on the buffer, in
-about 10 CPU seconds. On the schematic of the present cell it gave rise and fall edges (20-80 %) of 14.8 and
+final stage had its own edge bench and the lane measured its crossings. The deck drove one final mux
+from 340 ohm sources into its full load, with the other five clock pairs on the buffer, in about 10
+CPU seconds. On the schematic of the present cell it gave rise and fall edges (20-80 %) of 14.8 and
 14.9 ps at typical, 19.7 and 19.9 ps at slow, 15.5 and 15.6 ps at cold and 12.0 ps at fast, with a
 settled differential swing of 0.616 to 0.639 V.
