@@ -1355,13 +1355,15 @@ Each output side                        26.2 to 26.6 fF
 ck8_p, ck8_n                            8.9 fF each
 ======================================  ===============
 
-The block's own row is its worst 20-80 % differential output edge, rise or fall, over the six
-muxes, at most 25 ps (0.4 UI), a limit of the project's own. In ``benches/final_stage_edge.sp`` ck8
-arrives through 50 ohm a side with 25 ps edges, each data input through 340 ohm from a latch-like
-source, and each output carries 16 running and 16 idle predriver input pairs and the 250 fF bus
-estimate. The row is given below on the schematic (single-corner runs made while the block was
-drawn), on the extracted netlist of the previous sign-off run and on the extracted netlist with the
-straps and the bias copy (``signoff run signoff/final_stage.toml`` at commit 75ce832).
+The block's own row is its worst 20-80 % differential output edge, rise or fall, over the six muxes,
+at most 25 ps (0.4 UI), a limit of the project's own. In ``benches/final_stage_edge.sp`` ck8 arrives
+through 50 ohm a side with 25 ps edges, each data input through 340 ohm from a latch-like source,
+and each output carries 16 running and 16 idle predriver input pairs and the 250 fF bus estimate.
+The deck sources its edge measures from ``benches/final_stage_edges.sp`` and its stress print from
+``benches/final_stage_stress.sp``. The row is given below on the schematic (single-corner runs made
+while the block was drawn), on the extracted netlist of the previous sign-off run and on the
+extracted netlist with the straps and the bias copy (``signoff run signoff/final_stage.toml`` at
+commit 75ce832).
 
 =======  ==============  =====================  ======================
 Corner   Schematic (ps)  Extracted, previous    Extracted, straps and
