@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -43,7 +44,7 @@ OPEN_PIN_OHM = 100e6
 
 # predriver load seen by each driver base, unpowered
 PREDRIVER_TOP_OHM  = 300.0
-PREDRIVER_LOAD_OHM = 250.0
+PREDRIVER_LOAD_OHM = 175.0
 
 # trigger checks
 RAMP_TIME   = 20e-6
@@ -128,6 +129,9 @@ def decap_lines():
     """The lane's VCC decap and its damping resistor, on the nets vcc and vss."""
     lines = [line for line in make_lane_top.netlist().splitlines()
              if line.split()[:1] and line.split()[0].lower() in ("xdecap_vcc", "xdamp_vcc")]
+
+    # the lane top hangs the decap on its own supply-group ammeter
+    lines = [re.sub(r"\bvcc_\w+", "vcc", line) for line in lines]
     if len(lines) != 2:
         raise BenchError(f"expected the VCC decap and its damping resistor in the lane top, found {len(lines)} lines")
     return lines
@@ -158,7 +162,8 @@ def driver_lines():
     lines = [
         "* bias and trim DAC, reference source off",
         "Rref vcc iref 1Meg",
-        "Xbias iref nbias vcc vss bias",
+        "Xbias iref nbias bias_ready vcc vss vss bias",
+        ".nodeset v(xbias.sense)=0",
         "Xdac vss vss vss vss vss vss itail_l nbias vcc vss trim_dac",
         "",
         "* driver slices, each base on its predriver's load",

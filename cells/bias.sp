@@ -3,7 +3,8 @@
 * =============================================================================
 * The bench feeds 100 uA into iref. Every VCC tail in the slice is an
 * sg13_hv_nmos of l = 0.5u that mirrors nbias, at w = 10u per 100 uA, except
-* the clock buffers' tails, which copy their own Vbe reference.
+* the clock buffers' tails, which copy their own Vbe reference, and the final
+* stage's, which copy nbias as a current against the block's own ground.
 
 .subckt bias iref nbias ready vcc vdd vss
 

@@ -409,8 +409,15 @@ def operating_deck(header, netlist_file, ports, vcc):
              f"VCL   vcl  0  {vdie - 0.3:.4f}",
              "IREF  vcc  iref  100u",
              "RREF  vcc  iref  1Meg",
-             "XBIAS iref bias vcc vss bias",
+             "XBIAS iref bias bias_ready vcc vss vss bias",
              ".nodeset v(bias)=0.92 v(iref)=0.92",
+             # Without a start for the ready flag the first Newton steps of the
+             # whole deck meet a singular matrix. Its nodes at the bias cell's
+             # own operating point, VCC on die, set with the reference present.
+             f".nodeset v(xbias.pg)={vdie - 1.49:.3f} v(xbias.tg)={vdie - 0.90:.3f} v(xbias.sense)=0.06",
+             ".nodeset v(xbias.s1)=0.046 v(xbias.s2)=0.033 v(xbias.s3)=0.022 v(xbias.s4)=0.011",
+             f".nodeset v(xbias.extra)={vdie:.4f} v(xbias.ok)={vdie:.4f} v(xbias.xc1.1)={vdie:.4f}",
+             ".nodeset v(xbias.rb)=0 v(bias_ready)=0",
              f"VCKP  ck8_p_src 0 {vdie + 0.17 - 0.95:.4f}",
              f"VCKN  ck8_n_src 0 {vdie + 0.17 - 1.25:.4f}",
              "RCKP  ck8_p_src ck8_p 50",
@@ -451,6 +458,7 @@ def measure_currents(run_dir, header, netlist, vcc):
     instrumented, meters = instrument(text)
     (run_dir / "rail_netlist.sp").write_text(instrumented)
     deck = operating_deck(header, run_dir / "rail_netlist.sp", ports_of(text), vcc)
+
     prints = [f"print v.xfs.{meter}#branch" for meter, _, _ in meters]
     deck += "\n".join([".control", "op", *prints, "quit 0", ".endc", ".end"]) + "\n"
     (run_dir / "rail_op.sp").write_text(deck)
