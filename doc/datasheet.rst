@@ -2199,25 +2199,34 @@ their causes are likely ones, not isolated by runs of their own.
 17.4 Whole lane at the crossings
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The results of ``make crossed-lane`` on the present circuits (extracted final stage, every other
-block schematic, no AMI step) are not recorded yet. The table below is kept for them, and until it
-is filled the lane at the crossings stands as unrun.
+``make crossed-lane CROSSED_WORKERS=2`` was run once at 1c2ad08 (extracted final stage, every
+other block schematic). The AMI model holds the four locked corners only, so its step was not run
+at the crossings. The results are given below. SCH is slow_cold_high, FHL fast_hot_low, SHH
+slow_hot_high, FMSP fast_mos_slow_passives and SMFP slow_mos_fast_passives.
 
-==========================================  =====  =====  =====  =====  =====
-Figure                                      SCH    FHL    SHH    FMSP   SMFP
-==========================================  =====  =====  =====  =====  =====
-Symbol errors, of compared
-Eye heights (mV)
-Eye widths (UI)
-Energy (pJ/bit)
-Lowest die VCC (V)
-Trim code, final state
-Worst Vbc (V)
-Smallest Vce while conducting (V)
-Smallest switched tail margin (mV)
-Hold at ck4, tap chains, final muxes (ps)
-CPU minutes
-==========================================  =====  =====  =====  =====  =====
+==========================================  ==================  ==================  ==================  ==================  ==================
+Figure                                      SCH                 FHL                 SHH                 FMSP                SMFP
+==========================================  ==================  ==================  ==================  ==================  ==================
+Symbol errors, of compared                  0 of 127            0 of 127            0 of 127            0 of 127            0 of 127
+Eye heights (mV)                            79.5, 70.2, 75.1    88.4, 72.2, 83.8    101.5, 83.9, 95.8   103.5, 83.4, 98.0   65.1, 60.4, 63.9
+Eye widths (UI)                             0.48, 0.49, 0.47    0.48, 0.46, 0.46    0.46, 0.44, 0.45    0.47, 0.44, 0.45    0.48, 0.50, 0.47
+Energy (pJ/bit)                             19.31               17.69               19.21               17.24               19.87
+Lowest die VCC (V)                          2.424               2.181               2.436               2.192               2.420
+Trim code, final state                      32, mission         31, mission         31, mission         31, mission         32, mission
+Worst Vbc (V)                               0.409               0.347               0.398               0.392               0.357
+Smallest Vce while conducting (V)           0.535               0.444               0.407               0.416               0.561
+Smallest switched tail margin (mV)          133                 116                 114                 137                 116
+Hold at ck4, tap chains, final muxes (ps)   9.3, 10.1, 19.7     7.3, 8.8, 17.4      11.5, 12.5, 23.2    11.4, 12.7, 23.3    6.0, 6.9, 14.9
+Model eye height error (%)                  5.5                 5.5                 4.1                 4.2                 5.9
+CPU minutes                                 19.5                22.9                18.2                18.4                19.2
+==========================================  ==================  ==================  ==================  ==================  ==================
+
+Every crossing decodes without error. The device rule is met at four crossings and missed at
+slow_cold_high, where the hold pair of a second-stage latch (``xs2lsb0.xb2.xq3``) reaches 0.409 V,
+against 0.415 V at ``xs2msb0.xb2.xq4`` in the whole lane before the predriver change. The final-mux
+pair that fell to 0.28 V Vce at fast_hot_low in that earlier run now keeps 0.444 V or more. The hold
+margins at ck4 and the tap chains fall under 10 ps at FHL and SMFP, as they do at typical and fast
+(section 6.10). The smallest eye, 60.4 mV at SMFP, is set by rsil at its lowest.
 
 18. ESD protection
 ------------------
