@@ -19,11 +19,13 @@ import model_deck      # noqa: E402
 import npn_stress      # noqa: E402
 import pam4            # noqa: E402
 
-UI       = model_deck.UI
-SYMBOLS  = 140
-TAIL     = 0.6e-9
-MAX_STEP = 2e-12
-RUNS     = ("ideal", "package")
+UI         = model_deck.UI
+SYMBOLS    = 140
+TAIL       = 0.6e-9
+MAX_STEP   = 2e-12
+RUNS       = ("ideal", "package")
+POWER_UP   = 40e-9
+POWER_STEP = 100e-12
 
 
 class BenchError(Exception):
@@ -90,11 +92,14 @@ def control(saves, stress, stop):
     # Both runs use the default solver. Under KLU the ideal-supply deck's
     # operating point at slow fails by gmin and source stepping and by a
     # power-up, while the package deck's converges, and the two runs must
-    # start alike to compare.
+    # start alike to compare. Since the final stage copies its tail bias as
+    # a current, the package deck's point at slow fails gmin and source
+    # stepping too, so both runs find it by a power-up with static sources.
     return [".control",
             "set wr_singlescale",
             "set wr_vecnames",
             *saves,
+            f"optran 0 0 0 {POWER_STEP:.1e} {POWER_UP:.1e} 0",
             f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
             "if length(time) < 100",
             "  echo supply_error = transient stopped early",
