@@ -287,8 +287,10 @@ Figures of the runs that cover them are in the datasheet.
        predriver loads, the crossings judged in ``signoff/crossed.toml``, and the whole lane at the
        crossings as the target ``make crossed-lane``. The final-mux and ECL latch cases are not
        mended.
-     - ``signoff/crossed.toml`` (11 of 11 rows met); ``make crossed-lane``, whose results are not
-       recorded yet (datasheet section 17.4); pending row ``crossed_device_rule``.
+     - ``signoff/crossed.toml`` (11 of 11 rows met); ``make crossed-lane`` at 1c2ad08, which
+       decodes 0 of 127 at every crossing and meets the rule at four of them, with a second-stage
+       latch's hold pair at 0.409 V at slow_cold_high (datasheet section 17.4); pending row
+       ``crossed_device_rule``.
    * - S5
      - The lane printed no setup or hold at the ck4 stage, the tap chains or the final muxes, so
        zero errors proved a margin above zero but not its size.

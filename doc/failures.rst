@@ -965,3 +965,24 @@ bias ready output were added. Those marked open are not fixed.
        and the sweep converged to a point that moved with it.
      - The shared line keeps each deck's spelling of the current, and the model decks keep
        0.0001.
+   * - ``benches/esd.py``
+     - After the lane's top level gained its supply-group shunts, the decap lines that the ESD
+       bench takes from the lane's generator sat on the group net ``vcc_other``, which nothing
+       in the ESD deck drives, and the step check's operating point met a singular matrix.
+     - The bench moves the decap back onto ``vcc`` when it reads the lines.
+   * - ``scripts/rail_check.py``
+     - With the bias cell's ready flag in place, the first Newton steps of the rail check's
+       operating point met a singular matrix at 125 °C, where the same deck with the earlier
+       bias cell converged directly. A start from the solution with self-heating off failed on
+       the predriver stand-in's thermal nodes.
+     - ``.nodeset`` of the flag's nodes at the bias cell's own operating point.
+   * - ``benches/supply.py``
+     - With the final stage's tail bias copied as a current, the package deck's operating point
+       at slow failed Newton, gmin and source stepping and the transient operating point,
+       with the old and the new bias cell alike.
+     - Both runs find their operating point by a 40 ns power-up with static sources, as the
+       lane does. The eye-width loss at slow is 0.0019 UI (0.0085 UI before).
+   * - ``tests/test_ibis.py``
+     - The read-back test compared C_comp and C_pin with pytest's default absolute tolerance of
+       1e-12, which is larger than any capacitance in the file, so any value passed.
+     - Capacitances are compared with no absolute tolerance, against the rebuilt file's figures.

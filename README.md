@@ -111,10 +111,11 @@ work. CI's wall time has not been measured since.
 
 At the five crossed corners `signoff/crossed.toml` holds return loss, RLM and the device rule of
 the predriver and driver pairs, and with predriver loads of 175 ohm a side every row is met
-(datasheet section 17). The final-mux pairs (0.359 V Vce at 125 °C) and ECL latch hold pairs
-(0.404 to 0.415 V Vbc at slow_cold_high) still miss the rule in the earlier `make crossed` runs and
-the whole lane, and `make crossed-lane` has not yet been recorded on the present circuits. The
-benches whose latch-like or static sources stand in for the blocks before the final stage also
+(datasheet section 17). `make crossed-lane` ran the whole lane once at each crossing at 1c2ad08
+(extracted final stage, no AMI step): 0 of 127 symbol errors everywhere, smallest eye 60.4 mV and
+0.44 UI, and the device rule met at four crossings. At slow_cold_high a second-stage latch's hold
+pair reaches 0.409 V Vbc. The final-mux pairs (0.359 V Vce at 125 °C) and the first latch's hold
+pair (0.404 V) of the earlier `make crossed` runs have not been rerun. The benches whose latch-like or static sources stand in for the blocks before the final stage also
 miss it at the locked corners, by up to 20 mV of Vbc and down to 0.283 V of Vce, while the lane
 meets it at every corner. Both cases stand on the pending list.
 
