@@ -38,24 +38,27 @@ three configurations: `signoff run signoff/final_stage.toml` (DRC, LVS, extracti
 edge row and its two rail rows), `signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`,
 `rlm`, `model`, `deemphasis`, `supply` and `bias` at the corners of `signoff/lane.limits.toml`,
 `esd`, `logic` and `flow` once, and the rebuilt IBIS file against the committed one) and `signoff
-run signoff/crossed.toml` (`return_loss` and `rlm` at the five crossed corners). The rows down to
-the routed logic below are from the sign-off run of commit 0b345f5, whose two last lines were both
+run signoff/crossed.toml` (`return_loss` and `rlm` at the five crossed corners). Rows marked "CI
+run of bb70ebe" come from the lane bench of one whole `.ci/run` on a clean clone of that commit.
+Rows marked "sign-off" are from the sign-off run of commit 0b345f5, whose two last lines were both
 `SIGNOFF PASS`, made before the rail clamp, the new pad diodes, the 175 ohm predriver loads, the
-bias ready output, the final stage's straps and bias copy and the lane's supply shunts, so the next
-sign-off run will replace them. The rows after them come from the runs they name, at the commit
-given.
+bias ready output, the final stage's straps and bias copy and the lane's supply shunts. The other
+rows come from the runs they name, at the commit given.
 
 | figure | typical | slow | cold | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, sign-off (extracted final stage) |
-| far-end eye heights, lower, middle, upper (mV) | 83.8, 74.0, 79.1 | 90.8, 85.6, 86.8 | 68.8, 68.6, 64.3 | 68.9, 66.0, 67.5 | lane, sign-off (extracted final stage) |
-| far-end eye widths, lower, middle, upper (UI) | 0.49, 0.49, 0.47 | 0.46, 0.46, 0.44 | 0.46, 0.51, 0.46 | 0.49, 0.51, 0.48 | lane, sign-off (extracted final stage) |
-| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.61 | 16.40 | 16.21 | 21.27 | lane, sign-off (the row binds at typical) |
-| worst signal-carrying npn13G2 Vbc (V) | 0.390 | 0.382 | 0.382 | 0.389 | lane, sign-off |
-| smallest Vce while conducting, largest Vce (V) | 0.492, 1.251 | 0.419, 1.159 | 0.549, 1.296 | 0.524, 1.289 | lane, sign-off |
-| smallest tail margin, Vds over Vdsat (mV) | 127.9 | 41.9 | 58.1 | 213.2 | lane, sign-off |
-| trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane and rlm, sign-off |
-| model eye height error against the transistors (%) | 7.0 | 10.1 | 10.0 | 6.8 | lane, sign-off (model against transistors) |
+| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, CI run of bb70ebe (extracted final stage) |
+| far-end eye heights, lower, middle, upper (mV) | 85.6, 70.8, 80.3 | 91.5, 79.0, 87.0 | 71.8, 66.3, 65.9 | 69.8, 65.5, 68.9 | lane, CI run of bb70ebe (extracted final stage) |
+| far-end eye widths, lower, middle, upper (UI) | 0.48, 0.47, 0.47 | 0.46, 0.44, 0.44 | 0.48, 0.50, 0.46 | 0.48, 0.51, 0.47 | lane, CI run of bb70ebe (extracted final stage) |
+| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.47 | 15.95 | 15.88 | 21.45 | lane, CI run of bb70ebe (the row binds at typical) |
+| worst signal-carrying npn13G2 Vbc (V) | 0.377 | 0.364 | 0.376 | 0.386 | lane, CI run of bb70ebe |
+| smallest Vce while conducting, largest Vce (V) | 0.506, 1.227 | 0.436, 1.122 | 0.561, 1.276 | 0.543, 1.272 | lane, CI run of bb70ebe |
+| smallest tail margin, Vds over Vdsat (mV) | 128.2 | 40.2 | 58.7 | 214.4 | lane, CI run of bb70ebe |
+| trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane, CI run of bb70ebe |
+| model eye height error against the transistors (%) and width error (UI) | 7.6, 0.058 | 7.5, 0.066 | 9.2, 0.039 | 6.3, 0.040 | lane, CI run of bb70ebe (model against transistors) |
+| IBIS-AMI eye height error against the transistors (%) | 5.67 | 5.73 | 5.26 | 1.74 | lane, CI run of bb70ebe (AMI model with the rebuilt IBIS file) |
+| internal crossings, setup and hold at ck4, tap chains, final muxes (ps; rows at least 10) | 130.1, 8.3; 67.4, 9.3; 38.1, 18.3 | 125.7, 11.7; 64.2, 12.9; 31.2, 23.7 | 128.8, 9.5; 66.6, 10.4; 35.3, 20.3 | 133.5, 5.8; 69.7, 6.8; 43.3, 14.6 | lane, CI run of bb70ebe (extracted final stage; the ck4 and tap holds under 10 ps are pending) |
+| VCC current of the final stage, ECL stages, predrivers, of the whole lane (mA) | 102.7, 40.7, 26.1 of 220.0 | 91.7, 38.3, 24.3 of 198.2 | 90.5, 37.6, 24.1 of 199.3 | 114.8, 43.9, 28.3 of 245.1 | lane, CI run of bb70ebe (every group in datasheet section 11.1) |
 | CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off (schematic) |
 | first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off (schematic) |
 | differential return loss, 10 MHz to 8 GHz (dB) | 18.48 | 12.20 | 16.48 | 11.07 | return_loss, sign-off (schematic) |
@@ -72,7 +75,6 @@ given.
 | logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
 | CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, sign-off (schematic) |
 | cover of the gearbox output delays over that window, setup and hold (ps) | 123.2, 119.3 | 103.6, 123.3 | 103.6, 127.2 | 135.0, 107.5 | branch, sign-off (schematic) |
-| IBIS-AMI inner eye height error against the transistors (%) | 5.60 | 5.86 | 10.60 | 1.83 | lane, sign-off (AMI model with the IBIS file against the extracted final stage) |
 | routed logic: worst slack at slow and fast, setup and hold together (ns) | 0.2917, 0.0865 | | | | flow, sign-off (routed layout, kit Liberty, 5 % derate) |
 | routed logic: slack of the lines against ck250m, setup and hold, at slow and at fast (ns) | 1.5117, 1.9462 and 2.2284, 1.3883 | | | | flow, sign-off |
 | routed logic: violations after detailed routing, cells, core area | 0, 8,431, 278,431 um² | | | | flow, sign-off |
@@ -83,8 +85,6 @@ given.
 | pad voltage and clamp current in an HBM zap at 1 kV and 2 kV | 4.46 V, 0.65 A and 7.24 V, 1.29 A | | | | esd, same run |
 | rail clamp channel current on the 20 us VCC ramp and on a 5 % VCC step (uA) | 0.0013, 8.2e-5 | | | | esd, same run |
 | lane with the clamp and new pad: errors, energy (pJ/bit), lowest die VCC (V) | 0 of 127, 18.61, 2.294 | | | | lane, `signoff sim` at 18b51c8 (extracted final stage) |
-| internal crossings, setup and hold at ck4, tap chains, final muxes (ps; hold rows at least 10) | 130.1, 8.3; 67.5, 9.2; 38.8, 18.0 | 125.7, 11.7; 64.3, 12.9; 31.5, 23.5 | not run | 133.7, 5.7; 69.8, 6.7; 43.7, 14.3 | lane, `signoff sim` at fce7ea9, 5c724cf and a5d7227 (extracted final stage) |
-| VCC current of the final stage, of the whole lane (mA) | 104.5 of 221.8 | 97.9 of 204.2 | not run | 112.6 of 243.0 | lane, same runs (extracted final stage; every group in datasheet section 11.1) |
 | AC-coupled far end: errors, smallest eye (mV, UI), driver Vbc and Vce (V) | | 0 of 127, 87.1, 0.45, 0.656 and 0.122 | | | `make lane-ac`, `signoff sim` at fce7ea9 (extracted final stage; a record, outside the device rule) |
 | bias ready delay from the reference (ns) and rising threshold (uA) | 97.1, 52.0 | 92.8, 44.9 | 93.8, 45.4 | 104.1, 60.2 | bias, `signoff sim` at 63d27bf (schematic) |
 | RLM trimmed with the 175 ohm predriver loads | 0.9725 | 0.9535 | 0.9824 | 0.9855 | rlm, `scripts/crossed_corners.py` at the locked corners at d082d7e (schematic) |
