@@ -61,9 +61,8 @@ rows come from the runs they name, at the commit given.
 | VCC current of the final stage, ECL stages, predrivers, of the whole lane (mA) | 102.7, 40.7, 26.1 of 220.0 | 91.7, 38.3, 24.3 of 198.2 | 90.5, 37.6, 24.1 of 199.3 | 114.8, 43.9, 28.3 of 245.1 | lane, CI run of bb70ebe (every group in datasheet section 11.1) |
 | CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off (schematic) |
 | first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off (schematic) |
-| differential return loss, 10 MHz to 8 GHz (dB) | 18.48 | 12.20 | 16.48 | 11.07 | return_loss, sign-off (schematic) |
-| RLM at the pad, trimmed and untrimmed (code 32) | 0.9875, 0.9875 | 0.9853, 0.9853 | 0.9945, 0.9884 | 0.9925, 0.9826 | rlm, sign-off (schematic) |
-| RLM trimmed over 8 mismatch samples | 0.9740 to 0.9932 | | | | rlm, sign-off (schematic) |
+| differential return loss, 10 MHz to 8 GHz (dB) | 18.66 | 12.10 | 16.48 | 11.07 | return_loss, CI run of bb70ebe (schematic) |
+| RLM at the pad, trimmed and untrimmed | 0.9720, 0.9720 | 0.9522, 0.9522 | 0.9814, 0.9915 | 0.9839, 0.9740 | rlm, CI run of bb70ebe (schematic, 175 ohm predriver loads) |
 | de-emphasis at p = 4 (formula 6.02 dB) and at p = 6 (dB) | 6.17, 12.15 | 6.14, 12.13 | 6.27, 12.24 | 6.11, 12.10 | deemphasis, sign-off (extracted final stage) |
 | far-end eye-width loss from the package supply network (UI) | | 0.0085 | | | supply, sign-off (extracted final stage; the row is set at slow) |
 | final stage 20-80 % output edge into its predriver load (ps) | 16.81 | 21.64 | 18.04 | 13.83 | final_stage edge, sign-off (extracted) |
@@ -87,8 +86,7 @@ rows come from the runs they name, at the commit given.
 | lane with the clamp and new pad: errors, energy (pJ/bit), lowest die VCC (V) | 0 of 127, 18.61, 2.294 | | | | lane, `signoff sim` at 18b51c8 (extracted final stage) |
 | AC-coupled far end: errors, smallest eye (mV, UI), driver Vbc and Vce (V) | | 0 of 127, 87.1, 0.45, 0.656 and 0.122 | | | `make lane-ac`, `signoff sim` at fce7ea9 (extracted final stage; a record, outside the device rule) |
 | bias ready delay from the reference (ns) and rising threshold (uA) | 97.1, 52.0 | 92.8, 44.9 | 93.8, 45.4 | 104.1, 60.2 | bias, `signoff sim` at 63d27bf (schematic) |
-| RLM trimmed with the 175 ohm predriver loads | 0.9725 | 0.9535 | 0.9824 | 0.9855 | rlm, `scripts/crossed_corners.py` at the locked corners at d082d7e (schematic) |
-| RLM trimmed over 8 mismatch samples with the 175 ohm predriver loads | 0.9626 to 0.9938 | | | | rlm, `signoff sim` on main after the merges (schematic) |
+| RLM trimmed over 8 mismatch samples with the 175 ohm predriver loads | 0.9626 to 0.9938 | | | | rlm, CI run of bb70ebe (schematic) |
 | crossed configuration: rows met, worst return loss (dB), RLM trimmed, predriver Vbc (V), driver Vce (V) | 11 of 11, 11.07, 0.9559, 0.383, 0.435 | | | | `signoff run signoff/crossed.toml` at d082d7e, SIGNOFF PASS (schematic, worst of five crossings) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
