@@ -256,22 +256,22 @@ def rlm_deck(header, netlist, vdd, vcc, code, symbols):
         "",
         "* tap enables, main plus",
     ]
-    for k in range(6):
+    for k in range(8):
         rail = "vdd" if k == 2 else "vss"
         lines.append(f"Ren{k}   {rail}  r{k}  1k")
         lines.append(f"Xlen{k}  r{k} vdd vcc vss en{k} static_ls")
-    lines += ["", "* main tap sources and idle pre and post inputs"]
+    lines += ["", "* main tap sources and idle pre, post and post2 inputs"]
     lines += source_lines("mm", msb)
     lines += source_lines("lm", lsb)
     lines += ["Vidlep sidlep vcc dc -0.1", "Vidlen sidlen vcc dc -0.4",
               "Ridlep sidlep idle_p 50", "Ridlen sidlen idle_n 50"]
     lines += ["", "* slices"]
-    enables = [f"en{k}" for k in range(6)]
+    enables = [f"en{k}" for k in range(8)]
     idle = ("idle_p", "idle_n")
     for s in range(1, SLICES + 1):
         msb, lsb = (f"dmp{s}", f"dmn{s}"), (f"dlp{s}", f"dln{s}")
-        lines.append(pad_deck.predriver(f"Xpm{s}", idle, ("mm_p", "mm_n"), idle, enables, msb, "vcc", "vss", "nbias"))
-        lines.append(pad_deck.predriver(f"Xpl{s}", idle, ("lm_p", "lm_n"), idle, enables, lsb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.predriver(f"Xpm{s}", idle, ("mm_p", "mm_n"), idle, idle, enables, msb, "vcc", "vss", "nbias"))
+        lines.append(pad_deck.predriver(f"Xpl{s}", idle, ("lm_p", "lm_n"), idle, idle, enables, lsb, "vcc", "vss", "nbias"))
         lines.append(pad_deck.driver_slice(f"Xs{s}", msb, lsb, ("drv_p", "drv_n"), "nbias", "itail_l", "vcc", "vss"))
     lines += [
         "",

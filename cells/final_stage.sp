@@ -1,5 +1,5 @@
 * =============================================================================
-* final_stage.sp  six final muxes and their 8 GHz clock buffer
+* final_stage.sp  eight final muxes and their 8 GHz clock buffer
 * =============================================================================
 
 .subckt final_mux e_p e_n o_p o_n ck_p ck_n q_p q_n vcc vss bias
@@ -12,46 +12,50 @@
 * VCC-0.08 V with a 0.2 V swing and carry the selector base charge.
 
 * E buffer
-XRE0  vcc      e_top     vss       rppd w=4u  l=0.55u       ; 53 ohm, 80 mV common drop
-XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
-XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
-XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
-XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
-XME   e_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
+XRE0  vcc      e_top     vss       rppd w=4u  l=0.785u      ; 67 ohm, 80 mV common drop at 1.2 mA
+XREP  e_top    e_buf_p   vss       rppd w=2u  l=1.09u       ; 167 ohm, 0.2 V swing at 1.2 mA
+XREN  e_top    e_buf_n   vss       rppd w=2u  l=1.09u       ; 167 ohm, 0.2 V swing at 1.2 mA
+XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
+XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
+XME   e_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; 1.2 mA tail, 0.3 mA less than six muxes had
 
 * O buffer
-XRO0  vcc      o_top     vss       rppd w=4u  l=0.55u       ; 53 ohm, 80 mV common drop
-XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
-XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.775u      ; 133 ohm, 0.2 V swing
-XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
-XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; 1.5 mA, ikf margin
-XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=150u l=0.5u ng=15  ; 1.5 mA tail
+XRO0  vcc      o_top     vss       rppd w=4u  l=0.785u      ; as XRE0
+XROP  o_top    o_buf_p   vss       rppd w=2u  l=1.09u       ; as XREP
+XRON  o_top    o_buf_n   vss       rppd w=2u  l=1.09u       ; as XREP
+XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; as XQE1
+XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; as XQE1
+XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; as XME
 
 * -----------------------------------------------------------------------------
 * Selector
 * -----------------------------------------------------------------------------
-* The loads are 25 ohm at 12 mA rather than 50 ohm at 6 mA. The output node
-* carries about 500 fF with the predriver bases and their tails, and the edge
-* at 125 C is set by that RC, not by the clock.
-* 50 ohm gave edges near 25 ps and 30 ohm 21 ps at 125 C.
-* XRP and XRN are 13 um wide because they carry up to 14.5 mA at fast, and
+* The loads are 26 ohm rather than 50 ohm. The output node carries about
+* 500 fF with the predriver bases and their tails, and the edge at 125 C is
+* set by that RC, not by the clock: 50 ohm gave edges near 25 ps and 30 ohm
+* 21 ps at 125 C. The edge follows the load, not the tail, so the tail is cut
+* from the 12 mA of the six-mux stage to 10 mA for eight muxes in the energy
+* row, at the same 26 ohm: the swing falls from 0.31 to 0.26 V, still ten
+* times the 25 mV that switches a predriver pair, and the data pairs' Vbc
+* falls with the load's drop.
+* XRP and XRN are 13 um wide because they carry up to 12 mA at fast, and
 * rppd allows 1.2 mA/um.
 
 * output loads
-XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 0.1 V common drop at 12.6 mA
-XRP   q_top    q_p       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.3 V swing
-XRN   q_top    q_n       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.3 V swing
+XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 85 mV common drop at 10.6 mA
+XRP   q_top    q_p       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.26 V swing at 10 mA
+XRN   q_top    q_n       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.26 V swing at 10 mA
 
 * data pairs
-XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
 
 * clock pair and tail
-XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.2 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1200u l=0.5u ng=120 ; 12 mA tail, 10 um fingers
+XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1000u l=0.5u ng=100 ; 10 mA tail, 10 um fingers
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
@@ -63,10 +67,11 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 
 .subckt final_stage
 + preemsb_p preemsb_n preomsb_p preomsb_n mainemsb_p mainemsb_n mainomsb_p mainomsb_n
-+ postemsb_p postemsb_n postomsb_p postomsb_n preelsb_p preelsb_n preolsb_p preolsb_n
-+ mainelsb_p mainelsb_n mainolsb_p mainolsb_n postelsb_p postelsb_n postolsb_p postolsb_n
-+ ck8_p ck8_n premsb_p premsb_n mainmsb_p mainmsb_n postmsb_p postmsb_n
-+ prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n vcc vss
++ postemsb_p postemsb_n postomsb_p postomsb_n post2emsb_p post2emsb_n post2omsb_p post2omsb_n
++ preelsb_p preelsb_n preolsb_p preolsb_n mainelsb_p mainelsb_n mainolsb_p mainolsb_n
++ postelsb_p postelsb_n postolsb_p postolsb_n post2elsb_p post2elsb_n post2olsb_p post2olsb_n
++ ck8_p ck8_n premsb_p premsb_n mainmsb_p mainmsb_n postmsb_p postmsb_n post2msb_p post2msb_n
++ prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n post2lsb_p post2lsb_n vcc vss
 + bias bias_vss
 
 * -----------------------------------------------------------------------------
@@ -131,8 +136,10 @@ XM1   tail    tail_g    vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA,
 Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n vcc vss tail_bias final_mux
 Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n vcc vss tail_bias final_mux
 Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n vcc vss tail_bias final_mux
+Xfinalpost2msb  post2emsb_p post2emsb_n post2omsb_p post2omsb_n c8f_p c8f_n post2msb_p post2msb_n vcc vss tail_bias final_mux
 Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n vcc vss tail_bias final_mux
 Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n vcc vss tail_bias final_mux
 Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n vcc vss tail_bias final_mux
+Xfinalpost2lsb  post2elsb_p post2elsb_n post2olsb_p post2olsb_n c8f_p c8f_n post2lsb_p post2lsb_n vcc vss tail_bias final_mux
 
 .ends final_stage

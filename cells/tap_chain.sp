@@ -1,10 +1,10 @@
 * =============================================================================
-* tap_chain.sp  half-rate pre, main and post latch chain
+* tap_chain.sp  half-rate pre, main, post and post2 latch chain
 * =============================================================================
 
 .subckt tap_chain e_p e_n o_p o_n ck_p ck_n
 + pre_e_p pre_e_n pre_o_p pre_o_n main_e_p main_e_n main_o_p main_o_n
-+ post_e_p post_e_n post_o_p post_o_n vcc vss bias
++ post_e_p post_e_n post_o_p post_o_n post2_e_p post2_e_n post2_o_p post2_o_n vcc vss bias
 
 * -----------------------------------------------------------------------------
 * Capture
@@ -19,21 +19,24 @@ XCAPO   o_p          o_n          ck_n ck_p o_capture_p  o_capture_n  vcc vss bi
 XPREO   o_capture_p  o_capture_n  ck_p ck_n pre_o_p      pre_o_n      vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
 
 * -----------------------------------------------------------------------------
-* Main and post taps
+* Main, post and post2 taps
 * -----------------------------------------------------------------------------
-* Each step adds 1 UI and exchanges the E and O sides.
+* Each step adds 1 UI and exchanges the E and O sides, so post2 leaves
+* exactly 1 UI after post.
 
 XMAINE  pre_o_p      pre_o_n      ck_n ck_p main_e_p     main_e_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
 XMAINO  pre_e_p      pre_e_n      ck_p ck_n main_o_p     main_o_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
 XPOSTE  main_o_p     main_o_n     ck_n ck_p post_e_p     post_e_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
 XPOSTO  main_e_p     main_e_n     ck_p ck_n post_o_p     post_o_n     vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
+XPST2E  post_o_p     post_o_n     ck_n ck_p post2_e_p    post2_e_n    vcc vss bias ecl_latch  ; 0.8 mA default, open on clock low
+XPST2O  post_e_p     post_e_n     ck_p ck_n post2_o_p    post2_o_n    vcc vss bias ecl_latch  ; 0.8 mA default, open on clock high
 
 * -----------------------------------------------------------------------------
 * Output delay
 * -----------------------------------------------------------------------------
 * Each latch opens on the edge that closes the latch it feeds, so that
 * latch's hold is this one's clock-to-output delay. A capacitor across each
-* output lengthens it, and the same one on every tap output keeps the three
+* output lengthens it, and the same one on every tap output keeps the four
 * taps aligned at the final stage.
 
 XCCAP   o_capture_p  o_capture_n  cap_cmim w=5.6u l=5.6u  ; about 48 fF, XPREO hold near 20 ps at fast
@@ -43,6 +46,8 @@ XCMNE   main_e_p     main_e_n     cap_cmim w=3.6u l=3.6u  ; as XCPREE
 XCMNO   main_o_p     main_o_n     cap_cmim w=3.6u l=3.6u  ; as XCPREE
 XCPSE   post_e_p     post_e_n     cap_cmim w=3.6u l=3.6u  ; as XCPREE
 XCPSO   post_o_p     post_o_n     cap_cmim w=3.6u l=3.6u  ; as XCPREE
+XCP2E   post2_e_p    post2_e_n    cap_cmim w=3.6u l=3.6u  ; as XCPREE
+XCP2O   post2_o_p    post2_o_n    cap_cmim w=3.6u l=3.6u  ; as XCPREE
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -62,5 +67,9 @@ CWPSEP  post_e_p     vss  20f  ; wire load estimate
 CWPSEN  post_e_n     vss  20f  ; wire load estimate
 CWPSOP  post_o_p     vss  20f  ; wire load estimate
 CWPSON  post_o_n     vss  20f  ; wire load estimate
+CWP2EP  post2_e_p    vss  20f  ; wire load estimate
+CWP2EN  post2_e_n    vss  20f  ; wire load estimate
+CWP2OP  post2_o_p    vss  20f  ; wire load estimate
+CWP2ON  post2_o_n    vss  20f  ; wire load estimate
 
 .ends tap_chain

@@ -56,12 +56,13 @@ RECORD_UI       = 128
 AC_POINTS       = STEPS_PER_UI * RECORD_UI // 2 + 1
 
 # Map of the fit: every tap carries data and both signs appear.
-FIT_MAP         = (-2, 11, -3)
-PROBE_SLICES    = {"pre": 0, "main": 2, "post": 15}
+FIT_MAP         = (-2, 10, -3, -1)
+PROBE_SLICES    = {"pre": 0, "main": 2, "post": 12, "post2": 15}
 
-TAPS = ("pre", "main", "post")
+TAPS = ("pre", "main", "post", "post2")
+ENABLES = 2 * len(TAPS)
 BITS = ("msb", "lsb")
-ADVANCE = {"pre": 1, "main": 0, "post": -1}
+ADVANCE = {"pre": 1, "main": 0, "post": -1, "post2": -2}
 
 
 # Supply network between the board and the die: series R and L of each
@@ -94,9 +95,11 @@ def lane_clock():
 # -----------------------------------------------------------------------------
 
 def slice_taps(counts):
-    """(tap, sign) of each slice for signed (pre, main, post) counts."""
-    pre, main, post = counts
-    if main < 1 or abs(pre) + main + abs(post) != 16:
+    """(tap, sign) of each slice for signed (pre, main, post, post2) counts."""
+    if len(counts) != len(TAPS):
+        raise DeckError(f"tap counts {counts} do not give one count a tap")
+    main = counts[TAPS.index("main")]
+    if main < 1 or sum(abs(count) for count in counts) != 16:
         raise DeckError(f"tap counts {counts} do not make 16 slices with main on")
     taps = []
     for tap, count in zip(TAPS, counts):
@@ -105,13 +108,13 @@ def slice_taps(counts):
 
 
 def enabled_bits(counts):
-    """Index of the one enable set in each slice's six for signed counts."""
+    """Index of the one enable set in each slice's eight for signed counts."""
     return [2 * TAPS.index(tap) + (sign < 0) for tap, sign in slice_taps(counts)]
 
 
 def counts_of_map(path):
-    """Signed (pre, main, post) counts of a tap map file, main all plus."""
-    counts = {"pre": [], "main": [], "post": []}
+    """Signed (pre, main, post, post2) counts of a tap map file, main all plus."""
+    counts = {tap: [] for tap in TAPS}
     seen = set()
     for line in Path(path).read_text().splitlines():
         text = line.split("#", 1)[0].strip()
@@ -286,7 +289,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
 
     lines.append("* register bits, logic outputs through 1 k")
     for s, chosen in enumerate(enabled_bits(counts)):
-        for k in range(6):
+        for k in range(ENABLES):
             if register_sources:
                 lines.append(f"Ven{s}_{k} enr{s}_{k} {ground} dc {vcc if k == chosen else 0}")
                 lines.append(f"Ren{s}_{k} en{s}_{k} enr{s}_{k} {REGISTER_OHM:g}")
@@ -302,7 +305,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
 
     lines.append("* switch matrix and driver slices")
     for s in range(16):
-        enables = [f"en{s}_{k}" for k in range(6)]
+        enables = [f"en{s}_{k}" for k in range(ENABLES)]
         for bit in BITS:
             taps = [pad_deck.pair(f"{tap}{bit}") for tap in TAPS]
             lines.append(pad_deck.predriver(f"Xpd{bit}{s}", *taps, enables, pad_deck.pair(f"d{bit}{s}"),

@@ -45,8 +45,10 @@ def trim_dac(codes, itail, nbias, vcc, vss, name="Xdac"):
 # Predriver and slice
 # -----------------------------------------------------------------------------
 
-def predriver(name, pre, main, post, enables, out, vcc, vss, nbias):
-    return f"{name} {nets(pre, main, post, *enables, out)} {vcc} {vss} {nbias} predriver"
+def predriver(name, pre, main, post, post2, enables, out, vcc, vss, nbias):
+    if len(enables) != 8:
+        raise ValueError(f"predriver {name} takes 8 enables, not {len(enables)}")
+    return f"{name} {nets(pre, main, post, post2, *enables, out)} {vcc} {vss} {nbias} predriver"
 
 
 def driver_slice(name, msb, lsb, out, nbias, itail, vcc, vss):
