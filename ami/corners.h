@@ -16,10 +16,11 @@ struct Corner {
 };
 
 // tap map, signed slice counts
-constexpr int SLICES      = 16;
-constexpr int PRE_SLICES  = -1;
-constexpr int MAIN_SLICES = 11;
-constexpr int POST_SLICES = -4;
+constexpr int SLICES       = 16;
+constexpr int PRE_SLICES   = -1;
+constexpr int MAIN_SLICES  = 11;
+constexpr int POST_SLICES  = -4;
+constexpr int POST2_SLICES = 0;
 
 // msb and lsb tail currents (mA) and compression of each fit
 // typical  0.94757 0.48283 -0.01040

@@ -1,5 +1,5 @@
 (pamdrv13_tx
-    (Description "pamdrv13 16 GBd PAM4 transmitter, three-tap segmented FFE and trimmed levels")
+    (Description "pamdrv13 16 GBd PAM4 transmitter, four-tap segmented FFE and trimmed levels")
     (Reserved_Parameters
         (AMI_Version          (Usage Info) (Type String)  (Value "7.0"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True))

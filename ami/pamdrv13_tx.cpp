@@ -18,6 +18,11 @@ using pamdrv13::CORNERS;
 
 const char *const MODEL_NAME     = "pamdrv13_tx";
 const char *const DEFAULT_CORNER = "typical";
+constexpr int     TAPS           = 4;
+
+// pre, main, post and post2, in order of latency
+constexpr int TAP_SLICES[TAPS] = {pamdrv13::PRE_SLICES, pamdrv13::MAIN_SLICES, pamdrv13::POST_SLICES,
+                                  pamdrv13::POST2_SLICES};
 
 // ----------------------------------------------------------------------------
 // Model state
@@ -26,7 +31,7 @@ const char *const DEFAULT_CORNER = "typical";
 struct Model {
     const Corner       *corner = nullptr;
     long                samples_per_bit = 0;
-    double              weights[3] = {0.0, 0.0, 0.0};
+    double              weights[TAPS] = {};
     std::vector<double> history;
     long                head = 0;
     bool                started = false;
@@ -150,11 +155,14 @@ double trimmed_level(const Model &model, double sample)
     return model.corner->levels[symbol_of(sample)];
 }
 
-// y[n] = pre x[n] + main x[n - bit] + post x[n - 2 bit], so the pre-cursor
-// tap costs one bit of latency.
-double ffe(const Model &model, double now, double one_bit_ago, double two_bits_ago)
+// y[n] = pre x[n] + main x[n - bit] + post x[n - 2 bit] + post2 x[n - 3 bit],
+// so the pre-cursor tap costs one bit of latency. delayed[k] is x[n - k bit].
+double ffe(const Model &model, const double (&delayed)[TAPS])
 {
-    return model.weights[0] * now + model.weights[1] * one_bit_ago + model.weights[2] * two_bits_ago;
+    double sum = 0.0;
+    for (int k = 0; k < TAPS; ++k)
+        sum += model.weights[k] * delayed[k];
+    return sum;
 }
 
 }  // namespace
@@ -201,17 +209,19 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     Model *model = new Model;
     model->corner = corner;
     model->samples_per_bit = samples_per_bit;
-    model->weights[0] = double(pamdrv13::PRE_SLICES) / pamdrv13::SLICES;
-    model->weights[1] = double(pamdrv13::MAIN_SLICES) / pamdrv13::SLICES;
-    model->weights[2] = double(pamdrv13::POST_SLICES) / pamdrv13::SLICES;
-    model->history.assign(2 * samples_per_bit, 0.0);
+    for (int k = 0; k < TAPS; ++k)
+        model->weights[k] = double(TAP_SLICES[k]) / pamdrv13::SLICES;
+    model->history.assign((TAPS - 1) * samples_per_bit, 0.0);
 
     // FFE on the victim's impulse response, in place
     std::vector<double> impulse(impulse_matrix, impulse_matrix + row_size);
     for (long n = 0; n < row_size; ++n) {
-        double one_bit_ago  = n >= samples_per_bit ? impulse[n - samples_per_bit] : 0.0;
-        double two_bits_ago = n >= 2 * samples_per_bit ? impulse[n - 2 * samples_per_bit] : 0.0;
-        impulse_matrix[n] = ffe(*model, impulse[n], one_bit_ago, two_bits_ago);
+        double delayed[TAPS];
+        for (int k = 0; k < TAPS; ++k) {
+            long back = n - k * samples_per_bit;
+            delayed[k] = back >= 0 ? impulse[back] : 0.0;
+        }
+        impulse_matrix[n] = ffe(*model, delayed);
     }
 
     char text[256];
@@ -219,10 +229,10 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
                   corner->trim_code);
     model->parameters_out = text;
     std::snprintf(text, sizeof text,
-                  "%s: corner %s, trim code %d, taps %+d %+d %+d of %d slices, levels %+.4f %+.4f %+.4f %+.4f",
+                  "%s: corner %s, trim code %d, taps %+d %+d %+d %+d of %d slices, levels %+.4f %+.4f %+.4f %+.4f",
                   MODEL_NAME, corner->name, corner->trim_code, pamdrv13::PRE_SLICES, pamdrv13::MAIN_SLICES,
-                  pamdrv13::POST_SLICES, pamdrv13::SLICES, corner->levels[0], corner->levels[1],
-                  corner->levels[2], corner->levels[3]);
+                  pamdrv13::POST_SLICES, pamdrv13::POST2_SLICES, pamdrv13::SLICES, corner->levels[0],
+                  corner->levels[1], corner->levels[2], corner->levels[3]);
     model->message = text;
 
     *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
@@ -243,18 +253,20 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
     // The first call holds its first level as the history, so a record
     // starts settled instead of from zero.
     const long bit = model->samples_per_bit;
-    const long size = 2 * bit;
+    const long size = (TAPS - 1) * bit;
     if (!model->started && wave_size > 0) {
         model->history.assign(size, trimmed_level(*model, wave[0]));
         model->started = true;
     }
 
+    // history rings the last three bits of levels, head at the oldest
     for (long n = 0; n < wave_size; ++n) {
-        double level = trimmed_level(*model, wave[n]);
-        double one_bit_ago  = model->history[(model->head + bit) % size];
-        double two_bits_ago = model->history[model->head];
-        wave[n] = ffe(*model, level, one_bit_ago, two_bits_ago);
-        model->history[model->head] = level;
+        double delayed[TAPS];
+        delayed[0] = trimmed_level(*model, wave[n]);
+        for (int k = 1; k < TAPS; ++k)
+            delayed[k] = model->history[(model->head + size - k * bit) % size];
+        wave[n] = ffe(*model, delayed);
+        model->history[model->head] = delayed[0];
         model->head = (model->head + 1) % size;
     }
     return 1;

@@ -20,11 +20,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import decoder     # noqa: E402
 import lane_model  # noqa: E402
+import model_deck  # noqa: E402
 import model_fit   # noqa: E402
 import pam4        # noqa: E402
 
 CORNERS_FILE      = ROOT / "ami" / "corners.h"
 CORNERS_GENERATOR = "ami/make_corners.py (make ami-corners)"
+TAP_MAP_FILE      = ROOT / "settings" / "tap_map.txt"
 RECORD_SYMBOLS    = 140
 
 
@@ -81,6 +83,59 @@ def read_corners(path=CORNERS_FILE):
     if not corners:
         raise AmiError(f"{path} holds no corner rows")
     return corners
+
+
+TAP_ROW = re.compile(r"^\s*constexpr\s+int\s+(\w+)_SLICES\s*=\s*(\S+)\s*;\s*$")
+
+
+def read_tap_map(path=CORNERS_FILE):
+    """Signed (pre, main, post, post2) slice counts that corners.h compiles in."""
+    path = Path(path)
+    if not path.is_file():
+        raise AmiError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = TAP_ROW.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1).lower()] = int(match.group(2))
+        except ValueError:
+            raise AmiError(f"{path}: unparsed slice count in '{line.strip()}'") from None
+    missing = [tap for tap in model_deck.TAPS if tap not in found]
+    if missing:
+        raise AmiError(f"{path} gives no slice count for {', '.join(missing)}")
+    return tuple(found[tap] for tap in model_deck.TAPS)
+
+
+def committed_map(path=TAP_MAP_FILE):
+    """Signed counts of the register setting's tap map."""
+    try:
+        return model_deck.counts_of_map(path)
+    except (OSError, ValueError, model_deck.DeckError) as error:
+        raise AmiError(f"tap map {path}: {error}") from None
+
+
+LIBRARY_TAPS = re.compile(r"\btaps((?:\s+[+-]\d+){%d}) of (\d+) slices\b" % len(model_deck.TAPS))
+
+
+def library_taps(message):
+    """Signed slice counts that AMI_Init reports in its message."""
+    match = LIBRARY_TAPS.search(message or "")
+    if not match:
+        raise AmiError(f"AMI_Init reported no {len(model_deck.TAPS)} taps: '{message}'")
+    taps = tuple(int(word) for word in match.group(1).split())
+    if sum(abs(count) for count in taps) != int(match.group(2)):
+        raise AmiError(f"AMI_Init taps {taps} do not add up to {match.group(2)} slices")
+    return taps
+
+
+def require_map_taps(message, map_file=TAP_MAP_FILE):
+    """Refuse a library built for another tap map than the register setting's."""
+    taps, expected = library_taps(message), committed_map(map_file)
+    if taps != expected:
+        raise AmiError(f"the AMI library applies taps {taps}, the tap map is {expected}, "
+                       f"run make ami-corners and make ami")
 
 
 def level_drift_pct(committed, fitted):
@@ -515,7 +570,8 @@ def far_record(model, symbols, step, before):
     return np.arange(len(volts)) * DT, volts
 
 
-def run(run_dir, corner, header, netlist, ibis_path=IBIS_FILE, library=LIBRARY, symbols=None):
+def run(run_dir, corner, header, netlist, ibis_path=IBIS_FILE, library=LIBRARY, symbols=None,
+        tap_map=TAP_MAP_FILE):
     """AMI eye of the 140-symbol record at a corner, with the buffer it used."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -524,6 +580,7 @@ def run(run_dir, corner, header, netlist, ibis_path=IBIS_FILE, library=LIBRARY, 
     step, before = step_response(run_dir, buffer, header, netlist)
     model = load_model(library)
     message = initialise(model, corner, np.diff(np.concatenate(([0.0], step))) / DT)
+    require_map_taps(message, tap_map)
     times, volts = far_record(model, symbols, step, before)
     np.savetxt(run_dir / "ami_far.txt", np.column_stack((times, volts)), fmt="%.6e")
     try:

@@ -2,6 +2,9 @@
 # test_ami.py  AMI transmitter model, corner table and AMI lane
 # =============================================================================
 
+import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +38,37 @@ def weights():
     return np.array(counts) / 16
 
 
+def signed(counts):
+    return " ".join(f"{count:+d}" for count in counts)
+
+
+def build_with_map(folder, counts):
+    """The library compiled as make ami does, with the committed fits and another tap map."""
+    folder.mkdir(parents=True, exist_ok=True)
+    flags = re.search(r"^AMI_FLAGS\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert flags, "Makefile holds no AMI_FLAGS"
+    (folder / "corners.h").write_text(make_corners.header_text(make_corners.committed_fits(), counts))
+    shutil.copy(ROOT / "ami" / "pamdrv13_tx.cpp", folder)
+    library = folder / "pamdrv13_tx.so"
+    done = subprocess.run([os.environ.get("CXX", "g++"), *flags.group(1).split(), "-o", str(library),
+                           str(folder / "pamdrv13_tx.cpp")], capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"compiling with tap map {counts} failed: {done.stderr}")
+    return library
+
+
+# Maps with a negative post2 and four unequal magnitudes, so a swapped or
+# doubled tap shows, with their exact weights
+FOUR_TAP_MAPS = {(-2, 10, -3, -1): (-0.125, 0.625, -0.1875, -0.0625),
+                 (1, 9, -4, -2):   (0.0625, 0.5625, -0.25, -0.125)}
+
+
+@pytest.fixture(scope="module", params=list(FOUR_TAP_MAPS), ids=signed)
+def four_tap_library(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ami_map")
+    return request.param, build_with_map(folder, request.param)
+
+
 def started(library, corner="typical", impulse=None, samples_per_bit=SAMPLES_PER_BIT):
     """Model initialised on an impulse, sample interval 1 ps."""
     model = ami_lane.load_model(library)
@@ -63,6 +97,9 @@ def test_init_applies_taps_at_the_bit_spacing(library):
     assert np.allclose(out, expected, atol=1e-12)
     assert out[5] < 0 and out[5 + 2 * SAMPLES_PER_BIT] < 0 and out[5 + SAMPLES_PER_BIT] > 0
     assert "corner typical" in message
+    counts = model_deck.counts_of_map(ROOT / "settings" / "tap_map.txt")
+    assert f"taps {signed(counts)} of 16 slices" in message
+    assert ami_lane.library_taps(message) == counts
 
 
 def test_getwave_gives_weighted_taps_of_a_pulse(library):
@@ -76,8 +113,39 @@ def test_getwave_gives_weighted_taps_of_a_pulse(library):
     assert np.allclose(per_bit, per_bit[:, :1])
     change = per_bit[:, 0] - baseline
     expected = np.zeros(10)
-    expected[3:6] = (high - low) * weights()
+    expected[3:7] = (high - low) * weights()
     assert np.allclose(change, expected, atol=1e-12)
+
+
+@pytest.mark.parametrize("samples_per_bit", [8, 3])
+def test_four_taps_of_an_impulse_at_their_bit_delays(four_tap_library, samples_per_bit):
+    counts, library = four_tap_library
+    impulse = np.zeros(12 * samples_per_bit)
+    impulse[5] = 1.0
+    model, message = started(library, impulse=impulse, samples_per_bit=samples_per_bit)
+    expected = np.zeros(len(impulse))
+    for k, weight in enumerate(FOUR_TAP_MAPS[counts]):
+        expected[5 + k * samples_per_bit] = weight
+    assert np.allclose(np.array(model.initOut), expected, rtol=0, atol=1e-12)
+    assert f"taps {signed(counts)} of 16 slices" in message
+    assert ami_lane.library_taps(message) == counts
+
+
+@pytest.mark.parametrize("samples_per_bit", [8, 3])
+def test_four_taps_of_a_pulse_in_getwave(four_tap_library, samples_per_bit):
+    counts, library = four_tap_library
+    model, _ = started(library, samples_per_bit=samples_per_bit)
+    wave = np.full(10 * samples_per_bit, -0.5)
+    wave[3 * samples_per_bit:4 * samples_per_bit] = 0.5
+    out, _, _ = model.getWave(wave, bits_per_call=2)
+    per_bit = out.reshape(-1, samples_per_bit)
+    assert np.allclose(per_bit, per_bit[:, :1], rtol=0, atol=1e-12)
+
+    # outer levels are trimmed to exactly -0.5 and 0.5
+    baseline = -0.5 * sum(counts) / 16
+    expected = np.full(10, baseline)
+    expected[3:7] += FOUR_TAP_MAPS[counts]
+    assert np.allclose(per_bit[:, 0], expected, rtol=0, atol=1e-12)
 
 
 def test_each_ideal_level_maps_to_its_trimmed_level(library):
@@ -144,12 +212,80 @@ def test_corner_table_reads_back_what_the_generator_writes(tmp_path):
     fits = {"typical": {"trim_code": 32, "parameters": {"msb_current": 2e-3, "lsb_current": 1e-3, "compression": 0.0}},
             "slow": {"trim_code": 30, "parameters": {"msb_current": 3e-3, "lsb_current": 1e-3, "compression": 0.0}}}
     path = tmp_path / "corners.h"
-    path.write_text(make_corners.header_text(fits, (-1, 11, -4)))
+    path.write_text(make_corners.header_text(fits, (-2, 10, -3, -1)))
     table = ami_lane.read_corners(path)
     assert table["typical"]["trim_code"] == 32 and table["slow"]["trim_code"] == 30
     assert table["typical"]["levels"] == pytest.approx([-0.5, -1 / 6, 1 / 6, 0.5], abs=1e-6)
     assert table["slow"]["levels"][1] == pytest.approx(-0.25, abs=1e-6)
-    assert "constexpr int POST_SLICES = -4;" in path.read_text()
+    assert ami_lane.read_tap_map(path) == (-2, 10, -3, -1)
+    assert "constexpr int POST2_SLICES = -1;" in path.read_text()
+
+
+def test_generator_rewrites_the_committed_table_unchanged():
+    text = make_corners.header_text(make_corners.committed_fits(), ami_lane.read_tap_map())
+    assert text == ami_lane.CORNERS_FILE.read_text()
+
+
+def test_committed_table_holds_the_committed_tap_map():
+    assert ami_lane.read_tap_map() == ami_lane.committed_map()
+
+
+@pytest.mark.parametrize("counts", [(-1, 11, -4), (-2, 10, -3, -2), (2, -10, -3, -1), (-1, 11, -4, 0, 0)])
+def test_generator_refuses_a_map_that_is_not_four_taps_of_16_slices(counts):
+    fits = {"typical": {"trim_code": 32, "parameters": {"msb_current": 2e-3, "lsb_current": 1e-3, "compression": 0.0}}}
+    with pytest.raises(ami_lane.AmiError, match="tap map"):
+        make_corners.header_text(fits, counts)
+
+
+def test_garbled_tap_rows_fail(tmp_path):
+    text = ami_lane.CORNERS_FILE.read_text()
+    path = tmp_path / "corners.h"
+    path.write_text(re.sub(r"^constexpr int POST2_SLICES.*\n", "", text, flags=re.MULTILINE))
+    with pytest.raises(ami_lane.AmiError, match="no slice count for post2"):
+        ami_lane.read_tap_map(path)
+    path.write_text(text.replace("POST2_SLICES = ", "POST2_SLICES = x"))
+    with pytest.raises(ami_lane.AmiError, match="unparsed slice count"):
+        ami_lane.read_tap_map(path)
+    with pytest.raises(ami_lane.AmiError, match="missing"):
+        ami_lane.read_tap_map(tmp_path / "none.h")
+
+
+def test_garbled_fit_rows_fail(tmp_path):
+    text = ami_lane.CORNERS_FILE.read_text()
+    path = tmp_path / "corners.h"
+    path.write_text(re.sub(r"^// slow .*\n", "", text, flags=re.MULTILINE))
+    with pytest.raises(ami_lane.AmiError, match="no fit row for slow"):
+        make_corners.committed_fits(path)
+    path.write_text(re.sub(r"^(// cold\s+)\S+", r"\1one", text, flags=re.MULTILINE))
+    with pytest.raises(ami_lane.AmiError, match="unparsed fit row"):
+        make_corners.committed_fits(path)
+
+
+def test_library_taps_read_from_the_init_message():
+    message = "pamdrv13_tx: corner slow, trim code 32, taps -2 +10 -3 -1 of 16 slices, levels -0.5000"
+    assert ami_lane.library_taps(message) == (-2, 10, -3, -1)
+    with pytest.raises(ami_lane.AmiError, match="no 4 taps"):
+        ami_lane.library_taps("pamdrv13_tx: corner slow, trim code 32, taps -1 +11 -4 of 16 slices")
+    with pytest.raises(ami_lane.AmiError, match="add up"):
+        ami_lane.library_taps("taps -2 +10 -3 -2 of 16 slices")
+    with pytest.raises(ami_lane.AmiError, match="no 4 taps"):
+        ami_lane.library_taps("")
+
+
+def test_library_taps_held_to_the_tap_map(tmp_path):
+    path = tmp_path / "tap_map.txt"
+    rows = ["0 pre -", "1 pre -"] + [f"{k} main +" for k in range(2, 12)] + \
+           ["12 post -", "13 post -", "14 post -", "15 post2 -"]
+    path.write_text("\n".join(rows) + "\n")
+    assert ami_lane.committed_map(path) == (-2, 10, -3, -1)
+    ami_lane.require_map_taps("taps -2 +10 -3 -1 of 16 slices", path)
+    with pytest.raises(ami_lane.AmiError, match="make ami-corners"):
+        ami_lane.require_map_taps("taps -2 +10 -1 -3 of 16 slices", path)
+    path.write_text("\n".join(rows[:-1] + ["15 post3 -"]) + "\n")
+    with pytest.raises(ami_lane.AmiError, match="bad tap map line"):
+        ami_lane.committed_map(path)
+    with pytest.raises(ami_lane.AmiError, match="tap map"):
+        ami_lane.committed_map(tmp_path / "none.txt")
 
 
 def test_committed_corner_table_covers_every_corner():
