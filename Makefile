@@ -12,7 +12,7 @@ BLOCKS  := ecl_front driver
 PDK_ROOT ?= /opt/pdk
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all deps lane lane-ac sim test unit-tests ibis ami ami-corners blocks crossed crossed-lane plots logic orfs flow tap-sweep model-eye training-trace layout extract layout-plot clean
+.PHONY: all deps lane lane-ac sim test unit-tests ibis ami ami-corners ami-map blocks crossed crossed-lane plots logic orfs flow tap-sweep model-eye training-trace layout extract layout-plot clean
 
 all: lane
 
@@ -97,6 +97,10 @@ build/ami/pamdrv13.ibs: ibis/pamdrv13.ibs
 ami-corners: deps extract
 	$(PYTHON) ami/make_corners.py
 
+# tap map of the AMI model from settings/tap_map.txt, fits and levels kept
+ami-map: deps
+	$(PYTHON) ami/make_corners.py --keep-fits
+
 # block benches, plain decks, one run folder each
 blocks: $(BLOCKS:%=block-%)
 
@@ -122,8 +126,8 @@ crossed-lane: deps extract
 	$(PYTHON) scripts/crossed_corners.py --benches lane --workers $(CROSSED_WORKERS) $(if $(ONLY),--only $(ONLY)) \
 	    --lane-options="$(CROSSED_LANE_OPTIONS)"
 
-# tap map from the fitted model at every corner
-tap-sweep:
+# tap map from the model fitted with the extracted final stage at every corner
+tap-sweep: deps extract
 	$(PYTHON) scripts/tap_sweep.py
 
 # model bench at slow, with its record eye plot
