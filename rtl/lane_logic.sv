@@ -27,7 +27,7 @@ module lane_logic (
     output logic         replica_msb,
     output logic         replica_lsb,
     output logic [5:0]   trim,
-    output logic [95:0]  sel
+    output logic [127:0] sel
 );
 
     // -------------------------------------------------------------------------
@@ -64,7 +64,6 @@ module lane_logic (
     logic [7:0]  settle_cycles;
     logic [15:0] prbs_words;
     logic [15:0] timeout [5];
-    logic        tap_map_valid;
 
     logic [2:0]  state;
     logic        trim_run;
@@ -106,7 +105,6 @@ module lane_logic (
         .settle_cycles    (settle_cycles),
         .prbs_words       (prbs_words),
         .timeout          (timeout),
-        .tap_map_valid    (tap_map_valid),
         .taps_on          (taps_on),
         .trim_active      (trim_run),
         .trim_step        (trim_step),
@@ -132,7 +130,6 @@ module lane_logic (
         .trim_done       (trim_done),
         .trim_failed     (trim_failed),
         .trim_found      (trim_found),
-        .tap_map_valid   (tap_map_valid),
         .settle_cycles   (settle_cycles),
         .prbs_words      (prbs_words),
         .words_compared  (words_compared),

@@ -5,43 +5,42 @@
 `timescale 1ns / 1ps
 
 module regs (
-    input  logic        clk,
-    input  logic        reset,
+    input  logic         clk,
+    input  logic         reset,
 
     // register port
-    input  logic [7:0]  address,
-    input  logic [15:0] write_data,
-    input  logic        write_enable,
-    output logic [15:0] read_data,
+    input  logic [7:0]   address,
+    input  logic [15:0]  write_data,
+    input  logic         write_enable,
+    output logic [15:0]  read_data,
 
     // control
-    output logic        mission_prbs,
-    output logic        insert_error,
-    output logic [7:0]  settle_cycles,
-    output logic [15:0] prbs_words,
-    output logic [15:0] timeout [5],
-    output logic        tap_map_valid,
+    output logic         mission_prbs,
+    output logic         insert_error,
+    output logic [7:0]   settle_cycles,
+    output logic [15:0]  prbs_words,
+    output logic [15:0]  timeout [5],
 
     // predriver enables and trim DAC
-    input  logic        taps_on,
-    input  logic        trim_active,
-    input  logic [5:0]  trim_step,
-    output logic [95:0] sel,
-    output logic [5:0]  trim,
+    input  logic         taps_on,
+    input  logic         trim_active,
+    input  logic [5:0]   trim_step,
+    output logic [127:0] sel,
+    output logic [5:0]   trim,
 
     // from the sequencer and trim loop
-    input  logic [2:0]  state,
-    input  logic [9:0]  status_set,
-    input  logic        trim_write,
-    input  logic [5:0]  trim_found,
-    input  logic [14:0] flip_codes,
-    input  logic        cycles_write,
-    input  logic [2:0]  cycles_step,
-    input  logic [15:0] cycles_used,
+    input  logic [2:0]   state,
+    input  logic [9:0]   status_set,
+    input  logic         trim_write,
+    input  logic [5:0]   trim_found,
+    input  logic [14:0]  flip_codes,
+    input  logic         cycles_write,
+    input  logic [2:0]   cycles_step,
+    input  logic [15:0]  cycles_used,
 
     // from the checker
-    input  logic [15:0] prbs_error_count,
-    input  logic        prbs_error_seen
+    input  logic [15:0]  prbs_error_count,
+    input  logic         prbs_error_seen
 );
 
     // -------------------------------------------------------------------------
@@ -138,24 +137,16 @@ module regs (
     // Switch matrix and DAC outputs
     // -------------------------------------------------------------------------
 
-    // Slice s holds {tap, sign} with tap 0 pre, 1 main, 2 post and sign 1 for
-    // minus, so its code is the enable index k = 2 tap + sign. Codes 6 and 7
-    // enable nothing and leave the map invalid.
-    always_comb begin
-        tap_map_valid = 1'b1;
-        for (int s = 0; s < 16; s++)
-            if (tap_map[3 * s +: 3] > 3'd5)
-                tap_map_valid = 1'b0;
-    end
-
+    // Slice s holds {tap, sign} with tap 0 pre, 1 main, 2 post, 3 post2 and
+    // sign 1 for minus, so its code is the enable index k = 2 tap + sign.
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
             sel  <= '0;
             trim <= TRIM_RESET;
         end else begin
             for (int s = 0; s < 16; s++)
-                for (int k = 0; k < 6; k++)
-                    sel[6 * s + k] <= taps_on && tap_map[3 * s +: 3] == 3'(k);
+                for (int k = 0; k < 8; k++)
+                    sel[8 * s + k] <= taps_on && tap_map[3 * s +: 3] == 3'(k);
             trim <= trim_active ? trim_step : trim_code;
         end
 

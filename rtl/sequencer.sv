@@ -14,7 +14,6 @@ module sequencer (
     input  logic        trim_done,
     input  logic        trim_failed,
     input  logic [5:0]  trim_found,
-    input  logic        tap_map_valid,
     input  logic [7:0]  settle_cycles,
     input  logic [15:0] prbs_words,
     input  logic [15:0] words_compared,
@@ -62,7 +61,6 @@ module sequencer (
     // -------------------------------------------------------------------------
 
     logic [15:0] step_cycles;
-    logic [7:0]  valid_cycles;
     logic        step_done;
     logic        step_failed;
     logic [9:0]  failure;
@@ -103,7 +101,7 @@ module sequencer (
                 end else begin
                     step_done = trim_done;
                 end
-            TAP_LOAD:   step_done = valid_cycles >= settle_cycles;
+            TAP_LOAD:   step_done = step_cycles >= 16'(settle_cycles);
             PRBS_CHECK:
                 if (prbs_error) begin
                     step_failed                 = 1'b1;
@@ -132,7 +130,6 @@ module sequencer (
         if (reset) begin
             state        <= RESET;
             step_cycles  <= '0;
-            valid_cycles <= '0;
             trim_write   <= 1'b0;
             status_set   <= '0;
             cycles_write <= 1'b0;
@@ -142,11 +139,6 @@ module sequencer (
             trim_write   <= 1'b0;
             status_set   <= '0;
             cycles_write <= 1'b0;
-
-            if (state == TAP_LOAD && tap_map_valid)
-                valid_cycles <= valid_cycles + 8'(valid_cycles != 8'hFF);
-            else
-                valid_cycles <= '0;
 
             if (step_done || step_failed) begin
                 cycles_write <= 1'b1;

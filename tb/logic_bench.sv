@@ -57,7 +57,7 @@ module logic_bench;
     logic         comparator_q, comparator_clock, comparator_swap;
     logic         replica_msb, replica_lsb;
     logic [5:0]   trim;
-    logic [95:0]  sel;
+    logic [127:0] sel;
     real          i_lsb, inp, inn;
     real          i_ref = 0.0;
 
@@ -506,34 +506,105 @@ module logic_bench;
     // Tap map
     // -------------------------------------------------------------------------
 
-    task automatic tap_cases();
+    localparam logic [2:0] PRE_PLUS    = 3'd0;
+    localparam logic [2:0] PRE_MINUS   = 3'd1;
+    localparam logic [2:0] MAIN_PLUS   = 3'd2;
+    localparam logic [2:0] MAIN_MINUS  = 3'd3;
+    localparam logic [2:0] POST_PLUS   = 3'd4;
+    localparam logic [2:0] POST_MINUS  = 3'd5;
+    localparam logic [2:0] POST2_PLUS  = 3'd6;
+    localparam logic [2:0] POST2_MINUS = 3'd7;
+
+    // slices in order: pre, then main, post and post2, each count signed
+    typedef logic [15:0][2:0] tap_map_t;
+
+    function automatic tap_map_t signed_map(input int pre, input int main, input int post, input int post2);
+        tap_map_t map;
+        int       counts [4] = '{pre, main, post, post2};
+        int       s = 0;
+        for (int tap = 0; tap < 4; tap++)
+            for (int n = 0; n < (counts[tap] < 0 ? -counts[tap] : counts[tap]); n++) begin
+                map[s] = 3'(2 * tap + (counts[tap] < 0));
+                s++;
+            end
+        return map;
+    endfunction
+
+    // One map through the sequencer to mission. Enables stay off until the
+    // tap load, then every slice drives exactly the enable of its code.
+    task automatic tap_load_case(input string tag, input tap_map_t map, input logic write_map);
         logic [2:0]  state;
         logic [15:0] value;
-        logic [2:0]  map [16];
-        logic [95:0] expected;
-
-        // one pre, eleven main, four post, signs mixed
-        for (int s = 0; s < 16; s++)
-            map[s] = s == 0 ? 3'b001 : s < 12 ? 3'b010 : 3'b101;
-        map[5] = 3'b011;
+        logic [7:0]  expected;
+        logic        reached;
+        int          early_cycles = 0;
 
         nominal_models();
         restart();
-        for (int s = 0; s < 16; s++)
-            write_register(TAP + 8'(s), 16'(map[s]));
-        check(sel == '0, "enables follow the map before the tap load");
-        i_ref = I_REFERENCE;
-        settle(state, 20000);
-        check(state == S_MISSION, "tap map case did not reach mission");
+        if (write_map)
+            for (int s = 0; s < 16; s++)
+                write_register(TAP + 8'(s), 16'(map[s]));
+        check(sel == '0, {tag, ": enables on after the map was written"});
 
-        expected = '0;
+        i_ref = I_REFERENCE;
+        fork
+            wait_state(S_TAP_LOAD, 20000, reached);
+            forever @(negedge clk125) early_cycles += sel != '0;
+        join_any
+        disable fork;
+        check(reached, {tag, ": tap load never entered"});
+        check(early_cycles == 0, $sformatf("%s: enables on in %0d cycles before the tap load", tag, early_cycles));
+
+        // the enable register follows the step one clock later
+        check(sel == '0, {tag, ": enables on in the first cycle of the tap load"});
+        @(negedge clk125);
+        for (int s = 0; s < 16; s++) begin
+            expected = 8'b1 << map[s];
+            check(sel[8 * s +: 8] == expected,
+                  $sformatf("%s: slice %0d code %0d enables %08b, expected %08b",
+                            tag, s, map[s], sel[8 * s +: 8], expected));
+        end
+
+        settle(state, 20000);
+        check(state == S_MISSION, $sformatf("%s: ends in state %0d, expected mission", tag, state));
+        read_register(CYCLES + 8'd3, value);
+        check(value == 16'd32, $sformatf("%s: tap load took %0d cycles, settle count 32", tag, value));
+        for (int s = 0; s < 16; s++) begin
+            expected = 8'b1 << map[s];
+            check(sel[8 * s +: 8] == expected,
+                  $sformatf("%s: slice %0d enables %08b in mission, expected %08b",
+                            tag, s, sel[8 * s +: 8], expected));
+            read_register(TAP + 8'(s), value);
+            check(value == 16'(map[s]), $sformatf("%s: slice %0d reads %s, written %0d", tag, s, hex(value), map[s]));
+        end
+    endtask
+
+    task automatic tap_cases();
+        tap_map_t map;
+
+        // reset map, every slice main plus
         for (int s = 0; s < 16; s++)
-            expected[6 * s + 2 * map[s][2:1] + map[s][0]] = 1'b1;
+            map[s] = MAIN_PLUS;
+        tap_load_case("reset map", map, 1'b0);
+
+        // every code twice
         for (int s = 0; s < 16; s++)
-            check(sel[6 * s +: 6] == expected[6 * s +: 6],
-                  $sformatf("slice %0d enables %06b, expected %06b", s, sel[6 * s +: 6], expected[6 * s +: 6]));
-        check(sel[0 +: 6] == 6'b000010, "pre minus is enable 1");
-        check(sel[6 * 12 +: 6] == 6'b100000, "post minus is enable 5");
+            map[s] = 3'(s % 8);
+        tap_load_case("all eight codes", map, 1'b1);
+
+        // four taps, post2 minus in the last slice
+        map = signed_map(-1, 10, -4, -1);
+        check(map[0] == PRE_MINUS && map[1] == MAIN_PLUS && map[10] == MAIN_PLUS && map[11] == POST_MINUS
+              && map[14] == POST_MINUS && map[15] == POST2_MINUS, "four-tap map -1, 10, -4, -1 built wrongly");
+        tap_load_case("map -1, 10, -4, -1", map, 1'b1);
+        check(sel[8 * 15 +: 8] == 8'b1000_0000, "post2 minus is enable 7");
+        check(sel[0 +: 8] == 8'b0000_0010, "pre minus is enable 1");
+
+        // post2 plus against a minus post
+        map = signed_map(-1, 11, -2, 2);
+        tap_load_case("map -1, 11, -2, +2", map, 1'b1);
+        check(sel[8 * 14 +: 8] == 8'b0100_0000 && sel[8 * 15 +: 8] == 8'b0100_0000, "post2 plus is enable 6");
+        check(sel[8 * 12 +: 8] == 8'b0010_0000, "post minus is enable 5");
     endtask
 
     // -------------------------------------------------------------------------
@@ -546,7 +617,7 @@ module logic_bench;
         logic [9:0]  expected_status;
         logic [15:0] limit;
 
-        limit = step == 0 ? timeout_reset(0) : 16'd100 + 16'(step);
+        limit = step == 0 ? timeout_reset(0) : step == 3 ? 16'd20 : 16'd100 + 16'(step);
         nominal_models();
         if (step == 0) begin
             // no 250 MHz clock, so the gearbox never aligns
@@ -559,8 +630,12 @@ module logic_bench;
             restart();
             write_register(TIMEOUT + 8'(step), limit);
         end
-        if (step == 3)
-            write_register(TAP + 8'd9, 16'd6);
+        // the tap load settles for 32 cycles, beyond its time-out of 20
+        if (step == 3) begin
+            write_register(TAP + 8'd9, 16'(POST2_MINUS));
+            read_register(SETTLE, value);
+            check(value > limit, $sformatf("settle count %0d is within the tap load time-out", value));
+        end
         if (step == 4)
             write_register(PRBS_WORDS, 16'd200);
         if (step != 1)

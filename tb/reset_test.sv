@@ -28,7 +28,7 @@ module reset_test;
     logic [15:0]  read_data;
     logic         comparator_clock, comparator_swap, replica_msb, replica_lsb;
     logic [5:0]   trim;
-    logic [95:0]  sel;
+    logic [127:0] sel;
 
     lane_logic dut (
         .clk125           (clk125),
@@ -54,8 +54,10 @@ module reset_test;
     // Count
     // -------------------------------------------------------------------------
 
+    localparam int OUTPUT_BITS = $bits(lines) + $bits(read_data) + 4 + $bits(trim) + $bits(sel);
+
     function automatic int unknown_bits();
-        logic [249:0] outputs;
+        logic [OUTPUT_BITS-1:0] outputs;
         int           count = 0;
         outputs = {lines, read_data, comparator_clock, comparator_swap,
                    replica_msb, replica_lsb, trim, sel};
@@ -76,7 +78,7 @@ module reset_test;
         repeat (8) @(posedge clk125);
         #1 after = unknown_bits();
 
-        $display("reset_output_bits = %0d", 250);
+        $display("reset_output_bits = %0d", OUTPUT_BITS);
         $display("reset_unknown_during = %0d", during);
         $display("reset_unknown_after = %0d", after);
         $display("reset_unknown_outputs = %0d", during + after);

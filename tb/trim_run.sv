@@ -73,7 +73,7 @@ module trim_run;
     logic         comparator_q, comparator_clock, comparator_swap;
     logic         replica_msb, replica_lsb;
     logic [5:0]   trim;
-    logic [95:0]  sel;
+    logic [127:0] sel;
     real          i_lsb, inp, inn;
 
     lane_logic dut (
