@@ -480,6 +480,17 @@ module logic_bench;
             write_register(TAP + 8'(s), 16'(s % 8) | 16'hFFF8); read_register(TAP + 8'(s), value);
             check(value == 16'(s % 8), $sformatf("tap slice %0d write %s", s, hex(value)));
         end
+
+        // every code in every slice, the whole map written before it is read
+        for (int shift = 1; shift < 8; shift++) begin
+            for (int s = 0; s < 16; s++)
+                write_register(TAP + 8'(s), 16'((s + shift) % 8));
+            for (int s = 0; s < 16; s++) begin
+                read_register(TAP + 8'(s), value);
+                check(value == 16'((s + shift) % 8),
+                      $sformatf("tap slice %0d reads %s, written %0d", s, hex(value), (s + shift) % 8));
+            end
+        end
         write_register(CONTROL, 16'hFFFF); read_register(CONTROL, value);
         check(value == 16'h0001, {"control write, error insert reads back ", hex(value)});
 

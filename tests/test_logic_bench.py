@@ -3,6 +3,7 @@
 # =============================================================================
 
 import importlib.util
+from pathlib import Path
 
 import pytest
 
@@ -50,7 +51,7 @@ def test_figures_twice():
 
 NETLIST = """* test cells
 .subckt predriver pre_p pre_n en0 en1 en2
-+ en3 en4 en5 d_p d_n vcc vss bias ; six enables
++ en3 en4 en5 en6 en7 d_p d_n vcc vss bias ; eight enables
 R1 a b 1k
 .ends predriver
 .subckt trim_dac code0 code1 code2 code3 itail_l bias vcc vss units=2
@@ -60,7 +61,7 @@ R1 a b 1k
 
 def test_ports_continued():
     ports = logic.subcircuit_ports(NETLIST)
-    assert logic.numbered_ports(ports["predriver"], "en") == 6
+    assert logic.numbered_ports(ports["predriver"], "en") == 8
     assert logic.numbered_ports(ports["trim_dac"], "code") == 4
     assert "units=2" not in ports["trim_dac"]
 
@@ -76,3 +77,36 @@ def test_port_widths():
     assert logic.port_widths(netlist, "top") == {"trim": 3, "sel": 1}
     with pytest.raises(logic.BenchError):
         logic.port_widths(netlist, "other")
+
+
+# -----------------------------------------------------------------------------
+# Cells and RTL against each other
+# -----------------------------------------------------------------------------
+
+def test_predriver_cell_has_eight_enables():
+    ports = logic.subcircuit_ports(Path(ROOT, "cells", "predriver.sp").read_text())
+    assert logic.numbered_ports(ports["predriver"], "en") == 8
+
+
+def test_rtl_widths(tmp_path):
+    widths = logic.read_rtl(tmp_path)
+    assert widths["sel"] == 128
+    assert widths["trim"] == 6
+
+
+def test_bench_refuses_six_enable_predriver(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(NETLIST.replace(" en6 en7", "").replace("code3 ", "code3 code4 code5 "))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(logic.BenchError, match="sel has 128 bits, 16 predrivers 96 enables"):
+        logic.bench()
+
+
+def test_bench_refuses_missing_predriver(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt trim_dac code0 code1 code2 code3 code4 code5 vcc vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(logic.BenchError, match="predriver"):
+        logic.bench()
