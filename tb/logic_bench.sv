@@ -613,6 +613,8 @@ module logic_bench;
 
         // post2 plus against a minus post
         map = signed_map(-1, 11, -2, 2);
+        check(map[11] == MAIN_PLUS && map[12] == POST_MINUS && map[14] == POST2_PLUS && map[15] == POST2_PLUS,
+              "four-tap map -1, 11, -2, +2 built wrongly");
         tap_load_case("map -1, 11, -2, +2", map, 1'b1);
         check(sel[8 * 14 +: 8] == 8'b0100_0000 && sel[8 * 15 +: 8] == 8'b0100_0000, "post2 plus is enable 6");
         check(sel[8 * 12 +: 8] == 8'b0010_0000, "post minus is enable 5");
@@ -641,7 +643,7 @@ module logic_bench;
             restart();
             write_register(TIMEOUT + 8'(step), limit);
         end
-        // the tap load settles for 32 cycles, beyond its time-out of 20
+        // a post2 code in the map, and a settle count of 32 beyond the time-out of 20
         if (step == 3) begin
             write_register(TAP + 8'd9, 16'(POST2_MINUS));
             read_register(SETTLE, value);
