@@ -190,7 +190,7 @@ Port                              Width  Clock   Function
 ``comparator_swap``               1      clk125  comparator input exchange
 ``replica_msb``, ``replica_lsb``  1, 1   static  replica data, held at 1 and 0
 ``trim``                          6      clk125  trim DAC code (``code0`` to ``code5``)
-``sel``                           96     clk125  predriver enables, ``sel[6s + k]`` for
+``sel``                           128    clk125  predriver enables, ``sel[8s + k]`` for
                                                  slice s
 ================================  =====  ======  =======================================
 
@@ -265,7 +265,7 @@ Address       Name         Bits                 Reset       Access  Function
                                                                     found flag
 0x05          settle       [7:0]                32          RW      clk125 cycles of settling
                                                                     before each compare and of
-                                                                    valid tap map in the tap load
+                                                                    the tap load
 0x06          prbs_words   [15:0]               64          RW      256-bit words compared in the
                                                                     PRBS self-check
 0x07          prbs_errors  [15:0]               0           R       symbols in error, saturating
@@ -276,15 +276,29 @@ Address       Name         Bits                 Reset       Access  Function
                                                                     written when it ends or times
                                                                     out
 0x20 + s      tap          [2:1] tap, [0] sign  0b010       RW      slice s (0 to 15): tap 0 pre,
-                                                                    1 main, 2 post, sign 1 for
-                                                                    minus
+                                                                    1 main, 2 post, 3 post2,
+                                                                    sign 1 for minus
 ============  ===========  ===================  ==========  ======  ===============================
 
-The 3-bit code of slice s is the index k of the enable it turns on, ``sel[6s + k]`` with k = 2 tap
-+ sign (0 pre +, 1 pre -, 2 main +, 3 main -, 4 post +, 5 post -). Codes 6 and 7 turn nothing on
-and make the map invalid. Every enable is held low until the tap load step and again in the failed
-state. The ``trim`` outputs carry the search code during the trim step and the trim_code register
-otherwise.
+The 3-bit code of slice s is the index k of the predriver enable that it turns on, ``sel[8s + k]``
+with k = 2 tap + sign. Every code is valid. The codes are listed below.
+
+====  =====  =====  =================
+Code  Tap    Sign   Enable
+====  =====  =====  =================
+0     pre    plus   ``sel[8s]``
+1     pre    minus  ``sel[8s + 1]``
+2     main   plus   ``sel[8s + 2]``
+3     main   minus  ``sel[8s + 3]``
+4     post   plus   ``sel[8s + 4]``
+5     post   minus  ``sel[8s + 5]``
+6     post2  plus   ``sel[8s + 6]``
+7     post2  minus  ``sel[8s + 7]``
+====  =====  =====  =================
+
+Every enable is held low until the tap load step and again in the failed state. The enables are
+registered, so they turn on in the second cycle of the tap load. The ``trim`` outputs carry the
+search code during the trim step and the trim_code register otherwise.
 
 4.2 Bring-up sequencer
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -301,8 +315,8 @@ Code  State            Ends when                                                
 1     bias wait        ``bias_ready`` is high                                     0x09, 4096
 2     trim             the trim loop has found both flip codes and the trim code  0x0A, 8192
                        lies between 1 and 62
-3     tap load         every slice code is valid for ``settle`` cycles, with the  0x0B, 256
-                       enables on
+3     tap load         ``settle`` cycles have passed, with the enables on from    0x0B, 256
+                       the second cycle
 4     PRBS self-check  the checker has compared ``prbs_words`` words without      0x0C, 1024
                        error
 5     mission          never, ``lines`` carry ``data`` or the PRBS
@@ -805,19 +819,26 @@ a corner in the sign-off run against its budget of 8.
 
 The ``logic`` bench runs the RTL with the real-number models of the trim DAC, replica and StrongARM
 in Icarus. It closes the sequencer and trim loop around the models, checks every register, each
-time-out and its boundary, the PRBS checker with inserted errors, the data port order and the
-enables of a mixed tap map, and compares the 16 line streams of the PRBS with those of the lane's
-line sources for 1024 symbols. A separate reset test counts unknown output bits while reset is held
-and eight cycles after its release, and Yosys reads the RTL through read_slang. No corner bears on
-these runs. The figures are given below (sign-off run).
+time-out and its boundary, the PRBS checker with inserted errors and the data port order, and
+compares the 16 line streams of the PRBS with those of the lane's line sources for 1024 symbols.
+Every tap code is written to and read back from every slice. Four tap maps are taken through the
+bring-up to mission: the reset map, a map holding each of the eight codes twice, (-1, 10, -4, -1)
+and (-1, 11, -2, +2). In each the enables stay low in every cycle before the tap load, and from
+its second cycle each slice drives exactly the enable of its code. The tap load's time-out case
+sets the time-out to 20 cycles, under the settle count of 32. A separate reset test counts unknown
+output bits while reset is held and eight cycles after its release, and Yosys reads the RTL through
+read_slang and gives a ``sel`` of 128 bits, against the eight enables of each of the 16
+predrivers. No corner bears on these runs. The figures are given below (``signoff sim`` of the
+logic bench at commit b4c057b, RTL and real-number models).
 
 ===================================  ====================  ===========
 Figure                               Value                 Limit
 ===================================  ====================  ===========
 Failed self-checks                   0                     0
-Self-checks                          503                   100 or more
+Self-checks                          850                   100 or more
 Out-of-range trim flagged as failed  1                     1
-Unknown outputs after reset          0 of 250 bits, twice  0
+Bias failures flagged                2 of 2                2
+Unknown outputs after reset          0 of 282 bits, twice  0
 Line stream bits compared, in error  2048, 0
 ===================================  ====================  ===========
 
@@ -843,14 +864,15 @@ ratio 0.60, offset -20 mV  49, -1             32 (unchanged)  57.60          fai
 balance at code 62.5       63, 63             32 (unchanged)  62.52          failed, trim_end
 =========================  =================  ==============  =============  ==================
 
-The routed logic's rows are given below (``flow`` bench, sign-off run, routed layout timed with
-the kit's Liberty). The flow and its remaining figures are described in section 14.
+The routed logic's rows are given below (``flow`` bench, ``signoff sim`` at commit b4c057b on the
+build of ``make orfs`` from the four-tap RTL, routed layout timed with the kit's Liberty). The flow
+and its remaining figures are described in section 14.
 
 =================================  ======  ===========
 Figure                             Value   Limit
 =================================  ======  ===========
-Worst slack at slow (ns)           0.2917  0 or more
-Worst slack at fast (ns)           0.0865  0 or more
+Worst slack at slow (ns)           0.2066  0 or more
+Worst slack at fast (ns)           0.0933  0 or more
 Violations after detailed routing  0       0
 Derate applied (%)                 5       5 or more
 =================================  ======  ===========
@@ -1685,29 +1707,30 @@ The ports are constrained as listed below.
 14.2 Results
 ^^^^^^^^^^^^
 
-The figures below come from the ``flow`` bench of the sign-off run (routed layout, timed with the
-kit's Liberty, ck250m 3.0 ns after clk250 with the output delays of section 5.3). The CI run of
-b38244a gave the same figures. The rows of the specification are in section 6.8.
+The figures below come from the ``flow`` bench (``signoff sim`` at commit b4c057b on the routed
+layout that ``make orfs`` built from the four-tap RTL, timed with the kit's Liberty, ck250m 3.0 ns
+after clk250 with the output delays of section 5.3). The rows of the specification are in section
+6.8.
 
 ===================================  ==============  ==============
 Figure                               slow            fast
 ===================================  ==============  ==============
-Worst setup slack (ns)               0.3194          2.2284
-Worst hold slack (ns)                0.2917          0.0865
-``lines`` setup, hold slack (ns)     1.5117, 1.9462  2.2284, 1.3883
-Cells without fill                   8,431
-Core area (um²)                      278,431
+Worst setup slack (ns)               0.2066          2.2427
+Worst hold slack (ns)                0.3069          0.0933
+``lines`` setup, hold slack (ns)     1.5514, 1.9412  2.2427, 1.3829
+Cells without fill                   7,978
+Core area (um²)                      273,423
 ===================================  ==============  ==============
 
-At both corners the worst path is a hold path from the ``source`` register to the gearbox's word
-register. The worst setup path runs from ``address`` through the register decode at slow and ends
-on ``lines`` at fast. The lines change between 0.48 ns (fast, earliest) and 1.31 ns (slow, latest)
-after the clk250 edge at the bench source, inside the estimate of section 5.3. ``make orfs`` took
-20.76 CPU minutes on two cores in the CI run of b38244a (14.35 in the sign-off run, 19.59 to 21.21
-in other runs on a loaded machine), against the budget of 15 in the architecture, and the two
-timing runs of the bench 0.17. Detailed routing takes 11 to 17 of the CPU minutes, as it rips up
-every net for three iterations from about 1,250 violations after its first, and lower
-utilisation, layer adjustments and pin-access settings did not lower that count. Skipping the
+At slow the worst path is a setup path from ``address`` through the register write decode to a
+time-out register. At fast the worst path is a hold path from the ``source`` register to the
+gearbox's word register. The 128 enables of the four-tap map cost 0.085 ns of slow setup slack
+against the six-enable logic (0.2917 ns). ``make orfs`` took 23.18 CPU minutes on two cores in that
+build (15 minutes of wall time on a loaded machine, 20.76 CPU minutes for the six-enable logic in
+the CI run of b38244a), against the budget of 15 in the architecture, and the two timing runs of
+the bench 0.18. Detailed routing went from 1,278 violations after its first iteration through 118
+and 48 to 0, and it takes most of the CPU, as it rips up every net in each iteration. Lower
+utilisation, layer adjustments and pin-access settings did not lower the first count. Skipping the
 timing repair on global-route parasitics saved 2.5 CPU minutes but took 0.17 ns of slow setup
 slack, so the repair stays.
 
