@@ -1,5 +1,5 @@
 * =============================================================================
-* final_stage_edge.sp  output edges of the six final muxes
+* final_stage_edge.sp  output edges of the eight final muxes
 * =============================================================================
 
 .include $ROOT/cells/bias.sp
@@ -9,7 +9,7 @@
 * -----------------------------------------------------------------------------
 * ck8_p crosses ck8_n rising at the source at t = tck + n*125 ps, and E and O
 * carry runs of three bits, so each output holds six UI between its edges. All
-* six muxes switch together.
+* eight muxes switch together.
 
 .param tck      = 100p
 .param tstop    = 2.1n
@@ -60,23 +60,28 @@ ROP   o_p_src  o_p  340
 RON   o_n_src  o_n  340
 .ends tap_latch_pair
 
-XLPREMSB   in_premsb_ep   in_premsb_en   in_premsb_op   in_premsb_on   tap_latch_pair vdie={vdie}
-XLMAINMSB  in_mainmsb_ep  in_mainmsb_en  in_mainmsb_op  in_mainmsb_on  tap_latch_pair vdie={vdie}
-XLPOSTMSB  in_postmsb_ep  in_postmsb_en  in_postmsb_op  in_postmsb_on  tap_latch_pair vdie={vdie}
-XLPRELSB   in_prelsb_ep   in_prelsb_en   in_prelsb_op   in_prelsb_on   tap_latch_pair vdie={vdie}
-XLMAINLSB  in_mainlsb_ep  in_mainlsb_en  in_mainlsb_op  in_mainlsb_on  tap_latch_pair vdie={vdie}
-XLPOSTLSB  in_postlsb_ep  in_postlsb_en  in_postlsb_op  in_postlsb_on  tap_latch_pair vdie={vdie}
+XLPREMSB   in_premsb_ep in_premsb_en in_premsb_op in_premsb_on tap_latch_pair vdie={vdie}
+XLMAINMSB  in_mainmsb_ep in_mainmsb_en in_mainmsb_op in_mainmsb_on tap_latch_pair vdie={vdie}
+XLPOSTMSB  in_postmsb_ep in_postmsb_en in_postmsb_op in_postmsb_on tap_latch_pair vdie={vdie}
+XLPOST2MSB in_post2msb_ep in_post2msb_en in_post2msb_op in_post2msb_on tap_latch_pair vdie={vdie}
+XLPRELSB   in_prelsb_ep in_prelsb_en in_prelsb_op in_prelsb_on tap_latch_pair vdie={vdie}
+XLMAINLSB  in_mainlsb_ep in_mainlsb_en in_mainlsb_op in_mainlsb_on tap_latch_pair vdie={vdie}
+XLPOSTLSB  in_postlsb_ep in_postlsb_en in_postlsb_op in_postlsb_on tap_latch_pair vdie={vdie}
+XLPOST2LSB in_post2lsb_ep in_post2lsb_en in_post2lsb_op in_post2lsb_on tap_latch_pair vdie={vdie}
 
 * -----------------------------------------------------------------------------
 * Final stage
 * -----------------------------------------------------------------------------
 
+VMETER vcc  vcc_block  0
+
 XFS
 + in_premsb_ep in_premsb_en in_premsb_op in_premsb_on in_mainmsb_ep in_mainmsb_en in_mainmsb_op in_mainmsb_on
-+ in_postmsb_ep in_postmsb_en in_postmsb_op in_postmsb_on in_prelsb_ep in_prelsb_en in_prelsb_op in_prelsb_on
-+ in_mainlsb_ep in_mainlsb_en in_mainlsb_op in_mainlsb_on in_postlsb_ep in_postlsb_en in_postlsb_op in_postlsb_on
-+ ck8_p ck8_n q_premsb_p q_premsb_n q_mainmsb_p q_mainmsb_n q_postmsb_p q_postmsb_n
-+ q_prelsb_p q_prelsb_n q_mainlsb_p q_mainlsb_n q_postlsb_p q_postlsb_n vcc vss
++ in_postmsb_ep in_postmsb_en in_postmsb_op in_postmsb_on in_post2msb_ep in_post2msb_en in_post2msb_op in_post2msb_on
++ in_prelsb_ep in_prelsb_en in_prelsb_op in_prelsb_on in_mainlsb_ep in_mainlsb_en in_mainlsb_op in_mainlsb_on
++ in_postlsb_ep in_postlsb_en in_postlsb_op in_postlsb_on in_post2lsb_ep in_post2lsb_en in_post2lsb_op in_post2lsb_on
++ ck8_p ck8_n q_premsb_p q_premsb_n q_mainmsb_p q_mainmsb_n q_postmsb_p q_postmsb_n q_post2msb_p q_post2msb_n
++ q_prelsb_p q_prelsb_n q_mainlsb_p q_mainlsb_n q_postlsb_p q_postlsb_n q_post2lsb_p q_post2lsb_n vcc_block vss
 + bias vss final_stage
 
 * -----------------------------------------------------------------------------
@@ -121,12 +126,14 @@ CWQP  q_p vss 250f   ; predriver bus, as the lane's wire load estimate
 CWQN  q_n vss 250f   ; predriver bus, as the lane's wire load estimate
 .ends predriver_load
 
-XPPREMSB   q_premsb_p   q_premsb_n   vcl vss bias predriver_load
-XPMAINMSB  q_mainmsb_p  q_mainmsb_n  vcl vss bias predriver_load
-XPPOSTMSB  q_postmsb_p  q_postmsb_n  vcl vss bias predriver_load
-XPPRELSB   q_prelsb_p   q_prelsb_n   vcl vss bias predriver_load
-XPMAINLSB  q_mainlsb_p  q_mainlsb_n  vcl vss bias predriver_load
-XPPOSTLSB  q_postlsb_p  q_postlsb_n  vcl vss bias predriver_load
+XPPREMSB   q_premsb_p q_premsb_n vcl vss bias predriver_load
+XPMAINMSB  q_mainmsb_p q_mainmsb_n vcl vss bias predriver_load
+XPPOSTMSB  q_postmsb_p q_postmsb_n vcl vss bias predriver_load
+XPPOST2MSB q_post2msb_p q_post2msb_n vcl vss bias predriver_load
+XPPRELSB   q_prelsb_p q_prelsb_n vcl vss bias predriver_load
+XPMAINLSB  q_mainlsb_p q_mainlsb_n vcl vss bias predriver_load
+XPPOSTLSB  q_postlsb_p q_postlsb_n vcl vss bias predriver_load
+XPPOST2LSB q_post2lsb_p q_post2lsb_n vcl vss bias predriver_load
 
 .tran 0.5p {tstop} 0 1p
 
@@ -150,11 +157,13 @@ let stress_from = tck_time + 2*period
 let rise_worst = -1
 let fall_worst = -1
 let swing_least = 1e9
+let cross_first = 1e9
+let cross_last = -1e9
 let high_from = tck_time + 7.5*period
 let high_to   = tck_time + 8.5*period
 let low_from  = tck_time + 10.5*period
 let low_to    = tck_time + 11.5*period
-foreach mux premsb mainmsb postmsb prelsb mainlsb postlsb
+foreach mux premsb mainmsb postmsb post2msb prelsb mainlsb postlsb post2lsb
   set edge_plus  = q_{$mux}_p
   set edge_minus = q_{$mux}_n
   let edge_high = 1e9
@@ -178,10 +187,27 @@ foreach mux premsb mainmsb postmsb prelsb mainlsb postlsb
     echo edges of $mux not measured
     set measure_failed
   end
+
+* middle crossing of the first rising edge, for the spread between muxes
+  let cross_level = (edge_high + edge_low)/2
+  let cross_from = edge_start[0]
+  let mux_cross = 1e9
+  meas tran mux_cross when output_wave=$&cross_level rise=1 td=$&cross_from
+  if mux_cross > 1e8
+    echo crossing of $mux not measured
+    set measure_failed
+  end
+  if mux_cross < cross_first
+    let cross_first = mux_cross
+  end
+  if mux_cross > cross_last
+    let cross_last = mux_cross
+  end
   let mux_rise_ps = edge_rise_max*1e12
   let mux_fall_ps = edge_fall_max*1e12
   let mux_swing = edge_high - edge_low
-  echo $mux: rise $&mux_rise_ps ps, fall $&mux_fall_ps ps, settled swing $&mux_swing V
+  let mux_cross_ps = mux_cross*1e12
+  echo $mux: rise $&mux_rise_ps ps, fall $&mux_fall_ps ps, settled swing $&mux_swing V, crossing $&mux_cross_ps ps
   if edge_rise_max > rise_worst
     let rise_worst = edge_rise_max
   end
@@ -202,6 +228,18 @@ echo output_rise_20_80_ps = $&rise_ps
 echo output_fall_20_80_ps = $&fall_ps
 echo output_edge_20_80_ps = $&edge_ps
 echo output_swing_least_v = $&swing_least
+let spread_ps = (cross_last - cross_first)*1e12
+echo output_crossing_spread_ps = $&spread_ps
+
+* block current over the same whole periods
+let block_current = 1e9
+meas tran block_current avg i(VMETER) from=$&stress_from to=$&stop_time
+if block_current > 1e8
+  echo block current not measured
+  set measure_failed
+end
+let block_ma = block_current*1e3
+echo block_vcc_current_ma = $&block_ma
 
 * -----------------------------------------------------------------------------
 * Device stress
@@ -229,6 +267,12 @@ set device_emitter   = ( $device_emitter xfs.xfinalpostmsb.e_tail xfs.xfinalpost
 set device_collector = ( $device_collector q_postmsb_n q_postmsb_p q_postmsb_n q_postmsb_p xfs.xfinalpostmsb.sel_e xfs.xfinalpostmsb.sel_o )
 set device_base      = ( $device_base xfs.xfinalpostmsb.e_buf_p xfs.xfinalpostmsb.e_buf_n xfs.xfinalpostmsb.o_buf_p xfs.xfinalpostmsb.o_buf_n xfs.c8f_p xfs.c8f_n )
 set device_emitter   = ( $device_emitter xfs.xfinalpostmsb.sel_e xfs.xfinalpostmsb.sel_e xfs.xfinalpostmsb.sel_o xfs.xfinalpostmsb.sel_o xfs.xfinalpostmsb.sel_tail xfs.xfinalpostmsb.sel_tail )
+set device_collector = ( $device_collector xfs.xfinalpost2msb.e_buf_n xfs.xfinalpost2msb.e_buf_p xfs.xfinalpost2msb.o_buf_n xfs.xfinalpost2msb.o_buf_p )
+set device_base      = ( $device_base in_post2msb_ep in_post2msb_en in_post2msb_op in_post2msb_on )
+set device_emitter   = ( $device_emitter xfs.xfinalpost2msb.e_tail xfs.xfinalpost2msb.e_tail xfs.xfinalpost2msb.o_tail xfs.xfinalpost2msb.o_tail )
+set device_collector = ( $device_collector q_post2msb_n q_post2msb_p q_post2msb_n q_post2msb_p xfs.xfinalpost2msb.sel_e xfs.xfinalpost2msb.sel_o )
+set device_base      = ( $device_base xfs.xfinalpost2msb.e_buf_p xfs.xfinalpost2msb.e_buf_n xfs.xfinalpost2msb.o_buf_p xfs.xfinalpost2msb.o_buf_n xfs.c8f_p xfs.c8f_n )
+set device_emitter   = ( $device_emitter xfs.xfinalpost2msb.sel_e xfs.xfinalpost2msb.sel_e xfs.xfinalpost2msb.sel_o xfs.xfinalpost2msb.sel_o xfs.xfinalpost2msb.sel_tail xfs.xfinalpost2msb.sel_tail )
 set device_collector = ( $device_collector xfs.xfinalprelsb.e_buf_n xfs.xfinalprelsb.e_buf_p xfs.xfinalprelsb.o_buf_n xfs.xfinalprelsb.o_buf_p )
 set device_base      = ( $device_base in_prelsb_ep in_prelsb_en in_prelsb_op in_prelsb_on )
 set device_emitter   = ( $device_emitter xfs.xfinalprelsb.e_tail xfs.xfinalprelsb.e_tail xfs.xfinalprelsb.o_tail xfs.xfinalprelsb.o_tail )
@@ -247,6 +291,12 @@ set device_emitter   = ( $device_emitter xfs.xfinalpostlsb.e_tail xfs.xfinalpost
 set device_collector = ( $device_collector q_postlsb_n q_postlsb_p q_postlsb_n q_postlsb_p xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_o )
 set device_base      = ( $device_base xfs.xfinalpostlsb.e_buf_p xfs.xfinalpostlsb.e_buf_n xfs.xfinalpostlsb.o_buf_p xfs.xfinalpostlsb.o_buf_n xfs.c8f_p xfs.c8f_n )
 set device_emitter   = ( $device_emitter xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_e xfs.xfinalpostlsb.sel_o xfs.xfinalpostlsb.sel_o xfs.xfinalpostlsb.sel_tail xfs.xfinalpostlsb.sel_tail )
+set device_collector = ( $device_collector xfs.xfinalpost2lsb.e_buf_n xfs.xfinalpost2lsb.e_buf_p xfs.xfinalpost2lsb.o_buf_n xfs.xfinalpost2lsb.o_buf_p )
+set device_base      = ( $device_base in_post2lsb_ep in_post2lsb_en in_post2lsb_op in_post2lsb_on )
+set device_emitter   = ( $device_emitter xfs.xfinalpost2lsb.e_tail xfs.xfinalpost2lsb.e_tail xfs.xfinalpost2lsb.o_tail xfs.xfinalpost2lsb.o_tail )
+set device_collector = ( $device_collector q_post2lsb_n q_post2lsb_p q_post2lsb_n q_post2lsb_p xfs.xfinalpost2lsb.sel_e xfs.xfinalpost2lsb.sel_o )
+set device_base      = ( $device_base xfs.xfinalpost2lsb.e_buf_p xfs.xfinalpost2lsb.e_buf_n xfs.xfinalpost2lsb.o_buf_p xfs.xfinalpost2lsb.o_buf_n xfs.c8f_p xfs.c8f_n )
+set device_emitter   = ( $device_emitter xfs.xfinalpost2lsb.sel_e xfs.xfinalpost2lsb.sel_e xfs.xfinalpost2lsb.sel_o xfs.xfinalpost2lsb.sel_o xfs.xfinalpost2lsb.sel_tail xfs.xfinalpost2lsb.sel_tail )
 source $ROOT/benches/final_stage_stress.sp
 remcirc
 echo npn13G2 devices checked: $&device_total

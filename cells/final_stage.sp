@@ -9,20 +9,23 @@
 * -----------------------------------------------------------------------------
 * A latch output sitting at VCC cannot drive the selector bases directly, as the
 * selector collectors fall to VCC-0.4 V. The buffers shift the high level to
-* VCC-0.08 V with a 0.2 V swing and carry the selector base charge.
+* VCC-0.11 V with a 0.15 V swing and carry the selector base charge.
+* The high level sets the deselected data pair's Vce, which carries only the
+* keep-alive current. At VCC-0.08 V it fell to 0.37 V at 125 C, so the shift is
+* 30 mV deeper and the swing 50 mV smaller, which keeps the buffer's own Vbc.
 
 * E buffer
-XRE0  vcc      e_top     vss       rppd w=4u  l=0.785u      ; 67 ohm, 80 mV common drop at 1.2 mA
-XREP  e_top    e_buf_p   vss       rppd w=2u  l=1.09u       ; 167 ohm, 0.2 V swing at 1.2 mA
-XREN  e_top    e_buf_n   vss       rppd w=2u  l=1.09u       ; 167 ohm, 0.2 V swing at 1.2 mA
+XRE0  vcc      e_top     vss       rppd w=4u  l=1.22u       ; 92 ohm, 0.11 V common drop at 1.2 mA
+XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.775u      ; 126 ohm, 0.15 V swing at 1.2 mA
+XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.775u      ; 126 ohm, 0.15 V swing at 1.2 mA
 XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
 XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
 XME   e_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; 1.2 mA tail, 0.3 mA less than six muxes had
 
 * O buffer
-XRO0  vcc      o_top     vss       rppd w=4u  l=0.785u      ; as XRE0
-XROP  o_top    o_buf_p   vss       rppd w=2u  l=1.09u       ; as XREP
-XRON  o_top    o_buf_n   vss       rppd w=2u  l=1.09u       ; as XREP
+XRO0  vcc      o_top     vss       rppd w=4u  l=1.22u       ; as XRE0
+XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.775u      ; as XREP
+XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.775u      ; as XREP
 XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; as XQE1
 XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; as XQE1
 XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; as XME
@@ -34,32 +37,33 @@ XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; as X
 * 500 fF with the predriver bases and their tails, and the edge at 125 C is
 * set by that RC, not by the clock: 50 ohm gave edges near 25 ps and 30 ohm
 * 21 ps at 125 C. The edge follows the load, not the tail, so the tail is cut
-* from the 12 mA of the six-mux stage to 10 mA for eight muxes in the energy
-* row, at the same 26 ohm: the swing falls from 0.31 to 0.26 V, still ten
+* from the 12 mA of the six-mux stage to 9 mA for eight muxes in the energy
+* row, at the same 26 ohm: the swing falls from 0.31 to 0.23 V, still nine
 * times the 25 mV that switches a predriver pair, and the data pairs' Vbc
-* falls with the load's drop.
-* XRP and XRN are 13 um wide because they carry up to 12 mA at fast, and
+* falls with the load's drop. 10 mA gave 0.1 ps faster edges at 125 C.
+* XRP and XRN are 13 um wide because they carry up to 11 mA at fast, and
 * rppd allows 1.2 mA/um.
 
 * output loads
-XR0   vcc      q_top     vss       rppd w=24u l=0.5u        ; 8 ohm, 85 mV common drop at 10.6 mA
-XRP   q_top    q_p       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.26 V swing at 10 mA
-XRN   q_top    q_n       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.26 V swing at 10 mA
+XR0   vcc      q_top     vss       rppd w=24u l=0.575u      ; 8.3 ohm, 80 mV common drop at 9.6 mA, output levels kept
+XRP   q_top    q_p       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.23 V swing at 9 mA
+XRN   q_top    q_n       vss       rppd w=13u l=1.045u      ; 26 ohm, 0.23 V swing at 9 mA
 
 * data pairs
-XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
-XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ1   q_n      e_buf_p   sel_e     vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ2   q_p      e_buf_n   sel_e     vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ3   q_n      o_buf_p   sel_o     vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 50 mV less Vbe than Nx = 5
+XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 50 mV less Vbe than Nx = 5
 
 * clock pair and tail
-XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 1.0 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=1000u l=0.5u ng=100 ; 10 mA tail, 10 um fingers
+XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
+XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=900u  l=0.5u ng=90  ; 9 mA tail, 10 um fingers
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
-* pair with Vce near 0.3 V. 0.3 mA holds it near 0.4 V from -40 to 25 C.
+* pair with Vce near 0.3 V. 0.3 mA with the buffers' high level at VCC-0.11 V
+* holds it above 0.42 V from -40 to 125 C.
 XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
 XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
 
@@ -90,8 +94,10 @@ XM23  tail_bias    tail_bias    vss       vss  sg13_hv_nmos w=60u l=0.5u ng=6  ;
 * -----------------------------------------------------------------------------
 * Clock buffer
 * -----------------------------------------------------------------------------
-* The ckbuf cell at 10 units, 0.72 V shift and 0.24 V swing, written out with
-* numbers for the drawn block. Gate fingers are at most 10 um. The tail mirror
+* The ckbuf cell at 10 units, 0.72 V shift and 0.29 V swing, written out with
+* numbers for the drawn block. The swing is 50 mV larger than the cell's
+* because eight clock pairs load c8f: it gave 0.14 ps faster output edges at
+* 125 C at no cost, where 12 mA gave 0.6 ps for 2 mA and a wider column. Gate fingers are at most 10 um. The tail mirror
 * reference XM8 is 100 um in 10 um fingers: the ckbuf cell's single 130 um
 * finger carries about 27 % less current for its width, and the tail it sets
 * there is the one the lane was tuned on.
@@ -118,8 +124,8 @@ XC1   tail_g  vss       cap_cmim                 w=20u   l=20u          ; holds 
 
 * shift and loads
 XR1   vcc     top       vss         rppd         w=20u   l=5.265u       ; 0.72 V shift at 10 mA
-XR2   top     c8f_n     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
-XR3   top     c8f_p     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XR2   top     c8f_n     vss         rppd         w=20u   l=2.0u         ; 0.29 V swing at 10 mA
+XR3   top     c8f_p     vss         rppd         w=20u   l=2.0u         ; 0.29 V swing at 10 mA
 XC2   top     vcc       cap_cmim                 w=20u   l=20u  m=5     ; holds the high level through the edges
 
 * switching pair

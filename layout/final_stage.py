@@ -196,6 +196,14 @@ def tail_rows(d, cell, width, fingers, x):
             "d_low": lower["d"], "d_high": upper["d"]}
 
 MUX_WIDTH = 57.0
+
+# device sizes as in cells/final_stage.sp: tail width and fingers, rppd lengths
+BUFFER_TAIL = (120, 12)
+BUFFER_COMMON_LENGTH = 1.22
+BUFFER_LOAD_LENGTH = 0.775
+BUFFER_LOAD_Y = snap(2.0 + BUFFER_COMMON_LENGTH + 1.95)
+SELECTOR_TAIL = (900, 90)
+OUTPUT_COMMON_LENGTH = 0.575
 MUX_HEIGHT = 110.0
 ROW_K, ROW_O, ROW_E = 58.0, 72.0, 86.0
 LEFT, RIGHT = 8.0, 32.35
@@ -236,12 +244,14 @@ def input_buffer(d, cell, mirror):
         d.cuts(cell, cut, *mirrored(rect, mirror))
 
     # devices
+    width, fingers = BUFFER_TAIL
     d.npn(cell, 2, at(4.0, 1.85), 5.0)
     d.npn(cell, 2, at(13.55, 1.85), 5.0)
-    d.mos(cell, "nmosHV", 150, 0.5, 15, at(3.0, 13.5), 12.0, drain_low=True)
-    d.rppd(cell, 4, 0.55, at(20.0, 4), 2.0)
-    d.rppd(cell, 2, 0.775, at(19.5, 2), 4.5)
-    d.rppd(cell, 2, 0.775, at(22.5, 2), 4.5)
+    d.mos(cell, "nmosHV", width, 0.5, fingers, at(3.0, fingers * 0.88 + 0.24), 12.0, drain_low=True)
+    common = d.rppd(cell, 4, BUFFER_COMMON_LENGTH, at(20.0, 4), 2.0)
+    load = d.rppd(cell, 2, BUFFER_LOAD_LENGTH, at(19.5, 2), BUFFER_LOAD_Y)
+    d.rppd(cell, 2, BUFFER_LOAD_LENGTH, at(22.5, 2), BUFFER_LOAD_Y)
+    output = load["top"][1]
 
     # inputs
     box("Metal1", 4.0, 0.0, 5.8, 3.98)
@@ -265,12 +275,12 @@ def input_buffer(d, cell, mirror):
     # load supply and common node
     box("Metal1", 20.02, 0.6, 23.98, 1.87)
     stack("Metal1", "TopMetal1", 20.02, 0.6, 23.98, 1.5)
-    box("Metal1", 19.52, 2.68, 24.48, 4.37)
+    box("Metal1", 19.52, common["top"][1], 24.48, load["bottom"][3])
 
     # inner output, crossing to the far margin
     box("Metal1", 12.625, 6.02, 16.325, 8.5)
     box("Metal1", 12.625, 7.5, 21.48, 8.5)
-    box("Metal1", 19.52, 5.405, 21.48, 8.5)
+    box("Metal1", 19.52, output, 21.48, 8.5)
     if not mirror:
         stack("Metal1", "Metal5", 13.0, 7.5, 18.0, 8.5)
         box("Metal5", 13.0, 7.5, 54.4, 8.5)
@@ -284,7 +294,7 @@ def input_buffer(d, cell, mirror):
 
     # outer output, up the near margin
     box("Metal1", 3.075, 6.02, 6.775, 9.9)
-    box("Metal1", 22.52, 5.405, 24.48, 9.9)
+    box("Metal1", 22.52, output, 24.48, 9.9)
     stack("Metal1", "Metal2", 3.2, 9.0, 6.6, 9.9)
     stack("Metal1", "Metal2", 22.52, 9.0, 24.48, 9.9)
     box("Metal2", 0.6, 9.0, 24.48, 9.9)
@@ -336,7 +346,15 @@ def final_mux(d):
     d.ptap(cell, 0.5, 48.4, 56.5, 49.2)
 
     # selector tail
-    tail = tail_rows(d, cell, 1200, 60, 1.95)
+    # The keep-alives reach vss through the tail's source bars, which are
+    # carried out to both margins.
+    width, fingers = SELECTOR_TAIL
+    span = fingers / 2 * 0.88 + 0.23
+    left = snap((MUX_WIDTH - span) / 2)
+    tail = tail_rows(d, cell, width, fingers // 2, left)
+    for bar in (tail["s_low"], tail["s_high"]):
+        box("Metal2", 1.9, bar[1], bar[0], bar[3])
+        box("Metal2", bar[2], bar[1], MUX_WIDTH - 1.9, bar[3])
     box("Metal1", tail["g"][0], BIAS_LINE[0], tail["g"][2], tail["g"][3])
     cuts("Via1", tail["g"][0], BIAS_LINE[0], tail["g"][2], BIAS_LINE[1])
     box("Metal2", 0.0, BIAS_LINE[0], MUX_WIDTH, BIAS_LINE[1])
@@ -401,9 +419,9 @@ def final_mux(d):
     # loads
     load = d.rppd(cell, 13, 1.045, 14.5, 93.5)
     d.rppd(cell, 13, 1.045, 29.5, 93.5)
-    d.rppd(cell, 24, 0.5, 16.5, 97.0)
+    common = d.rppd(cell, 24, OUTPUT_COMMON_LENGTH, 16.5, 97.0)
     box("Metal1", 14.52, load["top"][1], 42.48, 96.87)
-    box("Metal1", 16.52, 97.63, 40.48, 100.5)
+    box("Metal1", 16.52, common["top"][1], 40.48, 100.5)
     for x1, x2 in ((16.52, 20.5), (23.0, 34.0), (36.5, 40.48)):
         stack("Metal1", "TopMetal1", x1, 98.3, x2, 100.5)
 
@@ -434,10 +452,11 @@ def mux_ports(d, top, x, names):
 # -----------------------------------------------------------------------------
 
 BUFFER_WIDTH = 96.0
+CLOCK_LOAD_LENGTH = 2.0
 
 
 def clock_buffer(d):
-    """ck8 buffer column between the third and fourth mux.
+    """ck8 buffer column between the fourth and fifth mux.
 
     The switching pair sits under the spine with its loads above it and the
     MIM capacitors over both. The reference and shift devices fill the lower
@@ -508,12 +527,12 @@ def clock_buffer(d):
     box("Metal1", right["c"][0], right["c"][1], right["c"][2], 54.87)
     stack("Metal1", "Metal4", 5.0, SPINE_N[0] + 0.05, 22.5, SPINE_N[1] - 0.05)
     stack("Metal1", "Metal4", 29.3, SPINE_P[0] + 0.05, 46.8, SPINE_P[1] - 0.05)
-    d.rppd(cell, 20, 1.63, 3.7, 55.0)
-    d.rppd(cell, 20, 1.63, 28.05, 55.0)
+    load = d.rppd(cell, 20, CLOCK_LOAD_LENGTH, 3.7, 55.0)
+    d.rppd(cell, 20, CLOCK_LOAD_LENGTH, 28.05, 55.0)
     d.rppd(cell, 20, 5.265, 15.85, 59.0)
     box("Metal1", 3.72, 53.6, 23.68, 54.87)
     box("Metal1", 28.07, 53.6, 48.03, 54.87)
-    box("Metal1", 3.72, 56.76, 48.03, 58.87)
+    box("Metal1", 3.72, load["top"][1], 48.03, 58.87)
     box("Metal1", 15.87, 64.395, 35.83, 65.6)
     stack("Metal1", "Metal5", 16.0, 64.8, 35.7, 65.6)
 
@@ -705,10 +724,10 @@ def bias_copy(d):
 # -----------------------------------------------------------------------------
 
 MARGIN = 8.0
-TAPS = ("pre", "main", "post")
+TAPS = ("pre", "main", "post", "post2")
 MUX_X = MARGIN + COPY_WIDTH
-BUFFER_X = MUX_X + 3 * MUX_WIDTH
-BLOCK_WIDTH = 2 * MARGIN + COPY_WIDTH + 6 * MUX_WIDTH + BUFFER_WIDTH
+BUFFER_X = MUX_X + len(TAPS) * MUX_WIDTH
+BLOCK_WIDTH = 2 * MARGIN + COPY_WIDTH + 2 * len(TAPS) * MUX_WIDTH + BUFFER_WIDTH
 
 
 def mux_places():
@@ -716,7 +735,7 @@ def mux_places():
     places = []
     for side, bit in enumerate(("msb", "lsb")):
         for k, tap in enumerate(TAPS):
-            x = MUX_X + k * MUX_WIDTH + side * (3 * MUX_WIDTH + BUFFER_WIDTH)
+            x = MUX_X + k * MUX_WIDTH + side * (len(TAPS) * MUX_WIDTH + BUFFER_WIDTH)
             places.append((x, tap, bit))
     return places
 

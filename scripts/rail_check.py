@@ -333,7 +333,7 @@ def rail_drop(layout, top, name, currents, sheet):
 # Currents from the extracted block
 # -----------------------------------------------------------------------------
 
-MUX_NET = re.compile(r"^xfinal([a-z]+)_")
+MUX_NET = re.compile(r"^xfinal([a-z0-9]+?)_")
 BIAS_COPY_NETS = {"bias", "bias_vss", "copy_mirror", "tail_bias"}
 
 
@@ -428,12 +428,12 @@ def operating_deck(header, netlist_file, ports, vcc):
             nets.append(port)
         elif port == "bias_vss":
             nets.append("vss")
-        elif re.match(r"^(pre|main|post)[eo](msb|lsb)_[pn]$", port):
+        elif re.match(r"^(pre|main|post2|post)[eo](msb|lsb)_[pn]$", port):
             level = vdie if port.endswith("_p") else vdie - 0.3
             lines.append(f"V{port} {port}_src 0 {level:.4f}")
             lines.append(f"R{port} {port}_src {port} 340")
             nets.append(port)
-        elif re.match(r"^(pre|main|post)(msb|lsb)_[pn]$", port):
+        elif re.match(r"^(pre|main|post2|post)(msb|lsb)_[pn]$", port):
             nets.append(port)
         else:
             raise RailError(f"final_stage port {port} has no drive in the rail check")
@@ -446,7 +446,7 @@ def operating_deck(header, netlist_file, ports, vcc):
               "XM1 tail bias vss vss sg13_hv_nmos w=80u l=0.5u ng=8",
               ".ends rail_predriver"]
     for port in ports:
-        if re.match(r"^(pre|main|post)(msb|lsb)_p$", port):
+        if re.match(r"^(pre|main|post2|post)(msb|lsb)_p$", port):
             base = port[:-2]
             lines.append(f"XP{base} {base}_p {base}_n vcl vss bias rail_predriver m=16")
     return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 
 BENCH = os.path.join(ROOT, "benches", "final_stage_edge.sp")
-MUXES = ("premsb", "mainmsb", "postmsb", "prelsb", "mainlsb", "postlsb")
+MUXES = ("premsb", "mainmsb", "postmsb", "post2msb", "prelsb", "mainlsb", "postlsb", "post2lsb")
 TCK = 100e-12
 PERIOD = 125e-12
 
@@ -34,7 +34,7 @@ def output_source(name, rise, fall):
     return f"VQ{name} q_{name}_p 0 PWL({values})\nVQN{name} q_{name}_n 0 0\n"
 
 
-def stand_in_deck(ramps, vbc_source=0.42, collector_high=1.1):
+def stand_in_deck(ramps, vbc_source=0.42, collector_high=1.1, block_ohms=25.0):
     """The bench's control block on resistors and sources named as the block."""
     lines = ["* final stage bench stand-in",
              ".param tck = 100p", ".param tstop = 2.1n",
@@ -50,10 +50,11 @@ def stand_in_deck(ramps, vbc_source=0.42, collector_high=1.1):
              ".ends block_stand_in",
              "VHIGH high 0 {:g}".format(collector_high),
              "XFS high block_stand_in",
-             "VSS vss 0 0", "RCKP ck8_p 0 1k", "RCKN ck8_n 0 1k"]
+             "VSS vss 0 0", "RCKP ck8_p 0 1k", "RCKN ck8_n 0 1k",
+             "VSUPPLY vcc 0 2.5", "VMETER vcc vcc_block 0", f"RBLOCK vcc_block 0 {block_ohms:g}"]
     for mux in MUXES:
         for pin in ("ep", "en", "op", "on"):
-            value = vbc_source if (mux, pin) == ("mainlsb", "ep") else 0
+            value = vbc_source if (mux, pin) == ("post2lsb", "ep") else 0
             lines.append(f"VIN{mux}{pin} in_{mux}_{pin} 0 {value:g}")
         lines.append(output_source(mux, *ramps[mux]))
     lines += [".tran 0.5p {tstop} 0 1p", control_block(), ".end", ""]
@@ -77,8 +78,8 @@ def ramps_with(slow_rise, slow_fall):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("slow_rise, slow_fall", [("premsb", "postlsb"), ("postlsb", "premsb")])
-def test_worst_edges_of_six(tmp_path, ngspice, slow_rise, slow_fall):
+@pytest.mark.parametrize("slow_rise, slow_fall", [("premsb", "post2lsb"), ("post2lsb", "premsb")])
+def test_worst_edges_of_eight(tmp_path, ngspice, slow_rise, slow_fall):
     code, figures = run(tmp_path, ngspice, stand_in_deck(ramps_with(slow_rise, slow_fall)))
     assert code == 0
     assert figures["output_rise_20_80_ps"] == pytest.approx(18.0, abs=0.3)
@@ -86,10 +87,21 @@ def test_worst_edges_of_six(tmp_path, ngspice, slow_rise, slow_fall):
     assert figures["output_edge_20_80_ps"] == pytest.approx(24.0, abs=0.3)
     assert figures["output_swing_least_v"] == pytest.approx(0.6, abs=0.01)
 
+    # the slow rise crosses its middle 5 ps after the others
+    assert figures["output_crossing_spread_ps"] == pytest.approx(5.0, abs=0.3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("block_ohms, current_ma", [(25.0, 100.0), (50.0, 50.0)])
+def test_block_current(tmp_path, ngspice, block_ohms, current_ma):
+    code, figures = run(tmp_path, ngspice, stand_in_deck(ramps_with("premsb", "post2lsb"), block_ohms=block_ohms))
+    assert code == 0
+    assert figures["block_vcc_current_ma"] == pytest.approx(current_ma, rel=1e-3)
+
 
 @pytest.mark.ngspice
 def test_worst_stress(tmp_path, ngspice):
-    code, figures = run(tmp_path, ngspice, stand_in_deck(ramps_with("premsb", "postlsb")))
+    code, figures = run(tmp_path, ngspice, stand_in_deck(ramps_with("premsb", "post2lsb")))
     assert code == 0
     assert figures["vbc_max_v"] == pytest.approx(0.42, abs=1e-3)
     assert figures["vce_max_v"] == pytest.approx(1.1, abs=1e-3)
@@ -99,7 +111,7 @@ def test_worst_stress(tmp_path, ngspice):
 
 @pytest.mark.ngspice
 def test_output_without_edges_fails(tmp_path, ngspice):
-    ramps = ramps_with("premsb", "postlsb")
+    ramps = ramps_with("premsb", "post2lsb")
     deck = stand_in_deck(ramps)
     deck = re.sub(r"VQmainmsb q_mainmsb_p 0 PWL\([^)]*\)", "VQmainmsb q_mainmsb_p 0 0.3", deck)
     code, _ = run(tmp_path, ngspice, deck)
