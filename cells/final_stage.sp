@@ -94,10 +94,11 @@ XM23  tail_bias    tail_bias    vss       vss  sg13_hv_nmos w=60u l=0.5u ng=6  ;
 * -----------------------------------------------------------------------------
 * Clock buffer
 * -----------------------------------------------------------------------------
-* The ckbuf cell at 10 units, 0.72 V shift and 0.29 V swing, written out with
-* numbers for the drawn block. The swing is 50 mV larger than the cell's
-* because eight clock pairs load c8f: it gave 0.14 ps faster output edges at
-* 125 C at no cost, where 12 mA gave 0.6 ps for 2 mA and a wider column. Gate fingers are at most 10 um. The tail mirror
+* The ckbuf cell at 10 units, 0.72 V shift and 0.24 V swing, written out with
+* numbers for the drawn block. It is kept as it was for six muxes: with eight
+* clock pairs, 0.29 V of swing gained 0.14 ps of output edge at 125 C but put
+* the switching pair at 0.40 V Vbc at fast, and 12 mA gained 0.45 ps for 2 mA
+* and a tail wider than the column. Gate fingers are at most 10 um. The tail mirror
 * reference XM8 is 100 um in 10 um fingers: the ckbuf cell's single 130 um
 * finger carries about 27 % less current for its width, and the tail it sets
 * there is the one the lane was tuned on.
@@ -124,8 +125,8 @@ XC1   tail_g  vss       cap_cmim                 w=20u   l=20u          ; holds 
 
 * shift and loads
 XR1   vcc     top       vss         rppd         w=20u   l=5.265u       ; 0.72 V shift at 10 mA
-XR2   top     c8f_n     vss         rppd         w=20u   l=2.0u         ; 0.29 V swing at 10 mA
-XR3   top     c8f_p     vss         rppd         w=20u   l=2.0u         ; 0.29 V swing at 10 mA
+XR2   top     c8f_n     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
+XR3   top     c8f_p     vss         rppd         w=20u   l=1.63u        ; 0.24 V swing at 10 mA
 XC2   top     vcc       cap_cmim                 w=20u   l=20u  m=5     ; holds the high level through the edges
 
 * switching pair

@@ -452,7 +452,7 @@ def mux_ports(d, top, x, names):
 # -----------------------------------------------------------------------------
 
 BUFFER_WIDTH = 96.0
-CLOCK_LOAD_LENGTH = 2.0
+CLOCK_LOAD_LENGTH = 1.63
 
 
 def clock_buffer(d):

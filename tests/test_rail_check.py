@@ -163,6 +163,7 @@ NETLIST = """* block
 X1 xfinalpremsb_q_top vcc vss rppd l=0.5u w=24u b=0
 X2 xfinalpremsb_sel_tail tail_bias vss vss sg13_hv_nmos w=10u l=0.5u m=120
 X3 tail_g tail_g vss vss sg13_hv_nmos w=10u l=0.5u m=10
+X5 xfinalpost2lsb_sel_e tail_bias vss vss sg13_hv_nmos w=10u l=0.5u m=3
 X4 tail_bias tail_bias vss vss sg13_hv_nmos w=10u l=0.5u m=6
 C1 vcc vss 1f
 .ends final_stage
@@ -175,6 +176,7 @@ def test_ammeters_group_by_part():
     assert groups == [("vcc", "premsb"), ("vss", "premsb"),
                       ("vss", "premsb"), ("vss", "premsb"),
                       ("vss", "buffer"), ("vss", "buffer"),
+                      ("vss", "post2lsb"), ("vss", "post2lsb"),
                       ("vss", "bias copy"), ("vss", "bias copy")]
     assert "vam0 vcc vcc_vam0 0" in text
     assert "vam1 vss_vam1 vss 0" in text
@@ -184,3 +186,25 @@ def test_ammeters_group_by_part():
 def test_netlist_without_supplies_fails():
     with pytest.raises(rail_check.RailError, match="no vcc or vss"):
         rail_check.instrument(".subckt final_stage a b\nX1 a b rppd w=1u l=1u\n.ends\n")
+
+
+# -----------------------------------------------------------------------------
+# Operating-point deck
+# -----------------------------------------------------------------------------
+
+def test_deck_drives_every_port_of_eight_muxes(tmp_path):
+    ports = rail_check.ports_of((ROOT / "cells" / "final_stage.sp").read_text())
+    deck = rail_check.operating_deck(tmp_path / "header.spice", tmp_path / "block.sp", ports, 2.5)
+    inputs = [line for line in deck.splitlines() if line.startswith("V") and line.split()[0][1:] in ports]
+    loads = [line for line in deck.splitlines() if line.startswith("XP")]
+    assert len(inputs) == 32
+    assert len(loads) == 8
+    assert any(line.startswith("XPpost2lsb post2lsb_p post2lsb_n ") for line in loads)
+    block = next(line for line in deck.splitlines() if line.startswith("XFS "))
+    assert block.split()[1:-1] == [port if port != "bias_vss" else "vss" for port in ports]
+
+
+def test_deck_refuses_an_unknown_port(tmp_path):
+    with pytest.raises(rail_check.RailError, match="post3emsb_p has no drive"):
+        rail_check.operating_deck(tmp_path / "header.spice", tmp_path / "block.sp",
+                                  ["post3emsb_p", "vcc", "vss"], 2.5)
