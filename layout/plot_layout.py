@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                                 "klayout", "tech", "sg13g2.lyp")
-WIDTH, HEIGHT = 1400, 420
+WIDTH, HEIGHT = 1400, 320
 
 # drawn layers shown; implants, markers and pin purposes are hidden
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0),
