@@ -459,8 +459,12 @@ def measure_currents(run_dir, header, netlist, vcc):
     (run_dir / "rail_netlist.sp").write_text(instrumented)
     deck = operating_deck(header, run_dir / "rail_netlist.sp", ports_of(text), vcc)
 
+    # The eight-mux block's point at slow met a singular matrix and a NaN in
+    # the self-heating network, so it starts from the point without it.
+    cool, _ = spice_start.without_self_heating(deck)
+    nodesets = spice_start.start_point(str(run_dir), "rail_start", cool)
     prints = [f"print v.xfs.{meter}#branch" for meter, _, _ in meters]
-    deck += "\n".join([".control", "op", *prints, "quit 0", ".endc", ".end"]) + "\n"
+    deck += "\n".join([*nodesets, ".control", "op", *prints, "quit 0", ".endc", ".end"]) + "\n"
     (run_dir / "rail_op.sp").write_text(deck)
     log = spice_start.run(str(run_dir), "rail_op.sp")
     values = {}
