@@ -98,10 +98,10 @@ XM23  tail_bias    tail_bias    vss       vss  sg13_hv_nmos w=60u l=0.5u ng=6  ;
 * numbers for the drawn block. It is kept as it was for six muxes: with eight
 * clock pairs, 0.29 V of swing gained 0.14 ps of output edge at 125 C but put
 * the switching pair at 0.40 V Vbc at fast, and 12 mA gained 0.45 ps for 2 mA
-* and a tail wider than the column. Gate fingers are at most 10 um. The tail mirror
-* reference XM8 is 100 um in 10 um fingers: the ckbuf cell's single 130 um
-* finger carries about 27 % less current for its width, and the tail it sets
-* there is the one the lane was tuned on.
+* and a tail wider than the column. Gate fingers are at most 10 um. The tail
+* mirror reference XM8 is 100 um in 10 um fingers: the ckbuf cell's single
+* 130 um finger carries about 27 % less current for its width, and the tail it
+* sets there is the one the lane was tuned on.
 
 * Vbe reference
 XM10  gate_r  tail_bias vss    vss  sg13_hv_nmos w=20u   l=1u   ng=2    ; 0.1 mA
