@@ -7,7 +7,7 @@
 module lane_model;
 
     localparam int MAX_SYMBOLS  = 20000;
-    localparam int MAX_MAPS     = 1024;
+    localparam int MAX_MAPS     = 8192;
 
     // ------------------------------------------------------------------------
     // Fitted parameters
@@ -36,17 +36,16 @@ module lane_model;
     // Stimulus, tap map and lane
     // ------------------------------------------------------------------------
 
-    logic        tick = 1'b0;
-    logic        symbol_strobe = 1'b0;
-    logic        msb_in = 1'b0;
-    logic        lsb_in = 1'b0;
-    logic [31:0] tap = '0;
-    logic [15:0] minus = '0;
+    logic         tick = 1'b0;
+    logic         symbol_strobe = 1'b0;
+    logic         msb_in = 1'b0;
+    logic         lsb_in = 1'b0;
+    logic [127:0] enable = '0;
 
     logic msb_bit, lsb_bit;
-    logic pre_msb_bit, main_msb_bit, post_msb_bit;
-    logic pre_lsb_bit, main_lsb_bit, post_lsb_bit;
-    real  pre_msb, main_msb, post_msb, pre_lsb, main_lsb, post_lsb;
+    logic pre_msb_bit, main_msb_bit, post_msb_bit, post2_msb_bit;
+    logic pre_lsb_bit, main_lsb_bit, post_lsb_bit, post2_lsb_bit;
+    real  pre_msb, main_msb, post_msb, post2_msb, pre_lsb, main_lsb, post_lsb, post2_lsb;
     real  current, pad, far, far_p, far_n;
 
     ecl_front front (
@@ -55,11 +54,11 @@ module lane_model;
 
     tap_chain msb_chain (
         .tick(tick), .symbol_strobe(symbol_strobe), .data(msb_bit),
-        .pre(pre_msb_bit), .main(main_msb_bit), .post(post_msb_bit));
+        .pre(pre_msb_bit), .main(main_msb_bit), .post(post_msb_bit), .post2(post2_msb_bit));
 
     tap_chain lsb_chain (
         .tick(tick), .symbol_strobe(symbol_strobe), .data(lsb_bit),
-        .pre(pre_lsb_bit), .main(main_lsb_bit), .post(post_lsb_bit));
+        .pre(pre_lsb_bit), .main(main_lsb_bit), .post(post_lsb_bit), .post2(post2_lsb_bit));
 
     final_mux final_pre_msb (.tick(tick), .data(pre_msb_bit), .delay_steps(final_mux_delay_steps),
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(pre_msb));
@@ -67,18 +66,22 @@ module lane_model;
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(main_msb));
     final_mux final_post_msb (.tick(tick), .data(post_msb_bit), .delay_steps(final_mux_delay_steps),
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(post_msb));
+    final_mux final_post2_msb (.tick(tick), .data(post2_msb_bit), .delay_steps(final_mux_delay_steps),
+        .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(post2_msb));
     final_mux final_pre_lsb (.tick(tick), .data(pre_lsb_bit), .delay_steps(final_mux_delay_steps),
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(pre_lsb));
     final_mux final_main_lsb (.tick(tick), .data(main_lsb_bit), .delay_steps(final_mux_delay_steps),
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(main_lsb));
     final_mux final_post_lsb (.tick(tick), .data(post_lsb_bit), .delay_steps(final_mux_delay_steps),
         .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(post_lsb));
+    final_mux final_post2_lsb (.tick(tick), .data(post2_lsb_bit), .delay_steps(final_mux_delay_steps),
+        .swing(final_mux_swing), .pole_step(final_mux_pole_step), .out(post2_lsb));
 
     driver slices (
         .tick(tick),
-        .pre_msb(pre_msb), .main_msb(main_msb), .post_msb(post_msb),
-        .pre_lsb(pre_lsb), .main_lsb(main_lsb), .post_lsb(post_lsb),
-        .tap(tap), .minus(minus),
+        .pre_msb(pre_msb), .main_msb(main_msb), .post_msb(post_msb), .post2_msb(post2_msb),
+        .pre_lsb(pre_lsb), .main_lsb(main_lsb), .post_lsb(post_lsb), .post2_lsb(post2_lsb),
+        .enable(enable),
         .predriver_amplitude(predriver_amplitude), .predriver_knee(predriver_knee),
         .predriver_pole_step(predriver_pole_step),
         .msb_current(msb_current), .lsb_current(lsb_current),
@@ -100,24 +103,27 @@ module lane_model;
     int   map_pre [0:MAX_MAPS-1];
     int   map_main [0:MAX_MAPS-1];
     int   map_post [0:MAX_MAPS-1];
+    int   map_post2 [0:MAX_MAPS-1];
 
-    task automatic set_map(input int pre_count, input int main_count, input int post_count);
-        int counts [0:2];
+    // slices in tap order, each with the one enable 2 tap + sign
+    task automatic set_map(input int m);
+        int counts [0:3];
+        int count;
         int s;
-        counts = '{pre_count < 0 ? -pre_count : pre_count, main_count,
-                   post_count < 0 ? -post_count : post_count};
+        counts = '{map_pre[m], map_main[m], map_post[m], map_post2[m]};
         s = 0;
-        for (int t = 0; t < 3; t++) begin
-            for (int k = 0; k < counts[t]; k++) begin
-                if (s < 16) begin
-                    tap[2*s +: 2] = 2'(t);
-                    minus[s]      = (t == 0 && pre_count < 0) || (t == 2 && post_count < 0);
-                end
+        enable = '0;
+        for (int t = 0; t < 4; t++) begin
+            count = counts[t] < 0 ? -counts[t] : counts[t];
+            for (int k = 0; k < count; k++) begin
+                if (s < 16)
+                    enable[8*s + 2*t + (counts[t] < 0 ? 1 : 0)] = 1'b1;
                 s = s + 1;
             end
         end
-        if (s != 16 || main_count < 1)
-            $fatal(1, "lane_model: map %0d %0d %0d does not make 16 slices", pre_count, main_count, post_count);
+        if (s != 16 || counts[1] < 1)
+            $fatal(1, "lane_model: map %0d %0d %0d %0d does not make 16 slices",
+                   counts[0], counts[1], counts[2], counts[3]);
     endtask
 
     initial begin
@@ -171,7 +177,8 @@ module lane_model;
         if (file == 0)
             $fatal(1, "lane_model: cannot open %s", path);
         maps = 0;
-        while (maps < MAX_MAPS && $fscanf(file, "%d %d %d", map_pre[maps], map_main[maps], map_post[maps]) == 3)
+        while (maps < MAX_MAPS && $fscanf(file, "%d %d %d %d", map_pre[maps], map_main[maps],
+                                          map_post[maps], map_post2[maps]) == 4)
             maps++;
         if (!$feof(file) || maps == 0)
             $fatal(1, "lane_model: unread line after map %0d in %s", maps, path);
@@ -188,8 +195,8 @@ module lane_model;
             $fatal(1, "lane_model: cannot write %s", path);
 
         for (int m = 0; m < maps; m++) begin
-            set_map(map_pre[m], map_main[m], map_post[m]);
-            $fwrite(record, "map %0d %0d %0d\n", map_pre[m], map_main[m], map_post[m]);
+            set_map(m);
+            $fwrite(record, "map %0d %0d %0d %0d\n", map_pre[m], map_main[m], map_post[m], map_post2[m]);
             for (int n = -settle; n < symbols + tail; n++) begin
                 index  = n < 0 ? 0 : (n >= symbols ? symbols - 1 : n);
                 msb_in = msb_list[index];

@@ -22,6 +22,7 @@ SOURCES = ("ecl_front.sv", "tap_chain.sv", "final_mux.sv", "predriver.sv", "driv
 DT = deck.DT
 SETTLE_SYMBOLS = 64
 TAIL_SYMBOLS = 24
+MAX_MAPS = 8192
 PARAMETERS = ("final_mux_delay_steps", "final_mux_swing", "final_mux_pole_step",
               "predriver_amplitude", "predriver_knee", "predriver_pole_step",
               "msb_current", "lsb_current", "slice_knee", "slice_pole_step", "compression", "vtt")
@@ -87,11 +88,15 @@ def write_symbols(path, symbols):
 
 
 def write_maps(path, maps):
+    """Signed (pre, main, post, post2) counts, one map a line."""
     lines = []
-    for pre, main, post in maps:
-        if main < 1 or abs(pre) + main + abs(post) != 16:
-            raise ModelError(f"map {pre} {main} {post} does not make 16 slices")
-        lines.append(f"{pre} {main} {post}")
+    for counts in maps:
+        text = " ".join(str(count) for count in counts)
+        if len(counts) != len(deck.TAPS) or counts[1] < 1 or sum(abs(count) for count in counts) != 16:
+            raise ModelError(f"map {text} does not make 16 slices")
+        lines.append(text)
+    if len(lines) > MAX_MAPS:
+        raise ModelError(f"{len(lines)} maps are more than the model's {MAX_MAPS}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -120,9 +125,11 @@ def read_records(path, maps, samples):
                 current = "end"
                 break
             try:
-                current = tuple(int(w) for w in words[1:4])
+                current = tuple(int(w) for w in words[1:])
             except ValueError:
                 raise ModelError(f"{path.name}:{number}: bad map line") from None
+            if len(current) != len(deck.TAPS):
+                raise ModelError(f"{path.name}:{number}: map line without {len(deck.TAPS)} counts")
             values = []
             continue
         if current is None or len(words) != 1:
