@@ -23,7 +23,7 @@ import pam4                # noqa: E402
 
 OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TRAN_NAMES = ["fm_msb", "fm_lsb", "pd_msb_pre", "pd_lsb_pre", "pd_msb_main", "pd_lsb_main",
-              "pd_msb_post", "pd_lsb_post", "pad", "far"]
+              "pd_msb_post", "pd_lsb_post", "pd_msb_post2", "pd_lsb_post2", "pad", "far"]
 AC_NAMES = ["ac_pad", "ac_far", "ac_end"]
 RECORD_SYMBOLS = 140
 LONG_SYMBOLS = 8191

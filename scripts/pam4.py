@@ -10,7 +10,7 @@ PRBS7_PERIOD = 127
 LINES_PER_BIT = 8
 GRAY_INDEX = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 INDEX_GRAY = {index: pair for pair, index in GRAY_INDEX.items()}
-TAPS = ("pre", "main", "post")
+TAPS = ("pre", "main", "post", "post2")
 
 
 # -----------------------------------------------------------------------------
@@ -77,7 +77,7 @@ def line_bits(symbol_list):
 
 
 def tap_streams(symbol_list, fill=0):
-    """Pre, main and post bits for each bit, indexed by the main symbol.
+    """Pre, main, post and post2 bits for each bit, indexed by the main symbol.
 
     Slots outside the symbol list carry the fill bit.
     """
@@ -87,6 +87,7 @@ def tap_streams(symbol_list, fill=0):
             "pre": bits[1:] + [fill],
             "main": list(bits),
             "post": [fill] + bits[:-1],
+            "post2": [fill, fill] + bits[:-2],
         }
     return taps
 

@@ -143,9 +143,74 @@ def test_read_table_refuses_garbled_and_missing(tmp_path):
 
 def test_tap_map_counts(tmp_path):
     path = tmp_path / "map.txt"
-    lines = ["# comment", "0 pre -"] + [f"{k} main +" for k in range(1, 12)] + [f"{k} post -" for k in range(12, 16)]
+    lines = (["# comment", "0 pre -"] + [f"{k} main +" for k in range(1, 11)]
+             + [f"{k} post -" for k in range(11, 15)] + ["15 post2 +"])
     path.write_text("\n".join(lines) + "\n")
-    assert model_deck.counts_of_map(path) == (-1, 11, -4)
+    assert model_deck.counts_of_map(path) == (-1, 10, -4, 1)
+    three = ["0 pre -"] + [f"{k} main +" for k in range(1, 12)] + [f"{k} post -" for k in range(12, 16)]
+    path.write_text("\n".join(three) + "\n")
+    assert model_deck.counts_of_map(path) == (-1, 11, -4, 0)
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(model_deck.DeckError):
         model_deck.counts_of_map(path)
+    path.write_text("\n".join(lines[:-1] + ["15 post3 +"]) + "\n")
+    with pytest.raises(model_deck.DeckError):
+        model_deck.counts_of_map(path)
+
+
+# -----------------------------------------------------------------------------
+# Fit map and its probes
+# -----------------------------------------------------------------------------
+
+def test_fit_map_drives_every_tap_with_both_signs():
+    counts = model_deck.FIT_MAP
+    assert all(count != 0 for count in counts)
+    assert {np.sign(count) for count in counts} == {-1, 1}
+    assert sum(abs(count) for count in counts) == 16
+
+
+def test_probe_slices_sit_on_their_tap_and_sign():
+    taps = model_deck.slice_taps(model_deck.FIT_MAP)
+    assert sorted(model_deck.PROBE_SLICES) == sorted(model_deck.TAPS)
+    for tap, s in model_deck.PROBE_SLICES.items():
+        sign = -1 if model_deck.FIT_MAP[model_deck.TAPS.index(tap)] < 0 else 1
+        assert taps[s] == (tap, sign)
+
+
+def test_enables_are_two_tap_plus_sign():
+    assert model_deck.ENABLES == 8
+    bits = model_deck.enabled_bits((-2, 10, -3, -1))
+    assert bits == [1, 1] + [2] * 10 + [5, 5, 5] + [7]
+    assert model_deck.enabled_bits((1, 12, 2, 1)) == [0] + [2] * 12 + [4, 4] + [6]
+    with pytest.raises(model_deck.DeckError):
+        model_deck.enabled_bits((-2, 11, -3))
+    with pytest.raises(model_deck.DeckError):
+        model_deck.enabled_bits((-2, 0, -3, -11))
+
+
+def test_post2_stream_lags_main_by_two_symbols():
+    streams = model_deck.tap_bits(model_deck.pattern())
+    for bit in model_deck.BITS:
+        main, post, post2 = (streams[(bit, tap)] for tap in ("main", "post", "post2"))
+        assert post2[2:] == main[:-2]
+        assert post2[1:] == post[:-1]
+        assert post2[2:] != post[2:]
+
+
+def test_fit_deck_enables_and_post2_wiring(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    text, _ = model_deck.build(header, netlist, 2.5)
+    final = next(line for line in text.splitlines() if line.startswith("Xfinal "))
+    assert "post2msbe_p" in final and "post2lsbo_n" in final and "post2lsb_n" in final
+    assert len(final.split()) == 1 + 32 + 2 + 16 + 4 + 1
+    for s, chosen in enumerate(model_deck.enabled_bits(model_deck.FIT_MAP)):
+        for k in range(8):
+            rail = "vcc" if k == chosen else "0"
+            assert f"Ren{s}_{k} en{s}_{k} {rail} 1000" in text
+    predriver = next(line for line in text.splitlines() if line.startswith("Xpdmsb15 "))
+    words = predriver.split()
+    assert words[1:9] == ["premsb_p", "premsb_n", "mainmsb_p", "mainmsb_n", "postmsb_p", "postmsb_n",
+                          "post2msb_p", "post2msb_n"]
+    assert words[9:17] == [f"en15_{k}" for k in range(8)]

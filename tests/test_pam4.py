@@ -77,7 +77,11 @@ def test_tap_offsets():
         assert taps["msb"]["post"][k] == msb[k - 1]
         assert taps["lsb"]["pre"][k] == lsb[k + 1]
         assert taps["lsb"]["post"][k] == lsb[k - 1]
+    for k in range(2, 20):
+        assert taps["msb"]["post2"][k] == msb[k - 2]
+        assert taps["lsb"]["post2"][k] == lsb[k - 2]
     assert taps["msb"]["pre"][-1] == 1 and taps["msb"]["post"][0] == 1
+    assert taps["lsb"]["post2"][:2] == [1, 1] and len(taps["lsb"]["post2"]) == 20
 
 
 # -----------------------------------------------------------------------------
