@@ -43,8 +43,8 @@ PULSE_EDGE   = 1e-12
 # 21 mA steered to one side, so this is the full-level drive.
 DRIVE = I_TOTAL / 2
 
-TAPS = ("pre", "main", "post")
-ADVANCE = {"pre": 1, "main": 0, "post": -1}
+TAPS = ("pre", "main", "post", "post2")
+ADVANCE = {"pre": 1, "main": 0, "post": -1, "post2": -2}
 
 # Tap choice weighs height and width against the eye rows of the specification.
 HEIGHT_FLOOR = 30e-3
@@ -187,23 +187,26 @@ def cursors(h, before=2, after=5, steps=STEPS_PER_UI):
     return peak, h[index]
 
 
-def zero_forcing(pre, main, post, pre2=0.0, post2=0.0):
-    """Taps (pre, main, post) that null the first pre- and postcursor, main = 1."""
-    def cursor(k):
-        return {-2: pre2, -1: pre, 0: main, 1: post, 2: post2}[k]
+def zero_forcing(pre, main, post, pre2=0.0, post2=0.0, post3=0.0):
+    """Taps (pre, main, post, post2) that null the first precursor and the
+    first two postcursors, main = 1."""
+    values = {-2: pre2, -1: pre, 0: main, 1: post, 2: post2, 3: post3}
 
-    # y[k] = pre * h[k + 1] + main * h[k] + post * h[k - 1]
-    matrix = np.array([[cursor(k + 1), cursor(k), cursor(k - 1)] for k in (-1, 0, 1)])
+    def cursor(k):
+        return values.get(k, 0.0)
+
+    # y[k] = pre h[k + 1] + main h[k] + post h[k - 1] + post2 h[k - 2]
+    matrix = np.array([[cursor(k + ADVANCE[tap]) for tap in TAPS] for k in (-1, 0, 1, 2)])
     if not np.all(np.isfinite(matrix)) or np.linalg.cond(matrix) > 1e12:
         raise ValueError("cursors give a singular zero-forcing system")
-    return np.linalg.solve(matrix, np.array([0.0, 1.0, 0.0]))
+    return np.linalg.solve(matrix, np.array([0.0, 1.0, 0.0, 0.0]))
 
 
 def quantise(taps, slices=SLICES):
     """Signed slice counts with sum(|count|) = slices, largest remainder."""
     taps = np.asarray(taps, float)
-    if taps.shape != (3,) or not np.all(np.isfinite(taps)) or taps[1] <= 0:
-        raise ValueError(f"taps must be three finite values with main > 0: {taps}")
+    if taps.shape != (len(TAPS),) or not np.all(np.isfinite(taps)) or taps[1] <= 0:
+        raise ValueError(f"taps must be {len(TAPS)} finite values with main > 0: {taps}")
     share = slices * np.abs(taps) / np.abs(taps).sum()
     counts = np.floor(share).astype(int)
     for k in np.argsort(-(share - counts), kind="stable")[: slices - counts.sum()]:
@@ -212,18 +215,18 @@ def quantise(taps, slices=SLICES):
 
 
 def neighbours(counts, taps, slices=SLICES):
-    """The setting and those one slice away on pre or post, signs of the taps."""
-    pre, main, post = counts
-    sign_pre = -1 if taps[0] < 0 else 1
-    sign_post = -1 if taps[2] < 0 else 1
+    """The setting and those one slice away on pre, post or post2, signs of the taps."""
+    pre, _, post, post2 = counts
+    signs = [-1 if value < 0 else 1 for value in taps]
     found = []
     for d_pre in (-1, 0, 1):
         for d_post in (-1, 0, 1):
-            n_pre, n_post = abs(pre) + d_pre, abs(post) + d_post
-            n_main = slices - n_pre - n_post
-            if n_pre < 0 or n_post < 0 or n_main < 1:
-                continue
-            found.append((sign_pre * n_pre, n_main, sign_post * n_post))
+            for d_post2 in (-1, 0, 1):
+                n_pre, n_post, n_post2 = abs(pre) + d_pre, abs(post) + d_post, abs(post2) + d_post2
+                n_main = slices - n_pre - n_post - n_post2
+                if min(n_pre, n_post, n_post2) < 0 or n_main < 1:
+                    continue
+                found.append((signs[0] * n_pre, n_main, signs[2] * n_post, signs[3] * n_post2))
     return found
 
 
@@ -298,7 +301,7 @@ def tap_map(counts, cursor_values):
     slice_index = 0
     for tap, count in zip(TAPS, counts):
         for _ in range(abs(count)):
-            lines.append(f"{slice_index:<3}{tap:<5}{'-' if count < 0 else '+'}")
+            lines.append(f"{slice_index:<3}{tap:<6}{'-' if count < 0 else '+'}")
             slice_index += 1
     if slice_index != SLICES:
         raise ValueError(f"tap map covers {slice_index} slices")
@@ -328,7 +331,7 @@ def fit(channel, run_dir, output):
     print("mV          " + " ".join(f"{1e3 * v:7.2f}" for v in values))
     print("of dc level " + " ".join(f"{v:7.4f}" for v in relative))
 
-    taps = zero_forcing(values[1], values[2], values[3], pre2=values[0], post2=values[4])
+    taps = zero_forcing(values[1], values[2], values[3], pre2=values[0], post2=values[4], post3=values[5])
     weights = taps / np.abs(taps).sum()
     forced = quantise(taps)
     print("zero forcing " + " ".join(f"{tap} {w:+.4f}" for tap, w in zip(TAPS, weights))
@@ -336,12 +339,13 @@ def fit(channel, run_dir, output):
 
     spread = {r: pulse_response(channel, run_dir / f"back_{r:g}", r, c)[1]
               for r, c in zip(R_BACK_RANGE, C_DRIVER_RANGE)}
-    heading = f"{'pre':>4} {'main':>5} {'post':>5} {'height mV':>10} {'width UI':>9} {'merit':>6}"
+    heading = f"{'pre':>4} {'main':>5} {'post':>5} {'post2':>5} {'height mV':>10} {'width UI':>9} {'merit':>6}"
     heading += "".join(f"   {r:g} ohm mV, UI" for r in R_BACK_RANGE)
     print(heading)
     ranked = rank(h, neighbours(forced, taps))
     for counts, height, width, score in ranked:
-        row = f"{counts[0]:>4} {counts[1]:>5} {counts[2]:>5} {1e3 * height:10.2f} {width:9.3f} {score:6.3f}"
+        row = (f"{counts[0]:>4} {counts[1]:>5} {counts[2]:>5} {counts[3]:>5} "
+               f"{1e3 * height:10.2f} {width:9.3f} {score:6.3f}")
         for r in R_BACK_RANGE:
             height_r, width_r, _ = worst_eye(equalise(spread[r], counts))
             row += f"   {1e3 * height_r:7.2f} {width_r:6.3f}"

@@ -37,19 +37,20 @@ def triangle_record(peak=0.6, at=40, length=16 * STEPS):
 
 def test_zero_forcing_known_taps():
     taps = tap_fit.zero_forcing(pre=0.1, main=0.6, post=0.2)
-    assert taps == pytest.approx([-0.3125, 1.875, -0.625], abs=1e-9)
+    assert taps == pytest.approx(np.array([-85, 510, -180, 60]) / 271, abs=1e-9)
 
 
-def test_zero_forcing_mirrors_pre_and_post():
+def test_zero_forcing_swaps_pre_and_post():
     taps = tap_fit.zero_forcing(pre=0.2, main=0.6, post=0.1)
-    assert taps == pytest.approx([-0.625, 1.875, -0.3125], abs=1e-9)
+    assert taps == pytest.approx(np.array([-170, 510, -90, 15]) / 271, abs=1e-9)
 
 
 def test_zero_forcing_nulls_the_neighbours():
-    h = {-2: 0.01, -1: 0.08, 0: 0.6, 1: 0.13, 2: 0.04}
-    taps = tap_fit.zero_forcing(h[-1], h[0], h[1], pre2=h[-2], post2=h[2])
-    for k, want in ((-1, 0.0), (0, 1.0), (1, 0.0)):
-        got = taps[0] * h.get(k + 1, 0) + taps[1] * h.get(k, 0) + taps[2] * h.get(k - 1, 0)
+    h = {-2: 0.01, -1: 0.08, 0: 0.6, 1: 0.13, 2: 0.04, 3: 0.02}
+    taps = tap_fit.zero_forcing(h[-1], h[0], h[1], pre2=h[-2], post2=h[2], post3=h[3])
+    for k, want in ((-1, 0.0), (0, 1.0), (1, 0.0), (2, 0.0)):
+        got = (taps[0] * h.get(k + 1, 0) + taps[1] * h.get(k, 0) + taps[2] * h.get(k - 1, 0)
+               + taps[3] * h.get(k - 2, 0))
         assert got == pytest.approx(want, abs=1e-12)
 
 
@@ -59,31 +60,35 @@ def test_zero_forcing_rejects_a_dead_pulse():
 
 
 def test_quantise_known_counts():
-    assert tap_fit.quantise([-0.3125, 1.875, -0.625]) == (-2, 11, -3)
+    assert tap_fit.quantise(np.array([-85, 510, -180, 60]) / 271) == (-2, 10, -3, 1)
+    assert tap_fit.quantise([-0.3125, 1.875, -0.625, 0.0]) == (-2, 11, -3, 0)
 
 
 def test_quantise_keeps_sixteen_slices():
     rng = np.random.default_rng(13)
     for _ in range(500):
-        taps = rng.uniform(-0.4, 0.4, 3)
+        taps = rng.uniform(-0.4, 0.4, 4)
         taps[1] = rng.uniform(0.05, 1.0)
         counts = tap_fit.quantise(taps)
         assert sum(abs(c) for c in counts) == 16
         assert all(c == 0 or np.sign(c) == np.sign(t) for c, t in zip(counts, taps))
 
 
-@pytest.mark.parametrize("taps", [[0.1, -0.5, 0.1], [np.nan, 1, 0], [0.1, 1.0], [0, 0, 0]])
+@pytest.mark.parametrize("taps", [[0.1, -0.5, 0.1, 0.0], [np.nan, 1, 0, 0], [0.1, 1.0, -0.2],
+                                  [0, 0, 0, 0]])
 def test_quantise_rejects_bad_taps(taps):
     with pytest.raises(ValueError):
         tap_fit.quantise(taps)
 
 
 def test_neighbours_keep_signs_and_slices():
-    found = tap_fit.neighbours((-1, 12, -3), (-0.07, 0.73, -0.2))
-    assert (-1, 12, -3) in found and (0, 12, -4) in found and (-2, 12, -2) in found
-    assert len(found) == 9
-    assert all(sum(abs(c) for c in counts) == 16 and counts[0] <= 0 and counts[2] <= 0
+    found = tap_fit.neighbours((-1, 11, -3, 1), (-0.07, 0.7, -0.2, 0.03))
+    assert (-1, 11, -3, 1) in found and (0, 11, -4, 1) in found and (-2, 12, -2, 0) in found
+    assert len(found) == 27
+    assert all(sum(abs(c) for c in counts) == 16 and counts[0] <= 0 and counts[2] <= 0 and counts[3] >= 0
                for counts in found)
+    # an empty tap loses its lower neighbour
+    assert len(tap_fit.neighbours((0, 12, -4, 0), (-0.01, 0.7, -0.2, -0.01))) == 12
 
 
 # -----------------------------------------------------------------------------
@@ -91,10 +96,11 @@ def test_neighbours_keep_signs_and_slices():
 # -----------------------------------------------------------------------------
 
 def test_pre_tap_lands_one_ui_early():
-    y = tap_fit.equalise(impulse_record({0: 1.0}), (-1, 12, -3), steps=STEPS)
-    assert y[40] == pytest.approx(12 / 16)
+    y = tap_fit.equalise(impulse_record({0: 1.0}), (-1, 10, -3, 2), steps=STEPS)
+    assert y[40] == pytest.approx(10 / 16)
     assert y[40 - STEPS] == pytest.approx(-1 / 16)
     assert y[40 + STEPS] == pytest.approx(-3 / 16)
+    assert y[40 + 2 * STEPS] == pytest.approx(2 / 16)
 
 
 def test_eye_of_a_triangle():
@@ -127,11 +133,23 @@ def test_eye_rejects_a_garbled_record(record):
 def test_rank_picks_the_same_best_in_both_orders():
     h = (triangle_record() + triangle_record(0.05, at=32) + triangle_record(0.1, at=48)
          + triangle_record(0.03, at=56))
-    candidates = [(0, 14, -2), (-1, 12, -3), (0, 13, -3), (-1, 13, -2)]
+    candidates = [(0, 14, -2, 0), (-1, 12, -3, 0), (0, 13, -3, 0), (-1, 13, -2, 0)]
     for order in (candidates, candidates[::-1]):
         ranked = tap_fit.rank(h, order, steps=STEPS)
-        assert ranked[0][0] == (-1, 12, -3)
+        assert ranked[0][0] == (-1, 12, -3, 0)
         assert ranked[0][2] == pytest.approx(0.446, abs=0.002)
+
+
+def test_minus_post2_cancels_a_second_postcursor_in_both_orders():
+    h = triangle_record() + triangle_record(0.1, at=40 + 2 * STEPS)
+    candidates = [(0, 16, 0, 0), (0, 14, 0, -2), (0, 14, 0, 2)]
+    for order in (candidates, candidates[::-1]):
+        ranked = tap_fit.rank(h, order, steps=STEPS)
+        heights = {counts: height for counts, height, _, _ in ranked}
+        assert ranked[0][0] == (0, 14, 0, -2)
+        assert heights[(0, 14, 0, -2)] == pytest.approx(0.30, abs=1e-9)
+        assert heights[(0, 16, 0, 0)] == pytest.approx(0.20, abs=1e-9)
+        assert heights[(0, 14, 0, 2)] == pytest.approx(0.0, abs=1e-9)
 
 
 # -----------------------------------------------------------------------------
