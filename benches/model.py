@@ -247,16 +247,20 @@ def model_figures(run_dir, header, netlist, vcc, corner):
 
     # tap sweep at this corner against the committed file
     maps = tap_sweep.all_maps()
+    three = tap_sweep.read_three_tap()
     _, records = lane_model.sweep_records(binary, run_dir, fitted, maps)
     _, margins, best = tap_sweep.best_maps({corner: records}, symbols, {corner: eye["latency_ui"]},
-                                           wanted=[counts])
+                                           wanted=[counts, three])
     margin = margins[counts][corner]
     best_margin, best_counts = best[corner]
     figures["tap_maps_swept"] = len(maps)
     figures["tap_map_margin"] = margin
     figures["tap_map_best_margin"] = best_margin
     figures["tap_map_best_pre"] = best_counts[0]
+    figures["tap_map_best_main"] = best_counts[1]
     figures["tap_map_best_post"] = best_counts[2]
+    figures["tap_map_best_post2"] = best_counts[3]
+    figures["tap_map_three_tap_margin"] = margins[three][corner]
     if corner in recorded:
         figures["tap_map_drift_pct"] = tap_sweep.drift_pct(recorded[corner], margin, best_margin)
     return figures

@@ -55,7 +55,7 @@ CORNERS     = COLUMNS + ("cold",)
 # -----------------------------------------------------------------------------
 
 FIXTURE_OHM = 50.0
-MAIN_ONLY   = (0, 16, 0)
+MAIN_ONLY   = (0, 16, 0, 0)
 LOW, HIGH   = 0, 3
 EDGE_SPAN   = 8
 WAVE_SYMBOLS = [LOW] * 2 + [HIGH] * EDGE_SPAN + [LOW] * EDGE_SPAN

@@ -108,7 +108,7 @@ def test_decap_lines_refuses_a_top_without_them():
 
 def test_package_deck_keeps_the_far_end_on_the_board():
     text, pad = supply.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp",
-                                        2.375, counts=(-1, 11, -4), package=supply.package())
+                                        2.375, counts=(-1, 10, -4, -1), package=supply.package())
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.split()}
     assert lines["Rterm_p"][1] == "vcc_board"
     assert lines["Xslice0"][-2:] == ["vss", "driver_slice"]
