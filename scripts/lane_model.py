@@ -31,6 +31,7 @@ LONG_SYMBOLS = 8191
 # record tail beyond the fitted output network's and channel's bulk delays,
 # in UI: the model's own latency with a few UI to spare
 RECORD_ALLOWANCE = 19
+SETTLE_ALLOWANCE = 4
 
 build = model_sim.build
 ModelError = model_sim.ModelError
@@ -178,11 +179,21 @@ def record_tail(fitted):
     return RECORD_ALLOWANCE + int(np.ceil(delay / deck.UI))
 
 
+def record_settle(fitted):
+    """Symbols before the record that outlast both responses.
+
+    A shorter settle leaves the tail of the start, or of the map run before,
+    in the record's first symbols, about 1 mV with 64 symbols.
+    """
+    steps = sum(fitted[name][0] + len(fitted[name][1]) + 1 for name in ("network", "channel"))
+    return SETTLE_ALLOWANCE + int(np.ceil(steps / deck.STEPS_PER_UI))
+
+
 def record_run(binary, work_dir, fitted, counts):
     """140-symbol record of one map, as times and far-end volts."""
     symbols = pam4.symbols(RECORD_SYMBOLS)
     times, records = model_sim.run(binary, work_dir, fitted, symbols, [counts], name="record",
-                                   tail=record_tail(fitted))
+                                   settle=record_settle(fitted), tail=record_tail(fitted))
     return times, records[tuple(counts)]
 
 
@@ -195,12 +206,13 @@ def record_latency(binary, work_dir, fitted, counts=deck.FIT_MAP):
 
 def sweep_records(binary, work_dir, fitted, maps):
     return model_sim.run(binary, work_dir, fitted, pam4.symbols(RECORD_SYMBOLS), maps, name="sweep",
-                         tail=record_tail(fitted))
+                         settle=record_settle(fitted), tail=record_tail(fitted))
 
 
 def long_run(binary, work_dir, fitted, counts, count=LONG_SYMBOLS):
     symbols = model_eye.long_symbols(count)
-    times, records = model_sim.run(binary, work_dir, fitted, symbols, [counts], name="long")
+    times, records = model_sim.run(binary, work_dir, fitted, symbols, [counts], name="long",
+                                   settle=record_settle(fitted))
     return symbols, times, records[tuple(counts)]
 
 
