@@ -248,12 +248,14 @@ def model_figures(run_dir, header, netlist, vcc, corner):
     # tap sweep at this corner against the committed file
     maps = tap_sweep.all_maps()
     three = tap_sweep.read_three_tap()
-    _, records = lane_model.sweep_records(binary, run_dir, fitted, maps)
+    records = tap_sweep.model_records(binary, run_dir, fitted, maps)
     _, margins, best = tap_sweep.best_maps({corner: records}, symbols, {corner: eye["latency_ui"]},
                                            wanted=[counts, three])
     margin = margins[counts][corner]
     best_margin, best_counts = best[corner]
     figures["tap_maps_swept"] = len(maps)
+    figures["tap_maps_run"] = records.runs
+    figures["tap_sweep_identity_error_mv"] = 1e3 * records.error
     figures["tap_map_margin"] = margin
     figures["tap_map_best_margin"] = best_margin
     figures["tap_map_best_pre"] = best_counts[0]

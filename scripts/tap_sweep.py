@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import concurrent.futures
 import os
 import re
 import sys
@@ -70,6 +71,117 @@ def map_lines(counts):
 
 
 # -----------------------------------------------------------------------------
+# Records of every map
+# -----------------------------------------------------------------------------
+# Slices on one tap and sign carry the same current and a minus slice carries
+# its negative, so the driver node current is linear in the signed counts. The
+# compression is an odd cubic of that current and the output network and the
+# channel are linear, so a model record is exactly a sum of the four counts
+# and their twenty cubic products, each times a fixed waveform. The sweep runs
+# a spread of maps in the model, solves for those waveforms, orders and bounds
+# every map by its record so formed, and decodes each map it needs from a
+# model run of that map alone.
+
+BASIS_STRIDE  = 53
+CHECK_STRIDE  = 197
+CHECK_OFFSET  = 26
+FEATURES      = 24
+ERROR_SAFETY  = 4.0
+IDENTITY_MAX  = 1e-4
+
+
+def features(counts):
+    """The counts over 16 and their cubic products, one row."""
+    c = np.asarray(counts, float) / SLICES
+    cubic = [c[a] * c[b] * c[d] for a in range(4) for b in range(a, 4) for d in range(b, 4)]
+    return np.concatenate((c, cubic))
+
+
+def spread(maps, stride, offset=0):
+    return [maps[k] for k in range(offset, len(maps), stride)]
+
+
+class DirectRecords:
+    """Records that are all at hand, each map's own."""
+
+    def __init__(self, records):
+        self.records = records
+        self.maps = list(records)
+        self.error = 0.0
+        self.runs = 0
+
+    def estimate(self, counts):
+        return self.records[counts]
+
+    def exact(self, counts, batch=()):
+        return self.records[counts]
+
+
+class ModelRecords:
+    """Every map's record from the model: run, or formed and then run on demand.
+
+    run(maps) returns {counts: record} from one model run.
+    """
+
+    def __init__(self, run, maps):
+        self.run_model = run
+        self.maps = list(maps)
+        basis = spread(self.maps, BASIS_STRIDE)
+        checks = [counts for counts in spread(self.maps, CHECK_STRIDE, CHECK_OFFSET) if counts not in basis]
+        matrix = np.array([features(counts) for counts in basis])
+        if np.linalg.matrix_rank(matrix) < FEATURES:
+            raise SweepError("the basis maps do not span the record identity")
+        found = run(basis + checks)
+        self.runs = len(basis) + len(checks)
+        self.weights, *_ = np.linalg.lstsq(matrix, np.array([found[counts] for counts in basis]), rcond=None)
+        self.error = max(float(np.max(np.abs(found[counts] - self.estimate(counts)))) for counts in checks)
+        scale = max(float(np.max(np.abs(found[counts]))) for counts in checks)
+        if not np.isfinite(self.error) or self.error > IDENTITY_MAX * scale:
+            raise SweepError(f"model records miss their identity by {1e3 * self.error:.4f} mV")
+        self.found = {}
+
+    def estimate(self, counts):
+        return features(counts) @ self.weights
+
+    def exact(self, counts, batch=()):
+        """The map's own model record, run with the batch when it is not at hand."""
+        if counts not in self.found:
+            wanted = [counts] + [other for other in batch if other not in self.found and other != counts]
+            self.found.update(self.run_model(wanted))
+            self.runs += len(wanted)
+        return self.found[counts]
+
+
+class SubsetRecords:
+    """Some of the maps of other records."""
+
+    def __init__(self, records, maps):
+        self.source = as_records(records)
+        self.maps = list(maps)
+        self.error = self.source.error
+
+    def estimate(self, counts):
+        return self.source.estimate(counts)
+
+    def exact(self, counts, batch=()):
+        return self.source.exact(counts, batch)
+
+
+def as_records(records):
+    return records if hasattr(records, "exact") else DirectRecords(records)
+
+
+def model_records(binary, work_dir, fitted, maps, every_map=False):
+    """Records of the maps in the fitted model at one corner."""
+    import lane_model
+
+    def run(wanted):
+        return lane_model.sweep_records(binary, work_dir, fitted, wanted)[1]
+
+    return DirectRecords(run(maps)) if every_map else ModelRecords(run, maps)
+
+
+# -----------------------------------------------------------------------------
 # Eye bound and exact margins
 # -----------------------------------------------------------------------------
 
@@ -108,49 +220,59 @@ def exact_margin(volts, symbols):
     return model_eye.record_margin(eye), eye
 
 
-def best_maps(records_by_corner, symbols, latency_by_corner, wanted=None):
+def best_maps(records_by_corner, symbols, latency_by_corner, wanted=None, batch=16):
     """Largest smallest margin over the corners, found by branch and bound.
 
     Maps are decoded in the order of their smallest height bound, and the
     search stops once the best smallest margin beats the next bound. Maps in
-    wanted are decoded at every corner whatever their bound.
+    wanted are decoded at every corner whatever their bound. A bound taken
+    from a formed record is widened by twice its error with a safety factor,
+    and every decoded margin comes from the map's own record.
     """
     corners = list(records_by_corner)
-    maps = list(records_by_corner[corners[0]])
-    corner_bounds = {c: {counts: height_bound(records_by_corner[c][counts], symbols, latency_by_corner[c])
-                         / model_eye.HEIGHT_FLOOR for counts in maps} for c in corners}
+    sources = {c: as_records(records_by_corner[c]) for c in corners}
+    maps = list(sources[corners[0]].maps)
+    position = {counts: k for k, counts in enumerate(maps)}
+    corner_bounds = {}
+    for c in corners:
+        slack = 2 * ERROR_SAFETY * sources[c].error
+        corner_bounds[c] = {counts: (height_bound(sources[c].estimate(counts), symbols, latency_by_corner[c])
+                                     + slack) / model_eye.HEIGHT_FLOOR for counts in maps}
     bounds = {counts: min(corner_bounds[c][counts] for c in corners) for counts in maps}
-    order = sorted(maps, key=lambda m: (-bounds[m], maps.index(m)))
+    order = sorted(maps, key=lambda m: (-bounds[m], position[m]))
     margins = {}
     best = None
     best_by_corner = {c: (-np.inf, None) for c in corners}
 
-    def decode(counts):
+    def margin_at(corner, counts, following):
+        volts = sources[corner].exact(counts, following)
+        value, _ = exact_margin(volts, symbols)
+        return -np.inf if value is None else value
+
+    def decode(counts, following=()):
         row = {}
         for corner in corners:
-            value, _ = exact_margin(records_by_corner[corner][counts], symbols)
-            row[corner] = -np.inf if value is None else value
+            row[corner] = margin_at(corner, counts, following)
             if row[corner] > best_by_corner[corner][0]:
                 best_by_corner[corner] = (row[corner], counts)
         margins[counts] = row
         return min(row.values())
 
-    for counts in order:
+    for k, counts in enumerate(order):
         if best is not None and best[0] >= bounds[counts]:
             break
-        worst = decode(counts)
+        worst = decode(counts, order[k + 1:k + batch])
         if best is None or worst > best[0]:
             best = (worst, counts)
 
     # best at each corner alone, bounded the same way
     for corner in corners:
-        single = sorted(maps, key=lambda m: (-corner_bounds[corner][m], maps.index(m)))
-        for counts in single:
+        single = sorted(maps, key=lambda m: (-corner_bounds[corner][m], position[m]))
+        for k, counts in enumerate(single):
             if best_by_corner[corner][0] >= corner_bounds[corner][counts]:
                 break
             if counts not in margins:
-                value, _ = exact_margin(records_by_corner[corner][counts], symbols)
-                value = -np.inf if value is None else value
+                value = margin_at(corner, counts, single[k + 1:k + batch])
                 if value > best_by_corner[corner][0]:
                     best_by_corner[corner] = (value, counts)
     for counts in wanted or ():
@@ -260,15 +382,29 @@ def final_stage_netlist(schematic=False):
     return text, "extracted"
 
 
+def fit_corner(work, corner, netlist):
+    """Block fit at one corner in its own folder under work."""
+    import corner_header
+    import lane_model
+
+    corner_dir = Path(work) / corner
+    corner_dir.mkdir(exist_ok=True)
+    header = corner_dir / "corner.spice"
+    header.write_text(corner_header.header(corner))
+    lane_model.write_spiceinit(corner_dir)
+    return lane_model.fit(corner_dir, header, netlist, lane_model.corner_vcc(corner))
+
+
 def main(argv=None):
     import lane_model
-    import corner_header
 
     parser = argparse.ArgumentParser(description="sweep every tap map in the fitted model at four corners")
     parser.add_argument("--corners", nargs="+", default=["typical", "slow", "cold", "fast"])
     parser.add_argument("--work", default=str(ROOT / "build" / "tap_sweep"))
     parser.add_argument("--output", default=str(MAP_FILE))
     parser.add_argument("--schematic", action="store_true", help="fit with the final stage's schematic")
+    parser.add_argument("--every-map", action="store_true", help="run every map in the model, not only those decoded")
+    parser.add_argument("--jobs", type=int, default=1, help="corner fits at once, one ngspice each")
     args = parser.parse_args(argv)
 
     work = Path(args.work)
@@ -281,23 +417,21 @@ def main(argv=None):
     started = time.process_time()
 
     binary = lane_model.build(work)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+        fits = {corner: pool.submit(fit_corner, work, corner, netlist) for corner in args.corners}
+        fits = {corner: future.result() for corner, future in fits.items()}
+
     records, latencies = {}, {}
     for corner in args.corners:
         corner_dir = work / corner
-        corner_dir.mkdir(exist_ok=True)
-        header = corner_dir / "corner.spice"
-        header.write_text(corner_header.header(corner))
-        lane_model.write_spiceinit(corner_dir)
-        vcc = lane_model.corner_vcc(corner)
-        fitted = lane_model.fit(corner_dir, header, netlist, vcc)
+        fitted = fits[corner]
         latencies[corner] = lane_model.record_latency(binary, corner_dir, fitted)
-        _, records[corner] = lane_model.sweep_records(binary, corner_dir, fitted, maps)
-        print(f"{corner}: fitted with the {final_stage} final stage and swept {len(maps)} maps, "
-              f"latency {latencies[corner]} UI", flush=True)
+        records[corner] = model_records(binary, corner_dir, fitted, maps, args.every_map)
+        print(f"{corner}: fitted with the {final_stage} final stage, latency {latencies[corner]} UI, "
+              f"identity error {1e3 * records[corner].error:.5f} mV", flush=True)
 
     chosen, margins, best_by_corner = best_maps(records, symbols, latencies)
-    three_records = {corner: {counts: records[corner][counts] for counts in three_tap(maps)}
-                     for corner in records}
+    three_records = {corner: SubsetRecords(records[corner], three_tap(maps)) for corner in records}
     three, three_margins, _ = best_maps(three_records, symbols, latencies)
     write_map_file(args.output, chosen, margins, best_by_corner, len(maps),
                    three=(three, three_margins[three]), final_stage=final_stage)
@@ -306,6 +440,14 @@ def main(argv=None):
     for corner, (best, counts) in best_by_corner.items():
         print(f"{corner}: margin {margins[chosen][corner]:.4f}, best {best:.4f} at {counts}, "
               f"three-tap {three_margins[three][corner]:.4f}")
+
+    # the best map that does use post2, for the record
+    used = {corner: SubsetRecords(records[corner], [m for m in maps if m[3] != 0]) for corner in records}
+    second, second_margins, _ = best_maps(used, symbols, latencies)
+    print(f"best map with post2 in use {second}, margins "
+          + ", ".join(f"{corner} {value:.4f}" for corner, value in second_margins[second].items()))
+    for corner, source in records.items():
+        print(f"{corner}: {source.runs} of {len(maps)} maps run in the model")
     print(f"cpu_minutes = {(time.process_time() - started + children_seconds()) / 60:.3f}")
     print(f"wrote {args.output}")
     return 0

@@ -106,6 +106,71 @@ def test_bound_is_above_the_decoded_height():
 
 
 # -----------------------------------------------------------------------------
+# Records formed from the model's identity
+# -----------------------------------------------------------------------------
+
+def cubic_records(maps, samples=64, compression=0.3, seed=5):
+    """Records that obey the model's identity: linear in counts, compressed as a cubic."""
+    rng = np.random.default_rng(seed)
+    units = rng.normal(0.0, 0.02, (4, samples))
+    records = {}
+    for counts in maps:
+        current = np.asarray(counts, float) @ units
+        records[counts] = current * (1 - compression * current ** 2)
+    return records
+
+
+def counting_run(records):
+    calls = []
+
+    def run(wanted):
+        calls.append(list(wanted))
+        return {counts: records[counts] for counts in wanted}
+
+    return run, calls
+
+
+def test_formed_records_match_the_model_identity():
+    maps = tap_sweep.all_maps()
+    truth = cubic_records(maps)
+    run, calls = counting_run(truth)
+    formed = tap_sweep.ModelRecords(run, maps)
+    assert formed.error < 1e-12
+    assert formed.runs == len(calls[0]) < len(maps) // 30
+    for counts in ((-1, 10, -4, -1), (0, 16, 0, 0), (5, 1, -5, 5)):
+        assert formed.estimate(counts) == pytest.approx(truth[counts], abs=1e-12)
+    assert formed.exact((3, 9, 2, -2), batch=[(0, 16, 0, 0), (3, 9, 2, -2)]) is truth[(3, 9, 2, -2)]
+    assert calls[-1] == [(3, 9, 2, -2), (0, 16, 0, 0)]
+    formed.exact((0, 16, 0, 0))
+    assert len(calls) == 2
+
+
+def test_records_off_the_identity_are_refused():
+    maps = tap_sweep.all_maps()
+    truth = cubic_records(maps)
+    # a record that also depends on the square of the post2 count
+    for counts in maps:
+        truth[counts] = truth[counts] + 1e-3 * (counts[3] / 16) ** 2
+    with pytest.raises(tap_sweep.SweepError):
+        tap_sweep.ModelRecords(counting_run(truth)[0], maps)
+
+
+def test_formed_search_decodes_from_the_maps_own_runs():
+    ordered = {corner: records(spacings) for corner, spacings in CORNERS.items()}
+    for corner in ordered:
+        # the formed estimate of the best map is low; its own run is right
+        source = tap_sweep.DirectRecords(ordered[corner])
+        wrong = dict(ordered[corner])
+        wrong[(0, 11, -4, -1)] = 0.8 * wrong[(0, 11, -4, -1)]
+        source.estimate = wrong.__getitem__
+        source.error = 0.25 * 0.04 / (2 * tap_sweep.ERROR_SAFETY)
+        ordered[corner] = source
+    chosen, margins, _ = tap_sweep.best_maps(ordered, SYMBOLS, {c: LATENCY for c in ordered})
+    assert chosen == (0, 11, -4, -1)
+    assert margins[chosen]["slow"] == pytest.approx(40 / 30, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
 # Map file and drift
 # -----------------------------------------------------------------------------
 
