@@ -128,7 +128,7 @@ crossed-lane: deps extract
 
 # tap map from the model fitted with the extracted final stage at every corner
 tap-sweep: deps extract
-	$(PYTHON) scripts/tap_sweep.py
+	$(PYTHON) scripts/tap_sweep.py --jobs 2
 
 # model bench at slow, with its record eye plot
 model-eye: deps extract
