@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# deemphasis.py  post-cursor de-emphasis against post slices, transistors
+# deemphasis.py  de-emphasis against post and post2 slices, transistors
 # =============================================================================
 
 import math
@@ -24,12 +24,14 @@ import waveform      # noqa: E402
 UI         = model_deck.UI
 SLICES     = 16
 POSTS      = range(0, 7)
-# Device stress is read at the two ends of the range, which use every tap and
-# sign that the others do and hold the pad's widest and narrowest settled levels
-STRESSED   = ("p0", "p6")
+POST2S     = range(0, 4)
+# Device stress is read at both ends of the post range, which hold the pad's
+# widest and narrowest settled levels, and at the widest post2 setting, the
+# only runs with current in the post2 minus pairs
+STRESSED   = ("p0", "p6", "q3")
 # Three ngspice sessions at once, each run last in its session where it
 # carries the stress save list
-SESSIONS   = (("p1", "p2", "p0"), ("p3", "p4"), ("p5", "p6"))
+SESSIONS   = (("p1", "p2", "q1", "p0"), ("p3", "p4", "q2"), ("p5", "q3", "p6"))
 LEAD       = 2
 RUN        = 2
 MAX_STEP   = 2e-12
@@ -73,8 +75,20 @@ def pattern(lead=LEAD, run=RUN):
 
 
 def runs():
-    """(name, signed tap counts) of each transient, in the order printed."""
-    return [(f"p{post}", (0, SLICES - post, -post)) for post in POSTS]
+    """(name, signed tap counts) of each transient, in the order printed.
+
+    q = 0 is the deck of p = 0, so it has no run of its own.
+    """
+    posts = [(f"p{post}", (0, SLICES - post, -post, 0)) for post in POSTS]
+    seconds = [(f"q{post2}", (0, SLICES - post2, 0, -post2)) for post2 in POST2S if post2]
+    return posts + seconds
+
+
+def run_name(tap, count):
+    """Run that holds count minus slices on post or post2, the rest on main."""
+    if tap == "post2" and count == 0:
+        return "p0"
+    return f"{'p' if tap == 'post' else 'q'}{count}"
 
 
 def runs_of(highs):
@@ -244,7 +258,7 @@ def register_alters(vcc, counts):
     """alter lines that set every tap enable for signed counts."""
     lines = []
     for s, chosen in enumerate(model_deck.enabled_bits(counts)):
-        lines += [f"alter ven{s}_{k} dc = {vcc if k == chosen else 0}" for k in range(6)]
+        lines += [f"alter ven{s}_{k} dc = {vcc if k == chosen else 0}" for k in range(model_deck.ENABLES)]
     return lines
 
 
@@ -324,7 +338,7 @@ def run_all(run_dir, header, netlist, vcc):
     symbols = pattern()
     first_counts = runs()[0][1]
     text, pad = model_deck.build(header, netlist, vcc, counts=first_counts, symbols=symbols,
-                                 title="pamdrv13 de-emphasis, post slices", channel=False, start=START,
+                                 title="pamdrv13 de-emphasis, post and post2 slices", channel=False, start=START,
                                  register_sources=True)
     if pad != "pad":
         raise BenchError("the output coil is not defined, so the pads are not the far end")
@@ -379,17 +393,21 @@ def main():
     vcc = float(env("SIGNOFF_VCC"))
 
     results, stresses = run_all(run_dir, header, netlist, vcc)
-    measured = []
-    for post in POSTS:
-        result = results[f"p{post}"]
-        measured.append(result["db"])
-        print(f"deemphasis_p{post}_db = {result['db']:.4f}")
-        print(f"deemphasis_p{post}_formula_db = {formula_db(post):.4f}")
-        print(f"swing_p{post}_first_mv = {result['first_mv']:.2f}")
-        print(f"swing_p{post}_settled_mv = {result['settled_mv']:.2f}")
+    measured = {}
+    for tap, letter, counts in (("post", "p", POSTS), ("post2", "q", POST2S)):
+        measured[tap] = []
+        for count in counts:
+            result = results[run_name(tap, count)]
+            measured[tap].append(result["db"])
+            print(f"deemphasis_{letter}{count}_db = {result['db']:.4f}")
+            print(f"deemphasis_{letter}{count}_formula_db = {formula_db(count):.4f}")
+            print(f"swing_{letter}{count}_first_mv = {result['first_mv']:.2f}")
+            print(f"swing_{letter}{count}_settled_mv = {result['settled_mv']:.2f}")
 
-    print(f"monotonic = {monotonic(measured)}")
-    print(f"max_db = {max(measured):.4f}")
+    print(f"monotonic = {monotonic(measured['post'])}")
+    print(f"max_db = {max(measured['post']):.4f}")
+    print(f"post2_monotonic = {monotonic(measured['post2'])}")
+    print(f"post2_max_db = {max(measured['post2']):.4f}")
     print("\n".join(npn_stress.report_lines(worst_stress(stresses))))
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0

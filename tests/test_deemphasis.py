@@ -59,6 +59,20 @@ def test_formula_at_four_post_slices():
     assert deemphasis.formula_db(0) == 0
 
 
+def test_formula_for_post2():
+    assert [round(deemphasis.formula_db(q), 2) for q in deemphasis.POST2S] == [0, 1.16, 2.50, 4.08]
+
+
+def test_runs_put_post2_slices_on_the_fourth_tap():
+    counts = dict(deemphasis.runs())
+    assert counts["p4"] == (0, 12, -4, 0)
+    assert counts["q3"] == (0, 13, 0, -3)
+    assert "q0" not in counts
+    assert deemphasis.run_name("post2", 0) == "p0"
+    assert deemphasis.run_name("post2", 2) == "q2"
+    assert deemphasis.run_name("post", 2) == "p2"
+
+
 def test_post_slices_that_add_give_a_negative_figure():
     times, volts, highs = far_record(4, sign=+1)
     result = deemphasis.deemphasis(times, volts, highs)
@@ -126,37 +140,42 @@ def test_pattern_leading_high_is_refused():
 # -----------------------------------------------------------------------------
 
 def test_register_alters_set_the_tap_map():
-    lines = deemphasis.register_alters(2.5, (0, 12, -4))
-    assert len(lines) == 16 * 6
+    lines = deemphasis.register_alters(2.5, (0, 12, -4, 0))
+    assert len(lines) == 16 * 8
     high = [line.split()[1] for line in lines if line.endswith("= 2.5")]
     assert high == [f"ven{s}_2" for s in range(12)] + [f"ven{s}_5" for s in range(12, 16)]
     assert all(line.endswith("= 0") for line in lines if line.split()[1] not in high)
+    lines = deemphasis.register_alters(2.5, (0, 13, 0, -3))
+    high = [line.split()[1] for line in lines if line.endswith("= 2.5")]
+    assert high == [f"ven{s}_2" for s in range(13)] + [f"ven{s}_7" for s in range(13, 16)]
 
 
 def test_stressed_runs_go_last_with_their_saves():
     lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9)
     marks = [line.split()[2] for line in lines if line.startswith(f"echo {deemphasis.RUN_MARK}")]
-    assert marks == ["p1", "p2", "p3", "p4", "p5", "p0", "p6"]
+    assert marks == ["p1", "p2", "p3", "p4", "p5", "q1", "q2", "p0", "p6", "q3"]
     assert lines.index("save many") < lines.index(f"echo {deemphasis.RUN_MARK} p0")
-    assert lines.index("save many") > lines.index(f"echo {deemphasis.RUN_MARK} p5")
-    assert lines.count("echo stress") == 2
-    assert lines.count("destroy all") == 7
+    assert lines.index("save many") > lines.index(f"echo {deemphasis.RUN_MARK} q2")
+    assert lines.count("echo stress") == 3
+    assert lines.count("destroy all") == 10
 
 
 def test_session_runs_only_its_own_with_the_stressed_one_last():
-    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9, names=("p5", "p6"))
+    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9, names=("p5", "q3", "p6"))
     marks = [line.split()[2] for line in lines if line.startswith(f"echo {deemphasis.RUN_MARK}")]
-    assert marks == ["p5", "p6"]
+    assert marks == ["p5", "p6", "q3"]
     assert lines.index(f"echo {deemphasis.RUN_MARK} p5") < lines.index("save many") \
         < lines.index(f"echo {deemphasis.RUN_MARK} p6")
-    assert lines.count("echo stress") == 1
-    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9, names=("p3", "p4"))
+    assert lines.count("save many") == 1
+    assert lines.count("echo stress") == 2
+    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 1e-9, names=("p3", "p4", "q2"))
     assert "save many" not in lines and "echo stress" not in lines
 
 
 def test_sessions_hold_every_run_once(monkeypatch):
     groups = deemphasis.sessions()
-    assert sorted(name for group in groups for name in group) == [f"p{post}" for post in range(7)]
+    assert sorted(name for group in groups for name in group) == \
+        [f"p{post}" for post in range(7)] + ["q1", "q2", "q3"]
     monkeypatch.setattr(deemphasis, "SESSIONS", (("p0", "p1"), ("p1", "p2", "p3", "p4", "p5", "p6")))
     with pytest.raises(deemphasis.BenchError):
         deemphasis.sessions()
@@ -173,9 +192,10 @@ def test_session_log_split_needs_its_own_runs():
 
 
 def test_log_split_by_run():
-    log = "".join(f"{deemphasis.RUN_MARK} p{post}\nfigure {post}\n" for post in range(7))
+    log = "".join(f"{deemphasis.RUN_MARK} {name}\nfigure {name}\n" for name, _ in deemphasis.runs())
     parts = deemphasis.split_log("header\n" + log)
-    assert parts["p3"].strip() == "figure 3"
+    assert parts["p3"].strip() == "figure p3"
+    assert parts["q2"].strip() == "figure q2"
     with pytest.raises(deemphasis.BenchError):
         deemphasis.split_log(log.replace(f"{deemphasis.RUN_MARK} p5", "p5"))
 
@@ -259,7 +279,7 @@ def test_singular_matrix_elsewhere_fails():
 
 def test_deck_ends_at_the_pads():
     text, pad = deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp",
-                                            2.5, counts=(0, 12, -4), symbols=deemphasis.pattern(), channel=False)
+                                            2.5, counts=(0, 12, -4, 0), symbols=deemphasis.pattern(), channel=False)
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.split()}
     assert pad == "pad"
     assert "Xchannel" not in lines and "Xfar_p" not in lines
@@ -271,13 +291,15 @@ def test_deck_ends_at_the_pads():
 
 def test_register_sources_stand_for_the_rails():
     text, _ = deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp",
-                                          2.5, counts=(0, 12, -4), symbols=deemphasis.pattern(), channel=False,
+                                          2.5, counts=(0, 12, -4, 0), symbols=deemphasis.pattern(), channel=False,
                                           register_sources=True)
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.split()}
     assert lines["Ren13_5"] == ["en13_5", "enr13_5", "1000"]
     assert lines["Ven13_5"] == ["enr13_5", "0", "dc", "2.5"]
     assert lines["Ven13_2"] == ["enr13_2", "0", "dc", "0"]
     assert lines["Ven0_2"] == ["enr0_2", "0", "dc", "2.5"]
+    assert lines["Ven0_7"] == ["enr0_7", "0", "dc", "0"]
+    assert not any(name.startswith("Ven0_8") for name in lines)
     package = deemphasis.model_deck.Package(0.1, 1e-9, 0.1, 1e-9, [])
     with pytest.raises(deemphasis.model_deck.DeckError):
         deemphasis.model_deck.build(Path(CASES) / "npn_stress_cells.sp", ROOT / "cells" / "out_coil.sp", 2.5,
