@@ -29,18 +29,26 @@ POST2S     = range(0, 4)
 # widest and narrowest settled levels, and at the widest post2 setting, the
 # only runs with current in the post2 minus pairs
 STRESSED   = ("p0", "p6", "q3")
-# Three ngspice sessions at once, each run last in its session where it
+# Three ngspice sessions at once, one stressed run last in each, where it
 # carries the stress save list
-SESSIONS   = (("p1", "p2", "q1", "p0"), ("p3", "p4", "q2"), ("p5", "q3", "p6"))
+SESSIONS   = (("p1", "p2", "q1", "p0"), ("p3", "p4", "p6"), ("p5", "q2", "q3"))
 LEAD       = 2
 RUN        = 2
 MAX_STEP   = 2e-12
 
 # The pattern starts at the clock's first edge, two ck8 periods ahead of the
-# model fit's start. The run ends 0.1 ns after the last symbol is sent, about
-# 30 ps after the far end has shown it at typical.
-START      = model_deck.PATTERN_START - 2 * model_deck.CK8_PERIOD
-TAIL       = 0.1e-9
+# model fit's start. Nothing moves before that edge, so ck8 and the tap
+# streams start 75 ps earlier than in the model fit, which shortens every run
+# by as much.
+START       = model_deck.PATTERN_START - 2 * model_deck.CK8_PERIOD
+CLOCK_FIRST = 25e-12
+SENT        = START + CLOCK_FIRST - model_deck.CK8_FIRST
+# A run ends this long after the centre of the last symbol read is sent.
+# The far end shows it about 100 ps later at typical. A stressed run goes on
+# until 0.1 ns after the last symbol is sent, so that every tap stream's
+# edges reach the final muxes in it.
+REACH       = 0.14e-9
+TAIL        = 0.1e-9
 # A far-end edge may sit this far off the grid that the other edges set
 EDGE_SLACK = 0.25
 
@@ -100,6 +108,11 @@ def runs_of(highs):
             runs.append((first, n - 1, highs[first]))
             first = n
     return runs
+
+
+def last_read(highs):
+    """Index of the last symbol that the figure reads, the last edge's."""
+    return runs_of(highs)[-1][0]
 
 
 def formula_db(post):
@@ -172,6 +185,8 @@ def deemphasis(times, volts, highs, ui=UI):
     twice the last symbol of the leading low run, which is the operating
     point, since the differential far end is symmetric. The figure is 20 log10
     of the first-UI swing over the settled swing.
+    The record must reach the first symbol of the last run, and the symbols
+    after it need not be recorded.
     """
     times = np.asarray(times, float)
     volts = np.asarray(volts, float)
@@ -180,13 +195,14 @@ def deemphasis(times, volts, highs, ui=UI):
         raise BenchError("a run after an edge is shorter than two symbols")
     if runs[0][2]:
         raise BenchError("the pattern must lead with a low run")
+    read = last_read(highs) + 1
     start = edge_grid(times, volts, highs, ui)
-    if start + 0.5 * ui < times[0] or start + (len(highs) - 0.5) * ui > times[-1]:
-        raise BenchError("the record does not reach every symbol centre")
-    start = refine_grid(times, volts, highs, start, ui)
-    centres = start + (np.arange(len(highs)) + 0.5) * ui
+    if start + 0.5 * ui < times[0] or start + (read - 0.5) * ui > times[-1]:
+        raise BenchError("the record does not reach every symbol centre read")
+    start = refine_grid(times, volts, highs[:read], start, ui)
+    centres = start + (np.arange(read) + 0.5) * ui
     if centres[0] < times[0] or centres[-1] > times[-1]:
-        raise BenchError("the record does not reach every symbol centre")
+        raise BenchError("the record does not reach every symbol centre read")
     sampled = np.interp(centres, times, volts)
 
     first = {True: [], False: []}
@@ -250,8 +266,10 @@ def log_failures(text):
     return failures + singular
 
 
-def stop_time(count):
-    return START + count * UI + TAIL
+def stop_time(highs, stressed=False):
+    if stressed:
+        return SENT + len(highs) * UI + TAIL
+    return SENT + (last_read(highs) + 0.5) * UI + REACH
 
 
 def register_alters(vcc, counts):
@@ -262,27 +280,31 @@ def register_alters(vcc, counts):
     return lines
 
 
-def control(vcc, saves, stress, stop, names=None):
+def control(vcc, saves, stress, stop, names=None, stress_stop=None):
     """One transient a run, each from its own operating point.
 
     The runs of one session share it, and the runs whose stress is read go
-    last, as their save list slows the others.
+    last, as their save list slows the others. They run until stress_stop.
     """
     chosen = [item for item in runs() if names is None or item[0] in names]
     order = [item for item in chosen if item[0] not in STRESSED] + \
             [item for item in chosen if item[0] in STRESSED]
-    lines = [".options klu",
+    # Newton from the cold start always ends in NaN in the npn13G2 thermal
+    # network here, so the operating point goes straight to gmin stepping
+    # instead of spending its first 100 iterations on it.
+    lines = [".options klu noopiter",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              "save v(pad_p) v(pad_n)"]
     first_stressed = next((name for name, _ in order if name in STRESSED), None)
     for name, counts in order:
+        run_stop = stress_stop if name in STRESSED and stress_stop else stop
         if name == first_stressed:
             lines += saves
         lines += [f"echo {RUN_MARK} {name}",
                   *register_alters(vcc, counts),
-                  f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
+                  f"tran 1p {run_stop:.5e} 0 {MAX_STEP:.1e}",
                   "if length(time) < 100",
                   f"  echo deemphasis_error = transient {name} stopped early",
                   "end",
@@ -315,12 +337,12 @@ def sessions():
     return SESSIONS
 
 
-def run_session(folder, text, vcc, saves, stress, stop, names):
+def run_session(folder, text, vcc, saves, stress, stops, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         (folder / f"far_{name}.txt").unlink(missing_ok=True)
     deck = folder / "deemphasis.sp"
-    deck.write_text(text + "\n" + "\n".join(control(vcc, saves, stress, stop, names)))
+    deck.write_text(text + "\n" + "\n".join(control(vcc, saves, stress, stops[0], names, stops[1])))
     try:
         log = spice_start.run(folder, deck.name, failure=HARD_FAILURE)
     except spice_start.SpiceError as error:
@@ -339,25 +361,25 @@ def run_all(run_dir, header, netlist, vcc):
     first_counts = runs()[0][1]
     text, pad = model_deck.build(header, netlist, vcc, counts=first_counts, symbols=symbols,
                                  title="pamdrv13 de-emphasis, post and post2 slices", channel=False, start=START,
-                                 register_sources=True)
+                                 register_sources=True, clock_first=CLOCK_FIRST)
     if pad != "pad":
         raise BenchError("the output coil is not defined, so the pads are not the far end")
     saves, stress = npn_stress.control_lines(text, netlists=(netlist,), base=run_dir,
                                              vectors=["v(pad_p)", "v(pad_n)"])
-    stop = stop_time(len(symbols))
+    highs = [symbol == HIGH for symbol in symbols]
+    stops = (stop_time(highs), stop_time(highs, stressed=True))
     groups = {run_dir / f"session{k}": group for k, group in enumerate(sessions())}
     folders = {name: folder for folder, group in groups.items() for name in group}
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        pending = [pool.submit(run_session, folder, text, vcc, saves, stress, stop, group)
+        pending = [pool.submit(run_session, folder, text, vcc, saves, stress, stops, group)
                    for folder, group in groups.items()]
         parts = {}
         for future in pending:
             parts.update(future.result())
 
     results, stresses = {}, []
-    highs = [symbol == HIGH for symbol in symbols]
     for name, _ in runs():
-        times, volts = read_far(folders[name] / f"far_{name}.txt", stop)
+        times, volts = read_far(folders[name] / f"far_{name}.txt", stops[name in STRESSED])
         try:
             results[name] = deemphasis(times, volts, highs)
         except BenchError as error:

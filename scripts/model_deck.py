@@ -223,7 +223,7 @@ def supply_lines(vcc, package):
 
 def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
           title="pamdrv13 model fit, final muxes to the far end", channel=True, package=None,
-          driver_load=None, start=PATTERN_START, register_sources=False):
+          driver_load=None, start=PATTERN_START, register_sources=False, clock_first=CK8_FIRST):
     """Deck text of the tap pattern transient, final muxes to the far end.
 
     Without channel the 50 ohm far end sits at the pads. With a package the
@@ -233,6 +233,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     driver node drv_p, drv_n keeps only its bus wiring. With register_sources
     each register bit is a source Ven{s}_{k} at 0 V or VCC behind its 1 k, so
     a run can alter the tap map, which needs the die's VCC on the source.
+    clock_first moves ck8's first crossing and every tap stream with it.
     """
     if register_sources and package is not None:
         raise DeckError("register sources stand for the die's VCC, which a package moves")
@@ -250,12 +251,12 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
               pad_deck.bias("iref", "nbias", "vcc", ground),
               ""]
 
-    # ck8 crosses at CK8_FIRST + n * period
+    # ck8 crosses at clock_first + n * period
     common = lane_clock()
     high, low = -common + CK8_SWING / 4, -common - CK8_SWING / 4
     ramp = CK8_EDGE / 0.6
     width = CK8_PERIOD / 2 - ramp
-    delay = CK8_FIRST - ramp / 2
+    delay = clock_first - ramp / 2
     lines += ["* ck8 through 50 ohm a side into the final stage's buffer",
               f"Vck8p ck8src_p {board} PULSE({low} {high} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
               f"Vck8n ck8src_n {board} PULSE({high} {low} {delay:.4e} {ramp:.3e} {ramp:.3e} {width:.4e} {CK8_PERIOD:.4e})",
@@ -265,7 +266,7 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
 
     # E shows in the clock-high half of period n, O in the low half
     start_period = start / CK8_PERIOD
-    first_high = CK8_FIRST + BUFFER_DELAY + int(round(start_period)) * CK8_PERIOD
+    first_high = clock_first + BUFFER_DELAY + int(round(start_period)) * CK8_PERIOD
     streams = tap_bits(symbols)
     lines.append("* tap streams from latch-like sources, E and O of each final mux")
     for (bit, tap), values in streams.items():

@@ -98,6 +98,31 @@ def test_record_ending_early_is_refused():
         deemphasis.deemphasis(times[keep], volts[keep], highs)
 
 
+def test_record_may_end_after_the_last_symbol_read():
+    times, volts, highs = far_record(3)
+    assert deemphasis.last_read(highs) == 4
+    keep = times < START + 4.6 * UI
+    result = deemphasis.deemphasis(times[keep], volts[keep], highs)
+    assert result["db"] == pytest.approx(deemphasis.formula_db(3), abs=0.01)
+    keep = times < START + 4.4 * UI
+    with pytest.raises(deemphasis.BenchError):
+        deemphasis.deemphasis(times[keep], volts[keep], highs)
+
+
+def test_run_stops_after_the_last_symbol_read():
+    highs = [symbol == deemphasis.HIGH for symbol in deemphasis.pattern()]
+    stop = deemphasis.stop_time(highs)
+    assert stop == pytest.approx(deemphasis.SENT + 4.5 * UI + deemphasis.REACH)
+    assert deemphasis.SENT == pytest.approx(deemphasis.START - 75e-12)
+    assert deemphasis.stop_time(highs, stressed=True) == pytest.approx(deemphasis.SENT + 6 * UI + 0.1e-9)
+
+
+def test_stressed_runs_go_on_to_their_own_stop():
+    lines = deemphasis.control(2.5, ["save many"], ["echo stress"], 4e-10, names=("p5", "p6"), stress_stop=5e-10)
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert runs == ["tran 1p 4.00000e-10 0 2.0e-12", "tran 1p 5.00000e-10 0 2.0e-12"]
+
+
 def test_extra_edge_is_refused():
     times, volts, highs = far_record(2)
     glitch = (times > START + 4.2 * UI) & (times < START + 4.6 * UI)
