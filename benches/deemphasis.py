@@ -88,8 +88,8 @@ def runs():
     q = 0 is the deck of p = 0, so it has no run of its own.
     """
     posts = [(f"p{post}", (0, SLICES - post, -post, 0)) for post in POSTS]
-    seconds = [(f"q{post2}", (0, SLICES - post2, 0, -post2)) for post2 in POST2S if post2]
-    return posts + seconds
+    post2s = [(f"q{post2}", (0, SLICES - post2, 0, -post2)) for post2 in POST2S if post2]
+    return posts + post2s
 
 
 def run_name(tap, count):
@@ -289,9 +289,9 @@ def control(vcc, saves, stress, stop, names=None, stress_stop=None):
     chosen = [item for item in runs() if names is None or item[0] in names]
     order = [item for item in chosen if item[0] not in STRESSED] + \
             [item for item in chosen if item[0] in STRESSED]
-    # Newton from the cold start always ends in NaN in the npn13G2 thermal
-    # network here, so the operating point goes straight to gmin stepping
-    # instead of spending its first 100 iterations on it.
+    # Newton from the cold start ended in NaN in the npn13G2 thermal network
+    # in every run tried at typical, so the operating point goes straight to
+    # gmin stepping instead of spending its first 100 iterations on it.
     lines = [".options klu noopiter",
              ".control",
              "set wr_singlescale",
