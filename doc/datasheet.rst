@@ -982,38 +982,70 @@ checks). The lane still starts from its 40 ns power-up and does not read ready.
 7. Tap map and its sweep
 ------------------------
 
-The tap map is one register setting for the channel, used at every corner. It is (-1, 11, -4):
-slice 0 on pre with the minus sign, slices 1 to 11 on main with the plus sign and slices 12 to 15
-on post with the minus sign. It is kept in ``settings/tap_map.txt``, which ``make tap-sweep``
-(``scripts/tap_sweep.py``) writes.
+The tap map is one register setting for the channel, used at every corner. Each of the 16 slices
+carries a 3-bit code that selects one of the four taps and its sign (section 4.1), and its
+predriver turns on exactly one of its eight pairs. The pre stream leads main by 1 UI, post lags it
+by 1 UI and post2 by 2 UI, so with signed slice counts pre, main, post and post2 (|pre| + main +
+|post| + |post2| = 16) the symbol sent in UI n is
 
-The sweep fits the real-number model (section 13) at all four corners, with corner headers from
-``scripts/corner_header.py``, and runs every map in one model run a corner. A map is a pre count
-and a post count, each with its sign, and the rest of the 16 slices on main with the plus sign,
-which makes 481 maps. Each map's 140-symbol record is decoded as the lane's is, and its margin is
-the smaller of the smallest eye height over 30 mV and the smallest eye width over 0.30 UI. A height
-bound from every phase of the record orders the maps, so only the maps that can still win are
-decoded, and the choice is exact. The map with the largest smallest margin over the corners is
-written to the file with each corner's margin for that map and the best margin found at that
-corner. In a run with earlier cells ``make tap-sweep`` took 9.4 CPU minutes for the four corners.
+    y[n] = (pre x[n+1] + main x[n] + post x[n-1] + post2 x[n-2]) / 16
+
+in units of the full level, where x is the PAM4 level (±1, ±1/3). With p slices on post and q on
+post2, both minus, the DC-to-peak ratio is 20 log(16 / (16 - 2p - 2q)) (section 9).
+
+The map is (-1, 11, -4, 0): slice 0 on pre with the minus sign, slices 1 to 11 on main with the
+plus sign and slices 12 to 15 on post with the minus sign. post2 carries no slice, so its two final
+muxes are switched off (section 12). The map is kept in ``settings/tap_map.txt``, which ``make
+tap-sweep`` (``scripts/tap_sweep.py``) writes.
+
+The sweep fits the real-number model (section 13) with the extracted final stage at all four
+corners and covers every map with main at least 1: signed counts on pre, post and post2 and the
+rest on main, 4991 maps. Each map's 140-symbol record is decoded as the lane's is, and its margin
+is the smaller of the smallest eye height over 30 mV and the smallest eye width over 0.30 UI. The
+map with the largest smallest margin over the corners is written to the file with each corner's
+margin for that map and the best margin at that corner. The best map with post2 empty, which is
+the choice of a three-tap sweep, is recorded beside it.
+
+Slices on one tap and sign carry the same current and a minus slice carries its negative, the
+driver's compression is an odd cubic of the summed current, and the output network and channel
+are linear. A model record is therefore exactly a sum of fixed waveforms weighted by the four
+counts and their 20 cubic products. The sweep runs 95 maps in the model to find those waveforms
+and 26 more to check them (largest error 0.12 uV, the record's print resolution), forms the record
+of every other map, and orders and bounds the maps by those records with the bound widened by eight
+times the check error. Every map that the search decodes is run in the model on its own, so each
+margin in the file comes from the map's own record. At typical on the schematic final stage this
+gave the same map and the same margin to seven digits as running all 4991 maps (0.4 CPU minutes for
+that corner against 5.1). ``make tap-sweep`` took 15.0 CPU minutes for the four corners, of which
+the corner fits took about 12.
+
+The margins are given below. The file's figures come from the sweep run that wrote it
+(``scripts/tap_sweep.py --jobs 2`` at commit b21b241) and the others from the model bench
+(``signoff sim`` at commit ee348b7), both with the model fitted to the extracted eight-mux final
+stage of commit a379359.
+
+=========================================  ============  ============  ============  ============
+Figure (model)                             typical       slow          cold          fast
+=========================================  ============  ============  ============  ============
+Margin of (-1, 11, -4, 0), file            1.6652        1.5802        1.6558        1.6548
+Best three-tap map, file                   (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)
+Margin of the best three-tap map, file     1.6652        1.5802        1.6558        1.6548
+Best map with post2 in use, sweep run      1.4634        1.4320        1.4511        1.4521
+Margin of (-1, 11, -4, 0), model bench     1.6652        1.5802        1.6558        1.6548
+Drift against the file (%)                 0.0028        0.0008        0.0026        0.0027
+=========================================  ============  ============  ============  ============
+
+The chosen map is also the best map at each corner alone, and it leaves post2 empty. No map that
+uses post2 reaches the three-tap map's margin at any corner, so the gain of the fourth tap on this
+channel is zero. The best of those maps is (0, 12, -3, -1). The record margin is limited by eye
+width (0.50 UI at typical against 0.30), and one slice moves 1/16 of the swing, which is more than
+the second post-cursor that it would cancel after the first post tap. The fourth tap is there for
+channels with a longer tail and for the 20 GBd bin.
 
 The model bench repeats the sweep at its corner and prints the largest relative change of the two
-margins against the file (``tap_map_drift_pct``). The project row ``tap_map_drift`` holds it at
-most 5 %, so a circuit change that leaves the map stale fails the sign-off. The margins are given
-below. Those in the file come from the ``make tap-sweep`` run that wrote it (model fitted to the
-schematic, before the final stage was drawn), and the others from the model bench of the sign-off
-run (model fitted with the extracted final stage).
-
-====================================  ============  ============  ============  ============
-Figure (model)                        typical       slow          cold          fast
-====================================  ============  ============  ============  ============
-Margin of (-1, 11, -4), file          1.6671        1.6472        1.6654        1.6622
-Margin of (-1, 11, -4), sign-off run  1.6652        1.6800        1.6440        1.6553
-Best map at the corner, sign-off run  (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)  (-1, 11, -4)
-Drift against the file (%)            0.1127        1.9920        1.2873        0.4175
-====================================  ============  ============  ============  ============
-
-The chosen map is also the best map at each corner alone, in the file and in the sign-off run.
+margins against the file (``tap_map_drift_pct``), which the project row ``tap_map_drift`` holds at
+most 5 %, so a circuit change that leaves the map stale fails the sign-off. It also prints the best
+map at its corner, the margin of the recorded best three-tap map (``tap_map_three_tap_margin``),
+the number of maps run in the model and the check error.
 
 8. Level trim
 -------------
@@ -1515,7 +1547,7 @@ will change with the next one. The modules and their equations are listed below.
      - not fitted, every stage is retimed
    * - ``tap_chain``
      - tap latch chains
-     - pre, main and post streams 1 UI apart
+     - pre, main, post and post2 streams 1 UI apart, post2 one half-rate latch after post
      - not fitted (section 2.1)
    * - ``final_mux``
      - final 2:1 mux
@@ -1523,14 +1555,15 @@ will change with the next one. The modules and their equations are listed below.
      - final-mux output against its ideal data
    * - ``predriver``
      - predriver selector
-     - amplitude times tanh(v / knee), one pole, sign of the tap
+     - eight pairs, enable k = 2 tap + sign; each enabled pair adds amplitude times
+       tanh(v / knee) of its tap with its sign, one pole; no enable gives zero
      - predriver output against the final-mux output
    * - ``driver_slice``
      - driver slice
      - half of each tail current times tanh(v / knee), one pole
      - far-end voltage
    * - ``driver``
-     - switch matrix and 16 slices
+     - switch matrix and 16 slices, eight enables a slice
      - sum i of the slices, compressed to i (1 - k (i / i_full)^2)
      - far-end voltage
    * - ``output_network``
@@ -1549,11 +1582,15 @@ will change with the next one. The modules and their equations are listed below.
 13.1 Fit
 ^^^^^^^^
 
-The fit uses two decks. The transient deck holds the final stage with ck8 through 50 ohm a side, 32
-predrivers, 16 slices, the trim DAC at code 32, the output coils, pads, channel, far pads and
-50 ohm terminations to VTT. Sources of 357 ohm with 0.3 V swing and 25 ps edges stand in for the
-tap latches and carry 20 PRBS7 symbols on the map (-2, 11, -3), so every tap carries data and both
-signs appear. It runs 1.95 ns under KLU. The ac deck holds the slices at one inner level and drives
+The fit uses two decks. The transient deck holds the eight-mux final stage with ck8 through 50 ohm
+a side, 32 predrivers with eight enables each, 16 slices, the trim DAC at code 32, the output
+coils, pads, channel, far pads and 50 ohm terminations to VTT. Sources of 357 ohm with 0.3 V swing
+and 25 ps edges stand in for the tap latches and carry 20 PRBS7 symbols on the map
+(-2, 10, -3, -1), so every tap carries data, the minus sign of every tap and the plus sign of main
+appear, and the predriver outputs of slices 0, 2, 12 and 15 (pre minus, main plus, post minus,
+post2 minus) are probed. Each model record starts after a settle as long as the network and
+channel responses together (about 135 symbols), so no record carries the start of the run or the
+map before it. The deck runs 1.95 ns under KLU. The ac deck holds the slices at one inner level and drives
 a unit differential current into the driver node from 0 to 128 GHz on the model's frequency grid.
 The pad and far-end voltages give, by inverse FFT with a held step, the responses of
 ``output_network`` and of ``channel``. The final mux is fitted to its output, the predriver to its
