@@ -631,25 +631,39 @@ The specification asks at least 8 dB. The bench takes under 0.05 CPU minutes a c
 6.3 De-emphasis
 ^^^^^^^^^^^^^^^
 
-The measured post-cursor de-emphasis is given below beside the formula 20 log10(16 / (16 - 2p)) for
-p post slices (sign-off run, extracted final stage). The bench is described in section 9.
+The measured post-cursor de-emphasis is given below beside 20 log10(16 / (16 - 2p)) for p post
+slices (``signoff sim`` of deemphasis at commit df36d5e, eight-mux final stage extracted at commit
+12d8de1, every other block schematic). The bench is described in section 9.
 
 =  ============  =======  =====  =====  =====
 p  Formula (dB)  typical  slow   cold   fast
 =  ============  =======  =====  =====  =====
-0  0.00          0.23     0.19   0.38   0.15
-1  1.16          1.37     1.33   1.50   1.30
-2  2.50          2.69     2.65   2.81   2.62
-3  4.08          4.25     4.22   4.37   4.19
-4  6.02          6.17     6.14   6.27   6.11
-5  8.52          8.64     8.62   8.74   8.59
-6  12.04         12.15    12.13  12.24  12.10
+0  0.00          0.14     -0.12  0.25   0.13
+1  1.16          1.28     1.04   1.38   1.28
+2  2.50          2.60     2.38   2.70   2.60
+3  4.08          4.17     3.97   4.26   4.17
+4  6.02          6.09     5.91   6.17   6.09
+5  8.52          8.57     8.42   8.64   8.58
+6  12.04         12.07    11.96  12.14  12.08
 =  ============  =======  =====  =====  =====
 
-The de-emphasis rises with every post slice at each corner and reaches 12.10 to 12.24 dB at p = 6,
-against the specification's 6 dB or more. At p = 0 the first UI after an edge lies 1.8 to 4.4 %
-above the settled level, and the measured figures stay 0.06 to 0.38 dB above the formula at every
-p.
+The peak over the settled level for q post2 slices, with no post slice, is given below (same
+runs).
+
+=  ============  =======  =====  =====  =====
+q  Formula (dB)  typical  slow   cold   fast
+=  ============  =======  =====  =====  =====
+0  0.00          0.14     -0.12  0.25   0.13
+1  1.16          1.29     1.04   1.39   1.29
+2  2.50          2.62     2.38   2.72   2.62
+3  4.08          4.19     3.96   4.29   4.19
+=  ============  =======  =====  =====  =====
+
+The de-emphasis rises with every post slice and with every post2 slice at each corner, and reaches
+11.96 to 12.14 dB at p = 6, against the specification's 6 dB or more. The project row
+``deemphasis_post2_monotonic`` holds the post2 figures monotonic. At slow the first UI after an edge
+lies 1.4 % under the settled level at p = 0, so the figures there sit 0.08 to 0.12 dB under the
+formula.
 
 6.4 Level mismatch
 ^^^^^^^^^^^^^^^^^^
@@ -1221,34 +1235,42 @@ and six at fast, and the trim step ends within 226 cycles of reset.
 9. De-emphasis
 --------------
 
-The post tap is made of slices assigned to the post stream with the minus sign. With p post slices
-and 16 - p main slices, the first UI after an edge carries 16 slice currents and a settled symbol
-16 - 2p, so the de-emphasis is 20 log10(16 / (16 - 2p)), 6.02 dB at p = 4.
+The post and post2 taps are made of slices assigned to their stream with the minus sign. With p
+slices on post, q slices on post2 and the rest on main, the first UI after an edge carries 16 slice
+currents and a settled symbol 16 - 2p - 2q, so the ratio of peak to settled level is
+20 log10(16 / (16 - 2p - 2q)). This gives 6.02 dB at p = 4, and 1.16, 2.50 and 4.08 dB for q = 1
+to 3. post2 acts one UI after post, so with post2 slices the first two UI after an edge carry the
+peak level.
 
-The ``deemphasis`` bench measures it on transistors with the extracted final stage. Latch-like
-sources feed the final stage through the latch's output resistance and ck8 arrives through 50 ohm a
-side. The final stage drives the 32 predrivers, the 16 slices with the trim DAC at code 32, the
-output coils and the pads. The far end is 50 ohm a side to VTT at the pads, with no channel, and
-the pre tap is off. The seven transients run in three ngspice sessions at once, each in its own
-folder (p = 1, 2 and 0; p = 3 and 4; p = 5 and 6). The tap map is set through a source behind each
-register resistor and altered between runs, so each session reads and sets up the deck once, and
-each run starts from its own operating point. The figures equal those of one session (``signoff
-sim`` at typical, a8a05bc). From the clock's first edge symbol 0 is held for
-two UI, then symbol 3 and symbol 0 for two UI each, so the MSB and the LSB switch together, and the
-run ends 0.1 ns after the last symbol. The far-end voltage is sampled half a UI after each edge
-crosses the midpoint between the symbols on either side of it. The settled swing is twice the
-far-end level of the leading run, which is the operating point, because the far end is differential
-and symmetric, and the de-emphasis is 20 log10 of the first UI's swing over the settled swing. The
-bench reads device stress at p = 0 and p = 6, which use every tap and sign of the others and hold
-the pad's widest and narrowest settled levels. The figures are in section 6.3.
+The ``deemphasis`` bench measures the ratio on transistors with the extracted final stage, for
+p = 0 to 6 with no post2 slice and for q = 0 to 3 with no post slice. Latch-like sources feed the
+eight final muxes through the latch's output resistance, and ck8 arrives through 50 ohm a side. The
+final stage drives the 32 predrivers, the 16 slices with the trim DAC at code 32, the output coils
+and the pads. The far end is 50 ohm a side to VTT at the pads, with no channel, and the pre tap is
+off. The tap map is set through a source behind each register resistor and altered between runs,
+and each run starts from its own operating point. The ten transients run in three ngspice sessions
+at once (p = 1, 2, q = 1 and p = 0, then p = 3, 4 and 6, then p = 5, q = 2 and 3), and q = 0 is the
+p = 0 run.
 
-The table of section 6.3 comes from the earlier bench, which ran each p over 1.125 ns from its own
-deck. The present bench gives figures within -0.035 to +0.02 dB of it at the four corners, and
-12.09 to 12.21 dB at p = 6 (``signoff sim`` of deemphasis at commit d18ecc9, extracted final
-stage). It takes 4.4 to 6.4 CPU minutes a corner in the CI run of b38244a and 3.6 at typical run
-alone, still over the budget of 1.5 in the architecture. Each operating point needs gmin stepping
-and takes 7 to 46 CPU seconds, each transient 15 to 18 at the 2 ps step that the bench's 0.01 dB
-resolution needs, and each stress print 10 to 15, and the case stands on the pending list as
+ck8's first edge is at 25 ps. From that edge symbol 0 is held for two UI, then symbol 3 and symbol
+0 for two UI each, so the MSB and the LSB switch together. The far-end voltage is sampled half a UI
+after each edge crosses the midpoint between the symbols on either side of it. The settled swing is
+twice the far-end level of the leading run, which is the operating point, because the far end is
+differential and symmetric. The figure is 20 log10 of the first UI's swing over the settled swing.
+A run ends 0.14 ns after the centre of the last symbol read is sent, which is 23 ps or more after
+the far end shows it. The bench reads device stress at p = 0, p = 6 and q = 3, which hold the pad's
+widest and narrowest settled levels and the only current in the post2 minus pairs, and those three
+runs go on until 0.1 ns after the last symbol is sent, so that every tap stream's edges reach the
+final muxes. The figures are in section 6.3.
+
+The bench takes 7.1 to 9.8 CPU minutes a corner (``signoff sim`` at commit df36d5e, machine shared
+with other runs), against the budget of 1.5 in the architecture. Each operating point needs gmin
+stepping, because Newton from a cold start ends in NaN in the npn13G2 thermal network, and takes
+370 to 540 iterations. Each transient takes about 850 iterations at the 2 ps step that the 0.01 dB
+resolution needs, and each stress print about 28 s. The thermal time constant of an npn13G2 (about
+5 ns) keeps each tap map's operating point its own, and a shared ``.nodeset`` costs as much as gmin
+stepping. Larger steps (3 and 4 ps) moved the figures by 0.015 and 0.035 dB, and one edge alone
+differs from both by up to 0.032 dB, so neither is used. The case stays on the pending list as
 ``deemphasis_cpu``.
 
 10. Return loss and output coil
