@@ -73,6 +73,12 @@ def numbered_ports(ports, stem):
     return len(found)
 
 
+def tap_inputs(ports):
+    """Taps of the predriver, one input pair each, in port order; d_p/d_n is its output."""
+    return [port[:-2] for port in ports
+            if port.endswith("_p") and port != "d_p" and port[:-2] + "_n" in ports]
+
+
 def port_widths(netlist_json, top):
     modules = netlist_json.get("modules", {})
     if top not in modules:
@@ -148,6 +154,13 @@ def bench():
     if widths.get("sel") != 16 * enable_ports:
         raise BenchError(f"RTL sel has {widths.get('sel')} bits, 16 predrivers {16 * enable_ports} enables")
 
+    # one final-mux enable a tap, and two predriver enables (signs) a tap
+    taps = tap_inputs(cells["predriver"])
+    if 2 * len(taps) != enable_ports:
+        raise BenchError(f"predriver has {len(taps)} tap inputs ({', '.join(taps)}) for {enable_ports} enables")
+    if widths.get("mux_on") != len(taps):
+        raise BenchError(f"RTL mux_on has {widths.get('mux_on')} bits, predriver {len(taps)} taps")
+
     # line streams of the lane's sources
     lines = pam4.line_bits(pam4.symbols(LINE_SYMBOLS))
     with open(folder / "lines.txt", "w") as handle:
@@ -185,6 +198,7 @@ def bench():
     figures.update(reset)
     figures["rtl_trim_bits"] = widths["trim"]
     figures["rtl_enable_bits"] = widths["sel"]
+    figures["rtl_final_mux_enables"] = widths["mux_on"]
     return figures
 
 
@@ -195,7 +209,8 @@ def main():
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     for name in ("failures", "checks", "trim_fail_flagged", "bias_fail_flagged", "reset_unknown_outputs",
-                 "line_bits_compared", "line_bit_errors", "rtl_trim_bits", "rtl_enable_bits"):
+                 "line_bits_compared", "line_bit_errors", "rtl_trim_bits", "rtl_enable_bits",
+                 "rtl_final_mux_enables"):
         print(f"{name} = {figures[name]}")
     return 0
 

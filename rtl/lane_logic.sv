@@ -27,7 +27,8 @@ module lane_logic (
     output logic         replica_msb,
     output logic         replica_lsb,
     output logic [5:0]   trim,
-    output logic [127:0] sel
+    output logic [127:0] sel,
+    output logic [3:0]   mux_on
 );
 
     // -------------------------------------------------------------------------
@@ -109,6 +110,7 @@ module lane_logic (
         .trim_active      (trim_run),
         .trim_step        (trim_step),
         .sel              (sel),
+        .mux_on           (mux_on),
         .trim             (trim),
         .state            (state),
         .status_set       (status_set),

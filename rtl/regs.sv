@@ -26,6 +26,7 @@ module regs (
     input  logic         trim_active,
     input  logic [5:0]   trim_step,
     output logic [127:0] sel,
+    output logic [3:0]   mux_on,
     output logic [5:0]   trim,
 
     // from the sequencer and trim loop
@@ -137,17 +138,30 @@ module regs (
     // Switch matrix and DAC outputs
     // -------------------------------------------------------------------------
 
+    // taps that at least one slice uses
+    logic [3:0] taps_used;
+
+    always_comb begin
+        taps_used = '0;
+        for (int t = 0; t < 4; t++)
+            for (int s = 0; s < 16; s++)
+                taps_used[t] |= tap_map[3 * s + 1 +: 2] == 2'(t);
+    end
+
     // Slice s holds {tap, sign} with tap 0 pre, 1 main, 2 post, 3 post2 and
     // sign 1 for minus, so its code is the enable index k = 2 tap + sign.
+    // The final muxes of a tap that no slice uses are switched off.
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            sel  <= '0;
-            trim <= TRIM_RESET;
+            sel    <= '0;
+            mux_on <= '0;
+            trim   <= TRIM_RESET;
         end else begin
             for (int s = 0; s < 16; s++)
                 for (int k = 0; k < 8; k++)
                     sel[8 * s + k] <= taps_on && tap_map[3 * s +: 3] == 3'(k);
-            trim <= trim_active ? trim_step : trim_code;
+            mux_on <= taps_on ? taps_used : '0;
+            trim   <= trim_active ? trim_step : trim_code;
         end
 
     // -------------------------------------------------------------------------

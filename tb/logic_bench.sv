@@ -58,6 +58,7 @@ module logic_bench;
     logic         replica_msb, replica_lsb;
     logic [5:0]   trim;
     logic [127:0] sel;
+    logic [3:0]   mux_on;
     real          i_lsb, inp, inn;
     real          i_ref = 0.0;
 
@@ -80,7 +81,8 @@ module logic_bench;
         .replica_msb      (replica_msb),
         .replica_lsb      (replica_lsb),
         .trim             (trim),
-        .sel              (sel)
+        .sel              (sel),
+        .mux_on           (mux_on)
     );
 
     trim_dac dac (
@@ -339,6 +341,8 @@ module logic_bench;
             end
         end
         check_status(expected_status, tag);
+        if (state == S_FAILED)
+            check(sel == '0 && mux_on == '0, {tag, " failed with enables or final muxes on"});
 
         // cycles within the trim time-out
         read_register(CYCLES + 8'd2, value);
@@ -462,6 +466,7 @@ module logic_bench;
         end
         read_register(8'h30, value);       check(value == 16'h0000, {"unused address ", hex(value)});
         check(sel == '0, "predriver enables on before the tap load");
+        check(mux_on == '0, "final muxes on before the tap load");
         check(trim == 6'd32, "DAC code at reset");
 
         // read and write, masked to each width
@@ -541,14 +546,27 @@ module logic_bench;
         return map;
     endfunction
 
+    // taps that the slices of a map use, bit t for tap t
+    function automatic logic [3:0] map_taps(input tap_map_t map);
+        logic [3:0] taps = '0;
+        for (int s = 0; s < 16; s++)
+            taps[map[s] >> 1] = 1'b1;
+        return taps;
+    endfunction
+
     // One map through the sequencer to mission. Enables stay off until the
-    // tap load, then every slice drives exactly the enable of its code.
-    task automatic tap_load_case(input string tag, input tap_map_t map, input logic write_map);
+    // tap load, then every slice drives exactly the enable of its code and
+    // the final muxes of the taps in use are on.
+    task automatic tap_load_case(input string tag, input tap_map_t map, input logic write_map,
+                                 input logic [3:0] taps);
         logic [2:0]  state;
         logic [15:0] value;
         logic [7:0]  expected;
         logic        reached;
         int          early_cycles = 0;
+        int          early_mux_cycles = 0;
+
+        check(map_taps(map) == taps, $sformatf("%s: map uses taps %04b, case expects %04b", tag, map_taps(map), taps));
 
         nominal_models();
         restart();
@@ -556,19 +574,27 @@ module logic_bench;
             for (int s = 0; s < 16; s++)
                 write_register(TAP + 8'(s), 16'(map[s]));
         check(sel == '0, {tag, ": enables on after the map was written"});
+        check(mux_on == '0, {tag, ": final muxes on after the map was written"});
 
         i_ref = I_REFERENCE;
         fork
             wait_state(S_TAP_LOAD, 20000, reached);
-            forever @(negedge clk125) early_cycles += sel != '0;
+            forever @(negedge clk125) begin
+                early_cycles += sel != '0;
+                early_mux_cycles += mux_on != '0;
+            end
         join_any
         disable fork;
         check(reached, {tag, ": tap load never entered"});
         check(early_cycles == 0, $sformatf("%s: enables on in %0d cycles before the tap load", tag, early_cycles));
+        check(early_mux_cycles == 0,
+              $sformatf("%s: final muxes on in %0d cycles before the tap load", tag, early_mux_cycles));
 
         // the enable register follows the step one clock later
         check(sel == '0, {tag, ": enables on in the first cycle of the tap load"});
+        check(mux_on == '0, {tag, ": final muxes on in the first cycle of the tap load"});
         @(negedge clk125);
+        check(mux_on == taps, $sformatf("%s: final muxes %04b in the tap load, expected %04b", tag, mux_on, taps));
         for (int s = 0; s < 16; s++) begin
             expected = 8'b1 << map[s];
             check(sel[8 * s +: 8] == expected,
@@ -580,6 +606,7 @@ module logic_bench;
         check(state == S_MISSION, $sformatf("%s: ends in state %0d, expected mission", tag, state));
         read_register(CYCLES + 8'd3, value);
         check(value == 16'd32, $sformatf("%s: tap load took %0d cycles, settle count 32", tag, value));
+        check(mux_on == taps, $sformatf("%s: final muxes %04b in mission, expected %04b", tag, mux_on, taps));
         for (int s = 0; s < 16; s++) begin
             expected = 8'b1 << map[s];
             check(sel[8 * s +: 8] == expected,
@@ -596,18 +623,18 @@ module logic_bench;
         // reset map, every slice main plus
         for (int s = 0; s < 16; s++)
             map[s] = MAIN_PLUS;
-        tap_load_case("reset map", map, 1'b0);
+        tap_load_case("reset map", map, 1'b0, 4'b0010);
 
         // every code twice
         for (int s = 0; s < 16; s++)
             map[s] = 3'(s % 8);
-        tap_load_case("all eight codes", map, 1'b1);
+        tap_load_case("all eight codes", map, 1'b1, 4'b1111);
 
         // four taps, post2 minus in the last slice
         map = signed_map(-1, 10, -4, -1);
         check(map[0] == PRE_MINUS && map[1] == MAIN_PLUS && map[10] == MAIN_PLUS && map[11] == POST_MINUS
               && map[14] == POST_MINUS && map[15] == POST2_MINUS, "four-tap map -1, 10, -4, -1 built wrongly");
-        tap_load_case("map -1, 10, -4, -1", map, 1'b1);
+        tap_load_case("map -1, 10, -4, -1", map, 1'b1, 4'b1111);
         check(sel[8 * 15 +: 8] == 8'b1000_0000, "post2 minus is enable 7");
         check(sel[0 +: 8] == 8'b0000_0010, "pre minus is enable 1");
 
@@ -615,9 +642,47 @@ module logic_bench;
         map = signed_map(-1, 11, -2, 2);
         check(map[11] == MAIN_PLUS && map[12] == POST_MINUS && map[14] == POST2_PLUS && map[15] == POST2_PLUS,
               "four-tap map -1, 11, -2, +2 built wrongly");
-        tap_load_case("map -1, 11, -2, +2", map, 1'b1);
+        tap_load_case("map -1, 11, -2, +2", map, 1'b1, 4'b1111);
         check(sel[8 * 14 +: 8] == 8'b0100_0000 && sel[8 * 15 +: 8] == 8'b0100_0000, "post2 plus is enable 6");
         check(sel[8 * 12 +: 8] == 8'b0010_0000, "post minus is enable 5");
+
+        // post2 unused, then a tap switched on and off by writes in mission
+        map = signed_map(-1, 11, -4, 0);
+        check(map[0] == PRE_MINUS && map[11] == MAIN_PLUS && map[12] == POST_MINUS && map[15] == POST_MINUS,
+              "four-tap map -1, 11, -4, 0 built wrongly");
+        tap_load_case("map -1, 11, -4, 0", map, 1'b1, 4'b0111);
+        mission_write_case("map -1, 11, -4, 0", 15, POST2_PLUS, 4'b1111);
+        mission_write_case("map -1, 11, -4, 0", 0, MAIN_PLUS, 4'b1110);
+        mission_write_case("map -1, 11, -4, 0", 15, POST_MINUS, 4'b0110);
+        mission_write_case("map -1, 11, -4, 0", 0, PRE_MINUS, 4'b0111);
+
+        // main alone, then every slice moved to post; main stays on until its last slice leaves
+        map = signed_map(0, 16, 0, 0);
+        tap_load_case("map 0, 16, 0, 0", map, 1'b1, 4'b0010);
+        for (int s = 0; s < 16; s++)
+            mission_write_case("map 0, 16, 0, 0", s, POST_PLUS, s < 15 ? 4'b0110 : 4'b0100);
+
+        // pre unused
+        map = signed_map(0, 12, -3, -1);
+        tap_load_case("map 0, 12, -3, -1", map, 1'b1, 4'b1110);
+    endtask
+
+    // One slice rewritten in mission. Its enable and the final muxes follow
+    // one clock after the register, as in the tap load.
+    task automatic mission_write_case(input string tag, input int slice, input logic [2:0] code,
+                                      input logic [3:0] taps);
+        logic [3:0] previous;
+
+        previous = mux_on;
+        write_register(TAP + 8'(slice), 16'(code));
+        check(mux_on == previous, $sformatf("%s: final muxes %04b in the cycle of the write to slice %0d, were %04b",
+                                            tag, mux_on, slice, previous));
+        @(negedge clk125);
+        check(sel[8 * slice +: 8] == 8'b1 << code,
+              $sformatf("%s: slice %0d written %0d in mission enables %08b", tag, slice, code, sel[8 * slice +: 8]));
+        check(mux_on == taps, $sformatf("%s: slice %0d written %0d in mission, final muxes %04b, expected %04b",
+                                        tag, slice, code, mux_on, taps));
+        check(dut.state == S_MISSION, $sformatf("%s: write to slice %0d left mission", tag, slice));
     endtask
 
     // -------------------------------------------------------------------------
@@ -629,6 +694,7 @@ module logic_bench;
         logic [15:0] value;
         logic [9:0]  expected_status;
         logic [15:0] limit;
+        logic        mux_seen = 1'b0;
 
         limit = step == 0 ? timeout_reset(0) : step == 3 ? 16'd20 : 16'd100 + 16'(step);
         nominal_models();
@@ -653,7 +719,11 @@ module logic_bench;
             write_register(PRBS_WORDS, 16'd200);
         if (step != 1)
             i_ref = I_REFERENCE;
-        settle(state, 20000);
+        fork
+            settle(state, 20000);
+            forever @(negedge clk125) mux_seen |= mux_on != '0;
+        join_any
+        disable fork;
         clk250_on = 1'b1;
 
         check(state == S_FAILED, $sformatf("%s time-out ends in state %0d", tag, state));
@@ -664,6 +734,11 @@ module logic_bench;
         read_register(CYCLES + 8'(step), value);
         check(value == limit, $sformatf("%s time-out after %0d cycles, set to %0d", tag, value, limit));
         check(sel == '0, {tag, " time-out leaves predriver enables on"});
+        check(mux_on == '0, {tag, " time-out leaves final muxes on"});
+
+        // the tap load and self-check run with the muxes on, which the failed state must undo
+        check(mux_seen == (step >= 3), $sformatf("%s time-out: final muxes on before it %0d, expected %0d",
+                                                  tag, mux_seen, step >= 3));
     endtask
 
     // one cycle short of the step fails, the exact count passes
@@ -726,6 +801,7 @@ module logic_bench;
         check(value == timeout_reset(1), $sformatf("%s bias wait ended after %0d cycles", tag, value));
         check(!trim_entered, {tag, " entered the trim step"});
         check(trim == 6'd32 && sel == '0, {tag, " drove the DAC or the predriver enables"});
+        check(mux_on == '0, {tag, " switched final muxes on"});
         read_register(STATUS, value);
         if (state == S_FAILED && value[B_FAILED] && value[B_TIMEOUT + 1] && !trim_entered)
             bias_fail_flagged++;

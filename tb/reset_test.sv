@@ -29,6 +29,7 @@ module reset_test;
     logic         comparator_clock, comparator_swap, replica_msb, replica_lsb;
     logic [5:0]   trim;
     logic [127:0] sel;
+    logic [3:0]   mux_on;
 
     lane_logic dut (
         .clk125           (clk125),
@@ -47,20 +48,22 @@ module reset_test;
         .replica_msb      (replica_msb),
         .replica_lsb      (replica_lsb),
         .trim             (trim),
-        .sel              (sel)
+        .sel              (sel),
+        .mux_on           (mux_on)
     );
 
     // -------------------------------------------------------------------------
     // Count
     // -------------------------------------------------------------------------
 
-    localparam int OUTPUT_BITS = $bits(lines) + $bits(read_data) + 4 + $bits(trim) + $bits(sel);
+    localparam int OUTPUT_BITS = $bits(lines) + $bits(read_data) + 4 + $bits(trim) + $bits(sel)
+                                 + $bits(mux_on);
 
     function automatic int unknown_bits();
         logic [OUTPUT_BITS-1:0] outputs;
         int           count = 0;
         outputs = {lines, read_data, comparator_clock, comparator_swap,
-                   replica_msb, replica_lsb, trim, sel};
+                   replica_msb, replica_lsb, trim, sel, mux_on};
         for (int b = 0; b < $bits(outputs); b++)
             if ($isunknown(outputs[b]))
                 count++;

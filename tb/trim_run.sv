@@ -74,6 +74,7 @@ module trim_run;
     logic         replica_msb, replica_lsb;
     logic [5:0]   trim;
     logic [127:0] sel;
+    logic [3:0]   mux_on;
     real          i_lsb, inp, inn;
 
     lane_logic dut (
@@ -93,7 +94,8 @@ module trim_run;
         .replica_msb      (replica_msb),
         .replica_lsb      (replica_lsb),
         .trim             (trim),
-        .sel              (sel)
+        .sel              (sel),
+        .mux_on           (mux_on)
     );
 
     trim_dac dac (

@@ -59,6 +59,13 @@ R1 a b 1k
 """
 
 
+PREDRIVER = """.subckt predriver4 pre_p pre_n main_p main_n post_p post_n post2_p post2_n
++ en0 en1 en2 en3 en4 en5 en6 en7
++ d_p d_n vcc vss bias
+.ends predriver4
+"""
+
+
 def test_ports_continued():
     ports = logic.subcircuit_ports(NETLIST)
     assert logic.numbered_ports(ports["predriver"], "en") == 8
@@ -70,6 +77,17 @@ def test_ports_with_gap():
     ports = logic.subcircuit_ports(".subckt nokit code0 code2 vss\n.ends\n")
     with pytest.raises(logic.BenchError):
         logic.numbered_ports(ports["nokit"], "code")
+
+
+def test_tap_inputs_in_port_order():
+    ports = logic.subcircuit_ports(NETLIST + PREDRIVER)["predriver4"]
+    assert logic.tap_inputs(ports) == ["pre", "main", "post", "post2"]
+    assert logic.tap_inputs(["post_p", "post_n", "pre_p", "pre_n", "d_p", "d_n"]) == ["post", "pre"]
+
+
+def test_tap_inputs_need_both_sides():
+    assert logic.tap_inputs(["pre_p", "main_p", "main_n", "d_p", "d_n", "vcc"]) == ["main"]
+    assert logic.tap_inputs([]) == []
 
 
 def test_port_widths():
@@ -91,7 +109,13 @@ def test_predriver_cell_has_eight_enables():
 def test_rtl_widths(tmp_path):
     widths = logic.read_rtl(tmp_path)
     assert widths["sel"] == 128
+    assert widths["mux_on"] == 4
     assert widths["trim"] == 6
+
+
+def test_predriver_cell_taps_match_final_mux_enables():
+    ports = logic.subcircuit_ports(Path(ROOT, "cells", "predriver.sp").read_text())
+    assert logic.tap_inputs(ports["predriver"]) == ["pre", "main", "post", "post2"]
 
 
 def test_bench_refuses_six_enable_predriver(tmp_path, monkeypatch):
@@ -109,4 +133,31 @@ def test_bench_refuses_missing_predriver(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(logic.BenchError, match="predriver"):
+        logic.bench()
+
+
+FOUR_TAP_CELLS = PREDRIVER.replace("predriver4", "predriver") + \
+    ".subckt trim_dac code0 code1 code2 code3 code4 code5 vcc vss\n.ends\n"
+
+
+def test_bench_refuses_three_tap_predriver(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(FOUR_TAP_CELLS.replace(" post2_p post2_n", ""))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(logic.BenchError, match="3 tap inputs .pre, main, post. for 8 enables"):
+        logic.bench()
+
+
+@pytest.mark.parametrize("bits", [3, 5, None])
+def test_bench_refuses_other_mux_on_width(tmp_path, monkeypatch, bits):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(FOUR_TAP_CELLS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    widths = {"trim": 6, "sel": 128}
+    if bits is not None:
+        widths["mux_on"] = bits
+    monkeypatch.setattr(logic, "read_rtl", lambda folder: widths)
+    with pytest.raises(logic.BenchError, match=f"mux_on has {bits} bits, predriver 4 taps"):
         logic.bench()
