@@ -32,7 +32,7 @@ set_timing_derate -late  1.05
 set clock_ports   [get_ports {clk125 clk250}]
 set data_inputs   [get_ports {data[*] address[*] write_data[*] write_enable}]
 set async_inputs  [get_ports {reset_n bias_ready comparator_q}]
-set analog_outputs [get_ports {trim[*] sel[*] comparator_clock comparator_swap replica_msb replica_lsb}]
+set analog_outputs [get_ports {trim[*] sel[*] mux_on[*] comparator_clock comparator_swap replica_msb replica_lsb}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $data_inputs $async_inputs]
 
@@ -73,11 +73,11 @@ set_false_path -hold -from $async_inputs
 # Analog outputs
 # -----------------------------------------------------------------------------
 
-# trim, sel, comparator_swap and comparator_clock are clk125 registers read
-# as levels by the DAC, the predrivers and the StrongARM. The RTL counts
-# settling and the comparator's four high cycles in clk125 periods, so each
-# must settle within the cycle it was launched in. Half the period is left
-# to the static level shifters and the wiring across the slices.
+# trim, sel, mux_on, comparator_swap and comparator_clock are clk125 registers
+# read as levels by the DAC, the predrivers, the final muxes and the StrongARM.
+# The RTL counts settling and the comparator's four high cycles in clk125
+# periods, so each must settle within the cycle it was launched in. Half the
+# period is left to the static level shifters and the wiring across the slices.
 set_output_delay -clock clk125 -max 4.0 $analog_outputs
 set_output_delay -clock clk125 -min 0.0 $analog_outputs
 
