@@ -55,9 +55,13 @@ signoff-%:
 	@$(SIGNOFF) run signoff/$*.toml $(if $(filter lane,$*),,-j 3) > $(CI_LOGS)/$*.log 2>&1; \
 	echo $$? > $(CI_LOGS)/$*.status
 
+# The routed logic is the same on any core count (6_final.odb byte for byte
+# on two and six), and the lane's sign-off waits for it, so it takes more.
+FLOW_CORES ?= 6
+
 test: deps
 	rm -f $(CI_LOGS)/*.status
-	$(MAKE) --no-print-directory --output-sync=target -j8 unit-tests $(CONFIGS:signoff/%.toml=signoff-%)
+	NUM_CORES=$(FLOW_CORES) $(MAKE) --no-print-directory --output-sync=target -j8 unit-tests $(CONFIGS:signoff/%.toml=signoff-%)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
