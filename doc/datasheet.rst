@@ -192,6 +192,8 @@ Port                              Width  Clock   Function
 ``trim``                          6      clk125  trim DAC code (``code0`` to ``code5``)
 ``sel``                           128    clk125  predriver enables, ``sel[8s + k]`` for
                                                  slice s
+``mux_on``                        4      clk125  final-mux enables, bit t for tap t
+                                                 (0 pre, 1 main, 2 post, 3 post2)
 ================================  =====  ======  =======================================
 
 Each symbol is mapped to binary weights before the gearbox. The gearbox sends symbols 0 to 63 of
@@ -296,9 +298,13 @@ Code  Tap    Sign   Enable
 7     post2  minus  ``sel[8s + 7]``
 ====  =====  =====  =================
 
-Every enable is held low until the tap load step and again in the failed state. The enables are
-registered, so they turn on in the second cycle of the tap load. The ``trim`` outputs carry the
-search code during the trim step and the trim_code register otherwise.
+Bit t of ``mux_on`` is high while at least one slice holds a code of tap t (code bits [2:1] equal
+to t). It turns on both final muxes of that tap, MSB and LSB, through a static level shifter each,
+so a tap that no slice uses has its final muxes switched off. The predriver enables and ``mux_on``
+are held low until the tap load step and again in the failed state. Both are registered, so they
+turn on in the second cycle of the tap load, and a tap register written in mission takes effect
+one clock after the write. The ``trim`` outputs carry the search code during the trim step and the
+trim_code register otherwise.
 
 4.2 Bring-up sequencer
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -835,24 +841,27 @@ The ``logic`` bench runs the RTL with the real-number models of the trim DAC, re
 in Icarus. It closes the sequencer and trim loop around the models, checks every register, each
 time-out and its boundary, the PRBS checker with inserted errors and the data port order, and
 compares the 16 line streams of the PRBS with those of the lane's line sources for 1024 symbols.
-Every tap code is written to and read back from every slice. Four tap maps are taken through the
-bring-up to mission: the reset map, a map holding each of the eight codes twice, (-1, 10, -4, -1)
-and (-1, 11, -2, +2). In each the enables stay low in every cycle before the tap load, and from
-its second cycle each slice drives exactly the enable of its code. The tap load's time-out case
-sets the time-out to 20 cycles, under the settle count of 32. A separate reset test counts unknown
-output bits while reset is held and eight cycles after its release, and Yosys reads the RTL through
-read_slang and gives a ``sel`` of 128 bits, against the eight enables of each of the 16
-predrivers. No corner bears on these runs. The figures are given below (``signoff sim`` of the
-logic bench at commit b4c057b, RTL and real-number models).
+Every tap code is written to and read back from every slice. Seven tap maps are taken through the
+bring-up to mission: the reset map, a map holding each of the eight codes twice, (-1, 10, -4, -1),
+(-1, 11, -2, +2), (-1, 11, -4, 0), (0, 12, -3, -1) and (0, 16, 0, 0). In each the enables and
+``mux_on`` stay low in every cycle before the tap load. From its second cycle each slice drives
+exactly the enable of its code, and ``mux_on`` holds exactly the taps in use. Tap registers written
+in mission move the enables and ``mux_on`` one clock later, and a tap's final muxes stay on until
+its last slice is moved away. ``mux_on`` is low again after each time-out. The tap load's time-out
+case sets the time-out to 20 cycles, under the settle count of 32. A separate reset test counts
+unknown output bits while reset is held and eight cycles after its release, and Yosys reads the RTL
+through read_slang and gives a ``sel`` of 128 bits and a ``mux_on`` of 4 bits, against the eight
+enables and four tap inputs of the predriver. No corner bears on these runs. The figures are given
+below (``signoff sim`` of the logic bench at commit 6bc7fac, RTL and real-number models).
 
 ===================================  ====================  ===========
 Figure                               Value                 Limit
 ===================================  ====================  ===========
 Failed self-checks                   0                     0
-Self-checks                          850                   100 or more
+Self-checks                          1154                  100 or more
 Out-of-range trim flagged as failed  1                     1
 Bias failures flagged                2 of 2                2
-Unknown outputs after reset          0 of 282 bits, twice  0
+Unknown outputs after reset          0 of 286 bits, twice  0
 Line stream bits compared, in error  2048, 0
 ===================================  ====================  ===========
 
@@ -878,15 +887,15 @@ ratio 0.60, offset -20 mV  49, -1             32 (unchanged)  57.60          fai
 balance at code 62.5       63, 63             32 (unchanged)  62.52          failed, trim_end
 =========================  =================  ==============  =============  ==================
 
-The routed logic's rows are given below (``flow`` bench, ``signoff sim`` at commit b4c057b on the
+The routed logic's rows are given below (``flow`` bench, ``signoff sim`` at commit 6bc7fac on the
 build of ``make orfs`` from the four-tap RTL, routed layout timed with the kit's Liberty). The flow
 and its remaining figures are described in section 14.
 
 =================================  ======  ===========
 Figure                             Value   Limit
 =================================  ======  ===========
-Worst slack at slow (ns)           0.2066  0 or more
-Worst slack at fast (ns)           0.0933  0 or more
+Worst slack at slow (ns)           0.2683  0 or more
+Worst slack at fast (ns)           0.0947  0 or more
 Violations after detailed routing  0       0
 Derate applied (%)                 5       5 or more
 =================================  ======  ===========
@@ -1766,7 +1775,7 @@ The ports are constrained as listed below.
 14.2 Results
 ^^^^^^^^^^^^
 
-The figures below come from the ``flow`` bench (``signoff sim`` at commit b4c057b on the routed
+The figures below come from the ``flow`` bench (``signoff sim`` at commit 6bc7fac on the routed
 layout that ``make orfs`` built from the four-tap RTL, timed with the kit's Liberty, ck250m 3.0 ns
 after clk250 with the output delays of section 5.3). The rows of the specification are in section
 6.8.
@@ -1774,21 +1783,22 @@ after clk250 with the output delays of section 5.3). The rows of the specificati
 ===================================  ==============  ==============
 Figure                               slow            fast
 ===================================  ==============  ==============
-Worst setup slack (ns)               0.2066          2.2427
-Worst hold slack (ns)                0.3069          0.0933
-``lines`` setup, hold slack (ns)     1.5514, 1.9412  2.2427, 1.3829
-Cells without fill                   7,978
-Core area (um²)                      273,423
+Worst setup slack (ns)               0.2683          2.2181
+Worst hold slack (ns)                0.3016          0.0947
+``lines`` setup, hold slack (ns)     1.4724, 1.9355  2.2181, 1.3794
+Cells without fill                   8,264
+Core area (um²)                      274,675
 ===================================  ==============  ==============
 
-At slow the worst path is a setup path from ``address`` through the register write decode to a
-time-out register. At fast the worst path is a hold path from the ``source`` register to the
-gearbox's word register. The 128 enables of the four-tap map cost 0.085 ns of slow setup slack
-against the six-enable logic (0.2917 ns). ``make orfs`` took 23.18 CPU minutes on two cores in that
-build (15 minutes of wall time on a loaded machine, 20.76 CPU minutes for the six-enable logic in
-the CI run of b38244a), against the budget of 15 in the architecture, and the two timing runs of
-the bench 0.18. Detailed routing went from 1,278 violations after its first iteration through 118
-and 48 to 0, and it takes most of the CPU, as it rips up every net in each iteration. Lower
+At slow the worst path is a setup path inside the PRBS checker (check state to the held error
+word). At fast the worst path is a hold path from the ``source`` register to the gearbox's word
+register. ``mux_on`` is timed as an output to the analog side like ``sel``. ``make orfs`` took
+32.47 CPU minutes on two cores in that build (20 minutes of wall on a loaded machine, 20.76 CPU
+minutes for the three-tap logic in the CI run of b38244a), against the budget of 15 in the
+architecture, and the two timing runs of the bench 0.19. Detailed routing went from 1,208
+violations after its first iteration through 143, 67, 1 and 1 to 0, and the antenna repair added
+two diodes. The same build on six cores gave an identical layout (``6_final.odb`` byte for byte) in
+16 minutes of wall and 35.52 CPU minutes, so ``make test`` routes on six cores. Lower
 utilisation, layer adjustments and pin-access settings did not lower the first count. Skipping the
 timing repair on global-route parasitics saved 2.5 CPU minutes but took 0.17 ns of slow setup
 slack, so the repair stays.
