@@ -285,7 +285,15 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     inputs = " ".join(f"{tap}{bit}{side}_{half}" for bit in BITS for tap in TAPS
                       for side in ("e", "o") for half in ("p", "n"))
     outputs = " ".join(f"{tap}{bit}_{half}" for bit in BITS for tap in TAPS for half in ("p", "n"))
-    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} vcc {ground} nbias {ground} final_stage")
+    enables = " ".join(f"on_{tap}" for tap in TAPS)
+    lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} {enables} vcc {ground} nbias {ground} final_stage")
+    lines.append("")
+
+    # A run that alters the map keeps every final mux on.
+    lines.append("* final-mux enables, on for each tap that carries a slice")
+    for tap, count in zip(TAPS, counts):
+        rail = "vcc" if count or register_sources else ground
+        lines.append(f"Ron_{tap} on_{tap} {rail} {REGISTER_OHM:g}")
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")

@@ -204,7 +204,10 @@ def test_fit_deck_enables_and_post2_wiring(tmp_path):
     text, _ = model_deck.build(header, netlist, 2.5)
     final = next(line for line in text.splitlines() if line.startswith("Xfinal "))
     assert "post2msbe_p" in final and "post2lsbo_n" in final and "post2lsb_n" in final
-    assert len(final.split()) == 1 + 32 + 2 + 16 + 4 + 1
+    assert len(final.split()) == 1 + 32 + 2 + 16 + 4 + 4 + 1
+    assert final.split()[51:55] == ["on_pre", "on_main", "on_post", "on_post2"]
+    for tap in model_deck.TAPS:
+        assert f"Ron_{tap} on_{tap} vcc 1000" in text
     for s, chosen in enumerate(model_deck.enabled_bits(model_deck.FIT_MAP)):
         for k in range(8):
             rail = "vcc" if k == chosen else "0"
@@ -214,3 +217,14 @@ def test_fit_deck_enables_and_post2_wiring(tmp_path):
     assert words[1:9] == ["premsb_p", "premsb_n", "mainmsb_p", "mainmsb_n", "postmsb_p", "postmsb_n",
                           "post2msb_p", "post2msb_n"]
     assert words[9:17] == [f"en15_{k}" for k in range(8)]
+
+
+def test_final_mux_of_an_unused_tap_is_off(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    text, _ = model_deck.build(header, netlist, 2.5, counts=(-1, 11, -4, 0))
+    assert "Ron_post2 on_post2 0 1000" in text
+    assert "Ron_pre on_pre vcc 1000" in text and "Ron_post on_post vcc 1000" in text
+    text, _ = model_deck.build(header, netlist, 2.5, counts=(-1, 11, -4, 0), register_sources=True)
+    assert "Ron_post2 on_post2 vcc 1000" in text
