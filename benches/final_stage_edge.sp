@@ -72,8 +72,14 @@ XLPOST2LSB in_post2lsb_ep in_post2lsb_en in_post2lsb_op in_post2lsb_on tap_latch
 * -----------------------------------------------------------------------------
 * Final stage
 * -----------------------------------------------------------------------------
+* Every tap is on. Each enable is held high as a static_ls output holds it,
+* through its weak pull-up.
 
 VMETER vcc  vcc_block  0
+RONPRE   vcc  on_pre    50k
+RONMAIN  vcc  on_main   50k
+RONPOST  vcc  on_post   50k
+RONPOST2 vcc  on_post2  50k
 
 XFS
 + in_premsb_ep in_premsb_en in_premsb_op in_premsb_on in_mainmsb_ep in_mainmsb_en in_mainmsb_op in_mainmsb_on
@@ -81,8 +87,8 @@ XFS
 + in_prelsb_ep in_prelsb_en in_prelsb_op in_prelsb_on in_mainlsb_ep in_mainlsb_en in_mainlsb_op in_mainlsb_on
 + in_postlsb_ep in_postlsb_en in_postlsb_op in_postlsb_on in_post2lsb_ep in_post2lsb_en in_post2lsb_op in_post2lsb_on
 + ck8_p ck8_n q_premsb_p q_premsb_n q_mainmsb_p q_mainmsb_n q_postmsb_p q_postmsb_n q_post2msb_p q_post2msb_n
-+ q_prelsb_p q_prelsb_n q_mainlsb_p q_mainlsb_n q_postlsb_p q_postlsb_n q_post2lsb_p q_post2lsb_n vcc_block vss
-+ bias vss final_stage
++ q_prelsb_p q_prelsb_n q_mainlsb_p q_mainlsb_n q_postlsb_p q_postlsb_n q_post2lsb_p q_post2lsb_n
++ on_pre on_main on_post on_post2 vcc_block vss bias vss final_stage
 
 * -----------------------------------------------------------------------------
 * Predriver load

@@ -2,7 +2,20 @@
 * final_stage.sp  eight final muxes and their 8 GHz clock buffer
 * =============================================================================
 
-.subckt final_mux e_p e_n o_p o_n ck_p ck_n q_p q_n vcc vss bias
+.subckt final_mux e_p e_n o_p o_n ck_p ck_n q_p q_n on vcc vss bias
+
+* -----------------------------------------------------------------------------
+* Enable
+* -----------------------------------------------------------------------------
+* A mux whose tap carries no slice is switched off at its tail gates, so no
+* device stands in series with the tails. The mux's own gate line takes the
+* shared bias through XMP, which carries no DC current, and XMG grounds it
+* when on is low.
+
+XMI1  off        on    vcc   vcc  sg13_hv_pmos w=2u l=0.5u  ; drives XMG's gate only
+XMI2  off        on    vss   vss  sg13_hv_nmos w=2u l=0.5u  ; as XMI1
+XMP   tail_gate  on    bias  vss  sg13_hv_nmos w=2u l=2u    ; long, so a tap turning on pulls the shared line 35 mV down, not 80
+XMG   tail_gate  off   vss   vss  sg13_hv_nmos w=2u l=0.5u  ; grounds the gate line; its leakage drops under 1 uV across XMP when on
 
 * -----------------------------------------------------------------------------
 * Input buffers
@@ -20,7 +33,7 @@ XREP  e_top    e_buf_p   vss       rppd w=2u  l=0.775u      ; 126 ohm, 0.15 V sw
 XREN  e_top    e_buf_n   vss       rppd w=2u  l=0.775u      ; 126 ohm, 0.15 V swing at 1.2 mA
 XQE1  e_buf_n  e_p       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
 XQE2  e_buf_p  e_n       e_tail    vss  npn13G2 Nx=2        ; 1.2 mA, ikf margin
-XME   e_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; 1.2 mA tail, 0.3 mA less than six muxes had
+XME   e_tail   tail_gate vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; 1.2 mA tail, 0.3 mA less than six muxes had
 
 * O buffer
 XRO0  vcc      o_top     vss       rppd w=4u  l=1.22u       ; as XRE0
@@ -28,7 +41,7 @@ XROP  o_top    o_buf_p   vss       rppd w=2u  l=0.775u      ; as XREP
 XRON  o_top    o_buf_n   vss       rppd w=2u  l=0.775u      ; as XREP
 XQO1  o_buf_n  o_p       o_tail    vss  npn13G2 Nx=2        ; as XQE1
 XQO2  o_buf_p  o_n       o_tail    vss  npn13G2 Nx=2        ; as XQE1
-XMO   o_tail   bias      vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; as XME
+XMO   o_tail   tail_gate vss       vss  sg13_hv_nmos w=120u l=0.5u ng=12  ; as XME
 
 * -----------------------------------------------------------------------------
 * Selector
@@ -58,14 +71,14 @@ XQ4   q_p      o_buf_n   sel_o     vss  npn13G2 Nx=10       ; 0.9 mA an emitter,
 * clock pair and tail
 XQ5   sel_e    ck_p      sel_tail  vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
 XQ6   sel_o    ck_n      sel_tail  vss  npn13G2 Nx=10       ; 0.9 mA an emitter, 1.5 ps faster edge than Nx = 5 near ikf
-XM1   sel_tail bias      vss       vss  sg13_hv_nmos w=900u  l=0.5u ng=90  ; 9 mA tail, 10 um fingers
+XM1   sel_tail tail_gate vss       vss  sg13_hv_nmos w=900u  l=0.5u ng=90  ; 9 mA tail, 10 um fingers
 
 * keep-alive
 * The deselected pair's emitter would float up toward its base and leave the
 * pair with Vce near 0.3 V. 0.3 mA with the buffers' high level at VCC-0.11 V
 * holds it above 0.42 V from -40 to 125 C.
-XM2   sel_e    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
-XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
+XM2   sel_e    tail_gate vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
+XM3   sel_o    tail_gate vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 mA, 8 mV on the 25 ohm loads
 
 .ends final_mux
 
@@ -75,8 +88,8 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 + preelsb_p preelsb_n preolsb_p preolsb_n mainelsb_p mainelsb_n mainolsb_p mainolsb_n
 + postelsb_p postelsb_n postolsb_p postolsb_n post2elsb_p post2elsb_n post2olsb_p post2olsb_n
 + ck8_p ck8_n premsb_p premsb_n mainmsb_p mainmsb_n postmsb_p postmsb_n post2msb_p post2msb_n
-+ prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n post2lsb_p post2lsb_n vcc vss
-+ bias bias_vss
++ prelsb_p prelsb_n mainlsb_p mainlsb_n postlsb_p postlsb_n post2lsb_p post2lsb_n
++ on_pre on_main on_post on_post2 vcc vss bias bias_vss
 
 * -----------------------------------------------------------------------------
 * Tail bias copy
@@ -84,7 +97,8 @@ XM3   sel_o    bias      vss       vss  sg13_hv_nmos w=30u   l=0.5u ng=3 ; 0.3 m
 * The global bias line sets a current against the bias cell's own ground,
 * bias_vss, which is routed beside it. That current is mirrored into a diode
 * on this block's vss, so a rise of the block's ground does not cut the tails
-* through their gate bias. Every tail below hangs on the local line tail_bias.
+* through their gate bias. Every tail below hangs on the local line tail_bias,
+* each mux's through its enable.
 
 XM20  copy_mirror  bias         bias_vss  vss  sg13_hv_nmos w=20u l=0.5u ng=2  ; 0.2 mA, two tail units
 XM21  copy_mirror  copy_mirror  vcc       vcc  sg13_hv_pmos w=20u l=1u   ng=2  ; 0.2 mA diode, long against Vds error
@@ -140,13 +154,13 @@ XM1   tail    tail_g    vss    vss  sg13_hv_nmos w=1000u l=0.5u ng=100  ; 10 mA,
 * Final muxes
 * -----------------------------------------------------------------------------
 
-Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n vcc vss tail_bias final_mux
-Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n vcc vss tail_bias final_mux
-Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n vcc vss tail_bias final_mux
-Xfinalpost2msb  post2emsb_p post2emsb_n post2omsb_p post2omsb_n c8f_p c8f_n post2msb_p post2msb_n vcc vss tail_bias final_mux
-Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n vcc vss tail_bias final_mux
-Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n vcc vss tail_bias final_mux
-Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n vcc vss tail_bias final_mux
-Xfinalpost2lsb  post2elsb_p post2elsb_n post2olsb_p post2olsb_n c8f_p c8f_n post2lsb_p post2lsb_n vcc vss tail_bias final_mux
+Xfinalpremsb  preemsb_p preemsb_n preomsb_p preomsb_n c8f_p c8f_n premsb_p premsb_n on_pre vcc vss tail_bias final_mux
+Xfinalmainmsb  mainemsb_p mainemsb_n mainomsb_p mainomsb_n c8f_p c8f_n mainmsb_p mainmsb_n on_main vcc vss tail_bias final_mux
+Xfinalpostmsb  postemsb_p postemsb_n postomsb_p postomsb_n c8f_p c8f_n postmsb_p postmsb_n on_post vcc vss tail_bias final_mux
+Xfinalpost2msb  post2emsb_p post2emsb_n post2omsb_p post2omsb_n c8f_p c8f_n post2msb_p post2msb_n on_post2 vcc vss tail_bias final_mux
+Xfinalprelsb  preelsb_p preelsb_n preolsb_p preolsb_n c8f_p c8f_n prelsb_p prelsb_n on_pre vcc vss tail_bias final_mux
+Xfinalmainlsb  mainelsb_p mainelsb_n mainolsb_p mainolsb_n c8f_p c8f_n mainlsb_p mainlsb_n on_main vcc vss tail_bias final_mux
+Xfinalpostlsb  postelsb_p postelsb_n postolsb_p postolsb_n c8f_p c8f_n postlsb_p postlsb_n on_post vcc vss tail_bias final_mux
+Xfinalpost2lsb  post2elsb_p post2elsb_n post2olsb_p post2olsb_n c8f_p c8f_n post2lsb_p post2lsb_n on_post2 vcc vss tail_bias final_mux
 
 .ends final_stage
