@@ -210,6 +210,7 @@ LEFT, RIGHT = 8.0, 32.35
 SPINE_N = (49.3, 50.6)
 SPINE_P = (52.2, 53.5)
 BIAS_LINE = (24.0, 24.8)
+GATE_LINE = (25.1, 25.9)
 VSS_RAIL = (17.8, 35.7)
 VSS_UPPER = 47.6
 VCC_TOP = (98.5, 108.5)
@@ -268,9 +269,9 @@ def input_buffer(d, cell, mirror):
     box("Metal2", 4.5, 21.8, 12.5, 23.7)
     cuts("Via1", 4.5, 23.1, 12.5, 23.7)
     stack("Metal1", "Metal2", 13.5, 10.9, 15.0, 11.74)
-    box("Metal3", 13.5, 10.9, 15.0, 24.8)
+    box("Metal3", 13.5, 10.9, 15.0, GATE_LINE[1])
     cuts("Via2", 13.5, 10.9, 15.0, 11.74)
-    cuts("Via2", 13.5, 24.0, 15.0, 24.8)
+    cuts("Via2", 13.5, GATE_LINE[0], 15.0, GATE_LINE[1])
 
     # load supply and common node
     box("Metal1", 20.02, 0.6, 23.98, 1.87)
@@ -320,8 +321,71 @@ def keep_alive(d, cell, mirror):
     cuts("Via2", 1.95, 43.3, 2.6, 47.2)
     stack("Metal1", "Metal3", 1.2, 48.5, 2.6, 49.1)
     stack("Metal1", "Metal3", 3.0, 52.3, 4.0, 53.24)
-    box("Metal3", 3.0, 24.0, 4.0, 53.24)
-    cuts("Via2", 3.0, 24.0, 4.0, 24.8)
+    box("Metal3", 3.0, GATE_LINE[0], 4.0, 53.24)
+    cuts("Via2", 3.0, GATE_LINE[0], 4.0, GATE_LINE[1])
+
+
+ENABLE_STUB = (27.6, 29.4)
+ENABLE_LOW, ENABLE_HIGH = 15.0, 19.5
+
+
+def enable(d, cell):
+    """Enable devices between the input buffers, under the tail rows.
+
+    The inverter sits in the lower row, its pMOS in a well of its own; the
+    pass device and the gate-line pull-down sit in the upper row. The enable
+    comes up a Metal1 stub from the bottom edge.
+    """
+    def box(layer, *rect):
+        d.box(cell, layer, *rect)
+
+    def cuts(cut, *rect):
+        d.cuts(cell, cut, *rect)
+
+    # inverter
+    pmos = d.mos(cell, "pmosHV", 2, 0.5, 1, 17.5, ENABLE_LOW)
+    nmos = d.mos(cell, "nmosHV", 2, 0.5, 1, 21.5, ENABLE_LOW)
+    box("NWell", 14.8, ENABLE_LOW - 1.4, 19.6, ENABLE_LOW + 3.3)
+    d.place(cell, "ntap1", {"w": "1u", "l": "2u"}, 15.3, ENABLE_LOW)
+
+    # pMOS source and well to vcc, from the E buffer's load supply
+    box("Metal2", 15.4, pmos["s"][1], 19.8, pmos["s"][3])
+    cuts("Via1", 15.4, pmos["s"][1], 16.2, pmos["s"][3])
+    box("Metal1", 15.4, pmos["s"][1], 16.2, pmos["s"][3])
+    box("Metal3", 19.0, 0.6, 19.8, pmos["s"][3])
+    box("Metal3", 19.0, 0.6, 20.1, 1.5)
+    cuts("Via2", 19.0, pmos["s"][1], 19.8, pmos["s"][3])
+
+    # nMOS source up to the substrate tie, drains joined
+    source = nmos["s"][0] + 0.18
+    box("Metal1", source - 0.105, ENABLE_LOW + 2.0, source + 0.105, 23.2)
+    box("Metal2", pmos["d"][0], pmos["d"][1], 23.4, pmos["d"][3])
+    box("Metal1", 23.0, pmos["d"][1], 23.3, ENABLE_HIGH - 0.26)
+    cuts("Via1", 23.0, pmos["d"][1], 23.3, pmos["d"][3])
+
+    # gate-line pull-down, its gate from the inverter
+    ground = d.mos(cell, "nmosHV", 2, 0.5, 1, 24.0, ENABLE_HIGH)
+    box("Metal1", 23.0, ground["g"][1], ground["g"][0], ground["g"][3])
+    source = ground["s"][0] + 0.18
+    box("Metal1", source - 0.105, ENABLE_HIGH + 2.0, source + 0.105, 23.2)
+    box("Metal3", 24.6, ground["d"][1], 25.2, GATE_LINE[1])
+    cuts("Via2", 24.6, ground["d"][1], 25.2, ground["d"][3])
+    cuts("Via2", 24.6, GATE_LINE[0], 25.2, GATE_LINE[1])
+
+    # pass device from the shared line to the gate line
+    passing = d.mos(cell, "nmosHV", 2, 2, 1, 30.5, ENABLE_HIGH)
+    box("Metal3", 30.5, passing["s"][1], 31.1, BIAS_LINE[1])
+    cuts("Via2", 30.5, passing["s"][1], 31.1, passing["s"][3])
+    cuts("Via2", 30.5, BIAS_LINE[0], 31.1, BIAS_LINE[1])
+    box("Metal3", 32.5, passing["d"][1], 33.1, GATE_LINE[1])
+    cuts("Via2", 32.5, passing["d"][1], 33.1, passing["d"][3])
+    cuts("Via2", 32.5, GATE_LINE[0], 33.1, GATE_LINE[1])
+    box("TGO", 17.2, ENABLE_LOW - 0.9, passing["box"][2], ENABLE_HIGH + 2.52)
+
+    # enable stub to the inverter and pass gates
+    box("Metal1", ENABLE_STUB[0], 0.0, ENABLE_STUB[1], passing["g"][3])
+    box("Metal1", pmos["g"][0], pmos["g"][1], ENABLE_STUB[0], pmos["g"][3])
+    box("Metal1", ENABLE_STUB[1], passing["g"][1], passing["g"][0], passing["g"][3])
 
 
 def final_mux(d):
@@ -355,9 +419,11 @@ def final_mux(d):
     for bar in (tail["s_low"], tail["s_high"]):
         box("Metal2", 1.9, bar[1], bar[0], bar[3])
         box("Metal2", bar[2], bar[1], MUX_WIDTH - 1.9, bar[3])
-    box("Metal1", tail["g"][0], BIAS_LINE[0], tail["g"][2], tail["g"][3])
-    cuts("Via1", tail["g"][0], BIAS_LINE[0], tail["g"][2], BIAS_LINE[1])
+    box("Metal1", tail["g"][0], GATE_LINE[0], tail["g"][2], tail["g"][3])
+    cuts("Via1", tail["g"][0], GATE_LINE[0], tail["g"][2], GATE_LINE[0] + 0.36)
     box("Metal2", 0.0, BIAS_LINE[0], MUX_WIDTH, BIAS_LINE[1])
+    box("Metal2", 2.9, GATE_LINE[0], MUX_WIDTH - 2.9, GATE_LINE[1])
+    enable(d, cell)
     for x1, x2 in ((6.0, 20.0), (37.0, 51.0)):
         stack("Metal2", "TopMetal1", x1, 26.4, x2, 30.5)
         stack("Metal2", "TopMetal1", x1, 43.3, x2, 47.2)
@@ -436,13 +502,15 @@ def final_mux(d):
 # -----------------------------------------------------------------------------
 
 def mux_ports(d, top, x, names):
-    """Labels of one placed mux; names maps e_p, e_n, o_p, o_n, q_p, q_n."""
+    """Labels of one placed mux; names maps e_p, e_n, o_p, o_n, q_p, q_n and on."""
     pins = {
         "e_p": (4.0, 5.8), "e_n": (13.55, 15.35),
         "o_p": (MUX_WIDTH - 15.35, MUX_WIDTH - 13.55), "o_n": (MUX_WIDTH - 5.8, MUX_WIDTH - 4.0),
     }
     for port, (x1, x2) in pins.items():
         d.label(top, "Metal1", names[port], x + x1, 0.0, x + x2, 0.5)
+    if "on" in names:
+        d.label(top, "Metal1", names["on"], x + ENABLE_STUB[0], 0.0, x + ENABLE_STUB[1], 0.5)
     d.label(top, "Metal4", names["q_p"], x + 21.0, MUX_HEIGHT - 0.5, x + 22.5, MUX_HEIGHT)
     d.label(top, "Metal4", names["q_n"], x + 34.5, MUX_HEIGHT - 0.5, x + 36.0, MUX_HEIGHT)
 
@@ -740,6 +808,41 @@ def mux_places():
     return places
 
 
+# -----------------------------------------------------------------------------
+# Enable tracks
+# -----------------------------------------------------------------------------
+
+ENABLE_TRACK_Y = 12.5      # first tap's Metal4 track, the next one 1 um higher
+ENABLE_CROSSING_Y = 17.0   # Metal5 over the buffer, clear of its Metal5 pads
+ENABLE_TURN = (3.0, 80.0)  # buffer x of the turns, 2 um apart
+
+
+def enable_tracks(d, top):
+    """Each tap's enable from its MSB mux's stub to its LSB mux's stub.
+
+    The tracks run on Metal4 over the muxes and go up to Metal5 over the
+    buffer, whose ck8 inputs rise on Metal4. The later taps turn first on the
+    left and last on the right, so no two tracks cross on Metal5.
+    """
+    places = {(tap, bit): x for x, tap, bit in mux_places()}
+    last = len(TAPS) - 1
+    for k, tap in enumerate(TAPS):
+        y = ENABLE_TRACK_Y + k
+        high = ENABLE_CROSSING_Y + k
+        left = BUFFER_X + ENABLE_TURN[0] + 2 * (last - k)
+        right = BUFFER_X + ENABLE_TURN[1] + 2 * k
+        start = places[(tap, "msb")] + ENABLE_STUB[0]
+        end = places[(tap, "lsb")] + ENABLE_STUB[1]
+        for x in (places[(tap, "msb")], places[(tap, "lsb")]):
+            d.stack(top, "Metal1", "Metal4", x + ENABLE_STUB[0], y, x + ENABLE_STUB[1], y + 0.5)
+        d.box(top, "Metal4", start, y, left + 0.5, y + 0.5)
+        d.box(top, "Metal4", right, y, end, y + 0.5)
+        for x in (left, right):
+            d.stack(top, "Metal4", "Metal5", x, y, x + 0.5, y + 0.5)
+            d.box(top, "Metal5", x, y, x + 0.5, high + 0.5)
+        d.box(top, "Metal5", left, high, right + 0.5, high + 0.5)
+
+
 def final_stage(d):
     top = d.layout.create_cell("final_stage")
     mux = final_mux(d)
@@ -749,10 +852,13 @@ def final_stage(d):
     top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(MARGIN, 0.0)))
     for x, tap, bit in mux_places():
         top.insert(db.DCellInstArray(mux.cell_index(), db.DTrans(x, 0.0)))
-        mux_ports(d, top, x, {
-            "e_p": f"{tap}e{bit}_p", "e_n": f"{tap}e{bit}_n",
-            "o_p": f"{tap}o{bit}_p", "o_n": f"{tap}o{bit}_n",
-            "q_p": f"{tap}{bit}_p", "q_n": f"{tap}{bit}_n"})
+        names = {"e_p": f"{tap}e{bit}_p", "e_n": f"{tap}e{bit}_n",
+                 "o_p": f"{tap}o{bit}_p", "o_n": f"{tap}o{bit}_n",
+                 "q_p": f"{tap}{bit}_p", "q_n": f"{tap}{bit}_n"}
+        if bit == "msb":
+            names["on"] = f"on_{tap}"
+        mux_ports(d, top, x, names)
+    enable_tracks(d, top)
 
     # supplies: vcc rails top and bottom joined at both ends, vss between
     right = BLOCK_WIDTH - 0.5

@@ -428,6 +428,12 @@ def operating_deck(header, netlist_file, ports, vcc):
             nets.append(port)
         elif port == "bias_vss":
             nets.append("vss")
+        elif re.match(r"^on_(pre|main|post2|post)$", port):
+            tap = port[3:]
+            lines.append(f"V{port} {port}_src 0 {vdie:.4f}")
+            lines.append(f"R{port} {port}_src {port} 50k")
+            lines.append(f"Ven_{tap} en_{tap} 0 {vdie:.4f}")
+            nets.append(port)
         elif re.match(r"^(pre|main|post2|post)[eo](msb|lsb)_[pn]$", port):
             level = vdie if port.endswith("_p") else vdie - 0.3
             lines.append(f"V{port} {port}_src 0 {level:.4f}")
@@ -439,39 +445,44 @@ def operating_deck(header, netlist_file, ports, vcc):
             raise RailError(f"final_stage port {port} has no drive in the rail check")
     lines.append("XFS " + " ".join(nets) + " final_stage")
 
-    # predriver bases: 16 running pairs on each output
-    lines += [".subckt rail_predriver a b vcl vss bias",
-              "XQA vcl a tail vss npn13G2 Nx=1",
-              "XQB vcl b tail vss npn13G2 Nx=1",
+    # predriver bases: 16 running pairs on each output, switched as the
+    # predriver switches a pair, so that they can follow their tap off
+    lines += [".subckt rail_predriver a b vcl vss bias en",
+              "XQA vcl a emitter vss npn13G2 Nx=1",
+              "XQB vcl b emitter vss npn13G2 Nx=1",
+              "XMS emitter en tail vss sg13_hv_nmos w=40u l=0.5u ng=4",
               "XM1 tail bias vss vss sg13_hv_nmos w=80u l=0.5u ng=8",
+              "XMK emitter bias vss vss sg13_hv_nmos w=0.5u l=5u",
               ".ends rail_predriver"]
     for port in ports:
-        if re.match(r"^(pre|main|post2|post)(msb|lsb)_p$", port):
+        match = re.match(r"^(pre|main|post2|post)(msb|lsb)_p$", port)
+        if match:
             base = port[:-2]
-            lines.append(f"XP{base} {base}_p {base}_n vcl vss bias rail_predriver m=16")
+            enable = f"en_{match.group(1)}" if f"on_{match.group(1)}" in ports else "vcc"
+            lines.append(f"XP{base} {base}_p {base}_n vcl vss bias {enable} rail_predriver m=16")
     return "\n".join(lines) + "\n"
 
 
-def measure_currents(run_dir, header, netlist, vcc):
-    """Current of each group on each supply from the extracted block's operating point."""
-    text = Path(netlist).read_text()
-    instrumented, meters = instrument(text)
-    (run_dir / "rail_netlist.sp").write_text(instrumented)
-    deck = operating_deck(header, run_dir / "rail_netlist.sp", ports_of(text), vcc)
+OFF_TAP = "post2"
+OFF_MARK = "second point with the tap off:"
 
-    # The eight-mux block's point at slow met a singular matrix and a NaN in
-    # the self-heating network, so it starts from the point without it.
-    cool, _ = spice_start.without_self_heating(deck)
-    nodesets = spice_start.start_point(str(run_dir), "rail_start", cool)
-    prints = [f"print v.xfs.{meter}#branch" for meter, _, _ in meters]
-    deck += "\n".join([*nodesets, ".control", "op", *prints, "quit 0", ".endc", ".end"]) + "\n"
-    (run_dir / "rail_op.sp").write_text(deck)
-    log = spice_start.run(str(run_dir), "rail_op.sp")
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not np.isfinite(value):
+        raise RailError(f"operating point printed {text!r} for a number")
+    return value
+
+
+def meter_values(log, meters):
     values = {}
     for line in log.splitlines():
         match = re.match(r"^\s*v\.xfs\.(vam\d+)#branch\s*=\s*(\S+)", line)
         if match:
-            values[match.group(1)] = float(match.group(2))
+            values[match.group(1)] = number(match.group(2))
     missing = [meter for meter, _, _ in meters if meter not in values]
     if missing:
         raise RailError(f"operating point printed no current for {len(missing)} ammeters")
@@ -479,6 +490,53 @@ def measure_currents(run_dir, header, netlist, vcc):
     for meter, supply, group in meters:
         currents[supply][group] = currents[supply].get(group, 0.0) + values[meter]
     return currents
+
+
+def measure_currents(run_dir, header, netlist, vcc, off_tap=OFF_TAP):
+    """Current of each group on each supply from the extracted block's operating point.
+
+    A second point follows with off_tap's enable and its predriver pairs low.
+    Returns the currents of both points and the second point's output levels
+    over vcl, the Vbc of the disabled predriver pairs.
+    """
+    text = Path(netlist).read_text()
+    ports = ports_of(text)
+    if f"on_{off_tap}" not in ports:
+        raise RailError(f"final_stage has no enable on_{off_tap}")
+    instrumented, meters = instrument(text)
+    (run_dir / "rail_netlist.sp").write_text(instrumented)
+    deck = operating_deck(header, run_dir / "rail_netlist.sp", ports, vcc)
+
+    # The eight-mux block's point at slow met a singular matrix and a NaN in
+    # the self-heating network, so it starts from the point without it.
+    cool, _ = spice_start.without_self_heating(deck)
+    nodesets = spice_start.start_point(str(run_dir), "rail_start", cool)
+    prints = [f"print v.xfs.{meter}#branch" for meter, _, _ in meters]
+    outputs = [f"{off_tap}{bit}_{side}" for bit in ("msb", "lsb") for side in ("p", "n")]
+    levels = [f"print v({output}) - v(vcl)" for output in outputs]
+    deck += "\n".join([*nodesets, ".control", "op", *prints,
+                       f"alter von_{off_tap} = 0", f"alter ven_{off_tap} = 0", "op",
+                       f"echo {OFF_MARK} {off_tap}", *prints, *levels,
+                       "quit 0", ".endc", ".end"]) + "\n"
+    (run_dir / "rail_op.sp").write_text(deck)
+    return read_points(spice_start.run(str(run_dir), "rail_op.sp"), meters, off_tap)
+
+
+def read_points(log, meters, off_tap=OFF_TAP):
+    """Currents of both points and the highest off output over vcl, from the log."""
+    mark = f"{OFF_MARK} {off_tap}"
+    if mark not in log:
+        raise RailError("the second operating point did not run")
+    first, second = log.split(mark, 1)
+    vbc = []
+    for bit in ("msb", "lsb"):
+        for side in ("p", "n"):
+            output = f"{off_tap}{bit}_{side}"
+            match = re.search(rf"^\s*v\({output}\)\s*-\s*v\(vcl\)\s*=\s*(\S+)", second, re.M)
+            if not match:
+                raise RailError(f"second operating point printed no level of {output}")
+            vbc.append(number(match.group(1)))
+    return meter_values(first, meters), meter_values(second, meters), max(vbc)
 
 
 # -----------------------------------------------------------------------------
@@ -502,8 +560,8 @@ def main(argv):
     try:
         layout, top = read_layout(ROOT / argv[1])
         sheet, source = resistances(res_corner, temperature)
-        currents = measure_currents(run_dir, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                                    Path(os.environ["SIGNOFF_NETLIST"]).resolve(), vcc)
+        currents, off_currents, off_vbc = measure_currents(
+            run_dir, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), vcc)
         print(f"corner {corner}, {temperature:g} C, resistances from {source} at the corner's temperature:")
         for name, value in sheet.items():
             unit = "ohm/sq" if name in METALS else "ohm a cut"
@@ -523,6 +581,17 @@ def main(argv):
             figures[figure] = drop * 1e3
         for figure, value in figures.items():
             print(f"{figure} = {value:.3f}")
+
+        off_muxes = [f"{OFF_TAP}{bit}" for bit in ("msb", "lsb")]
+        missing = [group for group in off_muxes if group not in off_currents["vcc"]]
+        if missing:
+            raise RailError(f"no vcc ammeter in {', '.join(missing)}")
+        print(f"second operating point with {OFF_TAP} off (enable and its predriver pairs low):")
+        for group in off_muxes:
+            print(f"  {group:<10} vcc {off_currents['vcc'][group] * 1e6:9.4f} uA")
+        print(f"block_vcc_current_{OFF_TAP}_off_ma = {sum(off_currents['vcc'].values()) * 1e3:.3f}")
+        print(f"disabled predriver pairs on the off tap: Vbc {off_vbc:.3f} V (output over vcl)")
+        print(f"off_tap_current_ua = {sum(off_currents['vcc'][group] for group in off_muxes) * 1e6:.4f}")
     except (RailError, spice_start.SpiceError, OSError) as error:
         print(f"rail_check: {error}", file=sys.stderr)
         return 1

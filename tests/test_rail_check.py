@@ -196,10 +196,15 @@ def test_deck_drives_every_port_of_eight_muxes(tmp_path):
     ports = rail_check.ports_of((ROOT / "cells" / "final_stage.sp").read_text())
     deck = rail_check.operating_deck(tmp_path / "header.spice", tmp_path / "block.sp", ports, 2.5)
     inputs = [line for line in deck.splitlines() if line.startswith("V") and line.split()[0][1:] in ports]
+    enables = [line for line in inputs if line.startswith("Von_")]
     loads = [line for line in deck.splitlines() if line.startswith("XP")]
-    assert len(inputs) == 32
+    assert len(inputs) == 36
+    assert [line.split()[0] for line in enables] == ["Von_pre", "Von_main", "Von_post", "Von_post2"]
+    assert all(line.split()[-1] == "2.3300" for line in enables)
     assert len(loads) == 8
-    assert any(line.startswith("XPpost2lsb post2lsb_p post2lsb_n ") for line in loads)
+    # each output's predriver pairs follow their own tap's enable
+    assert any(line.startswith("XPpost2lsb post2lsb_p post2lsb_n vcl vss bias en_post2 ") for line in loads)
+    assert any(line.startswith("XPmainmsb mainmsb_p mainmsb_n vcl vss bias en_main ") for line in loads)
     block = next(line for line in deck.splitlines() if line.startswith("XFS "))
     assert block.split()[1:-1] == [port if port != "bias_vss" else "vss" for port in ports]
 
@@ -208,3 +213,54 @@ def test_deck_refuses_an_unknown_port(tmp_path):
     with pytest.raises(rail_check.RailError, match="post3emsb_p has no drive"):
         rail_check.operating_deck(tmp_path / "header.spice", tmp_path / "block.sp",
                                   ["post3emsb_p", "vcc", "vss"], 2.5)
+
+
+# -----------------------------------------------------------------------------
+# Second operating point
+# -----------------------------------------------------------------------------
+
+METERS = [("vam0", "vcc", "post2msb"), ("vam1", "vcc", "post2lsb"), ("vam2", "vcc", "premsb"),
+          ("vam3", "vss", "post2msb")]
+
+
+def point_log(first, second, levels):
+    lines = [f"v.xfs.{meter}#branch = {value:.6e}" for (meter, _, _), value in zip(METERS, first)]
+    lines.append(f"{rail_check.OFF_MARK} post2")
+    lines += [f"v.xfs.{meter}#branch = {value:.6e}" for (meter, _, _), value in zip(METERS, second)]
+    for (bit, side), level in zip([(b, s) for b in ("msb", "lsb") for s in ("p", "n")], levels):
+        lines.append(f"v(post2{bit}_{side}) - v(vcl) = {level:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("levels, highest", [((0.29, 0.31, 0.30, 0.30), 0.31), ((0.30, 0.30, 0.31, 0.29), 0.31)])
+def test_points_read_apart(levels, highest):
+    log = point_log((0.012, 0.011, 0.013, 0.012), (2e-9, 5e-9, 0.013, 3e-9), levels)
+    on, off, vbc = rail_check.read_points(log, METERS)
+    assert on["vcc"]["post2msb"] == pytest.approx(0.012)
+    assert on["vcc"]["post2lsb"] == pytest.approx(0.011)
+    assert off["vcc"]["post2msb"] == pytest.approx(2e-9)
+    assert off["vcc"]["post2lsb"] == pytest.approx(5e-9)
+    assert off["vcc"]["premsb"] == pytest.approx(0.013)
+    assert off["vss"]["post2msb"] == pytest.approx(3e-9)
+    assert vbc == pytest.approx(highest)
+
+
+def test_points_without_the_second_fail():
+    log = point_log((0.012, 0.011, 0.013, 0.012), (2e-9, 5e-9, 0.013, 3e-9), (0.3,) * 4)
+    with pytest.raises(rail_check.RailError, match="second operating point did not run"):
+        rail_check.read_points(log.split(rail_check.OFF_MARK)[0], METERS)
+
+
+def test_points_with_a_missing_meter_fail():
+    log = point_log((0.012, 0.011, 0.013, 0.012), (2e-9, 5e-9, 0.013, 3e-9), (0.3,) * 4)
+    first, second = log.split(rail_check.OFF_MARK)
+    second = "\n".join(line for line in second.splitlines() if not line.startswith("v.xfs.vam1#"))
+    with pytest.raises(rail_check.RailError, match="no current for 1 ammeters"):
+        rail_check.read_points(first + rail_check.OFF_MARK + second, METERS)
+
+
+def test_points_with_a_garbled_level_fail():
+    log = point_log((0.012, 0.011, 0.013, 0.012), (2e-9, 5e-9, 0.013, 3e-9), (0.3,) * 4)
+    log = log.replace("v(post2lsb_n) - v(vcl) = 3.000000e-01", "v(post2lsb_n) - v(vcl) = nan")
+    with pytest.raises(rail_check.RailError, match="printed 'nan'"):
+        rail_check.read_points(log, METERS)
