@@ -116,3 +116,20 @@ def test_output_without_edges_fails(tmp_path, ngspice):
     deck = re.sub(r"VQmainmsb q_mainmsb_p 0 PWL\([^)]*\)", "VQmainmsb q_mainmsb_p 0 0.3", deck)
     code, _ = run(tmp_path, ngspice, deck)
     assert code == 1
+
+
+def test_bench_holds_every_enable_high():
+    cell = open(os.path.join(ROOT, "cells", "final_stage.sp")).read()
+    bench = open(BENCH).read()
+    header = re.search(r"^\.subckt final_stage\s*\n((?:\+.*\n)+)", cell, re.M).group(1)
+    ports = header.replace("+", " ").split()
+    instance = re.search(r"^XFS\s*\n((?:\+.*\n)+)", bench, re.M).group(1)
+    nodes = instance.replace("+", " ").split()
+    assert nodes[-1] == "final_stage"
+    assert len(nodes) - 1 == len(ports)
+    wiring = dict(zip(ports, nodes))
+    assert wiring["vcc"] == "vcc_block"
+    for tap in ("pre", "main", "post", "post2"):
+        node = wiring[f"on_{tap}"]
+        pull_ups = re.findall(rf"^R\w+\s+vcc\s+{node}\s+\S+", bench, re.M)
+        assert len(pull_ups) == 1, node
