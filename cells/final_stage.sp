@@ -14,7 +14,7 @@
 
 XMI1  off        on    vcc   vcc  sg13_hv_pmos w=2u l=0.5u  ; drives XMG's gate only
 XMI2  off        on    vss   vss  sg13_hv_nmos w=2u l=0.5u  ; as XMI1
-XMP   tail_gate  on    bias  vss  sg13_hv_nmos w=2u l=2u    ; long, so a tap turning on pulls the shared line 35 mV down, not 80
+XMP   tail_gate  on    bias  vss  sg13_hv_nmos w=2u l=2u    ; long, so a tap turning on pulls the shared line down 31 mV at 125 C, not 81
 XMG   tail_gate  off   vss   vss  sg13_hv_nmos w=2u l=0.5u  ; grounds the gate line; its leakage drops under 1 uV across XMP when on
 
 * -----------------------------------------------------------------------------
