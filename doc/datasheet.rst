@@ -437,15 +437,34 @@ Buffer   Clock  Serves                              Tail   High level under  Swi
 =======  =====  ==================================  =====  ================  ======
 ``c2``   ck2    first ECL stage, 32 clock pairs     4 mA   0.60 V            0.22 V
 ``c4``   ck4    second ECL stage, 16 clock pairs    4 mA   0.60 V            0.22 V
-``c8t``  ck8    tap latches, 14 clock pairs         6 mA   0.65 V            0.26 V
-``c8f``  ck8    final muxes, 6 clock pairs Nx = 10  10 mA  0.72 V            0.24 V
+``c8t``  ck8    tap latches, 18 clock pairs         6 mA   0.65 V            0.26 V
+``c8f``  ck8    final muxes, 8 clock pairs Nx = 10  10 mA  0.72 V            0.24 V
 =======  =====  ==================================  =====  ================  ======
 
-The final mux runs its selector at 12 mA into 26 ohm loads, with data and clock pairs of Nx = 10 at
-1.2 mA an emitter, and shifts its input buffers 0.08 V under VCC, so its clock pairs sit about
-0.3 V forward at -40 °C while their tail keeps over 0.3 V of Vds. Each deselected selector pair
-carries a 0.3 mA keep-alive. The output edge at 125 °C is set by the load resistance against about
-500 fF a side (32 predriver bases and the bus), not by the clock.
+The final mux runs its selector at 9 mA into 26 ohm loads, with data and clock pairs of Nx = 10 at
+0.9 mA an emitter, and shifts its input buffers 0.11 V under VCC with a 0.15 V swing, so its clock
+pairs sit about 0.3 V forward at -40 °C while their tail keeps over 0.3 V of Vds. Each deselected
+selector pair carries a 0.3 mA keep-alive. The output edge at 125 °C is set by the load resistance
+against about 500 fF a side (32 predriver bases and the bus), not by the clock, so the selector
+current was cut from the six-mux stage's 12 mA at the same loads, and its swing fell from 0.31 to
+0.23 V.
+
+A mux whose tap carries no slice is switched off by its enable (``on_pre`` to ``on_post2``, one for
+the MSB and LSB mux of a tap, from the logic's ``mux_on`` through ``static_ls``, high at VCC = on).
+The enable acts on the tail gates, so no device is in series with a tail. Each mux has its own gate
+line for its selector tail, its two input-buffer tails and both keep-alives. A pass nMOS (2 um by
+2 um, gate on the enable) joins it to the block's ``tail_bias`` and carries no DC current, and a
+small nMOS driven by an inverter in the VCC domain grounds it when the enable is low. An off mux
+draws 39 pA at typical and 6.2 nA at slow from VCC (schematic, operating point), and both its
+outputs rise to VCC. Switching the post2 tap off takes 24.4 mA off the block at typical (21.4 to
+27.1 mA over the corners; rail check of ``signoff run signoff/final_stage.toml`` at commit ba9440b,
+extracted). When a tap turns on, its two gate lines take their charge from ``tail_bias``, which
+dips 31 mV at slow and 35 mV at cold and pulls the other muxes' current down by up to 3.7 and
+4.6 %. After 0.4 us the other muxes are within 0.25 % and the new tap within 1 % of their final
+current (schematic transient, enable through 50 kohm, clocks held). The enable is a static setting,
+loaded with the tap map. With the enables high the mux's current, edges and stress are those of the
+mux without enable, 15.82 against 15.83 ps and 0.370 against 0.369 V Vbc at typical on the
+schematic.
 
 5.3 Gearbox crossing
 ^^^^^^^^^^^^^^^^^^^^
@@ -1404,90 +1423,104 @@ that bring that slice back under 19 pJ/bit will be found.
 12. Drawn final stage
 ---------------------
 
-The six final muxes and their 8 GHz clock buffer are drawn as one leaf block, ``final_stage``, by
-``layout/final_stage.py`` (klayout.db, the kit's PCells, hand-written paths). ``make layout``
-writes ``build/gds/final_stage.gds``, and the GDS and the extraction are not committed. The lane
-and every bench that holds the block simulate its extracted netlist (Magic, capacitance only), with
-the parallel gate fingers of each device merged (``make extract``, section 19).
+The eight final muxes and their 8 GHz clock buffer are drawn as one leaf block, ``final_stage``, by
+``layout/final_stage.py`` (klayout.db, the kit's PCells, hand-written paths). ``make layout`` writes
+``build/gds/final_stage.gds``, and the GDS and the extraction are not committed. The lane and every
+bench that holds the block simulate its extracted netlist (Magic, capacitance only), with the
+parallel gate fingers of each device merged (``make extract``, section 19).
 ``signoff/final_stage.toml`` signs the block off on its own with DRC in the kit's deck, LVS, the
 edge row and two rail rows.
 
-The block is 473 um by 110 um (52,030 um² as signoff measures it, ``signoff run
-signoff/final_stage.toml`` at commit 75ce832). A 20 um column at its left end holds the tail bias
-copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed six times: the three
-MSB muxes left of a 96 um column that holds the clock buffer, the three LSB muxes right of it. The
-24 data inputs enter on Metal1 at the bottom edge, facing the tap latches, and ck8 enters on Metal4
-at the bottom of the centre column. The 12 outputs leave on Metal4 at the top edge, facing the
-predrivers, each through the same short stub. Inside a mux the rows run from the bottom as input
-buffers, selector tail, clock spine, clock pairs, O pairs, E pairs, loads and the VCC rail, so each
-row's collectors go straight up to the row above and no signal crosses another. The c8f pair runs as
-two Metal4 lines 1.3 um wide and 1.6 um apart under the clock pairs, about 40 um from the outputs.
-The buffer's switching pair sits in the left half of its column, so the MSB muxes are nearer to it.
-The six output crossings of the extracted block lie within 0.01 ps of each other at typical.
+The block is 587 um by 110 um (64,570 um² as signoff measures it, ``signoff run
+signoff/final_stage.toml`` at commit ba9440b). A 20 um column at its left end holds the tail bias
+copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed eight times: the four
+MSB muxes (pre, main, post, post2) left of a 96 um column that holds the clock buffer, the four LSB
+muxes right of it. The 32 data inputs enter on Metal1 at the bottom edge, facing the tap latches,
+and ck8 enters on Metal4 at the bottom of the centre column. The 16 outputs leave on Metal4 at the
+top edge, facing the predrivers, each through the same short stub. Inside a mux the rows run from
+the bottom as input buffers, selector tail, clock spine, clock pairs, O pairs, E pairs, loads and
+the VCC rail, so each row's collectors go straight up to the row above and no signal crosses
+another. The c8f pair runs as two Metal4 lines 1.3 um wide and 1.6 um apart under the clock pairs,
+572 um long. The buffer's switching pair sits in the left half of its column, so the MSB muxes are
+nearer to it. The eight output crossings of the extracted block lie within 0.055 ps of each other
+at slow and within 0.021 ps at the other corners.
 
-The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at
-the top.
+Each tap's enable enters on Metal1 at the bottom edge of its MSB mux, between the E and O input
+buffers, and runs on a Metal4 track to the same place in its LSB mux, over the muxes between. Over
+the buffer column the tracks rise to Metal5, because the ck8 inputs run up on Metal4 there. The
+inverter, the pass device and the pull-down of each mux sit between its input buffers under the
+tail rows, and its gate line runs on Metal2 beside the through line ``tail_bias``.
+
+The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at the
+top.
 
 .. image:: plots/final_stage_layout.png
 
-VCC runs on TopMetal1 along the top and bottom and vss on TopMetal1 over the tails, each strapped
-on TopMetal2 (section 12.1), against about 95 mA for the six muxes and 11 mA for the buffer. The
-narrowest high-current strips carry 1.9 mA/um on Metal2 to Metal5. Every rppd stays under 1.2 mA/um
-at its largest current at fast and slow (final-mux loads 1.11 mA/um at fast, the input-buffer loads
-1.01 mA/um, the others 0.56 mA/um or less).
+VCC runs on TopMetal1 along the top and bottom and VSS on TopMetal1 over the tails, each strapped on
+TopMetal2 (section 12.1). Each mux takes 9 mA in its selector, 1.2 mA in each input buffer and
+0.3 mA in each keep-alive at the mirror ratio. With all eight muxes on, the block takes 106.8 mA at
+typical, 96.9 mA at slow, 93.4 mA at cold and 120.0 mA at fast (edge bench, extracted, mean over the
+run), within the 115 mA that the architecture allows at typical. With the chosen map the post2 tap
+is off and the block takes about 24 mA less (section 5.2). The selector loads carry about 0.8 mA/um
+settled at fast (about 10.5 mA in 13 um), under rppd's 1.2 mA/um.
 
-The wiring capacitance of the extracted netlist is given below. All wiring is from the run at
-commit 75ce832 (4,400 fF before the straps and the bias copy), and the single nets are from the
-previous sign-off run.
+The wiring capacitance of the extracted netlist is given below (``signoff run
+signoff/final_stage.toml`` at commit ba9440b).
 
 ======================================  ===============
 Net                                     Capacitance
 ======================================  ===============
-All wiring (``final_stage.wiring_fF``)  4,625 fF
-c8f_p, c8f_n (of which to each other)   111.7, 125.0 fF
-                                        (16.8 fF)
-Each output side                        26.2 to 26.6 fF
-ck8_p, ck8_n                            8.9 fF each
+All wiring (``final_stage.wiring_fF``)  5,629 fF
+c8f_p, c8f_n (of which to each other)   140.6, 159.0 fF
+                                        (21.5 fF)
+Each output side                        27.2 to 27.6 fF
+ck8_p, ck8_n                            9.1 fF each
+Each tap enable                         73 to 89 fF
 ======================================  ===============
 
-The block's own row is its worst 20-80 % differential output edge, rise or fall, over the six muxes,
-at most 25 ps (0.4 UI), a limit of the project's own. In ``benches/final_stage_edge.sp`` ck8 arrives
-through 50 ohm a side with 25 ps edges, each data input through 340 ohm from a latch-like source,
-and each output carries 16 running and 16 idle predriver input pairs and the 250 fF bus estimate.
-The deck sources its edge measures from ``benches/final_stage_edges.sp`` and its stress print from
-``benches/final_stage_stress.sp``. The row is given below on the schematic (single-corner runs made
-while the block was drawn), on the extracted netlist of the previous sign-off run and on the
-extracted netlist with the straps and the bias copy (``signoff run signoff/final_stage.toml`` at
-commit 75ce832).
+The block's own row is its worst 20-80 % differential output edge, rise or fall, over the eight
+muxes, at most 25 ps (0.4 UI), a limit of the project's own. In ``benches/final_stage_edge.sp`` ck8
+arrives through 50 ohm a side with 25 ps edges, each data input through 340 ohm from a latch-like
+source, every enable is held high, and each output carries 16 running and 16 idle predriver input
+pairs and the 250 fF bus estimate. All eight muxes switch together. The deck sources its edge
+measures from ``benches/final_stage_edges.sp`` and its stress print from
+``benches/final_stage_stress.sp``, and it also prints the spread of the eight output crossings and
+the block's VCC current. The row is given below on the schematic (``signoff sim`` at commit
+2ba8060) and on the extracted netlist (``signoff run signoff/final_stage.toml`` at commit ba9440b).
 
-=======  ==============  =====================  ======================
-Corner   Schematic (ps)  Extracted, previous    Extracted, straps and
-                         sign-off run (ps)      bias copy (ps)
-=======  ==============  =====================  ======================
-typical  15.26           16.81                  16.71
-slow     20.10           21.64                  21.51
-cold     16.32           18.04                  17.95
-fast     12.22           13.83                  13.71
-=======  ==============  =====================  ======================
+=======  ==============  ==============  =================
+Corner   Schematic (ps)  Extracted (ps)  Crossing spread,
+                                         extracted (ps)
+=======  ==============  ==============  =================
+typical  15.82           17.26           0.020
+slow     20.54           22.28           0.055
+cold     16.79           18.36           0.021
+fast     12.83           14.39           0.005
+=======  ==============  ==============  =================
 
-The drawn wiring costs 1.5 to 1.7 ps of edge. Magic's netlist with every finger a device gives the
-same edges within 0.01 ps. The bench takes about one CPU minute a corner on the extracted netlist,
-and its device stress is in section 6.6.
+The drawn wiring costs 1.4 to 1.7 ps of edge, and the edge at slow stays within 0.8 ps of the
+six-mux stage's (21.51 ps). The input buffers hold their high level 30 mV lower than in the six-mux
+stage, which keeps the deselected data pair, which carries only the keep-alive current, above
+0.42 V Vce at 125 °C. The ck8 buffer is unchanged: a 0.29 V clock swing gained 0.14 ps at slow but
+put its own switching pair at 0.40 V Vbc at fast. The worst Vbc and smallest Vce of the bench's
+npn13G2 are given below (extracted, same run).
 
-The lane's eye heights with the extracted block in the previous sign-off run, before the straps
-and the bias copy, and in the last sign-off run on the schematic, before the block was drawn, are
-compared below (lower, middle, upper, in mV).
+=======  ===========  ============  ===========  =====================
+Corner   Vbc max (V)  Place         Vce min (V)  Place
+=======  ===========  ============  ===========  =====================
+typical  0.346        input buffer  0.506        deselected data pair
+slow     0.331        input buffer  0.432        deselected data pair
+cold     0.360        clock pair    0.582        input buffer
+fast     0.355        input buffer  0.547        input buffer
+=======  ===========  ============  ===========  =====================
 
-========================  ================  ================  ================  ================
-Lane                      typical           slow              cold              fast
-========================  ================  ================  ================  ================
-Extracted, sign-off run   83.8, 74.0, 79.1  90.8, 85.6, 86.8  68.8, 68.6, 64.3  68.9, 66.0, 67.5
-Schematic, last sign-off  81.8, 72.1, 77.3  93.1, 85.4, 87.8  68.2, 68.3, 63.9  69.0, 65.7, 67.5
-run before the drawing
-========================  ================  ================  ================  ================
-
-The extracted block moves the eye heights by less than 2.4 mV at every corner, and the lane meets
-the device rule with the drawn block at every corner.
+At the crossed corner slow_cold_high (ss, wcs, -40 °C, VCC 2.625 V) the bench reads 16.57 ps and
+0.395 V Vbc at an input buffer on the schematic, and the final-mux data pairs alone reach 0.274 V
+(schematic) and 0.261 V (extracted) Vbc (``signoff sim`` with ``--at vcc=2.625`` at the cold
+corner, commit 12d8de1, before the enables). The bench takes 1.2 to 1.6 CPU minutes a corner on the
+schematic and 2.4 to 3.5 on the extracted netlist, over the 2 of the architecture, because the 256
+running predriver devices of its load dominate, and the block's sign-off takes about 13.6 CPU
+minutes.
 
 12.1 Supply rails and tail bias
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1496,8 +1529,8 @@ The block is fed on TopMetal2. Three straps run its length over the TopMetal1 ra
 through TopVia2 arrays: VCC along the bottom edge (y 0.5 to 12.5 um) and along the top (y 80.5 to
 110 um), and VSS between them (y 17.8 to 47.6 um). Each strap carries a pin at both ends, and the
 level above joins VCC and VSS at every pin. The bottom TopMetal1 rail is 2.5 um wide so that it
-encloses TopVia2. The block's ports end ``vcc vss bias bias_vss``, and its supply and bias pins are
-listed below.
+encloses TopVia2. The block's ports end ``on_pre on_main on_post on_post2 vcc vss bias bias_vss``,
+and its supply, bias and enable pins are listed below.
 
 ============  =========  ==============================  ========================================
 Pin           Layer      Place                           Function
@@ -1507,12 +1540,15 @@ Pin           Layer      Place                           Function
 ``bias``      Metal2     left edge, y 21.5 to 22.3 um    tail bias line, nbias
 ``bias_vss``  Metal3     left edge, y 26.5 to 27.5 um    the bias cell's own ground, routed beside
                                                          nbias
+``on_pre`` to Metal1     bottom edge, x 55.6, 112.6,     tap enables, high = on
+``on_post2``             169.6 and 226.6 um
 ============  =========  ==============================  ========================================
 
 The tails do not hang on the bias line itself. A converter at the left end (XM20, 0.2 mA) turns the
 line into a current against the bias cell's ground, which reaches the block on its own pin, and a
 pMOS mirror delivers three times that current to a local diode on the block's vss (XM23, 0.6 mA).
-Every tail of the six muxes and the ck8 buffer mirrors this local line (``tail_bias``), so a rise
+Every tail of the eight muxes, through each mux's enable, and the ck8 buffer mirrors this local
+line (``tail_bias``), so a rise
 of the block's ground does not cut the tails through their gate bias. A 20 mV rise of the block's
 ground moves the block's current by +2.4 % at typical, against -11.9 % with the global line
 (operating point, schematic), and the rest is the converter's body effect. The copy costs 0.8 mA at
@@ -1524,28 +1560,35 @@ signoff extracts capacitance only, so the block's own rail check (``scripts/rail
 ``rails`` of ``signoff/final_stage.toml``) stands in for the supply drop. It reads the TopMetal1
 and TopMetal2 pieces joined to the vcc and vss pins from the GDS, rasterises them at 0.5 um, joins
 the metals at every TopVia2 cut and draws each part's current out at its TopVia1 cuts under the
-rail. The parts are the six muxes, the ck8 buffer and the bias copy, and their currents come from
-the operating point of the extracted block, driven as in the edge bench. Sheet and via resistances
+rail. The parts are the eight muxes, the ck8 buffer and the bias copy, and their currents come
+from the operating point of the extracted block, driven as in the edge bench with every enable
+high. A second operating point with the post2 enable and its predriver pairs low gives the current
+of a switched-off tap (``off_tap_current_ua``). Sheet and via resistances
 are the kit's typical values at typical and fast and the maxima of the SG13G2 Process
 Specification (sections 2.13 and 2.14) at slow and cold, scaled with temperature. The rows
 ``final_stage_vcc_drop`` and ``final_stage_vss_rise`` hold the worst VCC drop and VSS rise at most
-10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commit 75ce832,
-extracted layout, last line ``SIGNOFF PASS``), with those of the first drawing, whose TopMetal1
-rails had one pin each at the left end (rail check on the GDS of commit 725b06f).
+10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commit ba9440b,
+extracted layout, last line ``SIGNOFF PASS``), with those of the six-mux block's first drawing, whose
+TopMetal1 rails had one pin each at the left end (rail check on the GDS of commit 725b06f).
 
-=============================================  =======  =====  =====  =====
-Figure                                         typical  slow   cold   fast
-=============================================  =======  =====  =====  =====
-Worst VCC drop, pins to a tap (mV)             2.26     4.19   2.20   1.90
-Worst VSS rise (mV)                            1.56     2.56   1.39   1.34
-Block VCC current (mA)                         108.9    99.8   95.6   121.5
-First drawing, worst VCC drop (mV)             38.95    59.43  31.60  31.90
-First drawing, worst VSS rise (mV)             15.95    23.82  12.88  13.14
-=============================================  =======  =====  =====  =====
+=============================================  =======  ======  ======  ======
+Figure                                         typical  slow    cold    fast
+=============================================  =======  ======  ======  ======
+Worst VCC drop, pins to a tap (mV)             2.54     4.54    2.38    2.14
+Worst VSS rise (mV)                            2.00     3.21    1.75    1.71
+Block VCC current, all on (mA)                 111.4    102.1   98.0    124.4
+Block VCC current, post2 off (mA)              87.0     79.5    76.7    97.4
+Current of the post2 tap off, two muxes (uA)   0.022    0.085   0.020   0.006
+Six-mux first drawing, worst VCC drop (mV)     38.95    59.43   31.60   31.90
+Six-mux first drawing, worst VSS rise (mV)     15.95    23.82   12.88   13.14
+=============================================  =======  ======  ======  ======
 
-The worst VCC tap is the selector load of the post MSB mux next to the buffer, where the current of
-the buffer and three muxes meets the middle of the top strap. The worst VSS tap is the source of
-the ck8 buffer's tail mirror, and at slow the input buffer's tail of the same mux. The fast corner
+The worst VCC tap is the selector load of the post2 MSB mux next to the buffer, where the current
+of the buffer and four muxes meets the middle of the top strap. The worst VSS tap is in the ck8
+buffer's tail area. The operating point holds ck8 still, so its current is about 4 mA above the
+mean of the edge bench. At slow the point starts from the solution without self-heating, because
+the eight-mux block's point met a singular matrix there. The off tap's current is mostly the base
+current of its disabled predriver stand-ins' keepers through the off muxes' loads. The fast corner
 takes the typical sheet values, because the minima are given only in the process specification's
 text, so its drop is slightly overstated. The check covers TopMetal1 and TopMetal2, since the via
 stacks below TopVia1 belong to each cell's own wiring. The pending list keeps the ``tool:`` row
