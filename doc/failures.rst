@@ -1063,3 +1063,115 @@ bias ready output were added. Those marked open are not fixed.
      - ``.options rshunt=1e11``. The deck then runs at typical with 0 order errors, and its worst
        Vbc is 0.416 V at a ck4 clock pair of the O slave (``xs2_o.xb2``), over the device rule;
        the lane at typical reads 0.377 V at a final-mux pair.
+
+22. Second post-cursor tap
+--------------------------
+
+The failures below were met while the data path gained its post2 tap and the final stage its eight
+muxes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``final_stage``, eight muxes
+     - With the first cut (selector tail 10 mA at 26 ohm, input buffers at VCC - 0.08 V with a
+       0.2 V swing) the deselected data pair, which carries only the 0.3 mA keep-alive, fell to
+       0.369 V Vce at slow in the edge bench (schematic), because the keep-alive's Vbe is about
+       0.63 V at 125 °C.
+     - Selector tail 9 mA (swing 0.23 V) and input buffers at VCC - 0.11 V with a 0.15 V swing,
+       which keeps the buffer's own Vbc. 0.432 V at slow (extracted), 8 mA less at typical, and
+       the edge 0.1 ps slower than at 10 mA.
+   * - ``final_stage`` clock buffer
+     - With eight clock pairs on c8f its swing was raised from 0.24 to 0.29 V, which put the
+       buffer's switching pair at 0.401 V Vbc at fast (edge bench, schematic).
+     - Swing kept at 0.24 V. 12 mA at the same swing gained 0.45 ps at slow but needs a tail
+       wider than the 96 um column, and was not taken.
+   * - ``final_stage`` enable, layout
+     - The inverter's ntap sat 0.08 um from the ThickGateOx that the pmosHV PCell draws 0.38 um
+       beyond its own active, and DRC failed TGO.b in all eight muxes.
+     - ntap moved 0.5 um away from the pMOS and its well widened.
+   * - ``final_stage`` enable, pass device
+     - With a 0.5 um pass device a tap turning on pulled the shared ``tail_bias`` line 81 mV down
+       and the other muxes' current 14.5 % down for a while (schematic transient at slow).
+     - 2 um long, 31 to 35 mV and at most 4.6 %, recovered within 0.4 us.
+   * - ``benches/final_stage_edge.sp``
+     - The bench has one meter for the whole block, so the current of a switched-off tap cannot be
+       told from the others there.
+     - The off tap's current is read from a second operating point of the rail check, which
+       meters every supply terminal of the extracted block.
+   * - ``scripts/rail_check.py``
+     - The mux net pattern took letters only, so the post2 muxes' devices would have been charged
+       to the buffer, and the operating deck had no drive for the post2 ports.
+     - Digits in the mux name, post2 in the port patterns, and a test on the eight-mux port list.
+   * - ``scripts/rail_check.py`` at slow
+     - The eight-mux block's operating point met a singular matrix (``xfinalprelsb_e_top``) and a
+       NaN in the self-heating network, and the run was refused.
+     - The point starts from the solution without self-heating, as the large decks do.
+   * - ``model/lane_model.sv``
+     - ``$fscanf`` into elements of a two-dimensional int array of maps stopped Icarus 13 at run
+       time ("argument 6 (a vpiConstant) is not assignable").
+     - One one-dimensional array for each tap's count.
+   * - ``scripts/tap_sweep.py``, map lines
+     - ``map_lines`` padded the tap name to five characters, so post2 lines read "15 post2-" and
+       the lane and the deck writer refused them.
+     - Six characters.
+   * - ``scripts/lane_model.py``
+     - The fit's list of transient probes kept three taps while the deck probed four, so every fit
+       stopped ("transient probes changed without the fit").
+     - post2 probes added, and a test checks the probe slices against the fit map.
+   * - ``scripts/tap_sweep.py``
+     - Running every one of the 4991 four-tap maps in the Verilator model took 5.1 CPU minutes a
+       corner (47 ms a map), over the model bench's whole budget.
+     - Records formed from the model's identity (linear in the counts, odd cubic compression,
+       linear network and channel), bounds widened by the check error, and every decoded map run
+       on its own: 0.4 CPU minutes a corner, the same map and margin.
+   * - model records
+     - A 64-symbol settle left the previous map's tail, or the start of the run, in the first 16
+       UI of each record (0.1 mV against the identity, 1.3 mV between a map run alone and in a
+       batch), because the fitted network and channel responses last about 131 UI together.
+     - The settle is as long as both responses plus 4 symbols (about 135).
+   * - ``tests/test_ami.py``
+     - The pulse test put the weights of a four-count map into three bits ("could not broadcast
+       input array from shape (4,) into shape (3,)").
+     - The model applies post2 at three bits, and the test expects the change at bits 3 to 6.
+   * - ``benches/deemphasis.py``
+     - A ``.nodeset`` of every node from another run's operating point stopped under KLU at nodes
+       joined only by rppd. With 1e15 ohm shunts KLU accepts it, but Newton still ended in NaN in
+       the npn13G2 thermal network for a neighbouring tap map, and for the same map the nodeset
+       rows cost as much as gmin stepping.
+     - Not used. Each run keeps its own operating point, found by gmin stepping without the futile
+       direct Newton (100 iterations less).
+   * - ``benches/deemphasis.py``
+     - An operating point by transient took 727 to 842 iterations and landed 0.07 to 1.9 mV off
+       the pad level.
+     - Not used.
+   * - ``benches/deemphasis.py``
+     - Records cut short after the last symbol read moved the stress print (final-mux Vbc 0.4025
+       instead of 0.4039 V at typical), because the later tap-stream edges no longer reached the
+       final muxes.
+     - The three stressed runs keep the whole record, and the other seven stop 0.14 ns after the
+       centre of the last symbol read is sent.
+   * - ``benches/deemphasis.py``
+     - A 3 or 4 ps maximum step moved p = 0 by +0.015 and +0.035 dB, and a figure from one edge
+       alone differed from the two-edge figure by up to 0.032 dB.
+     - The 2 ps step and both edges stay.
+   * - ``tb/logic_bench.sv``
+     - With codes 6 and 7 valid, the tap load's time-out case had no stall, because it stalled
+       the step with code 6 as an invalid map.
+     - The time-out is set to 20 cycles, under the settle count of 32, and the map holds a post2
+       code.
+   * - ``tb/logic_bench.sv``
+     - In Icarus 13 a check on ``$onehot`` of a slice's enables failed in all 64 uses although
+       the enables equalled the expected one-hot value, and a task variable named ``before``
+       stopped the compile with a syntax error.
+     - The check compares the enables with 1 shifted by the code, which pins exactly one enable,
+       and the variable is named ``previous``.
+   * - ``tb/logic_bench.sv``
+     - The time-out cases first expected the final muxes to stay off before every time-out, but
+       the PRBS self-check runs with them on like the tap load, so that case failed.
+     - The muxes are expected on before the tap load and self-check time-outs and off after
+       every time-out.
