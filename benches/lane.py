@@ -82,6 +82,11 @@ COUPLING_FARAD = 100e-9
 RECEIVER_RAIL  = 1.2
 RECEIVER_VTT   = 0.8
 
+# slices, taps in enable order, and one enable for each tap and sign
+SLICES  = 16
+TAPS    = ("pre", "main", "post", "post2")
+ENABLES = 2 * len(TAPS)
+
 # VCC groups of benches/lane_top.sp, each through its own ammeter
 SUPPLY_GROUPS = ("driver", "predrivers", "final_stage", "tap_chains", "ecl_stages", "level_shifters",
                  "clock_buffers", "trim_dac", "bias", "static_controls", "other")
@@ -175,24 +180,23 @@ def ami_step(run_dir, header, netlist, corner, fitted, transistors):
 # -----------------------------------------------------------------------------
 
 def tap_enables(path):
-    """Register bits sel[6s+k] of the tap map, k = 2*tap + (sign is minus)."""
-    taps = {"pre": 0, "main": 1, "post": 2}
-    bits = [0] * 96
+    """Register bits sel[8s+k] of the tap map, k = 2*tap + (sign is minus)."""
+    bits = [0] * (SLICES * ENABLES)
     seen = set()
     for line in Path(path).read_text().splitlines():
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         fields = line.split()
-        if len(fields) != 3 or fields[1] not in taps or fields[2] not in "+-":
+        if len(fields) != 3 or fields[1] not in TAPS or fields[2] not in ("+", "-") or not fields[0].isdigit():
             sys.exit(f"lane: bad tap map line '{line}'")
         slice_index = int(fields[0])
-        if not 0 <= slice_index < 16 or slice_index in seen:
+        if not 0 <= slice_index < SLICES or slice_index in seen:
             sys.exit(f"lane: bad slice {slice_index} in tap map")
         seen.add(slice_index)
-        bits[6 * slice_index + 2 * taps[fields[1]] + (fields[2] == "-")] = 1
-    if len(seen) != 16:
-        sys.exit("lane: tap map does not cover 16 slices")
+        bits[ENABLES * slice_index + 2 * TAPS.index(fields[1]) + (fields[2] == "-")] = 1
+    if len(seen) != SLICES:
+        sys.exit(f"lane: tap map does not cover {SLICES} slices")
     return bits
 
 
@@ -312,7 +316,7 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="dc", 
 
     lines.append("* transmitter slice")
     ports = [f"line{j}" for j in range(16)] + ["ck2_p", "ck2_n", "ck4_p", "ck4_n", "ck8_p", "ck8_n"]
-    ports += [f"sel{k}" for k in range(96)] + [f"code{k}" for k in range(6)]
+    ports += [f"sel{k}" for k in range(SLICES * ENABLES)] + [f"code{k}" for k in range(6)]
     ports += ["iref", "pad_p", "pad_n", "vcc_die", "vdd_die", "vss_die"]
     lines.append("Xlane " + " ".join(ports) + " lane_top")
     # The power-up steps the supplies far faster than any real ramp, so the

@@ -11,7 +11,7 @@ import numpy as np
 import waveform
 
 STAGES = ("ck4", "tap", "final")
-TAPS = ("pre", "main", "post")
+TAPS = ("pre", "main", "post", "post2")
 BITS = ("msb", "lsb")
 GROUP = 8                       # columns a wrdata file
 

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 SLICES = 16
-TAPS = ("pre", "main", "post")
+TAPS = ("pre", "main", "post", "post2")
+ENABLES = 2 * len(TAPS)
 BITS = ("msb", "lsb")
 
 # clock buffers: output, bench clock, tail in mA, high level below VCC and
@@ -84,7 +85,7 @@ def netlist():
     lines = []
     ports = [f"line{j}" for j in range(16)]
     ports += ["ck2_p", "ck2_n", "ck4_p", "ck4_n", "ck8_p", "ck8_n"]
-    ports += [f"sel{k}" for k in range(6 * SLICES)]
+    ports += [f"sel{k}" for k in range(ENABLES * SLICES)]
     ports += [f"code{k}" for k in range(6)]
     ports += ["iref", "pad_p", "pad_n", "vcc", "vdd", "vss"]
 
@@ -147,7 +148,7 @@ def netlist():
                 wire(lines, f"{t}{half}{b}", WIRE_ECL)
     lines.append("")
 
-    lines.append("* final stage, drawn: six final muxes and their clock buffer")
+    lines.append("* final stage, drawn: eight final muxes and their clock buffer")
     inputs = " ".join(pair(f"{t}{half}{b}") for b in BITS for t in TAPS for half in ("e", "o"))
     outputs = " ".join(pair(f"{t}{b}") for b in BITS for t in TAPS)
     lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} vcc vss nbias vss final_stage")
@@ -158,8 +159,8 @@ def netlist():
 
     lines.append("* static controls")
     for s in range(SLICES):
-        for k in range(6):
-            lines.append(f"Xsel{s}_{k} sel{6 * s + k} vdd vcc vss en{s}_{k} static_ls")
+        for k in range(ENABLES):
+            lines.append(f"Xsel{s}_{k} sel{ENABLES * s + k} vdd vcc vss en{s}_{k} static_ls")
     for k in range(6):
         lines.append(f"Xcode{k} code{k} vdd vcc vss trim{k} static_ls")
     lines.append("Xtrim " + " ".join(f"trim{k}" for k in range(6)) + " itail_l nbias vcc vss trim_dac")
@@ -167,7 +168,7 @@ def netlist():
 
     lines.append("* switch matrix and driver slices")
     for s in range(SLICES):
-        enables = " ".join(f"en{s}_{k}" for k in range(6))
+        enables = " ".join(f"en{s}_{k}" for k in range(ENABLES))
         for b in BITS:
             taps = " ".join(pair(f"{t}{b}") for t in TAPS)
             lines.append(f"Xpd{b}{s} {taps} {enables} {pair(f'd{b}{s}')} vcc vss nbias predriver")
