@@ -122,3 +122,33 @@ def test_stage_without_capture_fails():
     table = {"v(d_p)-v(d_n)": data_wave(TIMES, LATCH_CHANGES), "v(c_p)-v(c_n)": clock_wave(TIMES)}
     with pytest.raises(crossings.CrossingError, match="tap, final"):
         crossings.stage_margins(TIMES, table, [capture])
+
+
+# -----------------------------------------------------------------------------
+# Final-mux capture points
+# -----------------------------------------------------------------------------
+
+def selector_nodes(separator=".", taps=crossings.TAPS):
+    nodes = {"xlane.xfinal.c8f_p", "xlane.xfinal.c8f_n"}
+    for bit in ("msb", "lsb"):
+        for tap in taps:
+            for half in ("e", "o"):
+                for side in ("p", "n"):
+                    nodes.add(f"xlane.xfinal.xfinal{tap}{bit}{separator}{half}_buf_{side}")
+    return nodes
+
+
+@pytest.mark.parametrize("separator", [".", "_"])
+def test_eight_final_muxes_two_halves_each(separator):
+    captures = crossings.final_selectors(selector_nodes(separator))
+    assert len(captures) == 16
+    assert {capture.instance for capture in captures} >= {"xfinal.xfinalpost2msb.e", "xfinal.xfinalpost2lsb.o"}
+    post2 = next(capture for capture in captures if capture.instance == "xfinal.xfinalpost2lsb.o")
+    assert post2.data == (f"xlane.xfinal.xfinalpost2lsb{separator}o_buf_p",
+                          f"xlane.xfinal.xfinalpost2lsb{separator}o_buf_n")
+    assert (post2.opens, post2.closes) == (-1, +1)
+
+
+def test_final_stage_without_post2_mux_fails():
+    with pytest.raises(crossings.CrossingError, match="xfinalpost2msb"):
+        crossings.final_selectors(selector_nodes(taps=("pre", "main", "post")))

@@ -82,6 +82,56 @@ def test_branch_ck2_levels():
 
 
 # -----------------------------------------------------------------------------
+# Tap enables
+# -----------------------------------------------------------------------------
+
+FOUR_TAPS = ["0 pre -"] + [f"{k} main +" for k in range(1, 11)] + [f"{k} post -" for k in range(11, 15)]
+
+
+def map_file(tmp_path, lines):
+    path = tmp_path / "tap_map.txt"
+    path.write_text("# four taps\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_tap_enables_four_taps(tmp_path):
+    bits = lane.tap_enables(map_file(tmp_path, FOUR_TAPS + ["15 post2 -"]))
+    assert len(bits) == 128 and sum(bits) == 16
+    assert bits[0:8] == [0, 1, 0, 0, 0, 0, 0, 0]
+    assert bits[8:16] == [0, 0, 1, 0, 0, 0, 0, 0]
+    assert bits[88:96] == [0, 0, 0, 0, 0, 1, 0, 0]
+    assert bits[120:128] == [0, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_tap_enables_post2_plus_is_not_post_plus(tmp_path):
+    post2 = lane.tap_enables(map_file(tmp_path, FOUR_TAPS + ["15 post2 +"]))
+    post = lane.tap_enables(map_file(tmp_path, FOUR_TAPS + ["15 post +"]))
+    assert [k for k in range(120, 128) if post2[k]] == [126]
+    assert [k for k in range(120, 128) if post[k]] == [124]
+
+
+@pytest.mark.parametrize("last", ["15 post3 -", "15 post2", "15 post2 +-", "16 post2 -", "x post2 -", "14 post -"])
+def test_tap_enables_bad_map_fails(tmp_path, last):
+    with pytest.raises(SystemExit):
+        lane.tap_enables(map_file(tmp_path, FOUR_TAPS + [last]))
+
+
+def test_tap_enables_missing_slice_fails(tmp_path):
+    with pytest.raises(SystemExit, match="16 slices"):
+        lane.tap_enables(map_file(tmp_path, FOUR_TAPS))
+
+
+def test_deck_ports_carry_every_enable(tmp_path):
+    branch_figures = {"rout_ohm": 900.0, "rise_ps": 60.0, "fall_ps": 60.0, "delay_ps": 350.0}
+    lines = lane.build_deck("header", "netlist", branch_figures, lane.pam4.symbols(16), 2.5, 1.2, 27)
+    instance = next(line for line in lines if line.startswith("Xlane "))
+    ports = instance.split()[1:-1]
+    assert [port for port in ports if port.startswith("sel")] == [f"sel{k}" for k in range(128)]
+    registers = [line for line in lines if line.startswith("Rsel")]
+    assert len(registers) == 128
+
+
+# -----------------------------------------------------------------------------
 # Lane timing
 # -----------------------------------------------------------------------------
 
