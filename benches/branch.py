@@ -61,6 +61,7 @@ CK2_SWING = 0.6                 # peak to peak, differential
 CK2_EDGE = 40e-12 / 0.6         # 40 ps 20-80 %
 CK2_LANE_PAIRS = 30             # clock pairs on the lane's ck2 buffer beyond this bench's two
 CK2_WIRE = 20e-15               # the lane's wire load estimate a side
+FIRST_STAGE_UNITS = 4           # tail units of the lane's first ECL stage
 
 POWER_FROM = 8e-9
 
@@ -70,10 +71,10 @@ POWER_FROM = 8e-9
 # under VCC, so no stand-in sets a worst figure. The cell goes in a file of
 # its own so that the start copy switches its self-heating off with the rest.
 CLOCK_LOAD = """* clock_pair_load  one lane clock pair on the ck2 buffer
-.subckt clock_pair_load ck_p ck_n collector vss bias
+.subckt clock_pair_load ck_p ck_n collector vss bias units=8
 XQ1  collector  ck_p  tail  vss  npn13G2  Nx=1
 XQ2  collector  ck_n  tail  vss  npn13G2  Nx=1
-XM1  tail  bias  vss  vss  sg13_hv_nmos  w=80u  l=0.5u  ng=8
+XM1  tail  bias  vss  vss  sg13_hv_nmos  w={units*10u}  l=0.5u  ng={units}
 .ends clock_pair_load
 """
 
@@ -185,18 +186,18 @@ def main_deck(header, netlist, extra, words, vdd):
         "",
         "* first ECL latch, open while ck2 is low",
         "Xclock   ck2_p  ck2_n  ck2_buf_p  ck2_buf_n  vcc  0  nbias  ckbuf",
-        "Xlatch   shift_p  shift_n  ck2_buf_n  ck2_buf_p  q_p  q_n  vcc  0  nbias  ecl_latch",
+        f"Xlatch   shift_p  shift_n  ck2_buf_n  ck2_buf_p  q_p  q_n  vcc  0  nbias  ecl_latch units={FIRST_STAGE_UNITS}",
         "",
         "* next stage, two Nx=1 bases like the selector pair it feeds in the lane",
-        "Xslave   q_p  q_n  ck2_buf_p  ck2_buf_n  slave_p  slave_n  vcc  0  nbias  ecl_latch",
+        f"Xslave   q_p  q_n  ck2_buf_p  ck2_buf_n  slave_p  slave_n  vcc  0  nbias  ecl_latch units={FIRST_STAGE_UNITS}",
         "",
         "* the rest of the lane's ck2 load, clock_pair_load from CLOCK_LOAD",
         "Vstand  stand_collector  0  {vcc-0.75}",
         f"Cwck2p  ck2_buf_p  0  {CK2_WIRE:.3g}",
         f"Cwck2n  ck2_buf_n  0  {CK2_WIRE:.3g}",
     ]
-    lines += [f"Xck2load{k}  ck2_buf_p  ck2_buf_n  stand_collector  0  nbias  clock_pair_load"
-              for k in range(CK2_LANE_PAIRS)]
+    lines += [f"Xck2load{k}  ck2_buf_p  ck2_buf_n  stand_collector  0  nbias  clock_pair_load "
+              f"units={FIRST_STAGE_UNITS}" for k in range(CK2_LANE_PAIRS)]
     return lines
 
 

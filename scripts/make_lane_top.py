@@ -19,6 +19,10 @@ CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.60, 0.22),
                  ("c4",  "ck4", 4,  0.60, 0.22),
                  ("c8t", "ck8", 6,  0.65, 0.26))
 
+# first ECL stage latch tail, in 0.1 mA units; 4 Gb/s out leaves it half
+# the second stage's current at the same swing
+FIRST_STAGE_UNITS = 4
+
 # wire load estimates, farads a side
 WIRE_LINE = 10e-15
 WIRE_ECL = 8e-15
@@ -126,7 +130,8 @@ def netlist():
         for j in range(4):
             a, bb = f"ls{base + j}", f"ls{base + j + 4}"
             out = f"s1{b}{j}"
-            lines.append(f"Xs1{b}{j} {pair(a)} {pair(bb)} {pair('c2')} {pair(out)} vcc vss nbias ecl_mux2")
+            lines.append(f"Xs1{b}{j} {pair(a)} {pair(bb)} {pair('c2')} {pair(out)} vcc vss nbias ecl_mux2 "
+                         f"units={FIRST_STAGE_UNITS}")
             wire(lines, out, WIRE_ECL)
     lines.append("")
 

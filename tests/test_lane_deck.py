@@ -187,3 +187,15 @@ def test_supply_groups_match_the_top_level():
     assert lane.METER_OHM == generator.METER_OHM
     with open(os.path.join(ROOT, "benches", "lane_top.sp")) as handle:
         assert handle.read() == generator.netlist()
+
+
+def test_branch_first_latch_matches_the_lane_first_stage():
+    spec = importlib.util.spec_from_file_location("make_lane_top", os.path.join(ROOT, "scripts", "make_lane_top.py"))
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    units = f"units={generator.FIRST_STAGE_UNITS}"
+    first = [line for line in generator.netlist().splitlines() if line.startswith("Xs1")]
+    assert len(first) == 8 and all(line.endswith(units) for line in first)
+    lines = branch.main_deck("header", "netlist", [], [[0] * 8, [1] * 8], 1.2)
+    for name in ("Xlatch ", "Xslave ", "Xck2load0 "):
+        assert next(line for line in lines if line.startswith(name)).endswith(units)
