@@ -589,6 +589,7 @@ def main(argv=None):
     print("\n".join(crossing_lines))
     print(f"trim final state: {trim_logic.state_name(logic['final_state'])}")
     print("\n".join(npn_stress.report_lines(stress)))
+    print(f"cpu_transistor_minutes = {cpu_seconds() / 60:.2f}")
     sys.stdout.flush()
 
     import plot_eye
