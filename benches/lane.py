@@ -200,6 +200,12 @@ def tap_enables(path):
     return bits
 
 
+def taps_in_use(enables):
+    """Final-mux enables mux_on[t] as the logic sets them: tap t carries a slice."""
+    return [int(any(enables[ENABLES * s + 2 * t + sign] for s in range(SLICES) for sign in (0, 1)))
+            for t in range(len(TAPS))]
+
+
 # The clocks and lines are smooth functions of time rather than PULSE and PWL
 # sources. Every corner of a PULSE or PWL waveform is a breakpoint at which the
 # simulator restarts with a tiny step, and the lane's 38 sources put one about
@@ -292,8 +298,11 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="dc", 
     lines.append("* register bits, logic outputs through 1 k")
     lines.append(f"Vreg_high reg_high 0 {vdd}")
     lines.append("Vreg_low reg_low 0 0")
-    for k, bit in enumerate(tap_enables(ROOT / "settings" / "tap_map.txt")):
+    enables = tap_enables(ROOT / "settings" / "tap_map.txt")
+    for k, bit in enumerate(enables):
         lines.append(f"Rsel{k} {'reg_high' if bit else 'reg_low'} sel{k} 1k")
+    for t, bit in enumerate(taps_in_use(enables)):
+        lines.append(f"Rmux_on{t} {'reg_high' if bit else 'reg_low'} mux_on{t} 1k")
     for k in range(6):
         bit = (code >> k) & 1
         lines.append(f"Rcode{k} {'reg_high' if bit else 'reg_low'} code{k} 1k")
@@ -316,7 +325,8 @@ def build_deck(header, netlist, branch, symbols, vcc, vdd, code, coupling="dc", 
 
     lines.append("* transmitter slice")
     ports = [f"line{j}" for j in range(16)] + ["ck2_p", "ck2_n", "ck4_p", "ck4_n", "ck8_p", "ck8_n"]
-    ports += [f"sel{k}" for k in range(SLICES * ENABLES)] + [f"code{k}" for k in range(6)]
+    ports += [f"sel{k}" for k in range(SLICES * ENABLES)] + [f"mux_on{t}" for t in range(len(TAPS))]
+    ports += [f"code{k}" for k in range(6)]
     ports += ["iref", "pad_p", "pad_n", "vcc_die", "vdd_die", "vss_die"]
     lines.append("Xlane " + " ".join(ports) + " lane_top")
     # The power-up steps the supplies far faster than any real ramp, so the
@@ -420,7 +430,8 @@ def transistor_lane(run_dir, header, netlist, branch, symbols, vcc, vdd, code, s
     body = "\n".join(lines) + "\n"
     saves, stress = npn_stress.control_lines(body, base=run_dir, vectors=SAVED + list(METERS.values()))
     npns, _ = npn_stress.find_devices(body, base=run_dir)
-    captures = crossings.lane_captures(npns)
+    in_use = taps_in_use(tap_enables(ROOT / "settings" / "tap_map.txt"))
+    captures = crossings.lane_captures(npns, taps=[tap for tap, on in zip(TAPS, in_use) if on])
     crossing_lines, columns = crossings.control_lines(captures)
     window = (SETTLE + 2e-9, stop - 0.5e-9)
     deck = run_dir / "lane.sp"

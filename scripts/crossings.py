@@ -50,14 +50,14 @@ def latches(npns, prefix):
     return found
 
 
-def final_selectors(nodes, top="xlane.xfinal"):
-    """E and O halves of each final mux, by net name in the schematic or the extracted block."""
+def final_selectors(nodes, top="xlane.xfinal", taps=TAPS):
+    """E and O halves of each final mux of the taps given, by net name in the schematic or the extracted block."""
     captures = []
     clock = (f"{top}.c8f_p", f"{top}.c8f_n")
     if not set(clock) <= nodes:
         raise CrossingError(f"no final-stage clock {clock[0]} among the saved nodes")
     for bit in BITS:
-        for tap in TAPS:
+        for tap in taps:
             mux = f"xfinal{tap}{bit}"
             for half, opens in (("e", +1), ("o", -1)):
                 for separator in (".", "_"):
@@ -70,8 +70,8 @@ def final_selectors(nodes, top="xlane.xfinal"):
     return captures
 
 
-def lane_captures(npns):
-    """Second ECL stage and tap-chain latches, and the final-mux selectors."""
+def lane_captures(npns, taps=TAPS):
+    """Second ECL stage and tap-chain latches, and the selectors of the final muxes switched on."""
     captures = []
     for stage, prefix in (("ck4", "xlane.xs2"), ("tap", "xlane.xchain")):
         found = latches(npns, prefix)
@@ -81,7 +81,7 @@ def lane_captures(npns):
             instance = parent.removeprefix("xlane.")
             captures.append(Capture(stage, instance, data, clock, -1, -1))
     nodes = {node.lower() for device in npns for node in device[1:]}
-    return captures + final_selectors(nodes)
+    return captures + final_selectors(nodes, taps=taps)
 
 
 # -----------------------------------------------------------------------------

@@ -42,7 +42,7 @@ SUPPLY_GROUPS = (("driver",          ("Xslice",)),
                  ("clock_buffers",   ("Xckbuf_",)),
                  ("trim_dac",        ("Xtrim",)),
                  ("bias",            ("Xbias",)),
-                 ("static_controls", ("Xsel", "Xcode")),
+                 ("static_controls", ("Xsel", "Xcode", "Xmuxon")),
                  ("other",           ("X",)))
 
 
@@ -90,6 +90,7 @@ def netlist():
     ports = [f"line{j}" for j in range(16)]
     ports += ["ck2_p", "ck2_n", "ck4_p", "ck4_n", "ck8_p", "ck8_n"]
     ports += [f"sel{k}" for k in range(ENABLES * SLICES)]
+    ports += [f"mux_on{t}" for t in range(len(TAPS))]
     ports += [f"code{k}" for k in range(6)]
     ports += ["iref", "pad_p", "pad_n", "vcc", "vdd", "vss"]
 
@@ -156,7 +157,8 @@ def netlist():
     lines.append("* final stage, drawn: eight final muxes and their clock buffer")
     inputs = " ".join(pair(f"{t}{half}{b}") for b in BITS for t in TAPS for half in ("e", "o"))
     outputs = " ".join(pair(f"{t}{b}") for b in BITS for t in TAPS)
-    lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} vcc vss nbias vss final_stage")
+    enables = " ".join(f"on_{t}" for t in TAPS)
+    lines.append(f"Xfinal {inputs} {pair('ck8')} {outputs} {enables} vcc vss nbias vss final_stage")
     for b in BITS:
         for t in TAPS:
             wire(lines, f"{t}{b}", WIRE_PREDRIVER_BUS)
@@ -166,6 +168,8 @@ def netlist():
     for s in range(SLICES):
         for k in range(ENABLES):
             lines.append(f"Xsel{s}_{k} sel{ENABLES * s + k} vdd vcc vss en{s}_{k} static_ls")
+    for t, tap in enumerate(TAPS):
+        lines.append(f"Xmuxon_{tap} mux_on{t} vdd vcc vss on_{tap} static_ls")
     for k in range(6):
         lines.append(f"Xcode{k} code{k} vdd vcc vss trim{k} static_ls")
     lines.append("Xtrim " + " ".join(f"trim{k}" for k in range(6)) + " itail_l nbias vcc vss trim_dac")

@@ -152,3 +152,9 @@ def test_eight_final_muxes_two_halves_each(separator):
 def test_final_stage_without_post2_mux_fails():
     with pytest.raises(crossings.CrossingError, match="xfinalpost2msb"):
         crossings.final_selectors(selector_nodes(taps=("pre", "main", "post")))
+
+
+def test_final_muxes_switched_off_are_not_captured():
+    captures = crossings.final_selectors(selector_nodes("."), taps=("pre", "main", "post"))
+    assert len(captures) == 12
+    assert not any("post2" in capture.instance for capture in captures)

@@ -131,6 +131,31 @@ def test_deck_ports_carry_every_enable(tmp_path):
     assert len(registers) == 128
 
 
+def test_final_mux_enables_follow_the_taps_in_use(tmp_path):
+    bits = lane.tap_enables(map_file(tmp_path, FOUR_TAPS + ["15 post -"]))
+    assert lane.taps_in_use(bits) == [1, 1, 1, 0]
+    bits = lane.tap_enables(map_file(tmp_path, FOUR_TAPS + ["15 post2 +"]))
+    assert lane.taps_in_use(bits) == [1, 1, 1, 1]
+    main_only = [0] * 128
+    for s in range(16):
+        main_only[8 * s + 2] = 1
+    assert lane.taps_in_use(main_only) == [0, 1, 0, 0]
+    minus_only = [0] * 128
+    minus_only[8 * 3 + 7] = 1
+    assert lane.taps_in_use(minus_only) == [0, 0, 0, 1]
+
+
+def test_deck_drives_the_final_mux_enables(tmp_path):
+    branch_figures = {"rout_ohm": 900.0, "rise_ps": 60.0, "fall_ps": 60.0, "delay_ps": 350.0}
+    lines = lane.build_deck("header", "netlist", branch_figures, lane.pam4.symbols(16), 2.5, 1.2, 27)
+    instance = next(line for line in lines if line.startswith("Xlane "))
+    ports = instance.split()[1:-1]
+    assert [port for port in ports if port.startswith("mux_on")] == [f"mux_on{t}" for t in range(4)]
+    expected = lane.taps_in_use(lane.tap_enables(lane.ROOT / "settings" / "tap_map.txt"))
+    for t, bit in enumerate(expected):
+        assert f"Rmux_on{t} {'reg_high' if bit else 'reg_low'} mux_on{t} 1k" in lines
+
+
 # -----------------------------------------------------------------------------
 # Lane timing
 # -----------------------------------------------------------------------------
