@@ -289,11 +289,13 @@ def build(header, netlist, vcc, counts=FIT_MAP, symbols=None, code=TRIM_CODE,
     lines.append(f"Xfinal {inputs} ck8_p ck8_n {outputs} {enables} vcc {ground} nbias {ground} final_stage")
     lines.append("")
 
-    # A run that alters the map keeps every final mux on.
-    lines.append("* final-mux enables, on for each tap that carries a slice")
-    for tap, count in zip(TAPS, counts):
-        rail = "vcc" if count or register_sources else ground
-        lines.append(f"Ron_{tap} on_{tap} {rail} {REGISTER_OHM:g}")
+    # Every final mux runs here, those of unused taps too, which the lane
+    # switches off. The pad does not see them, the supply sees a little more
+    # switching current, and an operating point with six muxes off (the IBIS
+    # decks' main-only map) failed gmin and source stepping.
+    lines.append("* final-mux enables, all on")
+    for tap in TAPS:
+        lines.append(f"Ron_{tap} on_{tap} vcc {REGISTER_OHM:g}")
     lines.append("")
 
     lines.append("* register bits, logic outputs through 1 k")

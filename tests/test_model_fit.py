@@ -219,12 +219,11 @@ def test_fit_deck_enables_and_post2_wiring(tmp_path):
     assert words[9:17] == [f"en15_{k}" for k in range(8)]
 
 
-def test_final_mux_of_an_unused_tap_is_off(tmp_path):
+def test_every_final_mux_runs_in_the_decks(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* empty\n")
     netlist.write_text("* empty\n")
-    text, _ = model_deck.build(header, netlist, 2.5, counts=(-1, 11, -4, 0))
-    assert "Ron_post2 on_post2 0 1000" in text
-    assert "Ron_pre on_pre vcc 1000" in text and "Ron_post on_post vcc 1000" in text
-    text, _ = model_deck.build(header, netlist, 2.5, counts=(-1, 11, -4, 0), register_sources=True)
-    assert "Ron_post2 on_post2 vcc 1000" in text
+    for counts in ((-1, 11, -4, 0), (0, 16, 0, 0)):
+        text, _ = model_deck.build(header, netlist, 2.5, counts=counts)
+        for tap in model_deck.TAPS:
+            assert f"Ron_{tap} on_{tap} vcc 1000" in text
