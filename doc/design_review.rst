@@ -348,10 +348,13 @@ Figures of the runs that cover them are in the datasheet.
      - The eight-mux budget of 94 mA was what six muxes draw, which would slow each selector's
        edge to about 25 ps at slow.
      - blocks the final stage's edge row
-     - About 115 mA for eight muxes and their buffer, held by the lane's group currents, with
-       savings elsewhere to keep the slice under 19 pJ/bit. The eight-mux stage is not built yet.
-     - The final stage's group current in the lane (104.5 mA at typical for six muxes and the
-       buffer) and the energy row at typical.
+     - Eight muxes at 9 mA into the same 26 ohm loads (the edge follows the load, not the tail),
+       input buffers at 1.2 mA, 106.8 mA for the block with all eight on at typical. The post2
+       tap carries no slice with the chosen map, so its two muxes are switched off by the logic's
+       ``mux_on`` (24.4 mA less), and the first ECL stage runs at 4 tail units (12.4 mA less).
+     - The final stage's edge row at four corners (22.28 ps at slow, extracted), its rail check's
+       currents with all on and post2 off, the lane's group currents and the energy row at
+       typical.
    * - P3
      - One diodevdd_2kv of about 8.3 ohm leaves the pad about 10 V over VCC at 2 kV, against a
        BVcbo of 3.8 V.
