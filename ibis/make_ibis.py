@@ -61,10 +61,11 @@ EDGE_SPAN   = 8
 WAVE_SYMBOLS = [LOW] * 2 + [HIGH] * EDGE_SPAN + [LOW] * EDGE_SPAN
 WAVE_TAIL   = 0.1e-9
 
-# The driver's sweeps stop at DRIVER_LOW: below about -2.2 V the forward
-# base-collector junctions of the 32 driver HBTs carry over 0.7 A from VCC
-# and the sweep finds no operating point with self-heating on.
-DRIVER_LOW  = -2.0
+# The driver's sweeps stop at DRIVER_LOW: below about -1.9 V the forward
+# base-collector junctions of the 32 driver HBTs carry over 0.6 A from VCC
+# and the sweep finds no operating point with self-heating on (at fast with
+# the eight-mux final stage, -2.0 V failed).
+DRIVER_LOW  = -1.8
 CLAMP_LOW   = -3.1
 CLAMP_HIGH  = 5.5
 CLAMP_STEP  = 0.025
@@ -724,8 +725,8 @@ def ibis_text(figures, windows):
         "| is counted twice.",
         "|",
         f"| The driver tables start at {DRIVER_LOW:.1f} V on the pin, not at -VCC. Below",
-        "| about -2.2 V the forward base-collector junctions of the driver HBTs",
-        "| carry over 0.7 A from VCC and the transistor model finds no operating",
+        "| about -1.9 V the forward base-collector junctions of the driver HBTs",
+        "| carry over 0.6 A from VCC and the transistor model finds no operating",
         "| point with self-heating on.",
         "|",
         "| C_comp is the driver node a side, from its differential admittance over",
