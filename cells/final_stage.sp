@@ -11,11 +11,13 @@
 * device stands in series with the tails. The mux's own gate line takes the
 * shared bias through XMP, which carries no DC current, and XMG grounds it
 * when on is low.
+* A tap turning on takes its gate charge from the shared line, which dips
+* about 90 mV for some tens of ns. The enables are static, set with the tap map.
 
-XMI1  off        on    vcc   vcc  sg13_hv_pmos w=2u l=0.5u  ; drives XMG's gate only
-XMI2  off        on    vss   vss  sg13_hv_nmos w=2u l=0.5u  ; as XMI1
-XMP   tail_gate  on    bias  vss  sg13_hv_nmos w=2u l=2u    ; long, so a tap turning on pulls the shared line down 31 mV at 125 C, not 81
-XMG   tail_gate  off   vss   vss  sg13_hv_nmos w=2u l=0.5u  ; grounds the gate line; its leakage drops under 1 uV across XMP when on
+XMI1  off        on    vcc   vcc  sg13_hv_pmos w=2u l=0.5u        ; drives XMG's gate only
+XMI2  off        on    vss   vss  sg13_hv_nmos w=2u l=0.5u        ; as XMI1
+XMP   tail_gate  on    bias  vss  sg13_hv_nmos w=10u l=0.5u ng=5  ; wide, as its source sits 1 V up; the line settles in ns, not 0.1 us
+XMG   tail_gate  off   vss   vss  sg13_hv_nmos w=2u l=0.5u        ; grounds the gate line; its leakage drops under 1 uV across XMP when on
 
 * -----------------------------------------------------------------------------
 * Input buffers

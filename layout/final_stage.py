@@ -373,7 +373,7 @@ def enable(d, cell):
     cuts("Via2", 24.6, GATE_LINE[0], 25.2, GATE_LINE[1])
 
     # pass device from the shared line to the gate line
-    passing = d.mos(cell, "nmosHV", 2, 2, 1, 30.5, ENABLE_HIGH)
+    passing = d.mos(cell, "nmosHV", 10, 0.5, 5, 30.5, ENABLE_HIGH)
     box("Metal3", 30.5, passing["s"][1], 31.1, BIAS_LINE[1])
     cuts("Via2", 30.5, passing["s"][1], 31.1, passing["s"][3])
     cuts("Via2", 30.5, BIAS_LINE[0], 31.1, BIAS_LINE[1])
