@@ -452,19 +452,27 @@ current was cut from the six-mux stage's 12 mA at the same loads, and its swing 
 A mux whose tap carries no slice is switched off by its enable (``on_pre`` to ``on_post2``, one for
 the MSB and LSB mux of a tap, from the logic's ``mux_on`` through ``static_ls``, high at VCC = on).
 The enable acts on the tail gates, so no device is in series with a tail. Each mux has its own gate
-line for its selector tail, its two input-buffer tails and both keep-alives. A pass nMOS (2 um by
-2 um, gate on the enable) joins it to the block's ``tail_bias`` and carries no DC current, and a
-small nMOS driven by an inverter in the VCC domain grounds it when the enable is low. An off mux
-draws 39 pA at typical and 6.2 nA at slow from VCC (schematic, operating point), and both its
-outputs rise to VCC. Switching the post2 tap off takes 24.4 mA off the block at typical (21.4 to
-27.1 mA over the corners; rail check of ``signoff run signoff/final_stage.toml`` at commit ba9440b,
-extracted). When a tap turns on, its two gate lines take their charge from ``tail_bias``, which
-dips 31 mV at slow and 35 mV at cold and pulls the other muxes' current down by up to 3.7 and
-4.6 %. After 0.4 us the other muxes are within 0.25 % and the new tap within 1 % of their final
-current (schematic transient, enable through 50 kohm, clocks held). The enable is a static setting,
-loaded with the tap map. With the enables high the mux's current, edges and stress are those of the
-mux without enable, 15.82 against 15.83 ps and 0.370 against 0.369 V Vbc at typical on the
-schematic.
+line for its selector tail, its two input-buffer tails and both keep-alives. A pass nMOS (10 um by
+0.5 um, gate on the enable) joins it to the block's ``tail_bias`` and carries no DC current, and a
+small nMOS driven by an inverter in the VCC domain grounds it when the enable is low. The pass
+device is wide because its source sits about 1 V above the substrate, which leaves it only 0.3 V of
+overdrive. An off mux draws 39 pA at typical and 6.2 nA at slow from VCC (schematic, operating
+point), and both its outputs rise to VCC. Switching the post2 tap off takes 24.4 mA off the block at
+typical (21.4 to 27.1 mA over the corners; rail check of ``signoff run signoff/final_stage.toml``,
+extracted).
+
+When a tap turns on, its two gate lines take their charge from ``tail_bias``, which dips 92 mV at
+slow and 84 mV at cold and pulls the other muxes' current down by up to 33 and 48 %. The new gate
+lines reach half their level within about 4 ns of the enable and follow ``tail_bias`` within 10 mV
+after 12 to 17 ns. Every mux is within 1 % of its final current 46 ns (slow) and 35 ns (cold) after
+the enable, and within 0.1 % after 70 and 52 ns, which is set by the bias copy recharging the shared
+line (schematic transient, enable through 50 kohm, clocks held). The enable is a static setting,
+loaded with the tap map, and the tap load settles for 256 ns before the PRBS self-check. A tap map
+written in mission therefore disturbs the other taps for about 50 ns. From a cold start the muxes
+reach 96.4 % (cold) and 93.5 % (slow) of their current within the 40 ns power-up of the lane
+testbench (98.9 % at cold without the enable). With the enables high the mux's current, edges and
+stress are those of the mux without enable (107.08 against 107.14 mA for the block at typical,
+extracted).
 
 5.3 Gearbox crossing
 ^^^^^^^^^^^^^^^^^^^^
@@ -1432,7 +1440,7 @@ parallel gate fingers of each device merged (``make extract``, section 19).
 edge row and two rail rows.
 
 The block is 587 um by 110 um (64,570 um² as signoff measures it, ``signoff run
-signoff/final_stage.toml`` at commit ba9440b). A 20 um column at its left end holds the tail bias
+signoff/final_stage.toml`` at commit 379af08). A 20 um column at its left end holds the tail bias
 copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed eight times: the four
 MSB muxes (pre, main, post, post2) left of a 96 um column that holds the clock buffer, the four LSB
 muxes right of it. The 32 data inputs enter on Metal1 at the bottom edge, facing the tap latches,
@@ -1458,19 +1466,23 @@ top.
 
 VCC runs on TopMetal1 along the top and bottom and VSS on TopMetal1 over the tails, each strapped on
 TopMetal2 (section 12.1). Each mux takes 9 mA in its selector, 1.2 mA in each input buffer and
-0.3 mA in each keep-alive at the mirror ratio. With all eight muxes on, the block takes 106.8 mA at
-typical, 96.9 mA at slow, 93.4 mA at cold and 120.0 mA at fast (edge bench, extracted, mean over the
+0.3 mA in each keep-alive at the mirror ratio. With all eight muxes on, the block takes 107.1 mA at
+typical, 97.0 mA at slow, 93.7 mA at cold and 120.4 mA at fast (edge bench, extracted, mean over the
 run), within the 115 mA that the architecture allows at typical. With the chosen map the post2 tap
 is off and the block takes about 24 mA less (section 5.2). The selector loads carry about 0.8 mA/um
 settled at fast (about 10.5 mA in 13 um), under rppd's 1.2 mA/um.
 
 The wiring capacitance of the extracted netlist is given below (``signoff run
-signoff/final_stage.toml`` at commit ba9440b).
+signoff/final_stage.toml`` at commit 379af08). Magic extracts each rppd resistor with its body as a
+node of its own that joins no terminal and carries the wiring capacitance over the resistor, so the
+extracted netlist ends with a 1e15 ohm card for each of the 77 resistors. Grounding those bodies, or
+folding them onto each resistor's two ends, cut the edge bench's CPU time by 15 to 18 % in a copy
+and moved the edge by under 0.02 ps; the netlist is simulated as extracted.
 
 ======================================  ===============
 Net                                     Capacitance
 ======================================  ===============
-All wiring (``final_stage.wiring_fF``)  5,629 fF
+All wiring (``final_stage.wiring_fF``)  5,644 fF
 c8f_p, c8f_n (of which to each other)   140.6, 159.0 fF
                                         (21.5 fF)
 Each output side                        27.2 to 27.6 fF
@@ -1486,14 +1498,14 @@ pairs and the 250 fF bus estimate. All eight muxes switch together. The deck sou
 measures from ``benches/final_stage_edges.sp`` and its stress print from
 ``benches/final_stage_stress.sp``, and it also prints the spread of the eight output crossings and
 the block's VCC current. The row is given below on the schematic (``signoff sim`` at commit
-2ba8060) and on the extracted netlist (``signoff run signoff/final_stage.toml`` at commit ba9440b).
+2ba8060) and on the extracted netlist (``signoff run signoff/final_stage.toml`` at commit 379af08).
 
 =======  ==============  ==============  =================
 Corner   Schematic (ps)  Extracted (ps)  Crossing spread,
                                          extracted (ps)
 =======  ==============  ==============  =================
-typical  15.82           17.26           0.020
-slow     20.54           22.28           0.055
+typical  15.82           17.27           0.020
+slow     20.54           22.26           0.055
 cold     16.79           18.36           0.021
 fast     12.83           14.39           0.005
 =======  ==============  ==============  =================
@@ -1508,18 +1520,18 @@ npn13G2 are given below (extracted, same run).
 =======  ===========  ============  ===========  =====================
 Corner   Vbc max (V)  Place         Vce min (V)  Place
 =======  ===========  ============  ===========  =====================
-typical  0.346        input buffer  0.506        deselected data pair
-slow     0.331        input buffer  0.432        deselected data pair
-cold     0.360        clock pair    0.582        input buffer
-fast     0.355        input buffer  0.547        input buffer
+typical  0.347        input buffer  0.506        deselected data pair
+slow     0.332        input buffer  0.432        deselected data pair
+cold     0.358        clock pair    0.581        input buffer
+fast     0.356        input buffer  0.546        input buffer
 =======  ===========  ============  ===========  =====================
 
 At the crossed corner slow_cold_high (ss, wcs, -40 °C, VCC 2.625 V) the bench reads 16.57 ps and
 0.395 V Vbc at an input buffer on the schematic, and the final-mux data pairs alone reach 0.274 V
 (schematic) and 0.261 V (extracted) Vbc (``signoff sim`` with ``--at vcc=2.625`` at the cold
 corner, commit 12d8de1, before the enables). The bench takes 1.2 to 1.6 CPU minutes a corner on the
-schematic and 2.4 to 3.5 on the extracted netlist, over the 2 of the architecture, because the 256
-running predriver devices of its load dominate, and the block's sign-off takes about 13.6 CPU
+schematic and 2.3 to 3.5 on the extracted netlist, over the 2 of the architecture, because the 256
+running predriver devices of its load dominate, and the block's sign-off takes about 14.7 CPU
 minutes.
 
 12.1 Supply rails and tail bias
@@ -1567,8 +1579,9 @@ of a switched-off tap (``off_tap_current_ua``). Sheet and via resistances
 are the kit's typical values at typical and fast and the maxima of the SG13G2 Process
 Specification (sections 2.13 and 2.14) at slow and cold, scaled with temperature. The rows
 ``final_stage_vcc_drop`` and ``final_stage_vss_rise`` hold the worst VCC drop and VSS rise at most
-10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commit ba9440b,
-extracted layout, last line ``SIGNOFF PASS``), with those of the six-mux block's first drawing, whose
+10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commits ba9440b and 379af08, which
+gave the same figures, extracted layout, last line ``SIGNOFF PASS``), with those of the six-mux
+block's first drawing, whose
 TopMetal1 rails had one pin each at the left end (rail check on the GDS of commit 725b06f).
 
 =============================================  =======  ======  ======  ======

@@ -1095,9 +1095,19 @@ muxes.
        beyond its own active, and DRC failed TGO.b in all eight muxes.
      - ntap moved 0.5 um away from the pMOS and its well widened.
    * - ``final_stage`` enable, pass device
-     - With a 0.5 um pass device a tap turning on pulled the shared ``tail_bias`` line 81 mV down
-       and the other muxes' current 14.5 % down for a while (schematic transient at slow).
-     - 2 um long, 31 to 35 mV and at most 4.6 %, recovered within 0.4 us.
+     - With a 2 um by 2 um pass device, chosen because a 2 um by 0.5 um one pulled the shared
+       ``tail_bias`` line 81 mV down when a tap turned on, each mux's gate line charged with a time
+       constant of about 0.1 us, because the device's source sits 1 V above the substrate. The muxes
+       were only partly on after the lane testbench's 40 ns power-up, and the final stage drew
+       33.5 mA instead of about 85 mA (lane at typical, eyes 44.6 mV and 0.276 UI).
+     - Pass device 10 um by 0.5 um. The gate lines settle with the shared line (1 % in 35 to 46 ns
+       after an enable), at the price of an 84 to 92 mV dip of ``tail_bias`` when a tap turns on,
+       which only a map change causes.
+   * - Extracted ``final_stage``, floating nets
+     - Magic leaves the body of each of the 77 rppd resistors as a floating node, which costs 15 to
+       18 % of the edge bench's CPU time.
+     - Left as extracted (part of the kit's PCell). Grounding or folding them onto the resistors'
+       heads in a copy moved the edge by under 0.02 ps.
    * - ``benches/final_stage_edge.sp``
      - The bench has one meter for the whole block, so the current of a switched-off tap cannot be
        told from the others there.
