@@ -1579,10 +1579,10 @@ of a switched-off tap (``off_tap_current_ua``). Sheet and via resistances
 are the kit's typical values at typical and fast and the maxima of the SG13G2 Process
 Specification (sections 2.13 and 2.14) at slow and cold, scaled with temperature. The rows
 ``final_stage_vcc_drop`` and ``final_stage_vss_rise`` hold the worst VCC drop and VSS rise at most
-10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commits ba9440b and 379af08, which
-gave the same figures, extracted layout, last line ``SIGNOFF PASS``), with those of the six-mux
-block's first drawing, whose
-TopMetal1 rails had one pin each at the left end (rail check on the GDS of commit 725b06f).
+10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commits ba9440b
+and 379af08, which gave the same figures, extracted layout, last line ``SIGNOFF PASS``), with those
+of the six-mux block's first drawing, whose TopMetal1 rails had one pin each at the left end (rail
+check on the GDS of commit 725b06f).
 
 =============================================  =======  ======  ======  ======
 Figure                                         typical  slow    cold    fast
