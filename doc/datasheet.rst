@@ -2536,9 +2536,13 @@ The circuits keep the budgets of the architecture where they could, with the dep
 
 * The ck2 capture sits at 100 ps + n x 500 ps instead of 400 ps, because the branch and level
   shifter take 296 ps at typical and about 400 ps at slow.
-* The final muxes run at 12 mA with 26 ohm loads (42 mA budget for six, 94 mA used with their input
-  buffers and keep-alives) to drive about 500 fF per output side within 20 ps at slow. Their clock
-  buffer has a 10 mA tail.
+* The eight final muxes run their selectors at 9 mA with 26 ohm loads to drive about 500 fF per
+  output side within 23 ps at slow, 107.1 mA for the block with all eight on at typical, within
+  the 115 mA of the architecture. Their clock buffer keeps its 10 mA tail for eight clock pairs.
+  The two muxes of a tap that carries no slice are switched off, which the chosen map does for
+  post2.
+* The first ECL stage runs at 4 tail units (0.4 mA a latch) instead of 8, which saves 12.4 mA at
+  typical, because its 4 Gb/s leaves the doubled load time constant small against its bit.
 * ck8 arrives at VCC - 1.1 V, as the architecture allows, and the clock buffers draw their tails
   from their own Vbe references (section 5.2).
 * The ECL latches carry a 20 uA keep-alive on each idle emitter node, and the level shifter uses
