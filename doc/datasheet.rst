@@ -11,13 +11,13 @@ pamdrv13 datasheet
 pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
 with its SystemVerilog logic, a real-number model and an IBIS-AMI model of the driver. A gearbox takes 256-bit words at 125 MHz, a
 CMOS 8:1 tree serialises them onto sixteen eighth-rate lines, and an npn13G2 ECL tree carries them
-to half rate and splits them into pre, main and post tap streams. Sixteen identical HBT
+to half rate and splits them into pre, main, post and post2 tap streams. Sixteen identical HBT
 current-mode slices drive the line. A static switch matrix assigns each slice to one tap with its
-sign, so the slice is a segmented three-tap FFE whose weights are counts of slices out of 16. A
+sign, so the slice is a segmented four-tap FFE whose weights are counts of slices out of 16. A
 driver replica and a StrongARM comparator trim the LSB current of every slice, which keeps the four
 levels evenly spaced over process, supply and temperature.
 
-The six final muxes and their 8 GHz clock buffer are drawn and extracted (section 12), and the
+The eight final muxes and their 8 GHz clock buffer are drawn and extracted (section 12), and the
 logic is placed and routed by the kit's stock OpenROAD flow (section 14). Every other block is
 schematic, with kit devices, junction areas and estimated wire loads. Each figure names the run
 that made it and says whether it comes from the extracted layout, the schematic or the model.
@@ -32,7 +32,7 @@ Process               IHP SG13G2: npn13G2, sg13_lv and sg13_hv devices, rsil, rp
 Supplies              VCC 2.5 V and VDD 1.2 V, each ±5 %
 Junction temperature  -40 to 125 °C
 Data input            256 bits at 125 MHz, geared to 16 lines at 2 Gb/s
-Equaliser             three-tap FFE of 16 slices, map (-1, 11, -4) for the project's channel
+Equaliser             four-tap FFE of 16 slices, map (-1, 11, -4, 0) for the project's channel
 Output                CML, 40 ohm a side back-termination at typical, 0.53 nH coil to each pad
 Far end               DC-coupled, 50 ohm a side to the slice's own VCC (section 5.4)
 ESD protection        four diodes to VCC and one to VSS at each pad, RC-triggered rail clamp,
@@ -59,15 +59,15 @@ middle row from right to left. The level-trim loop and the logic are in the bott
                +----------+          +------------+          | x16     |  +---------+  +----+----+
                                                              +---------+    E, O x MSB, LSB |
                                                                             8 Gb/s          v
-  +-------+  +------+  +-----------+  +---------------+ 6 x    +---------------+ 12 x  +-----------+
+  +-------+  +------+  +-----------+  +---------------+ 8 x    +---------------+ 16 x  +-----------+
   | pad   |<-| coil |<-| driver    |<-| predriver x32 |<-------| final stage   |<------| tap latch |
-  | and   |  | x2   |  | slice x16 |  | switch matrix | 16 GBd | final 2:1 x6, | 8 Gb/s| chains x2 |
+  | and   |  | x2   |  | slice x16 |  | switch matrix | 16 GBd | final 2:1 x8, | 8 Gb/s| chains x2 |
   | ESD   |  +------+  +-----^-----+  +-------^-------+        | ckbuf8        |       | ck8       |
   +---+---+                  | LSB tails      | enables        +---------------+       +-----------+
       |                      |                | (static_ls)
       v pad_p, pad_n   +-----+-----+          |
     channel,           | trim DAC  |<---------+-----------------------------------+
-    far end            +-----+-----+  code[5:0], sel[95:0]                        |
+    far end            +-----+-----+  code[5:0], sel[127:0], mux_on[3:0]          |
                              | LSB line                                           |
                        +-----v------+ inp, inn +-----------+  q   +---------------+------------+
                        | replica    |--------->| StrongARM |----->| lane_logic: registers,     |
@@ -77,7 +77,7 @@ middle row from right to left. The level-trim loop and the logic are in the bott
                              +------------------ swap ----------------+
 
 The gearbox, registers, sequencer, trim loop and PRBS generator and checker are the RTL top level
-``lane_logic``, which the OpenROAD flow places and routes (section 14). The predrivers form the switch matrix. Each has six input pairs (three taps, two
+``lane_logic``, which the OpenROAD flow places and routes (section 14). The predrivers form the switch matrix. Each has eight input pairs (four taps, two
 signs), and one enable turns on the pair that the register setting selects. Nothing switches in
 series with a 16 GBd net. Each block is one subcircuit under ``cells/``, named as in the table
 below.
@@ -88,10 +88,11 @@ Block            Cell              Function
 CMOS 8:1 branch  ``cmos_branch``   seven retimed ``cmos_mux2`` stages at 250 MHz to 1 GHz
 Level shifter    ``lvl_shift``     VDD line into 0.3 V ECL, npn13G2 cascodes
 ECL 2:1          ``ecl_mux2``      three ``ecl_latch`` and a selector, at 2 and 4 GHz
-Tap latch chain  ``tap_chain``     pre, main and post streams of one bit, 1 UI apart
-Final stage      ``final_stage``   six final 2:1 muxes and their 8 GHz ``ckbuf``, drawn
+Tap latch chain  ``tap_chain``     pre, main, post and post2 streams of one bit, 1 UI apart
+Final stage      ``final_stage``   eight final 2:1 muxes with tap enables and their 8 GHz
+                                   ``ckbuf``, drawn
 Clock buffer     ``ckbuf``         bench clock to a Vbe-tracking clock level
-Predriver        ``predriver``     six pairs, one tail on, 0.15 V swing
+Predriver        ``predriver``     eight pairs, one tail on, 0.15 V swing
 Driver slice     ``driver_slice``  MSB pair 0.88 mA, LSB pair 0.44 mA, 640 ohm rsil a side
 Trim DAC         ``trim_dac``      sg13_hv, LSB tails of 16 slices and the replica
 Replica          ``replica``       one slice with a 16-times load and an rppd ladder
@@ -114,8 +115,8 @@ and m + 2 into the even (E) and odd (O) streams, and the final muxes send E whil
 
 The tap chain of each bit captures E and O on the rising edge of ck8 and holds O one more half
 period, so the pre stream leaves the chain in symbol order. Each further latch pair delays the
-stream by exactly 1 UI with E and O exchanged, which puts main 1 UI after pre and post 2 UI after
-pre. The latches are listed below, H open while ck8 is high and L while it is low.
+stream by exactly 1 UI with E and O exchanged, which puts main 1 UI after pre, post 2 UI and post2
+3 UI after pre. The latches are listed below, H open while ck8 is high and L while it is low.
 
 =========  =====  =========
 Output     Latch  Input
@@ -127,6 +128,8 @@ main E     L      pre O
 main O     H      pre E
 post E     L      main O
 post O     H      main E
+post2 E    L      post O
+post2 O    H      post E
 =========  =====  =========
 
 3. Pins

@@ -6,17 +6,17 @@
 
 pamdrv13 is a 16 GBd PAM4 (32 Gb/s) transmitter slice in IHP SG13G2, delivered as SPICE-level IP
 with an IBIS-AMI model of its driver. Sixteen eighth-rate CMOS lines at 2 Gb/s are shifted into an
-npn13G2 ECL tree, serialised to half rate, split into pre, main and post tap streams and driven off
-chip by sixteen identical HBT current-mode slices. A static switch matrix assigns each slice to one
-tap with its sign, so the equaliser is a segmented three-tap FFE whose weights are counts of slices
-out of 16. Each pad carries four ESD diodes to VCC and one to VSS, and an RC-triggered clamp joins
+npn13G2 ECL tree, serialised to half rate, split into pre, main, post and post2 tap streams and driven
+off chip by sixteen identical HBT current-mode slices. A static switch matrix assigns each slice to
+one tap with its sign, so the equaliser is a segmented four-tap FFE whose weights are counts of
+slices out of 16, and the final muxes of a tap that carries no slice are switched off. Each pad carries four ESD diodes to VCC and one to VSS, and an RC-triggered clamp joins
 VCC and VSS. The far end must be DC-coupled, 50 ohm a side to the slice's own VCC, and VCC must
 rise in no less than 20 us.
 
 ```
  16 lines    +--------+   +-----------+   +-----------+   +----------+   +-----------+   +--------+
  2 Gb/s ---->| lvl    |-->| ECL 2:1   |-->| ECL 2:1   |-->| tap latch|-->| final 2:1 |-->| switch |
- (CMOS 8:1)  | shift  |   | ck2 x8    |   | ck4 x4    |   | chains   |   | mux x6    |   | matrix |
+ (CMOS 8:1)  | shift  |   | ck2 x8    |   | ck4 x4    |   | chains   |   | mux x8    |   | matrix |
              +--------+   +-----------+   +-----------+   | ck8 x2   |   | ck8       |   | x32    |
                                                           +----------+   +-----------+   +---+----+
                                                                                              |
@@ -26,7 +26,7 @@ rise in no less than 20 us.
 
 ## Results
 
-The final stage, the six final muxes with their 8 GHz clock buffer, is drawn by a klayout.db
+The final stage, the eight final muxes with their 8 GHz clock buffer, is drawn by a klayout.db
 script and extracted (Magic, capacitance only, through signoff). The lane and every bench that
 holds the final stage (`lane`, `model`, `deemphasis`, `supply`) simulate that extracted netlist;
 every other block is schematic, with kit devices, junction areas and estimated wire loads. The
@@ -93,8 +93,9 @@ rows come from the runs they name, at the commit given.
 | crossed configuration: rows met, worst return loss (dB), RLM trimmed, predriver Vbc (V), driver Vce (V) | 11 of 11, 11.07, 0.9559, 0.383, 0.435 | | | | `signoff run signoff/crossed.toml` at d082d7e, SIGNOFF PASS (schematic, worst of five crossings) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
-the project's coil model). The tap map is pre -1, main +11, post -4 slices, chosen by `make
-tap-sweep` over 481 maps in the model at the four corners. The lane starts from the operating
+the project's coil model). The tap map is pre -1, main +11, post -4, post2 0 slices, chosen by `make
+tap-sweep` over 4991 four-tap maps in the model at the four corners; no map that uses post2 beats
+it on this channel, so the two post2 final muxes are switched off. The lane starts from the operating
 point of a 40 ns power-up with static clocks, runs its clocks for 2 ns before the first symbol
 and takes steps of at most 5 ps.
 
@@ -131,9 +132,9 @@ sign-off run, with the extracted final stage, 127 compared symbols at the recove
 
 ![far-end eye at slow](doc/plots/eye_slow.png)
 
-The drawn final stage (`make layout-plot`) has its inputs at the bottom and its outputs to the
-predrivers at the top. It is 473 um by 110 um, with the tail bias copy at its left end and
-TopMetal2 straps over its rails.
+The drawn final stage (`make layout-plot`) holds eight final muxes, four each side of the clock
+buffer column, with its inputs at the bottom and its outputs to the predrivers at the top. It is
+587 um by 110 um, with the tail bias copy at its left end and TopMetal2 straps over its rails.
 
 ![final stage layout](doc/plots/final_stage_layout.png)
 
