@@ -150,8 +150,11 @@ Port                     Level                     Function
 ``ck2_p/n``              0.6 Vppd at VCC - 0.95 V  2 GHz clock of the first ECL stage
 ``ck4_p/n``              0.6 Vppd at VCC - 0.95 V  4 GHz clock of the second ECL stage
 ``ck8_p/n``              0.6 Vppd at VCC - 1.1 V   8 GHz clock of the tap latches and final stage
-``sel0`` to ``sel95``    0 to VDD, static          tap map, six one-hot enables a slice (pre +,
-                                                   pre -, main +, main -, post +, post -)
+``sel0`` to ``sel127``   0 to VDD, static          tap map, eight one-hot enables a slice (pre +,
+                                                   pre -, main +, main -, post +, post -,
+                                                   post2 +, post2 -)
+``mux_on0`` to           0 to VDD, static          final-mux enables, one a tap (pre, main, post,
+``mux_on3``                                        post2)
 ``code0`` to ``code5``   0 to VDD, static          LSB trim code, 32 is mid-scale
 ``iref``                 100 uA in                 bias reference
 ``pad_p``, ``pad_n``     CML to VTT                driver outputs
@@ -964,8 +967,8 @@ one side by a UI. The latches are found by their cross-coupled hold pairs under 
 Each slave latch at the ck4 stage and in the tap chains closes on the clock edge that opens its
 master, so its hold is the master's clock-to-output delay. A cap_cmim across each master output
 sets that delay: 48 fF across the b master's output in each ECL mux and across the capture latch's
-output in each tap chain, and 20 fF across each of the six tap outputs, the same on every tap so
-that the three streams reach the final stage together. The slaves pay for it from a setup of 64 ps
+output in each tap chain, and 20 fF across each of the eight tap outputs, the same on every tap so
+that the four streams reach the final stage together. The slaves pay for it from a setup of 64 ps
 or more. The tap outputs take the smaller capacitor, because it also delays the streams into the
 final stage, whose setup at slow it sets.
 
@@ -985,7 +988,7 @@ every final-mux hold at ``xfinalpostlsb`` (O half). The ck4 hold is set at ``xs2
 (typical, fast), ``xs2lsb0.xb2`` (slow) and ``xs2msb0.xb2`` (cold), the tap setup at the E
 capture latch ``xpree`` and the tap hold at the inner latches ``xposte`` and ``xposto``. The aim
 of 20 ps is missed only at fast, by the inner tap latches (17.1 ps) and the final-mux hold
-(19.3 ps). Both pull against the final-mux setup at slow through the same six tap-output
+(19.3 ps). Both pull against the final-mux setup at slow through the same tap-output
 capacitors, and 20 fF sits near the balance. Before the capacitors the ck4 and tap holds were 5.8
 and 6.8 ps at fast (CI run of bb70ebe).
 
@@ -2043,12 +2046,13 @@ AMI_GetWave gives each input sample the symbol of the nearest ideal level of -1/
 1/2, replaces it by that symbol's trimmed level x[n] and applies the tap map at the bit time T, in
 samples::
 
-   y[n] = (p x[n] + m x[n - T] + q x[n - 2T]) / 16
+   y[n] = (p x[n] + m x[n - T] + q x[n - 2T] + r x[n - 3T]) / 16
 
-with p = -1, m = +11 and q = -4 slices (``settings/tap_map.txt``), so the pre-cursor tap adds 1 UI
-of latency. The first call holds its first level as the history, so a record starts settled.
-AMI_Init applies the same three taps to the impulse response it is given and returns it, leaving
-any aggressor rows unchanged. The bit time must be a whole number of sample intervals.
+with p = -1, m = +11, q = -4 and r = 0 slices (``settings/tap_map.txt``, post2 as r), so the
+pre-cursor tap adds 1 UI of latency. The first call holds its first level as the history, three bit
+times long, so a record starts settled. AMI_Init applies the same four taps to the impulse response
+it is given and returns it, leaving any aggressor rows unchanged. The lane's AMI step refuses a
+library whose taps differ from ``settings/tap_map.txt``. The bit time must be a whole number of sample intervals.
 
 16.3 Use with pyibis-ami
 ^^^^^^^^^^^^^^^^^^^^^^^^
