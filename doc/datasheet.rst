@@ -2030,16 +2030,16 @@ carries the fraction f = (I_msb m + I_lsb l) / (I_msb + I_lsb) of full scale. Th
 compresses it as f (1 - c f²), and the library's level of a symbol is that value scaled so that the
 outer levels are -1/2 and +1/2 of a unit swing, the full PAM4 swing that the IBIS waveforms carry.
 The fitted currents, compression and inner levels of each corner are given below (``make
-ami-corners``, model fitted at the corner, as committed in ``ami/corners.h`` at commit 7e70555,
-after the predriver and bias changes).
+ami-corners``, model fitted at the corner with the eight-mux final stage, as committed in
+``ami/corners.h`` at commit ab79460).
 
 =======  =========  ===========  ===========  ========  ============
 Corner   Trim code  I_msb (mA)   I_lsb (mA)   c         Inner levels
 =======  =========  ===========  ===========  ========  ============
-typical  32         0.94757      0.48283      -0.01040  ±0.16096
-slow     32         0.85863      0.44573      +0.01201  ±0.16001
-cold     33         0.88394      0.44774      -0.00468  ±0.16310
-fast     31         1.04166      0.52294      -0.02224  ±0.16255
+typical  32         0.95151      0.48547      +0.00557  ±0.16297
+slow     32         0.86806      0.45231      +0.01222  ±0.15919
+cold     33         0.88454      0.44758      -0.00734  ±0.16294
+fast     31         1.04164      0.52279      -0.02429  ±0.16233
 =======  =========  ===========  ===========  ========  ============
 
 AMI_GetWave gives each input sample the symbol of the nearest ideal level of -1/2, -1/6, 1/6 and
