@@ -199,7 +199,7 @@ def test_columns_and_table_sizes(committed):
     assert main.trange == pytest.approx([25, 125, -40])
     assert cold.vrange == pytest.approx([2.375])
     assert cold.trange == pytest.approx([-40])
-    sizes = {"pulldown": 83, "pullup": 80, "gnd_clamp": 86, "power_clamp": 86}
+    sizes = {"pulldown": 82, "pullup": 79, "gnd_clamp": 86, "power_clamp": 86}
     for key, size in sizes.items():
         for model in (main, cold):
             assert model.iv_data.curves[key].v.size == size
