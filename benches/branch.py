@@ -61,7 +61,7 @@ CK2_SWING = 0.6                 # peak to peak, differential
 CK2_EDGE = 40e-12 / 0.6         # 40 ps 20-80 %
 CK2_LANE_PAIRS = 30             # clock pairs on the lane's ck2 buffer beyond this bench's two
 CK2_WIRE = 20e-15               # the lane's wire load estimate a side
-FIRST_STAGE_UNITS = 4           # tail units of the lane's first ECL stage
+FIRST_STAGE_UNITS = 8           # tail units of the lane's first ECL stage
 
 POWER_FROM = 8e-9
 

@@ -19,9 +19,10 @@ CLOCK_BUFFERS = (("c2",  "ck2", 4,  0.60, 0.22),
                  ("c4",  "ck4", 4,  0.60, 0.22),
                  ("c8t", "ck8", 6,  0.65, 0.26))
 
-# first ECL stage latch tail, in 0.1 mA units; 4 Gb/s out leaves it half
-# the second stage's current at the same swing
-FIRST_STAGE_UNITS = 4
+# first ECL stage latch tail, in 0.1 mA units. At 4 units the keep-alives'
+# drop on the doubled loads put a second-stage clock pair at 0.4065 V Vbc at
+# cold, so the stage keeps the second stage's 8.
+FIRST_STAGE_UNITS = 8
 
 # wire load estimates, farads a side
 WIRE_LINE = 10e-15
