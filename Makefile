@@ -36,23 +36,26 @@ lane-ac: extract ami
 sim: extract ami
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# unit tests, the builds that sign-off reads, and each configuration as soon
-# as its own inputs are built, each into its own log with its exit status.
-# The short configurations take three jobs each, so the lane's benches keep
-# most of the cores, and they run while the logic is being routed.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CI_LOGS := build/ci
+# unit tests, the builds that sign-off reads, and each configuration, each
+# into its own log with its exit status. The IBIS rebuild and the routing of
+# the logic come first, alone with the unit tests, because the lane waits for
+# both. The short configurations then start beside the lane at three jobs each.
+# The lane takes ten jobs on the eight cores: its two single-run supply benches
+# start late in row order, and with eight they ran on alone for ten minutes.
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CI_LOGS   := build/ci
+LANE_JOBS ?= 10
 
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff-crossed:     extract
-signoff-final_stage: extract
+signoff-crossed:     extract ibis orfs
+signoff-final_stage: extract ibis orfs
 signoff-lane:        extract ibis ami orfs
 
 signoff-%:
 	@mkdir -p $(CI_LOGS)
-	@$(SIGNOFF) run signoff/$*.toml $(if $(filter lane,$*),,-j 3) > $(CI_LOGS)/$*.log 2>&1; \
+	@$(SIGNOFF) run signoff/$*.toml $(if $(filter lane,$*),-j $(LANE_JOBS),-j 3) > $(CI_LOGS)/$*.log 2>&1; \
 	echo $$? > $(CI_LOGS)/$*.status
 
 # The routed logic is the same on any core count (6_final.odb byte for byte
