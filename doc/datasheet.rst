@@ -606,37 +606,39 @@ reported with its figures. ``--skip-ami`` leaves the AMI step out at a corner th
 ``ami/corners.h`` does not hold and is refused at the four corners it holds, so only the crossed
 lanes of section 17.4 use it.
 
-The lane's figures are given below (sign-off run, extracted final stage and schematic, model where
-named). Eye heights and widths are given for the lower, middle and upper eye, and the model's eye
-heights are model figures. Energy counts the lane, its far-end termination and 16 CMOS branches
-(section 11).
+The lane's figures are given below (``signoff sim`` of the lane at commit b0fbb52, four corners, extracted final stage, every other
+block schematic, model where named). Eye heights and widths are given for the lower, middle and
+upper eye, and the model's eye heights are model figures. Energy counts the lane, its far-end
+termination and 16 CMOS branches (section 11). The tap map is (-1, 11, -4, 0), so the post2 final
+muxes are off.
 
 ==========================  ================  ================  ================  ================
 Figure                      typical           slow              cold              fast
 ==========================  ================  ================  ================  ================
 Symbol errors, of compared  0 of 127          0 of 127          0 of 127          0 of 127
-Eye heights (mV)            83.8, 74.0, 79.1  90.8, 85.6, 86.8  68.8, 68.6, 64.3  68.9, 66.0, 67.5
-Eye widths (UI)             0.49, 0.49, 0.47  0.46, 0.46, 0.44  0.46, 0.51, 0.46  0.49, 0.51, 0.48
-Phase, latency (UI)         0.156, 19         0.375, 19         0.219, 19         0.016, 19
-Energy (pJ/bit)             18.61             16.40             16.21             21.27
-Lane power (mW)             587.4             517.3             511.4             671.5
-Lowest die VCC (V)          2.293             2.195             2.189             2.403
+Eye heights (mV)            85.5, 71.9, 80.3  96.3, 79.9, 93.5  73.7, 65.6, 68.7  70.7, 64.0, 67.6
+Eye widths (UI)             0.47, 0.46, 0.45  0.44, 0.43, 0.42  0.47, 0.48, 0.45  0.48, 0.50, 0.47
+Phase, latency (UI)         0.188, 19         0.438, 19         0.234, 19         0.031, 19
+Energy (pJ/bit)             17.21             14.71             14.83             20.02
+Lane power (mW)             542.6             463.4             467.3             631.3
+Lowest die VCC (V)          2.315             2.219             2.210             2.416
 Trim code, final state      32, mission       32, mission       33, mission       31, mission
 Trim cycles, of time-out    149 of 8192       149 of 8192       149 of 8192       223 of 8192
-Model eye heights (mV)      87.2, 79.3, 80.9  98.4, 85.7, 95.5  75.6, 69.9, 70.7  73.5, 70.0, 69.6
-Model eye height error (%)  7.0               10.1              10.0              6.8
-AMI eye height error (%)    5.60              5.86              10.60             1.83
+Model eye heights (mV)      85.3, 75.1, 81.1  99.4, 82.2, 96.9  74.9, 68.1, 71.5  74.2, 68.9, 70.7
+Model eye height error (%)  4.4               3.6               4.0               7.6
+Model eye width error (UI)  0.071             0.069             0.063             0.050
+AMI eye height error (%)    6.89              9.73              7.93              2.16
 ==========================  ================  ================  ================  ================
 
-Every corner is free of errors, and the smallest eye at slow, 85.6 mV and 0.44 UI, is where the
+Every corner is free of errors, and the smallest eye at slow, 79.9 mV and 0.42 UI, is where the
 specification sets its eye rows (30 mV and 0.30 UI). The energy row is set at typical. The model's
-eye heights lie 6.8 to 10.1 % above the transistors', within the 20 % of the agreement row, and its
-outer eyes carry most of the error. The AMI row is the lane bench's own AMI step with the
-committed IBIS file (section 16.4). The lane took 12.26, 12.30, 14.28 and 14.94 CPU minutes at
-typical, slow, cold and fast. Of these the trim fit and its harness took 0.2 to 0.5, the model
-fit, Verilator build and record about 2, the AMI step 0.08 and the 32-bit branch run about 3. The
-cold and fast corners ran 0.28 and 0.94 minutes over the budget of 14 in this run, which shared
-the machine's 8 cores with the other benches.
+eye heights lie 3.6 to 7.6 % from the transistors', within the 20 % of the agreement row. The AMI
+row is the lane bench's own AMI step with the committed IBIS file (section 16.4). The lane took
+19.4, 18.9, 22.0 and 22.0 CPU minutes at typical, slow, cold and fast in these runs (four at once
+beside the tail of a CI run), and 20.3, 19.4, 22.3 and 22.6 in the CI run of 9381f2c, over the
+budget of 14. The CI run of 9381f2c, with the first ECL stage at 4 tail units, gave the same errors
+and eyes within 1 mV, but a second-stage clock pair at 0.4065 V Vbc at cold, so the first stage
+went back to 8 units (section 19).
 
 The far-end eyes of the typical and slow lanes are shown below, 127 compared symbols at the
 recovered phase.
@@ -972,25 +974,26 @@ that the four streams reach the final stage together. The slaves pay for it from
 or more. The tap outputs take the smaller capacitor, because it also delays the streams into the
 final stage, whose setup at slow it sets.
 
-The margins are given below in ps, setup first, with the instance that sets each (lane bench, CI
-run of b38244a, extracted final stage, every other block schematic).
+The margins are given below in ps, setup first, with the instance that sets each (``signoff sim`` of the lane at commit b0fbb52,
+extracted final stage, every other block schematic). The final-mux selectors are read on the muxes
+that are switched on, so the post2 muxes of the chosen map are left out, while the post2 latches
+of the tap chains run and are read.
 
 ===================  =====  ============  ============  ============  ============
 Crossing             Clock  typical       slow          cold          fast
 ===================  =====  ============  ============  ============  ============
-Second ECL stage     ck4    130.7, 27.3   126.5, 36.0   129.5, 32.1   134.0, 20.6
-Tap-chain latches    ck8    67.8, 21.8    64.8, 27.8    67.0, 24.1    70.0, 17.1
-Final-mux selectors  ck8    30.4, 24.7    21.5, 32.1    26.0, 27.6    37.2, 19.3
+Second ECL stage     ck4    130.7, 27.3   126.5, 35.9   129.6, 32.1   134.0, 20.6
+Tap-chain latches    ck8    68.5, 21.8    65.7, 28.0    67.8, 24.2    70.5, 17.1
+Final-mux selectors  ck8    31.3, 25.2    22.1, 33.1    27.2, 28.0    38.1, 19.5
 ===================  =====  ============  ============  ============  ============
 
-Every ck4 setup is set at ``xs2lsb1.xb1`` and every final-mux setup at ``xfinalprelsb`` (E half),
-every final-mux hold at ``xfinalpostlsb`` (O half). The ck4 hold is set at ``xs2msb1.xb2``
-(typical, fast), ``xs2lsb0.xb2`` (slow) and ``xs2msb0.xb2`` (cold), the tap setup at the E
-capture latch ``xpree`` and the tap hold at the inner latches ``xposte`` and ``xposto``. The aim
-of 20 ps is missed only at fast, by the inner tap latches (17.1 ps) and the final-mux hold
-(19.3 ps). Both pull against the final-mux setup at slow through the same tap-output
-capacitors, and 20 fF sits near the balance. Before the capacitors the ck4 and tap holds were 5.8
-and 6.8 ps at fast (CI run of bb70ebe).
+Every final-mux setup is set at ``xfinalprelsb`` (E half) and every final-mux hold at
+``xfinalpostlsb`` (O half). The ck4 setup is set at ``xs2msb1.xb1`` (``xs2lsb1.xb1`` at fast), the
+ck4 hold at ``xs2msb1.xb2`` (typical, fast), ``xs2lsb0.xb2`` (slow) and ``xs2msb0.xb2`` (cold), the
+tap setup at the E capture latch ``xpree`` and the tap hold at the inner latches, the new post2
+latches at slow, cold and fast (``xpst2e``, ``xpst2o``). The aim of 20 ps is missed only at fast, by
+the inner tap latches (17.1 ps) and the final-mux hold (19.5 ps), as with three taps. Before the
+capacitors the ck4 and tap holds were 5.8 and 6.8 ps at fast (CI run of bb70ebe).
 
 6.11 Bias ready
 ^^^^^^^^^^^^^^^
@@ -1380,22 +1383,39 @@ was kept.
 
 Energy is the power of the lane with its far-end termination plus 16 times the power of one CMOS
 branch, over 32 Gb/s. The lane bench takes the branch power from its own 32-bit branch run at its
-corner. The figures are given below (sign-off run, extracted final stage and schematic).
+corner. The figures are given below (``signoff sim`` of the lane at commit b0fbb52, extracted final stage, every other block
+schematic, tap map (-1, 11, -4, 0) with the post2 muxes off).
 
 ==================================  =======  =====  =====  =====
 Figure                              typical  slow   cold   fast
 ==================================  =======  =====  =====  =====
-Lane with far-end termination (mW)  587.4    517.3  511.4  671.5
+Lane with far-end termination (mW)  542.6    463.4  467.3  631.3
 One CMOS branch (mW)                0.512    0.459  0.453  0.577
-Lane plus 16 branches (mW)          595.5    524.7  518.7  680.8
-Energy (pJ/bit)                     18.61    16.40  16.21  21.27
+Lane plus 16 branches (mW)          550.8    470.7  474.5  640.5
+Energy (pJ/bit)                     17.21    14.71  14.83  20.02
 ==================================  =======  =====  =====  =====
 
-The table is from the previous sign-off run, before the circuits named in section 6 were added. The
-specification's limit of 20 pJ/bit holds at typical, where the slice uses 18.61 pJ/bit. At fast it
-uses 21.27 pJ/bit, where no limit is set. With the rail clamp and the new pad the lane at typical
-uses 18.61 pJ/bit (section 18.4), and with the 175 ohm predriver loads 16.40 pJ/bit at slow and
-16.21 pJ/bit at cold (``signoff sim`` of the lane at commit d082d7e, extracted final stage).
+The specification's limit of 20 pJ/bit holds at typical, where the four-tap slice uses 17.21 pJ/bit,
+under the goal of 19 and 1.26 pJ/bit under the three-tap slice (18.47 in the CI run of b38244a). At
+fast it uses 20.02 pJ/bit, where no limit is set. The savings and what each cost are listed below
+(``signoff sim`` of the lane at typical unless named).
+
+=================================================  ==========  =======================================
+Step                                               pJ/bit      Cost
+=================================================  ==========  =======================================
+Eight muxes at 10 mA, first ECL stage at 8 units,  19.37       schematic final stage, a map with a
+all muxes on                                                   post2 slice
+Final-mux selectors at 9 mA, input buffers lower   17.94 with  none on the edge row (22.26 ps at slow),
+(section 12), first ECL stage at 4 units           both        0.43 V Vce kept on the deselected pair
+Post2 muxes off with the chosen map                16.29 with  a tap that turns on disturbs the others
+                                                   both (CI    for about 50 ns (section 5.2)
+                                                   run of
+                                                   9381f2c)
+First ECL stage back at 8 units                    17.21       +0.92 pJ/bit. At 4 units a second-stage
+                                                               clock pair reached 0.4065 V Vbc at cold
+Bias line driver at 2.5 mA instead of 5 mA         17.62 from  not kept: the lane was run with it at
+                                                   17.94       typical only
+=================================================  ==========  =======================================
 
 11.1 Current by block group
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1407,32 +1427,33 @@ board VCC current within 0.5 mA. The sum falls short by 0.14 to 0.19 mA, which i
 current, its 1 Mohm and the clock sources that hang on the board VCC outside the lane. The trim
 group is the DAC alone, because the replica and comparator are simulated apart. The far-end
 termination carries the driver's other share from VTT, derived from the lane power. The currents
-are given below in mA (``signoff sim`` of the lane, extracted final stage, every other block
-schematic, typical at commit fce7ea9, slow at 5c724cf and fast at a5d7227).
+are given below in mA (``signoff sim`` of the lane at commit b0fbb52, extracted final stage, every other block schematic, post2
+muxes off).
 
-===============================================  =======  ======  ======
-Group                                            typical  slow    fast
-===============================================  =======  ======  ======
-Final stage, six muxes and the ck8 buffer        104.53   97.85   112.61
-ECL stages 1 and 2                               40.66    38.17   43.89
-Predrivers                                       26.12    24.20   28.35
-Other clock buffers (ck2, ck4, ck8 to the taps)  17.62    14.92   20.92
-Tap chains                                       11.79    11.15   12.67
-Driver, back-termination share                   8.88     6.91    10.81
-Bias                                             6.04     5.77    6.34
-Level shifters                                   5.41     4.47    6.69
-Trim DAC                                         0.59     0.54    0.63
-Static controls                                  0.002    0.004   0.002
-Other (pads, decap)                              -0.013   -0.023  -0.012
-Sum of the groups                                221.63   203.97  242.90
-Board VCC current                                221.77   204.16  243.01
-Far-end termination, from VTT                    12.94    13.42   12.56
-Lane VDD current                                 0.50     0.49    0.52
-===============================================  =======  ======  ======
+===============================================  =======  ======  ======  ======
+Group                                            typical  slow    cold    fast
+===============================================  =======  ======  ======  ======
+Final stage, eight muxes (post2 off) and ck8     82.51    71.13   72.52   92.90
+ECL stages 1 and 2                               40.90    38.45   37.79   44.12
+Predrivers                                       26.31    24.43   24.27   28.53
+Other clock buffers (ck2, ck4, ck8 to the taps)  17.68    15.01   17.06   20.97
+Tap chains                                       15.23    14.39   14.03   16.37
+Driver, back-termination share                   9.25     7.32    8.74    11.19
+Bias                                             6.09     5.82    5.80    6.39
+Level shifters                                   5.46     4.53    4.47    6.74
+Trim DAC                                         0.59     0.55    0.55    0.63
+Static controls                                  0.001    0.002   0.001   0.002
+Other (pads, decap)                              -0.065   -0.183  -0.100  -0.037
+Sum of the groups                                203.95   181.46  185.15  227.81
+Board VCC current                                204.09   181.64  185.28  227.92
+Far-end termination, from VTT                    12.70    13.23   11.25   12.32
+Lane VDD current                                 0.50     0.49    0.48    0.52
+===============================================  =======  ======  ======  ======
 
-The final stage takes 104.5 of the 221.8 mA at typical. The second post-cursor tap of the plan
-allows about 115 mA for eight muxes and their buffer, and the group currents are where the savings
-that bring that slice back under 19 pJ/bit will be found.
+The final stage takes 82.5 of the 204.1 mA at typical with its six working muxes, against 104.5 mA
+for the six-mux stage, and the four post2 latches add 3.4 mA to the tap chains. With all eight
+muxes on, the block draws 107.1 mA at typical in its own edge bench (section 12), within the
+115 mA of the architecture.
 
 12. Drawn final stage
 ---------------------
