@@ -2597,17 +2597,19 @@ The circuits keep the budgets of the architecture where they could, with the dep
   device merged into one finger with m equal to their count and their mean junction areas and
   perimeters, and every capacitor kept (``scripts/merge_fingers.py``, ``make extract``). Magic's
   own netlist gives every finger as a device and doubles the lane's simulation time.
-* Several benches run over their CPU budgets of section 9 in the CI run of b38244a: the lane at
-  15.5 to 18.0 CPU minutes a corner against 14 (13.9 to 14.8 run alone, since CI's load moves a
-  run by 1 to 3 minutes), the ``deemphasis`` bench at 4.4 to 6.4 against 1.5, ``make orfs`` at
-  20.8 against 15, and branch, model, one rlm sample and supply by up to 8 %. The block-group
-  shunts and crossing waveforms cost the lane under 3 s; its transistor record, power-up, 32-bit
-  branch run, model fit and stress print remain. The de-emphasis bench runs its seven transients
-  in three ngspice sessions at once, which keeps its wall time near two minutes but not its CPU.
-  The logic is routed by ``make orfs`` before sign-off, beside the IBIS rebuild, rather than by the
-  ``flow`` bench, because the flow's rows come last in the locked limits and sign-off starts its
-  benches in that order. ``.ci/run`` took 2975 s of wall time at b38244a (limit 60 minutes, aim
-  45), and 3130 s at a52819d with a crossed lane sharing the machine for 20 minutes.
+* Several benches run over their CPU budgets of section 9 in the CI run of 9381f2c: the lane at
+  19.4 to 22.6 CPU minutes a corner against 14, the ``deemphasis`` bench at 8.3 to 10.6 against
+  1.5 for its ten transients, ``make orfs`` at 32.0 on six cores against 15, the supply bench at
+  28.2 for its two runs against 20, the IBIS rebuild at 18.6 against 12, and model, branch and the
+  final stage's edge bench by up to 75 %. The eight-mux final stage and the eight-pair predrivers
+  enlarge every deck that holds them. The logic is routed by ``make orfs`` on six cores before
+  sign-off, beside the IBIS rebuild, because the flow's rows come last in the locked limits and
+  sign-off starts its benches in that order; the routed layout is the same byte for byte on two
+  and six cores. That ``.ci/run`` took 3821 s of wall time with a second run sharing the machine
+  for its last 22 minutes, in which the supply bench's two runs went on alone for 10 minutes after
+  every other bench. ``make test`` now builds the IBIS file and the routed logic first, starts the
+  short configurations beside the lane and gives the lane ten jobs on the eight cores, so that
+  those runs start earlier. This order has not been run as a whole.
 
 20. Open items
 --------------
@@ -2620,20 +2622,17 @@ on the pending list (``signoff/pending``) with their reasons. They are given bel
 =========================  =========================================================  ========
 Item                       State                                                      Section
 =========================  =========================================================  ========
-``lane_cpu``               lane bench 15.5 to 18.0 CPU minutes a corner in CI,        19
-                           13.9 to 14.8 alone, against 14
-``deemphasis_cpu``         de-emphasis bench 4.4 to 6.4 CPU minutes a corner in CI,   9
-                           against 1.5
-``flow_cpu``               ``make orfs`` 20.8 CPU minutes on two cores, against 15    14.2
-``bench_cpu``              branch, model, one rlm sample and supply a little over     19
-                           their budgets under CI's load
-``bench_device_rule``      device rule missed in the benches and the IBIS             6.6,
-                           generator's waveform runs, whose stand-in sources drive    15.2
-                           the final stage or predrivers, met in the lane
-``crossed_device_rule``    device rule missed at the crossings outside sign-off: in   17.3,
-                           the whole lane at SCH the ECL pairs now meet it and a      17.4
-                           final-mux pair reads 0.401 V; the other crossings were
-                           not rerun
+``lane_cpu``               lane bench 19.4 to 22.6 CPU minutes a corner in the CI     6.1
+                           run of 9381f2c, against 14
+``deemphasis_cpu``         de-emphasis bench, ten transients, 8.3 to 10.6 CPU         9
+                           minutes a corner, against 1.5
+``flow_cpu``               ``make orfs`` 32.0 CPU minutes on six cores, against 15    14.2
+``bench_cpu``              supply, the IBIS rebuild, model, branch and the final      19
+                           stage's edge bench over their budgets
+``bench_device_rule``      the ecl_front block deck (0.416 V Vbc at typical), not     6.6
+                           rerun; every bench of the CI run meets the rule
+``crossed_device_rule``    the whole lane at the crossings not rerun with the         17.3,
+                           four-tap data path                                         17.4
 ``rail_resistance``        ``tool:`` row, as signoff extracts no resistance, and the  12.1
                            rail check stands in for the drawn block's supply drop
 20 GBd rows                the locked limits of the 20 GBd bin (``prbs20_corners``,   none
@@ -2651,10 +2650,15 @@ The open points below are held by no row.
 * The driver pairs' collector-to-emitter voltage in a zap has no row (section 18.5).
 * The final stage's tail copy moves the muxes' current by -4.4 to +3.2 % over the corners (section
   12.1).
-* The whole lane has been run at only one crossing (SCH) with the present circuits (section 17.4).
-* The tables of sections 6.1 to 6.5, 6.7 to 6.9, 7, 11, 13, 15.3 and 16.4 are from runs before
-  the present circuits. The CI run of b38244a gives the present figures in README's table and in
-  sections 6.6 and 6.10.
+* The whole lane has not been run at the crossings with the four-tap data path (section 17.4).
+* The tables of sections 6.2, 6.4, 6.5, 6.6, 6.7, 6.9, 13, 15.3 and 16.4 are from runs before the
+  four-tap data path. The CI run of 9381f2c and the lane runs at b0fbb52 give the present figures
+  in README's table and in sections 6.1, 6.3, 6.8, 6.10, 7, 11 and 12.
+* The ``.ci/run`` of 9381f2c took 3821 s, over the 60 minutes, with a second run sharing the
+  machine for its last 22 minutes. The order of ``make test`` changed after it (section 19) has not
+  been run as a whole.
+* A tap that turns on disturbs the other taps' final muxes for about 50 ns, so the tap map is
+  written before the tap load (section 5.2).
 
 21. Design history
 ------------------

@@ -366,15 +366,17 @@ Figures of the runs that cover them are in the datasheet.
      - The CPU table did not fit CI's hour at the measured packing, with the de-emphasis bench at
        4.6 to 5.9 CPU minutes a corner.
      - blocks the CI limit
-     - The de-emphasis transients run six UI from their operating points in three ngspice
-       sessions at once, the IBIS rebuild's sweeps converge through 100 Gohm node shunts (11.4
-       CPU minutes instead of 24.7), the logic is routed by ``make orfs`` beside the IBIS rebuild
-       instead of last in sign-off, and each configuration is signed off as soon as its inputs
-       are built. The lane (15.5 to 18.0 CPU minutes a corner in CI), the de-emphasis bench (4.4
-       to 6.4) and the flow (20.8) stay over their budgets. The 20 GBd record is not built yet.
-     - ``.ci/run`` on clean clones of b38244a and a52819d: 2975 and 3130 s of wall time (limit
-       60 minutes, aim 45);
-       each bench's printed CPU minutes; pending rows ``lane_cpu``, ``deemphasis_cpu``,
+     - The de-emphasis transients start from their operating points by gmin stepping alone and the
+       unstressed ones stop after the last symbol read, in three ngspice sessions at once; the IBIS
+       rebuild's sweeps converge through 100 Gohm node shunts; the logic is routed by ``make orfs``
+       on six cores before sign-off. With the four-tap data path the lane (19.4 to 22.6 CPU
+       minutes a corner), the de-emphasis bench (8.3 to 10.6 for ten transients), the supply bench
+       (28.2), the IBIS rebuild (18.6) and the flow (32.0) stay over their budgets, and ``make
+       test`` builds first, starts the short configurations beside the lane and runs the lane at
+       ten jobs so the late supply runs overlap the rest. The 20 GBd record is not built yet.
+     - ``.ci/run`` on clean clones: 2975 s at b38244a, 3821 s at 9381f2c with a second run sharing
+       the machine for its last 22 minutes (limit 60 minutes, aim 45), the new order not run as a
+       whole; each bench's printed CPU minutes; pending rows ``lane_cpu``, ``deemphasis_cpu``,
        ``flow_cpu`` and ``bench_cpu``.
    * - P5
      - The rlm and return-loss decks read predriver pairs at 0.43 to 0.45 V Vbc and driver pairs at

@@ -38,59 +38,56 @@ three configurations: `signoff run signoff/final_stage.toml` (DRC, LVS, extracti
 edge row and its two rail rows), `signoff run signoff/lane.toml` (`lane`, `branch`, `return_loss`,
 `rlm`, `model`, `deemphasis`, `supply` and `bias` at the corners of `signoff/lane.limits.toml`,
 `esd`, `logic` and `flow` once, and the rebuilt IBIS file against the committed one) and `signoff
-run signoff/crossed.toml` (`return_loss` and `rlm` at the five crossed corners). Rows marked "CI
-run of b38244a" come from the benches of one whole `.ci/run` on a clean clone of that commit, in
-which `crossed` and `final_stage` ended `SIGNOFF PASS` and `lane` ended `SIGNOFF OPEN` with 49 of
-its 59 rows met and the ten 20 GBd rows, not built yet, on the pending list.
-Rows marked "sign-off" are from the sign-off run of commit 0b345f5, whose two last lines were both
-`SIGNOFF PASS`, made before the rail clamp, the new pad diodes, the 175 ohm predriver loads, the
-bias ready output, the final stage's straps and bias copy, the lane's supply shunts and the ECL
-latches' master-output capacitors and shorter loads. The other
-rows come from the runs they name, at the commit given.
+run signoff/crossed.toml` (`return_loss` and `rlm` at the five crossed corners). Rows marked "CI run of 9381f2c" come from the benches of one whole `.ci/run` on a clean clone of
+that commit, in which `crossed` and `final_stage` ended `SIGNOFF PASS` and `lane` ended `SIGNOFF
+OPEN` with 50 of its 60 rows met and the ten 20 GBd rows, not built yet, on the pending list. In
+that commit the first ECL stage ran at 4 tail units, which put a second-stage clock pair at 0.4065
+V Vbc at cold, so it went back to 8 units in b0fbb52; rows marked "b0fbb52" are the lane and branch
+benches run with `signoff sim` at that commit, four corners at once. Every other bench is untouched
+by that change. Rows marked "sign-off" are from the sign-off run of commit 0b345f5, made before
+the second post-cursor tap and the work listed in the datasheet's section 6. The other rows come
+from the runs they name, at the commit given.
 
 | figure | typical | slow | cold | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, CI run of b38244a (extracted final stage) |
-| far-end eye heights, lower, middle, upper (mV) | 85.6, 70.7, 79.9 | 92.1, 79.7, 89.2 | 71.8, 66.3, 65.9 | 69.8, 65.5, 68.9 | lane, CI run of b38244a (extracted final stage) |
-| far-end eye widths, lower, middle, upper (UI) | 0.48, 0.47, 0.47 | 0.46, 0.44, 0.44 | 0.48, 0.50, 0.46 | 0.48, 0.51, 0.47 | lane, CI run of b38244a (extracted final stage) |
-| energy, lane with far-end termination and 16 branches (pJ/bit) | 18.47 | 15.95 | 15.88 | 21.45 | lane, CI run of b38244a (the row binds at typical) |
-| worst signal-carrying npn13G2 Vbc (V) | 0.377 | 0.356 | 0.381 | 0.387 | lane, CI run of b38244a |
-| smallest Vce while conducting, largest Vce (V) | 0.517, 1.226 | 0.443, 1.121 | 0.558, 1.276 | 0.552, 1.272 | lane, CI run of b38244a |
-| smallest tail margin, Vds over Vdsat (mV) | 128.2 | 40.1 | 58.7 | 213.1 | lane, CI run of b38244a |
-| trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane, CI run of b38244a |
-| model eye height error against the transistors (%) and width error (UI) | 7.8, 0.058 | 6.8, 0.063 | 9.3, 0.040 | 6.3, 0.040 | lane, CI run of b38244a (model against transistors) |
-| IBIS-AMI eye height error against the transistors (%) | 5.24 | 8.03 | 5.29 | 1.74 | lane, CI run of b38244a (AMI model with the rebuilt IBIS file) |
-| internal crossings, setup and hold at ck4, tap chains, final muxes (ps; rows at least 10) | 130.7, 27.3; 67.8, 21.8; 30.4, 24.7 | 126.5, 36.0; 64.8, 27.8; 21.5, 32.1 | 129.5, 32.1; 67.0, 24.1; 26.0, 27.6 | 134.0, 20.6; 70.0, 17.1; 37.2, 19.3 | lane, CI run of b38244a (extracted final stage) |
-| VCC current of the final stage, ECL stages, predrivers, of the whole lane (mA) | 102.6, 40.7, 26.1 of 220.0 | 91.6, 38.3, 24.3 of 198.2 | 90.5, 37.6, 24.1 of 199.3 | 114.7, 43.9, 28.3 of 245.1 | lane, CI run of b38244a (every group in datasheet section 11.1) |
-| CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, sign-off (schematic) |
-| first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 276 | 369, 102 | branch, sign-off (schematic) |
-| differential return loss, 10 MHz to 8 GHz (dB) | 18.66 | 12.10 | 16.48 | 11.07 | return_loss, CI run of b38244a (schematic) |
-| RLM at the pad, trimmed and untrimmed | 0.9720, 0.9720 | 0.9522, 0.9522 | 0.9814, 0.9915 | 0.9839, 0.9740 | rlm, CI run of b38244a (schematic, 175 ohm predriver loads) |
-| de-emphasis at p = 4 (formula 6.02 dB) and at p = 6 (dB) | 6.17, 12.15 | 6.14, 12.13 | 6.27, 12.24 | 6.11, 12.10 | deemphasis, sign-off (extracted final stage) |
-| far-end eye-width loss from the package supply network (UI) | | 0.0085 | | | supply, sign-off (extracted final stage; the row is set at slow) |
-| final stage 20-80 % output edge into its predriver load (ps) | 16.81 | 21.64 | 18.04 | 13.83 | final_stage edge, sign-off (extracted) |
+| PRBS7 symbol errors at the far end, of 127 compared | 0 | 0 | 0 | 0 | lane, b0fbb52 (extracted final stage) |
+| far-end eye heights, lower, middle, upper (mV) | 85.5, 71.9, 80.3 | 96.3, 79.9, 93.5 | 73.7, 65.6, 68.7 | 70.7, 64.0, 67.6 | lane, b0fbb52 (extracted final stage) |
+| far-end eye widths, lower, middle, upper (UI) | 0.47, 0.46, 0.45 | 0.44, 0.43, 0.42 | 0.47, 0.48, 0.45 | 0.48, 0.50, 0.47 | lane, b0fbb52 (extracted final stage) |
+| energy, lane with far-end termination and 16 branches (pJ/bit) | 17.21 | 14.71 | 14.83 | 20.02 | lane, b0fbb52 (the row binds at typical; post2 muxes off) |
+| worst signal-carrying npn13G2 Vbc (V) | 0.357 | 0.335 | 0.379 | 0.343 | lane, b0fbb52 |
+| smallest Vce while conducting, largest Vce (V) | 0.522, 1.214 | 0.457, 1.123 | 0.559, 1.265 | 0.570, 1.261 | lane, b0fbb52 |
+| smallest tail margin, Vds over Vdsat (mV) | 130.2 | 43.5 | 60.3 | 215.6 | lane, b0fbb52 |
+| trim code from the RTL on the fitted model | 32 | 32 | 33 | 31 | lane, b0fbb52 |
+| model eye height error against the transistors (%) and width error (UI) | 4.4, 0.071 | 3.6, 0.069 | 4.0, 0.063 | 7.6, 0.050 | lane, b0fbb52 (model against transistors) |
+| IBIS-AMI eye height error against the transistors (%) | 6.89 | 9.73 | 7.93 | 2.16 | lane, b0fbb52 (AMI model with the rebuilt IBIS file) |
+| internal crossings, setup and hold at ck4, tap chains, final muxes (ps; rows at least 10) | 130.7, 27.3; 68.5, 21.8; 31.3, 25.2 | 126.5, 35.9; 65.7, 28.0; 22.1, 33.1 | 129.6, 32.1; 67.8, 24.2; 27.2, 28.0 | 134.0, 20.6; 70.5, 17.1; 38.1, 19.5 | lane, b0fbb52 (extracted final stage) |
+| VCC current of the final stage, ECL stages, predrivers, of the whole lane (mA) | 82.5, 40.9, 26.3 of 204.1 | 71.1, 38.5, 24.4 of 181.6 | 72.5, 37.8, 24.3 of 185.3 | 92.9, 44.1, 28.5 of 227.9 | lane, b0fbb52 (every group in datasheet section 11.1) |
+| CMOS branch bit errors after the first ECL latch, of 64 | 0 | 0 | 0 | 0 | branch, b0fbb52 (schematic) |
+| first ECL latch setup and hold (ps) | 283, 176 | 161, 283 | 166, 275 | 369, 102 | branch, b0fbb52 (schematic) |
+| differential return loss, 10 MHz to 8 GHz (dB) | 18.66 | 12.10 | 16.48 | 11.07 | return_loss, CI run of 9381f2c (schematic) |
+| RLM at the pad, trimmed and untrimmed | 0.9732, 0.9732 | 0.9521, 0.9521 | 0.9840, 0.9940 | 0.9865, 0.9768 | rlm, CI run of 9381f2c (schematic) |
+| de-emphasis at p = 4 (formula 6.02 dB) and at p = 6, post2 at q = 3 (formula 4.08 dB) (dB) | 6.09, 12.07, 4.19 | 5.91, 11.96, 3.96 | 6.17, 12.14, 4.29 | 6.09, 12.08, 4.19 | deemphasis, CI run of 9381f2c (extracted final stage) |
+| far-end eye-width loss from the package supply network (UI) | | 0.0075 | | | supply, CI run of 9381f2c (extracted final stage; the row is set at slow) |
+| final stage 20-80 % output edge into its predriver load, eight muxes on (ps) | 17.27 | 22.26 | 18.37 | 14.39 | final_stage edge, CI run of 9381f2c (extracted) |
 | channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, sign-off |
-| record eye of the model, smallest height (mV) | 79.3 | 85.7 | 69.9 | 69.1 | model, sign-off (model) |
-| PRBS13 eye of the model, smallest height (mV) and width (UI) | 68.1, 0.469 | 75.4, 0.475 | 60.9, 0.473 | 58.4, 0.480 | model, sign-off (model) |
-| model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 55.4 | 64.5 | 48.3 | 48.0 | model, sign-off (model estimate) |
-| tap map drift against `settings/tap_map.txt` (%) | 0.1127 | 1.9920 | 1.2873 | 0.4175 | model, sign-off |
-| logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 503, 1, 0 | | | | logic, sign-off (no corners) |
-| CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, sign-off (schematic) |
-| cover of the gearbox output delays over that window, setup and hold (ps) | 123.2, 119.3 | 103.6, 123.3 | 103.6, 127.2 | 135.0, 107.5 | branch, sign-off (schematic) |
-| routed logic: worst slack at slow and fast, setup and hold together (ns) | 0.2917, 0.0865 | | | | flow, sign-off (routed layout, kit Liberty, 5 % derate) |
-| routed logic: slack of the lines against ck250m, setup and hold, at slow and at fast (ns) | 1.5117, 1.9462 and 2.2284, 1.3883 | | | | flow, sign-off |
-| routed logic: violations after detailed routing, cells, core area | 0, 8,431, 278,431 um² | | | | flow, sign-off |
-| final stage 20-80 % output edge with the rail straps and bias copy (ps) | 16.71 | 21.51 | 17.95 | 13.71 | `signoff run signoff/final_stage.toml` at 75ce832, SIGNOFF PASS (extracted) |
-| final stage area, wiring capacitance | 52,030 um², 4,625 fF | | | | same run (extracted layout) |
-| final stage worst VCC drop and VSS rise, pins to a tap (mV, rows at most 10) | 2.26, 1.56 | 4.19, 2.56 | 2.20, 1.39 | 1.90, 1.34 | rails, same run (rail check on the drawn GDS, extracted block currents) |
+| record eye of the model, smallest height (mV) | 75.1 | 82.2 | 69.0 | 68.0 | model, CI run of 9381f2c (model) |
+| PRBS13 eye of the model, smallest height (mV) and width (UI) | 66.1, 0.478 | 71.9, 0.444 | 60.4, 0.478 | 58.3, 0.476 | model, CI run of 9381f2c (model) |
+| model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 56.3 | 68.3 | 49.5 | 48.5 | model, CI run of 9381f2c (model estimate) |
+| tap map drift against `settings/tap_map.txt` (%) | 0.0687 | 0.4144 | 0.2762 | 0.5950 | model, CI run of 9381f2c |
+| logic bench: failed and total self-checks, out-of-range trim flagged, unknown outputs after reset | 0 of 1154, 1, 0 | | | | logic, CI run of 9381f2c (no corners) |
+| CMOS branch d-input capture window against ck250m, setup and hold (ps) | 56.8, -29.3 | 76.4, -33.3 | 76.4, -37.2 | 45.0, -17.5 | branch, b0fbb52 (schematic) |
+| cover of the gearbox output delays over that window, setup and hold (ps) | 123.2, 119.3 | 103.6, 123.3 | 103.6, 127.2 | 135.0, 107.5 | branch, b0fbb52 (schematic) |
+| routed logic: worst slack at slow and fast, setup and hold together (ns) | 0.2683, 0.0947 | | | | flow, CI run of 9381f2c (routed layout, kit Liberty, 5 % derate) |
+| routed logic: slack of the lines against ck250m, setup and hold, at slow and at fast (ns) | 1.4724, 1.9355 and 2.2181, 1.3794 | | | | flow, CI run of 9381f2c |
+| routed logic: violations after detailed routing, cells, core area | 0, 8,264, 274,675 um² | | | | flow, CI run of 9381f2c |
+| final stage area, wiring capacitance | 64,570 um², 5,644 fF | | | | `signoff run signoff/final_stage.toml` in the CI run of 9381f2c, SIGNOFF PASS (extracted layout) |
+| final stage worst VCC drop and VSS rise, pins to a tap (mV, rows at most 10) | 2.54, 2.00 | 4.54, 3.21 | 2.38, 1.75 | 2.14, 1.71 | rails, same run (rail check on the drawn GDS, extracted block currents) |
 | driver collector-to-base voltage in an HBM zap at 1 kV and 2 kV (V, BVcbo 3.8) | 2.19, 3.47 | | | | esd, `signoff sim` at 7f351a3 (schematic, unpowered slice, typical models) |
 | pad voltage and clamp current in an HBM zap at 1 kV and 2 kV | 4.46 V, 0.65 A and 7.24 V, 1.29 A | | | | esd, same run |
 | rail clamp channel current on the 20 us VCC ramp and on a 5 % VCC step (uA) | 0.0013, 8.2e-5 | | | | esd, same run |
-| lane with the clamp and new pad: errors, energy (pJ/bit), lowest die VCC (V) | 0 of 127, 18.61, 2.294 | | | | lane, `signoff sim` at 18b51c8 (extracted final stage) |
 | AC-coupled far end: errors, smallest eye (mV, UI), driver Vbc and Vce (V) | | 0 of 127, 87.1, 0.45, 0.656 and 0.122 | | | `make lane-ac`, `signoff sim` at fce7ea9 (extracted final stage; a record, outside the device rule) |
 | bias ready delay from the reference (ns) and rising threshold (uA) | 97.1, 52.0 | 92.8, 44.9 | 93.8, 45.4 | 104.1, 60.2 | bias, `signoff sim` at 63d27bf (schematic) |
-| RLM trimmed over 8 mismatch samples with the 175 ohm predriver loads | 0.9626 to 0.9938 | | | | rlm, CI run of b38244a (schematic) |
-| crossed configuration: rows met, worst return loss (dB), RLM trimmed, predriver Vbc (V), driver Vce (V) | 11 of 11, 11.07, 0.9559, 0.383, 0.435 | | | | `signoff run signoff/crossed.toml` at d082d7e, SIGNOFF PASS (schematic, worst of five crossings) |
+| crossed configuration: rows met | 11 of 11 | | | | `signoff run signoff/crossed.toml` in the CI run of 9381f2c, SIGNOFF PASS (schematic, five crossings) |
 
 The output coil is 0.53 nH a side with Q 11.1 at 8 GHz at typical (return_loss, sign-off, from
 the project's coil model). The tap map is pre -1, main +11, post -4, post2 0 slices, chosen by `make
@@ -99,34 +96,33 @@ it on this channel, so the two post2 final muxes are switched off. The lane star
 point of a 40 ns power-up with static clocks, runs its clocks for 2 ns before the first symbol
 and takes steps of at most 5 ps.
 
-CPU minutes a corner in the CI run of b38244a: lane 15.5 to 18.0 (with its own 32-bit branch run,
-trim and model fits and the AMI step, against a budget of 14; 13.9 to 14.8 run alone), branch 6.8
-to 8.6, model 3.8 to 4.2, rlm 1.5 to 3.0 and 1.6 to 3.3 for its mismatch samples, deemphasis 4.4
-to 6.4 in three ngspice sessions at once against 1.5, supply 21.6 for its two runs at slow,
-return_loss and bias under 0.2, esd 0.7 for its one run, and `signoff/crossed.toml` 11.2 in all.
-Before sign-off and beside the unit tests, `make ibis` rebuilt the IBIS file in 11.4 CPU minutes
-and `make orfs` routed the logic in 20.8 on two cores (budget 15). That `.ci/run` took 2975 s of
-wall time on this machine's 8 cores: about 12 minutes of builds, 32 minutes of the lane's benches
-with the two short configurations beside them, and 330 s of the lane's three faults. A second
-clean clone at a52819d, where each configuration starts as soon as its own inputs are built, took
-3130 s with the same verdicts, while a crossed lane shared the machine for its first 20 minutes.
-The benches over their budgets stand on the pending list.
+CPU minutes a corner in the CI run of 9381f2c: lane 19.4 to 22.6 (with its own 32-bit branch run,
+trim and model fits and the AMI step, against a budget of 14), branch 7.5 to 9.0, model 3.5 to 4.4,
+rlm 1.8 to 2.7, deemphasis 8.3 to 10.6 for its ten transients in three ngspice sessions at once
+against 1.5, supply 28.2 for its two runs at slow, return_loss and bias under 0.2 and esd 0.6.
+Before sign-off and beside the unit tests, `make ibis` rebuilt the IBIS file in 18.6 CPU minutes
+(budget 12) and `make orfs` routed the logic in 32.0 on six cores (budget 15). That `.ci/run` took
+3821 s of wall time on this machine's 8 cores, over the 60 minutes, with a second lane run of four
+corners sharing the machine for its last 22 minutes: 13 minutes of builds beside the two short
+configurations, 38 minutes of the lane's benches, the last 10 of them the supply bench's two runs
+alone, and 746 s of the lane's three faults. `make test` has since built the IBIS file and the
+routed logic first, started the short configurations beside the lane and given the lane ten jobs,
+so that the supply runs start earlier; that order has not been run as a whole. The benches over
+their budgets stand on the pending list.
 
 At the five crossed corners `signoff/crossed.toml` holds return loss, RLM and the device rule of
-the predriver and driver pairs, and with predriver loads of 175 ohm a side every row is met
-(datasheet section 17). `make crossed-lane` ran the whole lane once at each crossing at 1c2ad08
-(extracted final stage, no AMI step): 0 of 127 symbol errors everywhere, smallest eye 60.4 mV and
-0.44 UI, and the device rule met at four crossings. At slow_cold_high a second-stage latch's hold
-pair reached 0.409 V Vbc. With the ECL loads shortened since, `make crossed-lane
-ONLY=slow_cold_high` at ab578c9 decodes 0 of 127 (smallest eye 70.1 mV and 0.46 UI) and keeps
-every ECL pair at or under 0.375 V, while a final-mux pair reaches 0.401 V; the other crossings
-were not rerun. The final-mux pairs (0.359 V Vce at 125 °C) of the earlier `make crossed` runs
-have not been rerun either. The benches whose latch-like or static sources stand in for the
-blocks before the final stage also miss it at the locked corners, by up to 25 mV of Vbc and down
-to 0.302 V of Vce (CI run of b38244a), while the lane meets it at every corner. Both cases stand on the pending list.
+the predriver and driver pairs, and every row is met (datasheet section 17). `make crossed-lane`
+last ran the whole lane with the three-tap data path (ONLY=slow_cold_high at ab578c9: 0 of 127,
+every ECL pair at or under 0.375 V, a final-mux pair at 0.401 V Vbc). The eight-mux final stage
+keeps its data pairs at 0.261 V at that crossing in its own edge deck (extracted), but the
+crossed lane was not rerun with the four-tap data path, and the ecl_front block deck (0.416 V at
+typical) was not rerun either. Both stand on the pending list. Every bench of the CI run of
+9381f2c meets the device rule for its signal-carrying npn13G2. The disabled post2 predriver pairs
+on the switched-off post2 muxes read up to 0.418 V Vbc in the lane, carrying only their 0.5 uA
+keepers and no signal.
 
-The eyes below are the far-end differential records of the typical and slow lanes of the
-sign-off run, with the extracted final stage, 127 compared symbols at the recovered phase.
+The eyes below are the far-end differential records of the typical and slow lanes at b0fbb52,
+with the extracted final stage, 127 compared symbols at the recovered phase.
 
 ![far-end eye at typical](doc/plots/eye_typical.png)
 
