@@ -36,12 +36,12 @@ lane-ac: extract ami
 sim: extract ami
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# unit tests, the builds that sign-off reads, and each configuration, each
-# into its own log with its exit status. The IBIS rebuild and the routing of
-# the logic come first, alone with the unit tests, because the lane waits for
-# both. The short configurations then start beside the lane at three jobs each.
-# The lane takes ten jobs on the eight cores: its two single-run supply benches
-# start late in row order, and with eight they ran on alone for ten minutes.
+# unit tests, the builds that sign-off reads, and each configuration as soon
+# as its own inputs are built, each into its own log with its exit status.
+# The short configurations take three jobs each and run while the logic is
+# being routed. The lane takes ten jobs on the eight cores: its two single-run
+# supply benches start late in row order, and with eight jobs they ran on
+# alone for ten minutes.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CI_LOGS   := build/ci
 LANE_JOBS ?= 10
@@ -49,8 +49,8 @@ LANE_JOBS ?= 10
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff-crossed:     extract ibis orfs
-signoff-final_stage: extract ibis orfs
+signoff-crossed:     extract
+signoff-final_stage: extract
 signoff-lane:        extract ibis ami orfs
 
 signoff-%:

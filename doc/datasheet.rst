@@ -2607,9 +2607,8 @@ The circuits keep the budgets of the architecture where they could, with the dep
   sign-off starts its benches in that order; the routed layout is the same byte for byte on two
   and six cores. That ``.ci/run`` took 3821 s of wall time with a second run sharing the machine
   for its last 22 minutes, in which the supply bench's two runs went on alone for 10 minutes after
-  every other bench. ``make test`` now builds the IBIS file and the routed logic first, starts the
-  short configurations beside the lane and gives the lane ten jobs on the eight cores, so that
-  those runs start earlier. This order has not been run as a whole.
+  every other bench. ``make test`` now gives the lane ten jobs on the eight cores, so that those
+  runs start earlier. This setting has not been run as a whole.
 
 20. Open items
 --------------
@@ -2655,8 +2654,8 @@ The open points below are held by no row.
   four-tap data path. The CI run of 9381f2c and the lane runs at b0fbb52 give the present figures
   in README's table and in sections 6.1, 6.3, 6.8, 6.10, 7, 11 and 12.
 * The ``.ci/run`` of 9381f2c took 3821 s, over the 60 minutes, with a second run sharing the
-  machine for its last 22 minutes. The order of ``make test`` changed after it (section 19) has not
-  been run as a whole.
+  machine for its last 22 minutes. The ten lane jobs of ``make test`` set after it (section 19) have
+  not been run as a whole.
 * A tap that turns on disturbs the other taps' final muxes for about 50 ns, so the tap map is
   written before the tap load (section 5.2).
 

@@ -372,11 +372,10 @@ Figures of the runs that cover them are in the datasheet.
        on six cores before sign-off. With the four-tap data path the lane (19.4 to 22.6 CPU
        minutes a corner), the de-emphasis bench (8.3 to 10.6 for ten transients), the supply bench
        (28.2), the IBIS rebuild (18.6) and the flow (32.0) stay over their budgets, and ``make
-       test`` builds first, starts the short configurations beside the lane and runs the lane at
-       ten jobs so the late supply runs overlap the rest. The 20 GBd record is not built yet.
+       test`` runs the lane at ten jobs so the late supply runs overlap the rest. The 20 GBd record is not built yet.
      - ``.ci/run`` on clean clones: 2975 s at b38244a, 3821 s at 9381f2c with a second run sharing
-       the machine for its last 22 minutes (limit 60 minutes, aim 45), the new order not run as a
-       whole; each bench's printed CPU minutes; pending rows ``lane_cpu``, ``deemphasis_cpu``,
+       the machine for its last 22 minutes (limit 60 minutes, aim 45), the ten-job setting not run
+       as a whole; each bench's printed CPU minutes; pending rows ``lane_cpu``, ``deemphasis_cpu``,
        ``flow_cpu`` and ``bench_cpu``.
    * - P5
      - The rlm and return-loss decks read predriver pairs at 0.43 to 0.45 V Vbc and driver pairs at

@@ -69,7 +69,7 @@ from the runs they name, at the commit given.
 | de-emphasis at p = 4 (formula 6.02 dB) and at p = 6, post2 at q = 3 (formula 4.08 dB) (dB) | 6.09, 12.07, 4.19 | 5.91, 11.96, 3.96 | 6.17, 12.14, 4.29 | 6.09, 12.08, 4.19 | deemphasis, CI run of 9381f2c (extracted final stage) |
 | far-end eye-width loss from the package supply network (UI) | | 0.0075 | | | supply, CI run of 9381f2c (extracted final stage; the row is set at slow) |
 | final stage 20-80 % output edge into its predriver load, eight muxes on (ps) | 17.27 | 22.26 | 18.37 | 14.39 | final_stage edge, CI run of 9381f2c (extracted) |
-| channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, sign-off |
+| channel insertion loss at 8 GHz (dB) | 8.20 | 8.20 | 8.20 | 8.20 | model, CI run of 9381f2c |
 | record eye of the model, smallest height (mV) | 75.1 | 82.2 | 69.0 | 68.0 | model, CI run of 9381f2c (model) |
 | PRBS13 eye of the model, smallest height (mV) and width (UI) | 66.1, 0.478 | 71.9, 0.444 | 60.4, 0.478 | 58.3, 0.476 | model, CI run of 9381f2c (model) |
 | model estimate of the smallest eye at SER 1e-6, 0.01 UI rms jitter, 1 mV rms noise (mV) | 56.3 | 68.3 | 49.5 | 48.5 | model, CI run of 9381f2c (model estimate) |
@@ -105,9 +105,8 @@ Before sign-off and beside the unit tests, `make ibis` rebuilt the IBIS file in 
 3821 s of wall time on this machine's 8 cores, over the 60 minutes, with a second lane run of four
 corners sharing the machine for its last 22 minutes: 13 minutes of builds beside the two short
 configurations, 38 minutes of the lane's benches, the last 10 of them the supply bench's two runs
-alone, and 746 s of the lane's three faults. `make test` has since built the IBIS file and the
-routed logic first, started the short configurations beside the lane and given the lane ten jobs,
-so that the supply runs start earlier; that order has not been run as a whole. The benches over
+alone, and 746 s of the lane's three faults. `make test` has since given the lane ten jobs on the
+eight cores, so that the supply runs start earlier; that setting has not been run as a whole. The benches over
 their budgets stand on the pending list.
 
 At the five crossed corners `signoff/crossed.toml` holds return loss, RLM and the device rule of
