@@ -2630,8 +2630,6 @@ Item                       State                                                
                            stage's edge bench over their budgets
 ``bench_device_rule``      the ecl_front block deck (0.416 V Vbc at typical), not     6.6
                            rerun; every bench of the CI run meets the rule
-``crossed_device_rule``    the whole lane at the crossings not rerun with the         17.3,
-                           four-tap data path                                         17.4
 ``rail_resistance``        ``tool:`` row, as signoff extracts no resistance, and the  12.1
                            rail check stands in for the drawn block's supply drop
 20 GBd rows                the locked limits of the 20 GBd bin (``prbs20_corners``,   none
@@ -2649,7 +2647,9 @@ The open points below are held by no row.
 * The driver pairs' collector-to-emitter voltage in a zap has no row (section 18.5).
 * The final stage's tail copy moves the muxes' current by -4.4 to +3.2 % over the corners (section
   12.1).
-* The whole lane has not been run at the crossings with the four-tap data path (section 17.4).
+* The whole lane with the four-tap data path has been run at slow_cold_high only (``make
+  crossed-lane ONLY=slow_cold_high`` at 0abe890: 0 of 127, 68.5 mV and 0.46 UI, Vbc at most
+  0.376 V, 18.02 pJ/bit); the other four crossings were last run at 1c2ad08 (section 17.4).
 * The tables of sections 6.2, 6.4, 6.5, 6.6, 6.7, 6.9, 13, 15.3 and 16.4 are from runs before the
   four-tap data path. The CI run of 9381f2c and the lane runs at b0fbb52 give the present figures
   in README's table and in sections 6.1, 6.3, 6.8, 6.10, 7, 11 and 12.

@@ -110,12 +110,13 @@ eight cores, so that the supply runs start earlier; that setting has not been ru
 their budgets stand on the pending list.
 
 At the five crossed corners `signoff/crossed.toml` holds return loss, RLM and the device rule of
-the predriver and driver pairs, and every row is met (datasheet section 17). `make crossed-lane`
-last ran the whole lane with the three-tap data path (ONLY=slow_cold_high at ab578c9: 0 of 127,
-every ECL pair at or under 0.375 V, a final-mux pair at 0.401 V Vbc). The eight-mux final stage
-keeps its data pairs at 0.261 V at that crossing in its own edge deck (extracted), but the
-crossed lane was not rerun with the four-tap data path, and the ecl_front block deck (0.416 V at
-typical) was not rerun either. Both stand on the pending list. Every bench of the CI run of
+the predriver and driver pairs, and every row is met (datasheet section 17). `make crossed-lane
+ONLY=slow_cold_high` at 0abe890, with the four-tap data path, decodes 0 of 127 with a smallest eye
+of 68.5 mV and 0.46 UI, uses 18.02 pJ/bit, and keeps every signal-carrying npn13G2 within the
+device rule (Vbc at most 0.376 V, Vce 0.568 to 1.306 V), where the three-tap lane had a final-mux
+pair at 0.401 V (ab578c9). The other four crossings were last run at 1c2ad08 with the three-tap
+data path, where they met the rule, and were not rerun. The ecl_front block deck (0.416 V at
+typical) was not rerun either and stands on the pending list. Every bench of the CI run of
 9381f2c meets the device rule for its signal-carrying npn13G2. The disabled post2 predriver pairs
 on the switched-off post2 muxes read up to 0.418 V Vbc in the lane, carrying only their 0.5 uA
 keepers and no signal.
