@@ -2356,8 +2356,9 @@ margin, and the model's SER estimate 44.3 mV or more. The CPU minutes a run were
 
 The earlier runs missed the device rule at four of the five crossings, in the cases below. The
 predriver and driver cases are mended by the predriver loads of section 17.2 and met in
-``signoff/crossed.toml``. The others stand on the pending list as ``crossed_device_rule``, and
-their causes are likely ones, not isolated by runs of their own.
+``signoff/crossed.toml``. The others stood on the pending list as ``crossed_device_rule`` until the
+whole four-tap lane met the rule at slow_cold_high (``make crossed-lane`` at 0abe890, section 20),
+and their causes are likely ones, not isolated by runs of their own.
 
 .. list-table::
    :header-rows: 1

@@ -293,7 +293,10 @@ Figures of the runs that cover them are in the datasheet.
        latch's hold pair at 0.409 V at slow_cold_high (datasheet section 17.4); after the load
        change ``make crossed ONLY=slow_cold_high BENCHES=branch`` reads 0.371 V (0.404 V before),
        and ``make crossed-lane ONLY=slow_cold_high`` at ab578c9 keeps every ECL pair at or under
-       0.375 V while a final-mux pair reaches 0.401 V; pending row ``crossed_device_rule``.
+       0.375 V while a final-mux pair reaches 0.401 V. With the four-tap data path (final-mux
+       selector at 9 mA, buffers 0.11 V under VCC) ``make crossed-lane ONLY=slow_cold_high`` at
+       0abe890 keeps every signal pair at or under 0.376 V; the other four crossings were last
+       run at 1c2ad08.
    * - S5
      - The lane printed no setup or hold at the ck4 stage, the tap chains or the final muxes, so
        zero errors proved a margin above zero but not its size.
