@@ -163,6 +163,11 @@ Port                     Level                     Function
 ``vss``                  0 V                       ground
 =======================  ========================  ==============================================
 
+In ngspice 45 a ``lane_top`` instance line turns each node that has the name of a ``.param`` (for
+example ``vcc`` or ``vdd``) into a separate node without a message, so the supply ports must be
+connected to nodes of other names, as the lane bench does with ``vcc_die``, ``vdd_die`` and
+``vss_die``.
+
 Every register bit reaches its VCC block through ``static_ls``, because a VDD-level enable would
 leave an sg13_hv switch at VCC partly on. The replica and comparator (section 8) are cells of their
 own beside the lane top level. Each block group takes VCC through its own 1 mOhm measurement shunt
@@ -365,9 +370,9 @@ starts at code 32 and steps one code at a time toward the flip. Every compare wa
 cycles, holds ``comparator_clock`` high for four cycles and reads the decision through two flops,
 which takes ``settle`` + 5 cycles (37 at reset). The flip code of a pass is the lowest code judged
 to carry too much LSB current, and the trim code is the mean of the two flip codes rounded down,
-which is the code nearest the offset-free balance. The comparator offset cancels only while both
-flip codes lie on the DAC. A whole trim takes at most 66 compares, 2443 cycles at reset, inside the
-trim time-out of 8192.
+which lies up to one code above the offset-free balance (section 8.3). The comparator offset cancels
+only while both flip codes lie on the DAC. A whole trim takes at most 66 compares, 2443 cycles at
+reset, inside the trim time-out of 8192.
 
 5. Operating conditions
 -----------------------

@@ -1185,3 +1185,29 @@ muxes.
        the PRBS self-check runs with them on like the tap load, so that case failed.
      - The muxes are expected on before the tap load and self-check time-outs and off after
        every time-out.
+
+23. Datasheet statements
+------------------------
+
+The faults below were in the documents, not the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``lane_top`` (datasheet 3.1)
+     - In ngspice 45 an instance line of ``lane_top`` (166 ports) renames each node that is also
+       a ``.param`` name, so ``vcc`` and ``vdd`` become ``{vcc}`` and ``{vdd}`` without a
+       message; a deck that named its supply nodes after its supply parameters left the lane's
+       supplies open. The lane bench names them ``vcc_die``, ``vdd_die`` and ``vss_die``, so no
+       bench saw it, and the datasheet did not say it.
+     - Section 3.1 says that the supply ports must be connected to nodes of other names.
+   * - ``trim_loop`` (datasheet 4.3)
+     - Section 4.3 and the comment above the search in ``rtl/trim_loop.sv`` called the trim code
+       the code nearest the balance, while each flip code is the lowest code judged to carry too
+       much LSB current, so with no comparator offset the code lies up to one code above the
+       balance, as section 8.3 says.
+     - Both now say that the code lies up to one code above the offset-free balance.

@@ -61,8 +61,8 @@ module trim_loop (
 
     // Each pass steps from mid-scale toward the flip and takes as its flip
     // code the lowest code judged to have too much LSB current. The trim code
-    // is the mean of the two flip codes, rounded down, which is the code
-    // nearest the offset-free flip point.
+    // is the mean of the two flip codes, rounded down, which lies up to one
+    // code above the offset-free flip point.
     typedef enum logic [2:0] {IDLE, SETTLE, COMPARE, DONE, FAILED} step_t;
 
     step_t      step;
