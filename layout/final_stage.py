@@ -564,6 +564,16 @@ def clock_buffer(d):
     stack("Metal2", "TopMetal1", 53.0, 26.4, 74.5, 30.5)
     stack("Metal2", "TopMetal1", 80.5, 26.4, 94.0, 30.5)
     stack("Metal2", "Metal5", 54.0, 43.3, 74.5, 47.2)
+
+    # substrate tie over the tail, as over the muxes' tails: without it the
+    # middle of the upper row's top edge is 24 um from the tie below the
+    # lower row (latch-up rule LU.b: 20 um); Metal2 straps join it to the
+    # upper row's source bar
+    d.ptap(cell, 52.0, 48.4, 95.5, 49.2)
+    for x1 in (56.0, 72.0, 88.0):
+        box("Metal1", x1, 48.5, x1 + 1.4, 49.1)
+        cuts("Via1", x1, 48.5, x1 + 1.4, 49.1)
+        box("Metal2", x1, 47.0, x1 + 1.4, 49.1)
     mirror = d.mos(cell, "nmosHV", 100, 0.5, 10, 38.6, 26.0)
     box("TGO", 0.5, 25.1, 51.5, 36.52)
     box("Metal1", mirror["g"][0], mirror["g"][1], tail["g"][2], mirror["g"][3])
