@@ -1472,24 +1472,31 @@ parallel gate fingers of each device merged (``make extract``, section 19).
 edge row and two rail rows.
 
 The block is 587 um by 110 um (64,570 um² as signoff measures it, ``signoff run
-signoff/final_stage.toml`` at commit 379af08). A 20 um column at its left end holds the tail bias
-copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed eight times: the four
-MSB muxes (pre, main, post, post2) left of a 96 um column that holds the clock buffer, the four LSB
-muxes right of it. The 32 data inputs enter on Metal1 at the bottom edge, facing the tap latches,
-and ck8 enters on Metal4 at the bottom of the centre column. The 16 outputs leave on Metal4 at the
-top edge, facing the predrivers, each through the same short stub. Inside a mux the rows run from
-the bottom as input buffers, selector tail, clock spine, clock pairs, O pairs, E pairs, loads and
-the VCC rail, so each row's collectors go straight up to the row above and no signal crosses
+signoff/final_stage.toml`` at commits 379af08 and e46c34b). A 20 um column at its left end holds the
+tail bias copy (section 12.1). The final mux is drawn once, 57 um by 110 um, and placed eight times:
+the four MSB muxes (pre, main, post, post2) left of a 96 um column that holds the clock buffer, the
+four LSB muxes right of it. The 32 data inputs enter on Metal1 at the bottom edge, facing the tap
+latches, and ck8 enters on Metal4 at the bottom of the centre column. The 16 outputs leave on Metal4
+at the top edge, facing the predrivers, each through the same short stub. Inside a mux the rows run
+from the bottom as input buffers, selector tail, clock spine, clock pairs, O pairs, E pairs, loads
+and the VCC rail, so each row's collectors go straight up to the row above and no signal crosses
 another. The c8f pair runs as two Metal4 lines 1.3 um wide and 1.6 um apart under the clock pairs,
 572 um long. The buffer's switching pair sits in the left half of its column, so the MSB muxes are
-nearer to it. The eight output crossings of the extracted block lie within 0.055 ps of each other
-at slow and within 0.021 ps at the other corners.
+nearer to it. The eight output crossings of the extracted block lie within 0.055 ps of each other at
+slow and within 0.021 ps at the other corners.
 
 Each tap's enable enters on Metal1 at the bottom edge of its MSB mux, between the E and O input
 buffers, and runs on a Metal4 track to the same place in its LSB mux, over the muxes between. Over
 the buffer column the tracks rise to Metal5, because the ck8 inputs run up on Metal4 there. The
 inverter, the pass device and the pull-down of each mux sit between its input buffers under the
 tail rows, and its gate line runs on Metal2 beside the through line ``tail_bias``.
+
+A substrate tie (ptap) runs below and above the two tail rows of each mux and of the buffer
+column, each joined to vss, so that no part of an nMOS active area lies more than 20 um from a tie
+(rule LU.b of the SG13G2 Layout Rules, section 7.2). The kit's DRC deck passes an active area that
+comes within 20 um of a tie at any point, so the distance from every part was taken with a
+klayout.db script outside the project on the GDS of commit e46c34b: no part of an nMOS active area
+lies over 20 um from a p-tap, and no part of a pMOS active area over 20 um from an n-tap.
 
 The plot below shows the drawn block (``make layout-plot``), inputs at the bottom and outputs at the
 top.
@@ -1505,7 +1512,7 @@ is off and the block takes about 24 mA less (section 5.2). The selector loads ca
 settled at fast (about 10.5 mA in 13 um), under rppd's 1.2 mA/um.
 
 The wiring capacitance of the extracted netlist is given below (``signoff run
-signoff/final_stage.toml`` at commit 379af08). Magic extracts each rppd resistor with its body as a
+signoff/final_stage.toml`` at commit e46c34b). Magic extracts each rppd resistor with its body as a
 node of its own that joins no terminal and carries the wiring capacitance over the resistor, so the
 extracted netlist ends with a 1e15 ohm card for each of the 77 resistors. Grounding those bodies, or
 folding them onto each resistor's two ends, cut the edge bench's CPU time by 15 to 18 % in a copy
@@ -1514,12 +1521,12 @@ and moved the edge by under 0.02 ps; the netlist is simulated as extracted.
 ======================================  ===============
 Net                                     Capacitance
 ======================================  ===============
-All wiring (``final_stage.wiring_fF``)  5,644 fF
-c8f_p, c8f_n (of which to each other)   140.6, 159.0 fF
+All wiring (``final_stage.wiring_fF``)  5,645 fF
+c8f_p, c8f_n (of which to each other)   140.6, 159.2 fF
                                         (21.5 fF)
 Each output side                        27.2 to 27.6 fF
-ck8_p, ck8_n                            9.1 fF each
-Each tap enable                         73 to 89 fF
+ck8_p, ck8_n                            9.5 fF each
+Each tap enable                         75 to 91 fF
 ======================================  ===============
 
 The block's own row is its worst 20-80 % differential output edge, rise or fall, over the eight
@@ -1530,7 +1537,7 @@ pairs and the 250 fF bus estimate. All eight muxes switch together. The deck sou
 measures from ``benches/final_stage_edges.sp`` and its stress print from
 ``benches/final_stage_stress.sp``, and it also prints the spread of the eight output crossings and
 the block's VCC current. The row is given below on the schematic (``signoff sim`` at commit
-2ba8060) and on the extracted netlist (``signoff run signoff/final_stage.toml`` at commit 379af08).
+2ba8060) and on the extracted netlist (``signoff run signoff/final_stage.toml`` at commit e46c34b).
 
 =======  ==============  ==============  =================
 Corner   Schematic (ps)  Extracted (ps)  Crossing spread,
@@ -1538,7 +1545,7 @@ Corner   Schematic (ps)  Extracted (ps)  Crossing spread,
 =======  ==============  ==============  =================
 typical  15.82           17.27           0.020
 slow     20.54           22.26           0.055
-cold     16.79           18.36           0.021
+cold     16.79           18.37           0.021
 fast     12.83           14.39           0.005
 =======  ==============  ==============  =================
 
@@ -1601,20 +1608,19 @@ different drain voltages, so the muxes' current moves by -0.9, -4.3, -4.4 and +3
 slow, cold and fast against the global line (extracted, commit db52d7b against 725b06f).
 
 signoff extracts capacitance only, so the block's own rail check (``scripts/rail_check.py``, bench
-``rails`` of ``signoff/final_stage.toml``) stands in for the supply drop. It reads the TopMetal1
-and TopMetal2 pieces joined to the vcc and vss pins from the GDS, rasterises them at 0.5 um, joins
-the metals at every TopVia2 cut and draws each part's current out at its TopVia1 cuts under the
-rail. The parts are the eight muxes, the ck8 buffer and the bias copy, and their currents come
-from the operating point of the extracted block, driven as in the edge bench with every enable
-high. A second operating point with the post2 enable and its predriver pairs low gives the current
-of a switched-off tap (``off_tap_current_ua``). Sheet and via resistances
-are the kit's typical values at typical and fast and the maxima of the SG13G2 Process
-Specification (sections 2.13 and 2.14) at slow and cold, scaled with temperature. The rows
-``final_stage_vcc_drop`` and ``final_stage_vss_rise`` hold the worst VCC drop and VSS rise at most
-10 mV. The figures are given below (``signoff run signoff/final_stage.toml`` at commits ba9440b
-and 379af08, which gave the same figures, extracted layout, last line ``SIGNOFF PASS``), with those
-of the six-mux block's first drawing, whose TopMetal1 rails had one pin each at the left end (rail
-check on the GDS of commit 725b06f).
+``rails`` of ``signoff/final_stage.toml``) stands in for the supply drop. It reads the TopMetal1 and
+TopMetal2 pieces joined to the vcc and vss pins from the GDS, rasterises them at 0.5 um, joins the
+metals at every TopVia2 cut and draws each part's current out at its TopVia1 cuts under the rail.
+The parts are the eight muxes, the ck8 buffer and the bias copy, and their currents come from the
+operating point of the extracted block, driven as in the edge bench with every enable high. A second
+operating point with the post2 enable and its predriver pairs low gives the current of a
+switched-off tap (``off_tap_current_ua``). Sheet and via resistances are the kit's typical values at
+typical and fast and the maxima of the SG13G2 Process Specification (sections 2.13 and 2.14) at slow
+and cold, scaled with temperature. The rows ``final_stage_vcc_drop`` and ``final_stage_vss_rise``
+hold the worst VCC drop and VSS rise at most 10 mV. The figures are given below (``signoff run
+signoff/final_stage.toml`` at commits ba9440b, 379af08 and e46c34b, which gave the same figures,
+extracted layout, last line ``SIGNOFF PASS``), with those of the six-mux block's first drawing,
+whose TopMetal1 rails had one pin each at the left end (rail check on the GDS of commit 725b06f).
 
 =============================================  =======  ======  ======  ======
 Figure                                         typical  slow    cold    fast

@@ -1211,3 +1211,24 @@ The faults below were in the documents, not the circuit.
        much LSB current, so with no comparator offset the code lies up to one code above the
        balance, as section 8.3 says.
      - Both now say that the code lies up to one code above the offset-free balance.
+
+24. Drawn final stage, substrate ties
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Cause
+     - Fix
+   * - ``layout/final_stage.py``, ck8 buffer
+     - The buffer column had one substrate tie, below its tail's lower nMOS row, so the middle
+       of the upper row's top edge (x 325.5 to 332.5 um, y 43.8 to 47.6 um) lay about 24 um
+       from it, over the 20 um of LU.b. The kit's deck passes an active area that comes within
+       20 um of a tie anywhere, so sign-off's DRC did not show it.
+     - A ptap row over the upper row (y 48.4 to 49.2 um), as over the muxes' tails, joined to
+       the row's source bar by three Metal2 straps. A klayout.db script outside the project
+       finds no part of an nMOS active area over 20 um from a p-tap on the GDS of commit
+       e46c34b; DRC, LVS and the block's four rows pass (``signoff run
+       signoff/final_stage.toml``, same commit).
